@@ -1,0 +1,37 @@
+# pair-audit: `make` sets up and audits the project's own cells; `make test` runs every check.
+SHELL := /bin/bash
+VENV   := .venv
+PY     := $(VENV)/bin/python
+PEX    := .venv-pex
+JOBS   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+export PYTHON_EXE ?= $(abspath $(PY))
+
+.PHONY: all setup cells test clean
+all: setup cells
+	$(VENV)/bin/pair-audit all
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+
+# klayout-pex needs Python 3.12 (DESIGN.md section 3)
+$(PEX)/.done:
+	$(or $(wildcard /root/.pyenv/versions/3.12.1/bin/python),python3.12) -m venv $(PEX)
+	$(PEX)/bin/python -m pip install -q --upgrade pip
+	$(PEX)/bin/python -m pip install -q klayout-pex psutil
+	touch $@
+
+setup: $(VENV)/.done $(PEX)/.done
+
+cells: $(VENV)/.done
+	$(PY) -m pair_audit.cli cells
+
+test: setup
+	$(PY) -m pytest -n $(JOBS) -q tests
+
+clean:
+	rm -rf build
