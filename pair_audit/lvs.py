@@ -1,0 +1,585 @@
+"""`pair-audit lvs`: the kit's LVS, then a report that names every mismatch by device.
+
+The kit's run_lvs.py (sg13g2.lvs) extracts npn13G2 with Nx (emitter count), we,
+le and m, and fails on a difference, but its log only says "Netlists don't
+match". This module reads the .lvsdb it writes (klayout.db.LayoutVsSchematic)
+and, per cell, writes a Markdown + JSON report with:
+
+- a table of every HBT (npn13G2, npn13G2l, npn13G2v): layout device and place,
+  matched schematic device, Nx layout/schematic, we, le, m, the nets on
+  C/B/E/S, status;
+- one error line per mismatch, named by device: an Nx (or we/le/m) difference,
+  an HBT present on one side only, a terminal swap (by device and terminals),
+  and every other device mismatch the kit found (MOS, resistors, taps);
+- an HBT whose substrate terminal floats (its S net reaches nothing but HBT
+  substrate terminals: no ptap1, no pin), which the kit's LVS passes.
+
+Devices the kit could not pair are paired here by class, terminal nets (through
+the kit's net cross-reference, or by label name) and parameters, so that a
+changed Nx or a swapped terminal is reported on the device and not as a cloud
+of unmatched nets.
+"""
+import datetime as _dt
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import ROOT, BUILD_DIR, CELLS_DIR
+from .kit import InputError
+
+RUNS_DIR = ROOT / "runs"
+HBT_CLASSES = ("NPN13G2", "NPN13G2L", "NPN13G2V")
+HBT_PARAMS = ("Nx", "we", "le", "m")
+# terminals that only touch the substrate (a net with nothing else floats)
+BULK_TERMINALS = {"S", "B_SUB", "SUB"}
+TAP_CLASSES = ("PTAP1",)
+# terminal pairs that the kit treats as interchangeable (MOS source/drain, resistor ends)
+_EQUIVALENT = [{"S", "D"}, {"A", "B"}]
+# SPICE element letter per device class of the kit (the kit's reader strips it)
+_PREFIX = [(re.compile(r"^(npn|pnp)", re.I), "Q"), (re.compile(r"^sg13_.*mos", re.I), "M"),
+           (re.compile(r"^(ptap1|ntap1|rsil|rppd|rhigh|lvsres)$", re.I), "R"),
+           (re.compile(r"cmim|varicap|cap", re.I), "C"), (re.compile(r"^(inductor)", re.I), "L")]
+
+
+# ----------------------------------------------------------------------------------
+# running the kit
+# ----------------------------------------------------------------------------------
+
+def top_cells(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise InputError(f"cannot read layout {gds}: {str(e).splitlines()[0]}")
+    return [c.name for c in ly.each_cell()]
+
+
+def cdl_subckts(cdl):
+    text = Path(cdl).read_text(errors="replace")
+    return [m.group(1) for m in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)]
+
+
+def cdl_names(cdl):
+    """Map (subckt, CLASS, name-without-letter) -> element name as written in the CDL."""
+    names = {}
+    sub = None
+    lines = Path(cdl).read_text(errors="replace").splitlines()
+    joined = []
+    for ln in lines:
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    for ln in joined:
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        w = s.split()
+        if w[0].lower() == ".subckt" and len(w) > 1:
+            sub = w[1].upper()
+        elif w[0].lower() == ".ends":
+            sub = None
+        elif not w[0].startswith(".") and len(w) > 2:
+            model = next((x for x in reversed(w[1:]) if "=" not in x), None)
+            if model:
+                names[(sub, model.upper(), w[0][1:].upper())] = w[0]
+    return names
+
+
+def kit_lvs(gds, cell, cdl, run_dir, flags=()):
+    """Run the kit's run_lvs.py; return (seconds, lvsdb path or None, kit verdict, log tail)."""
+    from .kitrun import run_lvs
+    t0 = time.monotonic()
+    proc, db = run_lvs(gds, cell, cdl, run_dir, flags=flags)
+    secs = time.monotonic() - t0
+    verdict = "unknown"
+    logs = sorted(Path(run_dir).glob(f"{cell}.log")) or sorted(Path(run_dir).glob("*.log"))
+    text = "".join(p.read_text(errors="replace") for p in logs) + proc.stdout + proc.stderr
+    if "Netlists don't match" in text:
+        verdict = "mismatch"
+    elif "Netlists match" in text:
+        verdict = "match"
+    tail = [l for l in (proc.stdout + proc.stderr).splitlines() if "ERROR" in l][-5:]
+    return secs, db, verdict, tail
+
+
+# ----------------------------------------------------------------------------------
+# reading the lvsdb
+# ----------------------------------------------------------------------------------
+
+def _real_name(net):
+    """A net's label name, or None for an unnamed ($n) layout net."""
+    if net is None:
+        return None
+    n = net.name
+    return n if n and not n.startswith("$") else None
+
+
+def _nname(net):
+    return net.expanded_name() if net is not None else "-"
+
+
+def _status(s):
+    import klayout.db as kdb
+    X = kdb.NetlistCrossReference
+    return {X.Match: "match", X.MatchWithWarning: "match (warning)", X.Mismatch: "mismatch",
+            X.NoMatch: "no match", X.Skipped: "skipped", X.None_: "none"}.get(s, str(s))
+
+
+def _fmt(v):
+    if v is None:
+        return "-"
+    if float(v).is_integer():
+        return str(int(v))
+    return f"{v:.6g}"
+
+
+class _Circuit:
+    """One circuit pair: devices, nets and the cross-reference between them."""
+
+    def __init__(self, xref, cpair, names):
+        self.xref = xref
+        self.lay = cpair.first()
+        self.sch = cpair.second()
+        self.status = _status(cpair.status())
+        self.names = names
+        self.sname = (self.sch.name if self.sch else "").upper()
+
+    # --- naming ---
+    def sch_dev_name(self, d):
+        cls = d.device_class().name.upper()
+        key = (self.sname, cls, (d.name or "").upper())
+        if key in self.names:
+            return self.names[key]
+        letter = next((L for rx, L in _PREFIX if rx.search(cls)), "")
+        return f"{letter}{d.name}" if d.name else f"{letter}{d.expanded_name()}"
+
+    def lay_dev_name(self, d):
+        t = d.trans.disp
+        return f"{d.expanded_name()} at ({t.x:.2f}, {t.y:.2f})"
+
+    def lay_net_str(self, n):
+        if n is None:
+            return "-"
+        if _real_name(n):
+            return n.name
+        o = self.xref.other_net_for(n)
+        return f"{n.expanded_name()}(~{o.expanded_name()})" if o is not None else n.expanded_name()
+
+    # --- net equivalence ---
+    def same_net(self, lnet, snet):
+        """Does layout net lnet stand for schematic net snet?"""
+        if lnet is None or snet is None:
+            return False
+        rn = _real_name(lnet)
+        if rn is not None:
+            return rn.upper() == (snet.name or snet.expanded_name()).upper()
+        o = self.xref.other_net_for(lnet)
+        return o is not None and o.expanded_name() == snet.expanded_name()
+
+    @staticmethod
+    def terms(d):
+        dc = d.device_class()
+        return [(t.name, t.id(), d.net_for_terminal(t.id())) for t in dc.terminal_definitions()]
+
+    @staticmethod
+    def params(d):
+        return {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
+
+    def score(self, ld, sd):
+        """Likeness of an unpaired layout and schematic device of the same class."""
+        lt, st = self.terms(ld), self.terms(sd)
+        exact = sum(self.same_net(a[2], b[2]) for a, b in zip(lt, st))
+        anyw = sum(any(self.same_net(a[2], b[2]) for b in st) for a in lt)
+        lp, sp = self.params(ld), self.params(sd)
+        peq = sum(1 for k in lp if k in sp and _close(lp[k], sp[k]))
+        return exact * 4 + anyw * 2 + peq, anyw
+
+    def compare_terminals(self, ld, sd):
+        """Return (problems, ok): problems are strings naming terminals."""
+        dc = ld.device_class()
+        lt, st = self.terms(ld), self.terms(sd)
+        bad = []
+        for (name, tid, ln), (_, _, sn) in zip(lt, st):
+            if self.same_net(ln, sn):
+                continue
+            bad.append((name, tid, ln, sn))
+        # terminals the device class declares interchangeable (resistor ends, MOS S/D)
+        used, out = set(), []
+        for i, (n1, t1, l1, s1) in enumerate(bad):
+            if n1 in used:
+                continue
+            for n2, t2, l2, s2 in bad[i + 1:]:
+                if n2 in used:
+                    continue
+                if self.same_net(l1, s2) and self.same_net(l2, s1):
+                    used |= {n1, n2}
+                    if {n1.upper(), n2.upper()} not in _EQUIVALENT:
+                        out.append({"kind": "swap", "terminals": [n1, n2],
+                                    "text": f"terminals {n1} and {n2} swapped (layout {n1}={self.lay_net_str(l1)} "
+                                            f"{n2}={self.lay_net_str(l2)}; schematic {n1}={_nname(s1)} "
+                                            f"{n2}={_nname(s2)})"})
+                    break
+        for n, t, l, s in bad:
+            if n not in used:
+                out.append({"kind": "terminal", "terminals": [n],
+                            "text": f"terminal {n} on layout net {self.lay_net_str(l)}, schematic net {_nname(s)}"})
+        return out
+
+
+def _close(a, b, rel=1e-6):
+    if a is None or b is None:
+        return a is b
+    return abs(a - b) <= rel * max(abs(a), abs(b), 1e-30)
+
+
+def _net_terms_str(net):
+    return ", ".join(f"{r.device().expanded_name()}.{r.terminal_def().name}" for r in net.each_terminal())
+
+
+def substrate_floats(circ, lnet):
+    """True if the HBT substrate net reaches nothing but substrate terminals (no tap, no pin, no label)."""
+    if lnet is None:
+        return True
+    if lnet.pin_count() > 0 or lnet.subcircuit_pin_count() > 0 or _real_name(lnet):
+        return False
+    for r in lnet.each_terminal():
+        cls = r.device_class().name.upper()
+        if cls in TAP_CLASSES:
+            return False
+        if r.terminal_def().name.upper() not in BULK_TERMINALS:
+            return False
+    return True
+
+
+def analyse(lvsdb, cell, cdl=None):
+    """Read the kit's lvsdb; return the report data (dict, JSON-ready)."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as e:
+        raise InputError(f"cannot read {lvsdb}: {str(e).splitlines()[0]}")
+    xref = lvs.xref()
+    names = cdl_names(cdl) if cdl else {}
+    data = {"cell": cell, "lvsdb": str(lvsdb), "circuits": [], "hbts": [], "errors": [],
+            "warnings": [], "devices": []}
+    if xref is None or xref.circuit_count() == 0:
+        data["errors"].append({"kind": "no-compare", "device": None,
+                               "text": "the lvsdb has no layout/schematic cross-reference (comparison did not run)"})
+        return data
+    for cp in xref.each_circuit_pair():
+        circ = _Circuit(xref, cp, names)
+        lname = circ.lay.name if circ.lay else None
+        sname = circ.sch.name if circ.sch else None
+        data["circuits"].append({"layout": lname, "schematic": sname, "status": circ.status})
+        if circ.lay is None or circ.sch is None:
+            which = f"layout circuit {lname}" if circ.lay else f"schematic circuit {sname}"
+            data["errors"].append({"kind": "circuit", "device": None,
+                                   "text": f"{which} has no partner on the other side"})
+            continue
+        _analyse_circuit(circ, cp, data)
+    return data
+
+
+def _analyse_circuit(circ, cp, data):
+    xref = circ.xref
+    pairs, lonly, sonly = [], [], []
+    for dp in xref.each_device_pair(cp):
+        a, b = dp.first(), dp.second()
+        st = _status(dp.status())
+        if a is not None and b is not None:
+            pairs.append((a, b, st, "kit"))
+        elif a is not None:
+            lonly.append(a)
+        else:
+            sonly.append(b)
+    # pair what the kit left unpaired: same class, best terminal/parameter likeness first
+    cand = []
+    for a in lonly:
+        for b in sonly:
+            if a.device_class().name.upper() != b.device_class().name.upper():
+                continue
+            sc, anyw = circ.score(a, b)
+            if anyw >= 2 or (anyw >= 1 and len(circ.terms(a)) <= 2):
+                cand.append((sc, a.expanded_name(), b.expanded_name(), a, b))
+    cand.sort(key=lambda c: (-c[0], c[1], c[2]))
+    usedl, useds = set(), set()
+    for sc, an, bn, a, b in cand:
+        if an in usedl or bn in useds:
+            continue
+        usedl.add(an)
+        useds.add(bn)
+        pairs.append((a, b, "unmatched", "pair-audit"))
+    lonly = [a for a in lonly if a.expanded_name() not in usedl]
+    sonly = [b for b in sonly if b.expanded_name() not in useds]
+
+    errors = data["errors"]
+    cname = circ.lay.name
+    for a, b, st, by in pairs:
+        cls = a.device_class().name.upper()
+        is_hbt = cls in HBT_CLASSES
+        sname = circ.sch_dev_name(b)
+        lp, sp = circ.params(a), circ.params(b)
+        problems = []
+        check_params = is_hbt or st not in ("match", "match (warning)")
+        if check_params:
+            for k in (HBT_PARAMS if is_hbt else sorted(set(lp) & set(sp))):
+                if k in lp and k in sp and not _close(lp[k], sp[k]):
+                    problems.append({"kind": f"{k}" if is_hbt else "parameter",
+                                     "text": f"layout {k}={_fmt(lp[k])}, schematic {k}={_fmt(sp[k])}"})
+        problems += circ.compare_terminals(a, b)
+        if st not in ("match", "match (warning)") and not problems:
+            problems.append({"kind": "kit", "text": f"the kit reports this device as '{st}' "
+                             f"(its nets: {', '.join(f'{t}={circ.lay_net_str(n)}' for t, _, n in circ.terms(a))})"})
+        for p in problems:
+            errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
+                           "circuit": cname, "text": f"{sname}: {p['text']}"})
+        row_status = "ok" if not problems else "; ".join(
+            ("Nx mismatch" if p["kind"] == "Nx" else p["kind"] + (" " + "/".join(p.get("terminals", []))
+             if p.get("terminals") else "")) for p in problems)
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a),
+               "schematic": sname, "kit_status": st, "paired_by": by, "status": row_status,
+               "layout_params": {k: lp[k] for k in lp}, "schematic_params": {k: sp[k] for k in sp},
+               "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)},
+               "schematic_nets": {t: _nname(n) for t, _, n in circ.terms(b)}}
+        (data["hbts"] if is_hbt else data["devices"]).append(rec)
+        if is_hbt:
+            rec["_snet"] = a.net_for_terminal(a.device_class().terminal_id("S")) \
+                if a.device_class().has_terminal("S") else None
+    for a in lonly:
+        cls = a.device_class().name.upper()
+        nets = ", ".join(f"{t}={circ.lay_net_str(n)}" for t, _, n in circ.terms(a))
+        lp = circ.params(a)
+        ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in lp.items())
+        errors.append({"kind": "extra-in-layout", "device": a.expanded_name(), "class": a.device_class().name,
+                       "circuit": cname,
+                       "text": f"layout {a.device_class().name} {circ.lay_dev_name(a)} ({nets}; {ptxt}) "
+                               f"has no device in the schematic"})
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a),
+               "schematic": None, "kit_status": "unmatched", "paired_by": None,
+               "status": "not in schematic", "layout_params": lp, "schematic_params": {},
+               "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)}, "schematic_nets": {}}
+        if cls in HBT_CLASSES:
+            rec["_snet"] = a.net_for_terminal(a.device_class().terminal_id("S"))
+        (data["hbts"] if cls in HBT_CLASSES else data["devices"]).append(rec)
+    for b in sonly:
+        cls = b.device_class().name.upper()
+        sname = circ.sch_dev_name(b)
+        nets = ", ".join(f"{t}={_nname(n)}" for t, _, n in circ.terms(b))
+        errors.append({"kind": "missing-in-layout", "device": sname, "class": b.device_class().name,
+                       "circuit": cname,
+                       "text": f"{sname}: in the schematic ({b.device_class().name} {nets}) but not in the layout"})
+        rec = {"circuit": cname, "class": b.device_class().name, "layout": None, "schematic": sname,
+               "kit_status": "unmatched", "paired_by": None, "status": "not in layout",
+               "layout_params": {}, "schematic_params": circ.params(b), "layout_nets": {},
+               "schematic_nets": {t: _nname(n) for t, _, n in circ.terms(b)}}
+        (data["hbts"] if cls in HBT_CLASSES else data["devices"]).append(rec)
+
+    # floating substrate of an HBT (the kit's LVS passes it)
+    for rec in data["hbts"]:
+        if "_snet" not in rec:
+            continue
+        snet = rec.pop("_snet")
+        if rec["circuit"] == cname and substrate_floats(circ, snet):
+            who = rec["schematic"] or rec["layout"]
+            errors.append({"kind": "floating-substrate", "device": who, "class": rec["class"], "circuit": cname,
+                           "text": f"{who}: substrate terminal S on net {_nname(snet)} floats "
+                                   f"(reaches only {_net_terms_str(snet)}; no ptap1, no pin)"})
+            rec["status"] = "substrate floats" if rec["status"] == "ok" else rec["status"] + "; substrate floats"
+
+    # nets and pins the kit could not match, or matched to a net of another name
+    for np in xref.each_net_pair(cp):
+        a, b = np.first(), np.second()
+        st = _status(np.status())
+        if a is not None and b is not None and _real_name(a) and b.name \
+                and _real_name(a).upper() != b.name.upper():
+            data["warnings"].append({"kind": "net-name", "circuit": cname,
+                                     "text": f"layout net {a.name} is matched to schematic net {b.name}"})
+            if not any(e.get("circuit") == cname and e["kind"] in ("swap", "terminal") for e in errors):
+                errors.append({"kind": "net-name", "device": None, "circuit": cname,
+                               "text": f"net {a.name}: the kit matched it to schematic net {b.name}"})
+        elif st not in ("match", "match (warning)"):
+            data["warnings"].append({"kind": "net", "circuit": cname,
+                                     "text": f"net {_nname(a)} (layout) / {_nname(b)} (schematic): {st}"})
+    for pp in xref.each_pin_pair(cp):
+        a, b = pp.first(), pp.second()
+        if a is None or b is None:
+            data["warnings"].append({"kind": "pin", "circuit": cname,
+                                     "text": f"pin {a.expanded_name() if a else '-'} (layout) / "
+                                             f"{b.expanded_name() if b else '-'} (schematic): unpaired"})
+    if circ.status not in ("match", "match (warning)") and not any(e.get("circuit") == cname for e in errors):
+        nets = [w["text"] for w in data["warnings"] if w.get("circuit") == cname]
+        errors.append({"kind": "circuit", "device": None, "circuit": cname,
+                       "text": f"circuit {cname}: kit status '{circ.status}'; no device differs, the nets do: "
+                               + ("; ".join(nets) if nets else "(no net named)")})
+
+
+# ----------------------------------------------------------------------------------
+# the report
+# ----------------------------------------------------------------------------------
+
+def _md_table(rows, cols):
+    out = ["| " + " | ".join(c for c, _ in cols) + " |", "|" + "---|" * len(cols)]
+    for r in rows:
+        out.append("| " + " | ".join(str(f(r)).replace("|", "/") for _, f in cols) + " |")
+    return out
+
+
+def to_markdown(data):
+    L = [f"# LVS: {data['cell']}", ""]
+    kit = data.get("kit", {})
+    L.append(f"- kit LVS (run_lvs.py / sg13g2.lvs): **{kit.get('verdict', '?')}**"
+             + (f" in {kit['seconds']:.1f} s" if "seconds" in kit else ""))
+    L.append(f"- layout: `{data.get('layout', '')}`  schematic: `{data.get('schematic', '')}`")
+    L.append(f"- lvsdb: `{data['lvsdb']}` (open it in KLayout's netlist browser)")
+    L.append(f"- result: **{'clean' if not data['errors'] else str(len(data['errors'])) + ' error(s)'}**")
+    L.append("")
+    L.append("## HBTs (npn13G2, npn13G2l, npn13G2v)")
+    L.append("")
+
+    def p(side, k):
+        return lambda r: _fmt(r[side].get(k)) if r[side] else "-"
+
+    def nets(r):
+        ln, sn = r["layout_nets"], r["schematic_nets"]
+        out = []
+        for t in ("C", "B", "E", "S"):
+            a, b = ln.get(t, "-"), sn.get(t, "-")
+            out.append(f"{t}={a}" if (a.split("(")[0].upper() == b.upper()) else f"{t}={a}/{b}")
+        return " ".join(out)
+    if data["hbts"]:
+        L += _md_table(data["hbts"], [
+            ("layout", lambda r: r["layout"] or "-"), ("schematic", lambda r: r["schematic"] or "-"),
+            ("class", lambda r: r["class"]),
+            ("Nx lay/sch", lambda r: f"{p('layout_params', 'Nx')(r)}/{p('schematic_params', 'Nx')(r)}"),
+            ("we um", lambda r: p("layout_params", "we")(r) if r["layout_params"] else p("schematic_params", "we")(r)),
+            ("le um", lambda r: p("layout_params", "le")(r) if r["layout_params"] else p("schematic_params", "le")(r)),
+            ("m", lambda r: p("layout_params", "m")(r) if r["layout_params"] else p("schematic_params", "m")(r)),
+            ("nets (layout/schematic)", nets), ("status", lambda r: r["status"])])
+    else:
+        L.append("(no HBT in this cell)")
+    L.append("")
+    L.append("## Errors")
+    L.append("")
+    L += [f"- {e['text']}" for e in data["errors"]] or ["(none)"]
+    L.append("")
+    others = [d for d in data["devices"] if d["status"] != "ok"]
+    L.append(f"## Other devices ({len(data['devices'])}, {len(others)} with a mismatch)")
+    L.append("")
+    if data["devices"]:
+        L += _md_table(data["devices"], [
+            ("layout", lambda r: r["layout"] or "-"), ("schematic", lambda r: r["schematic"] or "-"),
+            ("class", lambda r: r["class"]), ("kit", lambda r: r["kit_status"]), ("status", lambda r: r["status"])])
+    L.append("")
+    if data["warnings"]:
+        L.append("## Nets and pins the kit did not match")
+        L.append("")
+        L += [f"- {w['text']}" for w in data["warnings"]]
+        L.append("")
+    return "\n".join(L) + "\n"
+
+
+def new_run_dir(base):
+    base = Path(base)
+    base.mkdir(parents=True, exist_ok=True)
+    stamp = _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%d-%H%M%S")
+    for i in range(1000):
+        d = base / (stamp if i == 0 else f"{stamp}-{i}")
+        try:
+            d.mkdir()
+            break
+        except FileExistsError:
+            continue
+    latest = base / "latest"
+    try:
+        tmp = base / f".latest-{os.getpid()}"
+        if tmp.is_symlink():
+            tmp.unlink()
+        tmp.symlink_to(d.name)
+        os.replace(tmp, latest)
+    except OSError:
+        pass
+    return d
+
+
+def write_report(out_dir, data):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    js = out_dir / f"{data['cell']}_lvs.json"
+    md = out_dir / f"{data['cell']}_lvs.md"
+    js.write_text(json.dumps(data, indent=1, default=str) + "\n")
+    md.write_text(to_markdown(data))
+    return md, js
+
+
+def check(gds, cell, cdl, out_dir, flags=()):
+    """Kit LVS + the extension for one cell; report into out_dir/<cell>/. Returns the data."""
+    cell_dir = Path(out_dir) / cell
+    kit_dir = cell_dir / "kit"
+    secs, db, verdict, tail = kit_lvs(gds, cell, cdl, kit_dir, flags)
+    t0 = time.monotonic()
+    if db is None:
+        data = {"cell": cell, "lvsdb": None, "circuits": [], "hbts": [], "devices": [], "warnings": [],
+                "errors": [{"kind": "kit-failed", "device": None,
+                            "text": "the kit's LVS wrote no lvsdb: " + (" / ".join(tail) or "see kit/ logs")}]}
+    else:
+        data = analyse(db, cell, cdl)
+    if verdict == "mismatch" and not data["errors"]:
+        data["errors"].append({"kind": "kit", "device": None,
+                               "text": "the kit says the netlists don't match, but the lvsdb names no difference"})
+    data.update({"layout": str(gds), "schematic": str(cdl),
+                 "kit": {"verdict": verdict, "seconds": round(secs, 2), "run_dir": str(kit_dir)},
+                 "extension_seconds": round(time.monotonic() - t0, 3)})
+    data["md"], data["json"] = map(str, write_report(cell_dir, data))
+    return data
+
+
+# ----------------------------------------------------------------------------------
+# CLI
+# ----------------------------------------------------------------------------------
+
+def add_arguments(p):
+    p.add_argument("gds", nargs="?", help="layout (default: build cells/<cell> into build/cells)")
+    p.add_argument("--cell", required=True, help="top cell to compare")
+    p.add_argument("--schematic", help="hand CDL (default: cells/<cell>/<cell>.cdl)")
+    p.add_argument("--out", default=str(RUNS_DIR / "lvs"),
+                   help="folder of run folders (a new one per run, plus 'latest')")
+    p.add_argument("--combine-devices", action="store_true", help="pass --combine_devices to the kit")
+
+
+def run(args):
+    cell = args.cell
+    cdl = Path(args.schematic) if args.schematic else CELLS_DIR / cell / f"{cell}.cdl"
+    if not cdl.is_file():
+        raise InputError(f"schematic not found: {cdl}")
+    subs = cdl_subckts(cdl)
+    if cell.upper() not in (s.upper() for s in subs):
+        raise InputError(f"{cdl} has no .SUBCKT {cell} (it has: {', '.join(subs) or 'none'})")
+    if args.gds:
+        gds = Path(args.gds)
+        if not gds.is_file():
+            raise InputError(f"layout not found: {gds}")
+    else:
+        from .cells import build_cell
+        gds = build_cell(cell, BUILD_DIR / "cells")
+    if cell not in top_cells(gds):
+        raise InputError(f"{gds} has no cell {cell}")
+    run_dir = new_run_dir(args.out)
+    flags = ["--combine_devices"] if args.combine_devices else []
+    data = check(gds.resolve(), cell, cdl.resolve(), run_dir, flags)
+    print(f"{cell}: kit LVS {data['kit']['verdict']} ({data['kit']['seconds']:.1f} s); "
+          f"{len(data['hbts'])} HBT(s), {len(data['errors'])} error(s)")
+    for e in data["errors"]:
+        print(f"  {e['text']}")
+    print(f"report: {data['md']}")
+    return 0 if not data["errors"] and data["kit"]["verdict"] == "match" else 1
+
+
+if __name__ == "__main__":
+    from .cli import main
+    sys.exit(main(["lvs", *sys.argv[1:]]))
