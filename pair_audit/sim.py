@@ -34,7 +34,8 @@ spec.yaml fields read here (all but supply optional):
                                     level (0: collector level, 1: one
                                     emitter follower down)
       B: {level: 1, driver: cml_ef_1}   driver cell for this input
-      Z: {level: 1, load: cml_and2_1}   load cell for this output
+      Z: {level: 1, load: cml_and2_1, load_pin: B}   load cell for this
+                                    output and (optional) its input to use
     vbe: 0.88                       VBE used for shifted ideal levels
 """
 import json
@@ -640,7 +641,11 @@ class Bench:
             lcell = cell if lname == cell.name else Cell(lname, cell.dir.parent / lname)
             used[lcell.name] = lcell
             add_bias(lcell)
-            lpin = next((x for x in lcell.inputs if lcell.level(x) == cell.level(o) and x not in lcell.clocks), None)
+            lpin = cell.pin_spec(o).get("load_pin")
+            if lpin is not None and lpin not in lcell.inputs:
+                raise InputError(f"sim.pins.{o}.load_pin: {lcell.name} has no input {lpin}")
+            if lpin is None:
+                lpin = next((x for x in lcell.inputs if lcell.level(x) == cell.level(o) and x not in lcell.clocks), None)
             if lpin is None:
                 raise InputError(f"load {lcell.name} has no input at the level of {cell.name}.{o}: set sim.pins.{o}.load")
             conn = {f"{lpin}_P": f"{o.lower()}_p", f"{lpin}_N": f"{o.lower()}_n"}
@@ -813,8 +818,11 @@ def measure(bench, waves):
     res["vce"] = vce
     res["vce_min"] = min(a for a, _ in vce.values())
     res["vce_max"] = max(b for _, b in vce.values())
+    # limits apply to the cell under test; driver and load HBTs are reported
+    res["vce_dut_min"] = min(a for n, (a, _) in vce.items() if n.startswith("xdut."))
+    res["vce_dut_max"] = max(b for n, (_, b) in vce.items() if n.startswith("xdut."))
     res["vce_violations"] = [f"{n}: VCE {a:.3f}..{b:.3f} V" for n, (a, b) in vce.items()
-                             if a < lo_lim or b > hi_lim]
+                             if n.startswith("xdut.") and (a < lo_lim or b > hi_lim)]
     lo_s, hi_s = cell.swing_limits
     res["swing_violations"] = [f"{k}: swing {s * 1e3:.0f} mV outside {lo_s * 1e3:.0f}..{hi_s * 1e3:.0f} mV"
                                for k, s in swings.items() if not lo_s <= s <= hi_s]
@@ -838,26 +846,39 @@ def new_run_dir(cell_name, base=None):
     return d
 
 
-def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_filter=None,
-             seed=None, bits=None, jobs=None):
-    """Netlist the cell (and its driver/load cells), run every corner; returns a result dict.
-    netlist_filter(text) -> text may damage the DUT's netlist (tests)."""
-    run_dir = Path(run_dir) if run_dir else new_run_dir(cell.name)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    info = {"cell": cell.name, "netlist": kind, "run_dir": str(run_dir), "corners": {}}
-    netlists = {}
+def prepare_netlists(cell, kind="extracted", work=None, gds=None):
+    """ngspice subcircuits of the cell and of its driver/load cells:
+    returns ({name: (text, hbts)}, info about the cell's own netlist)."""
+    work = Path(work) if work else new_run_dir(cell.name)
+    netlists, info = {}, {}
     names = {cell.name}
     for pin in cell.inputs + cell.outputs:
         ps = cell.pin_spec(pin)
         names.update(x for x in (ps.get("driver"), ps.get("load")) if x)
     for n in sorted(names):
         cl = cell if n == cell.name else Cell(n, cell.dir.parent / n)
-        text, hbts, ninfo = cell_netlist(cl, kind, run_dir, gds if n == cell.name else None)
-        if netlist_filter and n == cell.name:
-            text = netlist_filter(text)
+        text, hbts, ninfo = cell_netlist(cl, kind, work, gds if n == cell.name else None)
         netlists[n] = (text, hbts)
         if n == cell.name:
             info.update(ninfo)
+    return netlists, info
+
+
+def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_filter=None,
+             seed=None, bits=None, jobs=None, netlists=None):
+    """Netlist the cell (and its driver/load cells), run every corner; returns a result dict.
+    netlists: from prepare_netlists (else made here). netlist_filter(text, cell) -> text
+    may damage the cell's own netlist (tests)."""
+    run_dir = Path(run_dir) if run_dir else new_run_dir(cell.name)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    info = {"cell": cell.name, "netlist": kind, "run_dir": str(run_dir), "corners": {}}
+    if netlists is None:
+        netlists, ninfo = prepare_netlists(cell, kind, run_dir, gds)
+        info.update(ninfo)
+    netlists = dict(netlists)
+    if netlist_filter:
+        text, hbts = netlists[cell.name]
+        netlists[cell.name] = (netlist_filter(text, cell), hbts)
     benches = [Bench(cell, c, run_dir / c, netlists, seed=seed, bits=bits) for c in corners]
     decks = [b.write(run_dir / c / "model") for b, c in zip(benches, corners)]
     jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
@@ -891,7 +912,7 @@ def summary(info):
         fmt = lambda x: "n/a" if x is None else f"{x:.2f}"
         lines.append(f"  {c} ({r['vcc']} V, {r['temp']} C): delay {fmt(d['mean'])} ps (rise {fmt(d['rise'])}, fall {fmt(d['fall'])}, max {fmt(d['max'])}), "
                      f"swing min {r['swing_min'] * 1e3:.0f} mV, current {r['supply_current_mA']:.3f} mA, "
-                     f"VCE {r['vce_min']:.3f}..{r['vce_max']:.3f} V, sim {r['sim_s']:.1f} s"
+                     f"VCE (cell) {r['vce_dut_min']:.3f}..{r['vce_dut_max']:.3f} V (bench {r['vce_min']:.3f}..{r['vce_max']:.3f}), sim {r['sim_s']:.1f} s"
                      + ("" if r["ok"] else "  FAIL"))
         for m in r["mismatches"] + r["swing_violations"] + r["vce_violations"]:
             lines.append(f"    {m}")
