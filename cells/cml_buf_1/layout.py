@@ -1,0 +1,129 @@
+"""cml_buf_1: single-level CML buffer, drive _1 (0.5 mA tail).
+
+Circuit (cml_buf_1.cdl is the hand schematic):
+  Q1 npn13G2 Nx=1: C = Z_N, B = A_P, E = TAIL
+  Q2 npn13G2 Nx=1: C = Z_P, B = A_N, E = TAIL
+  Q3 npn13G2 Nx=1: C = TAIL, B = VB, E = EDEG     (tail current source)
+  RLP rppd VCC - Z_P, RLN rppd VCC - Z_N          (loads, ~600 ohm)
+  RE  rppd EDEG - VSS                             (degeneration, ~2 kohm)
+
+Floor plan (x from the left, mirror-symmetric about the cell centre):
+  | RE under RLN | Q1 | Q3 | Q2 | RLP |
+The three HBTs sit at 5.8 um pitch so that their 0.5 um substrate rings
+coincide (one shared ring). Each HBT ring is merged with the contacted edge
+p-taps on both VSS edges: that is the substrate tie next to every HBT.
+Routing: TAIL on Metal2 above the collectors; EDEG on Metal2 below the
+bases; Z_N / Z_P on Metal1 from the collectors to the loads' lower heads; the
+loads' upper heads go up a Via1/Via2 stack to a Metal3 spur of the VCC rail.
+Pins: A_P, A_N, VB on the HBT base bars (Metal1, 2.0 um above the VSS rail),
+Z_P, Z_N on Metal1 at y = 4.84..5.14 (clear of every rail band).
+"""
+from pair_audit import draw as d
+
+NAME = "cml_buf_1"
+SITES = 42
+
+# device sizes
+W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
+L_LOAD = 0.885              # 260*0.885/0.5 + 70/0.5 = 600 ohm
+L_RE = 3.58                 # 260*3.58/0.5 + 70/0.5 = 2002 ohm
+HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
+HBT_PITCH = 5.8             # shared substrate rings
+Y0 = 3.49                   # HBT origin: ring Activ 0.36..7.07 (0.21 from the edge p-taps), pSD 0.16..7.27
+
+# npn13G2 (Nx=1) terminal Metal1, relative to its origin
+C_BAR = (-0.925, 1.01, 0.925, 1.25)
+B_BAR = (-0.975, -1.26, 0.975, -1.02)
+E_M2 = (-0.925, -0.785, 0.925, 0.77)
+RING_OUT_X = 3.15           # outer edge of the ring's Activ
+RING_ACT = (-3.13, -2.63, 3.08, 3.58)   # ring Activ: bottom y1,y2, top y1,y2
+PSD_X = 3.35                # HBT pSD half width
+
+
+def head_hi(l):
+    return (l + 0.13, l + 0.43)
+
+
+def build(layout):
+    top = layout.create_cell(NAME)
+    W = d.width_for_sites(SITES)
+    H = d.CELL_H
+    d.frame_all(top, W)
+
+    x3 = round(W / 2, 3)
+    x1 = round(x3 - HBT_PITCH, 3)
+    x2 = round(x3 + HBT_PITCH, 3)
+    xl = 0.2                      # left resistor column: body x xl .. xl+W_R
+    xr = round(W - xl - W_R, 3)   # right resistor column
+    for x in (x1, x2, x3):
+        d.npn13g2(top, x, Y0)
+
+    # --- substrate ties: contacts along the bottom and top of the shared ring,
+    # Metal1 to the VSS rails. (The ring may not merge with the edge p-taps:
+    # npnG2.c wants 0.2 um pSD around any Activ joined to an npn ring.)
+    xa, xb = x1 - RING_OUT_X, x2 + RING_OUT_X
+    for yc, yr in ((Y0 + (RING_ACT[0] + RING_ACT[1]) / 2, 0.0),
+                   (Y0 + (RING_ACT[2] + RING_ACT[3]) / 2, H)):
+        n = int((xb - xa - 0.2 - 0.16) / 0.48) + 1
+        x0 = (xa + xb) / 2 - ((n - 1) * 0.48 + 0.16) / 2
+        for i in range(n):
+            d.rect(top, "Cont", x0 + i * 0.48, yc - 0.08, x0 + i * 0.48 + 0.16, yc + 0.08)
+        d.rect(top, "Metal1", x0 - 0.05, min(yr, yc - 0.13), x0 + (n - 1) * 0.48 + 0.21, max(yr, yc + 0.13))
+    d.rect(top, "pSD", x1 - PSD_X, Y0 + 3.78 - 0.1, x2 + PSD_X, H)
+    d.rect(top, "pSD", x1 - PSD_X, 0, x2 + PSD_X, Y0 - 3.33 + 0.1)
+    # pSD over the resistor columns, merged with the HBTs' pSD
+    d.rect(top, "pSD", 0, 0, x1 - PSD_X + 0.01, H)
+    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, W, H)
+
+    # --- resistors ---
+    a = 0.7                       # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2)
+    b = round(a + L_RE + 0.43 + 0.18 + 0.43, 3)   # load body start
+    d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
+    d.rppd(top, xl, b, W_R, L_LOAD)    # RLN: lower head Z_N, upper head VCC
+    d.rppd(top, xr, b, W_R, L_LOAD)    # RLP: lower head Z_P, upper head VCC
+    # RE lower head down to the VSS rail
+    d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
+
+    # --- VCC: load upper heads -> Via1/Via2 -> Metal3 spur -> rail ---
+    yv = b + sum(head_hi(L_LOAD)) / 2
+    for xc in (xl + W_R / 2, xr + W_R / 2):
+        d.via_stack(top, xc, yv, 1, 3)
+        d.rect(top, "Metal3", xc - 0.19, d.VCC_Y, xc + 0.19, yv + 0.19)
+
+    # --- TAIL (Metal2): Q3 collector, Q1/Q2 emitters ---
+    yt1, yt2 = Y0 + 1.47, Y0 + 1.77          # TAIL bar
+    yc = Y0 + (C_BAR[1] + C_BAR[3]) / 2
+    d.via(top, 1, x3, yc, pad_lo=(0.6, 0.24), pad_hi=(0.5, 0.29))
+    d.rect(top, "Metal2", x3 - 0.25, yc - 0.145, x3 + 0.25, yt2)
+    d.rect(top, "Metal2", x1 - 0.25, yt1, x2 + 0.25, yt2)
+    for x in (x1, x2):
+        d.rect(top, "Metal2", x - 0.25, Y0 + E_M2[3] - 0.1, x + 0.25, yt2)
+
+    # --- EDEG (Metal2): Q3 emitter -> down past the base -> left -> RE upper head ---
+    ye1, ye2 = 0.95, 1.25
+    xe1, xe2 = x3 + E_M2[0], x3 + E_M2[0] + 0.4
+    d.rect(top, "Metal2", xe1, ye1, xe2, Y0 + E_M2[1] + 0.1)
+    d.rect(top, "Metal2", xl, ye1, xe2, ye2)
+    yh = a + sum(head_hi(L_RE)) / 2
+    d.rect(top, "Metal2", xl, ye1, xl + W_R, yh + 0.145)
+    d.via(top, 1, xl + W_R / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
+
+    # --- Z_N / Z_P (Metal1): collector -> load lower head ---
+    yz1, yz2 = b + HEAD_LO[0], b + HEAD_LO[1]      # 4.84 .. 5.14
+    for xc, xh, name in ((x1, xl, "Z_N"), (x2, xr, "Z_P")):
+        sgn = -1 if xc < x3 else 1
+        xv = xc + sgn * 0.925            # outer end of the collector bar
+        xin = xv - sgn * 0.3
+        d.rect(top, "Metal1", min(xv, xin), Y0 + C_BAR[1], max(xv, xin), yz2)
+        lo, hi = sorted((xh + W_R / 2, xin))
+        d.pin(top, "Metal1", name, lo, yz1, hi, yz2)
+
+    # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
+    for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
+        lo = xc + B_BAR[0]
+        if name == "VB":      # keep the left part of Q3's base free for EDEG's Metal2 column
+            lo = xc - 0.2
+        d.pin(top, "Metal1", name, lo, Y0 + B_BAR[1] - 0.3, xc + B_BAR[2], Y0 + B_BAR[3])
+
+    d.cleanup(layout)
+    return top
