@@ -320,6 +320,7 @@ def _analyse_circuit(circ, cp, data):
 
     errors = data["errors"]
     cname = circ.lay.name
+    kit_only = []   # devices the kit flags where pair-audit finds no difference of their own
     for a, b, st, by in pairs:
         cls = a.device_class().name.upper()
         is_hbt = cls in HBT_CLASSES
@@ -336,11 +337,15 @@ def _analyse_circuit(circ, cp, data):
         if st not in ("match", "match (warning)") and not problems:
             problems.append({"kind": "kit", "text": f"the kit reports this device as '{st}' "
                              f"(its nets: {', '.join(f'{t}={circ.lay_net_str(n)}' for t, _, n in circ.terms(a))})"})
+        if len(problems) == 1 and problems[0]["kind"] == "kit":
+            kit_only.append((sname, a, problems[0]))
         for p in problems:
+            if p["kind"] == "kit":
+                continue
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
         row_status = "ok" if not problems else "; ".join(
-            ("Nx mismatch" if p["kind"] == "Nx" else p["kind"] + (" " + "/".join(p.get("terminals", []))
+            ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else p["kind"] + (" " + "/".join(p.get("terminals", []))
              if p.get("terminals") else "")) for p in problems)
         rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a),
                "schematic": sname, "kit_status": st, "paired_by": by, "status": row_status,
@@ -379,6 +384,14 @@ def _analyse_circuit(circ, cp, data):
                "layout_params": {}, "schematic_params": circ.params(b), "layout_nets": {},
                "schematic_nets": {t: _nname(n) for t, _, n in circ.terms(b)}}
         (data["hbts"] if cls in HBT_CLASSES else data["devices"]).append(rec)
+
+    # a device the kit flags only because a neighbour's net went wrong is a consequence, not a cause;
+    # it is an error of its own only when nothing else in the circuit explains the mismatch
+    own = any(e.get("circuit") == cname for e in errors)
+    for sname, a, p in kit_only:
+        item = {"kind": "kit", "device": sname, "class": a.device_class().name, "circuit": cname,
+                "text": f"{sname}: {p['text']}" + (" (follows from the errors above)" if own else "")}
+        (data["warnings"] if own else errors).append(item)
 
     # floating substrate of an HBT (the kit's LVS passes it)
     for rec in data["hbts"]:
