@@ -1,0 +1,414 @@
+"""pair-audit drc: the kit's DRC on many cells at once, one layer-grouped report per cell.
+
+    pair-audit drc [GDS ...] [--cell NAME ...] [--out DIR] [--jobs N]
+
+Without GDS files it audits the project's own cells (cells/<name>/layout.py,
+built into build/cells when the GDS is missing or older than its source).
+
+Each cell gets one run of the kit's run_drc.py with the main deck plus the
+extra rules (sg13g2_maximal.drc), --no_density: that is the maximal set. The
+minimal set (--precheck_drc, the former sg13g2_minimal deck) is a subset of the
+main deck: the precheck run executes the same rule code and only skips the
+rules inside `unless PRECHECK_DRC` blocks. So one run finds both; each rule is
+classified by the rule catalogue that rules_db derives from the kit (which
+rules the precheck run checks, which only the main deck, which only the extra
+deck). --verify-minimal runs the real precheck as well and checks that its
+markers are exactly the ones classified as minimal.
+
+Exit status: 0 every cell clean, 1 violations in some cell, 2 bad input (a
+missing, unreadable or non-GDS file, an unknown --cell, no kit, KLayout older
+than 0.30, a cell the deck crashes on). The other cells still get reports.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD_DIR, CELLS_DIR
+from . import report as rpt
+from . import rules_db
+from .kit import InputError, check_klayout_version, drc_script, pdk_root
+
+DEFAULT_OUT = BUILD_DIR / "reports" / "drc"
+MIN_KLAYOUT = (0, 30)
+GDS_MAGIC = (b"\x00\x06\x00\x02", b"\x1f\x8b", b"%SEMI-OASIS")
+
+
+@dataclass
+class Target:
+    cell: str
+    gds: Path
+    key: str = ""                   # folder name in the run (unique)
+    origin: str = ""                # "project" or the GDS given
+
+
+@dataclass
+class Result:
+    target: Target
+    status: str = "error"
+    minimal: int = 0
+    maximal_only: int = 0
+    error: str = ""
+    time_s: float = 0.0
+    rules: dict = field(default_factory=dict)   # rule -> count
+
+
+def add_arguments(p):
+    p.add_argument("gds", nargs="*", help="GDS files to audit (default: the project's cells)")
+    p.add_argument("--cell", action="append", default=[], metavar="NAME",
+                   help="only these cells (top cells of the GDS files, or project cells); repeatable")
+    p.add_argument("--out", default=str(DEFAULT_OUT),
+                   help="folder that holds the run folders and the `latest` link (default: %(default)s)")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells run in parallel (default: cores)")
+    p.add_argument("--density", action="store_true", help="also run the kit's density deck")
+    p.add_argument("--antenna", action="store_true", help="also run the kit's antenna deck")
+    p.add_argument("--verify-minimal", action="store_true",
+                   help="also run the real --precheck_drc and check it finds exactly the minimal markers")
+    p.add_argument("--markers", type=int, default=5, help="marker locations listed per rule (default: 5)")
+    p.add_argument("--timeout", type=float, default=1800, help="seconds per kit DRC run (default: 1800)")
+
+
+# ---------------------------------------------------------------- environment
+
+def klayout_binary_version():
+    """Version of the `klayout` executable that run_drc.py calls."""
+    exe = shutil.which("klayout")
+    if not exe:
+        raise InputError("klayout not found on PATH (the kit's run_drc.py runs `klayout -b`)")
+    try:
+        out = subprocess.run([exe, "-b", "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise InputError(f"cannot run {exe} -b -v: {e}")
+    m = re.search(r"(\d+)\.(\d+)(?:\.(\d+))?", out or "")
+    if not m:
+        raise InputError(f"cannot read the KLayout version from `{exe} -b -v`: {out.strip()!r}")
+    ver = tuple(int(x or 0) for x in m.groups())
+    if ver[:2] < MIN_KLAYOUT:
+        raise InputError(f"KLayout {'.'.join(map(str, ver))} ({exe}) is older than "
+                         f"{'.'.join(map(str, MIN_KLAYOUT))}")
+    return ver
+
+
+def check_environment():
+    pdk_root()
+    if not drc_script().is_file():
+        raise InputError(f"kit DRC script not found: {drc_script()}")
+    check_klayout_version(MIN_KLAYOUT)
+    klayout_binary_version()
+
+
+# ---------------------------------------------------------------- inputs
+
+def _gds_cells(path):
+    """(top cell names, all cell names) of a layout file; InputError if it is not GDS/OASIS."""
+    p = Path(path)
+    if not p.exists():
+        raise InputError(f"{path}: no such file")
+    if not p.is_file():
+        raise InputError(f"{path}: not a file")
+    try:
+        with open(p, "rb") as f:
+            head = f.read(16)
+    except OSError as e:
+        raise InputError(f"{path}: cannot read ({e.strerror})")
+    if not any(head.startswith(m) for m in GDS_MAGIC):
+        raise InputError(f"{path}: not a GDS or OASIS file")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(p))
+    except Exception as e:  # klayout raises RuntimeError with a long text
+        msg = str(e).splitlines()[0] if str(e) else type(e).__name__
+        raise InputError(f"{path}: unreadable layout ({msg})")
+    tops = [c.name for c in ly.top_cells()]
+    if not tops:
+        raise InputError(f"{path}: layout has no cells")
+    return tops, {c.name for c in ly.each_cell()}
+
+
+def _needs_build(name, gds):
+    if not gds.is_file():
+        return True
+    t = gds.stat().st_mtime
+    return any(f.stat().st_mtime > t for f in (CELLS_DIR / name).rglob("*") if f.is_file())
+
+
+def resolve_targets(gds_files, cell_filter, build_dir=None):
+    """-> (targets, errors). Each error is one line naming the file or cell."""
+    targets, errors = [], []
+    if gds_files:
+        seen_cells = set()
+        for g in gds_files:
+            try:
+                tops, all_cells = _gds_cells(g)
+            except InputError as e:
+                errors.append(str(e))
+                continue
+            if cell_filter:
+                chosen = [c for c in cell_filter if c in all_cells]
+                seen_cells.update(chosen)
+            else:
+                chosen = tops
+            for c in chosen:
+                targets.append(Target(c, Path(g).resolve(), origin=str(g)))
+        for c in cell_filter:
+            if c not in seen_cells:
+                errors.append(f"unknown cell {c!r}: not in {', '.join(map(str, gds_files))}")
+    else:
+        from .cells import build_cell, cell_names
+        names = cell_names()
+        if cell_filter:
+            for c in cell_filter:
+                if c not in names:
+                    known = ", ".join(names) or "none"
+                    errors.append(f"unknown cell {c!r} (project cells: {known})")
+            names = [n for n in names if n in cell_filter]
+        build_dir = Path(build_dir or BUILD_DIR / "cells")
+        for n in names:
+            gds = build_dir / f"{n}.gds"
+            try:
+                if _needs_build(n, gds):
+                    gds = build_cell(n, build_dir)
+            except Exception as e:  # a generator that fails is bad input for that cell
+                errors.append(f"cell {n}: build failed: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
+                continue
+            targets.append(Target(n, gds, origin="project"))
+    used = set()
+    for t in targets:
+        key = rpt.safe_name(t.cell)
+        k, i = key, 2
+        while k in used:
+            k, i = f"{key}-{i}", i + 1
+        used.add(k)
+        t.key = k
+    return targets, errors
+
+
+# ---------------------------------------------------------------- kit run + lyrdb
+
+def _stage_gds(gds, work):
+    """run_drc.py wants a .gds/.gds.gz/.oas name; link other names into the work folder."""
+    name = str(gds).lower()
+    if name.endswith((".gds", ".gds.gz", ".gds2", ".gds2.gz", ".oas")):
+        return gds
+    with open(gds, "rb") as f:
+        head = f.read(16)
+    ext = ".gds.gz" if head.startswith(b"\x1f\x8b") else ".oas" if head.startswith(b"%SEMI") else ".gds"
+    link = work / f"input{ext}"
+    link.symlink_to(Path(gds).resolve())
+    return link
+
+
+def _last_error_line(text):
+    lines = [l.strip() for l in (text or "").splitlines() if l.strip()]
+    for l in reversed(lines):
+        if re.search(r"error|exception|failed|not found|no such", l, re.I) and "Violated rules" not in l:
+            return re.sub(r"^.*\|\s*(ERROR|CRITICAL)\s*\|\s*", "", l)[:300]
+    return lines[-1][:300] if lines else "no output"
+
+
+def run_kit(gds, cell, work, flags, timeout):
+    """One run_drc.py call. -> (lyrdb path or None, error line, log text)."""
+    from .kitrun import run_drc
+    work.mkdir(parents=True, exist_ok=True)
+    staged = _stage_gds(gds, work)
+    try:
+        proc, _ = run_drc(staged, cell, work, flags=["--mp=1", *flags], timeout=timeout)
+    except subprocess.TimeoutExpired:
+        return None, f"kit DRC timed out after {timeout:.0f} s", ""
+    log = (proc.stdout or "") + (proc.stderr or "")
+    (work / "run_drc.out").write_text(log)
+    finished = ("DRC Check Passed" in log) or ("DRC Check Failed" in log)
+    if proc.returncode not in (0, 1) or not finished or "Traceback" in log:
+        return None, f"kit DRC crashed (exit {proc.returncode}): {_last_error_line(log)}", log
+    dbs = sorted(work.glob("*_full.lyrdb")) or sorted(work.glob("*.lyrdb"))
+    if len(dbs) != 1:
+        return None, f"kit DRC left {len(dbs)} result databases in {work}", log
+    return dbs[0], "", log
+
+
+def _value_bbox(v):
+    """(kind, DBox) of an rdb item value, or None for values without geometry."""
+    for kind, test, get in (("polygon", "is_polygon", "polygon"), ("box", "is_box", "box"),
+                            ("edge-pair", "is_edge_pair", "edge_pair"), ("edge", "is_edge", "edge"),
+                            ("path", "is_path", "path"), ("text", "is_text", "text")):
+        if getattr(v, test)():
+            obj = getattr(v, get)
+            obj = obj() if callable(obj) else obj
+            return kind, obj.bbox()
+    return None
+
+
+def _to_top(db, cell_id, top):
+    """DCplxTrans from an rdb cell into the top cell (first instance path), and the cell name."""
+    import klayout.db as kdb
+    trans = kdb.DCplxTrans()
+    cell = db.cell_by_id(cell_id)
+    name = cell.name() if cell else ""
+    seen = 0
+    while cell is not None and cell.name() != top and seen < 64:
+        refs = list(cell.each_reference())
+        if not refs:
+            break
+        trans = refs[0].trans * trans
+        cell = db.cell_by_id(refs[0].parent_cell_id)
+        seen += 1
+    return trans, ("" if name == top else name)
+
+
+def read_lyrdb(path, top, max_markers=5):
+    """{rule: {"count": n, "text": description, "markers": [Marker...]}} by category name."""
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    cats = {}
+
+    def walk(cat, prefix=""):
+        name = prefix + cat.name()
+        cats[cat.rdb_id()] = (name, cat.description)
+        for sub in cat.each_sub_category():
+            walk(sub, name + ".")
+    for c in db.each_category():
+        walk(c)
+    out = {}
+    for item in db.each_item():
+        name, text = cats.get(item.category_id(), (f"category{item.category_id()}", ""))
+        r = out.setdefault(name, {"count": 0, "text": text, "markers": []})
+        r["count"] += 1
+        if len(r["markers"]) >= max_markers:
+            continue
+        trans, in_cell = _to_top(db, item.cell_id(), top)
+        for v in item.each_value():
+            kb = _value_bbox(v)
+            if kb:
+                kind, box = kb
+                b = box.transformed(trans)
+                r["markers"].append(rpt.Marker(round(b.left, 4), round(b.bottom, 4), round(b.right, 4),
+                                               round(b.top, 4), in_cell, kind))
+                break
+    return out
+
+
+# ---------------------------------------------------------------- one cell
+
+def _kit_flags(opts):
+    flags = [] if opts.density else ["--no_density"]
+    if opts.antenna:
+        flags.append("--antenna")
+    return flags
+
+
+def audit_cell(t, run_dir, catalog, opts):
+    """Run the kit DRC on one cell and write its report section. -> Result."""
+    t0 = time.time()
+    cell_dir = Path(run_dir) / t.key
+    cell_dir.mkdir(parents=True, exist_ok=True)
+    res = Result(t)
+    flags = _kit_flags(opts)
+    source = f"IHP SG13G2 run_drc.py (ihp-sg13g2.drc + rule_decks/sg13g2_maximal.drc), {' '.join(flags)}".rstrip(", ")
+    section = rpt.Section("drc", "Kit DRC (minimal and maximal sets)", source=source)
+    try:
+        lyrdb, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit", flags, opts.timeout)
+        if not lyrdb:
+            raise InputError(err)
+        dest = cell_dir / "report.lyrdb"
+        shutil.move(str(lyrdb), dest)
+        section.files["lyrdb"] = dest.name
+        section.files["kit log"] = "kit/run_drc.out"
+        found = read_lyrdb(dest, t.cell, opts.markers)
+        for rule, r in found.items():
+            c = rules_db.describe(catalog, rule, r["text"])
+            section.findings.append(rpt.Finding(
+                rule=rule, layer=c["group"], text=r["text"] or c["text"], set=c["set"], count=r["count"],
+                markers=r["markers"], recommended=c["recommended"], source=c["deck"],
+                extra={"set_text": rules_db.SET_TEXT.get(c["set"], c["set"]), "doc_text": c.get("doc_text", ""),
+                       "doc_value": c.get("doc_value", "")}))
+            res.rules[rule] = r["count"]
+            if c["set"] == rules_db.MINIMAL:
+                res.minimal += r["count"]
+            else:
+                res.maximal_only += r["count"]
+            if c["set"] == rules_db.UNKNOWN:
+                section.notes.append(f"rule {rule} is not in the probed rule sets; counted as maximal-only")
+        if opts.verify_minimal:
+            pre_db, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit-precheck",
+                                     ["--precheck_drc", "--disable_extra_rules", *flags], opts.timeout)
+            if not pre_db:
+                raise InputError(f"precheck run: {err}")
+            pre = {k: v["count"] for k, v in read_lyrdb(pre_db, t.cell, 0).items() if v["count"]}
+            mine = {f.rule: f.count for f in section.findings if f.set == rules_db.MINIMAL and f.count}
+            section.files["precheck lyrdb"] = str(pre_db.relative_to(cell_dir))
+            if pre != mine:
+                raise InputError(f"precheck run disagrees with the minimal classification: "
+                                 f"precheck {pre}, classified {mine}")
+            section.notes.append("verified: a separate --precheck_drc run found exactly the minimal markers")
+        res.status = "violations" if (res.minimal or res.maximal_only) else "clean"
+    except InputError as e:
+        res.error = f"cell {t.cell} ({t.gds}): {e}"
+        section.error = str(e)
+        res.status = "error"
+    res.time_s = time.time() - t0
+    section.time_s = res.time_s
+    section.summary = {"minimal": res.minimal, "maximal_only": res.maximal_only}
+    section.headline = f"minimal: {res.minimal}, maximal-only: {res.maximal_only}"
+    section.notes.insert(0, "minimal = rules of the kit's precheck set (--precheck_drc); maximal-only = "
+                            "main-deck rules outside the precheck set plus the extra rules (sg13g2_maximal.drc)")
+    rpt.add_section(cell_dir, t.cell, t.gds, section, layer_key=rules_db.layer_order(catalog), top=t.cell)
+    return res
+
+
+# ---------------------------------------------------------------- driver
+
+def audit(targets, run_dir, catalog, opts, progress=print):
+    """Audit targets in parallel; -> list of Result in input order."""
+    results = {}
+    n = len(targets)
+    with ThreadPoolExecutor(max(1, min(opts.jobs, n))) as ex:
+        futs = {ex.submit(audit_cell, t, run_dir, catalog, opts): t for t in targets}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            results[r.target.key] = r
+            if r.status == "error":
+                progress(f"drc [{i}/{n}] {r.target.cell}: ERROR after {r.time_s:.1f} s")
+            else:
+                progress(f"drc [{i}/{n}] {r.target.cell}: {r.status} in {r.time_s:.1f} s, "
+                         f"minimal {r.minimal}, maximal-only {r.maximal_only}")
+    return [results[t.key] for t in targets]
+
+
+def run(args):
+    check_environment()
+    if args.jobs < 1:
+        raise InputError("--jobs must be at least 1")
+    targets, errors = resolve_targets(args.gds, args.cell)
+    for e in errors:
+        print(f"pair-audit drc: error: {e}", file=sys.stderr)
+    if not targets:
+        if errors:
+            return 2
+        where = "cells/" if not args.gds else "the given files"
+        print(f"pair-audit drc: no cells to audit in {where}")
+        return 0
+    catalog = rules_db.load_catalog(density=args.density, antenna=args.antenna)
+    out = Path(args.out)
+    run_dir = rpt.new_run(out, "drc")
+    print(f"pair-audit drc: {len(targets)} cell(s), {min(args.jobs, len(targets))} in parallel -> {run_dir}",
+          flush=True)
+    results = audit(targets, run_dir, catalog, args, progress=lambda s: print(s, flush=True))
+    for r in results:
+        if r.error:
+            print(f"pair-audit drc: error: {r.error}", file=sys.stderr)
+            errors.append(r.error)
+    rpt.write_summary(run_dir, errors, title="pair-audit drc summary")
+    rpt.set_latest(out, run_dir)
+    bad = sum(r.status == "violations" for r in results)
+    print(f"pair-audit drc: {len(results)} cell(s): {sum(r.status == 'clean' for r in results)} clean, "
+          f"{bad} with violations, {len(errors)} error(s); summary {run_dir / 'summary.md'}")
+    if errors:
+        return 2
+    return 1 if bad else 0
