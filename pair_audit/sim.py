@@ -370,6 +370,9 @@ def extract(cell, gds, out_dir, timeout=900):
     if proc.returncode != 0 or not nets:
         tail = (proc.stdout + proc.stderr).strip().splitlines()[-3:]
         raise InputError(f"kpex extraction of {cell.name} failed (rc {proc.returncode}): {' | '.join(tail)}")
+    log = proc.stdout + proc.stderr
+    if "Netlists match" not in log:
+        raise InputError(f"kpex's LVS of {cell.name} does not match its CDL (see {out_dir / 'kpex.stdout'}): fix LVS first")
     return nets[0], dt
 
 
@@ -669,12 +672,18 @@ class Bench:
         nodes = sorted({n for _, a, b in hbt_probes for n in (a, b) if n != "0"} | set(sig))
         self.nodes = nodes
         self.hbt_probes = hbt_probes
+        # initial guesses at the DUT's pins (saves ngspice's gmin stepping)
+        ns = []
+        for b, bit in [(i, seq[i][0]) for i in cell.inputs] + [(o, exp[o][0]) for o in cell.outputs]:
+            hi, lo = self.levels(cell, b)
+            ns += [f"v({b.lower()}_p)={hi if bit else lo:.4g}", f"v({b.lower()}_n)={lo if bit else hi:.4g}"]
         deck = [f"* pair-audit bench: {cell.name}, corner {self.cname}, seed {self.seed}, {self.n} bits of {self.T * 1e12:.0f} ps",
                 f".lib cornerHBT.lib {c['hbt']}",
                 f".lib cornerRES.lib {c['res']}",
                 ".include cells.sp",
                 f".temp {c['temp']}",
                 ".options method=gear reltol=1e-4",
+                ".nodeset " + " ".join(ns),
                 f"Vvcc vcc 0 {c['vcc']}",
                 f"Vvcc_dut vcc_dut 0 {c['vcc']}",
                 *[f"Vbias_{p.lower()} bias_{p.lower()} 0 {v}" for p, v in biases.items()],
@@ -690,7 +699,9 @@ class Bench:
 
 
 def run_ngspice(deck, timeout=600):
-    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
+    # one thread each: the caller runs several ngspice at once (nproc/2)
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2",
+               OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
     t0 = time.time()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
                           text=True, env=env, timeout=timeout)
