@@ -33,11 +33,7 @@ from .kit import InputError
 RUNS_DIR = ROOT / "runs"
 HBT_CLASSES = ("NPN13G2", "NPN13G2L", "NPN13G2V")
 HBT_PARAMS = ("Nx", "we", "le", "m")
-# terminals that only touch the substrate (a net with nothing else floats)
-BULK_TERMINALS = {"S", "B_SUB", "SUB"}
 TAP_CLASSES = ("PTAP1",)
-# terminal pairs that the kit treats as interchangeable (MOS source/drain, resistor ends)
-_EQUIVALENT = [{"S", "D"}, {"A", "B"}]
 # SPICE element letter per device class of the kit (the kit's reader strips it)
 _PREFIX = [(re.compile(r"^(npn|pnp)", re.I), "Q"), (re.compile(r"^sg13_.*mos", re.I), "M"),
            (re.compile(r"^(ptap1|ntap1|rsil|rppd|rhigh|lvsres)$", re.I), "R"),
@@ -178,6 +174,10 @@ class _Circuit:
         rn = _real_name(lnet)
         if rn is not None:
             return rn.upper() == (snet.name or snet.expanded_name()).upper()
+        sn = snet.name or snet.expanded_name()
+        named = self.lay.net_by_name(sn) if sn else None
+        if named is not None and named.cluster_id != lnet.cluster_id and _real_name(named):
+            return False          # the schematic net is a labelled layout net, and not this one
         o = self.xref.other_net_for(lnet)
         return o is not None and o.expanded_name() == snet.expanded_name()
 
@@ -203,6 +203,14 @@ class _Circuit:
         """Return (problems, ok): problems are strings naming terminals."""
         dc = ld.device_class()
         lt, st = self.terms(ld), self.terms(sd)
+        # interchangeable ends (resistor, MOS S/D): take the schematic order that fits best
+        for i in range(len(lt)):
+            for j in range(i + 1, len(lt)):
+                if _equivalent(dc, lt[i][0], lt[j][0]):
+                    keep = self.same_net(lt[i][2], st[i][2]) + self.same_net(lt[j][2], st[j][2])
+                    cross = self.same_net(lt[i][2], st[j][2]) + self.same_net(lt[j][2], st[i][2])
+                    if cross > keep:
+                        st[i], st[j] = (st[i][0], st[i][1], st[j][2]), (st[j][0], st[j][1], st[i][2])
         bad = []
         for (name, tid, ln), (_, _, sn) in zip(lt, st):
             if self.same_net(ln, sn):
@@ -218,7 +226,7 @@ class _Circuit:
                     continue
                 if self.same_net(l1, s2) and self.same_net(l2, s1):
                     used |= {n1, n2}
-                    if {n1.upper(), n2.upper()} not in _EQUIVALENT:
+                    if not _equivalent(dc, n1, n2):
                         out.append({"kind": "swap", "terminals": [n1, n2],
                                     "text": f"terminals {n1} and {n2} swapped (layout {n1}={self.lay_net_str(l1)} "
                                             f"{n2}={self.lay_net_str(l2)}; schematic {n1}={_nname(s1)} "
@@ -226,9 +234,32 @@ class _Circuit:
                     break
         for n, t, l, s in bad:
             if n not in used:
-                out.append({"kind": "terminal", "terminals": [n],
+                out.append({"kind": "terminal", "terminals": [n], "_lnet": l if _is_bulk(dc, n) else None,
                             "text": f"terminal {n} on layout net {self.lay_net_str(l)}, schematic net {_nname(s)}"})
         return out
+
+
+def _equivalent(dc, n1, n2):
+    """Terminals the comparison treats as interchangeable: the two ends of a resistor,
+    capacitor or inductor (the kit names them rppd_1/rppd_2, mim_top/mim_btm...), MOS S/D."""
+    import klayout.db as kdb
+    names = [t.name for t in dc.terminal_definitions()]
+    if isinstance(dc, (kdb.DeviceClassResistor, kdb.DeviceClassCapacitor, kdb.DeviceClassInductor)):
+        return {n1, n2} == set(names[:2])
+    if isinstance(dc, (kdb.DeviceClassMOS3Transistor, kdb.DeviceClassMOS4Transistor)):
+        return {n1.upper(), n2.upper()} == {"S", "D"}
+    return False
+
+
+def _is_bulk(dc, name):
+    """A terminal that only touches the substrate: HBT S, MOS B, a resistor's or capacitor's *_sub."""
+    import klayout.db as kdb
+    n = name.upper()
+    if isinstance(dc, (kdb.DeviceClassBJT4Transistor,)):
+        return n == "S"
+    if isinstance(dc, kdb.DeviceClassMOS4Transistor):
+        return n == "B"
+    return n.endswith("SUB")
 
 
 def _close(a, b, rel=1e-6):
@@ -237,8 +268,10 @@ def _close(a, b, rel=1e-6):
     return abs(a - b) <= rel * max(abs(a), abs(b), 1e-30)
 
 
-def _net_terms_str(net):
-    return ", ".join(f"{r.device().expanded_name()}.{r.terminal_def().name}" for r in net.each_terminal())
+def _net_terms_str(net, names=None):
+    names = names or {}
+    return ", ".join(f"{names.get(r.device().expanded_name(), r.device().expanded_name())}.{r.terminal_def().name}"
+                     for r in net.each_terminal())
 
 
 def substrate_floats(circ, lnet):
@@ -251,7 +284,7 @@ def substrate_floats(circ, lnet):
         cls = r.device_class().name.upper()
         if cls in TAP_CLASSES:
             return False
-        if r.terminal_def().name.upper() not in BULK_TERMINALS:
+        if not _is_bulk(r.device_class(), r.terminal_def().name):
             return False
     return True
 
@@ -320,6 +353,7 @@ def _analyse_circuit(circ, cp, data):
 
     errors = data["errors"]
     cname = circ.lay.name
+    lay2sch = {a.expanded_name(): circ.sch_dev_name(b) for a, b, _, _ in pairs}
     kit_only = []   # devices the kit flags where pair-audit finds no difference of their own
     for a, b, st, by in pairs:
         cls = a.device_class().name.upper()
@@ -343,6 +377,7 @@ def _analyse_circuit(circ, cp, data):
             if p["kind"] == "kit":
                 continue
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
+                           "terminals": p.get("terminals"), "_lnet": p.get("_lnet"),
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
         row_status = "ok" if not problems else "; ".join(
             ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else p["kind"] + (" " + "/".join(p.get("terminals", []))
@@ -385,14 +420,6 @@ def _analyse_circuit(circ, cp, data):
                "schematic_nets": {t: _nname(n) for t, _, n in circ.terms(b)}}
         (data["hbts"] if cls in HBT_CLASSES else data["devices"]).append(rec)
 
-    # a device the kit flags only because a neighbour's net went wrong is a consequence, not a cause;
-    # it is an error of its own only when nothing else in the circuit explains the mismatch
-    own = any(e.get("circuit") == cname for e in errors)
-    for sname, a, p in kit_only:
-        item = {"kind": "kit", "device": sname, "class": a.device_class().name, "circuit": cname,
-                "text": f"{sname}: {p['text']}" + (" (follows from the errors above)" if own else "")}
-        (data["warnings"] if own else errors).append(item)
-
     # floating substrate of an HBT (the kit's LVS passes it)
     for rec in data["hbts"]:
         if "_snet" not in rec:
@@ -402,8 +429,30 @@ def _analyse_circuit(circ, cp, data):
             who = rec["schematic"] or rec["layout"]
             errors.append({"kind": "floating-substrate", "device": who, "class": rec["class"], "circuit": cname,
                            "text": f"{who}: substrate terminal S on net {_nname(snet)} floats "
-                                   f"(reaches only {_net_terms_str(snet)}; no ptap1, no pin)"})
-            rec["status"] = "substrate floats" if rec["status"] == "ok" else rec["status"] + "; substrate floats"
+                                   f"(reaches only {_net_terms_str(snet, lay2sch)}; no ptap1, no pin)"
+                                   + (f"; the schematic puts S on {rec['schematic_nets']['S']}"
+                                      if rec["schematic_nets"].get("S") else "")})
+            rec["status"] = "substrate floats"
+            rec["_float_cid"] = snet.cluster_id
+
+    # a substrate terminal on a floating substrate net is one fault, reported once as the floating substrate
+    float_ids = {r["_float_cid"] for r in data["hbts"] if r.get("_float_cid") is not None}
+    for e in list(errors):
+        ln = e.pop("_lnet", None)
+        if e["kind"] == "terminal" and ln is not None and ln.cluster_id in float_ids:
+            errors.remove(e)
+            e["text"] += " (follows from the floating substrate)"
+            data["warnings"].append(e)
+    for r in data["hbts"]:
+        r.pop("_float_cid", None)
+
+    # a device the kit flags only because a neighbour's net went wrong is a consequence, not a cause;
+    # it is an error of its own only when nothing else in the circuit explains the mismatch
+    own = any(e.get("circuit") == cname for e in errors)
+    for sname, a, p in kit_only:
+        item = {"kind": "kit", "device": sname, "class": a.device_class().name, "circuit": cname,
+                "text": f"{sname}: {p['text']}" + (" (follows from the errors above)" if own else "")}
+        (data["warnings"] if own else errors).append(item)
 
     # nets and pins the kit could not match, or matched to a net of another name
     for np in xref.each_net_pair(cp):
@@ -490,7 +539,7 @@ def to_markdown(data):
             ("class", lambda r: r["class"]), ("kit", lambda r: r["kit_status"]), ("status", lambda r: r["status"])])
     L.append("")
     if data["warnings"]:
-        L.append("## Nets and pins the kit did not match")
+        L.append("## Follow-on findings and nets or pins the kit did not match")
         L.append("")
         L += [f"- {w['text']}" for w in data["warnings"]]
         L.append("")

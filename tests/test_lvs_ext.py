@@ -11,11 +11,17 @@ import json
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 from pair_audit import lvs
+
+# The kit's PCell library writes preprocessed modules to <tempdir>/<name>_pre.py and deletes them:
+# parallel workers race on that shared path. Give this process a private temp dir.
+if tempfile.tempdir is None or not tempfile.tempdir.startswith(tempfile.gettempdir() + "/pa-pcell-"):
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pa-pcell-")
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -157,3 +163,77 @@ def test_cli(small_gds, tmp_path):
         p = cli(*bad, "--out", out)
         assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert sorted(out.iterdir()) == before
+
+
+def test_small_missing_in_layout(small_gds, tmp_path):
+    cdl = edited(tmp_path, SMALL_CDL, r"^(R1 .*\n)", r"\1Q3 C2 B2 TAIL sub! npn13G2 we=0.07u le=0.9u Nx=1 m=1\n",
+                 "extra.cdl")
+    data = lvs.check(small_gds[True], "lvs_small", cdl, tmp_path)
+    assert [(e["kind"], e["device"]) for e in data["errors"]] == [("missing-in-layout", "Q3")], data["errors"]
+    assert hbt_row(data, "Q3")["status"] == "not in layout"
+
+
+# ----------------------------------------------------------------------------------
+# acceptance: our cell cml_buf_1 (diff pair Q1/Q2, tail Q3, all npn13G2 Nx=1)
+# ----------------------------------------------------------------------------------
+
+BUF = "cml_buf_1"
+BUF_CDL = ROOT / "cells" / BUF / f"{BUF}.cdl"
+
+
+def buf_check(gds, cdl, tmp_path):
+    return lvs.check(gds, BUF, cdl, tmp_path)
+
+
+def test_buf_clean(cell_gds, tmp_path):
+    data = buf_check(cell_gds(BUF), BUF_CDL, tmp_path)
+    assert data["kit"]["verdict"] == "match" and data["errors"] == [], data["errors"]
+    rows = {r["schematic"]: r for r in data["hbts"]}
+    assert sorted(rows) == ["Q1", "Q2", "Q3"]
+    assert all(r["layout_params"]["Nx"] == r["schematic_params"]["Nx"] == 1 and r["status"] == "ok"
+               for r in rows.values())
+    assert rows["Q3"]["layout_nets"]["B"] == "VB" and rows["Q1"]["layout_nets"]["B"] == "A_P"
+    assert rows["Q1"]["layout_nets"]["S"] == "VSS"
+
+
+def test_buf_nx(cell_gds, tmp_path):
+    data = buf_check(cell_gds(BUF), CASES / "lvs_nx.cdl", tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["device"], e["text"]) for e in data["errors"]] == \
+        [("Nx", "Q2", "Q2: layout Nx=1, schematic Nx=2")], data["errors"]
+    assert {r["schematic"]: r["status"] for r in data["hbts"]} == {"Q1": "ok", "Q2": "Nx mismatch", "Q3": "ok"}
+
+
+def test_buf_swap_be(cell_gds, tmp_path):
+    data = buf_check(cell_gds(BUF), CASES / "lvs_swap_be.cdl", tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["device"], e["terminals"]) for e in data["errors"]] == \
+        [("swap", "Q1", ["B", "E"])], data["errors"]
+    assert "schematic B=TAIL E=A_P" in data["errors"][0]["text"]
+
+
+def test_buf_missing(cell_gds, tmp_path):
+    data = buf_check(cell_gds(BUF), CASES / "lvs_missing.cdl", tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["class"]) for e in data["errors"]] == [("extra-in-layout", "npn13G2")], data["errors"]
+    # the layout HBT without a schematic partner is the A_N half of the pair
+    row = hbt_row(data, None)
+    assert row["layout_nets"]["B"] == "A_N" and row["layout_nets"]["C"] == "Z_P"
+    assert {r["schematic"] for r in data["hbts"]} == {"Q1", "Q3", None}
+
+
+def test_buf_notie(cell_gds, tmp_path):
+    import klayout.db as kdb
+    spec = importlib.util.spec_from_file_location("lvs_notie", CASES / "lvs_notie.py")
+    recipe = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(recipe)
+    ly = kdb.Layout()
+    ly.read(str(cell_gds(BUF)))
+    assert recipe.damage(ly, ly.cell(BUF)) > 0
+    gds = tmp_path / f"{BUF}_notie.gds"
+    ly.write(str(gds))
+    data = buf_check(gds, BUF_CDL, tmp_path)
+    fl = errors_of(data, "floating-substrate")
+    assert sorted(e["device"] for e in fl) == ["Q1", "Q2", "Q3"], data["errors"]
+    assert all(e["kind"] == "floating-substrate" for e in data["errors"])
+    assert all(r["status"] == "substrate floats" for r in data["hbts"])
