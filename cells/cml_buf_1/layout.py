@@ -81,6 +81,11 @@ def build(layout):
     d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
     d.rppd(top, xl, b, W_R, L_LOAD)    # RLN: lower head Z_N, upper head VCC
     d.rppd(top, xr, b, W_R, L_LOAD)    # RLP: lower head Z_P, upper head VCC
+    # EXTBlock of the resistor columns carried out to the cell edge, so that a
+    # (mirrored) neighbour's column merges with ours instead of sitting 0.04 um
+    # away (EXTB.b: space >= 0.31)
+    d.rect(top, "EXTBlock", 0, a - 0.61, xl + W_R + 0.2, b + L_LOAD + 0.61)
+    d.rect(top, "EXTBlock", xr - 0.2, b - 0.61, W, b + L_LOAD + 0.61)
     # RE lower head down to the VSS rail
     d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
 

@@ -1,0 +1,15 @@
+// cml_buf_1: single-level SiGe CML buffer, drive _1 (IHP SG13G2).
+// Logic model: differential in, differential out; Z_P follows A_P.
+// VB (tail bias), VCC and VSS are analog/supply ports, as in the Liberty file.
+module cml_buf_1 (A_P, A_N, Z_P, Z_N, VB, VCC, VSS);
+  input  A_P;
+  input  A_N;
+  output Z_P;
+  output Z_N;
+  input  VB;
+  inout  VCC;
+  inout  VSS;
+
+  assign Z_P = A_P;
+  assign Z_N = A_N;
+endmodule

@@ -1,0 +1,101 @@
+"""Abutment arrays: place cells side by side the way a placer may, to check that
+their edges abut cleanly (kit DRC on the array).
+
+For each input GDS (one cell each: a library cell, a fill cell ...) the array
+holds `copies` instances in a row, alternating plain (R0) and mirrored about the
+vertical axis (MY), and a second row above it mirrored about the x axis (MX /
+R180), so the two rows share the VSS rail at y = cell height. The cells of all
+inputs follow each other along the same two rows, so a later cell also abuts
+the previous one.
+
+Cell widths come from the prBoundary (189/4) shape.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .draw import CELL_H, frame
+from .kit import InputError
+
+
+def _read_top(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"no such GDS: {path}")
+    ly = kdb.Layout()
+    ly.read(str(path))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"{path}: expected one top cell, found {len(tops)}")
+    return ly, tops[0]
+
+
+def cell_width(ly, cell):
+    l, d = frame()["boundary_layer"]
+    li = ly.find_layer(l, d)
+    if li is None:
+        raise InputError(f"cell {cell.name} has no prBoundary ({l}/{d})")
+    box = kdb.Region(cell.begin_shapes_rec(li)).bbox().to_dtype(ly.dbu)
+    if box.empty():
+        raise InputError(f"cell {cell.name} has no prBoundary ({l}/{d})")
+    return box.width(), box.height()
+
+
+def build_array(gds_files, copies=4, name="abut_array"):
+    """Return (layout, top cell) holding the abutment array of the given GDS files."""
+    if copies < 2:
+        raise InputError("an abutment array needs at least 2 copies per cell")
+    out = kdb.Layout()
+    out.dbu = 0.001
+    top = out.create_cell(name)
+    x = 0.0
+    for f in gds_files:
+        src, st = _read_top(f)
+        w, h = cell_width(src, st)
+        if abs(h - CELL_H) > 1e-6:
+            raise InputError(f"{f}: cell height {h} is not {CELL_H}")
+        c = out.create_cell(st.name)
+        c.copy_tree(st)
+        for i in range(copies):
+            mirror_y = i % 2 == 1
+            # lower row: R0 / MY (mirror about the vertical axis)
+            t0 = kdb.DTrans(kdb.DTrans.M90, x + w, 0) if mirror_y else kdb.DTrans(x, 0)
+            # upper row: mirrored about x, VSS rail shared at y = CELL_H
+            t1 = kdb.DTrans(kdb.DTrans.R180, x + w, 2 * CELL_H) if mirror_y \
+                else kdb.DTrans(kdb.DTrans.M0, x, 2 * CELL_H)
+            top.insert(kdb.DCellInstArray(c.cell_index(), t0))
+            top.insert(kdb.DCellInstArray(c.cell_index(), t1))
+            x += w
+    return out, top
+
+
+def write_array(gds_files, out_path, copies=4, name="abut_array"):
+    ly, top = build_array(gds_files, copies, name)
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out_path))
+    return out_path, top.name
+
+
+def add_arguments(p):
+    p.add_argument("gds", nargs="+", help="cell GDS files (one top cell each)")
+    p.add_argument("-o", "--out", required=True, help="output GDS")
+    p.add_argument("--copies", type=int, default=4)
+
+
+def run(args):
+    path, name = write_array(args.gds, args.out, args.copies)
+    print(f"{path} ({name})")
+    return 0
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser()
+    add_arguments(ap)
+    try:
+        sys.exit(run(ap.parse_args()))
+    except InputError as e:
+        print(f"error: {e}", file=sys.stderr)
+        sys.exit(2)

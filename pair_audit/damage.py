@@ -1,0 +1,54 @@
+"""Damaged copies of generated cells, for tests that must see a check fail.
+
+A case is a Python recipe in tests/cases/<case>.py with
+  CELL = "<cell name>"                  the cell it damages
+  KIT_EXPECT = {"drc": ["M1.b"]} or {"lvs": "mismatch"}   what the kit DRC/LVS must report
+  def damage(layout, cell): ...         edits the freshly built cell in place
+The recipe works on the built cell, so it follows the generator when it changes.
+"""
+import importlib.util
+from pathlib import Path
+
+from . import ROOT
+from .cells import load_generator, new_layout
+from .kit import InputError
+
+CASES_DIR = ROOT / "tests" / "cases"
+
+
+def case_names():
+    """Cases in this format (tests/cases also holds other helpers' recipes:
+    only files that declare KIT_EXPECT, CELL and damage() are these)."""
+    out = []
+    for p in sorted(CASES_DIR.glob("*.py")):
+        text = p.read_text()
+        if "\nKIT_EXPECT = " in text and "\nCELL = " in text and "\ndef damage(" in text:
+            out.append(p.stem)
+    return out
+
+
+def load_case(name):
+    path = CASES_DIR / f"{name}.py"
+    if not path.is_file():
+        raise InputError(f"unknown damage case {name!r}: no {path}")
+    spec = importlib.util.spec_from_file_location(f"case_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    for attr in ("CELL", "KIT_EXPECT", "damage"):
+        if not hasattr(mod, attr):
+            raise InputError(f"damage case {path} defines no {attr}")
+    return mod
+
+
+def build_damaged(name, out_dir):
+    """Build the case's cell from source, damage it, write <out_dir>/<cell>.gds
+    (top cell keeps the cell's name so the hand CDL still applies)."""
+    case = load_case(name)
+    ly = new_layout()
+    top = load_generator(case.CELL).build(ly)
+    case.damage(ly, top)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"{case.CELL}.gds"
+    ly.write(str(out))
+    return case, out

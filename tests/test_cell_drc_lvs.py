@@ -1,0 +1,83 @@
+"""Every cell of the library, built from source, through the kit's own DRC and LVS.
+
+Parametrised over pair_audit.cells.cell_names(), so a new cells/<name>/ is
+picked up without editing this file. Damaged copies (tests/cases/*.py with
+CELL / EXPECT / damage) prove the checks can fail.
+"""
+import tempfile
+import time
+from pathlib import Path
+
+import pytest
+
+# The kit's PCell library writes preprocessed modules to a fixed name in the
+# temp dir and deletes them again: pytest-xdist workers loading it at the same
+# time race (FileNotFoundError /tmp/NoFillerStack_code_pre.py). A private temp
+# dir per worker process avoids it (better fixed once in kit.load_pcells).
+if tempfile.tempdir is None or not tempfile.tempdir.startswith(tempfile.gettempdir() + "/pa-pcell-"):
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pa-pcell-")
+
+from pair_audit import CELLS_DIR
+from pair_audit.array import write_array
+from pair_audit.cells import cell_names
+from pair_audit.checks import drc_markers, lvs_result
+from pair_audit.damage import build_damaged, case_names, load_case
+from pair_audit.kitrun import run_drc, run_lvs
+
+CELLS = cell_names()
+
+
+def _drc(gds, top, run_dir):
+    t0 = time.time()
+    proc, lyrdb = run_drc(gds, top, run_dir, flags=("--no_density",))
+    dt = time.time() - t0
+    assert lyrdb is not None, f"kit DRC wrote no lyrdb (exit {proc.returncode}):\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}"
+    print(f"DRC {top}: {dt:.1f} s")
+    return drc_markers(lyrdb)
+
+
+def _lvs(gds, top, cdl, run_dir):
+    t0 = time.time()
+    proc, lvsdb = run_lvs(gds, top, cdl, run_dir)
+    dt = time.time() - t0
+    log = proc.stdout + proc.stderr + "".join(p.read_text(errors="replace") for p in Path(run_dir).glob("*.log"))
+    print(f"LVS {top}: {dt:.1f} s")
+    return lvs_result(lvsdb, log)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_drc_clean(name, cell_gds, tmp_path):
+    markers = _drc(cell_gds(name), name, tmp_path / "drc")
+    assert markers == {}, f"{name}: kit DRC markers {markers}"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_drc_abutment_array(name, cell_gds, tmp_path):
+    gds, top = write_array([cell_gds(name)], tmp_path / f"{name}_array.gds", copies=4)
+    markers = _drc(gds, top, tmp_path / "drc")
+    assert markers == {}, f"{name} abutment array: kit DRC markers {markers}"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_lvs_matches_hand_schematic(name, cell_gds, tmp_path):
+    cdl = CELLS_DIR / name / f"{name}.cdl"
+    assert cdl.is_file(), f"{name}: no hand schematic {cdl}"
+    ok, details = _lvs(cell_gds(name), name, cdl, tmp_path / "lvs")
+    assert ok, f"{name}: LVS does not match:\n" + "\n".join(details)
+
+
+@pytest.mark.parametrize("case", case_names())
+def test_damaged_copy_is_caught(case, tmp_path):
+    c = load_case(case)
+    _, gds = build_damaged(case, tmp_path / "gds")
+    if "drc" in c.KIT_EXPECT:
+        markers = _drc(gds, c.CELL, tmp_path / "drc")
+        for rule in c.KIT_EXPECT["drc"]:
+            assert markers.get(rule, 0) > 0, f"{case}: kit DRC did not flag {rule} (markers {markers})"
+    if "lvs" in c.KIT_EXPECT:
+        cdl = CELLS_DIR / c.CELL / f"{c.CELL}.cdl"
+        ok, details = _lvs(gds, c.CELL, cdl, tmp_path / "lvs")
+        assert c.KIT_EXPECT["lvs"] == "mismatch"
+        assert not ok, f"{case}: LVS matched a damaged layout:\n" + "\n".join(details)
+        # the verdict comes from the cross-reference, not from the exit code
+        assert any("NoMatch" in d or "Mismatch" in d for d in details), details
