@@ -27,10 +27,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import ROOT, BUILD_DIR, CELLS_DIR
+from . import BUILD_DIR, CELLS_DIR
 from .kit import InputError
 
-RUNS_DIR = ROOT / "runs"
 HBT_CLASSES = ("NPN13G2", "NPN13G2L", "NPN13G2V")
 HBT_PARAMS = ("Nx", "we", "le", "m")
 TAP_CLASSES = ("PTAP1",)
@@ -262,6 +261,11 @@ def _is_bulk(dc, name):
     return n.endswith("SUB")
 
 
+def _where(d):
+    t = d.trans.disp
+    return [round(t.x, 3), round(t.y, 3)]
+
+
 def _close(a, b, rel=1e-6):
     if a is None or b is None:
         return a is b
@@ -377,12 +381,12 @@ def _analyse_circuit(circ, cp, data):
             if p["kind"] == "kit":
                 continue
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
-                           "terminals": p.get("terminals"), "_lnet": p.get("_lnet"),
+                           "terminals": p.get("terminals"), "_lnet": p.get("_lnet"), "where": _where(a),
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
         row_status = "ok" if not problems else "; ".join(
             ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else p["kind"] + (" " + "/".join(p.get("terminals", []))
              if p.get("terminals") else "")) for p in problems)
-        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a),
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": _where(a),
                "schematic": sname, "kit_status": st, "paired_by": by, "status": row_status,
                "layout_params": {k: lp[k] for k in lp}, "schematic_params": {k: sp[k] for k in sp},
                "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)},
@@ -397,10 +401,11 @@ def _analyse_circuit(circ, cp, data):
         lp = circ.params(a)
         ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in lp.items())
         errors.append({"kind": "extra-in-layout", "device": a.expanded_name(), "class": a.device_class().name,
+                       "where": _where(a),
                        "circuit": cname,
                        "text": f"layout {a.device_class().name} {circ.lay_dev_name(a)} ({nets}; {ptxt}) "
                                f"has no device in the schematic"})
-        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a),
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": _where(a),
                "schematic": None, "kit_status": "unmatched", "paired_by": None,
                "status": "not in schematic", "layout_params": lp, "schematic_params": {},
                "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)}, "schematic_nets": {}}
@@ -428,6 +433,7 @@ def _analyse_circuit(circ, cp, data):
         if rec["circuit"] == cname and substrate_floats(circ, snet):
             who = rec["schematic"] or rec["layout"]
             errors.append({"kind": "floating-substrate", "device": who, "class": rec["class"], "circuit": cname,
+                           "where": rec.get("where"),
                            "text": f"{who}: substrate terminal S on net {_nname(snet)} floats "
                                    f"(reaches only {_net_terms_str(snet, lay2sch)}; no ptap1, no pin)"
                                    + (f"; the schematic puts S on {rec['schematic_nets']['S']}"
@@ -546,29 +552,6 @@ def to_markdown(data):
     return "\n".join(L) + "\n"
 
 
-def new_run_dir(base):
-    base = Path(base)
-    base.mkdir(parents=True, exist_ok=True)
-    stamp = _dt.datetime.now(_dt.timezone.utc).strftime("%Y%m%d-%H%M%S")
-    for i in range(1000):
-        d = base / (stamp if i == 0 else f"{stamp}-{i}")
-        try:
-            d.mkdir()
-            break
-        except FileExistsError:
-            continue
-    latest = base / "latest"
-    try:
-        tmp = base / f".latest-{os.getpid()}"
-        if tmp.is_symlink():
-            tmp.unlink()
-        tmp.symlink_to(d.name)
-        os.replace(tmp, latest)
-    except OSError:
-        pass
-    return d
-
-
 def write_report(out_dir, data):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -579,10 +562,49 @@ def write_report(out_dir, data):
     return md, js
 
 
-def check(gds, cell, cdl, out_dir, flags=()):
-    """Kit LVS + the extension for one cell; report into out_dir/<cell>/. Returns the data."""
-    cell_dir = Path(out_dir) / cell
-    kit_dir = cell_dir / "kit"
+def section_of(data):
+    """The LVS part of the shared per-cell report (pair_audit.report)."""
+    from . import report as rpt
+    groups = {"Nx": "HBT", "we": "HBT", "le": "HBT", "m": "HBT", "floating-substrate": "substrate"}
+    findings = []
+    for e in data["errors"]:
+        hbt = (e.get("class") or "").upper() in HBT_CLASSES
+        layer = groups.get(e["kind"], "HBT" if hbt else ("devices" if e.get("device") else "nets"))
+        marker = []
+        if e.get("where"):
+            x, y = e["where"]
+            marker = [rpt.Marker(x, y, x, y, kind="device")]
+        findings.append(rpt.Finding(rule=f"LVS.{e['kind']}" + (f".{e['device']}" if e.get("device") else ""),
+                                    layer=layer, text=e["text"], set="lvs", count=1, markers=marker,
+                                    source="kit sg13g2.lvs + pair_audit.lvs"))
+    notes = [f"{r['schematic'] or '-'} / layout {r['layout'] or '-'}: {r['class']} "
+             f"Nx {_fmt(r['layout_params'].get('Nx'))}/{_fmt(r['schematic_params'].get('Nx'))} "
+             f"(layout/schematic), " + " ".join(f"{t}={n}" for t, n in (r['layout_nets'] or r['schematic_nets']).items())
+             + f": {r['status']}" for r in data["hbts"]]
+    kit = data.get("kit", {})
+    status = "error" if data.get("lvsdb") is None else ("violations" if data["errors"] or
+                                                          kit.get("verdict") != "match" else "clean")
+    head = (f"kit LVS {kit.get('verdict', '?')}; {len(data['hbts'])} HBT(s), "
+            f"{len(data['errors'])} error(s)")
+    return rpt.Section(check="lvs", title="LVS (kit sg13g2.lvs + HBT emitter report)",
+                       source="run_lvs.py / sg13g2.lvs, lvsdb read by pair_audit.lvs",
+                       status=status, headline=head,
+                       error=data["errors"][0]["text"] if data.get("lvsdb") is None else "",
+                       summary={"hbts": len(data["hbts"]), "lvs_errors": len(data["errors"]),
+                                "kit_lvs": kit.get("verdict", "?")},
+                       findings=findings,
+                       files={k: v for k, v in (("lvs report", data.get("md_rel")), ("lvs json", data.get("json_rel")),
+                                                ("lvsdb", data.get("lvsdb_rel"))) if v},
+                       notes=notes, time_s=kit.get("seconds", 0) + data.get("extension_seconds", 0))
+
+
+def check(gds, cell, cdl, cell_dir, flags=(), shared_report=True):
+    """Kit LVS + the extension for one cell. Files go to cell_dir/lvs/ (kit run in lvs/kit/);
+    with shared_report the 'lvs' section is added to cell_dir/report.{md,json}. Returns the data."""
+    from . import report as rpt
+    cell_dir = Path(cell_dir)
+    lvs_dir = cell_dir / "lvs"
+    kit_dir = lvs_dir / "kit"
     secs, db, verdict, tail = kit_lvs(gds, cell, cdl, kit_dir, flags)
     t0 = time.monotonic()
     if db is None:
@@ -591,13 +613,19 @@ def check(gds, cell, cdl, out_dir, flags=()):
                             "text": "the kit's LVS wrote no lvsdb: " + (" / ".join(tail) or "see kit/ logs")}]}
     else:
         data = analyse(db, cell, cdl)
+        data["lvsdb_rel"] = os.path.relpath(db, cell_dir)
     if verdict == "mismatch" and not data["errors"]:
         data["errors"].append({"kind": "kit", "device": None,
                                "text": "the kit says the netlists don't match, but the lvsdb names no difference"})
     data.update({"layout": str(gds), "schematic": str(cdl),
                  "kit": {"verdict": verdict, "seconds": round(secs, 2), "run_dir": str(kit_dir)},
                  "extension_seconds": round(time.monotonic() - t0, 3)})
-    data["md"], data["json"] = map(str, write_report(cell_dir, data))
+    md, js = write_report(lvs_dir, data)
+    data["md"], data["json"] = str(md), str(js)
+    data["md_rel"], data["json_rel"] = os.path.relpath(md, cell_dir), os.path.relpath(js, cell_dir)
+    js.write_text(json.dumps(data, indent=1, default=str) + "\n")
+    if shared_report:
+        rpt.add_section(cell_dir, cell, gds, section_of(data), top=cell)
     return data
 
 
@@ -605,16 +633,23 @@ def check(gds, cell, cdl, out_dir, flags=()):
 # CLI
 # ----------------------------------------------------------------------------------
 
+DEFAULT_OUT = BUILD_DIR / "reports" / "lvs"
+
+
 def add_arguments(p):
     p.add_argument("gds", nargs="?", help="layout (default: build cells/<cell> into build/cells)")
     p.add_argument("--cell", required=True, help="top cell to compare")
     p.add_argument("--schematic", help="hand CDL (default: cells/<cell>/<cell>.cdl)")
-    p.add_argument("--out", default=str(RUNS_DIR / "lvs"),
-                   help="folder of run folders (a new one per run, plus 'latest')")
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--out", default=str(DEFAULT_OUT),
+                   help=f"reports go to a new run folder here (default: {DEFAULT_OUT})")
+    g.add_argument("--run", metavar="RUN_DIR",
+                   help="add the lvs section to the cell report of this existing run folder")
     p.add_argument("--combine-devices", action="store_true", help="pass --combine_devices to the kit")
 
 
 def run(args):
+    from . import report as rpt
     cell = args.cell
     cdl = Path(args.schematic) if args.schematic else CELLS_DIR / cell / f"{cell}.cdl"
     if not cdl.is_file():
@@ -622,6 +657,8 @@ def run(args):
     subs = cdl_subckts(cdl)
     if cell.upper() not in (s.upper() for s in subs):
         raise InputError(f"{cdl} has no .SUBCKT {cell} (it has: {', '.join(subs) or 'none'})")
+    if args.run and not Path(args.run).is_dir():
+        raise InputError(f"--run {args.run}: no such run folder")
     if args.gds:
         gds = Path(args.gds)
         if not gds.is_file():
@@ -631,14 +668,23 @@ def run(args):
         gds = build_cell(cell, BUILD_DIR / "cells")
     if cell not in top_cells(gds):
         raise InputError(f"{gds} has no cell {cell}")
-    run_dir = new_run_dir(args.out)
+    if args.run:
+        run_dir, out = Path(args.run), None
+    else:
+        out = Path(args.out)
+        run_dir = rpt.new_run(out, "lvs")
     flags = ["--combine_devices"] if args.combine_devices else []
-    data = check(gds.resolve(), cell, cdl.resolve(), run_dir, flags)
+    data = check(gds.resolve(), cell, cdl.resolve(), run_dir / rpt.safe_name(cell), flags)
+    if out is not None:
+        rpt.write_summary(run_dir, title="pair-audit lvs summary")
+        rpt.set_latest(out, run_dir)
     print(f"{cell}: kit LVS {data['kit']['verdict']} ({data['kit']['seconds']:.1f} s); "
           f"{len(data['hbts'])} HBT(s), {len(data['errors'])} error(s)")
     for e in data["errors"]:
         print(f"  {e['text']}")
     print(f"report: {data['md']}")
+    if data.get("lvsdb") is None:
+        return 2
     return 0 if not data["errors"] and data["kit"]["verdict"] == "match" else 1
 
 

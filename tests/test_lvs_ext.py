@@ -150,10 +150,15 @@ def test_cli(small_gds, tmp_path):
     p = cli(small_gds[True], "--cell", "lvs_small", "--schematic", SMALL_CDL, "--out", out)
     assert p.returncode == 0, p.stdout + p.stderr
     first = (out / "latest").resolve()
-    assert (first / "lvs_small" / "lvs_small_lvs.md").is_file()
+    assert (first / "lvs_small" / "lvs" / "lvs_small_lvs.md").is_file()
+    rep = json.loads((first / "lvs_small" / "report.json").read_text())
+    assert rep["sections"]["lvs"]["status"] == "clean" and rep["sections"]["lvs"]["summary"]["hbts"] == 2
     cdl = edited(tmp_path, SMALL_CDL, r"^(Q2 .*)Nx=2", r"\1Nx=1", "nx.cdl")
     p = cli(small_gds[True], "--cell", "lvs_small", "--schematic", cdl, "--out", out)
     assert p.returncode == 1 and "Q2: layout Nx=2, schematic Nx=1" in p.stdout
+    rep = json.loads((out / "latest" / "lvs_small" / "report.json").read_text())
+    rules = [r["rule"] for g in rep["sections"]["lvs"]["groups"] for r in g["rules"]]
+    assert rules == ["LVS.Nx.Q2"] and rep["status"] == "violations"
     assert (out / "latest").resolve() != first and first.is_dir()
     # bad input: one line, exit 2, no new run folder
     before = sorted(out.iterdir())
