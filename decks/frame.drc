@@ -29,7 +29,18 @@
 #           boundary, outside the rail bands (left/right abutment would short two cells).
 #           A Metal1 shape that carries a signal pin label is FR.pin's, not FR.edge's.
 #
-# The frame (used by every check but FR.h/FR.w): x from the boundary's left to its right
+# The frame (DESIGN.md section 1): cells are two 3.78 um rows tall (7.56 um) on their own
+# site DHSite (0.48 x 7.56). VSS runs on Metal1 along both outer edges, shared with the
+# mirrored neighbour row. There is no Metal1 rail at mid-height: the npn13G2 collector,
+# base and emitter Metal1/Metal2 cross y = 3.78. VCC therefore runs full width on Metal3
+# centred at mid-height (vcc_rail in the rules file), reached by the block's power straps;
+# blocks use DHSite rows so that no Metal1/Metal2 follow-pin is drawn across mid-height.
+#
+# Rules file keys used: cell_height, site_width, grid, boundary_layer, vss_rail{layer,
+# width, centres_y}, vcc_rail{layer, width, centre_y}, rail_band, pin_keepout_from_vss_rail,
+# signal_pin_layers, power_nets, bias_net, edge_layers, no_followpin_layers.
+#
+# The frame used by every check but FR.h/FR.w: x from the boundary's left to its right
 # edge, y from its bottom edge to bottom + cell_height. Every number comes from
 # pair_audit/frame_rules.json (found beside this deck's folder; -rd rules=FILE overrides);
 # none is repeated here. Layer numbers are the kit's (tech/sg13g2.map).
