@@ -136,13 +136,42 @@ def _fmt(v):
 class _Circuit:
     """One circuit pair: devices, nets and the cross-reference between them."""
 
-    def __init__(self, xref, cpair, names):
+    def __init__(self, xref, cpair, names, l2n=None):
+        self.l2n = l2n
+        self.dbu = l2n.internal_layout().dbu if l2n is not None else 0.001
+        self._where = {}
         self.xref = xref
         self.lay = cpair.first()
         self.sch = cpair.second()
         self.status = _status(cpair.status())
         self.names = names
         self.sname = (self.sch.name if self.sch else "").upper()
+
+    def where(self, d):
+        """Device location in um: the emitter centre of an HBT, else the centre of its non-bulk terminals."""
+        import klayout.db as kdb
+        key = d.expanded_name()
+        if key in self._where:
+            return self._where[key]
+        dc = d.device_class()
+        names = [t.name for t in dc.terminal_definitions()]
+        pick = ["E"] if isinstance(dc, (kdb.DeviceClassBJT3Transistor, kdb.DeviceClassBJT4Transistor)) \
+            and "E" in names else [n for n in names if not _is_bulk(dc, n)] or names
+        bb = kdb.Box()
+        try:
+            for n in pick:
+                for reg in self.l2n.shapes_of_terminal(d.terminal_ref(dc.terminal_id(n))).values():
+                    bb += reg.bbox()
+        except (RuntimeError, AttributeError):
+            bb = kdb.Box()
+        if bb.empty():
+            p = d.trans.disp
+            res = [round(p.x, 3), round(p.y, 3)]
+        else:
+            c = bb.center()
+            res = [round(c.x * self.dbu, 3), round(c.y * self.dbu, 3)]
+        self._where[key] = res
+        return res
 
     # --- naming ---
     def sch_dev_name(self, d):
@@ -154,8 +183,8 @@ class _Circuit:
         return f"{letter}{d.name}" if d.name else f"{letter}{d.expanded_name()}"
 
     def lay_dev_name(self, d):
-        t = d.trans.disp
-        return f"{d.expanded_name()} at ({t.x:.2f}, {t.y:.2f})"
+        x, y = self.where(d)
+        return f"{d.expanded_name()} at ({x:.2f}, {y:.2f})"
 
     def lay_net_str(self, n):
         if n is None:
@@ -261,11 +290,6 @@ def _is_bulk(dc, name):
     return n.endswith("SUB")
 
 
-def _where(d):
-    t = d.trans.disp
-    return [round(t.x, 3), round(t.y, 3)]
-
-
 def _close(a, b, rel=1e-6):
     if a is None or b is None:
         return a is b
@@ -310,7 +334,7 @@ def analyse(lvsdb, cell, cdl=None):
                                "text": "the lvsdb has no layout/schematic cross-reference (comparison did not run)"})
         return data
     for cp in xref.each_circuit_pair():
-        circ = _Circuit(xref, cp, names)
+        circ = _Circuit(xref, cp, names, lvs)
         lname = circ.lay.name if circ.lay else None
         sname = circ.sch.name if circ.sch else None
         data["circuits"].append({"layout": lname, "schematic": sname, "status": circ.status})
@@ -365,14 +389,14 @@ def _analyse_circuit(circ, cp, data):
         sname = circ.sch_dev_name(b)
         lp, sp = circ.params(a), circ.params(b)
         problems = []
-        check_params = is_hbt or st not in ("match", "match (warning)")
+        check_params = is_hbt or st != "match"
         if check_params:
             for k in (HBT_PARAMS if is_hbt else sorted(set(lp) & set(sp))):
                 if k in lp and k in sp and not _close(lp[k], sp[k]):
                     problems.append({"kind": f"{k}" if is_hbt else "parameter",
                                      "text": f"layout {k}={_fmt(lp[k])}, schematic {k}={_fmt(sp[k])}"})
         problems += circ.compare_terminals(a, b)
-        if st not in ("match", "match (warning)") and not problems:
+        if st != "match" and not problems:
             problems.append({"kind": "kit", "text": f"the kit reports this device as '{st}' "
                              f"(its nets: {', '.join(f'{t}={circ.lay_net_str(n)}' for t, _, n in circ.terms(a))})"})
         if len(problems) == 1 and problems[0]["kind"] == "kit":
@@ -381,12 +405,12 @@ def _analyse_circuit(circ, cp, data):
             if p["kind"] == "kit":
                 continue
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
-                           "terminals": p.get("terminals"), "_lnet": p.get("_lnet"), "where": _where(a),
+                           "terminals": p.get("terminals"), "_lnet": p.get("_lnet"), "where": circ.where(a),
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
         row_status = "ok" if not problems else "; ".join(
             ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else p["kind"] + (" " + "/".join(p.get("terminals", []))
              if p.get("terminals") else "")) for p in problems)
-        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": _where(a),
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": circ.where(a),
                "schematic": sname, "kit_status": st, "paired_by": by, "status": row_status,
                "layout_params": {k: lp[k] for k in lp}, "schematic_params": {k: sp[k] for k in sp},
                "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)},
@@ -401,11 +425,11 @@ def _analyse_circuit(circ, cp, data):
         lp = circ.params(a)
         ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in lp.items())
         errors.append({"kind": "extra-in-layout", "device": a.expanded_name(), "class": a.device_class().name,
-                       "where": _where(a),
+                       "where": circ.where(a),
                        "circuit": cname,
                        "text": f"layout {a.device_class().name} {circ.lay_dev_name(a)} ({nets}; {ptxt}) "
                                f"has no device in the schematic"})
-        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": _where(a),
+        rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": circ.where(a),
                "schematic": None, "kit_status": "unmatched", "paired_by": None,
                "status": "not in schematic", "layout_params": lp, "schematic_params": {},
                "layout_nets": {t: circ.lay_net_str(n) for t, _, n in circ.terms(a)}, "schematic_nets": {}}
@@ -438,7 +462,8 @@ def _analyse_circuit(circ, cp, data):
                                    f"(reaches only {_net_terms_str(snet, lay2sch)}; no ptap1, no pin)"
                                    + (f"; the schematic puts S on {rec['schematic_nets']['S']}"
                                       if rec["schematic_nets"].get("S") else "")})
-            rec["status"] = "substrate floats"
+            rest = [x for x in rec["status"].split("; ") if x not in ("ok", "terminal S")]
+            rec["status"] = "; ".join(rest + ["substrate floats"])
             rec["_float_cid"] = snet.cluster_id
 
     # a substrate terminal on a floating substrate net is one fault, reported once as the floating substrate

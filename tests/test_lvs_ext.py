@@ -242,3 +242,20 @@ def test_buf_notie(cell_gds, tmp_path):
     assert sorted(e["device"] for e in fl) == ["Q1", "Q2", "Q3"], data["errors"]
     assert all(e["kind"] == "floating-substrate" for e in data["errors"])
     assert all(r["status"] == "substrate floats" for r in data["hbts"])
+
+
+def test_buf_resistor_named(cell_gds, tmp_path):
+    # not an HBT: the kit only says "match with warning" on RLP and "don't match" overall
+    data = buf_check(cell_gds(BUF), CASES / "lvs_rload.cdl", tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["device"], e["text"]) for e in data["errors"]] == \
+        [("parameter", "RLP", "RLP: layout l=0.885, schematic l=1.2")], data["errors"]
+    assert all(r["status"] == "ok" for r in data["hbts"])
+
+
+def test_small_tap_not_in_schematic(small_gds, tmp_path):
+    cdl = edited(tmp_path, SMALL_CDL, r"^R1 .*\n", "", "notap_sch.cdl")
+    data = lvs.check(small_gds[True], "lvs_small", cdl, tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["class"]) for e in data["errors"]] == [("extra-in-layout", "ptap1")], data["errors"]
+    assert "VSS" in data["errors"][0]["text"]

@@ -1,0 +1,14 @@
+* tests/cases/lvs_rload.cdl: copy of cells/cml_buf_1/cml_buf_1.cdl with one edit: RLP drawn l=0.885u, schematic says l=1.2u
+* cml_buf_1: single-level CML buffer, drive _1 (0.5 mA tail), IHP SG13G2.
+* Hand-written from the circuit (not extracted). Pin order as the Verilog model.
+.SUBCKT cml_buf_1 A_P A_N Z_P Z_N VB VCC VSS
+* differential pair: Q1 collector = Z_N, Q2 collector = Z_P (Z_P follows A_P)
+Q1 Z_N A_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q2 Z_P A_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+* tail current source with emitter degeneration
+Q3 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+RE EDEG VSS VSS rppd w=0.5u l=3.58u
+* collector loads
+RLP VCC Z_P VSS rppd w=0.5u l=1.2u
+RLN VCC Z_N VSS rppd w=0.5u l=0.885u
+.ENDS
