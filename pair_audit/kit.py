@@ -58,5 +58,13 @@ def load_pcells():
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
     import pya  # noqa: F401  (the kit's code imports pya)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit preprocesses its PCell modules into fixed names under the temp
+    # folder; give each process its own so parallel builds do not race.
+    import tempfile
+    saved = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix=f"pcells-{os.getpid()}-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
     _pcells_loaded = True
