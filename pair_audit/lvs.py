@@ -499,12 +499,35 @@ def _analyse_circuit(circ, cp, data):
         elif st not in ("match", "match (warning)"):
             data["warnings"].append({"kind": "net", "circuit": cname,
                                      "text": f"net {_nname(a)} (layout) / {_nname(b)} (schematic): {st}"})
+    for sp in xref.each_subcircuit_pair(cp):
+        a, b = sp.first(), sp.second()
+        st = _status(sp.status())
+        if st not in ("match", "match (warning)"):
+            an = f"{a.expanded_name()} ({a.circuit_ref().name})" if a is not None else "-"
+            bn = f"{b.expanded_name()} ({b.circuit_ref().name})" if b is not None else "-"
+            errors.append({"kind": "subcircuit", "device": (b or a).expanded_name(), "circuit": cname,
+                           "text": f"subcircuit instance layout {an} / schematic {bn}: {st}"})
+    pin_faults = []
     for pp in xref.each_pin_pair(cp):
         a, b = pp.first(), pp.second()
         if a is None or b is None:
             data["warnings"].append({"kind": "pin", "circuit": cname,
                                      "text": f"pin {a.expanded_name() if a else '-'} (layout) / "
                                              f"{b.expanded_name() if b else '-'} (schematic): unpaired"})
+            if b is not None:
+                snet = circ.sch.net_for_pin(b.id())
+                lnet = xref.other_net_for(snet) if snet is not None else None
+                where = f" (the matching layout net is {lnet.expanded_name()})" if lnet is not None else ""
+                pin_faults.append({"kind": "pin", "device": None, "circuit": cname, "pin": b.expanded_name(),
+                                   "text": f"pin {b.expanded_name()}: in the schematic, but the layout has no "
+                                           f"pin label for it{where}"})
+            else:
+                pin_faults.append({"kind": "pin", "device": None, "circuit": cname, "pin": a.expanded_name(),
+                                   "text": f"pin {a.expanded_name()}: labelled in the layout, not a pin of the "
+                                           f"schematic"})
+    # unpaired pins are a cause only when no device explains them
+    if not any(e.get("circuit") == cname for e in errors):
+        errors.extend(pin_faults)
     if circ.status not in ("match", "match (warning)") and not any(e.get("circuit") == cname for e in errors):
         nets = [w["text"] for w in data["warnings"] if w.get("circuit") == cname]
         errors.append({"kind": "circuit", "device": None, "circuit": cname,

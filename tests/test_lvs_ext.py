@@ -259,3 +259,21 @@ def test_small_tap_not_in_schematic(small_gds, tmp_path):
     assert data["kit"]["verdict"] == "mismatch"
     assert [(e["kind"], e["class"]) for e in data["errors"]] == [("extra-in-layout", "ptap1")], data["errors"]
     assert "VSS" in data["errors"][0]["text"]
+
+
+def test_small_pin_label_missing(tmp_path):
+    # kit: "Netlists don't match" with every device matched; the report names the pin
+    from pair_audit.cells import new_layout, flatten_pcells
+    ly = new_layout()
+    top = draw_small(ly)
+    flatten_pcells(ly, top)
+    txt = ly.layer(8, 25)
+    gone = [s for s in top.shapes(txt).each() if s.text.string == "B2"]
+    assert len(gone) == 1
+    top.shapes(txt).erase(gone[0])
+    gds = tmp_path / "nolabel.gds"
+    ly.write(str(gds))
+    data = lvs.check(gds, "lvs_small", SMALL_CDL, tmp_path)
+    assert data["kit"]["verdict"] == "mismatch"
+    assert [(e["kind"], e["pin"]) for e in data["errors"]] == [("pin", "B2")], data["errors"]
+    assert all(r["status"] == "ok" for r in data["hbts"])
