@@ -277,3 +277,18 @@ def test_small_pin_label_missing(tmp_path):
     assert data["kit"]["verdict"] == "mismatch"
     assert [(e["kind"], e["pin"]) for e in data["errors"]] == [("pin", "B2")], data["errors"]
     assert all(r["status"] == "ok" for r in data["hbts"])
+
+
+@pytest.mark.parametrize("case,changed", [("lvs_nx.cdl", 1), ("lvs_swap_be.cdl", 1), ("lvs_missing.cdl", 1),
+                                          ("lvs_rload.cdl", 1)])
+def test_buf_cases_track_the_cell(case, changed):
+    """Each damaged schematic is the cell's current CDL with exactly one element line edited or removed
+    (if the cell's CDL changes, re-copy the cases; otherwise the tests above would test stale copies)."""
+    import difflib
+
+    def body(p):
+        return [ln.strip() for ln in Path(p).read_text().splitlines() if ln.strip() and not ln.startswith("*")]
+    a, b = body(BUF_CDL), body(CASES / case)
+    diff = [d for d in difflib.ndiff(a, b) if d[:2] in ("- ", "+ ")]
+    assert len([d for d in diff if d.startswith("- ")]) == changed, diff
+    assert len([d for d in diff if d.startswith("+ ")]) <= changed, diff
