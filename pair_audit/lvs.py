@@ -19,7 +19,6 @@ the kit's net cross-reference, or by label name) and parameters, so that a
 changed Nx or a swapped terminal is reported on the device and not as a cloud
 of unmatched nets.
 """
-import datetime as _dt
 import json
 import os
 import re
