@@ -1,0 +1,139 @@
+"""cml_ef_1: differential emitter follower, drive _1 (0.5 mA per follower).
+
+Circuit (cml_ef_1.cdl is the hand schematic):
+  Q1 npn13G2 Nx=1: C = VCC, B = A_P, E = Z_P     (follower)
+  Q2 npn13G2 Nx=1: C = VCC, B = A_N, E = Z_N     (follower)
+  Q3 npn13G2 Nx=1: C = Z_P, B = VB, E = EP       (current source)
+  Q4 npn13G2 Nx=1: C = Z_N, B = VB, E = EN       (current source)
+  REP rppd EP - VSS, REN rppd EN - VSS           (degeneration, ~2 kohm)
+
+Floor plan (x from the left, mirror-symmetric about the cell centre):
+  | REP | Q3 | Q1 | Q2 | Q4 | REN |
+Same frame and style as cml_buf_1: HBTs at 5.8 um pitch sharing one substrate
+ring, contacted ties along the bottom and top of the shared ring wired to the
+VSS rails, degeneration resistors in the outer columns (lower head on VSS).
+Routing:
+  VCC  follower collector bars -> Via1/Via2 -> Metal3 spur -> VCC rail.
+  Z_P  Metal2 bar above the collectors from Q3's collector (Via1) to Q1's
+       emitter (Metal2); Z_N likewise Q4 -> Q2. The Z pins are on that Metal2.
+  EP/EN Metal2 from the current source's emitter down past its base, out to
+       the resistor's upper head (as EDEG in cml_buf_1).
+  VB   Metal2 bar below the bases from Q3's base to Q4's base (Via1 on each
+       base bar); the VB pin is Q3's base bar (Metal1).
+Pins: A_P, A_N, VB on the HBT base bars (Metal1); Z_P, Z_N on Metal2 at
+y = 5.07..5.37 (clear of every rail band).
+"""
+from pair_audit import draw as d
+
+NAME = "cml_ef_1"
+SITES = 55
+
+W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
+L_RE = 3.58                 # 260*3.58/0.5 + 70/0.5 = 2002 ohm
+HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
+HBT_PITCH = 5.8
+Y0 = 3.49                   # HBT origin (as cml_buf_1)
+
+C_BAR = (-0.925, 1.01, 0.925, 1.25)
+B_BAR = (-0.975, -1.26, 0.975, -1.02)
+E_M2 = (-0.925, -0.785, 0.925, 0.77)
+RING_OUT_X = 3.15
+RING_ACT = (-3.13, -2.63, 3.08, 3.58)
+PSD_X = 3.35
+
+Z_BAR = (1.58, 1.88)        # Z_P/Z_N Metal2 bar, relative to Y0 (5.07..5.37)
+VB_BAR = (0.95, 1.25)       # VB Metal2 bar, absolute y
+EP_BAR = (0.95, 1.25)       # EP/EN Metal2 run, absolute y
+
+
+def head_hi(l):
+    return (l + 0.13, l + 0.43)
+
+
+def build(layout):
+    top = layout.create_cell(NAME)
+    W = d.width_for_sites(SITES)
+    H = d.CELL_H
+    d.frame_all(top, W)
+
+    xc = round(W / 2, 3)
+    x1 = round(xc - HBT_PITCH / 2, 3)        # Q1 (follower, A_P)
+    x2 = round(xc + HBT_PITCH / 2, 3)        # Q2 (follower, A_N)
+    x3 = round(x1 - HBT_PITCH, 3)            # Q3 (source of Z_P)
+    x4 = round(x2 + HBT_PITCH, 3)            # Q4 (source of Z_N)
+    xl = 0.2
+    xr = round(W - xl - W_R, 3)
+    for x in (x3, x1, x2, x4):
+        d.npn13g2(top, x, Y0)
+
+    # --- substrate ties along the shared ring, Metal1 to the VSS rails
+    xa, xb = x3 - RING_OUT_X, x4 + RING_OUT_X
+    for yc, yr in ((Y0 + (RING_ACT[0] + RING_ACT[1]) / 2, 0.0),
+                   (Y0 + (RING_ACT[2] + RING_ACT[3]) / 2, H)):
+        n = int((xb - xa - 0.2 - 0.16) / 0.48) + 1
+        x0 = (xa + xb) / 2 - ((n - 1) * 0.48 + 0.16) / 2
+        for i in range(n):
+            d.rect(top, "Cont", x0 + i * 0.48, yc - 0.08, x0 + i * 0.48 + 0.16, yc + 0.08)
+        d.rect(top, "Metal1", x0 - 0.05, min(yr, yc - 0.13), x0 + (n - 1) * 0.48 + 0.21, max(yr, yc + 0.13))
+    d.rect(top, "pSD", x3 - PSD_X, Y0 + 3.78 - 0.1, x4 + PSD_X, H)
+    d.rect(top, "pSD", x3 - PSD_X, 0, x4 + PSD_X, Y0 - 3.33 + 0.1)
+    d.rect(top, "pSD", 0, 0, x3 - PSD_X + 0.01, H)
+    d.rect(top, "pSD", x4 + PSD_X - 0.01, 0, W, H)
+
+    # --- degeneration resistors, lower head on VSS
+    a = 0.7
+    d.rppd(top, xl, a, W_R, L_RE)      # REP
+    d.rppd(top, xr, a, W_R, L_RE)      # REN
+    for x in (xl, xr):
+        d.rect(top, "Metal1", x + 0.02, d.RAIL_W / 2 - 0.01, x + W_R - 0.02, a + HEAD_LO[1])
+    d.rect(top, "EXTBlock", 0, a - 0.61, xl + W_R + 0.2, a + L_RE + 0.61)
+    d.rect(top, "EXTBlock", xr - 0.2, a - 0.61, W, a + L_RE + 0.61)
+
+    # --- EP / EN: source emitter -> down past its base (outer side) -> resistor upper head
+    yh = a + sum(head_hi(L_RE)) / 2
+    for xs, xres, sgn in ((x3, xl, -1), (x4, xr, 1)):
+        xe_out = xs + sgn * 0.925          # outer edge of the emitter Metal2
+        xe_in = xe_out - sgn * 0.4
+        d.rect(top, "Metal2", min(xe_out, xe_in), EP_BAR[0], max(xe_out, xe_in), Y0 + E_M2[1] + 0.1)
+        d.rect(top, "Metal2", min(xres, xe_in), EP_BAR[0], max(xres + W_R, xe_in), EP_BAR[1])
+        d.rect(top, "Metal2", xres, EP_BAR[0], xres + W_R, yh + 0.145)
+        d.via(top, 1, xres + W_R / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
+
+    # --- VB: Metal2 bar under the bases from Q3 to Q4, Via1 on each base bar
+    yb = Y0 + (B_BAR[1] + B_BAR[3]) / 2
+    for xs in (x3, x4):
+        d.via(top, 1, xs, yb, pad_lo=(0.6, 0.24), pad_hi=(0.4, 0.29))
+        d.rect(top, "Metal2", xs - 0.2, VB_BAR[0], xs + 0.2, yb + 0.145)
+    d.rect(top, "Metal2", x3 - 0.2, VB_BAR[0], x4 + 0.2, VB_BAR[1])
+
+    # --- Z_P / Z_N: source collector (Via1) and follower emitter on a Metal2 bar
+    yc_bar = Y0 + (C_BAR[1] + C_BAR[3]) / 2
+    z1, z2 = Y0 + Z_BAR[0], Y0 + Z_BAR[1]
+    for xs, xf, name in ((x3, x1, "Z_P"), (x4, x2, "Z_N")):
+        d.via(top, 1, xs, yc_bar, pad_lo=(0.6, 0.24), pad_hi=(0.5, 0.29))
+        d.rect(top, "Metal2", xs - 0.25, yc_bar - 0.145, xs + 0.25, z2)
+        d.rect(top, "Metal2", xf - 0.25, Y0 + E_M2[3] - 0.1, xf + 0.25, z2)
+        lo, hi = sorted((xs, xf))
+        d.pin(top, "Metal2", name, lo - 0.25, z1, hi + 0.25, z2)
+
+    # --- VCC: follower collector bars -> Via1 -> Via2 -> Metal3 spur -> rail.
+    # The via sits on the collector bar's inner end (away from the Z riser at the
+    # emitter); its Metal2 pad runs up (0.29 x 0.5) to stay 0.21 from the emitter
+    # Metal2 below.
+    for xf, sgn in ((x1, 1), (x2, -1)):
+        xv = xf + sgn * 0.74
+        d.rect_c(top, "Via1", xv, yc_bar, d.VIA_SIZE, d.VIA_SIZE)
+        d.rect(top, "Metal1", xf + sgn * 0.5, yc_bar - 0.12, xf + sgn * 0.925, yc_bar + 0.12)
+        d.rect(top, "Metal2", xv - 0.145, yc_bar - 0.145, xv + 0.145, yc_bar + 0.355)
+        yv2 = yc_bar + 0.21
+        d.rect_c(top, "Via2", xv, yv2, d.VIA_SIZE, d.VIA_SIZE)
+        d.rect(top, "Metal3", xv - 0.19, d.VCC_Y, xv + 0.19, yv2 + 0.145)
+
+    # --- input and bias pins on the base bars
+    for xs, name in ((x1, "A_P"), (x2, "A_N")):
+        d.pin(top, "Metal1", name, xs + B_BAR[0], Y0 + B_BAR[1] - 0.3, xs + B_BAR[2], Y0 + B_BAR[3])
+    d.pin(top, "Metal1", "VB", x3 + B_BAR[0] + 0.5, Y0 + B_BAR[1] - 0.3, x3 + B_BAR[2], Y0 + B_BAR[3])
+    d.rect(top, "Metal1", x4 + B_BAR[0] + 0.5, Y0 + B_BAR[1] - 0.3, x4 + B_BAR[2], Y0 + B_BAR[3])
+
+    d.cleanup(layout)
+    return top
