@@ -36,11 +36,16 @@ def new_layout():
 
 
 def flatten_pcells(ly, cell):
-    """Turn PCell variants into static cells so the GDS needs no PCell library."""
-    for ci in list(cell.each_child_cell()):
-        c = ly.cell(ci)
-        if c.is_proxy():
-            ly.convert_cell_to_static(ci)
+    """Turn PCell variants into static cells so the GDS needs no PCell library,
+    and drop the proxies so the layout keeps a single top cell."""
+    static = {}
+    for inst in list(cell.each_inst()):
+        ci = inst.cell_index
+        if ly.cell(ci).is_proxy():
+            if ci not in static:
+                static[ci] = ly.convert_cell_to_static(ci)
+            inst.cell_index = static[ci]
+    ly.cleanup()
     return cell
 
 

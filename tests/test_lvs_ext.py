@@ -11,17 +11,12 @@ import json
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
 
 from pair_audit import lvs
 
-# The kit's PCell library writes preprocessed modules to <tempdir>/<name>_pre.py and deletes them:
-# parallel workers race on that shared path. Give this process a private temp dir.
-if tempfile.tempdir is None or not tempfile.tempdir.startswith(tempfile.gettempdir() + "/pa-pcell-"):
-    tempfile.tempdir = tempfile.mkdtemp(prefix="pa-pcell-")
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
