@@ -205,11 +205,14 @@ def _stage_gds(gds, work):
 
 
 def _last_error_line(text):
+    """The line that says why a kit run died (the cause before the Python traceback)."""
     lines = [l.strip() for l in (text or "").splitlines() if l.strip()]
-    for l in reversed(lines):
-        if re.search(r"error|exception|failed|not found|no such", l, re.I) and "Violated rules" not in l:
-            return re.sub(r"^.*\|\s*(ERROR|CRITICAL)\s*\|\s*", "", l)[:300]
-    return lines[-1][:300] if lines else "no output"
+    stop = next((i for i, l in enumerate(lines) if l.startswith("Traceback")), len(lines))
+    pat = re.compile(r"error|exception|fail|not found|no such|abort|killed", re.I)
+    for l in reversed(lines[:stop]):
+        if pat.search(l) and "Violated rules" not in l and "| INFO" not in l:
+            return re.sub(r"^.*\|\s*(ERROR|CRITICAL)\s*\|\s*", "", l)[:200]
+    return (lines[-1][:200] if lines else "no output")
 
 
 def run_kit(gds, cell, work, flags, timeout):
@@ -225,7 +228,8 @@ def run_kit(gds, cell, work, flags, timeout):
     (work / "run_drc.out").write_text(log)
     finished = ("DRC Check Passed" in log) or ("DRC Check Failed" in log)
     if proc.returncode not in (0, 1) or not finished or "Traceback" in log:
-        return None, f"kit DRC crashed (exit {proc.returncode}): {_last_error_line(log)}", log
+        return None, (f"kit DRC crashed (exit {proc.returncode}, no result database): {_last_error_line(log)}"
+                      f" [log: {work / 'run_drc.out'}]"), log
     dbs = sorted(work.glob("*_full.lyrdb")) or sorted(work.glob("*.lyrdb"))
     if len(dbs) != 1:
         return None, f"kit DRC left {len(dbs)} result databases in {work}", log
@@ -297,7 +301,10 @@ def read_lyrdb(path, top, max_markers=5):
 # ---------------------------------------------------------------- one cell
 
 def _kit_flags(opts):
-    flags = [] if opts.density else ["--no_density"]
+    # KLayout threads per kit run: the cores shared by the cells that run at once
+    threads = max(1, (os.cpu_count() or 1) // max(1, getattr(opts, "parallel", opts.jobs)))
+    flags = [f"--density_thr={threads}"]
+    flags += [] if opts.density else ["--no_density"]
     if opts.antenna:
         flags.append("--antenna")
     return flags
@@ -310,7 +317,8 @@ def audit_cell(t, run_dir, catalog, opts):
     cell_dir.mkdir(parents=True, exist_ok=True)
     res = Result(t)
     flags = _kit_flags(opts)
-    source = f"IHP SG13G2 run_drc.py (ihp-sg13g2.drc + rule_decks/sg13g2_maximal.drc), {' '.join(flags)}".rstrip(", ")
+    shown = " ".join(f for f in flags if not f.startswith("--density_thr"))
+    source = f"IHP SG13G2 run_drc.py (ihp-sg13g2.drc + rule_decks/sg13g2_maximal.drc) {shown}".rstrip()
     section = rpt.Section("drc", "Kit DRC (minimal and maximal sets)", source=source)
     try:
         lyrdb, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit", flags, opts.timeout)
@@ -326,7 +334,10 @@ def audit_cell(t, run_dir, catalog, opts):
             section.findings.append(rpt.Finding(
                 rule=rule, layer=c["group"], text=r["text"] or c["text"], set=c["set"], count=r["count"],
                 markers=r["markers"], recommended=c["recommended"], source=c["deck"],
-                extra={"set_text": rules_db.SET_TEXT.get(c["set"], c["set"]), "doc_text": c.get("doc_text", ""),
+                extra={"set_text": rules_db.SET_TEXT.get(c["set"], c["set"]),
+                       "in_minimal": c["set"] == rules_db.MINIMAL,
+                       "in_maximal": c["set"] in (rules_db.MINIMAL, rules_db.MAIN, rules_db.EXTRA),
+                       "doc_text": c.get("doc_text", ""),
                        "doc_value": c.get("doc_value", "")}))
             res.rules[rule] = r["count"]
             if c["set"] == rules_db.MINIMAL:
@@ -368,6 +379,7 @@ def audit(targets, run_dir, catalog, opts, progress=print):
     """Audit targets in parallel; -> list of Result in input order."""
     results = {}
     n = len(targets)
+    opts.parallel = max(1, min(opts.jobs, n))
     with ThreadPoolExecutor(max(1, min(opts.jobs, n))) as ex:
         futs = {ex.submit(audit_cell, t, run_dir, catalog, opts): t for t in targets}
         for i, f in enumerate(as_completed(futs), 1):

@@ -1,0 +1,208 @@
+"""pair-audit drc on layouts the project draws itself (tests/cases/drc_*.py), with the real kit DRC.
+
+Known answers of the cases (see each recipe's docstring):
+  drc_minimal     M1.b x1, in the precheck (minimal) set
+  drc_main_only   M1.e x1, main deck only (maximal-only)
+  drc_extra_only  M1.d x1, extra rules only, sg13g2_maximal.drc (maximal-only)
+  drc_clean       nothing
+  drc_crash       the kit run dies on the cell name
+"""
+import fcntl
+import hashlib
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+GOOD = ["drc_minimal", "drc_main_only", "drc_extra_only", "drc_clean"]
+
+
+def build_case(name, out_dir):
+    import klayout.db as kdb
+    spec = importlib.util.spec_from_file_location(f"case_{name}", CASES / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = mod.build(ly)
+    path = Path(out_dir) / f"{name}.gds"
+    if not path.is_file():  # shared between xdist workers: written once, atomically
+        tmp = path.with_name(f".{name}.{os.getpid()}.gds")
+        ly.write(str(tmp))
+        tmp.replace(path)
+    return path, top.name
+
+
+def pair_audit(*args, env=None):
+    e = dict(os.environ)
+    e.update(env or {})
+    return subprocess.run([sys.executable, "-m", "pair_audit.cli", "drc", *map(str, args)],
+                          capture_output=True, text=True, cwd=ROOT, env=e, timeout=1200)
+
+
+def tree_digest(folder):
+    h = hashlib.sha256()
+    for p in sorted(Path(folder).rglob("*")):
+        if p.is_file():
+            h.update(str(p.relative_to(folder)).encode())
+            h.update(p.read_bytes())
+    return h.hexdigest()
+
+
+def _shared_dir(tmp_path_factory):
+    """A folder that every pytest-xdist worker of this session sees (the kit runs happen once)."""
+    base = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        base = base.parent
+    d = base / "drc_batch_shared"
+    d.mkdir(exist_ok=True)
+    return d
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    d = _shared_dir(tmp_path_factory)
+    with open(d / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return {n: build_case(n, d) for n in GOOD + ["drc_crash"]}
+
+
+@pytest.fixture(scope="session")
+def first_run(cases, tmp_path_factory):
+    """One driver run over the four good cases (with --verify-minimal), shared by all workers."""
+    d = _shared_dir(tmp_path_factory)
+    out = d / "out"
+    done = d / "first_run.json"
+    with open(d / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.is_file():
+            proc = pair_audit(*(cases[n][0] for n in GOOD), "--out", out, "--jobs", "4", "--verify-minimal")
+            done.write_text(json.dumps({"returncode": proc.returncode, "stdout": proc.stdout,
+                                        "stderr": proc.stderr, "run": str((out / "latest").resolve())}))
+        r = json.loads(done.read_text())
+    proc = subprocess.CompletedProcess([], r["returncode"], r["stdout"], r["stderr"])
+    return proc, out, Path(r["run"])
+
+
+def report(run_dir, cell):
+    return json.loads((run_dir / cell / "report.json").read_text())
+
+
+def violated(rep):
+    """{rule: (layer group, set, recommended, count)} of a DRC section."""
+    out = {}
+    for g in rep["sections"]["drc"]["groups"]:
+        for r in g["rules"]:
+            if r["count"]:
+                assert r["layer"] == g["layer"]
+                out[r["rule"]] = (g["layer"], r["set"], r["recommended"], r["count"])
+    return out
+
+
+def test_exit_status_and_progress(first_run):
+    proc, out, run_dir = first_run
+    assert proc.returncode == 1, proc.stderr
+    for n in GOOD:  # one progress line per finished cell with time and counts
+        assert any(l.startswith("drc [") and f" {n}: " in l and " s, minimal " in l
+                   for l in proc.stdout.splitlines()), proc.stdout
+    assert run_dir.parent == out and run_dir.name.startswith("drc-")
+
+
+def test_minimal_case(first_run):
+    rep = report(first_run[2], "drc_minimal")
+    assert violated(rep) == {"M1.b": ("Metal1", "minimal", False, 1)}
+    drc = rep["sections"]["drc"]
+    assert drc["summary"] == {"minimal": 1, "maximal_only": 0}
+    rule = drc["groups"][0]["rules"][0]
+    assert "M1.b" in rule["text"] and "0.18" in rule["text"]       # the deck's own rule text
+    assert rule["source"] == "ihp-sg13g2.drc"
+    m = rule["markers"][0]                                          # gap between y=0.16 and y=0.31, x 0..1
+    assert (m["x1"], m["y1"], m["x2"], m["y2"]) == pytest.approx((0.0, 0.16, 1.0, 0.31), abs=1e-3)
+    assert "verified" in " ".join(drc["notes"])                    # --verify-minimal agreed
+
+
+def test_main_only_case(first_run):
+    rep = report(first_run[2], "drc_main_only")
+    assert violated(rep) == {"M1.e": ("Metal1", "main", False, 1)}
+    assert rep["sections"]["drc"]["summary"] == {"minimal": 0, "maximal_only": 1}
+
+
+def test_extra_only_case(first_run):
+    rep = report(first_run[2], "drc_extra_only")
+    assert violated(rep) == {"M1.d": ("Metal1", "extra", False, 1)}
+    rule = rep["sections"]["drc"]["groups"][0]["rules"][0]
+    assert rule["source"] == "rule_decks/sg13g2_maximal.drc"
+    assert rep["sections"]["drc"]["summary"] == {"minimal": 0, "maximal_only": 1}
+
+
+def test_clean_case(first_run):
+    rep = report(first_run[2], "drc_clean")
+    assert violated(rep) == {}
+    assert rep["status"] == "clean"
+    assert rep["sections"]["drc"]["summary"] == {"minimal": 0, "maximal_only": 0}
+
+
+def test_markdown_lyrdb_and_summary(first_run):
+    import klayout.rdb as rdb
+    run_dir = first_run[2]
+    md = (run_dir / "drc_main_only" / "report.md").read_text()
+    head = md.split("## ")[0]
+    assert "minimal: 0, maximal-only: 1" in head                  # the counts at the top
+    assert "### Metal1" in md and "| M1.e | main | no | 1 |" in md
+    for n in GOOD:
+        db = rdb.ReportDatabase("")
+        db.load(str(run_dir / n / "report.lyrdb"))                 # what `klayout X.gds -m` opens
+        assert db.num_items() == (0 if n == "drc_clean" else 1)
+    summary = (run_dir / "summary.md").read_text()
+    rows = {l.split("|")[1].strip(): l for l in summary.splitlines() if l.startswith("| drc_")}
+    assert set(rows) == set(GOOD)
+    assert "| drc_minimal | violations | 1 | 0 |" in rows["drc_minimal"]
+    assert "| drc_extra_only | violations | 0 | 1 |" in rows["drc_extra_only"]
+    assert "| drc_clean | clean | 0 | 0 |" in rows["drc_clean"]
+
+
+def test_bad_input_keeps_earlier_report(first_run, cases, tmp_path):
+    proc1, out, run1 = first_run
+    before = tree_digest(run1)
+    notgds = tmp_path / "notes.gds"
+    notgds.write_text("this is not a layout\n")
+    missing = tmp_path / "missing.gds"
+    crash_gds, crash_cell = cases["drc_crash"]
+    proc = pair_audit(cases["drc_clean"][0], missing, notgds, crash_gds, "--out", out, "--jobs", "2")
+    assert proc.returncode == 2, proc.stdout + proc.stderr
+    err = [l for l in proc.stderr.splitlines() if l.strip()]
+    assert any(str(missing) in l and "no such file" in l for l in err), err
+    assert any(str(notgds) in l and "not a GDS" in l for l in err), err
+    assert any(crash_cell in l and "crashed" in l for l in err), err
+    assert all(l.startswith("pair-audit drc: error: ") for l in err), err   # one line each
+    run2 = (out / "latest").resolve()
+    assert run2 != run1 and run1.is_dir()
+    assert tree_digest(run1) == before                              # earlier run untouched
+    assert report(run2, "drc_clean")["status"] == "clean"          # other cells still reported
+    crash = next(p for p in run2.glob("*/report.json") if json.loads(p.read_text())["cell"] == crash_cell)
+    assert json.loads(crash.read_text())["sections"]["drc"]["status"] == "error"
+    assert "missing.gds: no such file" in (run2 / "summary.md").read_text()
+
+
+def test_unknown_cell(cases, tmp_path):
+    proc = pair_audit(cases["drc_clean"][0], "--cell", "no_such_cell", "--out", tmp_path / "o")
+    assert proc.returncode == 2
+    assert proc.stderr.strip().splitlines() == [
+        f"pair-audit drc: error: unknown cell 'no_such_cell': not in {cases['drc_clean'][0]}"]
+    assert not (tmp_path / "o" / "latest").exists()
+    proc = pair_audit("--cell", "no_such_cell", "--out", tmp_path / "o")
+    assert proc.returncode == 2 and "unknown cell 'no_such_cell' (project cells:" in proc.stderr
+
+
+def test_kit_not_found(cases, tmp_path):
+    proc = pair_audit(cases["drc_clean"][0], "--out", tmp_path / "o", env={"PDK_ROOT": str(tmp_path / "nokit")})
+    assert proc.returncode == 2
+    assert proc.stderr.strip().splitlines() == [
+        f"pair-audit drc: error: kit not found: {tmp_path / 'nokit' / 'ihp-sg13g2'} "
+        "(set PDK_ROOT to the folder that holds ihp-sg13g2)"]
