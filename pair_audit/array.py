@@ -45,8 +45,8 @@ def cell_width(ly, cell):
 
 def build_array(gds_files, copies=4, name="abut_array"):
     """Return (layout, top cell) holding the abutment array of the given GDS files."""
-    if copies < 2:
-        raise InputError("an abutment array needs at least 2 copies per cell")
+    if copies < 1:
+        raise InputError("an abutment array needs at least 1 copy per cell")
     out = kdb.Layout()
     out.dbu = 0.001
     top = out.create_cell(name)
@@ -77,6 +77,29 @@ def write_array(gds_files, out_path, copies=4, name="abut_array"):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out_path))
     return out_path, top.name
+
+
+def kit_fill_gds(kit_cell, out_path):
+    """A kit fill cell (e.g. sg13g2_fill_1) stacked double height the way it
+    sits in a pair of rows: R0 in the lower row, mirrored about x in the upper
+    row (VSS at 0 and 7.56, the kit's VDD rail at mid height). Written to
+    out_path as top cell <kit_cell>_dh; returns the path."""
+    from .kit import pdk_root
+    src = kdb.Layout()
+    src.read(str(pdk_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    if not src.has_cell(kit_cell):
+        raise InputError(f"kit has no cell {kit_cell}")
+    out = kdb.Layout()
+    out.dbu = src.dbu
+    f = out.create_cell(kit_cell)
+    f.copy_tree(src.cell(kit_cell))
+    top = out.create_cell(kit_cell + "_dh")
+    top.insert(kdb.DCellInstArray(f.cell_index(), kdb.DTrans()))
+    top.insert(kdb.DCellInstArray(f.cell_index(), kdb.DTrans(kdb.DTrans.M0, 0, CELL_H)))
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(out_path))
+    return out_path
 
 
 def add_arguments(p):

@@ -4,21 +4,14 @@ Parametrised over pair_audit.cells.cell_names(), so a new cells/<name>/ is
 picked up without editing this file. Damaged copies (tests/cases/*.py with
 CELL / EXPECT / damage) prove the checks can fail.
 """
-import tempfile
 import time
 from pathlib import Path
 
 import pytest
 
-# The kit's PCell library writes preprocessed modules to a fixed name in the
-# temp dir and deletes them again: pytest-xdist workers loading it at the same
-# time race (FileNotFoundError /tmp/NoFillerStack_code_pre.py). A private temp
-# dir per worker process avoids it (better fixed once in kit.load_pcells).
-if tempfile.tempdir is None or not tempfile.tempdir.startswith(tempfile.gettempdir() + "/pa-pcell-"):
-    tempfile.tempdir = tempfile.mkdtemp(prefix="pa-pcell-")
 
 from pair_audit import CELLS_DIR
-from pair_audit.array import write_array
+from pair_audit.array import kit_fill_gds, write_array
 from pair_audit.cells import cell_names
 from pair_audit.checks import drc_markers, lvs_result
 from pair_audit.damage import build_damaged, case_names, load_case
@@ -56,6 +49,19 @@ def test_kit_drc_abutment_array(name, cell_gds, tmp_path):
     gds, top = write_array([cell_gds(name)], tmp_path / f"{name}_array.gds", copies=4)
     markers = _drc(gds, top, tmp_path / "drc")
     assert markers == {}, f"{name} abutment array: kit DRC markers {markers}"
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
+    """DESIGN.md section 1: the kit's fill cells (stacked double height) abut
+    our cells on both sides: cell | fill_1 | cell | fill_2 | cell, one copy each
+    (so fills touch both the cell's left and right edges), plus the mirrored row."""
+    g = cell_gds(name)
+    f1 = kit_fill_gds("sg13g2_fill_1", tmp_path / "fill_1_dh.gds")
+    f2 = kit_fill_gds("sg13g2_fill_2", tmp_path / "fill_2_dh.gds")
+    gds, top = write_array([g, f1, g, f2, g], tmp_path / f"{name}_fill_array.gds", copies=1)
+    markers = _drc(gds, top, tmp_path / "drc")
+    assert markers == {}, f"{name} next to kit fill cells: kit DRC markers {markers}"
 
 
 @pytest.mark.parametrize("name", CELLS)

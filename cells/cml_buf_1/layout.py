@@ -21,7 +21,7 @@ Z_P, Z_N on Metal1 at y = 4.84..5.14 (clear of every rail band).
 from pair_audit import draw as d
 
 NAME = "cml_buf_1"
-SITES = 42
+SITES = 44
 
 # device sizes
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
@@ -53,7 +53,12 @@ def build(layout):
     x3 = round(W / 2, 3)
     x1 = round(x3 - HBT_PITCH, 3)
     x2 = round(x3 + HBT_PITCH, 3)
-    xl = 0.2                      # left resistor column: body x xl .. xl+W_R
+    # left resistor column: body x xl .. xl+W_R. Its pSD (0.18 around the
+    # poly) stays 0.38 um inside the edge: a kit fill cell next door overhangs
+    # its boundary with pSD by 0.07 um (pSD.b 0.31) and has N+ Activ 0.16 um
+    # from it (pSD.d 0.18, Sal.d 0.2). Its SalBlock (xl-0.2 .. xl+0.7) stays
+    # 0.2 um from the HBT ring (Sal.d; npnG2.d2: 0.9 um from TRANS).
+    xl = 0.63
     xr = round(W - xl - W_R, 3)   # right resistor column
     for x in (x1, x2, x3):
         d.npn13g2(top, x, Y0)
@@ -72,8 +77,8 @@ def build(layout):
     d.rect(top, "pSD", x1 - PSD_X, Y0 + 3.78 - 0.1, x2 + PSD_X, H)
     d.rect(top, "pSD", x1 - PSD_X, 0, x2 + PSD_X, Y0 - 3.33 + 0.1)
     # pSD over the resistor columns, merged with the HBTs' pSD
-    d.rect(top, "pSD", 0, 0, x1 - PSD_X + 0.01, H)
-    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, W, H)
+    d.rect(top, "pSD", xl - 0.18, 0, x1 - PSD_X + 0.01, H)
+    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, xr + W_R + 0.18, H)
 
     # --- resistors ---
     a = 0.7                       # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2)
@@ -81,11 +86,6 @@ def build(layout):
     d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
     d.rppd(top, xl, b, W_R, L_LOAD)    # RLN: lower head Z_N, upper head VCC
     d.rppd(top, xr, b, W_R, L_LOAD)    # RLP: lower head Z_P, upper head VCC
-    # EXTBlock of the resistor columns carried out to the cell edge, so that a
-    # (mirrored) neighbour's column merges with ours instead of sitting 0.04 um
-    # away (EXTB.b: space >= 0.31)
-    d.rect(top, "EXTBlock", 0, a - 0.61, xl + W_R + 0.2, b + L_LOAD + 0.61)
-    d.rect(top, "EXTBlock", xr - 0.2, b - 0.61, W, b + L_LOAD + 0.61)
     # RE lower head down to the VSS rail
     d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
 
