@@ -1,0 +1,1136 @@
+"""Characterise the CML cells with ngspice and write Liberty files (NLDM).
+
+`pair-audit liberty` writes build/liberty/pair_audit_<corner>.lib for the typ
+(3.3 V, 25 C) and slow (3.0 V, 125 C) corners; `--update` also copies them to
+lib/liberty/ (the committed copies are rewritten only then).
+
+What is simulated (all on the kpex 2.5D CC extracted netlist, reusing
+pair_audit.sim for extraction, netlist conversion, models and corners):
+- combinational arcs: every input pair to every output pair whose output the
+  Verilog model makes depend on it; for each setting of the other inputs that
+  sensitises the arc (from the model) one transient. A bench holds 25 copies
+  of the cell, one per (input slew, output load), each driven by its own
+  ideal differential ramp (20-80 % of the differential swing = the slew) with
+  the load capacitance on both output pins. Input rises, then falls: both
+  output edges come from the same run. timing_sense from the model; a
+  non-unate arc (XOR) takes the worse of its sensitising settings.
+- latches (cells with sim.clocks): D->Q while transparent (as above, clock
+  held at its enable level), CK->Q (rising_edge of the enable), and setup and
+  hold of D against the closing (falling) CK edge: one bench per (CK slew, D
+  slew) with copies of the latch at D-to-CK offsets. Setup: latest D edge
+  whose D->Q delay is at most 10 % above the transparent D->Q delay and whose
+  value is captured; hold: earliest D edge after the CK edge whose glitch on Q
+  stays below 20 % of the differential swing. Both interpolated between
+  offsets.
+- input capacitance: AC (1 GHz) at the operating point, each pin driven
+  alone, averaged over the pin's two logic states; VB included.
+- power: the static supply current x VCC (CML draws its tail and follower
+  currents all the time) as cell_leakage_power; no internal_power tables.
+Fill cells (no spec.yaml, only VCC/VSS): area, pg_pins, zero leakage.
+
+Differential pins: each pair is two Liberty pins; the _N pin carries
+`complementary_pin` naming the _P pin (and vice versa) and the same arcs with
+the opposite sense, so STA times both wires of a pair. Delays are measured on
+the differential signal (its zero crossing = 50 %, transitions 20-80 % of the
+differential swing); the _N pin's rise is the _P pin's fall.
+Units: time 1ps, capacitance 1fF, voltage 1V, current 1mA, leakage power 1mW.
+"""
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import BUILD_DIR, CELLS_DIR, ROOT
+from .kit import InputError, pdk_root
+from . import sim as S
+
+SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]      # ps, 20-80 % differential
+LOADS = [1.0, 2.0, 5.0, 10.0, 20.0]        # fF on each output pin
+CSLEWS = [5.0, 20.0, 80.0]                 # ps, constraint tables (CK x D)
+OFFSETS = [x * 2.5 for x in range(-16, 13)]  # ps, D edge minus CK edge
+NOMINAL = (20.0, 5.0)                      # (slew ps, load fF) for reports/checks
+CORNER_NAMES = ("typ", "slow")
+LIB_DIR = ROOT / "lib/liberty"
+OUT_DIR = BUILD_DIR / "liberty"
+SETUP_PUSHOUT = 0.10
+HOLD_GLITCH = 0.20
+
+
+def lib_name(corner):
+    return f"pair_audit_{corner}"
+
+
+# --------------------------------------------------------------------------- cells
+
+def library_cells():
+    """(characterised cells, fill cells) in cells/: a cell is characterised if it
+    has spec.yaml, a CDL and a Verilog model; a fill cell has only VCC/VSS."""
+    chars, fills = [], []
+    for d in sorted(CELLS_DIR.iterdir()):
+        if not d.is_dir() or not (d / f"{d.name}.v").is_file():
+            continue
+        if (d / "spec.yaml").is_file():
+            chars.append(d.name)
+        elif d.name.startswith("cml_fill"):
+            fills.append(d.name)
+    return chars, fills
+
+
+def cell_area(name, work):
+    """Area (um2) from the built GDS's boundary (prBoundary 189/4), else its bbox."""
+    from .cells import build_cell
+    import klayout.db as kdb
+    gds = build_cell(name, Path(work) / "gds")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    li = ly.find_layer(189, 4)
+    box = top.dbbox_per_layer(li) if li is not None else top.dbbox()
+    if box.empty():
+        box = top.dbbox()
+    return round(box.width() * box.height(), 4), gds
+
+
+def has_layout(name):
+    return (CELLS_DIR / name / "layout.py").is_file()
+
+
+# --------------------------------------------------------------------------- model
+
+def truth(cell, work):
+    """Combinational truth table from the Verilog model: {input bits tuple: {out: bit}}."""
+    ins = [i for i in cell.inputs if i not in cell.clocks]
+    combos = [tuple((k >> j) & 1 for j in range(len(ins))) for k in range(2 ** len(ins))]
+    hold = {c: 1 for c in cell.clocks}
+    ev, samples = [], []
+    for n, combo in enumerate(combos):
+        for c, b in hold.items():
+            ev.append((n * 100, c, b))
+        for i, b in zip(ins, combo):
+            ev.append((n * 100, i, b))
+        samples.append(n * 100 + 50)
+    got = S.run_model(cell, ev, samples, cell.outputs, work)
+    return ins, {combo: {o: got[o][n] for o in cell.outputs} for n, combo in enumerate(combos)}
+
+
+def comb_arcs(cell, work):
+    """[(input, output, sense, [conditions {other input: bit}])] from the model
+    (clock inputs held at 1, i.e. a latch transparent)."""
+    ins, tt = truth(cell, work)
+    arcs = []
+    for k, i in enumerate(ins):
+        for o in cell.outputs:
+            pos, neg = [], []
+            for combo, outs in tt.items():
+                if combo[k] != 0:
+                    continue
+                hi = combo[:k] + (1,) + combo[k + 1:]
+                a, b = outs[o], tt[hi][o]
+                cond = {x: combo[j] for j, x in enumerate(ins) if j != k}
+                cond.update({c: 1 for c in cell.clocks})
+                if a == 0 and b == 1:
+                    pos.append(cond)
+                elif a == 1 and b == 0:
+                    neg.append(cond)
+            if pos and neg:
+                arcs.append((i, o, "non_unate", pos + neg))
+            elif pos:
+                arcs.append((i, o, "positive_unate", pos))
+            elif neg:
+                arcs.append((i, o, "negative_unate", neg))
+    return arcs
+
+
+# --------------------------------------------------------------------------- benches
+
+def _levels(cell, base, vcc):
+    hi = vcc - cell.level(base) * S._si(cell.sim.get("vbe", 0.88))
+    return hi, hi - cell.swing
+
+
+def _ramp_pts(t0, tf, a, b):
+    return [(t0, a), (t0 + tf, b)]
+
+
+class Deck:
+    """One ngspice deck: copies of a cell with sources, loads and probes."""
+
+    def __init__(self, cell, corner, netlist_text, title):
+        self.cell = cell
+        self.cname = corner
+        self.c = cell.corner(corner)
+        self.vcc = self.c["vcc"]
+        self.text = netlist_text
+        self.title = title
+        self.lines, self.probes, self.nodeset = [], [], []
+        self.nsrc = 0
+
+    def diff_source(self, name, pts_p):
+        """Differential source: pts_p are (t, 'hi'|'lo') for the P side at levels (hi, lo)."""
+        raise NotImplementedError
+
+    def src(self, node, value):
+        self.nsrc += 1
+        if isinstance(value, list):
+            self.lines.append(f"V{self.nsrc} {node} 0 {S._pwl(value)}")
+        else:
+            self.lines.append(f"V{self.nsrc} {node} 0 {value:.6g}")
+
+    def diff_pwl(self, cell, base, node, states, t_edges_fs):
+        """states: initial bit then bits after each edge; edges: [(t start, full ramp)]."""
+        hi, lo = _levels(cell, base, self.vcc)
+        lv = lambda b: (hi, lo) if b else (lo, hi)
+        p, n = [(0.0, lv(states[0])[0])], [(0.0, lv(states[0])[1])]
+        for (t0, tf), a, b in zip(t_edges_fs, states, states[1:]):
+            p += [(t0, lv(a)[0]), (t0 + tf, lv(b)[0])]
+            n += [(t0, lv(a)[1]), (t0 + tf, lv(b)[1])]
+        self.src(f"{node}_p", p)
+        self.src(f"{node}_n", n)
+        self.nodeset += [f"v({node}_p)={lv(states[0])[0]:.4g}", f"v({node}_n)={lv(states[0])[1]:.4g}"]
+
+    def diff_dc(self, cell, base, node, bit):
+        hi, lo = _levels(cell, base, self.vcc)
+        self.src(f"{node}_p", hi if bit else lo)
+        self.src(f"{node}_n", lo if bit else hi)
+
+    def inst(self, name, conn, vcc="vcc"):
+        cell = self.cell
+        nets = []
+        for p in cell.ports:
+            if p in conn:
+                nets.append(conn[p])
+            elif p == cell.vcc:
+                nets.append(vcc)
+            elif p == cell.vss:
+                nets.append("0")
+            elif p in cell.bias:
+                nets.append(f"bias_{p.lower()}")
+            else:
+                raise InputError(f"bench: port {p} of {cell.name} left open")
+        self.lines.append(f"X{name} {' '.join(nets)} {cell.name}")
+
+    def write(self, d, analysis, saves):
+        d = Path(d)
+        d.mkdir(parents=True, exist_ok=True)
+        shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+        c = self.c
+        biases = {p: self.cell.bias_value(p, self.cname) for p in self.cell.bias}
+        deck = [f"* pair-audit liberty: {self.title}, corner {self.cname}",
+                f".lib cornerHBT.lib {c['hbt']}",
+                f".lib cornerRES.lib {c['res']}",
+                ".include cell.sp",
+                f".temp {c['temp']}",
+                ".options method=gear reltol=1e-4",
+                *([".nodeset " + " ".join(self.nodeset)] if self.nodeset else []),
+                f"Vvcc vcc 0 {c['vcc']}",
+                *[f"Vbias_{p.lower()} bias_{p.lower()} 0 {v}" for p, v in biases.items()],
+                *self.lines,
+                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                *analysis,
+                "quit", ".endc", ".end", ""]
+        (d / "cell.sp").write_text(self.text)
+        (d / "bench.cir").write_text("\n".join(deck))
+        return d / "bench.cir"
+
+
+def _tf(slew_ps):
+    """Full ramp (0-100 %) for a 20-80 % slew."""
+    return slew_ps * 1e-12 / 0.6
+
+
+def _conn_io(cell, inst_nodes):
+    conn = {}
+    for base, node in inst_nodes.items():
+        conn[f"{base}_P"], conn[f"{base}_N"] = f"{node}_p", f"{node}_n"
+    return conn
+
+
+def _tran(deck, tstop, nodes):
+    return [f"tran 0.5p {tstop:.6g} 0 1p",
+            "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes)]
+
+
+def _diff(w, node):
+    return [a - b for a, b in zip(w[f"v({node}_p)"], w[f"v({node}_n)"])]
+
+
+def _cross(t, y, level, t_from, t_to, direction):
+    """First time in [t_from, t_to] where y crosses level in direction (+1/-1)."""
+    for k in range(1, len(t)):
+        if t[k] < t_from:
+            continue
+        if t[k - 1] > t_to:
+            break
+        a, b = y[k - 1] - level, y[k] - level
+        if direction > 0 and a < 0 <= b or direction < 0 and a > 0 >= b:
+            return t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a) if b != a else t[k]
+    return None
+
+
+def _edge(t, y, t0, t1, tin):
+    """Output edge between t0 (input edge start) and t1 (next input edge):
+    (direction, delay from tin, 20-80 % transition) in seconds, or None."""
+    y0 = S._interp(t, y, t0)
+    y1 = S._interp(t, y, t1)
+    if abs(y1 - y0) < 0.05:
+        return None
+    dr = 1 if y1 > y0 else -1
+    x50 = _cross(t, y, 0.0, t0 - 200e-12, t1, dr)
+    x20 = _cross(t, y, y0 + 0.2 * (y1 - y0), t0 - 200e-12, t1, dr)
+    x80 = _cross(t, y, y0 + 0.8 * (y1 - y0), t0 - 200e-12, t1, dr)
+    if None in (x50, x20, x80):
+        return None
+    return dr, x50 - tin, x80 - x20
+
+
+def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS):
+    """Bench for input `inp` with the other inputs at `cond`; returns (deck path, meta)."""
+    dk = Deck(cell, corner, text, f"{cell.name} {inp} ({cond})")
+    for x, b in cond.items():
+        dk.diff_dc(cell, x, f"hold_{x.lower()}", b)
+    tfmax = _tf(max(slews))
+    t0 = 20e-12
+    t1 = t0 + tfmax + 150e-12
+    tstop = t1 + tfmax + 150e-12
+    inst, nodes = [], []
+    k = 0
+    for s in slews:
+        for cl in loads:
+            tf = _tf(s)
+            node = f"i{k}"
+            dk.diff_pwl(cell, inp, node, [0, 1, 0], [(t0, tf), (t1, tf)])
+            io = {inp: node}
+            for x in cond:
+                io[x] = f"hold_{x.lower()}"
+            outs = {}
+            for o in cell.outputs:
+                outs[o] = f"o{k}_{o.lower()}"
+                io[o] = outs[o]
+                dk.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {cl:g}f")
+                dk.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {cl:g}f")
+                nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
+            dk.inst(f"d{k}", _conn_io(cell, io))
+            inst.append({"slew": s, "load": cl, "tin": [t0 + tf / 2, t1 + tf / 2], "outs": outs})
+            k += 1
+    deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
+    return deck, {"kind": "comb", "inp": inp, "cond": cond, "inst": inst, "t0": t0, "t1": t1, "tstop": tstop}
+
+
+def measure_comb(w, meta):
+    """{out: {'rise': {(slew, load): (delay_ps, tr_ps)}, 'fall': ...}}"""
+    t = w["time"]
+    res = {}
+    for it in meta["inst"]:
+        for o, node in it["outs"].items():
+            y = _diff(w, node)
+            r = res.setdefault(o, {"rise": {}, "fall": {}})
+            bounds = [(meta["t0"], meta["t1"], it["tin"][0]), (meta["t1"], meta["tstop"], it["tin"][1])]
+            for a, b, tin in bounds:
+                e = _edge(t, y, a, b, tin)
+                if e is None:
+                    continue
+                dr, dl, tr = e
+                r["rise" if dr > 0 else "fall"][(it["slew"], it["load"])] = (dl * 1e12, tr * 1e12)
+    return res
+
+
+def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS):
+    """CK->Q: CK high (transparent), falls, D changes, CK rises (Q changes);
+    twice, for both Q edges."""
+    dk = Deck(cell, corner, text, f"{cell.name} {ck}->Q")
+    tfmax = _tf(max(slews))
+    tfd = _tf(dslew)
+    T = tfmax + 150e-12
+    # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat
+    a1, b1, c1 = 20e-12, 20e-12 + T, 20e-12 + 2 * T
+    a2, b2, c2 = c1 + T, c1 + 2 * T, c1 + 3 * T
+    tstop = c2 + T + 100e-12
+    others = [x for x in data]
+    inst, nodes = [], []
+    k = 0
+    for x in others[1:]:
+        dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
+    dnode = "dd"
+    dk.diff_pwl(cell, others[0], dnode, [0, 1, 0], [(b1, tfd), (b2, tfd)])
+    for s in slews:
+        for cl in loads:
+            tf = _tf(s)
+            node = f"c{k}"
+            dk.diff_pwl(cell, ck, node, [1, 0, 1, 0, 1], [(a1, tf), (c1, tf), (a2, tf), (c2, tf)])
+            io = {ck: node, others[0]: dnode}
+            for x in others[1:]:
+                io[x] = f"hold_{x.lower()}"
+            outs = {}
+            for o in cell.outputs:
+                outs[o] = f"o{k}_{o.lower()}"
+                io[o] = outs[o]
+                dk.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {cl:g}f")
+                dk.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {cl:g}f")
+                nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
+            dk.inst(f"d{k}", _conn_io(cell, io))
+            inst.append({"slew": s, "load": cl, "edges": [(c1, a2, c1 + tf / 2), (c2, tstop, c2 + tf / 2)], "outs": outs})
+            k += 1
+    deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
+    return deck, {"kind": "clk", "inst": inst}
+
+
+def measure_clk(w, meta):
+    t = w["time"]
+    res = {}
+    for it in meta["inst"]:
+        for o, node in it["outs"].items():
+            y = _diff(w, node)
+            r = res.setdefault(o, {"rise": {}, "fall": {}})
+            for a, b, tin in it["edges"]:
+                e = _edge(t, y, a, b, tin)
+                if e is None:
+                    continue
+                dr, dl, tr = e
+                r["rise" if dr > 0 else "fall"][(it["slew"], it["load"])] = (dl * 1e12, tr * 1e12)
+    return res
+
+
+def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offsets=OFFSETS, load=NOMINAL[1]):
+    """Setup/hold: copies of the latch, CK high then falling at tck; D edge
+    (both directions) at tck + offset. Reference copies with D far before."""
+    dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps")
+    tfc, tfd = _tf(cslew), _tf(dslew)
+    tck = 200e-12 + tfd  # CK 50 % crossing
+    tstop = tck + 300e-12
+    din = data[0]
+    for x in data[1:]:
+        dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
+    ckn = "ck"
+    dk.diff_pwl(cell, ck, ckn, [1, 0], [(tck - tfc / 2, tfc)])
+    inst, nodes = [], []
+    k = 0
+    o = cell.outputs[0]
+    for new in (1, 0):
+        for off in [None] + list(offsets):
+            tD = (40e-12 if off is None else tck + off * 1e-12)  # D 50 % crossing
+            node = f"d{k}"
+            dk.diff_pwl(cell, din, node, [1 - new, new], [(tD - tfd / 2, tfd)])
+            io = {ck: ckn, din: node}
+            for x in data[1:]:
+                io[x] = f"hold_{x.lower()}"
+            outs = {}
+            for oo in cell.outputs:
+                outs[oo] = f"o{k}_{oo.lower()}"
+                io[oo] = outs[oo]
+                dk.lines.append(f"Cl{k}{oo}p {outs[oo]}_p 0 {load:g}f")
+                dk.lines.append(f"Cl{k}{oo}n {outs[oo]}_n 0 {load:g}f")
+            nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
+            dk.inst(f"x{k}", _conn_io(cell, io))
+            inst.append({"new": new, "off": off, "tD": tD, "node": outs[o]})
+            k += 1
+    deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
+    return deck, {"kind": "cons", "inst": inst, "tck": tck, "tstop": tstop, "cslew": cslew, "dslew": dslew,
+                  "out": o}
+
+
+def _interp_cross(xs, ys, level):
+    """x where the piecewise-linear (xs, ys) first crosses level (ys rising through it)."""
+    for k in range(1, len(xs)):
+        a, b = ys[k - 1] - level, ys[k] - level
+        if (a <= 0 < b) or (a >= 0 > b):
+            return xs[k - 1] + (xs[k] - xs[k - 1]) * (-a) / (b - a)
+    return None
+
+
+def measure_cons(w, meta):
+    """{'setup': {'rise': ps, 'fall': ps}, 'hold': {...}} (rise = D rising)."""
+    t = w["time"]
+    tck, tstop = meta["tck"], meta["tstop"]
+    out = {"setup": {}, "hold": {}}
+    for new in (1, 0):
+        rows = [it for it in meta["inst"] if it["new"] == new]
+        ref = next(it for it in rows if it["off"] is None)
+        yr = _diff(w, ref["node"])
+        dsw = abs(S._interp(t, yr, tstop))  # settled differential amplitude
+        want = 1 if new else -1
+        # transparent D->Q delay of the reference copy
+        x = _cross(t, yr, 0.0, ref["tD"] - 100e-12, tck, want)
+        if x is None:
+            raise S.SimError("latch reference copy did not follow D")
+        dq0 = x - ref["tD"]
+        offs, push, glitch = [], [], []
+        for it in rows:
+            if it["off"] is None:
+                continue
+            y = _diff(w, it["node"])
+            final = S._interp(t, y, tstop) * want
+            xq = _cross(t, y, 0.0, it["tD"] - 100e-12, tstop, want)
+            captured = final > 0.5 * dsw and xq is not None
+            # pushout: (D->Q delay) / transparent delay - 1; large when not captured
+            p = (xq - it["tD"]) / dq0 - 1.0 if captured else 10.0
+            # glitch: deepest excursion of Q toward the new value after tD, as a
+            # fraction of the differential swing (2 * amplitude); 1 when flipped
+            ks = [j for j in range(len(t)) if t[j] >= it["tD"] - 50e-12]
+            dev = max(0.0, max(-(y[j] * -want) + dsw for j in ks) / (2 * dsw)) if not captured else 1.0
+            offs.append(it["off"])
+            push.append(p)
+            glitch.append(min(dev, 1.0))
+        # setup: offsets ascending; pushout rises past SETUP_PUSHOUT at -setup
+        xs = _interp_cross(offs, push, SETUP_PUSHOUT)
+        xh = _interp_cross(offs, [-g for g in glitch], -HOLD_GLITCH)
+        if xs is None or xh is None:
+            raise S.SimError(f"setup/hold search range {offs[0]}..{offs[-1]} ps does not bracket the boundary (CK {meta['cslew']} ps, D {meta['dslew']} ps)")
+        key = "rise" if new else "fall"
+        out["setup"][key] = -xs
+        out["hold"][key] = xh
+    return out
+
+
+def cap_bench(cell, corner, text, d, freq=1e9):
+    """Operating point and 1 GHz AC: each input pin alone, both states; VB.
+    Also the supply current per state."""
+    dk = Deck(cell, corner, text, f"{cell.name} input capacitance and static current")
+    ins = list(cell.inputs)
+    jobs = []
+    k = 0
+    for pin in ins:
+        for pol in ("P", "N"):
+            for st in (0, 1):
+                jobs.append((pin, pol, st))
+    for bp in cell.bias:
+        jobs.append((bp, None, 1))
+    prints = []
+    for pin, pol, st in jobs:
+        conn = {}
+        for x in ins:
+            hi, lo = _levels(cell, x, dk.vcc)
+            b = st if x == pin else 1
+            vp, vn = (hi, lo) if b else (lo, hi)
+            for side, v in (("P", vp), ("N", vn)):
+                node = f"n{k}_{x.lower()}_{side.lower()}"
+                conn[f"{x}_{side}"] = node
+                ac = " ac 1" if (x == pin and side == pol) else ""
+                dk.lines.append(f"Vs{k}{x}{side} {node} 0 dc {v:.6g}{ac}")
+        for o in cell.outputs:
+            conn[f"{o}_P"], conn[f"{o}_N"] = f"n{k}_{o.lower()}_p", f"n{k}_{o.lower()}_n"
+        if pol is None:
+            node = f"n{k}_bias"
+            dk.lines.append(f"Vs{k}b {node} 0 dc {cell.bias_value(pin, corner):.6g} ac 1")
+            conn[pin] = node
+            src = f"vs{k}b"
+        else:
+            src = f"vs{k}{pin}{pol}".lower()
+        dk.lines.append(f"Vcc{k} vcc{k} 0 {dk.vcc}")
+        dk.inst(f"c{k}", conn, vcc=f"vcc{k}")
+        prints.append((pin, pol, st, src, f"vcc{k}"))
+        k += 1
+    an = ["op"]
+    an += [f"print i({v})" for *_, v in prints]
+    an += [f"ac lin 1 {freq:g} {freq:g}"]
+    an += [f"print imag(i({s}))" for _, _, _, s, _ in prints]
+    deck = dk.write(d, an, [])
+    return deck, {"kind": "cap", "prints": prints, "freq": freq}
+
+
+def measure_cap(log, meta):
+    vals = {}
+    for m in re.finditer(r"^\s*(?:imag\()?i\(([\w.]+)\)\)?\s*=\s*([-+\d.eE]+)", log, re.M):
+        vals.setdefault(m.group(1).lower(), []).append(float(m.group(2)))
+    caps, icc = {}, []
+    w = 2 * math.pi * meta["freq"]
+    for pin, pol, st, src, vcc in meta["prints"]:
+        ic = vals.get(vcc)
+        ia = vals.get(src)
+        if not ic or not ia:
+            raise S.SimError(f"capacitance bench: no value for {src}/{vcc}")
+        icc.append(-ic[0])
+        name = pin if pol is None else f"{pin}_{pol}"
+        caps.setdefault(name, []).append(abs(ia[-1]) / w * 1e15)
+    return {"cap_fF": {k: sum(v) / len(v) for k, v in caps.items()},
+            "cap_rise_fall": {k: (min(v), max(v)) for k, v in caps.items()},
+            "icc_mA": 1e3 * sum(icc) / len(icc), "icc_states_mA": [1e3 * x for x in icc]}
+
+
+def run_deck(deck):
+    """ngspice on a deck; returns (waves dict or log text, seconds)."""
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    import subprocess
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                       env=env, timeout=3600)
+    dt = time.time() - t0
+    log = "\n".join(ln for ln in (p.stdout + p.stderr).splitlines() if "vmax" not in ln.lower())
+    (deck.parent / "ngspice.log").write_text(log)
+    if p.returncode != 0:
+        err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
+        raise S.SimError(f"ngspice failed on {deck}: {err[0] if err else log.splitlines()[-1:]}")
+    wv = deck.parent / "waves.txt"
+    return (S.read_waves(wv) if wv.is_file() else log), dt
+
+
+# --------------------------------------------------------------------------- characterisation
+
+def netlist_of(cell, kind, work):
+    text, hbts, info = S.cell_netlist(cell, kind, work)
+    return text, info
+
+
+def plan_cell(cell, corner, text, work):
+    """List of (key, deck, meta) for one cell and corner."""
+    d = Path(work) / cell.name / corner
+    tasks = []
+    deck, meta = cap_bench(cell, corner, text, d / "cap")
+    tasks.append(("cap", deck, meta))
+    for inp, o, sense, conds in comb_arcs(cell, d / "model"):
+        for n, cond in enumerate(conds):
+            if any(x == inp for x in cell.clocks):
+                continue
+            deck, meta = comb_bench(cell, corner, text, inp, cond, d / f"arc_{inp}_{o}_{n}")
+            meta.update(out=o, sense=sense)
+            tasks.append((f"comb:{inp}:{o}:{n}", deck, meta))
+    for ck in cell.clocks:
+        data = [x for x in cell.inputs if x not in cell.clocks]
+        deck, meta = clk_bench(cell, corner, text, ck, data, d / f"clk_{ck}")
+        tasks.append((f"clk:{ck}", deck, meta))
+        for cs in CSLEWS:
+            for ds in CSLEWS:
+                deck, meta = cons_bench(cell, corner, text, ck, data, d / f"cons_{ck}_{cs:g}_{ds:g}", cs, ds)
+                tasks.append((f"cons:{ck}:{cs}:{ds}", deck, meta))
+    return tasks
+
+
+def _table(dct, key_index):
+    return [[dct[(s, l)][key_index] for l in LOADS] for s in SLEWS]
+
+
+def assemble(cell, results):
+    """Per-cell characterisation data from the task results."""
+    data = {"arcs": [], "clock_arcs": [], "constraints": {}}
+    data.update(results["cap"][1])
+    merged = {}
+    for key, (meta, res) in sorted(results.items()):
+        if key == "cap":
+            continue
+        if meta["kind"] == "comb":
+            o = meta["out"]
+            k = (meta["inp"], o)
+            r = res.get(o)
+            if not r or len(r["rise"]) != len(SLEWS) * len(LOADS) or len(r["fall"]) != len(SLEWS) * len(LOADS):
+                raise S.SimError(f"{cell.name}: arc {meta['inp']}->{o} ({meta['cond']}): output did not switch in every copy")
+            m = merged.setdefault(k, {"sense": meta["sense"], "rise": {}, "fall": {}})
+            for edge in ("rise", "fall"):
+                for sl, v in r[edge].items():
+                    old = m[edge].get(sl)
+                    m[edge][sl] = v if old is None else (max(old[0], v[0]), max(old[1], v[1]))
+    for (i, o), m in merged.items():
+        data["arcs"].append({"from": i, "to": o, "sense": m["sense"],
+                             "cell_rise": _table(m["rise"], 0), "rise_transition": _table(m["rise"], 1),
+                             "cell_fall": _table(m["fall"], 0), "fall_transition": _table(m["fall"], 1)})
+    for key, (meta, res) in sorted(results.items()):
+        if meta["kind"] == "clk":
+            ck = key.split(":")[1]
+            for o, r in res.items():
+                if len(r["rise"]) != 25 or len(r["fall"]) != 25:
+                    raise S.SimError(f"{cell.name}: {ck}->{o} did not switch in every copy")
+                data["clock_arcs"].append({"from": ck, "to": o,
+                                           "cell_rise": _table(r["rise"], 0), "rise_transition": _table(r["rise"], 1),
+                                           "cell_fall": _table(r["fall"], 0), "fall_transition": _table(r["fall"], 1)})
+        if meta["kind"] == "cons":
+            _, ck, cs, ds = key.split(":")
+            c = data["constraints"].setdefault(ck, {})
+            for typ in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    c.setdefault(typ, {}).setdefault(edge, {})[(float(cs), float(ds))] = res[typ][edge]
+    return data
+
+
+def characterise(names, corners, kind="extracted", work=None, jobs=None, log=print):
+    """Characterise cells at corners; returns {corner: {cell: data}} and info."""
+    work = Path(work or OUT_DIR / "work")
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    cells = {n: S.Cell(n) for n in names}
+    t0 = time.time()
+    texts, kinds, areas = {}, {}, {}
+
+    def prep(n):
+        k = kind if has_layout(n) else "schematic"
+        text, info = netlist_of(cells[n], k, work / n)
+        area = cell_area(n, work / n)[0] if has_layout(n) else None
+        return n, text, k, area
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for n, text, k, area in ex.map(prep, names):
+            texts[n], kinds[n], areas[n] = text, k, area
+    log(f"netlists ({', '.join(f'{n}: {kinds[n]}' for n in names)}) in {time.time() - t0:.0f} s")
+    tasks = []
+    for c in corners:
+        for n in names:
+            for key, deck, meta in plan_cell(cells[n], c, texts[n], work):
+                tasks.append((c, n, key, deck, meta))
+    log(f"{len(tasks)} ngspice runs, {jobs} at a time")
+    t1 = time.time()
+
+    def one(task):
+        c, n, key, deck, meta = task
+        out, dt = run_deck(deck)
+        if meta["kind"] == "comb":
+            res = measure_comb(out, meta)
+        elif meta["kind"] == "clk":
+            res = measure_clk(out, meta)
+        elif meta["kind"] == "cons":
+            res = measure_cons(out, meta)
+        else:
+            res = measure_cap(out, meta)
+        return c, n, key, meta, res, dt
+
+    results = {c: {n: {} for n in names} for c in corners}
+    simt = 0.0
+    # longest first (latch constraint benches are the biggest)
+    order = sorted(tasks, key=lambda x: 0 if x[4]["kind"] == "cons" else 1)
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for c, n, key, meta, res, dt in ex.map(one, order):
+            results[c][n][key] = (meta, res)
+            simt += dt
+    log(f"simulated in {time.time() - t1:.0f} s (sum of runs {simt:.0f} s)")
+    out = {c: {n: assemble(cells[n], results[c][n]) for n in names} for c in corners}
+    for c in corners:
+        for n in names:
+            out[c][n]["netlist"] = kinds[n]
+            out[c][n]["area"] = areas[n]
+    return out, cells
+
+
+# --------------------------------------------------------------------------- Liberty writer
+
+def _fmt(x):
+    return f"{x:.4f}".rstrip("0").rstrip(".") if abs(x) < 1e4 else f"{x:.1f}"
+
+
+def _values(rows, ind):
+    body = (", \\\n" + ind + "  ").join('"' + ", ".join(f"{v:.3f}" for v in r) + '"' for r in rows)
+    return f"{ind}values ( \\\n{ind}  {body} );"
+
+
+def _tables(arc, ind, swap, template="delay_5x5"):
+    out = []
+    names = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]
+    for a, b in names:
+        for lib_key, src_key in ((a, b if swap else a), (b, a if swap else b)):
+            out.append(f"{ind}{lib_key} ({template}) {{")
+            out.append(_values(arc[src_key], ind + "  "))
+            out.append(f"{ind}}}")
+    return out
+
+
+_FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
+def verilog_function(cell):
+    """Liberty function of each output pin (from the cell's 'logic' or the Verilog assigns)."""
+    src = S._strip_comments(cell.verilog.read_text())
+    f = {}
+    for m in re.finditer(r"assign\s+(\w+)\s*=\s*(.+?);", src):
+        e = m.group(2).replace("~", "!").replace("&", "*").replace("|", "+")
+        f[m.group(1)] = " ".join(e.split())
+    return f
+
+
+def write_liberty(corner, data, cells, fills, stamp=None):
+    c = S.CORNERS[corner]
+    name = lib_name(corner)
+    stamp = stamp or time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime())
+    oc = f"{corner}_{str(c['vcc']).replace('.', 'p')}V_{c['temp']}C"
+    L = []
+    kinds = {n: d["netlist"] for n, d in data.items()}
+    L += ["/*",
+          f" pair-audit SiGe CML cells, IHP SG13G2, corner {corner}: {c['hbt']}/{c['res']}/{c['mos']}, {c['vcc']} V, {c['temp']} C.",
+          " Generated by `pair-audit liberty` (pair_audit/liberty.py) from ngspice simulations of",
+          " each cell's netlist: " + ", ".join(f"{n} {k}" for n, k in kinds.items()) + ".",
+          " (extracted = klayout-pex 2.5D CC of the cell's GDS; schematic = the hand CDL, used only",
+          " while a cell has no layout yet.)",
+          " Units: time 1ps, capacitance 1fF, voltage 1V, current 1mA, leakage power 1mW.",
+          " Differential pins: each pair X_P/X_N is two pins, each naming the other with",
+          " complementary_pin; both carry arcs (the _N pin with the opposite sense, its rise",
+          " being the _P pin's fall). Delays: differential zero crossing to differential zero",
+          " crossing; transitions: 20-80 % of the differential swing; input slew likewise.",
+          " Loads: capacitance on each output pin (the same on its complement).",
+          " Power: CML draws its bias currents all the time: cell_leakage_power = static",
+          " supply current x VCC; no internal_power tables (switching adds little).",
+          " VB: tail/current-source bias input, no timing arcs; the block supplies it.",
+          f" Latch constraints: setup = D->Q pushout {SETUP_PUSHOUT:.0%} over transparent, hold = Q glitch",
+          f" {HOLD_GLITCH:.0%} of the differential swing; against the closing (falling) CK edge.",
+          "*/",
+          f"library ({name}) {{",
+          '  comment : "pair-audit SiGe CML library (IHP SG13G2), characterised with ngspice";',
+          f'  date : "{stamp}";',
+          '  revision : "1";',
+          "  delay_model : table_lookup;",
+          '  time_unit : "1ps";',
+          '  voltage_unit : "1V";',
+          '  current_unit : "1mA";',
+          '  pulling_resistance_unit : "1kohm";',
+          '  leakage_power_unit : "1mW";',
+          "  capacitive_load_unit (1, ff);",
+          "  nom_process : 1;",
+          f"  nom_voltage : {c['vcc']};",
+          f"  nom_temperature : {c['temp']};",
+          f"  operating_conditions ({oc}) {{",
+          "    process : 1;",
+          f"    voltage : {c['vcc']};",
+          f"    temperature : {c['temp']};",
+          "  }",
+          f"  default_operating_conditions : {oc};",
+          f"  voltage_map (VCC, {c['vcc']});",
+          "  voltage_map (VSS, 0);",
+          "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+          "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+          "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+          "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+          "  slew_derate_from_library : 1;",
+          "  default_cell_leakage_power : 0;",
+          "  default_fanout_load : 1;",
+          f"  default_max_transition : {max(SLEWS):g};",
+          "  lu_table_template (delay_5x5) {",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          '    index_1 ("' + ", ".join(f"{x:g}" for x in SLEWS) + '");',
+          '    index_2 ("' + ", ".join(f"{x:g}" for x in LOADS) + '");',
+          "  }",
+          f"  lu_table_template (constraint_{len(CSLEWS)}x{len(CSLEWS)}) {{",
+          "    variable_1 : related_pin_transition;",
+          "    variable_2 : constrained_pin_transition;",
+          '    index_1 ("' + ", ".join(f"{x:g}" for x in CSLEWS) + '");',
+          '    index_2 ("' + ", ".join(f"{x:g}" for x in CSLEWS) + '");',
+          "  }"]
+    ctemp = f"constraint_{len(CSLEWS)}x{len(CSLEWS)}"
+    pg = ["    pg_pin (VCC) {", "      pg_type : primary_power;", "      voltage_name : VCC;", "    }",
+          "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+    for n in sorted(data):
+        d, cell = data[n], cells[n]
+        funcs = verilog_function(cell)
+        pw = d["icc_mA"] * c["vcc"]
+        L += [f"  cell ({n}) {{",
+              f"    /* netlist: {d['netlist']}; static supply current {d['icc_mA']:.4f} mA */",
+              f"    area : {_fmt(d['area'])};",
+              f"    cell_leakage_power : {_fmt(pw)};",
+              "    leakage_power () {",
+              f"      value : {_fmt(pw)};",
+              "      related_pg_pin : VCC;",
+              "    }", *pg]
+        if cell.clocks:
+            ck = cell.clocks[0]
+            dat = [x for x in cell.inputs if x not in cell.clocks][0]
+            L += ["    latch (IQ, IQN) {", f'      enable : "{ck}_P";', f'      data_in : "{dat}_P";', "    }"]
+        for i in cell.inputs:
+            for pol in ("P", "N"):
+                pin = f"{i}_{pol}"
+                lo, hi = d["cap_rise_fall"][pin]
+                L += [f"    pin ({pin}) {{", "      direction : input;",
+                      f'      complementary_pin : "{i}_{"N" if pol == "P" else "P"}";',
+                      "      related_power_pin : VCC;", "      related_ground_pin : VSS;",
+                      f"      capacitance : {_fmt(d['cap_fF'][pin])};",
+                      f"      rise_capacitance : {_fmt(d['cap_fF'][pin])};",
+                      f"      fall_capacitance : {_fmt(d['cap_fF'][pin])};"]
+                if i in cell.clocks:
+                    L += ["      clock : true;"]
+                cons = d["constraints"].get(i) if False else None
+                if i not in cell.clocks and cell.clocks:
+                    ck = cell.clocks[0]
+                    cd = d["constraints"][ck]
+                    for ckpol in ("P", "N"):
+                        for typ in ("setup", "hold"):
+                            # closing edge: CK_P falls = CK_N rises
+                            tt = f"{typ}_{'falling' if ckpol == 'P' else 'rising'}"
+                            L += ["      timing () {", f'        related_pin : "{ck}_{ckpol}";',
+                                  f"        timing_type : {tt};"]
+                            for lk, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                                src_edge = edge if pol == "P" else ("fall" if edge == "rise" else "rise")
+                                tab = [[cd[typ][src_edge][(cs, ds)] for ds in CSLEWS] for cs in CSLEWS]
+                                L += [f"        {lk} ({ctemp}) {{", _values(tab, "          "), "        }"]
+                            L += ["      }"]
+                L += ["    }"]
+        for bp in cell.bias:
+            L += [f"    pin ({bp}) {{", "      direction : input;",
+                  "      related_power_pin : VCC;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {_fmt(d['cap_fF'][bp])};", "    }"]
+        for o in cell.outputs:
+            for pol in ("P", "N"):
+                pin = f"{o}_{pol}"
+                L += [f"    pin ({pin}) {{", "      direction : output;",
+                      f'      complementary_pin : "{o}_{"N" if pol == "P" else "P"}";',
+                      "      related_power_pin : VCC;", "      related_ground_pin : VSS;",
+                      f"      max_capacitance : {max(LOADS):g};"]
+                if cell.clocks:
+                    L += [f'      function : "{"IQ" if pol == "P" else "IQN"}";']
+                elif pin in funcs:
+                    L += [f'      function : "{funcs[pin]}";']
+                for arc in d["arcs"]:
+                    if arc["to"] != o:
+                        continue
+                    for ipol in ("P", "N"):
+                        sense = arc["sense"]
+                        if (ipol == "N") != (pol == "N"):
+                            sense = _FLIP[sense]
+                        L += ["      timing () {", f'        related_pin : "{arc["from"]}_{ipol}";',
+                              f"        timing_sense : {sense};", "        timing_type : combinational;"]
+                        L += _tables(arc, "        ", swap=(pol == "N"))
+                        L += ["      }"]
+                for arc in d["clock_arcs"]:
+                    if arc["to"] != o:
+                        continue
+                    for ipol in ("P", "N"):
+                        L += ["      timing () {", f'        related_pin : "{arc["from"]}_{ipol}";',
+                              f"        timing_type : {'rising_edge' if ipol == 'P' else 'falling_edge'};"]
+                        L += _tables(arc, "        ", swap=(pol == "N"))
+                        L += ["      }"]
+                L += ["    }"]
+        L += ["  }"]
+    for n, area in sorted(fills.items()):
+        L += [f"  cell ({n}) {{", "    /* fill: no devices */", f"    area : {_fmt(area)};",
+              "    dont_touch : true;", "    dont_use : true;",
+              "    cell_leakage_power : 0;", *pg, "  }"]
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+# --------------------------------------------------------------------------- normalised compare
+
+_NUM = re.compile(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?")
+
+
+def normalise(text):
+    """(non-numeric skeleton, numbers) with the date line dropped."""
+    lines = [ln for ln in text.splitlines() if not re.match(r"\s*date\s*:", ln)]
+    t = "\n".join(lines)
+    nums = [float(x) for x in _NUM.findall(t)]
+    skel = " ".join(_NUM.sub("#", t).split())
+    return skel, nums
+
+
+def compare(a_text, b_text, rel=0.02, abs_ps=0.05):
+    """Differences between two Liberty texts after normalising dates and numbers
+    (numbers equal within rel or abs_ps). Returns a list of messages."""
+    sa, na = normalise(a_text)
+    sb, nb = normalise(b_text)
+    msgs = []
+    if sa != sb:
+        import difflib
+        d = list(difflib.unified_diff(sa.split(" "), sb.split(" "), lineterm="", n=3))
+        msgs.append("structure differs: " + " ".join(d[2:20]))
+        return msgs
+    for k, (x, y) in enumerate(zip(na, nb)):
+        if abs(x - y) > max(abs_ps, rel * max(abs(x), abs(y))):
+            msgs.append(f"number #{k}: {x} vs {y}")
+    return msgs
+
+
+# --------------------------------------------------------------------------- Liberty reader (own format)
+
+def parse_groups(text):
+    """Minimal Liberty parser: nested (kind, name, attrs, children)."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
+    tok = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*\{|(\})|(\w+)\s*:\s*("[^"]*"|[^;]*);|(\w+)\s*\(([^)]*)\)\s*;)', re.S)
+    root = ("root", "", {}, [])
+    stack = [root]
+    pos = 0
+    while pos < len(text):
+        m = tok.match(text, pos)
+        if not m:
+            if text[pos:].strip() == "":
+                break
+            raise InputError(f"Liberty parse error near: {text[pos:pos + 60]!r}")
+        pos = m.end()
+        if m.group(1):
+            g = (m.group(1), m.group(2).strip().strip('"'), {}, [])
+            stack[-1][3].append(g)
+            stack.append(g)
+        elif m.group(3):
+            stack.pop()
+        elif m.group(4):
+            stack[-1][2][m.group(4)] = m.group(5).strip().strip('"')
+        else:
+            stack[-1][2].setdefault(m.group(6), []).append(m.group(7))
+    return root
+
+
+def lib_table(path, cell, pin, related, which):
+    """2D table (list of rows) of `which` (cell_rise...) on pin from related."""
+    root = parse_groups(Path(path).read_text())
+    lib = root[3][0]
+    for g in lib[3]:
+        if g[0] == "cell" and g[1] == cell:
+            for p in g[3]:
+                if p[0] == "pin" and p[1] == pin:
+                    for tm in p[3]:
+                        if tm[0] == "timing" and tm[2].get("related_pin") == related:
+                            for tb in tm[3]:
+                                if tb[0] == which:
+                                    vals = tb[2]["values"][0]
+                                    rows = re.findall(r'"([^"]*)"', vals)
+                                    return [[float(x) for x in r.split(",")] for r in rows]
+    raise InputError(f"{path}: no {which} of {cell}/{pin} from {related}")
+
+
+def lib_cells(path):
+    root = parse_groups(Path(path).read_text())
+    return [g[1] for g in root[3][0][3] if g[0] == "cell"]
+
+
+# --------------------------------------------------------------------------- arc check
+
+def check_arc(lib_path, cell_name, corner, kind="extracted", work=None, slew=NOMINAL[0], load=NOMINAL[1],
+              tol=0.10, text=None):
+    """Re-simulate the first combinational arc (or the CK->Q arc of a latch) of
+    a cell at one (slew, load) with a single copy of the cell, and compare the
+    rise and fall delays with the Liberty table. Returns a dict with 'ok'."""
+    cell = S.Cell(cell_name)
+    work = Path(work or OUT_DIR / "check") / cell_name / corner
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    if text is None:
+        text, _ = netlist_of(cell, kind if has_layout(cell_name) else "schematic", work)
+    si, li = SLEWS.index(slew), LOADS.index(load)
+    if cell.clocks:
+        ck = cell.clocks[0]
+        data = [x for x in cell.inputs if x not in cell.clocks]
+        deck, meta = clk_bench(cell, corner, text, ck, data, work / "bench", slews=[slew], loads=[load])
+        res = measure_clk(run_deck(deck)[0], meta)
+        inp, o, res_o = ck, cell.outputs[0], None
+    else:
+        inp, o, sense, conds = comb_arcs(cell, work / "model")[0]
+        deck, meta = comb_bench(cell, corner, text, inp, conds[0], work / "bench", slews=[slew], loads=[load])
+        res = measure_comb(run_deck(deck)[0], meta)
+    r = res[o]
+    out = {"cell": cell_name, "corner": corner, "arc": f"{inp}_P->{o}_P", "slew": slew, "load": load,
+           "edges": {}, "ok": True}
+    for edge in ("rise", "fall"):
+        sim_v = r[edge][(slew, load)][0]
+        lib_v = lib_table(lib_path, cell_name, f"{o}_P", f"{inp}_P", f"cell_{edge}")[si][li]
+        err = abs(lib_v - sim_v) / abs(sim_v)
+        out["edges"][edge] = {"sim_ps": sim_v, "lib_ps": lib_v, "rel_err": err}
+        if err > tol:
+            out["ok"] = False
+    return out
+
+
+# --------------------------------------------------------------------------- sta
+
+def sta_read(lib_paths, work=None):
+    """Run OpenSTA read_liberty on the files; returns (ok, output)."""
+    import subprocess
+    import tempfile
+    work = Path(work or tempfile.mkdtemp(prefix="sta_"))
+    work.mkdir(parents=True, exist_ok=True)
+    tcl = work / "read.tcl"
+    tcl.write_text("".join(f"read_liberty {Path(p).resolve()}\n" for p in lib_paths) +
+                   'puts "PAIR_AUDIT_READ_OK"\nexit\n')
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    out = p.stdout + p.stderr
+    ok = p.returncode == 0 and "PAIR_AUDIT_READ_OK" in out and not re.search(r"warning|error", out, re.I)
+    return ok, out
+
+
+# --------------------------------------------------------------------------- driver
+
+def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, names=None, log=print,
+             stamp=None):
+    """Characterise and write the Liberty files into out_dir; returns their paths and the data."""
+    out_dir = Path(out_dir or OUT_DIR)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    chars, fills = library_cells()
+    if names:
+        bad = [n for n in names if n not in chars + fills]
+        if bad:
+            raise InputError(f"unknown cell(s): {', '.join(bad)} (known: {', '.join(chars + fills)})")
+        chars = [n for n in chars if n in names]
+        fills = [n for n in fills if n in names]
+    if not chars:
+        raise InputError("no cell to characterise")
+    t0 = time.time()
+    data, cells = characterise(chars, corners, kind, out_dir / "work", jobs, log)
+    fill_area = {n: cell_area(n, out_dir / "work" / n)[0] for n in fills}
+    paths = {}
+    for c in corners:
+        text = write_liberty(c, data[c], cells, fill_area, stamp)
+        p = out_dir / f"{lib_name(c)}.lib"
+        p.write_text(text)
+        paths[c] = p
+    summ = {c: {n: summary_numbers(data[c][n], cells[n], c) for n in data[c]} for c in corners}
+    (out_dir / "characterisation.json").write_text(json.dumps(summ, indent=1))
+    log(f"Liberty written in {time.time() - t0:.0f} s: " + ", ".join(str(p) for p in paths.values()))
+    return paths, data
+
+
+def summary_numbers(d, cell, corner):
+    si, li = SLEWS.index(NOMINAL[0]), LOADS.index(NOMINAL[1])
+    arcs = []
+    for a in d["arcs"]:
+        arcs.append({"arc": f"{a['from']}->{a['to']}", "rise": a["cell_rise"][si][li], "fall": a["cell_fall"][si][li]})
+    for a in d["clock_arcs"]:
+        arcs.append({"arc": f"{a['from']}->{a['to']} (edge)", "rise": a["cell_rise"][si][li], "fall": a["cell_fall"][si][li]})
+    return {"arcs": arcs, "icc_mA": d["icc_mA"], "area": d["area"], "cap_fF": d["cap_fF"], "netlist": d["netlist"]}
+
+
+def add_arguments(p):
+    p.add_argument("--cell", action="append", help="only this cell (repeatable); default: every cell")
+    p.add_argument("--corner", action="append", choices=CORNER_NAMES, help="corner (repeatable); default both")
+    p.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
+    p.add_argument("--out", help=f"output folder (default {OUT_DIR.relative_to(ROOT)})")
+    p.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc/2)")
+    p.add_argument("--update", action="store_true",
+                   help=f"copy the regenerated files to {LIB_DIR.relative_to(ROOT)} (the committed copies)")
+    p.add_argument("--check", action="store_true",
+                   help="no characterisation: read the committed files into sta and re-simulate one arc per cell")
+
+
+def run(args):
+    if args.check:
+        paths = [LIB_DIR / f"{lib_name(c)}.lib" for c in (args.corner or CORNER_NAMES)]
+        for p in paths:
+            if not p.is_file():
+                raise InputError(f"no {p}: run pair-audit liberty --update first")
+        ok, out = sta_read(paths)
+        print(f"sta read_liberty: {'clean' if ok else 'WARNINGS/ERRORS'}")
+        if not ok:
+            print(out)
+        bad = 0 if ok else 1
+        for p, c in zip(paths, args.corner or CORNER_NAMES):
+            for n in lib_cells(p):
+                if n.startswith("cml_fill") or (args.cell and n not in args.cell):
+                    continue
+                r = check_arc(p, n, c, args.netlist)
+                e = r["edges"]
+                print(f"{c} {n} {r['arc']}: rise sim {e['rise']['sim_ps']:.2f} lib {e['rise']['lib_ps']:.2f}, "
+                      f"fall sim {e['fall']['sim_ps']:.2f} lib {e['fall']['lib_ps']:.2f}  {'ok' if r['ok'] else 'MISMATCH'}")
+                bad |= 0 if r["ok"] else 1
+        return bad
+    if args.update and (args.cell or args.netlist != "extracted"):
+        raise InputError("--update writes the whole library from extracted netlists: drop --cell/--netlist")
+    corners = args.corner or list(CORNER_NAMES)
+    paths, _ = generate(args.out, corners, args.netlist, args.jobs, args.cell)
+    ok, out = sta_read(list(paths.values()))
+    print(f"sta read_liberty: {'clean' if ok else 'WARNINGS/ERRORS'}")
+    if not ok:
+        print(out)
+        return 1
+    if args.update:
+        LIB_DIR.mkdir(parents=True, exist_ok=True)
+        for c, p in paths.items():
+            shutil.copy(p, LIB_DIR / p.name)
+            print(f"updated {LIB_DIR / p.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(prog="pair-audit liberty")
+    add_arguments(ap)
+    try:
+        sys.exit(run(ap.parse_args()))
+    except InputError as e:
+        print(f"pair-audit liberty: error: {e}", file=sys.stderr)
+        sys.exit(2)
