@@ -69,6 +69,51 @@ def _region_rects(region):
     return sorted(rects)
 
 
+def _grow(box, poly_reg, ys, axis):
+    """Grow box along axis (1: y, 0: x) to the largest extent inside poly_reg,
+    stepping through the polygon's vertex coordinates ys."""
+    import klayout.db as kdb
+    lo, hi = (box.bottom, box.top) if axis else (box.left, box.right)
+
+    def inside(a, b):
+        bb = kdb.Box(box.left, a, box.right, b) if axis else kdb.Box(a, box.bottom, b, box.top)
+        return (kdb.Region(bb) - poly_reg).is_empty()
+    for c in sorted((y for y in ys if y < lo), reverse=True):
+        if not inside(c, hi):
+            break
+        lo = c
+    for c in sorted(y for y in ys if y > hi):
+        if not inside(lo, c):
+            break
+        hi = c
+    return kdb.Box(box.left, lo, box.right, hi) if axis else kdb.Box(lo, box.bottom, hi, box.top)
+
+
+def _cover_rects(region):
+    """Manhattan region -> rectangles that cover it, each grown to its largest
+    extent (overlaps allowed, as in LEF OBS). A plain trapezoid decomposition
+    leaves thin slivers of wide shapes; the router would take the sliver's
+    width for the spacing rule (Metal2 M2.e wants 0.24 um next to shapes
+    wider than 0.195 um) and place wires too close."""
+    import klayout.db as kdb
+    out = set()
+    for poly in region.merged().each():
+        preg = kdb.Region(poly)
+        xs = sorted({p.x for p in poly.each_point_hull()} | {p.x for h in range(poly.holes()) for p in poly.each_point_hole(h)})
+        ys = sorted({p.y for p in poly.each_point_hull()} | {p.y for h in range(poly.holes()) for p in poly.each_point_hole(h)})
+        for mode, axis, coords in ((kdb.Polygon.TD_htrapezoids, 1, ys), (kdb.Polygon.TD_vtrapezoids, 0, xs)):
+            for t in poly.decompose_trapezoids(mode):
+                b = t.bbox()
+                if t.area() != b.area():
+                    raise InputError("non-Manhattan shape in a cell: LEF writer handles rectangles only")
+                b = _grow(b, preg, coords, axis)
+                out.add((b.left, b.bottom, b.right, b.top))
+    rects = sorted(out)
+    keep = [r for r in rects if not any(o != r and o[0] <= r[0] and o[1] <= r[1] and o[2] >= r[2] and o[3] >= r[3]
+                                        for o in rects)]
+    return keep
+
+
 def cell_abstract(gds, name):
     """Abstract of one cell: dict(name, width, height, cls, pins{name: {dir, use, ports[(layer, rects)]}}, obs[(layer, rects)])."""
     import klayout.db as kdb
@@ -135,7 +180,7 @@ def cell_abstract(gds, name):
         reg = kdb.Region(top.begin_shapes_rec(ly.layer(*ld(layer))))
         if layer in pin_regions:
             reg = reg - pin_regions[layer]
-        rects = _region_rects(reg)
+        rects = _cover_rects(reg)
         if rects:
             obs.append((layer, [tuple(x * dbu for x in r) for r in rects]))
     cls = "CORE SPACER" if not [p for p in pins if p not in POWER] else "CORE"
@@ -349,4 +394,8 @@ if __name__ == "__main__":
     import argparse
     ap = argparse.ArgumentParser()
     add_arguments(ap)
-    sys.exit(run(ap.parse_args()))
+    try:
+        sys.exit(run(ap.parse_args()))
+    except InputError as e:
+        print(f"pair-audit lef: error: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,647 @@
+"""The CML block: place and route flow/block.v with OpenROAD on DHSite rows,
+stream the merged GDS with KLayout, run the kit DRC (--no_density) and LVS on
+it, and check the placed design (row parity, power vias against cell pins).
+
+Steps (outputs in build/flow/<run>, never committed):
+  1. cells  : every cell's GDS (pair_audit.cells.build_cell) and one library
+              GDS holding them all (sub-cell names made unique);
+  2. pnr    : flow/pnr.tcl under `openroad -exit` (floorplan on DHSite rows,
+              explicit VSS Metal1 / VCC Metal3 rails, Metal4 straps, placement,
+              fill, routing); reads the kit's tech LEF and lib/lef/pair_audit.lef;
+  3. checks : row parity (every cell on a DHSite row, VSS Metal1 rails on both
+              edges and the VCC Metal3 rail at mid-height) and power vias (no
+              PDN shape on a cell's signal pin or obstruction), from the DEF;
+  4. merge  : DEF + cell GDS -> <top>.gds (KLayout, the platform's layer map);
+  5. drc    : kit run_drc.py --no_density on the merged GDS;
+  6. lvs    : schematic from flow/block.v + the cells' hand CDL
+              (block_schematic), kit run_lvs.py --combine_devices
+              --run_mode=deep. Deep mode keeps the cells as sub-circuits: in
+              the kit's default flat mode the cells' own pin labels (Z_P ...)
+              and the block's port labels land on the same nets, the nets get
+              joined names ("X_P|Z_P") and the strict top-port comparison fails.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import BUILD_DIR, CELLS_DIR, ROOT
+from .kit import InputError, pdk_root
+
+FLOW_DIR = ROOT / "flow"
+TOP = "pair_audit_block"
+FILL_CELLS = ["cml_fill_4", "cml_fill_2", "cml_fill_1"]
+
+
+def flow_home():
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def platform_dir():
+    d = flow_home() / "platforms" / "ihp-sg13g2"
+    if not d.is_dir():
+        raise InputError(f"ORFS platform not found: {d} (set FLOW_HOME)")
+    return d
+
+
+def tech_lef():
+    return pdk_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+
+# --- Verilog --------------------------------------------------------------
+
+def parse_verilog(path):
+    """Structural Verilog (one module, named connections) -> dict(top, ports
+    [(name, dir)], instances [(master, name, {pin: net})])."""
+    text = Path(path).read_text()
+    text = re.sub(r"//.*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    m = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not m:
+        raise InputError(f"{path}: no module")
+    top, body = m.group(1), m.group(3)
+    order = [p.strip() for p in m.group(2).split(",") if p.strip()]
+    dirs = {}
+    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", body):
+        for n in re.split(r"[\s,]+", names.strip()):
+            if n:
+                dirs[n] = kind
+    insts = []
+    for master, name, conns in re.findall(r"\b(\w+)\s+(\w+)\s*\(\s*(\.[^;]*)\)\s*;", body):
+        pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", conns))
+        insts.append((master, name, pins))
+    missing = [p for p in order if p not in dirs]
+    if missing:
+        raise InputError(f"{path}: ports without direction: {missing}")
+    return {"top": top, "ports": [(p, dirs[p]) for p in order], "instances": insts}
+
+
+def cdl_subckt(name):
+    """(port list, text) of cells/<name>/<name>.cdl."""
+    path = CELLS_DIR / name / f"{name}.cdl"
+    if not path.is_file():
+        raise InputError(f"no hand schematic {path}")
+    text = path.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{name}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise InputError(f"{path}: no .SUBCKT {name}")
+    return m.group(1).split(), text
+
+
+def block_schematic(verilog, out):
+    """CDL of the block: the used cells' hand schematics plus a top subcircuit
+    instantiating them as in the Verilog (fill cells have no devices and are
+    not in the Verilog)."""
+    v = parse_verilog(verilog)
+    masters = sorted({m for m, _, _ in v["instances"]})
+    lines = [f"* {v['top']}: schematic built by pair_audit/block.py from {Path(verilog).name}",
+             "* and the cells' hand schematics (cells/<name>/<name>.cdl).", ""]
+    ports = {}
+    for m in masters:
+        ports[m], text = cdl_subckt(m)
+        lines.append(text.strip())
+        lines.append("")
+    lines.append(f".SUBCKT {v['top']} {' '.join(p for p, _ in v['ports'])}")
+    for master, name, pins in v["instances"]:
+        missing = [p for p in ports[master] if p not in pins]
+        if missing:
+            raise InputError(f"{verilog}: instance {name} leaves {master} pins unconnected: {missing}")
+        lines.append(f"X{name} {' '.join(pins[p] for p in ports[master])} {master}")
+    lines += [".ENDS", ""]
+    Path(out).write_text("\n".join(lines))
+    return out
+
+
+# --- cells ---------------------------------------------------------------
+
+def build_library(names, out_dir):
+    """Build each cell's GDS and one library GDS holding them all."""
+    import klayout.db as kdb
+    from .cells import build_cell
+    out_dir = Path(out_dir)
+    lib = kdb.Layout()
+    lib.dbu = 0.001
+    for n in names:
+        g = build_cell(n, out_dir)
+        ly = kdb.Layout()
+        ly.read(str(g))
+        c = lib.create_cell(n)
+        c.copy_tree(ly.cell(n))
+    path = out_dir / "pair_audit_cells.gds"
+    lib.write(str(path))
+    return path
+
+
+# --- DEF parsing for the checks -----------------------------------------
+
+ORIENTS = ("N", "S", "FN", "FS")
+
+
+def parse_def(text):
+    """The parts of a DEF that the checks need."""
+    d = {"units": 1000, "rows": [], "components": [], "vias": {}, "special": []}
+    m = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
+    if m:
+        d["units"] = int(m.group(1))
+    for m in re.finditer(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)\s+STEP\s+(\d+)\s+(\d+)", text, re.M):
+        d["rows"].append({"name": m.group(1), "site": m.group(2), "x": int(m.group(3)), "y": int(m.group(4)),
+                          "orient": m.group(5), "nx": int(m.group(6)), "step": int(m.group(8))})
+    comp = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if comp:
+        for m in re.finditer(r"-\s+(\S+)\s+(\S+)(.*?);", comp.group(1), re.S):
+            p = re.search(r"\+\s+(PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", m.group(3))
+            d["components"].append({"name": m.group(1), "master": m.group(2),
+                                    "x": int(p.group(2)) if p else None, "y": int(p.group(3)) if p else None,
+                                    "orient": p.group(4) if p else None})
+    vias = re.search(r"^VIAS \d+ ;(.*?)^END VIAS", text, re.M | re.S)
+    if vias:
+        for m in re.finditer(r"-\s+(\S+)(.*?);", vias.group(1), re.S):
+            body = m.group(2)
+            g = {}
+            for key in ("CUTSIZE", "CUTSPACING", "ROWCOL", "ORIGIN", "OFFSET"):
+                k = re.search(rf"\+\s+{key}\s+(-?\d+)\s+(-?\d+)", body)
+                if k:
+                    g[key] = (int(k.group(1)), int(k.group(2)))
+            k = re.search(r"\+\s+ENCLOSURE\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)", body)
+            if k:
+                g["ENCLOSURE"] = tuple(int(k.group(i)) for i in range(1, 5))
+            k = re.search(r"\+\s+LAYERS\s+(\S+)\s+(\S+)\s+(\S+)", body)
+            if k:
+                g["LAYERS"] = (k.group(1), k.group(2), k.group(3))
+            rects = re.findall(r"\+\s+RECT\s+(\S+)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", body)
+            if rects:
+                g["RECTS"] = [(r[0], tuple(int(x) for x in r[1:])) for r in rects]
+            d["vias"][m.group(1)] = g
+    sn = re.search(r"^SPECIALNETS \d+ ;(.*?)^END SPECIALNETS", text, re.M | re.S)
+    if sn:
+        for m in re.finditer(r"-\s+(\S+)(.*?);", sn.group(1), re.S):
+            net = m.group(1)
+            for seg in re.split(r"\b(?:ROUTED|NEW)\b", m.group(2))[1:]:
+                s = re.match(r"\s*(\S+)\s+(\d+)(.*)", seg, re.S)
+                if not s:
+                    continue
+                layer, width, rest = s.group(1), int(s.group(2)), s.group(3)
+                pts = [(int(a), int(b)) for a, b in re.findall(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)", rest)]
+                tail = re.sub(r"\(.*?\)", " ", rest)
+                tail = re.sub(r"\+\s+SHAPE\s+\S+", " ", tail).split()
+                d["special"].append({"net": net, "layer": layer, "width": width, "pts": pts,
+                                     "via": tail[0] if tail else None})
+    return d
+
+
+def via_shapes(g, x, y):
+    """[(layer, (x1, y1, x2, y2))] of a DEF via placed at (x, y)."""
+    out = []
+    if "RECTS" in g:
+        return [(l, (x + r[0], y + r[1], x + r[2], y + r[3])) for l, r in g["RECTS"]]
+    cw, ch = g["CUTSIZE"]
+    sx, sy = g.get("CUTSPACING", (0, 0))
+    rows, cols = g.get("ROWCOL", (1, 1))
+    ox, oy = g.get("ORIGIN", (0, 0))
+    bo = g.get("OFFSET", (0, 0))
+    ebx, eby, etx, ety = g["ENCLOSURE"]
+    bot, cut, top = g["LAYERS"]
+    aw = cols * cw + (cols - 1) * sx
+    ah = rows * ch + (rows - 1) * sy
+    cx, cy = x + ox, y + oy
+    x0, y0 = cx - aw // 2, cy - ah // 2
+    for r in range(rows):
+        for c in range(cols):
+            xa = x0 + c * (cw + sx)
+            ya = y0 + r * (ch + sy)
+            out.append((cut, (xa, ya, xa + cw, ya + ch)))
+    out.append((bot, (x0 - ebx + bo[0], y0 - eby + bo[1], x0 + aw + ebx + bo[0], y0 + ah + eby + bo[1])))
+    out.append((top, (x0 - etx, y0 - ety, x0 + aw + etx, y0 + ah + ety)))
+    return out
+
+
+def pdn_shapes(d):
+    """[(net, layer, rect, kind)] of the special nets; kind 'stripe' or 'via'."""
+    out = []
+    for s in d["special"]:
+        if s["via"]:
+            for x, y in s["pts"]:
+                g = d["vias"].get(s["via"])
+                if g is None:
+                    raise InputError(f"DEF via {s['via']} not defined in VIAS")
+                out += [(s["net"], l, r, "via") for l, r in via_shapes(g, x, y)]
+        elif len(s["pts"]) >= 2:
+            hw = s["width"] // 2
+            for (x1, y1), (x2, y2) in zip(s["pts"], s["pts"][1:]):
+                if y1 == y2:
+                    out.append((s["net"], s["layer"], (min(x1, x2), y1 - hw, max(x1, x2), y1 + hw), "stripe"))
+                else:
+                    out.append((s["net"], s["layer"], (x1 - hw, min(y1, y2), x1 + hw, max(y1, y2)), "stripe"))
+    return out
+
+
+def parse_lef_macros(text):
+    """{macro: {size: (w, h) um, pins: {pin: [(layer, rect um)]}, obs: [(layer, rect)]}}."""
+    from .lef import normalise
+    macros = {}
+    cur = pin = layer = None
+    in_obs = False
+    for st in normalise(text):
+        k = st[0]
+        if k == "MACRO":
+            cur = macros.setdefault(st[1], {"size": None, "pins": {}, "obs": []})
+        elif cur is None:
+            continue
+        elif k == "SIZE":
+            cur["size"] = (float(st[1]), float(st[3]))
+        elif k == "PIN":
+            pin = st[1]
+            cur["pins"][pin] = []
+        elif k == "OBS":
+            in_obs = True
+        elif k == "END":
+            if len(st) == 1 and in_obs:
+                in_obs = False
+            elif len(st) >= 2 and st[1] == pin:
+                pin = None
+            elif len(st) >= 2 and cur is not None and st[1] in macros and macros[st[1]] is cur:
+                cur = None
+        elif k == "LAYER":
+            layer = st[1]
+        elif k == "RECT":
+            r = tuple(float(v) for v in st[1:5])
+            if in_obs:
+                cur["obs"].append((layer, r))
+            elif pin:
+                cur["pins"][pin].append((layer, r))
+    return macros
+
+
+def place_rect(r, comp, size, units):
+    """Cell rect (um) -> DEF dbu for a component at (x, y) with orientation."""
+    w, h = size
+    x1, y1, x2, y2 = r
+    o = comp["orient"]
+    if o in ("FN", "S"):
+        x1, x2 = w - x2, w - x1
+    if o in ("FS", "S"):
+        y1, y2 = h - y2, h - y1
+    u = units
+    return (comp["x"] + round(x1 * u), comp["y"] + round(y1 * u),
+            comp["x"] + round(x2 * u), comp["y"] + round(y2 * u))
+
+
+def _nets_of_components(def_text):
+    """{(inst, pin): net} from the NETS and SPECIALNETS sections."""
+    out = {}
+    for sect in ("SPECIALNETS", "NETS"):
+        m = re.search(rf"^{sect} \d+ ;(.*?)^END {sect}", def_text, re.M | re.S)
+        if not m:
+            continue
+        for n in re.finditer(r"-\s+(\S+)(.*?);", m.group(1), re.S):
+            head = re.split(r"\+", n.group(2), 1)[0]
+            for inst, pin in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head):
+                if inst not in ("PIN", "*"):
+                    out[(inst, pin)] = n.group(1)
+    return out
+
+
+def check_row_parity(def_text, lef_text):
+    """Every component on a DHSite row, in the row's orientation family, with
+    VSS Metal1 rails along both edges and the VCC Metal3 rail at mid-height.
+    Returns a list of problems."""
+    from .draw import frame
+    fr = frame()
+    d = parse_def(def_text)
+    macros = parse_lef_macros(lef_text)
+    u = d["units"]
+    H = round(fr["cell_height"] * u)
+    problems = []
+    rows = [r for r in d["rows"]]
+    if not rows:
+        return ["no rows in the DEF"]
+    bad_sites = sorted({r["site"] for r in rows if r["site"] != "DHSite"})
+    if bad_sites:
+        problems.append(f"rows with sites other than DHSite: {bad_sites}")
+    shapes = pdn_shapes(d)
+    vss = [r for n, l, r, k in shapes if n == fr["power_nets"]["VSS"] and l == fr["vss_rail"]["layer"] and k == "stripe"]
+    vcc = [r for n, l, r, k in shapes if n == fr["power_nets"]["VCC"] and l == fr["vcc_rail"]["layer"] and k == "stripe"]
+    vss_w = round(fr["vss_rail"]["width"] * u)
+    vcc_w = round(fr["vcc_rail"]["width"] * u)
+
+    def covered(rails, y, w, x1, x2):
+        # a grid rail at exactly this height, crossing the cell (pdngen ends
+        # the rails at the outermost straps; the cells' own rails abut over
+        # the whole row)
+        return any(r[1] == y - w // 2 and r[3] == y + w // 2 and r[0] < x2 and r[2] > x1 for r in rails)
+
+    family = {"N": ("N", "FN"), "FS": ("FS", "S"), "S": ("S", "FS"), "FN": ("FN", "N")}
+    for c in d["components"]:
+        m = macros.get(c["master"])
+        if m is None or c["x"] is None:
+            problems.append(f"{c['name']}: unplaced or not in the LEF ({c['master']})")
+            continue
+        w = round(m["size"][0] * u)
+        row = [r for r in rows if r["y"] == c["y"] and r["x"] <= c["x"]
+               and c["x"] + w <= r["x"] + r["nx"] * r["step"] and (c["x"] - r["x"]) % r["step"] == 0]
+        if not row:
+            problems.append(f"{c['name']} ({c['master']}) at ({c['x'] / u:.3f}, {c['y'] / u:.3f}) is not on a DHSite row")
+            continue
+        if c["orient"] not in family.get(row[0]["orient"], ()):
+            problems.append(f"{c['name']}: orientation {c['orient']} on a {row[0]['orient']} row")
+        x1, x2 = c["x"], c["x"] + w
+        for y, what, rails, rw in ((c["y"], "VSS bottom", vss, vss_w), (c["y"] + H, "VSS top", vss, vss_w),
+                                   (c["y"] + H // 2, "VCC mid", vcc, vcc_w)):
+            if not covered(rails, y, rw, x1, x2):
+                problems.append(f"{c['name']} ({c['master']}) at ({c['x'] / u:.3f}, {c['y'] / u:.3f}): "
+                                f"no {what} grid rail at y = {y / u:.3f}")
+    return problems
+
+
+def check_power_vias(def_text, lef_text):
+    """No shape of the power grid (stripes, via stacks) may overlap or touch a
+    cell's signal pin or obstruction, except where it lies on that cell's own
+    pin of the same net (the rails). Returns a list of problems."""
+    import klayout.db as kdb
+    d = parse_def(def_text)
+    macros = parse_lef_macros(lef_text)
+    u = d["units"]
+    nets = _nets_of_components(def_text)
+    shapes = pdn_shapes(d)
+    pdn = {}
+    for net, layer, r, kind in shapes:
+        pdn.setdefault((net, layer), kdb.Region()).insert(kdb.Box(*r))
+    own = {}      # (net, layer) -> pin shapes of cells on that net
+    foreign = {}  # layer -> [(desc, Region)]
+    for c in d["components"]:
+        m = macros.get(c["master"])
+        if m is None or c["x"] is None:
+            continue
+        for pname, rects in m["pins"].items():
+            net = nets.get((c["name"], pname), pname if pname in ("VCC", "VSS") else None)
+            for layer, r in rects:
+                box = kdb.Box(*place_rect(r, c, m["size"], u))
+                own.setdefault((net, layer), kdb.Region()).insert(box)
+                foreign.setdefault(layer, []).append((f"{c['name']}/{pname} (net {net})", net, box))
+        for layer, r in m["obs"]:
+            box = kdb.Box(*place_rect(r, c, m["size"], u))
+            foreign.setdefault(layer, []).append((f"{c['name']} obstruction", None, box))
+    problems = []
+    for (net, layer), reg in sorted(pdn.items()):
+        rest = reg.merged() - own.get((net, layer), kdb.Region())
+        if rest.is_empty():
+            continue
+        for desc, onet, box in foreign.get(layer, []):
+            if onet == net:
+                continue
+            hit = rest.interacting(kdb.Region(box))
+            if not hit.is_empty():
+                b = hit.bbox() & box.enlarged(1, 1)
+                problems.append(f"{net} grid on {layer} touches {desc} near "
+                                f"({b.center().x / u:.3f}, {b.center().y / u:.3f})")
+    return problems
+
+
+# --- merge -----------------------------------------------------------------
+
+def merge_gds(def_path, lef_paths, lib_gds, out_gds, top=TOP):
+    """DEF + cell GDS -> one GDS (as ORFS's def2stream.py does)."""
+    import klayout.db as kdb
+    opt = kdb.LoadLayoutOptions()
+    cfg = opt.lefdef_config
+    cfg.map_file = str(platform_dir() / "sg13g2.map")
+    cfg.lef_files = [str(p) for p in lef_paths]
+    cfg.read_lef_with_def = False
+    main = kdb.Layout()
+    main.read(str(def_path), opt)
+    ti = main.cell(top).cell_index()
+    for c in main.each_cell():
+        if c.cell_index() != ti and not c.name.startswith("VIA_"):
+            c.clear()
+    main.read(str(lib_gds))
+    out = kdb.Layout()
+    out.dbu = main.dbu
+    t = out.create_cell(top)
+    t.copy_tree(main.cell(top))
+    empty = [c.name for c in out.each_cell() if c.is_empty()]
+    if empty:
+        raise InputError(f"merge: cells without layout: {empty}")
+    out.write(str(out_gds))
+    return out_gds
+
+
+# --- the flow --------------------------------------------------------------
+
+def floorplan(verilog, lef_text, rows, util):
+    """Core width (um, whole sites) for the cells of the Verilog at a target
+    utilisation on the given number of DHSite rows."""
+    from .draw import frame
+    fr = frame()
+    macros = parse_lef_macros(lef_text)
+    v = parse_verilog(verilog)
+    total = 0.0
+    for master, name, _ in v["instances"]:
+        if master not in macros:
+            raise InputError(f"{verilog}: {name} uses {master}, which is not in the LEF")
+        total += macros[master]["size"][0]
+    widest = max(macros[m]["size"][0] for m, _, _ in v["instances"])
+    site = fr["site_width"]
+    w = max(total / rows / util, widest * 1.2)
+    return round(int(w / site + 1) * site, 3), round(rows * fr["cell_height"], 3), total
+
+
+def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=0.6,
+             drc=True, lvs=True, log=print):
+    """Run the whole flow. Returns a result dict (also written as result.json)."""
+    from .cells import cell_names
+    from .kitrun import run_drc, run_lvs, lyrdb_error_count
+    from .lef import LEF_FILE
+    t_all = time.time()
+    verilog = Path(verilog).resolve()
+    if not verilog.is_file():
+        raise InputError(f"no Verilog {verilog}")
+    lef = Path(lef or LEF_FILE).resolve()
+    out = Path(out_dir or BUILD_DIR / "flow").resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    res = {"verilog": str(verilog), "out": str(out), "times": {}}
+    v = parse_verilog(verilog)
+    used = sorted({m for m, _, _ in v["instances"]})
+
+    t = time.time()
+    names = sorted(set(used) | set(FILL_CELLS))
+    avail = set(cell_names())
+    missing = [n for n in names if n not in avail]
+    if missing:
+        raise InputError(f"cells without layout: {missing}")
+    # The LEF that placement and routing read is generated from these very
+    # GDS files (a cell changed since lib/lef/pair_audit.lef was written would
+    # otherwise be placed by a stale abstract); res["lef_diff"] says whether
+    # the committed file still matches.
+    from .cells import cell_names as _all
+    from .lef import diff, generate
+    all_names = _all()
+    lib_gds = build_library(all_names, out / "cells")
+    lef_text = generate(all_names, out / "cells")
+    res["lef_diff"] = diff(lef.read_text(), lef_text) if lef.is_file() else ["no committed LEF"]
+    lef = out / "pair_audit.lef"
+    lef.write_text(lef_text)
+    res["times"]["cells"] = round(time.time() - t, 1)
+
+    cw, ch, cell_w = floorplan(verilog, lef_text, rows, util)
+    env = dict(os.environ, TECH_LEF=str(tech_lef()), CELL_LEF=str(lef), VERILOG=str(verilog), TOP=v["top"],
+               OUT_DIR=str(out), PLATFORM_DIR=str(platform_dir()), CORE_W=str(cw), CORE_H=str(ch),
+               MARGIN_X="4.8", MARGIN_Y="7.56", STRAP_W="1.2", STRAP_SP="2.4", STRAP_PITCH="24",
+               STRAP_OFF="2.0", DENSITY=str(min(0.9, util + 0.15)), FILL_CELLS=" ".join(FILL_CELLS))
+    t = time.time()
+    with open(out / "openroad.log", "w") as fh:
+        p = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "2", str(FLOW_DIR / "pnr.tcl")],
+                           cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT, timeout=1200)
+    res["times"]["pnr"] = round(time.time() - t, 1)
+    logtxt = (out / "openroad.log").read_text()
+    if p.returncode != 0 or "PAIR_AUDIT_DONE" not in logtxt:
+        raise RuntimeError(f"openroad failed (exit {p.returncode}); see {out / 'openroad.log'}")
+    stages = [(n, int(t)) for n, t in re.findall(r"^PAIR_AUDIT_STAGE (\S+) (\d+)", logtxt, re.M)]
+    res["times"]["pnr_stages"] = {b[0]: round((b[1] - a[1]) / 1000, 1) for a, b in zip(stages, stages[1:])}
+    res["openroad_errors"] = re.findall(r"^\[ERROR.*$", logtxt, re.M)
+    res["route_drc"] = _route_drc_count(out / "route_drc.rpt")
+    res["wire_length_um"] = _wire_length(logtxt)
+    res["core_um"] = [cw, ch]
+    d = parse_def((out / "routed.def").read_text())
+    die = re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)", (out / "routed.def").read_text())
+    u = d["units"]
+    res["die_um"] = [int(die.group(3)) / u, int(die.group(4)) / u]
+    macros = parse_lef_macros(lef_text)
+    counts = {}
+    for c in d["components"]:
+        counts[c["master"]] = counts.get(c["master"], 0) + 1
+    res["cells"] = counts
+    res["logic_cells"] = sum(n for m, n in counts.items() if m not in FILL_CELLS)
+    res["fill_cells"] = sum(n for m, n in counts.items() if m in FILL_CELLS)
+    res["cell_area_um2"] = round(sum(macros[m]["size"][0] * macros[m]["size"][1] * n
+                                     for m, n in counts.items() if m not in FILL_CELLS), 2)
+    res["rows"] = len(d["rows"])
+
+    t = time.time()
+    placed = (out / "placed.def").read_text()
+    routed = (out / "routed.def").read_text()
+    res["row_parity"] = check_row_parity(placed, lef_text) + check_row_parity(routed, lef_text)
+    res["power_vias"] = check_power_vias(routed, lef_text)
+    res["times"]["checks"] = round(time.time() - t, 1)
+
+    t = time.time()
+    gds = merge_gds(out / "routed.def", [tech_lef(), lef], lib_gds, out / f"{v['top']}.gds", v["top"])
+    res["gds"] = str(gds)
+    res["times"]["merge"] = round(time.time() - t, 1)
+
+    if drc:
+        t = time.time()
+        rd = out / "drc"
+        shutil.rmtree(rd, ignore_errors=True)
+        proc, db = run_drc(gds, v["top"], rd, flags=["--no_density"])
+        res["drc_errors"] = lyrdb_error_count(db) if db else None
+        res["drc_by_rule"] = _drc_by_rule(db) if db else {}
+        res["times"]["drc"] = round(time.time() - t, 1)
+    if lvs:
+        t = time.time()
+        cdl = block_schematic(verilog, out / f"{v['top']}.cdl")
+        rd = out / "lvs"
+        shutil.rmtree(rd, ignore_errors=True)
+        proc, db = run_lvs(gds, v["top"], cdl, rd, flags=["--combine_devices", "--run_mode=deep"])
+        text = proc.stdout + proc.stderr + "".join(f.read_text(errors="replace") for f in rd.glob("*.log"))
+        res["lvs_match"] = ("Congratulations! Netlists match." in text and "Netlists don't match" not in text)
+        res["lvs_log_tail"] = text.strip().splitlines()[-5:]
+        res["times"]["lvs"] = round(time.time() - t, 1)
+    res["times"]["total"] = round(time.time() - t_all, 1)
+    (out / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def _route_drc_count(path):
+    if not Path(path).is_file():
+        return 0
+    return len(re.findall(r"violation type", Path(path).read_text(), re.I))
+
+
+def _wire_length(logtxt):
+    m = re.search(r"Detailed route wire length by layer:.*?-+\n(.*?)-+", logtxt, re.S)
+    if not m:
+        return None
+    return round(sum(float(x) for x in re.findall(r"([\d.]+)um", m.group(1))), 2)
+
+
+def _drc_by_rule(db_path):
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    db.load(str(db_path))
+    out = {}
+    for item in db.each_item():
+        cat = db.category_by_id(item.category_id()).name()
+        out[cat] = out.get(cat, 0) + 1
+    return out
+
+
+def write_report(res, path):
+    """lib/reports/block.md from a run's result."""
+    L = ["# pair_audit_block: place and route report", "",
+         "Generated by `pair-audit block --report` (pair_audit/block.py); numbers are from the run, not edited.", "",
+         f"- Verilog: `{Path(res['verilog']).relative_to(ROOT) if Path(res['verilog']).is_relative_to(ROOT) else res['verilog']}`",
+         f"- Die: {res['die_um'][0]:.2f} x {res['die_um'][1]:.2f} um = {res['die_um'][0] * res['die_um'][1]:.1f} um2; "
+         f"core {res['core_um'][0]:.2f} x {res['core_um'][1]:.2f} um = {res['core_um'][0] * res['core_um'][1]:.1f} um2 "
+         f"({res['rows']} DHSite rows)",
+         f"- Logic cells: {res['logic_cells']} ({res['cell_area_um2']} um2, "
+         f"{100 * res['cell_area_um2'] / (res['core_um'][0] * res['core_um'][1]):.0f} % of the core); fill cells: {res['fill_cells']}",
+         "- Cells used: " + ", ".join(f"{m} x {n}" for m, n in sorted(res["cells"].items())),
+         f"- Routed wire length (detailed route): {res['wire_length_um']} um; router DRC violations: {res['route_drc']}",
+         f"- Row parity (every cell on a DHSite row between VSS rails, VCC at mid-height): "
+         f"{'clean' if not res['row_parity'] else str(len(res['row_parity'])) + ' problems'}",
+         f"- Power vias against cell pins/obstructions: "
+         f"{'clean' if not res['power_vias'] else str(len(res['power_vias'])) + ' problems'}"]
+    if "drc_errors" in res:
+        L.append(f"- Kit DRC (run_drc.py --no_density) on the merged GDS: {res['drc_errors']} errors"
+                 + (" (" + ", ".join(f"{k} {v}" for k, v in sorted(res['drc_by_rule'].items())) + ")" if res['drc_by_rule'] else ""))
+    if "lvs_match" in res:
+        L.append(f"- Kit LVS (run_lvs.py --combine_devices) against the schematic built from the Verilog "
+                 f"and the cells' hand CDL: {'match' if res['lvs_match'] else 'MISMATCH'}")
+    L += ["", "Times (s, 2 threads): " + ", ".join(f"{k} {v}" for k, v in res["times"].items()), ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L))
+    return path
+
+
+def add_arguments(p):
+    p.add_argument("--verilog", default=str(FLOW_DIR / "block.v"))
+    p.add_argument("--out", default=str(BUILD_DIR / "flow"))
+    p.add_argument("--rows", type=int, default=3)
+    p.add_argument("--util", type=float, default=0.6)
+    p.add_argument("--no-drc", action="store_true")
+    p.add_argument("--no-lvs", action="store_true")
+    p.add_argument("--report", nargs="?", const=str(ROOT / "lib/reports/block.md"),
+                   help="write the markdown report (default lib/reports/block.md)")
+
+
+def run(args):
+    res = run_flow(args.verilog, args.out, rows=args.rows, util=args.util,
+                   drc=not args.no_drc, lvs=not args.no_lvs)
+    for k in ("die_um", "logic_cells", "fill_cells", "cell_area_um2", "wire_length_um", "route_drc",
+              "drc_errors", "drc_by_rule", "lvs_match", "times"):
+        if k in res:
+            print(f"{k}: {res[k]}")
+    for k in ("row_parity", "power_vias"):
+        print(f"{k}: {'clean' if not res[k] else ''}")
+        for p in res[k][:20]:
+            print("  " + p)
+    if args.report:
+        print(write_report(res, args.report))
+    bad = (res["row_parity"] or res["power_vias"] or res["route_drc"] or res.get("drc_errors")
+           or res.get("lvs_match") is False)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    add_arguments(ap)
+    try:
+        sys.exit(run(ap.parse_args()))
+    except InputError as e:
+        print(f"pair-audit block: error: {e}", file=sys.stderr)
+        sys.exit(2)
