@@ -135,7 +135,9 @@ def _needs_build(name, gds):
     if not gds.is_file():
         return True
     t = gds.stat().st_mtime
-    return any(f.stat().st_mtime > t for f in (CELLS_DIR / name).rglob("*") if f.is_file())
+    sources = [f for f in (CELLS_DIR / name).rglob("*") if f.is_file()]
+    sources += list((CELLS_DIR.parent / "pair_audit").glob("*.py"))  # shared drawing helpers
+    return any(f.stat().st_mtime > t for f in sources)
 
 
 def resolve_targets(gds_files, cell_filter, build_dir=None):
