@@ -154,6 +154,22 @@ def edge_ptaps(cell, width):
             x += e["cont_pitch"]
 
 
+def side_psd_bands(cell, width, depth_left, depth_right, layers=("pSD",)):
+    """pSD from the side edges (x = 0 and x = width) depth um into the cell,
+    only inside the kit_fill_psd_bands of frame_rules.json, so that pSD near a
+    side edge merges with a kit fill cell's overhanging pSD there and keeps away
+    from the fill's N+ Activ elsewhere. Use it where the cell's own pSD comes
+    within 0.38 um of a side edge (depth = that pSD's distance + overlap).
+    layers: also "EXTBlock" where a resistor's EXTBlock comes that close
+    (EXTB.c: 0.31 um to pSD)."""
+    for y1, y2 in frame()["kit_fill_psd_bands"]["y"]:
+        for layer in layers:
+            if depth_left:
+                rect(cell, layer, 0, y1, depth_left, y2)
+            if depth_right:
+                rect(cell, layer, width - depth_right, y1, width, y2)
+
+
 def frame_all(cell, width):
     """Boundary, rails (with VSS/VCC pins) and edge p-taps of a cell."""
     boundary(cell, width)

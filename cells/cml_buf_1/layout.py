@@ -7,7 +7,7 @@ Circuit (cml_buf_1.cdl is the hand schematic):
   RLP rppd VCC - Z_P, RLN rppd VCC - Z_N          (loads, ~600 ohm)
   RE  rppd EDEG - VSS                             (degeneration, ~2 kohm)
 
-Floor plan (x from the left, mirror-symmetric about the cell centre):
+Floor plan (x from the left):
   | RE under RLN | Q1 | Q3 | Q2 | RLP |
 The three HBTs sit at 5.8 um pitch so that their 0.5 um substrate rings
 coincide (one shared ring). Each HBT ring is merged with the contacted edge
@@ -16,12 +16,12 @@ Routing: TAIL on Metal2 above the collectors; EDEG on Metal2 below the
 bases; Z_N / Z_P on Metal1 from the collectors to the loads' lower heads; the
 loads' upper heads go up a Via1/Via2 stack to a Metal3 spur of the VCC rail.
 Pins: A_P, A_N, VB on the HBT base bars (Metal1, 2.0 um above the VSS rail),
-Z_P, Z_N on Metal1 at y = 4.84..5.14 (clear of every rail band).
+Z_N on Metal1 at y = 4.89..5.19, Z_P at 4.425..4.725 (clear of every rail band).
 """
 from pair_audit import draw as d
 
 NAME = "cml_buf_1"
-SITES = 44
+SITES = 43
 
 # device sizes
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
@@ -50,16 +50,30 @@ def build(layout):
     H = d.CELL_H
     d.frame_all(top, W)
 
-    x3 = round(W / 2, 3)
-    x1 = round(x3 - HBT_PITCH, 3)
+    # Side edges: a mirrored copy of this cell and a kit fill cell
+    # (sg13g2_fill_1/2 stacked double height) must both abut. The fill has pSD
+    # overhanging its boundary by 0.07 um (y 1.76..3.60, 3.96..5.80), N+ Activ
+    # 0.16 um beyond it (y < 1.03, > 6.53), field GatPoly 0.16 um beyond it
+    # (y 1.23..2.75, 4.81..6.33), an n-tap touching it (y 3.63..3.93) and NWell
+    # 0.24 um into our cell (y 1.75..5.81).
+    # Left column (RE + RLN), body x xl .. xl+W_R: SalBlock 0.33 um inside the
+    # edge; pSD and EXTBlock 0.35 um inside, drawn out to the edge in the
+    # fill's pSD bands (side_psd_bands: merged with the fill's, pSD.b/EXTB.c)
+    # and left 0.35 um inside at the n-tap (pSD.d1; a mirrored copy leaves a
+    # 0.70 x 0.36 um pSD hole there, pSD.l 0.25 um2).
+    xl = 0.53
+    # Right column (RLP alone, body 4.855..5.74, pSD 4.245..6.35): SalBlock
+    # 0.21 um inside the edge (Sal.b 0.42 to a mirrored copy's), pSD and
+    # EXTBlock out to the edge over its whole height (they merge with the
+    # copy's and the fill's; the fill's n-tap ends at 3.93, its N+ starts at
+    # 6.53 = 6.35 + 0.18).
+    xr = round(W - 0.41 - W_R, 3)
+    # HBTs: both columns' SalBlock 0.2 um from the shared ring (Sal.d;
+    # npnG2.d2: 0.9 um from TRANS). That fixes x1 - 3.15 = xl + 0.9.
+    x1 = round(xl + 0.7 + 0.2 + RING_OUT_X, 3)
+    x3 = round(x1 + HBT_PITCH, 3)
     x2 = round(x3 + HBT_PITCH, 3)
-    # left resistor column: body x xl .. xl+W_R. Its pSD (0.18 around the
-    # poly) stays 0.38 um inside the edge: a kit fill cell next door overhangs
-    # its boundary with pSD by 0.07 um (pSD.b 0.31) and has N+ Activ 0.16 um
-    # from it (pSD.d 0.18, Sal.d 0.2). Its SalBlock (xl-0.2 .. xl+0.7) stays
-    # 0.2 um from the HBT ring (Sal.d; npnG2.d2: 0.9 um from TRANS).
-    xl = 0.63
-    xr = round(W - xl - W_R, 3)   # right resistor column
+    assert x2 + RING_OUT_X + 0.2 <= xr - 0.2 + 1e-6, "cell too narrow for the right column"
     for x in (x1, x2, x3):
         d.npn13g2(top, x, Y0)
 
@@ -76,22 +90,26 @@ def build(layout):
         d.rect(top, "Metal1", x0 - 0.05, min(yr, yc - 0.13), x0 + (n - 1) * 0.48 + 0.21, max(yr, yc + 0.13))
     d.rect(top, "pSD", x1 - PSD_X, Y0 + 3.78 - 0.1, x2 + PSD_X, H)
     d.rect(top, "pSD", x1 - PSD_X, 0, x2 + PSD_X, Y0 - 3.33 + 0.1)
-    # pSD over the resistor columns, merged with the HBTs' pSD
-    d.rect(top, "pSD", xl - 0.18, 0, x1 - PSD_X + 0.01, H)
-    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, xr + W_R + 0.18, H)
 
     # --- resistors ---
     a = 0.7                       # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2)
-    b = round(a + L_RE + 0.43 + 0.18 + 0.43, 3)   # load body start
+    bl = round(a + L_RE + 0.43 + 0.18 + 0.43, 3)   # RLN body start (5.32)
+    br = 4.855                    # RLP body start: its pSD ends at 6.35
     d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
-    d.rppd(top, xl, b, W_R, L_LOAD)    # RLN: lower head Z_N, upper head VCC
-    d.rppd(top, xr, b, W_R, L_LOAD)    # RLP: lower head Z_P, upper head VCC
+    d.rppd(top, xl, bl, W_R, L_LOAD)   # RLN: lower head Z_N, upper head VCC
+    d.rppd(top, xr, br, W_R, L_LOAD)   # RLP: lower head Z_P, upper head VCC
+    # pSD between the columns and the HBTs' pSD (merged)
+    d.rect(top, "pSD", xl - 0.18, 0, x1 - PSD_X + 0.01, H)
+    d.rect(top, "pSD", x2 + PSD_X - 0.01, br - 0.61, W, br + L_LOAD + 0.61)
+    # left edge bands, right column out to the edge (see above)
+    d.side_psd_bands(top, W, xl - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
+    d.rect(top, "EXTBlock", xr + W_R, br - 0.61, W, br + L_LOAD + 0.61)
     # RE lower head down to the VSS rail
     d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
 
     # --- VCC: load upper heads -> Via1/Via2 -> Metal3 spur -> rail ---
-    yv = b + sum(head_hi(L_LOAD)) / 2
-    for xc in (xl + W_R / 2, xr + W_R / 2):
+    for xc, b in ((xl + W_R / 2, bl), (xr + W_R / 2, br)):
+        yv = b + sum(head_hi(L_LOAD)) / 2
         d.via_stack(top, xc, yv, 1, 3)
         d.rect(top, "Metal3", xc - 0.19, d.VCC_Y, xc + 0.19, yv + 0.19)
 
@@ -113,15 +131,15 @@ def build(layout):
     d.rect(top, "Metal2", xl, ye1, xl + W_R, yh + 0.145)
     d.via(top, 1, xl + W_R / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
 
-    # --- Z_N / Z_P (Metal1): collector -> load lower head ---
-    yz1, yz2 = b + HEAD_LO[0], b + HEAD_LO[1]      # 4.84 .. 5.14
-    for xc, xh, name in ((x1, xl, "Z_N"), (x2, xr, "Z_P")):
-        sgn = -1 if xc < x3 else 1
-        xv = xc + sgn * 0.925            # outer end of the collector bar
-        xin = xv - sgn * 0.3
-        d.rect(top, "Metal1", min(xv, xin), Y0 + C_BAR[1], max(xv, xin), yz2)
-        lo, hi = sorted((xh + W_R / 2, xin))
-        d.pin(top, "Metal1", name, lo, yz1, hi, yz2)
+    # --- Z_N / Z_P (Metal1): collector bar -> load lower head ---
+    # Z_N: up from the outer end of Q1's collector bar to RLN's head (4.89..5.19)
+    yz1, yz2 = bl + HEAD_LO[0], bl + HEAD_LO[1]
+    xv = x1 + C_BAR[0]
+    d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yz2)
+    d.pin(top, "Metal1", "Z_N", xl + W_R / 2, yz1, xv + 0.3, yz2)
+    # Z_P: RLP's head (4.425..4.725) level with Q2's collector bar (4.50..4.74)
+    yz1, yz2 = br + HEAD_LO[0], br + HEAD_LO[1]
+    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yz1, xr + W_R / 2, yz2)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
