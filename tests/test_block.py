@@ -1,0 +1,121 @@
+"""The CML block (flow/block.v): OpenROAD places and routes it on DHSite rows,
+KLayout streams the merged GDS, the kit DRC (--no_density) and LVS run on it,
+and the placed design passes the row-parity and power-via checks. Damaged
+placements (tests/cases/block_*.py) are caught by those checks.
+
+One flow run per session (about 2 to 3 minutes on 2 cores); the tests read its
+results."""
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+from pair_audit import block
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def load_case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.fixture(scope="session")
+def flow(tmp_path_factory):
+    out = tmp_path_factory.mktemp("flow")
+    res = block.run_flow(out_dir=out)
+    res["lef_text"] = (out / "pair_audit.lef").read_text()
+    res["placed"] = (out / "placed.def").read_text()
+    res["routed"] = (out / "routed.def").read_text()
+    return res
+
+
+def test_block_uses_every_cell(flow):
+    from pair_audit.cells import cell_names
+    used = set(flow["cells"])
+    assert set(cell_names()) <= used, f"cells not in the block: {set(cell_names()) - used}"
+    assert flow["logic_cells"] == len(block.parse_verilog(block.FLOW_DIR / "block.v")["instances"])
+
+
+def test_rows_are_dhsite_only(flow):
+    d = block.parse_def(flow["routed"])
+    assert d["rows"] and {r["site"] for r in d["rows"]} == {"DHSite"}
+    # R0 / MX alternate from the bottom
+    rows = sorted(d["rows"], key=lambda r: r["y"])
+    assert [r["orient"] for r in rows] == ["N" if i % 2 == 0 else "FS" for i in range(len(rows))]
+
+
+def test_row_parity_clean(flow):
+    assert flow["row_parity"] == []
+
+
+def test_power_vias_clean(flow):
+    assert flow["power_vias"] == []
+
+
+def test_grid_has_no_followpin_at_mid_height(flow):
+    """VSS Metal1 only at row boundaries, VCC Metal3 only at mid-height: no
+    Metal1 or Metal2 grid shape runs along a row's mid-height."""
+    d = block.parse_def(flow["routed"])
+    rows = {r["y"] for r in d["rows"]}
+    for net, layer, (x1, y1, x2, y2), kind in block.pdn_shapes(d):
+        if kind != "stripe" or y2 - y1 > x2 - x1:
+            continue
+        yc = (y1 + y2) // 2
+        if layer == "Metal1":
+            assert net == "VSS" and (yc in rows or yc - 7560 in rows), (net, layer, yc)
+        elif layer == "Metal2":
+            pytest.fail(f"horizontal Metal2 grid stripe at y = {yc}")
+        elif layer == "Metal3":
+            assert net == "VCC" and yc - 3780 in rows, (net, layer, yc)
+
+
+def test_router_clean(flow):
+    assert flow["route_drc"] == 0
+    assert flow["openroad_errors"] == []
+
+
+def test_merged_gds_kit_drc_zero(flow):
+    assert flow["drc_errors"] == 0, flow["drc_by_rule"]
+
+
+def test_merged_gds_kit_lvs_match(flow):
+    assert flow["lvs_match"], flow.get("lvs_log_tail")
+
+
+def test_cell_off_row_caught(flow):
+    case = load_case("block_cell_off_row")
+    bad, inst = case.damage(flow["placed"])
+    problems = block.check_row_parity(bad, flow["lef_text"])
+    assert problems and any(p.startswith(inst + " ") for p in problems), problems
+    assert all(p.startswith(inst + " ") for p in problems), problems
+
+
+def test_via_on_pin_caught(flow):
+    case = load_case("block_via_on_pin")
+    bad, where = case.damage(flow["routed"], flow["lef_text"])
+    problems = block.check_power_vias(bad, flow["lef_text"])
+    assert problems and all("VSS grid" in p for p in problems), problems
+    assert any(where in p for p in problems), problems
+
+
+def test_schematic_has_every_instance(flow, tmp_path):
+    v = block.parse_verilog(block.FLOW_DIR / "block.v")
+    cdl = block.block_schematic(block.FLOW_DIR / "block.v", tmp_path / "b.cdl").read_text()
+    for master, name, _ in v["instances"]:
+        assert f"\nX{name} " in cdl and cdl.count(f".SUBCKT {master} ") == 1
+
+
+def test_bad_verilog_is_one_line_error(tmp_path):
+    import subprocess
+    import sys
+    bad = tmp_path / "bad.v"
+    bad.write_text("module m (A); input A; cml_nosuch_1 u (.A(A)); endmodule\n")
+    r = subprocess.run([sys.executable, "-m", "pair_audit.block", "--verilog", str(bad), "--out", str(tmp_path / "o")],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1 and "error" in r.stderr
