@@ -555,6 +555,38 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     return res
 
 
+def liberty_files():
+    d = ROOT / "lib" / "liberty"
+    return d / "pair_audit_typ.lib", d / "pair_audit_slow.lib"
+
+
+def run_sta(verilog=FLOW_DIR / "block.v", sdc=FLOW_DIR / "block.sdc", libs=None, out_dir=None):
+    """OpenSTA on the block's Verilog with both Liberty corners. Returns
+    dict(warnings, errors, wns {corner: ps}, paths {corner: count}, log)."""
+    typ, slow = libs or liberty_files()
+    for f in (typ, slow, verilog, sdc):
+        if not Path(f).is_file():
+            raise InputError(f"STA input missing: {f}")
+    out = Path(out_dir or BUILD_DIR / "flow" / "sta").resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    v = parse_verilog(verilog)
+    env = dict(os.environ, LIB_TYP=str(Path(typ).resolve()), LIB_SLOW=str(Path(slow).resolve()),
+               VERILOG=str(Path(verilog).resolve()), SDC=str(Path(sdc).resolve()), TOP=v["top"])
+    p = subprocess.run(["sta", "-no_init", "-exit", str(FLOW_DIR / "sta.tcl")], cwd=out, env=env,
+                       capture_output=True, text=True, timeout=300)
+    log = p.stdout + p.stderr
+    (out / "sta.log").write_text(log)
+    res = {"log": str(out / "sta.log"), "returncode": p.returncode,
+           "done": "PAIR_AUDIT_STA_DONE" in log,
+           "warnings": re.findall(r"^Warning.*$", log, re.M),
+           "errors": re.findall(r"^Error.*$", log, re.M), "wns": {}, "slack": {}}
+    for corner, body in re.findall(r"^PAIR_AUDIT_CORNER (\S+)\n(.*?)(?=^PAIR_AUDIT_CORNER|^PAIR_AUDIT_STA_DONE)", log, re.M | re.S):
+        m = re.search(r"^wns\s+(?:max\s+)?(-?[\d.]+)", body, re.M)
+        res["wns"][corner] = float(m.group(1)) if m else None
+        res["slack"][corner] = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack", body, re.M)]
+    return res
+
+
 def _route_drc_count(path):
     if not Path(path).is_file():
         return 0

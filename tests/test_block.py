@@ -119,3 +119,29 @@ def test_bad_verilog_is_one_line_error(tmp_path):
                        capture_output=True, text=True, cwd=ROOT)
     assert r.returncode == 2, r.stdout + r.stderr
     assert len(r.stderr.strip().splitlines()) == 1 and "error" in r.stderr
+
+
+def test_sta_both_corners_no_warnings(tmp_path):
+    """OpenSTA reads both Liberty corners, flow/block.v and flow/block.sdc:
+    no warnings (missing cells, pins, arcs, unclocked or unconstrained pins),
+    and a reported path with a slack at each corner."""
+    typ, slow = block.liberty_files()
+    if not (typ.is_file() and slow.is_file()):
+        pytest.skip(f"Liberty files not generated yet: {typ.name}, {slow.name}")
+    r = block.run_sta(out_dir=tmp_path)
+    assert r["done"] and r["returncode"] == 0, r["log"]
+    assert r["errors"] == [] and r["warnings"] == [], r["warnings"] + r["errors"]
+    for corner in ("typ", "slow"):
+        assert r["slack"][corner], f"no path reported at {corner}"
+
+
+def test_sta_catches_missing_arc(tmp_path):
+    """The same check fails when a cell's arcs are missing (tests/cases/lib_arcs_removed.py)."""
+    typ, slow = block.liberty_files()
+    if not (typ.is_file() and slow.is_file()):
+        pytest.skip(f"Liberty files not generated yet: {typ.name}, {slow.name}")
+    case = load_case("lib_arcs_removed")
+    damaged = tmp_path / "damaged_typ.lib"
+    damaged.write_text(case.damage(typ.read_text()))
+    r = block.run_sta(libs=(damaged, slow), out_dir=tmp_path / "sta")
+    assert any(case.CELL in w for w in r["warnings"]), r["warnings"]

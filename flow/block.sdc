@@ -1,0 +1,26 @@
+# pair_audit_block constraints. Times in ps (the Liberty files' time unit),
+# capacitance in fF (the Liberty files declare 1ps and 1fF).
+# The clock is differential: CK_P carries it, CK_N is its complement, so both
+# ports get a clock (CK_N half a period later) and the latches' CK_P/CK_N pins
+# are all clocked.
+set period 50.0
+create_clock -name ck   -period $period -waveform [list 0 [expr {$period / 2}]]       [get_ports CK_P]
+create_clock -name ck_n -period $period -waveform [list [expr {$period / 2}] $period] [get_ports CK_N]
+set data_in  [get_ports {A_P A_N B_P B_N}]
+set data_out [get_ports {Z_P Z_N X_P X_N}]
+set_input_delay  5.0 -clock ck $data_in
+set_output_delay 5.0 -clock ck $data_out
+set_input_transition 20.0 [get_ports {A_P A_N B_P B_N CK_P CK_N}]
+# VB is the common tail bias: a DC input with no timing arcs in the cells.
+set_input_delay 0.0 -clock ck [get_ports VB]
+set_false_path -from [get_ports VB]
+# The clock buffer u_inck is a differential pair: CK_P -> ck1_p and CK_N ->
+# ck1_n are the same physical edges as the cross arcs (CK_N -> ck1_p, inverted).
+# Without this each clock pin would see both clocks (ck via A_P and ck_n via
+# A_N) and OpenSTA warns of latch pins with multiple clocks.
+set_disable_timing -from A_N -to Z_P [get_cells u_inck]
+set_disable_timing -from A_P -to Z_N [get_cells u_inck]
+# VCC and VSS are block ports only for the supplies (pg_pins in the Liberty):
+# constants, not timing start or end points.
+set_case_analysis 1 [get_ports VCC]
+set_case_analysis 0 [get_ports VSS]

@@ -1,0 +1,17 @@
+# Static timing of pair_audit_block with OpenSTA (`sta -exit sta.tcl`), both
+# Liberty corners at once. Environment: LIB_TYP LIB_SLOW VERILOG SDC TOP
+define_corners typ slow
+read_liberty -corner typ  $::env(LIB_TYP)
+read_liberty -corner slow $::env(LIB_SLOW)
+read_verilog $::env(VERILOG)
+link_design $::env(TOP)
+read_sdc $::env(SDC)
+check_setup -verbose
+foreach c {typ slow} {
+  puts "PAIR_AUDIT_CORNER $c"
+  report_checks -corner $c -path_delay max -format full_clock_expanded -digits 3
+  report_checks -corner $c -path_delay min -digits 3
+  report_tns -digits 3
+  report_wns -digits 3
+}
+puts "PAIR_AUDIT_STA_DONE"
