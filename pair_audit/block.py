@@ -450,7 +450,7 @@ def floorplan(verilog, lef_text, rows, util):
 
 
 def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=0.6,
-             drc=True, lvs=True, log=print):
+             drc=True, lvs=True, sta=True, log=print):
     """Run the whole flow. Returns a result dict (also written as result.json)."""
     from .cells import cell_names
     from .kitrun import run_drc, run_lvs, lyrdb_error_count
@@ -550,6 +550,13 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
         res["lvs_match"] = ("Congratulations! Netlists match." in text and "Netlists don't match" not in text)
         res["lvs_log_tail"] = text.strip().splitlines()[-5:]
         res["times"]["lvs"] = round(time.time() - t, 1)
+    typ, slow = liberty_files()
+    if sta and typ.is_file() and slow.is_file():
+        t = time.time()
+        r = run_sta(verilog, out_dir=out / "sta")
+        res["sta"] = {k: r[k] for k in ("done", "warnings", "errors", "wns", "slack")}
+        res["sta"]["worst_slack"] = {c: (min(v) if v else None) for c, v in r["slack"].items()}
+        res["times"]["sta"] = round(time.time() - t, 1)
     res["times"]["total"] = round(time.time() - t_all, 1)
     (out / "result.json").write_text(json.dumps(res, indent=1))
     return res
@@ -633,6 +640,11 @@ def write_report(res, path):
     if "lvs_match" in res:
         L.append(f"- Kit LVS (run_lvs.py --combine_devices) against the schematic built from the Verilog "
                  f"and the cells' hand CDL: {'match' if res['lvs_match'] else 'MISMATCH'}")
+    if "sta" in res:
+        st = res["sta"]
+        L.append(f"- OpenSTA, both Liberty corners, flow/block.sdc: {len(st['warnings'])} warnings, "
+                 f"{len(st['errors'])} errors; worst reported slack "
+                 + ", ".join(f"{c} {v} ps" for c, v in st["worst_slack"].items()))
     L += ["", "Times (s, 2 threads): " + ", ".join(f"{k} {v}" for k, v in res["times"].items()), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
@@ -663,8 +675,13 @@ def run(args):
             print("  " + p)
     if args.report:
         print(write_report(res, args.report))
+    if "sta" in res:
+        print(f"sta: warnings {len(res['sta']['warnings'])}, errors {len(res['sta']['errors'])}, "
+              f"worst slack {res['sta']['worst_slack']}")
+        for w in res["sta"]["warnings"][:10]:
+            print("  " + w)
     bad = (res["row_parity"] or res["power_vias"] or res["route_drc"] or res.get("drc_errors")
-           or res.get("lvs_match") is False)
+           or res.get("lvs_match") is False or ("sta" in res and (res["sta"]["warnings"] or res["sta"]["errors"])))
     return 1 if bad else 0
 
 
