@@ -419,8 +419,7 @@ def check_pair(topo, ld, lim):
             items.append(Item("CML.pair", f"{tag}: different devices {a.model} / {b.model}", where, [a.name, b.name]))
             ok = False
         la, lb = topo.loads.get(a.name), topo.loads.get(b.name)
-        if la is not None or lb is not None:
-            la, lb = la or [], lb or []
+        if la is not None and lb is not None:
             sa = sorted(_rsig(r) for r in la)
             sb = sorted(_rsig(r) for r in lb)
             if sa != sb:
@@ -915,6 +914,7 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
     vb = bias_name(spec)
     res, errors = {}, []
     # which differential pins are inputs: those that reach an HBT base only
+    jobs = []
     for c in corners:
         cc = table[c]
         vcc = float(cc["vcc"])
@@ -943,6 +943,8 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
             lines.append(f"Vin_{i.lower()}_n {i.lower()}_n 0 0")
         probes = []
         for dev, cn, en in hbts_map["hbts"]:
+            bn = hbts_map["base"].get(dev, "0")
+
             def node(n):
                 if n == "0":
                     return "0"
@@ -950,7 +952,7 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
                     if p.lower() == n.lower():
                         return x
                 return f"xdut.{n}".lower()
-            probes.append((dev, node(cn), node(en)))
+            probes.append((dev, node(cn), node(en), node(bn)))
         ctl = [".control", "option numdgt=7"]
         for si, st in enumerate(states):
             for i, b in zip(inputs, st):
@@ -960,26 +962,46 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
                 ctl.append(f"alter vin_{i.lower()}_p dc={hi if b else lo}")
                 ctl.append(f"alter vin_{i.lower()}_n dc={lo if b else hi}")
             ctl.append("op")
-            for dev, cn, en in probes:
+            for dev, cn, en, bn in probes:
                 vc = f"v({cn})" if cn != "0" else "0"
                 ve = f"v({en})" if en != "0" else "0"
+                vb_ = f"v({bn})" if bn != "0" else "0"
                 ctl.append(f"let vce_{si}_{dev.lower()} = {vc} - {ve}")
-                ctl.append(f"echo VCE {si} {dev} $&vce_{si}_{dev.lower()}")
+                ctl.append(f"let vbe_{si}_{dev.lower()} = {vb_} - {ve}")
+                ctl.append(f"echo VCE {si} {dev} $&vce_{si}_{dev.lower()} $&vbe_{si}_{dev.lower()}")
         ctl += ["quit", ".endc", ".end", ""]
         deck = work / f"op_{c}.cir"
         deck.write_text("\n".join(lines + ctl))
+        jobs.append((c, deck, len(states), vbe))
+
+    def one(job):
+        c, deck, nstates, vbe = job
         env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                              env=env, timeout=300)
-        log = proc.stdout + proc.stderr
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                                  env=env, timeout=lim.get("op_timeout", 600))
+            log = proc.stdout + proc.stderr
+        except subprocess.TimeoutExpired:
+            return c, None, f"DC operating point at {c} did not finish in {lim.get('op_timeout', 600)} s"
         (work / f"op_{c}.log").write_text("\n".join(l for l in log.splitlines() if "vmax" not in l.lower()))
         vals = {}
-        for m in re.finditer(r"^VCE (\d+) (\S+) ([-+\d.eE]+)\s*$", log, re.M):
-            vals.setdefault(m.group(2), []).append(float(m.group(3)))
-        if not vals:
-            errors.append(f"DC operating point at {c} failed (see op_{c}.log)")
-            continue
-        res[c] = {d: (min(v), max(v)) for d, v in vals.items()}
+        for m in re.finditer(r"^VCE (\d+) (\S+) ([-+\d.eE]+) ([-+\d.eE]+)\s*$", log, re.M):
+            vals.setdefault(m.group(2), []).append((float(m.group(3)), float(m.group(4))))
+        if not vals or len(next(iter(vals.values()))) != nstates:
+            return c, None, f"DC operating point at {c} failed (see op_{c}.log)"
+        # VCE min over the states in which the HBT conducts (VBE within
+        # conducting_vbe_drop of its nominal VBE); VCE max over all states
+        on = vbe - lim["conducting_vbe_drop"]
+        return c, {d: (min((x for x, b in v if b >= on), default=None), max(x for x, _ in v))
+                   for d, v in vals.items()}, None
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(jobs) or 1) as ex:
+        for c, r, err in ex.map(one, jobs):
+            if err:
+                errors.append(err)
+            else:
+                res[c] = r
     return res, errors
 
 
@@ -992,7 +1014,7 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True):
     vmin, vmax, band = lim["vce_min"], lim["vce_max"], lim["agreement_band"]
     for r in rows:
         need = "no supply is enough" if math.isinf(r["need"]) else f"{r['need']:.2f} V"
-        line = (f"stack {r['stack']}: needs {need} at {r['corner']}, supply {r['supply']:.2f} V, margin "
+        line = (f"stack {r['stack']}: needs: {need} at {r['corner']}, supply {r['supply']:.2f} V, margin "
                 + ("-inf" if math.isinf(r["need"]) else f"{r['margin']:+.2f} V") + f" ({'; '.join(r['parts'])})")
         info.append(line)
         if not (r["margin"] >= 0):
@@ -1006,27 +1028,34 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True):
     if sim:
         name_map = ng[3]["names"]
         for c, vals in sim.items():
+            pr = preds.get(c, {})
+            s_low, s_high = [], []
             for dev, (lo, hi) in sorted(vals.items()):
                 dn = name_map.get(dev, dev)
-                if lo < vmin:
-                    items.append(Item("CML.headroom", f"{dn}: VCE {lo:.3f} V < {vmin} V at {c} ({table[c]['vcc']} V, {table[c]['temp']} C)",
-                                      [], [dn]))
+                where = f"at {c} ({table[c]['vcc']} V, {table[c]['temp']} C)"
+                if lo is not None and lo < vmin:
+                    s_low.append(dn)
+                    items.append(Item("CML.headroom", f"{dn}: VCE {lo:.3f} V < {vmin} V {where}", [], [dn]))
                 if hi > vmax:
-                    items.append(Item("CML.headroom.vce_max", f"{dn}: VCE {hi:.3f} V > {vmax} V at {c} ({table[c]['vcc']} V, {table[c]['temp']} C): over-voltage",
+                    s_high.append(dn)
+                    items.append(Item("CML.headroom.vce_max", f"{dn}: VCE {hi:.3f} V > {vmax} V {where}: over-voltage",
                                       [], [dn]))
-                p = preds.get(c, {}).get(dn)
-                if p is None:
-                    continue
-                for which, pv, sv, lim_v, bad in (("min", p[0], lo, vmin, lambda v: v < vmin),
-                                                  ("max", p[1], hi, vmax, lambda v: v > vmax)):
-                    if abs(pv - lim_v) <= band:
-                        continue
-                    if bad(pv) != bad(sv):
-                        items.append(Item("CML.headroom.consistency",
-                                          f"{dn} at {c}: analytic VCE {which} {pv:.3f} V and simulated {sv:.3f} V disagree on the limit {lim_v} V",
-                                          [], [dn]))
-            info.append(f"DC op {c}: " + ", ".join(f"{name_map.get(d, d)} {lo:.2f}..{hi:.2f}" for d, (lo, hi) in sorted(vals.items()))
-                        + "; predicted " + ", ".join(f"{d} {v[0]:.2f}..{v[1]:.2f}" for d, v in sorted(preds.get(c, {}).items())))
+            # the two verdicts per corner: analytic (predicted worst VCE, a value within
+            # agreement_band of a limit counts either way) against the simulation
+            a_low = [d for d, p in pr.items() if p[0] < vmin - band]
+            a_low_m = [d for d, p in pr.items() if p[0] < vmin + band]
+            a_high = [d for d, p in pr.items() if p[1] > vmax + band]
+            a_high_m = [d for d, p in pr.items() if p[1] > vmax - band]
+            for what, a, am, sv, lim_v in (("VCE >= %s V" % vmin, a_low, a_low_m, s_low, vmin),
+                                           ("VCE <= %s V" % vmax, a_high, a_high_m, s_high, vmax)):
+                if (a and not sv) or (sv and not am):
+                    items.append(Item("CML.headroom.consistency",
+                                      f"at {c}: the analytic headroom says {what} fails for {', '.join(sorted(a)) or 'no HBT'}, "
+                                      f"the DC operating point for {', '.join(sorted(sv)) or 'no HBT'}: the check disagrees with itself",
+                                      [], sorted(set(a) | set(sv))))
+            fmt = lambda v: "off" if v is None else f"{v:.2f}"
+            info.append(f"DC op {c}: " + ", ".join(f"{name_map.get(d, d)} {fmt(lo)}..{hi:.2f}" for d, (lo, hi) in sorted(vals.items()))
+                        + "; predicted " + ", ".join(f"{d} {v[0]:.2f}..{v[1]:.2f}" for d, v in sorted(pr.items())))
     elif ng is None:
         info.append("no DC operating point (no netlist to simulate)")
     return items, info, rows
@@ -1096,9 +1125,14 @@ def _ng_from_text(text, cname, ports, source, ckt, layout):
         clean = lambda x: re.sub(r"[^A-Za-z0-9_]", "", x)
         dev = next((d for d in hq if clean("Q" + d.lname if layout else d.name) == src), None)
         names[inst] = dev.name if dev else src
+    base = {}
+    for line in ng.splitlines():
+        t = line.split()
+        if t and t[0] in names:
+            base[t[0]] = t[2]
     based = {n for d in hq for n in ckt.labels.get(d.nets.get("B"), ())}
     inputs = sorted({m.group(1) for p in ports for m in [re.fullmatch(r"(.+)_P", p, re.I)] if m and p in based})
-    return ng, ports, cname, {"hbts": hbts, "names": names, "inputs": inputs}
+    return ng, ports, cname, {"hbts": hbts, "names": names, "inputs": inputs, "base": base}
 
 
 def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
