@@ -17,26 +17,35 @@ subcircuit; `--netlist extracted` (default) runs kpex (2.5D, CC) on the GDS and
 converts its netlist. Bench files go to build/sim/<cell>/<n>/ (never into the
 source tree); a `latest` link points to the newest run.
 
-spec.yaml fields read here (all but supply optional):
-  supply: {VCC: 3.3, VSS: 0}        nominal supply (corners override VCC)
-  bias: {VB: 1.88}                  or {VB: {typ: 1.88, slow: 1.90}}
-  swing: 0.3                        nominal single-ended swing, V
-  swing_limits: [0.25, 0.40]        required at every corner
-  vce_limits: [0.3, 1.6]
-  corners: [typ, slow]              names from CORNERS, or a mapping name ->
-                                    {vcc, temp, hbt, res, mos}
+spec.yaml fields read here (the library's spec schema, cells/cml_buf_1/spec.yaml):
+  bias: {VB: {nominal: 1.88}}       a voltage for every port that is neither
+                                    a supply nor a signal pair; a key per
+                                    corner name overrides nominal
+  swing_single_ended: {nominal: 0.3, min: 0.25, max: 0.40}
+  hbt_limits: {vce_min: 0.3, vce_max: 1.6}
+  corners: {typ: {hbt, res, mos, temp, vcc}, slow: {...}}   (or a list of
+                                    names from CORNERS: typ, slow, cold)
+and the simulation's own section (all optional):
   sim:
-    bits: 24, bit_period: 100p, seed: 1, sample: 0.5, rise: 10p
+    bits: 24, bit_period: 100p, seed: 1, rise: 10p
+    sample: 0.5                     sample point, fraction of the bit
     clocks: [CK]                    clock inputs: toggle every bit, at
-    clock_phase: 0.25               this fraction of the bit (data at 0)
+    clock_phase: 0.75               this fraction of the bit (data changes
+                                    at 0): a latch's hold is then seen at
+                                    the next sample, whose data has changed
     pins:                           per logical pin (A, B, D, CK, Z, Q...)
       A: {level: 0}                 level = VBE shifts below the collector
                                     level (0: collector level, 1: one
-                                    emitter follower down)
-      B: {level: 1, driver: cml_ef_1}   driver cell for this input
+                                    emitter follower down); default 0
+      B: {level: 1, driver: cml_ef_1}   driver cell for this input (default:
+                                    the cell itself; its other inputs are held
+                                    so that its output follows, found by
+                                    running the Verilog model)
       Z: {level: 1, load: cml_and2_1, load_pin: B}   load cell for this
                                     output and (optional) its input to use
     vbe: 0.88                       VBE used for shifted ideal levels
+Signal pins are the X_P/X_N pairs of the CDL's .SUBCKT line; their direction
+comes from the Verilog module.
 """
 import json
 import math
@@ -158,9 +167,9 @@ class Cell:
     def bias_value(self, pin, corner):
         v = self.bias[pin]
         if isinstance(v, dict):
-            if corner not in v:
-                raise InputError(f"cell {self.name}: bias {pin} has no value for corner {corner}")
-            v = v[corner]
+            v = v.get(corner, v.get("nominal"))
+            if v is None:
+                raise InputError(f"cell {self.name}: bias {pin} has no value for corner {corner} and no nominal")
         return _si(v)
 
     def corner(self, name):
@@ -179,16 +188,19 @@ class Cell:
 
     @property
     def swing(self):
-        return _si(self.spec.get("swing", 0.3))
+        s = self.spec.get("swing_single_ended") or {}
+        return _si(s.get("nominal", self.spec.get("swing", 0.3)))
 
     @property
     def swing_limits(self):
-        lo, hi = self.spec.get("swing_limits", [0.25, 0.40])
+        s = self.spec.get("swing_single_ended") or {}
+        lo, hi = self.spec.get("swing_limits", [s.get("min", 0.25), s.get("max", 0.40)])
         return _si(lo), _si(hi)
 
     @property
     def vce_limits(self):
-        lo, hi = self.spec.get("vce_limits", [0.3, 1.6])
+        h = self.spec.get("hbt_limits") or {}
+        lo, hi = self.spec.get("vce_limits", [h.get("vce_min", 0.3), h.get("vce_max", 1.6)])
         return _si(lo), _si(hi)
 
 
@@ -510,8 +522,8 @@ class Bench:
         self.T = _si(sim.get("bit_period", "100p"))
         self.n = int(bits or sim.get("bits", 24))
         self.seed = int(sim.get("seed", 1) if seed is None else seed)
-        self.sample = float(sim.get("sample", 0.5 if not cell.clocks else 0.75))
-        self.clock_phase = float(sim.get("clock_phase", 0.25))
+        self.sample = float(sim.get("sample", 0.5))
+        self.clock_phase = float(sim.get("clock_phase", 0.75))
         self.rise = _si(sim.get("rise", "10p"))
         self.vbe = _si(sim.get("vbe", 0.88))
 
@@ -606,8 +618,18 @@ class Bench:
             used[dcell.name] = dcell
             add_bias(dcell)
             # the driver input: the one with the DUT pin's own name if it has it, else its first
-            dpin = i if i in dcell.inputs else dcell.inputs[0]
-            out, inv, hold = follow_setting(dcell, dpin, Path(work_model) / f"follow_{dcell.name}_{dpin}")
+            # the driver's input: the DUT pin's own name if the driver's output
+            # can follow it, else the first input that it can follow (a latch
+            # driving a clock pin passes its D input, its own clock held)
+            cands = ([i] if i in dcell.inputs else []) + [x for x in dcell.inputs if x != i]
+            for dpin in cands:
+                try:
+                    out, inv, hold = follow_setting(dcell, dpin, Path(work_model) / f"follow_{dcell.name}_{dpin}")
+                    break
+                except InputError:
+                    continue
+            else:
+                raise InputError(f"driver {dcell.name}: no input that its output can follow")
             if dcell.level(out) != cell.level(i):
                 raise InputError(f"driver {dcell.name}.{out} (level {dcell.level(out)}) does not match {cell.name}.{i} (level {cell.level(i)}): set sim.pins.{i}.driver")
             conn = {f"{out}_P": f"{i.lower()}_n" if inv else f"{i.lower()}_p",
@@ -682,7 +704,7 @@ class Bench:
                 f".lib cornerRES.lib {c['res']}",
                 ".include cells.sp",
                 f".temp {c['temp']}",
-                ".options method=gear reltol=1e-4",
+                ".options method=gear",
                 ".nodeset " + " ".join(ns),
                 f"Vvcc vcc 0 {c['vcc']}",
                 f"Vvcc_dut vcc_dut 0 {c['vcc']}",
@@ -698,13 +720,16 @@ class Bench:
         return d / "bench.cir"
 
 
-def run_ngspice(deck, timeout=600):
+def run_ngspice(deck, timeout=1800):
     # one thread each: the caller runs several ngspice at once (nproc/2)
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2",
                OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
     t0 = time.time()
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                          text=True, env=env, timeout=timeout)
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                              text=True, env=env, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice did not finish {deck} within {timeout} s")
     dt = time.time() - t0
     log = "\n".join(ln for ln in (proc.stdout + proc.stderr).splitlines() if "vmax" not in ln.lower())
     (deck.parent / "ngspice.log").write_text(log)
@@ -932,8 +957,8 @@ def summary(info):
 
 def add_arguments(p):
     p.add_argument("cell", help="cell name (cells/<name>/)")
-    p.add_argument("--corner", action="append", choices=sorted(CORNERS),
-                   help="corner (repeatable; default: the spec's corners)")
+    p.add_argument("--corner", action="append",
+                   help=f"corner (repeatable): {', '.join(CORNERS)} or one the spec defines; default: the spec's corners")
     p.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted",
                    help="simulate the kpex-extracted layout (default) or the hand CDL")
     p.add_argument("--cell-dir", help="folder holding the cell's spec.yaml, .cdl, .v (default cells/<name>)")
