@@ -122,8 +122,9 @@ def test_minimal_case(first_run):
     rule = drc["groups"][0]["rules"][0]
     assert "M1.b" in rule["text"] and "0.18" in rule["text"]       # the deck's own rule text
     assert rule["source"] == "ihp-sg13g2.drc"
-    m = rule["markers"][0]                                          # gap between y=0.16 and y=0.31, x 0..1
-    assert (m["x1"], m["y1"], m["x2"], m["y2"]) == pytest.approx((0.0, 0.16, 1.0, 0.31), abs=1e-3)
+    m = rule["markers"][0]      # the gap y 0.16..0.31, x 0..1 in the child cell placed at (2, 3) um
+    assert (m["x1"], m["y1"], m["x2"], m["y2"]) == pytest.approx((2.0, 3.16, 3.0, 3.31), abs=1e-3)
+    assert m["cell"] == "drc_minimal_pair"
     assert "verified" in " ".join(drc["notes"])                    # --verify-minimal agreed
 
 
@@ -198,6 +199,19 @@ def test_unknown_cell(cases, tmp_path):
     assert not (tmp_path / "o" / "latest").exists()
     proc = pair_audit("--cell", "no_such_cell", "--out", tmp_path / "o")
     assert proc.returncode == 2 and "unknown cell 'no_such_cell' (project cells:" in proc.stderr
+
+
+def test_no_cells(tmp_path, monkeypatch, capsys):
+    """Project mode with an empty cells/ folder: a message, exit 0, no run folder."""
+    import argparse
+    from pair_audit import cells, drc
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    p = argparse.ArgumentParser()
+    drc.add_arguments(p)
+    args = p.parse_args(["--out", str(tmp_path / "o")])
+    assert drc.run(args) == 0
+    assert "no cells to audit" in capsys.readouterr().out
+    assert not (tmp_path / "o").exists()
 
 
 def test_kit_not_found(cases, tmp_path):
