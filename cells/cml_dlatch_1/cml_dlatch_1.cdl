@@ -1,0 +1,22 @@
+* cml_dlatch_1: two-level CML D-latch, drive _1 (0.5 mA tail): transparent while CK = 1.
+* IHP SG13G2. Hand-written from the circuit (not extracted). Pin order as the Verilog model.
+.SUBCKT cml_dlatch_1 D_P D_N CK_P CK_N Q_P Q_N VB VCC VSS
+* upper level: CK=1 (X1) the D pair drives Q; CK=0 (X2) the cross-coupled pair holds Q
+Q1 Q_N D_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q2 Q_P D_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q3 Q_N Q_P X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q4 Q_P Q_N X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+* lower level: inputs shifted one VBE inside the cell by emitter followers
+Q8 VCC CK_P CKS_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q9 VCC CK_N CKS_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+RFP CKS_P VSS VSS rhigh w=0.5u l=3.4u
+RFN CKS_N VSS VSS rhigh w=0.5u l=3.4u
+Q5 X1 CKS_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q6 X2 CKS_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+* tail current source with emitter degeneration (common VB)
+Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+RE EDEG VSS VSS rppd w=0.5u l=3.26u
+* collector loads
+RLP VCC Q_P VSS rppd w=0.5u l=0.885u
+RLN VCC Q_N VSS rppd w=0.5u l=0.885u
+.ENDS
