@@ -241,8 +241,54 @@ def ckt_from_lvsdb(path, name):
                         sname = letter + sname
                         break
         lname = d.expanded_name()
-        devs.append(Dev(sname or lname, dc.name, nets, params, box, lname))
+        dv = Dev(sname or lname, dc.name, nets, params, box, lname)
+        dv._matched = sname is not None
+        devs.append(dv)
+    _name_unmatched(lvs, name, devs, labels)
     return Ckt(name, devs, labels, pins, source=str(path)), lvs
+
+
+def _name_unmatched(lvs, name, devs, labels):
+    """Devices the kit's cross-reference left unpaired (a damaged layout) get the
+    name of the schematic device of the same class whose terminal nets carry the
+    same names on most terminals (at least two)."""
+    from .lvs import _PREFIX
+    ref = lvs.reference
+    if ref is None:
+        return
+    rc = ref.circuit_by_name(name) or next((c for c in ref.each_circuit() if c.name.upper() == name.upper()), None)
+    if rc is None:
+        return
+    taken = {d.name for d in devs if d._matched}
+    for d in devs:
+        if d._matched:
+            continue
+        best = None
+        for sd in rc.each_device():
+            dc = sd.device_class()
+            if dc.name.upper() != d.model.upper():
+                continue
+            sn = sd.expanded_name()
+            for rx, letter in _PREFIX:
+                if rx.search(dc.name) and not sn.upper().startswith(letter):
+                    sn = letter + sn
+                    break
+            if sn in taken:
+                continue
+            score = 0
+            for td in dc.terminal_definitions():
+                tn = td.name
+                if not d.is_hbt:
+                    tn = "S" if "sub" in tn.lower() else None
+                net = sd.net_for_terminal(td.id())
+                ln = d.nets.get(tn) if tn else None
+                if net is not None and ln is not None and net.name and net.name.upper() in {x.upper() for x in labels.get(ln, ())}:
+                    score += 1
+            if score >= 2 and (best is None or score > best[0]):
+                best = (score, sn)
+        if best:
+            d.name = best[1]
+            taken.add(best[1])
 
 
 # ------------------------------------------------------------------------------- topology
@@ -366,39 +412,60 @@ def _clip(ld, layers, dbox, halo):
     return out, b
 
 
+MIRRORS = (("about a vertical axis (x mirrored)", "M90", (1, 0)),
+           ("about a horizontal axis (y mirrored)", "M0", (0, 1)),
+           ("by 180 degrees (x and y mirrored)", "R180", (1, 1)))
+
+
 def compare_layouts(ld, lim, da, db):
-    """'equal', 'mirrored (...)' or 'unmatched', plus difference boxes (um) on db's side."""
+    """'equal', 'mirrored' or 'unmatched', difference boxes (um, db's side) and why.
+
+    1. The window (device box + pair_halo; device layers, Cont, Metal1, Via1,
+       Metal2) of db equals da's after translation: equal.
+    2. It equals da's only after a mirror: mirrored (the device drawn mirrored with
+       its surroundings).
+    3. The device core (device layers, Cont, Via1 inside the device box) differs
+       after translation but equals after a mirror: mirrored (a mirrored emitter
+       or its contact on the other side), whatever the surroundings do.
+    4. Otherwise: unmatched."""
     import klayout.db as kdb
     layers = [tuple(x) for x in lim["pair_layers"]]
+    core_layers = [x for x in layers if x[0] not in ("Metal1", "Metal2")]
     ra, ba = _clip(ld, layers, da.box, lim["pair_halo"])
     rb, bb = _clip(ld, layers, db.box, lim["pair_halo"])
     W, H = bb.width(), bb.height()
     if (ba.width(), ba.height()) != (W, H):
-        diff = kdb.Region(bb)
         return "unmatched", [_dbox(bb.to_dtype(ld.dbu))], "device outlines differ in size"
 
-    def xor(tr):
-        diffs = {}
-        for name in ra:
-            x = ra[name] ^ rb[name].transformed(tr)
-            if not x.is_empty():
-                diffs[name] = x
-        return diffs
+    def xor(a, b, tr):
+        return {n: a[n] ^ b[n].transformed(tr) for n in a if not (a[n] ^ b[n].transformed(tr)).is_empty()}
 
-    d0 = xor(kdb.Trans())
+    def trans(kind, w, h):
+        code = {"M90": kdb.Trans.M90, "M0": kdb.Trans.M0, "R180": kdb.Trans.R180}[kind]
+        return kdb.Trans(code, w, h)
+
+    d0 = xor(ra, rb, kdb.Trans())
     if not d0:
         return "equal", [], ""
-    for label, tr in (("about a vertical axis (x mirrored)", kdb.Trans(kdb.Trans.M90, W, 0)),
-                      ("about a horizontal axis (y mirrored)", kdb.Trans(kdb.Trans.M0, 0, H)),
-                      ("by 180 degrees (x and y mirrored)", kdb.Trans(kdb.Trans.R180, W, H))):
-        if not xor(tr):
-            where = [(_dbox(bb.to_dtype(ld.dbu)))]
-            return "mirrored", where, f"equal only after a mirror {label}; differs on " + ", ".join(sorted(d0))
     where = []
     for name, x in d0.items():
-        for box in _boxes(x.moved(bb.left, bb.bottom), ld.dbu, 3):
-            where.append(box)
-    return "unmatched", where[:6], "differs on " + ", ".join(sorted(d0))
+        where += _boxes(x.moved(bb.left, bb.bottom), ld.dbu, 3)
+    for label, kind, (mx, my) in MIRRORS:
+        if not xor(ra, rb, trans(kind, mx * W, my * H)):
+            return "mirrored", where[:6], (f"equal only after a mirror {label}, with its surroundings; "
+                                           f"differs on {', '.join(sorted(d0))}")
+    ca, cba = _clip(ld, core_layers, da.box, 0.0)
+    cb, cbb = _clip(ld, core_layers, db.box, 0.0)
+    cw, chh = cbb.width(), cbb.height()
+    c0 = xor(ca, cb, kdb.Trans())
+    if c0:
+        for label, kind, (mx, my) in MIRRORS:
+            if not xor(ca, cb, trans(kind, mx * cw, my * chh)):
+                return "mirrored", where[:6], (f"the device itself (device layers, Cont, Via1) equals only after "
+                                               f"a mirror {label}: differs on {', '.join(sorted(c0))}")
+        return "unmatched", where[:6], f"the device itself differs on {', '.join(sorted(c0))}"
+    return "unmatched", where[:6], (f"the device is equal, its surroundings within {lim['pair_halo']} um "
+                                    f"differ on {', '.join(sorted(d0))}")
 
 
 def check_pair(topo, ld, lim):
@@ -1171,10 +1238,17 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
         results["CML.headroom"] = ([], ["not checked: the bias net is a supply net (CML.bias); "
                                         "no operating point is meaningful"], [])
     else:
-        ng = None
+        ng, why = None, ""
         if net_text:
-            ng = _ng_from_text(net_text, cell, ports, net_src, ckt, layout)
+            try:
+                ng = _ng_from_text(net_text, cell, ports, net_src, ckt, layout)
+            except InputError as e:
+                # a layout whose extracted netlist lacks a port (an open the kit's
+                # LVS reports) cannot be simulated; the analytic part still runs
+                why = f"DC operating point not run: {e}"
         results["CML.headroom"] = check_headroom(topo, spec, lim, ng, out_dir / "op", do_sim)
+        if why:
+            results["CML.headroom"][1].append(why)
     times["headroom"] = time.monotonic() - t
     t = time.monotonic()
     if layout:

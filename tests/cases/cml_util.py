@@ -105,3 +105,38 @@ def pin_box(cell, text, metal="Metal1"):
         if s.dbox.contains(p):
             return s.dbox
     raise AssertionError(f"no {metal}.pin shape under {text}")
+
+
+CUT_LAYERS = {(6, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0), (33, 0)}
+
+
+def stretch(cell, xs, d):
+    """Widen a flat cell by d um at x = xs: everything right of xs moves right by d;
+    shapes that cross xs are extended across the gap (cut layers are not: a
+    contact or via is moved, never stretched). Texts right of xs move too."""
+    ly = cell.layout()
+    cell.flatten(-1, True)
+    dbu = ly.dbu
+    big = 10 ** 8
+    X, D = round(xs / dbu), round(d / dbu)
+    left = kdb.Region(kdb.Box(-big, -big, X, big))
+    right = kdb.Region(kdb.Box(X, -big, big, big))
+    line = kdb.Region(kdb.Box(X - 1, -big, X + 1, big))
+    for li_ in ly.layer_indexes():
+        info = ly.get_info(li_)
+        shapes = cell.shapes(li_)
+        texts = [s.text.dup() for s in shapes.each() if s.is_text()]
+        reg = kdb.Region(shapes)
+        if reg.is_empty() and not texts:
+            continue
+        new = (reg & left) + (reg & right).moved(D, 0)
+        if (info.layer, info.datatype) not in CUT_LAYERS:
+            for p in (reg & line).each():
+                b = p.bbox()
+                new.insert(kdb.Box(X, b.bottom, X + D, b.top))
+        shapes.clear()
+        shapes.insert(new.merged())
+        for t in texts:
+            if t.x >= X:
+                t = t.moved(D, 0)
+            shapes.insert(t)
