@@ -25,9 +25,22 @@ def load_case(name):
 
 
 @pytest.fixture(scope="session")
-def flow(tmp_path_factory):
-    out = tmp_path_factory.mktemp("flow")
-    res = block.run_flow(out_dir=out)
+def flow(tmp_path_factory, worker_id):
+    """One flow run shared by every xdist worker: the first takes a file lock
+    and runs it, the others wait for its result.json."""
+    import fcntl
+    import json
+    root = tmp_path_factory.getbasetemp()
+    if worker_id != "master":
+        root = root.parent
+    out = root / "block_flow"
+    with open(root / "block_flow.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = out / "result.json"
+        if done.is_file():
+            res = json.loads(done.read_text())
+        else:
+            res = block.run_flow(out_dir=out)
     res["lef_text"] = (out / "pair_audit.lef").read_text()
     res["placed"] = (out / "placed.def").read_text()
     res["routed"] = (out / "routed.def").read_text()
@@ -145,3 +158,29 @@ def test_sta_catches_missing_arc(tmp_path):
     damaged.write_text(case.damage(typ.read_text()))
     r = block.run_sta(libs=(damaged, slow), out_dir=tmp_path / "sta")
     assert any(case.CELL in w for w in r["warnings"]), r["warnings"]
+
+
+def test_grid_ties_every_rail(flow):
+    """Every VSS Metal1 rail reaches a VSS Metal4 strap through a full
+    Via1-Via2-Via3 stack, and every VCC Metal3 rail a VCC strap through Via3."""
+    d = block.parse_def(flow["routed"])
+    shapes = block.pdn_shapes(d)
+
+    def inside(r, o):
+        return o[0] <= r[0] and o[1] <= r[1] and r[2] <= o[2] and r[3] <= o[3]
+    straps = {net: [r for n, l, r, k in shapes if n == net and l == "Metal4" and k == "stripe"] for net in ("VSS", "VCC")}
+    assert straps["VSS"] and straps["VCC"]
+    for net, rail_layer, cuts in (("VSS", "Metal1", ("Via1", "Via2", "Via3")), ("VCC", "Metal3", ("Via3",))):
+        rails = [r for n, l, r, k in shapes if n == net and l == rail_layer and k == "stripe"]
+        assert rails
+        for rail in rails:
+            tied = False
+            for strap in straps[net]:
+                x = (strap[0] + strap[2]) // 2
+                col = (strap[0], rail[1], strap[2], rail[3])
+                if not (strap[1] <= rail[1] and rail[3] <= strap[3] and rail[0] <= x <= rail[2]):
+                    continue
+                if all(any(n == net and l == c and inside(r, col) for n, l, r, k in shapes) for c in cuts):
+                    tied = True
+                    break
+            assert tied, f"{net} rail {rail} not tied to a strap"
