@@ -52,7 +52,16 @@ from . import sim as S
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]      # ps, 20-80 % differential
 LOADS = [1.0, 2.0, 5.0, 10.0, 20.0]        # fF on each output pin
 CSLEWS = [5.0, 20.0, 80.0]                 # ps, constraint tables (CK x D)
-OFFSETS = [x * 2.5 for x in range(-16, 13)]  # ps, D edge minus CK edge
+N_OFFSETS = 12                             # latch copies per D direction and slew pair
+
+
+def offsets(cslew, dslew, n=N_OFFSETS):
+    """D edge minus CK edge (ps) to simulate: a window that widens with the
+    slews (measured: the setup/hold boundaries lie within -10..+16 ps at
+    5..80 ps on cml_dlatch_1)."""
+    m = max(cslew, dslew)
+    lo, hi = -(12.0 + 0.15 * m), 8.0 + 0.3 * m
+    return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
 NOMINAL = (20.0, 5.0)                      # (slew ps, load fF) for reports/checks
 CORNER_NAMES = ("typ", "slow")
 LIB_DIR = ROOT / "lib/liberty"
@@ -395,7 +404,7 @@ def measure_clk(w, meta):
     return res
 
 
-def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offsets=OFFSETS, load=NOMINAL[1]):
+def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1]):
     """Setup/hold: copies of the latch, CK high then falling at tck; D edge
     (both directions) at tck + offset. Reference copies with D far before."""
     dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps")
@@ -411,7 +420,7 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offsets=OFFSETS, l
     k = 0
     o = cell.outputs[0]
     for new in (1, 0):
-        for off in [None] + list(offsets):
+        for off in [None] + list(offs or offsets(cslew, dslew)):
             tD = (40e-12 if off is None else tck + off * 1e-12)  # D 50 % crossing
             node = f"d{k}"
             dk.diff_pwl(cell, din, node, [1 - new, new], [(tD - tfd / 2, tfd)])
@@ -570,8 +579,8 @@ def run_deck(deck):
 
 # --------------------------------------------------------------------------- characterisation
 
-def netlist_of(cell, kind, work):
-    text, hbts, info = S.cell_netlist(cell, kind, work)
+def netlist_of(cell, kind, work, gds=None):
+    text, hbts, info = S.cell_netlist(cell, kind, work, gds)
     return text, info
 
 
@@ -650,16 +659,21 @@ def characterise(names, corners, kind="extracted", work=None, jobs=None, log=pri
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    jobs = jobs or max(1, os.cpu_count() or 2)  # one thread per ngspice (OMP_NUM_THREADS=1)
     cells = {n: S.Cell(n) for n in names}
     t0 = time.time()
     texts, kinds, areas = {}, {}, {}
 
+    # GDS first, one at a time (the kit's PCell code is not thread-safe)
+    gdss = {}
+    for n in names:
+        if has_layout(n):
+            areas[n], gdss[n] = cell_area(n, work / n)
+
     def prep(n):
         k = kind if has_layout(n) else "schematic"
-        text, info = netlist_of(cells[n], k, work / n)
-        area = cell_area(n, work / n)[0] if has_layout(n) else None
-        return n, text, k, area
+        text, info = netlist_of(cells[n], k, work / n, gdss.get(n))
+        return n, text, k, areas.get(n)
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         for n, text, k, area in ex.map(prep, names):

@@ -1,0 +1,100 @@
+"""Liberty files of the library (lib/liberty/pair_audit_{typ,slow}.lib).
+
+- the committed files equal a fresh characterisation (ngspice on the extracted
+  netlists) after normalising the date and number formatting;
+- OpenSTA reads both with no warning or error (and does warn on a broken copy);
+- one arc per cell, re-simulated alone on its extracted netlist at 20 ps /
+  5 fF, lies within 10 % of its table value; a copy with one delay table
+  halved (tests/cases/liberty_delay_halved.py) is caught by that check.
+"""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from pair_audit import liberty as L
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIBS = {c: ROOT / "lib" / "liberty" / f"pair_audit_{c}.lib" for c in L.CORNER_NAMES}
+CHAR_CELLS, FILL_CELLS = L.library_cells()
+
+
+def _case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.fixture(scope="session")
+def extracted(cell_gds, tmp_path_factory):
+    """ngspice subcircuit of a cell's extracted netlist, once per session (per worker)."""
+    from pair_audit import sim as S
+    cache = {}
+
+    def get(name):
+        if name not in cache:
+            cell = S.Cell(name)
+            work = tmp_path_factory.mktemp(f"libpex_{name}")
+            text, _, _ = S.cell_netlist(cell, "extracted", work, cell_gds(name))
+            cache[name] = text
+        return cache[name]
+    return get
+
+
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory):
+    """One full regeneration (both corners, every cell), shared by the session."""
+    out = tmp_path_factory.mktemp("liberty")
+    paths, _ = L.generate(out)
+    return paths
+
+
+def test_committed_files_exist_and_cover_the_library():
+    for c, p in LIBS.items():
+        assert p.is_file(), f"missing {p} (pair-audit liberty --update)"
+        cells = set(L.lib_cells(p))
+        assert cells == set(CHAR_CELLS) | set(FILL_CELLS), f"{p.name}: cells {sorted(cells)}"
+
+
+def test_committed_equals_regenerated(regenerated):
+    for c, p in LIBS.items():
+        msgs = L.compare(p.read_text(), Path(regenerated[c]).read_text())
+        assert not msgs, f"{p.name} differs from the regenerated file:\n" + "\n".join(msgs[:20])
+
+
+@pytest.mark.parametrize("corner", L.CORNER_NAMES)
+def test_sta_reads_without_warnings(corner, tmp_path):
+    ok, out = L.sta_read([LIBS[corner]], tmp_path)
+    assert ok, out
+
+
+def test_sta_reads_both_together(tmp_path):
+    ok, out = L.sta_read(list(LIBS.values()), tmp_path)
+    assert ok, out
+
+
+def test_sta_warns_on_broken_copy(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(_case("liberty_bad_template").damage(LIBS["typ"].read_text()))
+    ok, out = L.sta_read([bad], tmp_path)
+    assert not ok, "sta read a Liberty file with an undefined template without complaint"
+
+
+@pytest.mark.parametrize("corner", L.CORNER_NAMES)
+@pytest.mark.parametrize("name", CHAR_CELLS)
+def test_arc_resimulated_within_10pct(name, corner, extracted, tmp_path):
+    r = L.check_arc(LIBS[corner], name, corner, work=tmp_path, text=extracted(name))
+    assert r["ok"], r
+
+
+def test_halved_delay_caught(extracted, tmp_path):
+    case = _case("liberty_delay_halved")
+    bad = tmp_path / "pair_audit_typ.lib"
+    bad.write_text(case.damage(LIBS["typ"].read_text()))
+    good = L.lib_table(LIBS["typ"], case.CELL, case.PIN, case.RELATED, case.TABLE)
+    assert L.lib_table(bad, case.CELL, case.PIN, case.RELATED, case.TABLE)[2][2] == pytest.approx(good[2][2] / 2, abs=0.002)
+    r = L.check_arc(bad, case.CELL, "typ", work=tmp_path, text=extracted(case.CELL))
+    assert not r["ok"], f"halved delay table not caught: {r}"
+    assert r["edges"]["rise"]["rel_err"] > 0.4
