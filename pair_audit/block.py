@@ -487,7 +487,7 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     res["times"]["cells"] = round(time.time() - t, 1)
 
     cw, ch, cell_w = floorplan(verilog, lef_text, rows, util)
-    env = dict(os.environ, TECH_LEF=str(tech_lef()), CELL_LEF=str(lef), VERILOG=str(verilog), TOP=v["top"],
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", TECH_LEF=str(tech_lef()), CELL_LEF=str(lef), VERILOG=str(verilog), TOP=v["top"],
                OUT_DIR=str(out), PLATFORM_DIR=str(platform_dir()), CORE_W=str(cw), CORE_H=str(ch),
                MARGIN_X="4.8", MARGIN_Y="7.56", STRAP_W="1.2", STRAP_SP="2.4", STRAP_PITCH="24",
                STRAP_OFF="2.0", DENSITY=str(min(0.9, util + 0.15)), FILL_CELLS=" ".join(FILL_CELLS))
