@@ -24,3 +24,49 @@ def cell_gds(tmp_path_factory):
             cache[name] = build_cell(name, out)
         return cache[name]
     return get
+
+
+# --- stage table (issue 9): wall span and summed test time per stage -------------
+STAGES = {
+    "test_cell_drc_lvs": "kit DRC + LVS per cell, arrays",
+    "test_fill_dc": "fill cells DC test",
+    "test_sim": "extraction + ngspice",
+    "test_drc_batch": "batch DRC driver",
+    "test_frame": "frame deck",
+    "test_lvs_ext": "LVS Nx extension",
+    "test_cml": "CML deck",
+    "test_lef": "LEF regeneration",
+    "test_liberty": "Liberty regeneration + arcs",
+    "test_block": "block: OpenROAD, STA, merged DRC/LVS",
+    "test_kitxor": "XOR against kit cells",
+}
+_stage_times = {}
+
+
+def _stage_of(nodeid):
+    mod = nodeid.split("::")[0].rsplit("/", 1)[-1].removesuffix(".py")
+    return STAGES.get(mod, mod)
+
+
+def pytest_runtest_logreport(report):
+    start, stop = getattr(report, "start", None), getattr(report, "stop", None)
+    if start is None:
+        return
+    st = _stage_times.setdefault(_stage_of(report.nodeid), [start, stop, 0.0, 0, 0])
+    st[0], st[1] = min(st[0], start), max(st[1], stop)
+    st[2] += report.duration
+    if report.when == "call":
+        st[3] += 1
+        st[4] += report.failed
+    elif report.failed:
+        st[4] += 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _stage_times:
+        return
+    tr = terminalreporter
+    tr.write_sep("-", "stages (wall span, summed test time)")
+    tr.write_line(f"{'stage':45s} {'tests':>5s} {'failed':>6s} {'wall s':>8s} {'cpu s':>8s}")
+    for name, (a, b, dur, n, bad) in sorted(_stage_times.items(), key=lambda kv: kv[1][0]):
+        tr.write_line(f"{name:45s} {n:5d} {bad:6d} {b - a:8.1f} {dur:8.1f}")
