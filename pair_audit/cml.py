@@ -182,6 +182,9 @@ def ckt_from_lvsdb(path, name):
     nl = lvs.netlist()
     circ = nl.circuit_by_name(name) or next((c for c in nl.each_circuit() if c.name.upper() == name.upper()), None)
     if circ is None:
+        if not any(True for c in nl.each_circuit() for _ in c.each_device()):
+            # an empty layout netlist (a fill cell): nothing to walk
+            return Ckt(name, [], {}, set(), source=str(path)), lvs
         raise InputError(f"{path}: no circuit {name} in the layout netlist")
     xref = lvs.xref()
     il = lvs.internal_layout()
@@ -328,7 +331,7 @@ def topology(ckt, spec=None):
         if e is None or e in rails:
             continue
         for a, b in itertools.combinations(group, 2):
-            if a.nets.get("B") != b.nets.get("B") and a.nets.get("C") != b.nets.get("C"):
+            if a.nets.get("B") != b.nets.get("B"):
                 pairs.append(Pair(a, b, e))
     in_pair = {id(p.a) for p in pairs} | {id(p.b) for p in pairs}
     ce = {p.emitter for p in pairs}
@@ -771,6 +774,10 @@ class Levels:
         e = q.nets.get("E")
         if e in self.t.vss:
             return (0, 0.0)
+        if q.nets.get("B") in self.t.ckt.nets_named([bias_name(self.spec)]):
+            # a current source on VB: its emitter sits one VBE below VB (the
+            # degeneration drop is VB - VBE, which sets the current)
+            return (0, self.vb - self.vbe)
         degs = [r for r in self.t.res if e in r.ends() and set(r.ends()) & set(self.t.vss)]
         if degs:
             return (0, self.i * min(_res_ohm(r) for r in degs))
@@ -916,6 +923,10 @@ def analytic_headroom(topo, spec, lim, supply_by_corner):
     itail = spec_tail_current(spec)
     vmin = lim["vce_min"]
     rows = []
+    emitters = {}
+    for c in supply_by_corner:
+        L = Levels(topo, spec, vbe_at(lim, c, itail), itail, spec_swing(spec), _bias_value(spec, c))
+        emitters[c] = {q.name: (L.emitter_of_source(q) or (0, None))[1] for q in topo.tails + topo.ef_sources}
     for path in stacks(topo):
         worst = None
         for c in lim["slow_corners"]:
@@ -928,6 +939,11 @@ def analytic_headroom(topo, spec, lim, supply_by_corner):
                 if d.is_res:
                     drop = itail * _res_ohm(d)
                     role = "load" if n_in in topo.vcc else ("degeneration" if n_out in topo.vss else "resistor")
+                    src = next((q for q in topo.tails + topo.ef_sources if q.nets.get("E") == n_in), None)
+                    if role == "degeneration" and src is not None:
+                        ev = emitters[c].get(src.name)
+                        if ev is not None:
+                            drop = ev
                     parts.append(f"{d.name} {role} {drop:.2f} V")
                     continue
                 p = pr.get(d.name)
@@ -1228,6 +1244,12 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
         net_text, net_src, verdict = Path(cdl).read_text(), Path(cdl).name, "not run"
     topo = topology(ckt, spec)
     results = {}
+    if not topo.hbts:
+        note = "no HBT in the cell: the CML checks do not apply"
+        results = {r: ([], [note] if r == "CML.pair" else []) for r in ("CML.pair", "CML.bias", "CML.headroom", "CML.tie")}
+        return {"topo": topo, "results": results, "times": {"total": time.monotonic() - t0},
+                "lvs_verdict": verdict, "lim": lim}
+    spec_tail_current(spec)
     t = time.monotonic()
     results["CML.pair"] = check_pair(topo, ld, lim)
     results["CML.bias"] = check_bias(topo, spec, gds if layout else None, cell, lim)
@@ -1357,7 +1379,6 @@ def run(args):
         if cell not in top_cells(gds):
             raise InputError(f"{gds} has no cell {cell}")
         gds = gds.resolve()
-    spec_tail_current(spec)
     run_dir = report.new_run(args.out)
     cdir = run_dir / report.safe_name(cell)
     res = audit(cell, gds, cdl.resolve(), spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)

@@ -73,7 +73,8 @@ def test_project_cell_passes(cell, cell_gds, tmp_path):
     assert not by, f"{cell}: " + "; ".join(f"{r}: {i['text']}" for r, its in by.items() for i in its)
     assert p.returncode == 0
     notes = " ".join(data["notes"])
-    assert "pair(s)" in notes and "DC op slow" in notes, notes
+    if "no HBT in the cell" not in notes:       # fill cells have nothing to check
+        assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
     rep = json.loads((Path(data["report"]).with_suffix(".json")).read_text())
     sec = rep["sections"]["cml"]
     assert sec["status"] == "clean"
@@ -82,17 +83,33 @@ def test_project_cell_passes(cell, cell_gds, tmp_path):
 
 # ------------------------------------------------------------------------------ damaged layouts
 
+_BASE = {}
+
+
+def base_findings(cell, gds, out):
+    """The undamaged cell's findings per rule (texts): a damaged copy may add
+    findings only under its own rule. (Every project cell is meant to have none;
+    test_project_cell_passes says so separately.)"""
+    if cell not in _BASE:
+        _, by = findings(run_cli(cell, "--gds", str(gds), out=out))
+        _BASE[cell] = {r: {i["text"] for i in its} for r, its in by.items()}
+    return _BASE[cell]
+
+
 @pytest.mark.parametrize("case", LAYOUT_CASES)
-def test_layout_case_flagged(case, tmp_path):
+def test_layout_case_flagged(case, tmp_path, cell_gds):
     mod = load_case(case)
     gds = damaged_gds(mod, tmp_path)
     p = run_cli(mod.CELL, "--gds", str(gds), out=tmp_path / "runs")
     data, by = findings(p)
     assert p.returncode == 1
     assert mod.RULE in by, f"{case}: {mod.RULE} not flagged; got {list(by)}"
-    others = {r for r in by if r != mod.RULE}
-    assert not others, f"{case}: unrelated CML checks flagged: " + "; ".join(i["text"] for r in others for i in by[r])
-    text = " ".join(i["text"] for i in by[mod.RULE])
+    base = base_findings(mod.CELL, cell_gds(mod.CELL), tmp_path / "base")
+    new = {r: {i["text"] for i in its} - base.get(r, set()) for r, its in by.items()}
+    assert new[mod.RULE], f"{case}: {mod.RULE} flags nothing the undamaged cell does not"
+    others = {r for r, t in new.items() if t and r != mod.RULE}
+    assert not others, f"{case}: unrelated CML checks flagged: " + "; ".join(t for r in others for t in new[r])
+    text = " ".join(new[mod.RULE])
     for n in mod.NAMES:
         assert n in text, f"{case}: {n!r} not named in: {text}"
     if getattr(mod, "EXPECT", None):
@@ -100,7 +117,7 @@ def test_layout_case_flagged(case, tmp_path):
     # the report carries it too
     rep = json.loads(Path(data["report"]).with_suffix(".json").read_text())
     counts = {r["rule"]: r["count"] for g in rep["sections"]["cml"]["groups"] for r in g["rules"]}
-    assert counts[mod.RULE] >= 1 and all(counts[r] == 0 for r in others | (set(CML_RULES) - {mod.RULE}))
+    assert counts[mod.RULE] >= len(by[mod.RULE])
 
 
 # ------------------------------------------------------------------------------ hand netlists
@@ -118,7 +135,9 @@ def test_netlist_case_flagged(case, tmp_path):
     data, by = findings(p)
     assert p.returncode == 1
     assert meta["rule"] in by, f"{case}: {meta['rule']} not flagged; got {list(by)}"
-    others = {r for r in by if r != meta["rule"]}
+    # CML.headroom.vce_max is the headroom check's own over-voltage error (a
+    # stack that is wrong often over-stresses another HBT); consistency is not
+    others = {r for r in by if not (r == meta["rule"] or r == meta["rule"] + ".vce_max")}
     assert not others, f"{case}: unrelated CML checks flagged: " + "; ".join(i["text"] for r in others for i in by[r])
     text = " ".join(i["text"] for i in by[meta["rule"]])
     for n in meta["names"]:
@@ -155,3 +174,51 @@ def test_bad_input_one_line(tmp_path):
     assert p.returncode == 2
     assert len(p.stderr.strip().splitlines()) == 1 and "layout not found" in p.stderr
     assert not (tmp_path / "runs").exists()
+
+
+# ------------------------------------------------------------------------------ small drawn pair
+
+def draw_small_pair(ly, mirror_q2=False):
+    """Two npn13G2, 12 um apart, with the same local wiring after translation:
+    emitter Metal2 down to a TAIL bus, collector Via1 + Metal2 stub at the left end
+    of the collector bar. mirror_q2 puts Q2's stub at the right end (its contact
+    on the other side): Q2 equals Q1 only after a mirror."""
+    import klayout.db as kdb
+    top = ly.create_cell("cml_small_pair")
+    m1, m2, v1 = ly.layer(8, 0), ly.layer(10, 0), ly.layer(19, 0)
+    t1, t2 = ly.layer(8, 25), ly.layer(10, 25)
+    for k, x in enumerate((0.0, 12.0), 1):
+        c = ly.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
+        top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(kdb.DVector(x, 0))))
+        top.shapes(m2).insert(kdb.DBox(x - 0.25, -4.8, x + 0.25, 0.0))        # emitter drop
+        sx = -0.775 if not (mirror_q2 and k == 2) else 0.775                    # collector contact
+        top.shapes(v1).insert(kdb.DBox(x + sx - 0.095, 1.035, x + sx + 0.095, 1.225))
+        top.shapes(m2).insert(kdb.DBox(x + sx - 0.145, 0.985, x + sx + 0.145, 4.5))
+        top.shapes(t2).insert(kdb.DText(f"C{k}", kdb.DTrans(kdb.DVector(x + sx, 4.3))))
+        top.shapes(t1).insert(kdb.DText(f"B{k}", kdb.DTrans(kdb.DVector(x, -1.14))))
+    top.shapes(m2).insert(kdb.DBox(-0.25, -5.3, 12.25, -4.8))                 # TAIL bus
+    top.shapes(t2).insert(kdb.DText("TAIL", kdb.DTrans(kdb.DVector(6.0, -5.05))))
+    return top
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_small_pair_mirrored(mirror, tmp_path):
+    from pair_audit.cells import flatten_pcells, new_layout
+    from pair_audit.lvs import kit_lvs
+    ly = new_layout()
+    top = draw_small_pair(ly, mirror)
+    flatten_pcells(ly, top)
+    gds = tmp_path / "cml_small_pair.gds"
+    ly.write(str(gds))
+    _, lvsdb, verdict, _ = kit_lvs(gds, "cml_small_pair", CASES / "cml_small_pair.cir", tmp_path / "lvs")
+    assert lvsdb is not None
+    ckt, _ = cml.ckt_from_lvsdb(lvsdb, "cml_small_pair")
+    topo = cml.topology(ckt)
+    assert [(p.a.name, p.b.name) for p in topo.pairs] in ([("Q1", "Q2")], [("Q2", "Q1")])
+    items, info = cml.check_pair(topo, cml.LayoutData(gds, "cml_small_pair"), cml.load_limits())
+    if not mirror:
+        assert not items, [i.text for i in items]
+        assert "layout equal" in info[0]
+    else:
+        assert len(items) == 1 and "mirrored" in items[0].text and "Q1" in items[0].text and "Q2" in items[0].text
+        assert items[0].where, "markers"
