@@ -562,7 +562,7 @@ class Bench:
             elif p == cell.vss:
                 nets.append("0")
             elif p in cell.bias:
-                nets.append(f"bias_{p.lower()}")
+                nets.append(f"bias_{cell.name}_{p}".lower())
             else:
                 raise InputError(f"bench {name}: port {p} of {cell.name} left open")
         return f"X{name} {' '.join(nets)} {cell.name}"
@@ -583,7 +583,7 @@ class Bench:
 
         def add_bias(cl):
             for p in cl.bias:
-                biases[p] = cl.bias_value(p, self.cname)
+                biases[f"bias_{cl.name}_{p}".lower()] = cl.bias_value(p, self.cname)
 
         def hbts_of(inst, cl):
             for dev, cn, en in self.netlists[cl.name][1]:
@@ -608,7 +608,7 @@ class Bench:
             dut_conn[f"{o}_N"] = f"{o.lower()}_n"
         full_dut = {p: dut_conn.get(p) for p in cell.ports}
         body.append(self._inst("dut", cell, dut_conn, "vcc_dut"))
-        inst_conn["dut"] = {p: (n if n else ("vcc_dut" if p == cell.vcc else "0" if p == cell.vss else f"bias_{p.lower()}"))
+        inst_conn["dut"] = {p: (n if n else ("vcc_dut" if p == cell.vcc else "0" if p == cell.vss else f"bias_{cell.name}_{p}".lower()))
                             for p, n in full_dut.items()}
         # drivers
         Tsrc = self.T
@@ -657,7 +657,7 @@ class Bench:
                 sources.append(f"V{nm}_p {nm}_p 0 {hh if b else hl}")
                 sources.append(f"V{nm}_n {nm}_n 0 {hl if b else hh}")
             body.append(self._inst(f"drv_{i}".lower(), dcell, conn, "vcc"))
-            inst_conn[f"drv_{i}".lower()] = {p: conn.get(p, "vcc" if p == dcell.vcc else "0" if p == dcell.vss else f"bias_{p.lower()}") for p in dcell.ports}
+            inst_conn[f"drv_{i}".lower()] = {p: conn.get(p, "vcc" if p == dcell.vcc else "0" if p == dcell.vss else f"bias_{dcell.name}_{p}".lower()) for p in dcell.ports}
             hbts_of(f"drv_{i}".lower(), dcell)
         hbts_of("dut", cell)
         # loads
@@ -684,7 +684,7 @@ class Bench:
             for x in lcell.outputs:
                 conn[f"{x}_P"], conn[f"{x}_N"] = f"load_{o}_{x}_p".lower(), f"load_{o}_{x}_n".lower()
             body.append(self._inst(f"load_{o}".lower(), lcell, conn, "vcc"))
-            inst_conn[f"load_{o}".lower()] = {p: conn.get(p, "vcc" if p == lcell.vcc else "0" if p == lcell.vss else f"bias_{p.lower()}") for p in lcell.ports}
+            inst_conn[f"load_{o}".lower()] = {p: conn.get(p, "vcc" if p == lcell.vcc else "0" if p == lcell.vss else f"bias_{lcell.name}_{p}".lower()) for p in lcell.ports}
             hbts_of(f"load_{o}".lower(), lcell)
         for cl in used.values():
             if cl.name not in self.netlists:
@@ -708,13 +708,13 @@ class Bench:
                 ".nodeset " + " ".join(ns),
                 f"Vvcc vcc 0 {c['vcc']}",
                 f"Vvcc_dut vcc_dut 0 {c['vcc']}",
-                *[f"Vbias_{p.lower()} bias_{p.lower()} 0 {v}" for p, v in biases.items()],
+                *[f"V{n} {n} 0 {v}" for n, v in biases.items()],
                 *sources, *body,
                 ".control",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                 f"tran {self.T / 200:.4g} {tstop:.6g} 0 {self.T / 100:.4g}",
                 "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes) + " i(vvcc_dut)",
-                "quit", ".endc", ".end", ""]
+                "rusage time", "quit", ".endc", ".end", ""]
         (d / "cells.sp").write_text("".join(self.netlists[n][0] for n in used))
         (d / "bench.cir").write_text("\n".join(deck))
         return d / "bench.cir"
@@ -737,7 +737,8 @@ def run_ngspice(deck, timeout=1800):
     if proc.returncode != 0 or not waves.is_file():
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise SimError(f"ngspice failed on {deck} (rc {proc.returncode}): {err[0] if err else log.splitlines()[-1:] }")
-    return waves, dt
+    m = re.search(r"Total analysis time \(seconds\) = ([-+\d.eE]+)", log)
+    return waves, dt, (float(m.group(1)) if m else None)
 
 
 class SimError(Exception):
@@ -794,7 +795,9 @@ def measure(bench, waves):
     for i in cell.inputs:
         d = [v(f"{i.lower()}_p")[k] - v(f"{i.lower()}_n")[k] for k in range(len(t))]
         got = [1 if _interp(t, d, s) > 0 else 0 for s in samp]
-        want = bench.seq[i]
+        # the input's value at the sample point (a clock changes at clock_phase)
+        late = i in cell.clocks and bench.clock_phase > bench.sample
+        want = [bench.seq[i][k - 1] if late and k else bench.seq[i][k] for k in range(bench.n)]
         bad = [k for k in range(skip, bench.n) if got[k] != want[k]]
         if bad:
             mism.append(f"input {i}: {len(bad)} of {bench.n - skip} bits differ from the driver's model (first at bit {bad[0]})")
@@ -922,11 +925,12 @@ def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_fi
     def one(bd):
         b, deck = bd
         try:
-            waves, dt = run_ngspice(deck)
+            waves, dt, cpu = run_ngspice(deck)
         except SimError as e:
             return b.cname, {"ok": False, "sim_error": str(e)}
         r = measure(b, waves)
         r["sim_s"] = dt
+        r["sim_cpu_s"] = cpu
         return b.cname, r
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -934,6 +938,8 @@ def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_fi
             info["corners"][name] = r
     info["ok"] = all(r.get("ok") for r in info["corners"].values())
     (run_dir / "sim.json").write_text(json.dumps(info, indent=1))
+    (run_dir / "sim.md").write_text(f"# Simulation: {cell.name}\n\n```\n{summary(info)}\n```\n\n"
+                                    "Benches, netlists and waveforms: one folder per corner beside this file.\n")
     return info
 
 
@@ -948,7 +954,7 @@ def summary(info):
         fmt = lambda x: "n/a" if x is None else f"{x:.2f}"
         lines.append(f"  {c} ({r['vcc']} V, {r['temp']} C): delay {fmt(d['mean'])} ps (rise {fmt(d['rise'])}, fall {fmt(d['fall'])}, max {fmt(d['max'])}), "
                      f"swing min {r['swing_min'] * 1e3:.0f} mV, current {r['supply_current_mA']:.3f} mA, "
-                     f"VCE (cell) {r['vce_dut_min']:.3f}..{r['vce_dut_max']:.3f} V (bench {r['vce_min']:.3f}..{r['vce_max']:.3f}), sim {r['sim_s']:.1f} s"
+                     f"VCE (cell) {r['vce_dut_min']:.3f}..{r['vce_dut_max']:.3f} V (bench {r['vce_min']:.3f}..{r['vce_max']:.3f}), sim {r['sim_s']:.1f} s" + (f" ({r['sim_cpu_s']:.1f} s CPU)" if r.get("sim_cpu_s") else "")
                      + ("" if r["ok"] else "  FAIL"))
         for m in r["mismatches"] + r["swing_violations"] + r["vce_violations"]:
             lines.append(f"    {m}")
