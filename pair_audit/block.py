@@ -74,6 +74,15 @@ def parse_verilog(path):
     for master, name, conns in re.findall(r"\b(\w+)\s+(\w+)\s*\(\s*(\.[^;]*)\)\s*;", body):
         pins = dict(re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", conns))
         insts.append((master, name, pins))
+    names = set(order) | set(dirs)
+    for _, _, pins in insts:
+        names |= set(pins.values())
+    seen = {}
+    for n in sorted(names):
+        if n.upper() in seen and seen[n.upper()] != n:
+            raise InputError(f"{path}: nets {seen[n.upper()]} and {n} differ only in case "
+                             "(SPICE/CDL names are case-insensitive: the schematic would short them)")
+        seen[n.upper()] = n
     missing = [p for p in order if p not in dirs]
     if missing:
         raise InputError(f"{path}: ports without direction: {missing}")

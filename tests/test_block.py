@@ -184,3 +184,15 @@ def test_grid_ties_every_rail(flow):
                     tied = True
                     break
             assert tied, f"{net} rail {rail} not tied to a strap"
+
+
+def test_case_only_net_names_are_bad_input(tmp_path):
+    """x_p and X_P are two nets in Verilog but one in the CDL schematic (SPICE
+    names are case-insensitive): refused before anything runs."""
+    bad = tmp_path / "case.v"
+    bad.write_text("module m (X_P, X_N, VB, VCC, VSS); output X_P, X_N; input VB; inout VCC, VSS;\n"
+                   "  wire x_p, x_n;\n"
+                   "  cml_buf_1 u (.A_P(x_p), .A_N(x_n), .Z_P(X_P), .Z_N(X_N), .VB(VB), .VCC(VCC), .VSS(VSS));\n"
+                   "endmodule\n")
+    with pytest.raises(block.InputError, match="differ only in case"):
+        block.parse_verilog(bad)
