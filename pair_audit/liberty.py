@@ -20,7 +20,8 @@ pair_audit.sim for extraction, netlist conversion, models and corners):
   slew) with copies of the latch at D-to-CK offsets. Setup: latest D edge
   whose D->Q delay is at most 10 % above the transparent D->Q delay and whose
   value is captured; hold: earliest D edge after the CK edge whose glitch on Q
-  stays below 20 % of the differential swing. Both interpolated between
+  stays within 10 % of the differential swing of the glitch
+  that the CK edge alone causes. Both interpolated between
   offsets.
 - input capacitance: AC (1 GHz) at the operating point, each pin driven
   alone, averaged over the pin's two logic states; VB included.
@@ -52,22 +53,21 @@ from . import sim as S
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]      # ps, 20-80 % differential
 LOADS = [1.0, 2.0, 5.0, 10.0, 20.0]        # fF on each output pin
 CSLEWS = [5.0, 20.0, 80.0]                 # ps, constraint tables (CK x D)
-N_OFFSETS = 12                             # latch copies per D direction and slew pair
+N_OFFSETS = 16                             # latch copies per D direction and slew pair
 
 
 def offsets(cslew, dslew, n=N_OFFSETS):
     """D edge minus CK edge (ps) to simulate: a window that widens with the
-    slews (measured: the setup/hold boundaries lie within -10..+16 ps at
-    5..80 ps on cml_dlatch_1)."""
-    m = max(cslew, dslew)
-    lo, hi = -(12.0 + 0.15 * m), 8.0 + 0.3 * m
+    slews (the CK ramp starts cslew/1.2 before its 50 % point, and the D->Q
+    pushout starts there; measured boundaries on cml_dlatch_1 lie inside)."""
+    lo, hi = -(15.0 + 0.6 * cslew + 0.2 * dslew), 10.0 + 0.35 * dslew + 0.1 * cslew
     return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
 NOMINAL = (20.0, 5.0)                      # (slew ps, load fF) for reports/checks
 CORNER_NAMES = ("typ", "slow")
 LIB_DIR = ROOT / "lib/liberty"
 OUT_DIR = BUILD_DIR / "liberty"
 SETUP_PUSHOUT = 0.10
-HOLD_GLITCH = 0.20
+HOLD_GLITCH = 0.10
 
 
 def lib_name(corner):
@@ -77,16 +77,17 @@ def lib_name(corner):
 # --------------------------------------------------------------------------- cells
 
 def library_cells():
-    """(characterised cells, fill cells) in cells/: a cell is characterised if it
-    has spec.yaml, a CDL and a Verilog model; a fill cell has only VCC/VSS."""
+    """(characterised cells, fill cells) in cells/: a fill cell's Verilog has only
+    VCC/VSS; another cell is characterised if it has spec.yaml (and a CDL)."""
     chars, fills = [], []
     for d in sorted(CELLS_DIR.iterdir()):
         if not d.is_dir() or not (d / f"{d.name}.v").is_file():
             continue
-        if (d / "spec.yaml").is_file():
-            chars.append(d.name)
-        elif d.name.startswith("cml_fill"):
+        ports = S.verilog_ports((d / f"{d.name}.v").read_text(), d.name)
+        if set(p.upper() for p in ports) <= {"VCC", "VSS"}:
             fills.append(d.name)
+        elif (d / "spec.yaml").is_file():
+            chars.append(d.name)
     return chars, fills
 
 
@@ -354,7 +355,7 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     dk = Deck(cell, corner, text, f"{cell.name} {ck}->Q")
     tfmax = _tf(max(slews))
     tfd = _tf(dslew)
-    T = tfmax + 150e-12
+    T = tfmax + 100e-12
     # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat
     a1, b1, c1 = 20e-12, 20e-12 + T, 20e-12 + 2 * T
     a2, b2, c2 = c1 + T, c1 + 2 * T, c1 + 3 * T
@@ -420,10 +421,13 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
     k = 0
     o = cell.outputs[0]
     for new in (1, 0):
-        for off in [None] + list(offs or offsets(cslew, dslew)):
-            tD = (40e-12 if off is None else tck + off * 1e-12)  # D 50 % crossing
+        for off in [None, "never"] + list(offs or offsets(cslew, dslew)):
+            tD = (40e-12 if off is None else tstop + 10e-12 if off == "never" else tck + off * 1e-12)  # D 50 % crossing
             node = f"d{k}"
-            dk.diff_pwl(cell, din, node, [1 - new, new], [(tD - tfd / 2, tfd)])
+            if off == "never":  # CK kick-back alone: the glitch baseline
+                dk.diff_dc(cell, din, node, 1 - new)
+            else:
+                dk.diff_pwl(cell, din, node, [1 - new, new], [(tD - tfd / 2, tfd)])
             io = {ck: ckn, din: node}
             for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
@@ -467,9 +471,14 @@ def measure_cons(w, meta):
         if x is None:
             raise S.SimError("latch reference copy did not follow D")
         dq0 = x - ref["tD"]
+        def glitch_of(y, t_from):
+            ks = [j for j in range(len(t)) if t[j] >= t_from]
+            return max(0.0, max(y[j] * want + dsw for j in ks) / (2 * dsw))
+        base = next(it for it in rows if it["off"] == "never")
+        g0 = glitch_of(_diff(w, base["node"]), tck - 100e-12)
         offs, push, glitch = [], [], []
         for it in rows:
-            if it["off"] is None:
+            if it["off"] in (None, "never"):
                 continue
             y = _diff(w, it["node"])
             final = S._interp(t, y, tstop) * want
@@ -479,8 +488,7 @@ def measure_cons(w, meta):
             p = (xq - it["tD"]) / dq0 - 1.0 if captured else 10.0
             # glitch: deepest excursion of Q toward the new value after tD, as a
             # fraction of the differential swing (2 * amplitude); 1 when flipped
-            ks = [j for j in range(len(t)) if t[j] >= it["tD"] - 50e-12]
-            dev = max(0.0, max(-(y[j] * -want) + dsw for j in ks) / (2 * dsw)) if not captured else 1.0
+            dev = glitch_of(y, min(it["tD"], tck) - 100e-12) - g0 if not captured else 1.0
             offs.append(it["off"])
             push.append(p)
             glitch.append(min(dev, 1.0))
@@ -560,8 +568,24 @@ def measure_cap(log, meta):
             "icc_mA": 1e3 * sum(icc) / len(icc), "icc_states_mA": [1e3 * x for x in icc]}
 
 
-def run_deck(deck):
-    """ngspice on a deck; returns (waves dict or log text, seconds)."""
+def _deck_hash(deck):
+    import hashlib
+    h = hashlib.sha256()
+    for f in ("bench.cir", "cell.sp"):
+        h.update((deck.parent / f).read_bytes())
+    return h.hexdigest()
+
+
+def run_deck(deck, reuse=False):
+    """ngspice on a deck; returns (waves dict or log text, seconds). With reuse,
+    a finished run of an identical deck (same bench.cir and cell.sp) in the
+    same folder is read back instead of simulated again."""
+    stamp = deck.parent / "deck.sha256"
+    if reuse and stamp.is_file() and stamp.read_text() == _deck_hash(deck):
+        wv = deck.parent / "waves.txt"
+        return (S.read_waves(wv) if wv.is_file() else (deck.parent / "ngspice.log").read_text()), 0.0
+    if stamp.exists():
+        stamp.unlink()
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     import subprocess
     t0 = time.time()
@@ -574,6 +598,7 @@ def run_deck(deck):
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise S.SimError(f"ngspice failed on {deck}: {err[0] if err else log.splitlines()[-1:]}")
     wv = deck.parent / "waves.txt"
+    stamp.write_text(_deck_hash(deck))
     return (S.read_waves(wv) if wv.is_file() else log), dt
 
 
@@ -653,12 +678,13 @@ def assemble(cell, results):
     return data
 
 
-def characterise(names, corners, kind="extracted", work=None, jobs=None, log=print):
-    """Characterise cells at corners; returns {corner: {cell: data}} and info."""
+def characterise(names, corners, kind="extracted", work=None, jobs=None, log=print, reuse=False):
+    """Characterise cells at corners; returns {corner: {cell: data}} and info.
+    reuse: keep the work folder and read back runs of identical decks."""
     work = Path(work or OUT_DIR / "work")
-    if work.exists():
+    if work.exists() and not reuse:
         shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work.mkdir(parents=True, exist_ok=True)
     jobs = jobs or max(1, os.cpu_count() or 2)  # one thread per ngspice (OMP_NUM_THREADS=1)
     cells = {n: S.Cell(n) for n in names}
     t0 = time.time()
@@ -689,7 +715,7 @@ def characterise(names, corners, kind="extracted", work=None, jobs=None, log=pri
 
     def one(task):
         c, n, key, deck, meta = task
-        out, dt = run_deck(deck)
+        out, dt = run_deck(deck, reuse)
         if meta["kind"] == "comb":
             res = measure_comb(out, meta)
         elif meta["kind"] == "clk":
@@ -774,8 +800,9 @@ def write_liberty(corner, data, cells, fills, stamp=None):
           " Power: CML draws its bias currents all the time: cell_leakage_power = static",
           " supply current x VCC; no internal_power tables (switching adds little).",
           " VB: tail/current-source bias input, no timing arcs; the block supplies it.",
-          f" Latch constraints: setup = D->Q pushout {SETUP_PUSHOUT:.0%} over transparent, hold = Q glitch",
-          f" {HOLD_GLITCH:.0%} of the differential swing; against the closing (falling) CK edge.",
+          f" Latch constraints: setup = D->Q pushout {SETUP_PUSHOUT:.0%} over transparent; hold = Q glitch",
+          f" {HOLD_GLITCH:.0%} of the differential swing beyond the CK edge's own kick-back; both against",
+          " the closing (falling) CK edge.",
           "*/",
           f"library ({name}) {{",
           '  comment : "pair-audit SiGe CML library (IHP SG13G2), characterised with ngspice";',
@@ -1051,7 +1078,7 @@ def sta_read(lib_paths, work=None):
 # --------------------------------------------------------------------------- driver
 
 def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, names=None, log=print,
-             stamp=None):
+             stamp=None, reuse=False):
     """Characterise and write the Liberty files into out_dir; returns their paths and the data."""
     out_dir = Path(out_dir or OUT_DIR)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -1065,7 +1092,7 @@ def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, na
     if not chars:
         raise InputError("no cell to characterise")
     t0 = time.time()
-    data, cells = characterise(chars, corners, kind, out_dir / "work", jobs, log)
+    data, cells = characterise(chars, corners, kind, out_dir / "work", jobs, log, reuse)
     fill_area = {n: cell_area(n, out_dir / "work" / n)[0] for n in fills}
     paths = {}
     for c in corners:
@@ -1097,6 +1124,8 @@ def add_arguments(p):
     p.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc/2)")
     p.add_argument("--update", action="store_true",
                    help=f"copy the regenerated files to {LIB_DIR.relative_to(ROOT)} (the committed copies)")
+    p.add_argument("--reuse", action="store_true",
+                   help="keep the work folder and reuse finished runs of identical decks (a development aid)")
     p.add_argument("--check", action="store_true",
                    help="no characterisation: read the committed files into sta and re-simulate one arc per cell")
 
@@ -1125,7 +1154,7 @@ def run(args):
     if args.update and (args.cell or args.netlist != "extracted"):
         raise InputError("--update writes the whole library from extracted netlists: drop --cell/--netlist")
     corners = args.corner or list(CORNER_NAMES)
-    paths, _ = generate(args.out, corners, args.netlist, args.jobs, args.cell)
+    paths, _ = generate(args.out, corners, args.netlist, args.jobs, args.cell, reuse=args.reuse)
     ok, out = sta_read(list(paths.values()))
     print(f"sta read_liberty: {'clean' if ok else 'WARNINGS/ERRORS'}")
     if not ok:

@@ -154,6 +154,7 @@ def build(lib_dir=None):
              "drawn at any frequency); the kit's is leakage only (its power is dynamic, C V^2 f).", "",
              "| cell | area um2 | tail mA (spec) | static mW typ | input cap fF (A_P/B_P/D_P/CK_P) | delay typ ps | delay slow ps | clock->Q typ/slow ps | kit cell | kit area um2 | kit leakage mW typ | kit input cap fF | kit delay typ ps | kit delay slow ps | kit clock->Q typ/slow ps |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    ratios = []
     for cell in sorted(ours["typ"].cells):
         if cell.startswith("cml_fill"):
             continue
@@ -163,6 +164,8 @@ def build(lib_dir=None):
         capstr = "/".join(_f(v, 2) for k, v in caps.items() if k.endswith("_P"))
         k = PAIRS.get(cell)
         kc = "/".join(_f(v, 2) for v in kit["typ"].pin_caps(k).values()) if k else "-"
+        if k and cell != "cml_ef_1":
+            ratios.append((r["typ"]["data"], r["typ"]["kit_data"], ours["typ"].area(cell), kit["typ"].area(k)))
         lines.append(
             f"| {cell} | {_f(ours['typ'].area(cell), 2)} | {_f(spec.get('tail_current', 0) * 1e3, 2)} | "
             f"{_f(ours['typ'].leakage_mW(cell), 3)} | {capstr} | {_f(r['typ']['data'])} | {_f(r['slow']['data'])} | "
@@ -173,9 +176,14 @@ def build(lib_dir=None):
     fills = [c for c in sorted(ours["typ"].cells) if c.startswith("cml_fill")]
     if fills:
         lines += ["", "Fill cells: " + ", ".join(f"{c} ({_f(ours['typ'].area(c), 2)} um2)" for c in fills) + "."]
-    lines += ["", "Reading: a CML gate is about 10x faster than the kit's 1.2 V CMOS gate at the same load, "
-              "and pays for it in area (20x) and in static power (about 1.7 mW per 0.5 mA tail at 3.3 V, "
-              "against nW of CMOS leakage).", ""]
+    if ratios:
+        sp = [k / o for o, k, _, _ in ratios if o and k]
+        ar = [ka and oa / ka for _, _, oa, ka in ratios]
+        lines += ["", f"Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): "
+                  f"at typ our cells are {min(sp):.0f} to {max(sp):.0f} times faster than the kit's 1.2 V CMOS cells "
+                  f"at the same transition and load, {min(ar):.0f} to {max(ar):.0f} times larger, and draw their "
+                  "bias current all the time (mW per cell against the kit's pW-to-nW leakage)."]
+    lines.append("")
     return "\n".join(lines)
 
 
