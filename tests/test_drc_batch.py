@@ -220,3 +220,25 @@ def test_kit_not_found(cases, tmp_path):
     assert proc.stderr.strip().splitlines() == [
         f"pair-audit drc: error: kit not found: {tmp_path / 'nokit' / 'ihp-sg13g2'} "
         "(set PDK_ROOT to the folder that holds ihp-sg13g2)"]
+
+
+def test_other_checks_add_sections(first_run, tmp_path):
+    """Another check (frame deck, CML deck, LVS) adds its section to the same cell report."""
+    import shutil
+    from pair_audit import report as rpt
+    run = tmp_path / "run"
+    shutil.copytree(first_run[2] / "drc_minimal", run / "drc_minimal")
+    sec = rpt.Section("frame", "Frame deck", source="decks/frame.drc",
+                      summary={"violations": 1}, headline="frame: 1",
+                      findings=[rpt.Finding("FRAME.height", "prBoundary", "Cell height must be 7.56 um",
+                                            "frame", 1, [rpt.Marker(0, 0, 3.0, 7.0)])])
+    rep = rpt.add_section(run / "drc_minimal", "drc_minimal", "x.gds", sec)
+    assert list(rep["sections"]) == ["drc", "frame"]               # the DRC section is kept
+    assert rep["sections"]["drc"]["summary"] == {"minimal": 1, "maximal_only": 0}
+    assert rep["sections"]["frame"]["groups"][0]["rules"][0]["rule"] == "FRAME.height"
+    md = (run / "drc_minimal" / "report.md").read_text()
+    assert "minimal: 1, maximal-only: 0" in md and "frame: 1" in md and "| FRAME.height | frame | no | 1 |" in md
+    rpt.write_summary(run)
+    summary = (run / "summary.md").read_text()
+    assert "| drc minimal | drc maximal-only | frame violations |" in summary
+    assert "| drc_minimal | violations | 1 | 0 | 1 |" in summary
