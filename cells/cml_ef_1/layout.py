@@ -26,7 +26,7 @@ y = 5.07..5.37 (clear of every rail band).
 from pair_audit import draw as d
 
 NAME = "cml_ef_1"
-SITES = 55
+SITES = 56
 
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
 L_RE = 3.58                 # 260*3.58/0.5 + 70/0.5 = 2002 ohm
@@ -61,7 +61,10 @@ def build(layout):
     x2 = round(xc + HBT_PITCH / 2, 3)        # Q2 (follower, A_N)
     x3 = round(x1 - HBT_PITCH, 3)            # Q3 (source of Z_P)
     x4 = round(x2 + HBT_PITCH, 3)            # Q4 (source of Z_N)
-    xl = 0.2
+    # resistor columns as in cml_buf_1: the rppd pSD (0.18 around the poly)
+    # stays 0.38 um inside the edge so the kit's fill cells abut (pSD.b/pSD.d,
+    # Sal.d); no EXTBlock or pSD is carried to the edge.
+    xl = 0.63
     xr = round(W - xl - W_R, 3)
     for x in (x3, x1, x2, x4):
         d.npn13g2(top, x, Y0)
@@ -77,8 +80,8 @@ def build(layout):
         d.rect(top, "Metal1", x0 - 0.05, min(yr, yc - 0.13), x0 + (n - 1) * 0.48 + 0.21, max(yr, yc + 0.13))
     d.rect(top, "pSD", x3 - PSD_X, Y0 + 3.78 - 0.1, x4 + PSD_X, H)
     d.rect(top, "pSD", x3 - PSD_X, 0, x4 + PSD_X, Y0 - 3.33 + 0.1)
-    d.rect(top, "pSD", 0, 0, x3 - PSD_X + 0.01, H)
-    d.rect(top, "pSD", x4 + PSD_X - 0.01, 0, W, H)
+    d.rect(top, "pSD", xl - 0.18, 0, x3 - PSD_X + 0.01, H)
+    d.rect(top, "pSD", x4 + PSD_X - 0.01, 0, xr + W_R + 0.18, H)
 
     # --- degeneration resistors, lower head on VSS
     a = 0.7
@@ -86,8 +89,6 @@ def build(layout):
     d.rppd(top, xr, a, W_R, L_RE)      # REN
     for x in (xl, xr):
         d.rect(top, "Metal1", x + 0.02, d.RAIL_W / 2 - 0.01, x + W_R - 0.02, a + HEAD_LO[1])
-    d.rect(top, "EXTBlock", 0, a - 0.61, xl + W_R + 0.2, a + L_RE + 0.61)
-    d.rect(top, "EXTBlock", xr - 0.2, a - 0.61, W, a + L_RE + 0.61)
 
     # --- EP / EN: source emitter -> down past its base (outer side) -> resistor upper head
     yh = a + sum(head_hi(L_RE)) / 2

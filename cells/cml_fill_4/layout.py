@@ -7,11 +7,14 @@ DHSite row (DESIGN.md section 1), drawn with the same helpers as the logic cells
   - the edge p-taps along both VSS edges (Activ + pSD + one contact per site,
     under the rail): these are the substrate ties, so the fill is not a tap cell
     but every fill carries its own ties;
-  - a Metal1 strap between the two VSS rails (one per cell, at the first site),
-    so that the cell's two VSS rails are one net without the substrate;
   - the prBoundary.
-The edge pSD is drawn taller (0.40 um into the cell) than in the logic cells so
-that a one-site fill alone meets pSD.k (pSD area >= 0.25 um2).
+The edge pSD overhangs the side edges by 0.16 um (logic cells: 0.07) so that a
+one-site fill alone meets pSD.k (pSD area >= 0.25 um2: 0.80 x 0.36 = 0.29).
+The overhang stays inside the edge band (y within +-0.18 um) where every
+neighbour (ours or the kit's) has its own edge pSD, so it merges there; it
+reaches no neighbour's N+ Activ (a kit fill cell's starts 0.16 um inside its
+edge, above the band). Taller edge pSD inside the cell would fail either pSD.b
+(a 0.04 um notch to the next fill's) or pSD.d (0.16 um to a kit fill's N+).
 No tap cell exists or is needed: every cell of the library carries its own
 contacted ties (these edge p-taps, and the logic cells tie each HBT ring to VSS).
 The kit LVS cannot compare this cell (it purges circuits without devices, so the
@@ -21,8 +24,7 @@ from pair_audit import draw as d
 
 NAME = "cml_fill_4"
 SITES = 4
-PSD_IN = 0.40        # edge pSD reaches this far into the cell (logic cells: 0.18)
-STRAP_W = 0.16       # Metal1 strap between the VSS rails (M1 minimum width)
+PSD_OVER = 0.16      # edge pSD overhang beyond the side edges (logic cells: 0.07)
 
 
 def build(layout):
@@ -30,9 +32,7 @@ def build(layout):
     W = d.width_for_sites(SITES)
     H = d.CELL_H
     d.frame_all(top, W)
-    ov = d.frame()["edge_ptap"]["psd_overhang_x"]
-    d.rect(top, "pSD", -ov, 0, W + ov, PSD_IN)
-    d.rect(top, "pSD", -ov, H - PSD_IN, W + ov, H)
-    x0 = d.SITE / 2 - STRAP_W / 2
-    d.rect(top, "Metal1", x0, 0, x0 + STRAP_W, H)
+    hh = d.frame()["edge_ptap"]["psd_half_height"]
+    for y in d.frame()["vss_rail"]["centres_y"]:
+        d.rect(top, "pSD", -PSD_OVER, y - hh, W + PSD_OVER, y + hh)
     return top
