@@ -68,6 +68,11 @@ def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
 def test_kit_lvs_matches_hand_schematic(name, cell_gds, tmp_path):
     cdl = CELLS_DIR / name / f"{name}.cdl"
     assert cdl.is_file(), f"{name}: no hand schematic {cdl}"
+    cards = [ln for ln in cdl.read_text().splitlines()
+             if ln.strip() and ln.strip()[0] not in "*.+"]
+    if not cards:
+        pytest.skip(f"{name}: hand schematic has no devices; the kit LVS purges "
+                    "device-less circuits and reports 'Netlists don't match'")
     ok, details = _lvs(cell_gds(name), name, cdl, tmp_path / "lvs")
     assert ok, f"{name}: LVS does not match:\n" + "\n".join(details)
 
