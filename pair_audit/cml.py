@@ -1296,6 +1296,11 @@ def to_section(cell, res, out_dir):
                     f"{', '.join(q.name for q in topo.tails) or '-'}, followers {', '.join(q.name for q in topo.efs) or '-'}"
                     f"; kit LVS {res['lvs_verdict']}")
     notes.append("times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in res["times"].items()))
+    # items without geometry (headroom, bias shorts) are marked on the devices they name
+    boxes = {d.name: _dbox(d.box) for d in topo.ckt.devs if d.box is not None}
+    for i in items:
+        if not i.where:
+            i.where = [boxes[n] for n in i.names if n in boxes]
     findings = []
     for rule in ALL_RULES:
         its = [i for i in items if i.rule == rule]
@@ -1342,7 +1347,8 @@ def merge_spec(base, over):
 
 
 def add_arguments(p):
-    p.add_argument("cell", help="cell name (cells/<name>/: layout.py, <name>.cdl, spec.yaml)")
+    p.add_argument("cells", nargs="*", metavar="cell",
+                   help="cell name(s) (cells/<name>/: layout.py, <name>.cdl, spec.yaml); default: every cell")
     p.add_argument("--gds", help="layout to check (default: build cells/<cell>)")
     p.add_argument("--schematic", help="hand schematic CDL (default cells/<cell>/<cell>.cdl)")
     p.add_argument("--spec", help="spec.yaml (default cells/<cell>/spec.yaml)")
@@ -1354,9 +1360,8 @@ def add_arguments(p):
     p.add_argument("--json", action="store_true", help="print the findings as JSON")
 
 
-def run(args):
-    from . import report
-    cell = args.cell
+def _inputs(args, cell):
+    """Check one cell's inputs before anything is written: (gds, cdl, spec)."""
     cdl = Path(args.schematic) if args.schematic else CELLS_DIR / cell / f"{cell}.cdl"
     if not cdl.is_file():
         raise InputError(f"schematic not found: {cdl}")
@@ -1373,27 +1378,48 @@ def run(args):
             if not gds.is_file():
                 raise InputError(f"layout not found: {gds}")
         else:
+            if not (CELLS_DIR / cell / "layout.py").is_file():
+                raise InputError(f"unknown cell {cell!r}: no {CELLS_DIR / cell / 'layout.py'} (give --gds)")
             from .cells import build_cell
             gds = build_cell(cell, BUILD_DIR / "cells")
         from .lvs import top_cells
         if cell not in top_cells(gds):
             raise InputError(f"{gds} has no cell {cell}")
         gds = gds.resolve()
+    return gds, cdl.resolve(), spec
+
+
+def run(args):
+    from . import report
+    from .cells import cell_names
+    cells = args.cells or [c for c in cell_names() if (CELLS_DIR / c / "spec.yaml").is_file()]
+    if not cells:
+        raise InputError("no cells to check")
+    if len(cells) > 1 and (args.gds or args.schematic or args.spec or args.spec_override):
+        raise InputError("--gds/--schematic/--spec/--spec-override take one cell")
+    inputs = {c: _inputs(args, c) for c in cells}
     run_dir = report.new_run(args.out)
-    cdir = run_dir / report.safe_name(cell)
-    res = audit(cell, gds, cdl.resolve(), spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)
-    sec, items = to_section(cell, res, cdir / "cml")
-    report.add_section(cdir, cell, gds, sec)
+    status, out = 0, []
+    for cell in cells:
+        gds, cdl, spec = inputs[cell]
+        cdir = run_dir / report.safe_name(cell)
+        res = audit(cell, gds, cdl, spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)
+        sec, items = to_section(cell, res, cdir / "cml")
+        report.add_section(cdir, cell, gds, sec)
+        status = max(status, 1 if items else 0)
+        out.append({"cell": cell, "items": [vars(i) for i in items], "notes": sec.notes,
+                    "report": str(cdir / "report.md")})
+        if not args.json:
+            print(f"{cell}: {sec.headline}")
+            for i in items:
+                print(f"  {i.rule}: {i.text}")
+            print(f"report: {cdir / 'report.md'}")
+    if len(cells) > 1:
+        report.write_summary(run_dir, title="pair-audit cml")
     report.set_latest(args.out, run_dir)
     if args.json:
-        print(json.dumps({"cell": cell, "items": [vars(i) for i in items], "notes": sec.notes,
-                          "report": str(cdir / "report.md")}, indent=1, default=str))
-    else:
-        print(f"{cell}: {sec.headline}")
-        for i in items:
-            print(f"  {i.rule}: {i.text}")
-        print(f"report: {cdir / 'report.md'}")
-    return 1 if items else 0
+        print(json.dumps(out[0] if len(out) == 1 else out, indent=1, default=str))
+    return status
 
 
 # ------------------------------------------------------------------------------- VBE measurement

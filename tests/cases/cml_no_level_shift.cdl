@@ -1,17 +1,19 @@
-* CML.headroom: the two-level XOR2 of cml_two_level_ok.net with its lower-level
-* inputs NOT shifted: the lower pair Q5/Q6 takes B_P/B_N straight from a
-* collector-level signal (emitter followers removed). At 3.0 V (slow) it sits
-* at VCE ~ 0, at any supply (DESIGN.md 2 measured 0.14 to 0.20 V: saturated).
-* Hand netlist written from the circuit.
-.SUBCKT cml_xor2_x A_P A_N B_P B_N Z_P Z_N VB VCC VSS
-Q1 Z_N A_P M1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q2 Z_P A_N M1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q3 Z_P A_P M2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q4 Z_N A_N M2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q5 M1 B_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q6 M2 B_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+* CML.headroom: cml_xor2_1 with its lower-level inputs NOT shifted: the
+* emitter followers Q8/Q9 and their pull-downs RFP/RFN are removed and the lower
+* pair Q5/Q6 takes B_P/B_N straight from a collector-level signal. At 3.0 V
+* (slow) Q5/Q6 sit at VCE ~ 0 at any supply: a tail stack with no headroom
+* (DESIGN.md 2 measured 0.14 to 0.20 V, saturated).
+* Derived by hand from cells/cml_xor2_1/cml_xor2_1.cdl (same devices, same
+* spec: tests/cases/cml_no_level_shift.yaml names cells/cml_xor2_1/spec.yaml).
+.SUBCKT cml_xor2_1 A_P A_N B_P B_N Z_P Z_N VB VCC VSS
+Q1 Z_P A_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q2 Z_N A_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q3 Z_N A_P X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q4 Z_P A_N X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q5 X1 B_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q6 X2 B_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RE EDEG VSS VSS rppd w=0.5u l=0.69u
+RE EDEG VSS VSS rppd w=0.5u l=3.26u
 RLP VCC Z_P VSS rppd w=0.5u l=0.885u
 RLN VCC Z_N VSS rppd w=0.5u l=0.885u
 .ENDS

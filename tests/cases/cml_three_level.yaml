@@ -1,11 +1,10 @@
-# Spec override for cml_three_level (merged over cells/cml_buf_1/spec.yaml): 0.5 mA tail with
-# 0.25 V degeneration (DESIGN.md 2 two-level figure), so VB = VBE + 0.25 V per
-# corner (VBE at 0.5 mA from pair_audit/cml_limits.yaml); every input pin at
-# collector level (lower levels are shifted inside the cell).
-case: {cell: cml_xor3_x, spec_from: cml_buf_1, rule: CML.headroom, names: [Q15, "no headroom"]}
+# Case metadata and spec override for cml_three_level.cdl (merged over
+# cells/cml_xor2_1/spec.yaml): a third input pair C at collector level like A
+# and B (the cell shifts B and C inside); RE 499 ohm, so VB = VBE + 0.25 V per
+# corner (VBE at 0.5 mA from pair_audit/cml_limits.yaml), as a bias generator
+# that holds 0.5 mA would set it.
+case: {cell: cml_xor3_x, spec_from: cml_xor2_1, rule: CML.headroom, names: [Q15, "no headroom"]}
 cell: cml_xor3_x
 degeneration_r: 499
 bias:
   VB: {typ: 1.09, slow: 1.02, cold: 1.15}
-sim:
-  pins: {A: {level: 0}, B: {level: 0}, C: {level: 0}, Z: {level: 0}}
