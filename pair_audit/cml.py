@@ -27,6 +27,16 @@ read with klayout.db.LayoutVsSchematic); device and net names are the schematic'
 where the kit's cross-reference pairs them. With --no-layout (hand-netlist cases) it
 walks the given schematic and skips the layout parts (pair layout, rail bands, ties).
 Limits: pair_audit/cml_limits.yaml.
+
+spec.yaml fields read: tail_current (A); bias: {VB: value or {typ:, slow:, cold:,
+nominal:}}; supply.VCC; swing or swing_single_ended.nominal; corners (the spec's
+corner at -40 C or colder, any name, is the cold one; pair_audit.sim.CORNERS fill
+the rest); sim.pins.<X>.level (VBE shifts of an input pin's level, default 0).
+
+DC operating points: the kit LVS's extracted netlist (<cell>_extracted.cir, the
+same extraction the walk uses) converted by pair_audit.sim.to_ngspice; one
+ngspice run per corner, every static input state (one `op` per state), corners
+in parallel. Parasitic capacitance does not matter at DC, so kpex is not run.
 """
 import itertools
 import json
@@ -140,10 +150,6 @@ class Ckt:
         return [k for k, v in self.labels.items() if any(x.upper() in up for x in v)]
 
 
-def _strip_sub(n):
-    return n
-
-
 def ckt_from_cdl(path, name):
     """Hand schematic -> Ckt (sim.py's CDL parser)."""
     from .sim import _device, _subckt_block
@@ -169,9 +175,6 @@ def ckt_from_cdl(path, name):
     for p in pins:
         labels.setdefault(p, {p})
     return Ckt(name, devs, labels, set(pins), source=str(path))
-
-
-_TERM_MAP = {"npn": {"C": "C", "B": "B", "E": "E", "S": "S"}}
 
 
 def ckt_from_lvsdb(path, name):
@@ -237,8 +240,6 @@ def ckt_from_lvsdb(path, name):
                 sname = od.expanded_name()
                 # the kit's reader strips the element letter: put it back
                 from .lvs import _PREFIX
-                if sname and not sname[0].isalpha() or (sname and sname.isdigit()):
-                    pass
                 for rx, letter in _PREFIX:
                     if rx.search(dc.name) and not sname.upper().startswith(letter):
                         sname = letter + sname
