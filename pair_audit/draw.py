@@ -195,22 +195,31 @@ def via_stack(cell, cx, cy, lo, hi, pad=(0.38, 0.38)):
         via(cell, n, cx, cy, pad_lo=pad, pad_hi=pad)
 
 
-def place_pcell(cell, name, params, x, y, rot=0, mirror=False):
-    """Place a kit PCell (SG13_dev: npn13G2, rppd, ptap1 ...) at (x, y) um as a
-    static cell (no PCell library needed to read the GDS). Returns the
-    instance."""
+def static_pcell(ly, name, params):
+    """Index of a static cell holding the kit PCell variant name(params) in
+    layout ly, made once per layout and variant (the layout's meta info
+    remembers it), so three npn13G2 of one size share one cell."""
     load_pcells()
-    ly = cell.layout()
+    key = "pair_audit.static:" + name + ":" + repr(sorted(params.items()))
+    known = ly.meta_info_value(key)
+    if known is not None and ly.has_cell(known):
+        return ly.cell(known).cell_index()
     pc = ly.create_cell(name, "SG13_dev", params)
     if pc is None:
         raise KeyError(f"kit PCell {name} not found in SG13_dev")
     ci = pc.cell_index()
     if pc.is_proxy():
         ci = ly.convert_cell_to_static(ci)
-        # the static copy keeps the variant's name with a suffix; the proxy
-        # stays in the layout until cleanup()
-    inst = cell.insert(kdb.DCellInstArray(ci, kdb.DTrans(rot, mirror, x, y)))
-    return inst
+    ly.add_meta_info(kdb.LayoutMetaInfo(key, ly.cell(ci).name, None, False))
+    return ci
+
+
+def place_pcell(cell, name, params, x, y, rot=0, mirror=False):
+    """Place a kit PCell (SG13_dev: npn13G2, rppd, ptap1 ...) at (x, y) um as a
+    static cell (no PCell library needed to read the GDS). rot in 90 degree
+    steps, mirror about the x axis before rotating. Returns the instance."""
+    ci = static_pcell(cell.layout(), name, params)
+    return cell.insert(kdb.DCellInstArray(ci, kdb.DTrans(rot, mirror, x, y)))
 
 
 def cleanup(ly):
