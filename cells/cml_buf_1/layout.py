@@ -10,12 +10,15 @@ Circuit (cml_buf_1.cdl is the hand schematic):
 Floor plan (x from the left):
   | RE under RLN | Q1 | Q3 | Q2 | RLP |
 The three HBTs sit at 5.8 um pitch so that their 0.5 um substrate rings
-coincide (one shared ring). Each HBT ring is merged with the contacted edge
-p-taps on both VSS edges: that is the substrate tie next to every HBT.
+coincide (one shared ring). The shared ring carries a row of contacts along
+its bottom and its top, strapped in Metal1 to the VSS rails: the substrate
+tie next to every HBT (the ring cannot merge with the edge p-taps: npnG2.c).
+The columns keep the side edges abuttable by a mirrored copy and by the kit's
+fill cells (see build()); the HBTs sit as far left as the left column allows.
 Routing: TAIL on Metal2 above the collectors; EDEG on Metal2 below the
 bases; Z_N / Z_P on Metal1 from the collectors to the loads' lower heads; the
 loads' upper heads go up a Via1/Via2 stack to a Metal3 spur of the VCC rail.
-Pins: A_P, A_N, VB on the HBT base bars (Metal1, 2.0 um above the VSS rail),
+Pins: A_P, A_N, VB on the HBT base bars (Metal1, y = 1.93..2.47),
 Z_N on Metal1 at y = 4.89..5.19, Z_P at 4.425..4.725 (clear of every rail band).
 """
 from pair_audit import draw as d
