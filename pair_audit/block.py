@@ -647,14 +647,30 @@ def write_report(res, path):
         L.append(f"- Kit DRC (run_drc.py --no_density) on the merged GDS: {res['drc_errors']} errors"
                  + (" (" + ", ".join(f"{k} {v}" for k, v in sorted(res['drc_by_rule'].items())) + ")" if res['drc_by_rule'] else ""))
     if "lvs_match" in res:
-        L.append(f"- Kit LVS (run_lvs.py --combine_devices) against the schematic built from the Verilog "
+        L.append(f"- Kit LVS (run_lvs.py --combine_devices --run_mode=deep) against the schematic built from the Verilog "
                  f"and the cells' hand CDL: {'match' if res['lvs_match'] else 'MISMATCH'}")
     if "sta" in res:
         st = res["sta"]
         L.append(f"- OpenSTA, both Liberty corners, flow/block.sdc: {len(st['warnings'])} warnings, "
                  f"{len(st['errors'])} errors; worst reported slack "
                  + ", ".join(f"{c} {v} ps" for c, v in st["worst_slack"].items()))
-    L += ["", "Times (s, 2 threads): " + ", ".join(f"{k} {v}" for k, v in res["times"].items()), ""]
+    L.append(f"- LEF used for placement = committed lib/lef/pair_audit.lef: "
+             f"{'yes' if not res.get('lef_diff') else 'NO (' + str(len(res['lef_diff'])) + ' differences)'}")
+    L += ["", "## Flow", "",
+          "- Floorplan: DHSite rows only (0.48 x 7.56 um), R0/MX alternating; I/O pins on Metal2 at the bottom and top edges.",
+          "- Power grid (pdngen, explicit stripes, no follow-pins): VSS Metal1 0.44 um at every row boundary, "
+          "VCC Metal3 0.88 um at every row's mid-height, both to the die edge; Metal4 straps (1.2 um, VSS/VCC pairs, "
+          "24 um pitch) tied to every VSS rail by Via1-Via3 stacks and to every VCC rail by Via3.",
+          "- VB: an ordinary signal net from the VB pin to every cell's VB pin, routed by TritonRoute (it carries only "
+          "the tail transistors' base currents, microamps per cell, so no wide rule).",
+          "- Fill: cml_fill_4/2/1 (filler_placement), then global_connect again.",
+          "- Merged GDS: KLayout reads the routed DEF with the platform's layer map and replaces the LEF abstracts by "
+          "the cells' GDS. LVS runs in deep mode (cells stay sub-circuits).",
+          "",
+          "Times (s, wall, openroad with 2 threads): "
+          + ", ".join(f"{k} {v}" for k, v in res["times"].items() if not isinstance(v, dict))
+          + "; openroad stages: "
+          + ", ".join(f"{k} {v}" for k, v in res["times"].get("pnr_stages", {}).items()), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
     return path
