@@ -17,6 +17,11 @@ COMMANDS = {
     "frame": ("pair_audit.frame", "double-height frame deck (boundary, rails, bias, pins, edges)"),
     "cml": ("pair_audit.cml", "CML checks: pair matching, bias, headroom, ties"),
     "sim": ("pair_audit.sim", "extract (klayout-pex) and simulate a cell at its corners"),
+    "array": ("pair_audit.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),
+    "kitxor": ("pair_audit.kitxor", "XOR our cells against the kit's standard cells (none may be equal)"),
+    "lef": ("pair_audit.lef", "write or check the LEF of the library (SITE DHSite)"),
+    "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (typ, slow)"),
+    "block": ("pair_audit.block", "place and route the test block with OpenROAD, merged DRC/LVS"),
     "all": ("pair_audit.audit", "build the cells and run every check on them (default)"),
 }
 
