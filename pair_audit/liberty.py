@@ -1042,9 +1042,18 @@ def check_arc(lib_path, cell_name, corner, kind="extracted", work=None, slew=NOM
         res = measure_clk(run_deck(deck)[0], meta)
         inp, o, res_o = ck, cell.outputs[0], None
     else:
+        # the table holds the worst of the arc's sensitising settings: so does the check
         inp, o, sense, conds = comb_arcs(cell, work / "model")[0]
-        deck, meta = comb_bench(cell, corner, text, inp, conds[0], work / "bench", slews=[slew], loads=[load])
-        res = measure_comb(run_deck(deck)[0], meta)
+        res = None
+        for n, cond in enumerate(conds):
+            deck, meta = comb_bench(cell, corner, text, inp, cond, work / f"bench{n}", slews=[slew], loads=[load])
+            r = measure_comb(run_deck(deck)[0], meta)
+            if res is None:
+                res = r
+            else:
+                for edge in ("rise", "fall"):
+                    for k, v in r[o][edge].items():
+                        res[o][edge][k] = max(res[o][edge].get(k, v), v)
     r = res[o]
     out = {"cell": cell_name, "corner": corner, "arc": f"{inp}_P->{o}_P", "slew": slew, "load": load,
            "edges": {}, "ok": True}
