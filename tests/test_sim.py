@@ -18,6 +18,7 @@ CASES = ROOT / "tests" / "cases"
 SIM_CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/spec.yaml")
                    if (p.parent / "layout.py").is_file())
 CORNERS = ["typ", "slow"]
+BITS = 16  # random bits per run (CLI default 24): every input value and transition occurs
 
 
 @pytest.fixture(scope="session")
@@ -47,7 +48,7 @@ def test_extracted_cell_meets_spec(name, pex_netlists, tmp_path):
     cell, netlists, ninfo = pex_netlists(name)
     # the extracted netlist carries parasitic capacitance, not just devices
     assert any(ln.startswith("C") for ln in netlists[name][0].splitlines()), "no capacitors in the extracted netlist"
-    info = simulate(cell, CORNERS, "extracted", tmp_path, netlists=netlists)
+    info = simulate(cell, CORNERS, "extracted", tmp_path, netlists=netlists, bits=BITS)
     text = _report(info)
     print(text)
     lo_s, hi_s = cell.swing_limits
@@ -67,7 +68,7 @@ def test_schematic_cell_meets_spec(name, tmp_path):
     """The hand CDL, simulated with the same bench (no parasitics)."""
     from pair_audit.sim import Cell, simulate
     cell = Cell(name)
-    info = simulate(cell, ["typ"], "schematic", tmp_path)
+    info = simulate(cell, ["typ"], "schematic", tmp_path, bits=BITS)
     assert info["corners"]["typ"]["ok"], _report(info)
 
 
@@ -87,7 +88,7 @@ def test_damaged_netlist_is_caught(case, pex_netlists, tmp_path):
     from pair_audit.sim import simulate
     mod = _load_case(case)
     cell, netlists, _ = pex_netlists("cml_buf_1")
-    info = simulate(cell, ["typ"], "extracted", tmp_path, netlists=netlists, netlist_filter=mod.damage)
+    info = simulate(cell, ["typ"], "extracted", tmp_path, netlists=netlists, netlist_filter=mod.damage, bits=BITS)
     r = info["corners"]["typ"]
     text = _report(info)
     assert not info["ok"], f"{case.stem} not caught:\n{text}"
