@@ -930,7 +930,7 @@ def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_fi
             return b.cname, {"ok": False, "sim_error": str(e)}
         r = measure(b, waves)
         r["sim_s"] = dt
-        r["sim_cpu_s"] = cpu
+        r["sim_analysis_s"] = cpu  # ngspice "Total analysis time" (wall, excludes start-up)
         return b.cname, r
 
     with ThreadPoolExecutor(max_workers=jobs) as ex:
@@ -954,7 +954,7 @@ def summary(info):
         fmt = lambda x: "n/a" if x is None else f"{x:.2f}"
         lines.append(f"  {c} ({r['vcc']} V, {r['temp']} C): delay {fmt(d['mean'])} ps (rise {fmt(d['rise'])}, fall {fmt(d['fall'])}, max {fmt(d['max'])}), "
                      f"swing min {r['swing_min'] * 1e3:.0f} mV, current {r['supply_current_mA']:.3f} mA, "
-                     f"VCE (cell) {r['vce_dut_min']:.3f}..{r['vce_dut_max']:.3f} V (bench {r['vce_min']:.3f}..{r['vce_max']:.3f}), sim {r['sim_s']:.1f} s" + (f" ({r['sim_cpu_s']:.1f} s CPU)" if r.get("sim_cpu_s") else "")
+                     f"VCE (cell) {r['vce_dut_min']:.3f}..{r['vce_dut_max']:.3f} V (bench {r['vce_min']:.3f}..{r['vce_max']:.3f}), sim {r['sim_s']:.1f} s"
                      + ("" if r["ok"] else "  FAIL"))
         for m in r["mismatches"] + r["swing_violations"] + r["vce_violations"]:
             lines.append(f"    {m}")
