@@ -323,7 +323,7 @@ def to_ngspice(text, name, ports, source):
             if p.get("m", "1") not in ("1", "1.0"):
                 extra += f" m={p['m']}"
             lines.append(f"XQ{n}_{iname} {' '.join(nets)} {kind}{extra}")
-            hbts.append((f"XQ{n}_{iname}", nets[0], nets[2]))
+            hbts.append((f"XQ{n}_{iname}", nets[0], nets[2], nets[1]))
         elif kind in ("rppd", "rsil", "rhigh"):
             w, length = p.get("w"), p.get("l")
             if not w or not length:
@@ -579,6 +579,7 @@ class Bench:
         used = {cell.name: cell}
         body, sources, probes = [], [], []
         hbt_probes = []  # (instance path, c node, e node)
+        self.hbt_nets = {}
         biases = {}
 
         def add_bias(cl):
@@ -586,7 +587,7 @@ class Bench:
                 biases[f"bias_{cl.name}_{p}".lower()] = cl.bias_value(p, self.cname)
 
         def hbts_of(inst, cl):
-            for dev, cn, en in self.netlists[cl.name][1]:
+            for dev, cn, en, bn in self.netlists[cl.name][1]:
                 def node(n):
                     if n == "0":
                         return "0"
@@ -595,6 +596,7 @@ class Bench:
                             return net
                     return f"x{inst}.{n}".lower()
                 hbt_probes.append((f"X{inst}.{dev}", node(cn), node(en)))
+                self.hbt_nets[f"X{inst}.{dev}".lower()] = f"C={cn} B={bn} E={en}"
 
         inst_conn = {}
         add_bias(cell)
@@ -860,7 +862,7 @@ def measure(bench, waves):
     # limits apply to the cell under test; driver and load HBTs are reported
     res["vce_dut_min"] = min(a for n, (a, _) in vce.items() if n.startswith("xdut."))
     res["vce_dut_max"] = max(b for n, (_, b) in vce.items() if n.startswith("xdut."))
-    res["vce_violations"] = [f"{n}: VCE {a:.3f}..{b:.3f} V" for n, (a, b) in vce.items()
+    res["vce_violations"] = [f"{n} ({bench.hbt_nets.get(n, '')}): VCE {a:.3f}..{b:.3f} V" for n, (a, b) in vce.items()
                              if n.startswith("xdut.") and (a < lo_lim or b > hi_lim)]
     lo_s, hi_s = cell.swing_limits
     res["swing_violations"] = [f"{k}: swing {s * 1e3:.0f} mV outside {lo_s * 1e3:.0f}..{hi_s * 1e3:.0f} mV"
