@@ -10,7 +10,9 @@ outputs are decoded at every bit's sample point and must equal the model.
 Measured per corner: single-ended swing of every DUT output (worst eye:
 lowest high sample minus highest low sample), propagation delay (differential
 input 0-crossing to differential output 0-crossing), DUT supply current, and
-VCE min/max of every HBT in the bench (limits 0.3 V and 1.6 V, DESIGN.md 2).
+VCE min/max of every HBT in the bench (limits 0.3 V and 1.6 V, DESIGN.md 2;
+the minimum over the time the HBT conducts, Ic > 10% of the tail current, since
+an off HBT is not saturated; the maximum over the whole run).
 
 Netlists: `--netlist schematic` converts the cell's hand CDL to an ngspice
 subcircuit; `--netlist extracted` (default) runs kpex (2.5D, CC) on the GDS and
@@ -527,6 +529,11 @@ class Bench:
         self.rise = _si(sim.get("rise", "10p"))
         self.vbe = _si(sim.get("vbe", 0.88))
 
+    @staticmethod
+    def ic_vec(path):
+        """ngspice vector of the collector current of the VBIC inside npn13G2 instance `path`."""
+        return f"@q.{path.lower()}.qnpn13g2[ic]"
+
     # logic levels of a pin: (high, low)
     def levels(self, cell, base):
         hi = self.c["vcc"] - cell.level(base) * self.vbe
@@ -714,8 +721,10 @@ class Bench:
                 *sources, *body,
                 ".control",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                "save all " + " ".join(self.ic_vec(h) for h, _, _ in hbt_probes),
                 f"tran {self.T / 200:.4g} {tstop:.6g} 0 {self.T / 100:.4g}",
-                "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes) + " i(vvcc_dut)",
+                "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes) + " i(vvcc_dut) "
+                + " ".join(self.ic_vec(h) for h, _, _ in hbt_probes),
                 "rusage time", "quit", ".endc", ".end", ""]
         (d / "cells.sp").write_text("".join(self.netlists[n][0] for n in used))
         (d / "bench.cir").write_text("\n".join(deck))
@@ -850,13 +859,22 @@ def measure(bench, waves):
     res["supply_current_mA"] = -1e3 * area / (t[ks[-1]] - t[ks[0]])
     # VCE of every HBT
     lo_lim, hi_lim = cell.vce_limits
-    vce = {}
+    # VCE min counts only while the HBT conducts (Ic above ion): an off HBT
+    # (the idle branch of a pair, its emitter node floating up) may show a low
+    # VCE without being saturated. VCE max counts always.
+    ion = _si(cell.sim.get("ic_on", 0.1 * _si(cell.spec.get("tail_current", 0.5e-3))))
+    vce, vce_all = {}, {}
     for name, cn, en in bench.hbt_probes:
         yc = [0.0] * len(t) if cn == "0" else v(cn)
         ye = [0.0] * len(t) if en == "0" else v(en)
+        ic = w.get(Bench.ic_vec(name))
         vals = [yc[k] - ye[k] for k in ks]
-        vce[name.lower()] = (min(vals), max(vals))
+        on = [yc[k] - ye[k] for k in ks if ic is None or ic[k] > ion]
+        vce[name.lower()] = (min(on) if on else max(vals), max(vals))
+        vce_all[name.lower()] = (min(vals), max(vals))
     res["vce"] = vce
+    res["vce_any_state"] = vce_all
+    res["ic_on_A"] = ion
     res["vce_min"] = min(a for a, _ in vce.values())
     res["vce_max"] = max(b for _, b in vce.values())
     # limits apply to the cell under test; driver and load HBTs are reported
