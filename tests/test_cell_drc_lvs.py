@@ -4,6 +4,7 @@ Parametrised over pair_audit.cells.cell_names(), so a new cells/<name>/ is
 picked up without editing this file. Damaged copies (tests/cases/*.py with
 CELL / EXPECT / damage) prove the checks can fail.
 """
+import math
 import time
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 
 from pair_audit import CELLS_DIR
-from pair_audit.array import kit_fill_gds, write_array
+from pair_audit.array import cell_width, kit_fill_gds, write_array
 from pair_audit.cells import cell_names
 from pair_audit.checks import drc_markers, lvs_result
 from pair_audit.damage import build_damaged, case_names, load_case
@@ -51,15 +52,30 @@ def test_kit_drc_abutment_array(name, cell_gds, tmp_path):
     assert markers == {}, f"{name} abutment array: kit DRC markers {markers}"
 
 
+# NW.b1: two separate NWells >= 1.8 um apart. The kit's fill cells carry NWell
+# at their edges, so one of ours narrower than this between two kit fills fails
+# NW.b1 whatever it draws (our fills have no NWell; FR.edge forbids it at the
+# edge). The kit fills' NWell overhangs their boundary by 0.24 um on each side,
+# so such cells stand in runs at least 1.8 + 2 x 0.24 um wide between kit fills.
+NW_B1 = 1.8
+KIT_FILL_NWELL_OVERHANG = 0.24
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
     """DESIGN.md section 1: the kit's fill cells (stacked double height) abut
     our cells on both sides: cell | fill_1 | cell | fill_2 | cell, one copy each
     (so fills touch both the cell's left and right edges), plus the mirrored row."""
+    import klayout.db as kdb
     g = cell_gds(name)
+    ly = kdb.Layout()
+    ly.read(str(g))
+    width, _ = cell_width(ly, ly.cell(name))
     f1 = kit_fill_gds("sg13g2_fill_1", tmp_path / "fill_1_dh.gds")
     f2 = kit_fill_gds("sg13g2_fill_2", tmp_path / "fill_2_dh.gds")
-    gds, top = write_array([g, f1, g, f2, g], tmp_path / f"{name}_fill_array.gds", copies=1)
+    run = max(1, math.ceil((NW_B1 + 2 * KIT_FILL_NWELL_OVERHANG) / width - 1e-9))
+    order = [g, f1] + [g] * run + [f2, g]
+    gds, top = write_array(order, tmp_path / f"{name}_fill_array.gds", copies=1)
     markers = _drc(gds, top, tmp_path / "drc")
     assert markers == {}, f"{name} next to kit fill cells: kit DRC markers {markers}"
 
@@ -68,11 +84,11 @@ def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
 def test_kit_lvs_matches_hand_schematic(name, cell_gds, tmp_path):
     cdl = CELLS_DIR / name / f"{name}.cdl"
     assert cdl.is_file(), f"{name}: no hand schematic {cdl}"
-    cards = [ln for ln in cdl.read_text().splitlines()
-             if ln.strip() and ln.strip()[0] not in "*.+"]
-    if not cards:
-        pytest.skip(f"{name}: hand schematic has no devices; the kit LVS purges "
-                    "device-less circuits and reports 'Netlists don't match'")
+    import yaml
+    spec = CELLS_DIR / name / "spec.yaml"
+    if spec.is_file() and (yaml.safe_load(spec.read_text()) or {}).get("kind") == "fill":
+        pytest.skip(f"{name}: fill cell without devices; the kit LVS purges device-less "
+                    "circuits (rfmos_model_mapping.lvs), tests/test_fill_dc.py checks it instead")
     ok, details = _lvs(cell_gds(name), name, cdl, tmp_path / "lvs")
     assert ok, f"{name}: LVS does not match:\n" + "\n".join(details)
 
