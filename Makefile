@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export PYTHON_EXE ?= $(abspath $(PY))
 
-.PHONY: all setup cells test clean
+.PHONY: all setup cells test clean drc frame lvs cml lef liberty block bench-drc
 all: setup cells
 	$(VENV)/bin/pair-audit all
 
@@ -29,6 +29,27 @@ setup: $(VENV)/.done $(PEX)/.done
 
 cells: $(VENV)/.done
 	$(PY) -m pair_audit.cli cells
+
+drc: $(VENV)/.done
+	$(VENV)/bin/pair-audit drc --jobs $(JOBS)
+
+frame: $(VENV)/.done
+	$(VENV)/bin/pair-audit frame --jobs $(JOBS)
+
+cml: setup
+	$(VENV)/bin/pair-audit cml
+
+lef: $(VENV)/.done
+	$(VENV)/bin/pair-audit lef --check
+
+liberty: setup
+	$(VENV)/bin/pair-audit liberty
+
+block: setup
+	$(VENV)/bin/pair-audit block
+
+bench-drc: $(VENV)/.done
+	$(PY) bench/drc_batch.py --jobs $(JOBS)
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests

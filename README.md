@@ -12,23 +12,107 @@ counts against the schematic, matched differential pairs, bias lines, tail headr
 ## Two commands on a fresh machine
 
 ```
-make          # set up (.venv, .venv-pex), build every cell, audit the project's own cells
-make test     # set up, then run every check (pytest, real tools); CI runs this via .ci/run
+make          # set up, build every cell, audit the project's own cells (= pair-audit all)
+make test     # set up, then run every check with the real tools (CI: .ci/run)
 ```
 
 Both install what they need themselves: a Python 3.11 venv `.venv` with the
-`pair_audit` package (klayout 0.30.8, pytest), and a Python 3.12 venv `.venv-pex`
-with klayout-pex. They need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
-(default `/opt/pdk`), and klayout, ngspice, openroad on PATH.
+`pair_audit` package (klayout 0.30.8 from PyPI, pytest, pytest-xdist, pyyaml, psutil),
+and a Python 3.12 venv `.venv-pex` with klayout-pex (DESIGN.md: kpex needs 3.12). They
+need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and klayout,
+ngspice, iverilog, openroad and sta on PATH (all on the project's machine kind).
+
+`make` writes `runs/audit/<run>/`: per cell `report.md` / `report.json` with one
+section per check (kit DRC minimal and maximal, frame deck, kit LVS with the npn13G2
+table, CML checks), the tools' own lyrdb files beside them
+(`klayout build/cells/X.gds -m runs/audit/latest/X/report.lyrdb`), and `summary.md`
+with a row per cell. A run folder is never overwritten; `latest` points at the newest.
+
+## Commands
+
+| command | what |
+|---|---|
+| `pair-audit` / `pair-audit all` | build the cells, then DRC + frame + LVS + CML per cell into one run |
+| `pair-audit cells [NAME...]` | build GDS from the generators into `build/cells` |
+| `pair-audit drc [GDS...] [--cell N] [--out D] [--jobs N] [--density] [--antenna] [--verify-minimal]` | kit `run_drc.py` per cell in parallel; report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal), recommended or not; "minimal: N, maximal-only: M" at the top |
+| `pair-audit frame [GDS...] [--run RUN]` | `decks/frame.drc`: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge |
+| `pair-audit lvs [GDS] --cell C [--schematic S.cdl]` | kit LVS, then every npn13G2 with Nx/we/le/m and terminal nets; mismatches named by device (Nx, swapped terminals, missing/extra devices, resistor/MOS/tap parameters, unlabelled pins), floating HBT substrate |
+| `pair-audit cml [CELL...]` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; limits in `pair_audit/cml_limits.yaml` |
+| `pair-audit sim CELL` | klayout-pex CC extraction, ngspice transient at typ/slow against the Verilog model (iverilog) |
+| `pair-audit lef [--check]`, `pair-audit liberty [--update\|--check]` | views: `lib/lef/pair_audit.lef`, `lib/liberty/pair_audit_{typ,slow}.lib` |
+| `pair-audit block` | OpenROAD place and route of `flow/block.v` on DHSite rows, merged GDS, kit DRC and LVS; `lib/reports/block.md` |
+| `pair-audit array`, `pair-audit kitxor` | abutment arrays for the kit DRC; XOR of our cells against every kit standard cell |
+
+Exit status everywhere: 0 clean, 1 findings, 2 bad input (one line naming the file or cell).
+The `frame`, `lvs` and `cml` sections can be added to an existing DRC run with `--run RUN_DIR`.
+
+## The frame and the level convention
+
+Cells are double height (7.56 um = two 3.78 um rows), a whole number of 0.48 um sites,
+origin at the lower-left corner, prBoundary (189/4) over the cell. VSS runs on Metal1
+rails 0.44 um wide on both edges, with p-taps along them. VCC runs on a full-width
+Metal3 rail, 0.88 um wide, centred at 3.78 um: there is no Metal1 rail at mid height
+because the npn13G2 terminals own that band, so blocks use DHSite rows (`SITE DHSite`
+0.48 x 7.56) with no Metal1/Metal2 follow-pin across mid-height. VB (the tail bias) is
+never on a rail: it has its own Metal1 track or Metal2. The numbers live in one place,
+`pair_audit/frame_rules.json` (read by `pair_audit/draw.py`, `decks/frame.drc` and the
+LEF writer). Every cell ties its own substrate next to each HBT, so there is no tap cell.
+
+Logic levels: all CML outputs are collector level (high = VCC, low = VCC - 300 mV).
+Every input of `cml_buf_1`, `cml_xor2_1`, `cml_and2_1`, `cml_dlatch_1` accepts it; the
+lower-level inputs of the two-level cells (B, CK) are shifted one VBE inside the cell.
+`cml_ef_1` is the exception: its outputs are one VBE lower (0.85 V typ) and are meant
+for loads that expect that level (long wires, off-cell). Fed into a collector-level input
+it saturates the tail (measured: buffer tail VCE 0.24 V slow, 0.12 V cold), so the
+library does not meet "every input accepts every output" for the follower; see the open
+items.
+
+## Cells
+
+| cell | what | sites | supply, tail |
+|---|---|---|---|
+| `cml_buf_1` | buffer Z = A | 43 | 3.3 V (slow 3.0 V), 0.5 mA, 300 mV swing |
+| `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (shifted in the cell) | see spec.yaml | 3.3 V, 0.5 mA |
+| `cml_dlatch_1` | D latch, transparent while CK high | see spec.yaml | 3.3 V, 0.5 mA |
+| `cml_ef_1` | differential emitter follower, Z = A - VBE | 56 | 3.3 V, 0.5 mA per side |
+| `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
+
+Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells npn13G2
+and rppd), the hand schematic `<name>.cdl`, the Verilog model `<name>.v` and `spec.yaml`
+(supply, tail current, swing, corners, pins). `lib/reports/summary.md` compares them with
+the kit's nearest CMOS cells; `lib/reports/block.md` is the routed block.
+
+## Tests (`make test`)
+
+pytest with pytest-xdist over every cell found in `cells/`: kit DRC (`--no_density`)
+alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the kit's
+fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
+against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
+and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
+the OpenROAD block with merged DRC/LVS; the XOR against the kit cells. Every check has
+damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
+netlists) that it must flag. The run ends with a table of stages, their wall time and
+their failures.
+
+## Benchmark
+
+`make bench-drc` (bench/drc_batch.py) audits the project's cells and the DRC test
+layouts with the driver (cells in parallel) and with one plain run_drc.py per cell,
+checks that both find the same violations and prints the wall-time ratio. Measured only
+on a machine loaded by other jobs (load average 30-50): ratio driver/plain 1.00 to 1.13,
+i.e. no gain there; a quiet-machine figure is still to be measured.
+
+## Substitutions
+
+- DESIGN.md names no tool that is missing; the "minimal" deck is the kit's `--precheck_drc`
+  set and "maximal" the main deck plus `sg13g2_maximal.drc`, read from one kit run per cell
+  (`--verify-minimal` runs the precheck itself and compares).
+- Magic/netgen do not handle npn13G2 (DESIGN.md section 3); LVS is the kit's KLayout LVS.
 
 ## Layout of the repository
 
-- `pair_audit/`: the package and the `pair-audit` CLI (`cells`, `drc`, `lvs`, `frame`, `cml`, `sim`).
-- `decks/`: Ruby DSL decks, one concern per file.
-- `cells/<name>/`: generator (`layout.py`, KLayout Python), hand schematic (`<name>.cdl`),
-  Verilog model (`<name>.v`), spec (`spec.yaml`: supply, tail current, swing, corners).
-- `lib/`: committed LEF, Liberty and short reports. `bench/`: SPICE benches and benchmarks.
-- `tests/cases/`: damaged copies (recipes that damage a generated cell, or hand netlists).
-  `tests/fixtures/`: files from elsewhere.
+- `pair_audit/`: the package and the CLI. `decks/`: Ruby DSL decks (`frame.drc`, `cml.drc`).
+- `cells/<name>/`: one folder per cell. `lib/`: LEF, Liberty, short reports.
+- `flow/`: the OpenROAD block. `bench/`: benchmarks. `tests/cases/`: damaged copies.
 
 Generated GDS goes to `build/` and reports to `runs/`; neither is committed.
