@@ -41,6 +41,9 @@ E_M2 = (-0.925, -0.785, 0.925, 0.77)
 RING_OUT_X = 3.15           # outer edge of the ring's Activ
 RING_ACT = (-3.13, -2.63, 3.08, 3.58)   # ring Activ: bottom y1,y2, top y1,y2
 PSD_X = 3.35                # HBT pSD half width
+TIE_N = 12                  # ring tie contacts per HBT, top and bottom
+TIE_SPAN = (TIE_N - 1) * 0.48 + 0.16   # 5.44 (< 5.8 - 0.18)
+STUB = 3.0                  # pair wires run past the pair window (2.95 um from the HBT origin)
 
 
 def head_hi(l):
@@ -83,14 +86,17 @@ def build(layout):
     # --- substrate ties: contacts along the bottom and top of the shared ring,
     # Metal1 to the VSS rails. (The ring may not merge with the edge p-taps:
     # npnG2.c wants 0.2 um pSD around any Activ joined to an npn ring.)
+    # Contacts in one group of 12 at 0.48 um pitch per HBT, placed relative to
+    # its origin (the 5.8 um pitch is no multiple of 0.48): every HBT sees the
+    # same contacts within its pair window (CML.pair, translation).
     xa, xb = x1 - RING_OUT_X, x2 + RING_OUT_X
     for yc, yr in ((Y0 + (RING_ACT[0] + RING_ACT[1]) / 2, 0.0),
                    (Y0 + (RING_ACT[2] + RING_ACT[3]) / 2, H)):
-        n = int((xb - xa - 0.2 - 0.16) / 0.48) + 1
-        x0 = (xa + xb) / 2 - ((n - 1) * 0.48 + 0.16) / 2
-        for i in range(n):
-            d.rect(top, "Cont", x0 + i * 0.48, yc - 0.08, x0 + i * 0.48 + 0.16, yc + 0.08)
-        d.rect(top, "Metal1", x0 - 0.05, min(yr, yc - 0.13), x0 + (n - 1) * 0.48 + 0.21, max(yr, yc + 0.13))
+        for x in (x1, x3, x2):
+            for i in range(TIE_N):
+                cx = round(x - TIE_SPAN / 2 + i * 0.48, 3)
+                d.rect(top, "Cont", cx, yc - 0.08, cx + 0.16, yc + 0.08)
+        d.rect(top, "Metal1", xa, min(yr, yc - 0.13), xb, max(yr, yc + 0.13))
     d.rect(top, "pSD", x1 - PSD_X, Y0 + 3.78 - 0.1, x2 + PSD_X, H)
     d.rect(top, "pSD", x1 - PSD_X, 0, x2 + PSD_X, Y0 - 3.33 + 0.1)
 
@@ -121,7 +127,7 @@ def build(layout):
     yc = Y0 + (C_BAR[1] + C_BAR[3]) / 2
     d.via(top, 1, x3, yc, pad_lo=(0.6, 0.24), pad_hi=(0.5, 0.29))
     d.rect(top, "Metal2", x3 - 0.25, yc - 0.145, x3 + 0.25, yt2)
-    d.rect(top, "Metal2", x1 - 0.25, yt1, x2 + 0.25, yt2)
+    d.rect(top, "Metal2", x1 - STUB, yt1, x2 + STUB, yt2)   # through both pair windows
     for x in (x1, x2):
         d.rect(top, "Metal2", x - 0.25, Y0 + E_M2[3] - 0.1, x + 0.25, yt2)
 
@@ -129,20 +135,27 @@ def build(layout):
     ye1, ye2 = 0.95, 1.25
     xe1, xe2 = x3 + E_M2[0], x3 + E_M2[0] + 0.4
     d.rect(top, "Metal2", xe1, ye1, xe2, Y0 + E_M2[1] + 0.1)
-    d.rect(top, "Metal2", xl, ye1, xe2, ye2)
+    d.rect(top, "Metal2", xl, ye1, x2 + STUB, ye2)   # under Q1, Q3 and Q2 alike (CML.pair)
     yh = a + sum(head_hi(L_RE)) / 2
     d.rect(top, "Metal2", xl, ye1, xl + W_R, yh + 0.145)
     d.via(top, 1, xl + W_R / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
 
     # --- Z_N / Z_P (Metal1): collector bar -> load lower head ---
-    # Z_N: up from the outer end of Q1's collector bar to RLN's head (4.89..5.19)
-    yz1, yz2 = bl + HEAD_LO[0], bl + HEAD_LO[1]
+    # Both pair HBTs carry the same collector wiring within their pair window
+    # (CML.pair compares it after translation): a riser from the outer end of
+    # the collector bar to a bar leaving left at 4.89..5.19 (RLN's head), and a
+    # bar leaving right at 4.425..4.725 (RLP's head). Q1's right bar and Q2's
+    # left riser/bar are stubs ending STUB um from the HBT (past the window).
+    yzn1, yzn2 = bl + HEAD_LO[0], bl + HEAD_LO[1]
+    yzp1, yzp2 = br + HEAD_LO[0], br + HEAD_LO[1]
+    for x in (x1, x2):
+        xv = x + C_BAR[0]
+        d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yzn2)
     xv = x1 + C_BAR[0]
-    d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yz2)
-    d.pin(top, "Metal1", "Z_N", xl + W_R / 2, yz1, xv + 0.3, yz2)
-    # Z_P: RLP's head (4.425..4.725) level with Q2's collector bar (4.50..4.74)
-    yz1, yz2 = br + HEAD_LO[0], br + HEAD_LO[1]
-    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yz1, xr + W_R / 2, yz2)
+    d.pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2)
+    d.rect(top, "Metal1", x1 + C_BAR[2] - 0.3, yzp1, x1 + STUB, yzp2)
+    d.rect(top, "Metal1", x2 - STUB, yzn1, x2 + C_BAR[0] + 0.3, yzn2)
+    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + W_R / 2, yzp2)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
