@@ -15,6 +15,11 @@ its bottom and its top, strapped in Metal1 to the VSS rails: the substrate
 tie next to every HBT (the ring cannot merge with the edge p-taps: npnG2.c).
 The columns keep the side edges abuttable by a mirrored copy and by the kit's
 fill cells (see build()); the HBTs sit as far left as the left column allows.
+Matching (CML.pair): Q2's window (device box + 0.5 um) is a translated copy
+of Q1's: the ring tie contacts come in one group per HBT placed relative to
+it; the TAIL and EDEG Metal2 bars run through both windows; both collectors
+carry the same Metal1 (a riser + bar at Z_N's height to the left, a bar at
+Z_P's height to the right), the unused ones ending as stubs past the window.
 Routing: TAIL on Metal2 above the collectors; EDEG on Metal2 below the
 bases; Z_N / Z_P on Metal1 from the collectors to the loads' lower heads; the
 loads' upper heads go up a Via1/Via2 stack to a Metal3 spur of the VCC rail.
