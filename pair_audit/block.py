@@ -565,6 +565,11 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
         r = run_sta(verilog, out_dir=out / "sta")
         res["sta"] = {k: r[k] for k in ("done", "warnings", "errors", "wns", "slack")}
         res["sta"]["worst_slack"] = {c: (min(v) if v else None) for c, v in r["slack"].items()}
+        m = re.search(r"^set period\s+([\d.]+)", (FLOW_DIR / "block.sdc").read_text(), re.M)
+        res["sta"]["period_ps"] = float(m.group(1)) if m else None
+        log = Path(r["log"]).read_text()
+        first = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+)", log, re.S)
+        res["sta"]["worst_path"] = f"{first.group(1)} -> {first.group(2)}" if first else None
         res["times"]["sta"] = round(time.time() - t, 1)
     res["times"]["total"] = round(time.time() - t_all, 1)
     (out / "result.json").write_text(json.dumps(res, indent=1))
@@ -653,7 +658,8 @@ def write_report(res, path):
         st = res["sta"]
         L.append(f"- OpenSTA, both Liberty corners, flow/block.sdc: {len(st['warnings'])} warnings, "
                  f"{len(st['errors'])} errors; worst reported slack "
-                 + ", ".join(f"{c} {v} ps" for c, v in st["worst_slack"].items()))
+                 + ", ".join(f"{c} {v} ps" for c, v in st["worst_slack"].items())
+                 + f" at a {st.get('period_ps')} ps clock (typ worst path {st.get('worst_path')}; no wire parasitics)")
     L.append(f"- LEF used for placement = committed lib/lef/pair_audit.lef: "
              f"{'yes' if not res.get('lef_diff') else 'NO (' + str(len(res['lef_diff'])) + ' differences)'}")
     L += ["", "## Flow", "",
