@@ -46,7 +46,7 @@ liberty: setup
 	$(VENV)/bin/pair-audit liberty
 
 block: setup
-	$(VENV)/bin/pair-audit block
+	$(VENV)/bin/pair-audit block --report
 
 bench-drc: $(VENV)/.done
 	$(PY) bench/drc_batch.py --jobs $(JOBS)
