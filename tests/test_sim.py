@@ -15,8 +15,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+
+
+def _has_signals(d):
+    """A logic cell: its CDL's .SUBCKT line has differential pins (fill cells have none)."""
+    import re
+    cdl = d / f"{d.name}.cdl"
+    if not cdl.is_file():
+        return False
+    m = re.search(r"^\.subckt\s+\S+(.*)$", cdl.read_text(), re.I | re.M)
+    return bool(m and re.search(r"\b\w+_P\b", m.group(1)))
+
+
 SIM_CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/spec.yaml")
-                   if (p.parent / "layout.py").is_file())
+                   if (p.parent / "layout.py").is_file() and _has_signals(p.parent))
 CORNERS = ["typ", "slow"]
 BITS = 16  # random bits per run (CLI default 24): every input value and transition occurs
 
