@@ -598,6 +598,9 @@ def run_deck(deck, reuse=False):
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise S.SimError(f"ngspice failed on {deck}: {err[0] if err else log.splitlines()[-1:]}")
     wv = deck.parent / "waves.txt"
+    if "wrdata" in deck.read_text() and (not wv.is_file() or "aborted" in log):
+        err = [ln for ln in log.splitlines() if "abort" in ln.lower() or "too small" in ln.lower() or "error" in ln.lower()]
+        raise S.SimError(f"ngspice transient failed on {deck}: {err[0] if err else 'no waves'}")
     stamp.write_text(_deck_hash(deck))
     return (S.read_waves(wv) if wv.is_file() else log), dt
 
