@@ -1026,7 +1026,7 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
             lines.append(f"Vin_{i.lower()}_p {i.lower()}_p 0 0")
             lines.append(f"Vin_{i.lower()}_n {i.lower()}_n 0 0")
         probes = []
-        for dev, cn, en in hbts_map["hbts"]:
+        for dev, cn, en, *_ in hbts_map["hbts"]:
             bn = hbts_map["base"].get(dev, "0")
 
             def node(n):
@@ -1201,7 +1201,7 @@ def _ng_from_text(text, cname, ports, source, ckt, layout):
     ng, hbts = to_ngspice(text, cname, ports, source)
     names = {}
     hq = [d for d in ckt.devs if d.is_hbt]
-    for inst, cn, en in hbts:
+    for inst, cn, en, *_ in hbts:
         # XQ<n>_<name>: the element name of the source netlist
         m = re.match(r"XQ\d+_(.+)$", inst)
         src = m.group(1) if m else inst
