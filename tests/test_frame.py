@@ -109,7 +109,8 @@ def cli(*args, cwd=ROOT):
 
 def test_cli_reports_and_exit_status(cell_gds, tmp_path):
     import klayout.db as kdb
-    name = cell_names()[0]
+    import frame_edge
+    name = frame_edge.CELL      # the clean run and the damaged run report the same cell
     out = tmp_path / "reports"
     p = cli(cell_gds(name), "--out", out)
     assert p.returncode == 0, p.stderr
@@ -121,7 +122,6 @@ def test_cli_reports_and_exit_status(cell_gds, tmp_path):
     first = (out / "latest").resolve()
 
     # a damaged copy: exit 1, the rule and its marker in JSON and Markdown, new run folder
-    import frame_edge
     ly = kdb.Layout()
     ly.read(str(cell_gds(frame_edge.CELL)))
     where = frame_edge.damage(ly, ly.cell(frame_edge.CELL))
