@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export PYTHON_EXE ?= $(abspath $(PY))
 
-.PHONY: all setup cells test clean drc frame lvs cml lef liberty block bench-drc
+.PHONY: all setup cells test test-full clean drc frame lvs cml lef liberty block bench-drc
 all: setup cells
 	$(VENV)/bin/pair-audit all
 
@@ -53,6 +53,10 @@ bench-drc: $(VENV)/.done
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q tests
+
+# everything, including the full Liberty regeneration (25-45 min on its own)
+test-full: setup
+	PAIR_AUDIT_FULL=1 $(PY) -m pytest -n $(JOBS) -q tests
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@
   halved (tests/cases/liberty_delay_halved.py) is caught by that check.
 """
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -58,6 +59,8 @@ def test_committed_files_exist_and_cover_the_library():
         assert cells == set(CHAR_CELLS) | set(FILL_CELLS), f"{p.name}: cells {sorted(cells)}"
 
 
+@pytest.mark.skipif(os.environ.get("PAIR_AUDIT_FULL") != "1",
+                    reason="full Liberty regeneration takes 25-45 min; `make test-full` runs it")
 def test_committed_equals_regenerated(regenerated):
     for c, p in LIBS.items():
         msgs = L.compare(p.read_text(), Path(regenerated[c]).read_text())
