@@ -21,6 +21,7 @@ COMMANDS = {
     "kitxor": ("pair_audit.kitxor", "XOR our cells against the kit's standard cells (none may be equal)"),
     "lef": ("pair_audit.lef", "write or check the LEF of the library (SITE DHSite)"),
     "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (typ, slow)"),
+    "summary": ("pair_audit.summary", "lib/reports/summary.md: our cells next to the kit's (from the Liberty)"),
     "block": ("pair_audit.block", "place and route the test block with OpenROAD, merged DRC/LVS"),
     "all": ("pair_audit.audit", "build the cells and run every check on them (default)"),
 }
