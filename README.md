@@ -94,6 +94,13 @@ damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
 
+Measured on a clean clone (4 cores, quiet machine, 2026-12-16): `bash .ci/run` took 5 min 47 s
+wall (venv set-up included; pytest 308 s: 188 passed, 4 skipped, 3 xfailed). Longest stages:
+kit DRC/LVS per cell 214 s, CML deck 108 s, DRC driver 70 s, extraction + ngspice 59 s.
+`make test-full` adds the full Liberty regeneration (committed == regenerated), which took
+25-45 min on a loaded machine and is therefore kept out of CI. The three xfails are the
+two-level cells' pairs, which CML.pair finds unmatched (a known layout defect, strict xfail).
+
 ## Benchmark
 
 `make bench-drc` (bench/drc_batch.py) audits the project's cells and the DRC test
