@@ -180,6 +180,15 @@ class Deck:
         self.lines, self.probes, self.nodeset = [], [], []
         self.nsrc = 0
 
+
+    def load_outputs(self, k, io, load):
+        """Name copy k's output nodes (into io) and load each side with `load` fF."""
+        outs = {}
+        for o in self.cell.outputs:
+            outs[o] = io[o] = f"o{k}_{o.lower()}"
+            self.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {load:g}f")
+            self.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {load:g}f")
+        return outs
     def diff_source(self, name, pts_p):
         """Differential source: pts_p are (t, 'hi'|'lo') for the P side at levels (hi, lo)."""
         raise NotImplementedError
@@ -317,13 +326,8 @@ def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS):
             io = {inp: node}
             for x in cond:
                 io[x] = f"hold_{x.lower()}"
-            outs = {}
-            for o in cell.outputs:
-                outs[o] = f"o{k}_{o.lower()}"
-                io[o] = outs[o]
-                dk.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {cl:g}f")
-                dk.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {cl:g}f")
-                nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
+            outs = dk.load_outputs(k, io, cl)
+            nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
             inst.append({"slew": s, "load": cl, "tin": [t0 + tf / 2, t1 + tf / 2], "outs": outs})
             k += 1
@@ -375,13 +379,8 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
             io = {ck: node, others[0]: dnode}
             for x in others[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = {}
-            for o in cell.outputs:
-                outs[o] = f"o{k}_{o.lower()}"
-                io[o] = outs[o]
-                dk.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {cl:g}f")
-                dk.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {cl:g}f")
-                nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
+            outs = dk.load_outputs(k, io, cl)
+            nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
             inst.append({"slew": s, "load": cl, "edges": [(c1, a2, c1 + tf / 2), (c2, tstop, c2 + tf / 2)], "outs": outs})
             k += 1
@@ -431,12 +430,7 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
             io = {ck: ckn, din: node}
             for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = {}
-            for oo in cell.outputs:
-                outs[oo] = f"o{k}_{oo.lower()}"
-                io[oo] = outs[oo]
-                dk.lines.append(f"Cl{k}{oo}p {outs[oo]}_p 0 {load:g}f")
-                dk.lines.append(f"Cl{k}{oo}n {outs[oo]}_n 0 {load:g}f")
+            outs = dk.load_outputs(k, io, load)
             nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
             dk.inst(f"x{k}", _conn_io(cell, io))
             inst.append({"new": new, "off": off, "tD": tD, "node": outs[o]})

@@ -28,8 +28,13 @@ PSD_OVER = 0.16      # edge pSD overhang beyond the side edges (logic cells: 0.0
 
 
 def build(layout):
-    top = layout.create_cell(NAME)
-    W = d.width_for_sites(SITES)
+    return draw_fill(layout, NAME, SITES)
+
+
+def draw_fill(layout, name, sites):
+    """A fill cell of `sites` sites; cml_fill_2 and cml_fill_4 are drawn by it too."""
+    top = layout.create_cell(name)
+    W = d.width_for_sites(sites)
     H = d.CELL_H
     d.frame_all(top, W)
     hh = d.frame()["edge_ptap"]["psd_half_height"]

@@ -1,38 +1,12 @@
-"""cml_fill_4: double-height fill cell, 4 site(s) (0.48 um each) x 7.56 um.
+"""cml_fill_4: double-height fill cell, 4 sites (0.48 um each) x 7.56 um.
+Drawn as cells/cml_fill_1/layout.py describes (rails, edge p-taps, boundary)."""
+import importlib.util
+from pathlib import Path
 
-No devices. It carries what abutting cells need to continue through a gap in a
-DHSite row (DESIGN.md section 1), drawn with the same helpers as the logic cells:
-  - VSS Metal1 rails (0.44 um) centred on y = 0 and y = 7.56, full width, with pins;
-  - the VCC Metal3 rail centred on y = 3.78, full width, with its pin;
-  - the edge p-taps along both VSS edges (Activ + pSD + one contact per site,
-    under the rail): these are the substrate ties, so the fill is not a tap cell
-    but every fill carries its own ties;
-  - the prBoundary.
-The edge pSD overhangs the side edges by 0.16 um (logic cells: 0.07) so that a
-one-site fill alone meets pSD.k (pSD area >= 0.25 um2: 0.80 x 0.36 = 0.29).
-The overhang stays inside the edge band (y within +-0.18 um) where every
-neighbour (ours or the kit's) has its own edge pSD, so it merges there; it
-reaches no neighbour's N+ Activ (a kit fill cell's starts 0.16 um inside its
-edge, above the band). Taller edge pSD inside the cell would fail either pSD.b
-(a 0.04 um notch to the next fill's) or pSD.d (0.16 um to a kit fill's N+).
-No tap cell exists or is needed: every cell of the library carries its own
-contacted ties (these edge p-taps, and the logic cells tie each HBT ring to VSS).
-The kit LVS cannot compare this cell (it purges circuits without devices, so the
-extracted netlist is empty); tests/test_fill_dc.py is its DC test instead.
-"""
-from pair_audit import draw as d
-
-NAME = "cml_fill_4"
-SITES = 4
-PSD_OVER = 0.16      # edge pSD overhang beyond the side edges (logic cells: 0.07)
+_spec = importlib.util.spec_from_file_location("cml_fill_1_layout", Path(__file__).parent.parent / "cml_fill_1" / "layout.py")
+_fill = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_fill)
 
 
 def build(layout):
-    top = layout.create_cell(NAME)
-    W = d.width_for_sites(SITES)
-    H = d.CELL_H
-    d.frame_all(top, W)
-    hh = d.frame()["edge_ptap"]["psd_half_height"]
-    for y in d.frame()["vss_rail"]["centres_y"]:
-        d.rect(top, "pSD", -PSD_OVER, y - hh, W + PSD_OVER, y + hh)
-    return top
+    return _fill.draw_fill(layout, "cml_fill_4", 4)
