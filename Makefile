@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export PYTHON_EXE ?= $(abspath $(PY))
 
-.PHONY: all setup cells test test-full clean drc frame lvs cml lef liberty block bench-drc
+.PHONY: all setup cells test test-full clean drc frame lvs cml lef liberty block bench-drc reports
 all: setup cells
 	$(VENV)/bin/pair-audit all
 
@@ -47,6 +47,10 @@ liberty: setup
 
 block: setup
 	$(VENV)/bin/pair-audit block --report
+
+# lib/reports/summary.md and lib/reports/<cell>.md (kit DRC/LVS and extracted benches per cell)
+reports: setup
+	$(VENV)/bin/pair-audit summary --cells --jobs $(JOBS)
 
 bench-drc: $(VENV)/.done
 	$(PY) bench/drc_batch.py --jobs $(JOBS)

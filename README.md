@@ -40,6 +40,7 @@ with a row per cell. A run folder is never overwritten; `latest` points at the n
 | `pair-audit cml [CELL...]` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; limits in `pair_audit/cml_limits.yaml` |
 | `pair-audit sim CELL` | klayout-pex CC extraction, ngspice transient at typ/slow against the Verilog model (iverilog) |
 | `pair-audit lef [--check]`, `pair-audit liberty [--update\|--check]` | views: `lib/lef/pair_audit.lef`, `lib/liberty/pair_audit_{typ,slow}.lib` |
+| `pair-audit summary [--cells [CELL...]] [--check]` | `lib/reports/summary.md` from the Liberty; `--cells` also writes `lib/reports/<cell>.md` per logic cell from a kit DRC (`--no_density`), kit LVS and extracted-bench run, cells in parallel (`make reports`, 2-5 min measured on a loaded 8-core machine); `--check` compares instead |
 | `pair-audit block` | OpenROAD place and route of `flow/block.v` on DHSite rows, merged GDS, kit DRC and LVS; `lib/reports/block.md` |
 | `pair-audit array`, `pair-audit kitxor` | abutment arrays for the kit DRC; XOR of our cells against every kit standard cell |
 
@@ -80,7 +81,8 @@ items.
 Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells npn13G2
 and rppd), the hand schematic `<name>.cdl`, the Verilog model `<name>.v` and `spec.yaml`
 (supply, tail current, swing, corners, pins). `lib/reports/summary.md` compares them with
-the kit's nearest CMOS cells; `lib/reports/block.md` is the routed block.
+the kit's nearest CMOS cells, `lib/reports/<cell>.md` adds per cell what was measured on it
+(`pair-audit summary --cells`); `lib/reports/block.md` is the routed block.
 
 ## Tests (`make test`)
 
@@ -89,7 +91,9 @@ alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the
 fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
-the OpenROAD block with merged DRC/LVS; the XOR against the kit cells. Every check has
+the OpenROAD block with merged DRC/LVS; the XOR against the kit cells; the per-cell
+reports regenerated and compared with the committed ones (statuses and Liberty numbers
+exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
