@@ -56,11 +56,11 @@ bench-drc: $(VENV)/.done
 	$(PY) bench/drc_batch.py --jobs $(JOBS)
 
 test: setup
-	$(PY) -m pytest -n $(JOBS) -q tests
+	$(PY) -m pytest -n $(JOBS) -q --damage-suite=on tests
 
 # everything, including the full Liberty regeneration (25-45 min on its own)
 test-full: setup
-	PAIR_AUDIT_FULL=1 $(PY) -m pytest -n $(JOBS) -q tests
+	PAIR_AUDIT_FULL=1 $(PY) -m pytest -n $(JOBS) -q --damage-suite=on tests
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import damage_suite  # noqa: E402  (tests/damage_suite.py)
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "ihp-sg13g2")
 os.environ.setdefault("PYTHON_EXE", sys.executable)
@@ -39,6 +41,7 @@ STAGES = {
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",
+    "test_damage_suite": "damage suite: registry, checks neutralised",
 }
 _stage_times = {}
 
@@ -49,6 +52,7 @@ def _stage_of(nodeid):
 
 
 def pytest_runtest_logreport(report):
+    _damage.record(report)
     start, stop = getattr(report, "start", None), getattr(report, "stop", None)
     if start is None:
         return
@@ -63,10 +67,56 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    if _damage_result:
+        partial = _damage_result["partial"]
+        tr.write_sep("-", "damage suite (tests/cases: case, role, caught by check)" + (" [partial run]" if partial else ""))
+        for line in damage_suite.table_lines(_damage_result["cases"], _damage_result["problems"], partial):
+            bad = line.startswith("DAMAGE SUITE") or " NOT CAUGHT " in line or " NOT RUN " in line
+            tr.write_line(line, red=bad, bold=bad)
+        if _damage_result["problems"]:
+            tr.write_sep("=", f"DAMAGE SUITE FAILED: {len(_damage_result['problems'])} problem(s)", red=True)
     if not _stage_times:
         return
-    tr = terminalreporter
     tr.write_sep("-", "stages (wall span, summed test time)")
     tr.write_line(f"{'stage':45s} {'tests':>5s} {'failed':>6s} {'wall s':>8s} {'cpu s':>8s}")
     for name, (a, b, dur, n, bad) in sorted(_stage_times.items(), key=lambda kv: kv[1][0]):
         tr.write_line(f"{name:45s} {n:5d} {bad:6d} {b - a:8.1f} {dur:8.1f}")
+
+
+# --- damage suite (issue 9 item 7): every tests/cases/* file, its check, caught or not --
+_damage = damage_suite.Recorder()
+_damage_result = {}
+
+
+def pytest_addoption(parser):
+    parser.addoption("--damage-suite", choices=["auto", "on", "off"], default="auto",
+                     help="judge the damage suite at the end of the run: on = every case's test must run "
+                          "and pass (the run fails otherwise); auto = on when the whole tests/ folder is "
+                          "run without -k/-m, else only cases whose tests ran are judged; off = no table")
+
+
+def _damage_mode(config):
+    mode = config.getoption("--damage-suite")
+    if mode != "auto":
+        return mode
+    tests_dir = Path(__file__).resolve().parent
+    args = [Path(a.split("::")[0]).resolve() for a in config.args]
+    whole = args and all(a in (tests_dir, ROOT) for a in args)
+    if whole and not config.getoption("keyword") and not config.getoption("markexpr"):
+        return "on"
+    return "partial"
+
+
+def pytest_sessionfinish(session, exitstatus):
+    config = session.config
+    if hasattr(config, "workerinput"):     # an xdist worker: the controller judges
+        return
+    mode = _damage_mode(config)
+    if mode == "off":
+        return
+    partial = mode == "partial"
+    cases, problems = damage_suite.evaluate(_damage.outcomes, partial=partial)
+    _damage_result.update(cases=cases, problems=problems, partial=partial)
+    if problems and session.exitstatus == 0:
+        session.exitstatus = 1
