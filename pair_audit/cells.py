@@ -16,11 +16,12 @@ def cell_names():
     return sorted(p.parent.name for p in CELLS_DIR.glob("*/layout.py"))
 
 
-def load_generator(name):
-    path = CELLS_DIR / name / "layout.py"
+def load_generator(name, file="layout.py"):
+    """The module cells/<name>/<file> (default: the cell's generator)."""
+    path = CELLS_DIR / name / file
     if not path.is_file():
         raise InputError(f"unknown cell {name!r}: no {path}")
-    spec = importlib.util.spec_from_file_location(f"cells_{name}_layout", path)
+    spec = importlib.util.spec_from_file_location(f"cells_{name}_{path.stem}", path)
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod

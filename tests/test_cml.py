@@ -66,15 +66,7 @@ def damaged_gds(mod, out_dir):
 
 # ------------------------------------------------------------------------------ project cells
 
-# Known defect, found by CML.pair: the two-level cells' pairs are not drawn as
-# translated copies (Via1 differs inside Q1/Q2 and Q3/Q4; Q6 is an x-mirror of
-# Q5). strict: the mark must go as soon as the layouts are fixed.
-UNMATCHED_TWO_LEVEL = {"cml_and2_1", "cml_xor2_1", "cml_dlatch_1"}
-
-
-@pytest.mark.parametrize("cell", [
-    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason="two-level pairs not yet drawn matched (CML.pair)"))
-    if c in UNMATCHED_TWO_LEVEL else c for c in PROJECT])
+@pytest.mark.parametrize("cell", PROJECT)
 def test_project_cell_passes(cell, cell_gds, tmp_path):
     p = run_cli(cell, "--gds", str(cell_gds(cell)), out=tmp_path)
     data, by = findings(p)

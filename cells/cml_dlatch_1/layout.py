@@ -3,8 +3,7 @@
 Floor plan and routing: cells/cml_xor2_1/twolevel.py (shared by the three
 two-level cells). Hand schematic: cml_dlatch_1.cdl.
 """
-import importlib.util
-from pathlib import Path
+from pair_audit.cells import load_generator
 
 NAME = "cml_dlatch_1"
 SITES = 123
@@ -13,13 +12,5 @@ WIRING = {"Q1": ("N", "UA_P"), "Q2": ("P", "UA_N"), "Q3": ("N", "ZP"), "Q4": ("P
 PINS = {"A_P": "D_P", "A_N": "D_N", "B_P": "CK_P", "B_N": "CK_N", "Z_P": "Q_P", "Z_N": "Q_N"}
 
 
-def _twolevel():
-    path = Path(__file__).resolve().parent.parent / "cml_xor2_1" / "twolevel.py"
-    spec = importlib.util.spec_from_file_location("cells_twolevel", path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 def build(layout):
-    return _twolevel().build_twolevel(layout, NAME, SITES, WIRING, PINS)
+    return load_generator("cml_xor2_1", "twolevel.py").build_twolevel(layout, NAME, SITES, WIRING, PINS)
