@@ -5,7 +5,7 @@ Circuit (cml_buf_1.cdl is the hand schematic):
   Q2 npn13G2 Nx=1: C = Z_P, B = A_N, E = TAIL
   Q3 npn13G2 Nx=1: C = TAIL, B = VB, E = EDEG     (tail current source)
   RLP rppd VCC - Z_P, RLN rppd VCC - Z_N          (loads, ~600 ohm)
-  RE  rppd EDEG - VSS                             (degeneration, ~2 kohm)
+  RE  rppd EDEG - VSS                             (degeneration, ~1.8 kohm)
 
 Floor plan (x from the left):
   | RE under RLN | Q1 | Q3 | Q2 | RLP |
@@ -34,7 +34,7 @@ SITES = 43
 # device sizes
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
 L_LOAD = 0.885              # 260*0.885/0.5 + 70/0.5 = 600 ohm
-L_RE = 3.58                 # 260*3.58/0.5 + 70/0.5 = 2002 ohm
+L_RE = 3.26                 # 260*3.26/0.5 + 70/0.5 = 1835 ohm: 0.5 mA at the library VB 1.75 V
 HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
 HBT_PITCH = 5.8             # shared substrate rings
 Y0 = 3.49                   # HBT origin: ring Activ 0.36..7.07 (0.21 from the edge p-taps), pSD 0.16..7.27

@@ -5,9 +5,9 @@
 * followers: collector at VCC, base at the input, emitter = output
 Q1 VCC A_P Z_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 VCC A_N Z_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-* current sources: base on VB, emitter degenerated to VSS (2 kohm, about 1 V)
+* current sources: base on VB, emitter degenerated to VSS (1.8 kohm, about 0.9 V)
 Q3 Z_P VB EP VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q4 Z_N VB EN VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-REP EP VSS VSS rppd w=0.5u l=3.58u
-REN EN VSS VSS rppd w=0.5u l=3.58u
+REP EP VSS VSS rppd w=0.5u l=3.26u
+REN EN VSS VSS rppd w=0.5u l=3.26u
 .ENDS

@@ -5,7 +5,7 @@ Circuit (cml_ef_1.cdl is the hand schematic):
   Q2 npn13G2 Nx=1: C = VCC, B = A_N, E = Z_N     (follower)
   Q3 npn13G2 Nx=1: C = Z_P, B = VB, E = EP       (current source)
   Q4 npn13G2 Nx=1: C = Z_N, B = VB, E = EN       (current source)
-  REP rppd EP - VSS, REN rppd EN - VSS           (degeneration, ~2 kohm)
+  REP rppd EP - VSS, REN rppd EN - VSS           (degeneration, ~1.8 kohm)
 
 Floor plan (x from the left, mirror-symmetric about the cell centre):
   | REP | Q3 | Q1 | Q2 | Q4 | REN |
@@ -29,7 +29,7 @@ NAME = "cml_ef_1"
 SITES = 56
 
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
-L_RE = 3.58                 # 260*3.58/0.5 + 70/0.5 = 2002 ohm
+L_RE = 3.26                 # 260*3.26/0.5 + 70/0.5 = 1835 ohm: 0.5 mA at the library VB 1.75 V
 HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
 HBT_PITCH = 5.8
 Y0 = 3.49                   # HBT origin (as cml_buf_1)
