@@ -28,6 +28,10 @@
 #   FR.edge no shape of an edge_layers layer (Metal1 and below) crosses or touches the
 #           boundary, outside the rail bands (left/right abutment would short two cells).
 #           A Metal1 shape that carries a signal pin label is FR.pin's, not FR.edge's.
+#   FR.grid the power grid's landing zones are free: no grid_keepout.layers shape within
+#           grid_keepout.half_height of a VSS rail's centre (the block drops its strap
+#           via stacks onto the rails there, with pads on those layers), and no shape on
+#           a grid_keepout.strap_layers layer anywhere in the cell (the straps' layer).
 #
 # The frame (DESIGN.md section 1): cells are two 3.78 um rows tall (7.56 um) on their own
 # site DHSite (0.48 x 7.56). VSS runs on Metal1 along both outer edges, shared with the
@@ -38,7 +42,7 @@
 #
 # Rules file keys used: cell_height, site_width, grid, boundary_layer, vss_rail{layer,
 # width, centres_y}, vcc_rail{layer, width, centre_y}, rail_band, pin_keepout_from_vss_rail,
-# signal_pin_layers, power_nets, bias_net, edge_layers, no_followpin_layers.
+# signal_pin_layers, power_nets, bias_net, edge_layers, no_followpin_layers, grid_keepout.
 #
 # The frame used by every check but FR.h/FR.w: x from the boundary's left to its right
 # edge, y from its bottom edge to bottom + cell_height. Every number comes from
@@ -61,7 +65,8 @@ rules_file = $rules.to_s.empty? ? File.join(deck_dir, '..', 'pair_audit', 'frame
 raise "frame.drc: rules file not found: #{rules_file}" unless File.file?(rules_file)
 FR = JSON.parse(File.read(rules_file))
 %w[cell_height site_width grid vss_rail vcc_rail rail_band pin_keepout_from_vss_rail
-   signal_pin_layers power_nets bias_net boundary_layer edge_layers no_followpin_layers].each do |k|
+   signal_pin_layers power_nets bias_net boundary_layer edge_layers no_followpin_layers
+   grid_keepout].each do |k|
   raise "frame.drc: #{rules_file} has no key #{k}" unless FR.key?(k)
 end
 
@@ -463,3 +468,15 @@ FR['edge_layers'].each do |ln|
   fr_edge += reg - inner - edge_bands
 end
 out(fr_edge.merged, 'FR.edge', edge_txt)
+
+# ---------------------------------------------------------------- FR.grid
+GK = FR['grid_keepout']
+grid_txt = "FR.grid: no #{GK['layers'].join('/')} within #{GK['half_height']} um of a #{VSS_NAME} rail " \
+           "centre (the power grid's via stacks land there), no #{GK['strap_layers'].join('/')} in the cell"
+fr_grid = RBA::Region.new
+landing = RBA::Region.new
+RAILS.each { |_ln, y, net, _h| landing.insert(band_strip(y, 2 * dbu_of(GK['half_height']))) if net == VSS_NAME }
+cell_box = RBA::Region.new(FRAME)
+GK['layers'].each { |ln| fr_grid += drawn(ln).data & landing & cell_box }
+GK['strap_layers'].each { |ln| fr_grid += drawn(ln).data & cell_box }
+out(fr_grid.merged, 'FR.grid', grid_txt)

@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "frame.drc"
 RULES = Path(__file__).with_name("frame_rules.json")
 DEFAULT_OUT = BUILD_DIR / "reports" / "frame"
-RULE_ORDER = ["FR.h", "FR.w", "FR.vss", "FR.vcc", "FR.bias", "FR.pin", "FR.edge"]
+RULE_ORDER = ["FR.h", "FR.w", "FR.vss", "FR.vcc", "FR.bias", "FR.pin", "FR.edge", "FR.grid"]
 
 
 def _rules():
@@ -43,7 +43,7 @@ def rule_group(rule, rules=None):
     return {
         "FR.h": "prBoundary", "FR.w": "prBoundary",
         "FR.vss": r["vss_rail"]["layer"], "FR.vcc": r["vcc_rail"]["layer"],
-        "FR.bias": "Metal1", "FR.pin": "Metal1", "FR.edge": "Metal1",
+        "FR.bias": "Metal1", "FR.pin": "Metal1", "FR.edge": "Metal1", "FR.grid": "Metal3",
     }.get(rule, "frame")
 
 
