@@ -35,7 +35,7 @@ with a row per cell. A run folder is never overwritten; `latest` points at the n
 | `pair-audit` / `pair-audit all` | build the cells, then DRC + frame + LVS + CML per cell into one run |
 | `pair-audit cells [NAME...]` | build GDS from the generators into `build/cells` |
 | `pair-audit drc [GDS...] [--cell N] [--out D] [--jobs N] [--density] [--antenna] [--verify-minimal]` | kit `run_drc.py` per cell in parallel; report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal), recommended or not; "minimal: N, maximal-only: M" at the top |
-| `pair-audit frame [GDS...] [--run RUN]` | `decks/frame.drc`: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge |
+| `pair-audit frame [GDS...] [--run RUN]` | `decks/frame.drc`: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid |
 | `pair-audit lvs [GDS] --cell C [--schematic S.cdl]` | kit LVS, then every npn13G2 with Nx/we/le/m and terminal nets; mismatches named by device (Nx, swapped terminals, missing/extra devices, resistor/MOS/tap parameters, unlabelled pins), floating HBT substrate |
 | `pair-audit cml [CELL...]` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; limits in `pair_audit/cml_limits.yaml` |
 | `pair-audit sim CELL` | klayout-pex CC extraction, ngspice transient at typ/slow against the Verilog model (iverilog) |
@@ -55,7 +55,11 @@ rails 0.44 um wide on both edges, with p-taps along them. VCC runs on a full-wid
 Metal3 rail, 0.88 um wide, centred at 3.78 um: there is no Metal1 rail at mid height
 because the npn13G2 terminals own that band, so blocks use DHSite rows (`SITE DHSite`
 0.48 x 7.56) with no Metal1/Metal2 follow-pin across mid-height. VB (the tail bias) is
-never on a rail: it has its own Metal1 track or Metal2. The numbers live in one place,
+never on a rail: it has its own Metal1 track or Metal2; the library uses one VB,
+1.75 V, for every cell (tail VCE = VCC - VB = 1.55 V for a single-level cell at typ,
+0.35 V for a two-level tail at slow -40 C). Metal2/Metal3 stay 0.46 um clear of the VSS
+rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
+(FR.grid). The numbers live in one place,
 `pair_audit/frame_rules.json` (read by `pair_audit/draw.py`, `decks/frame.drc` and the
 LEF writer). Every cell ties its own substrate next to each HBT, so there is no tap cell.
 
@@ -63,10 +67,13 @@ Logic levels: all CML outputs are collector level (high = VCC, low = VCC - 300 m
 Every input of `cml_buf_1`, `cml_xor2_1`, `cml_and2_1`, `cml_dlatch_1` accepts it; the
 lower-level inputs of the two-level cells (B, CK) are shifted one VBE inside the cell.
 `cml_ef_1` is the exception: its outputs are one VBE lower (0.85 V typ) and are meant
-for loads that expect that level (long wires, off-cell). Fed into a collector-level input
-it saturates the tail (measured: buffer tail VCE 0.24 V slow, 0.12 V cold), so the
-library does not meet "every input accepts every output" for the follower; see the open
-items.
+for loads that expect that level (long wires, off-block inputs). No input of ours takes
+them: measured with the extracted follower driving `cml_buf_1` at VB 1.75 V, the
+buffer's off-side pair HBT sees VCE 1.78 V at typ (above the model's 1.6 V) and its tail
+0.25 V at slow -40 C. A collector-level input and a one-VBE-lower input differ by 0.85 V
+of common mode, and the window between saturation and VCE max (1.3 V) cannot hold both
+over 3.0-3.3 V and -40..125 C, so "every input accepts every output" holds for every
+cell but the follower.
 
 ## Cells
 
