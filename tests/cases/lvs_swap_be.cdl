@@ -7,7 +7,7 @@ Q1 Z_N TAIL A_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Z_P A_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration
 Q3 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RE EDEG VSS VSS rppd w=0.5u l=3.58u
+RE EDEG VSS VSS rppd w=0.5u l=3.26u
 * collector loads
 RLP VCC Z_P VSS rppd w=0.5u l=0.885u
 RLN VCC Z_N VSS rppd w=0.5u l=0.885u
