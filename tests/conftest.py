@@ -41,6 +41,7 @@ STAGES = {
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",
+    "test_reports": "cell reports vs regenerated",
     "test_damage_suite": "damage suite: registry, checks neutralised",
 }
 _stage_times = {}

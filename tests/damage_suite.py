@@ -149,6 +149,9 @@ def registry(cases_dir=CASES):
         elif p.suffix == ".py" and stem.startswith("fill_dc_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"fill DC test: {_lit(text, 'FILL_DC_EXPECT')}",
                 [f"test_fill_dc.py::test_damaged_fill_is_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("report_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"cell report vs regenerated: row '{_lit(text, 'ROW')}'",
+                [f"test_reports.py::test_damaged_report_is_caught[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("sim_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"ngspice on extracted netlist: {_lit(text, 'EXPECT')}",
                 [f"test_sim.py::test_damaged_netlist_is_caught[{stem}]"])
