@@ -128,10 +128,17 @@ def truth(cell, work):
     return ins, {combo: {o: got[o][n] for o in cell.outputs} for n, combo in enumerate(combos)}
 
 
-def comb_arcs(cell, work):
+def out_bits(table, vals):
+    """Model outputs {out: bit} for input values vals {input: bit} (clocks at
+    their enable level); table = truth(...)."""
+    ins, tt = table
+    return tt[tuple(vals[i] for i in ins)]
+
+
+def comb_arcs(cell, work, table=None):
     """[(input, output, sense, [conditions {other input: bit}])] from the model
     (clock inputs held at 1, i.e. a latch transparent)."""
-    ins, tt = truth(cell, work)
+    ins, tt = table or truth(cell, work)
     arcs = []
     for k, i in enumerate(ins):
         for o in cell.outputs:
@@ -181,13 +188,23 @@ class Deck:
         self.nsrc = 0
 
 
-    def load_outputs(self, k, io, load):
-        """Name copy k's output nodes (into io) and load each side with `load` fF."""
+    def load_outputs(self, k, io, load, bits=None):
+        """Name copy k's output nodes (into io) and load each side with `load` fF.
+        bits {output: initial logic value} (from the Verilog model) sets the
+        operating-point guess of the output nodes at their levels, as
+        sim.Bench does. Without it an emitter-follower output starts at 0 V
+        under a base near VCC (self-heating NaN in the first iteration); with
+        Sparse 1.3, gmin and source stepping then failed on cml_ef_1's 25-copy
+        slow bench ("Timestep too small"), with the guesses they converged."""
         outs = {}
         for o in self.cell.outputs:
             outs[o] = io[o] = f"o{k}_{o.lower()}"
             self.lines.append(f"Cl{k}{o}p {outs[o]}_p 0 {load:g}f")
             self.lines.append(f"Cl{k}{o}n {outs[o]}_n 0 {load:g}f")
+            if bits is not None:
+                hi, lo = _levels(self.cell, o, self.vcc)
+                vp, vn = (hi, lo) if bits[o] else (lo, hi)
+                self.nodeset += [f"v({outs[o]}_p)={vp:.4g}", f"v({outs[o]}_n)={vn:.4g}"]
         return outs
     def diff_source(self, name, pts_p):
         """Differential source: pts_p are (t, 'hi'|'lo') for the P side at levels (hi, lo)."""
@@ -236,7 +253,14 @@ class Deck:
     def write(self, d, analysis, saves):
         d = Path(d)
         d.mkdir(parents=True, exist_ok=True)
-        shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+        # KLU instead of ngspice's default Sparse 1.3. Measured on the same
+        # netlists: every number of both Liberty files identical; the operating
+        # point of a 25/36-copy bench at the slow corner (gmin stepping) takes
+        # 3 s instead of 40 s (cml_dlatch_1 setup/hold bench 57 s -> 7.6 s CPU);
+        # and benches whose operating point Sparse did not find at all
+        # (cml_ef_1 at VB 1.88 V, cml_and2_1 after its redraw: "Timestep too
+        # small" at the initial point) converge.
+        S.write_spiceinit(d, klu=True)
         c = self.c
         biases = {p: self.cell.bias_value(p, self.cname) for p in self.cell.bias}
         deck = [f"* pair-audit liberty: {self.title}, corner {self.cname}",
@@ -269,8 +293,11 @@ def _conn_io(cell, inst_nodes):
     return conn
 
 
+TRAN_STEP, TRAN_MAXSTEP = 0.5e-12, 1e-12   # s: .tran print step and maximum internal step
+
+
 def _tran(deck, tstop, nodes):
-    return [f"tran 0.5p {tstop:.6g} 0 1p",
+    return [f"tran {TRAN_STEP:.4g} {tstop:.6g} 0 {TRAN_MAXSTEP:.4g}",
             "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes)]
 
 
@@ -307,8 +334,10 @@ def _edge(t, y, t0, t1, tin):
     return dr, x50 - tin, x80 - x20
 
 
-def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS):
-    """Bench for input `inp` with the other inputs at `cond`; returns (deck path, meta)."""
+def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS, table=None):
+    """Bench for input `inp` with the other inputs at `cond`; returns (deck path, meta).
+    table: truth(...) of the cell (for the outputs' initial guesses)."""
+    bits = out_bits(table, {**cond, inp: 0}) if table else None
     dk = Deck(cell, corner, text, f"{cell.name} {inp} ({cond})")
     for x, b in cond.items():
         dk.diff_dc(cell, x, f"hold_{x.lower()}", b)
@@ -326,7 +355,7 @@ def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS):
             io = {inp: node}
             for x in cond:
                 io[x] = f"hold_{x.lower()}"
-            outs = dk.load_outputs(k, io, cl)
+            outs = dk.load_outputs(k, io, cl, bits)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
             inst.append({"slew": s, "load": cl, "tin": [t0 + tf / 2, t1 + tf / 2], "outs": outs})
@@ -353,9 +382,10 @@ def measure_comb(w, meta):
     return res
 
 
-def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS):
+def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS, table=None):
     """CK->Q: CK high (transparent), falls, D changes, CK rises (Q changes);
     twice, for both Q edges."""
+    bits = out_bits(table, {data[0]: 0, **{x: 1 for x in data[1:]}}) if table else None
     dk = Deck(cell, corner, text, f"{cell.name} {ck}->Q")
     tfmax = _tf(max(slews))
     tfd = _tf(dslew)
@@ -379,7 +409,7 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
             io = {ck: node, others[0]: dnode}
             for x in others[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = dk.load_outputs(k, io, cl)
+            outs = dk.load_outputs(k, io, cl, bits)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
             inst.append({"slew": s, "load": cl, "edges": [(c1, a2, c1 + tf / 2), (c2, tstop, c2 + tf / 2)], "outs": outs})
@@ -404,7 +434,7 @@ def measure_clk(w, meta):
     return res
 
 
-def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1]):
+def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1], table=None):
     """Setup/hold: copies of the latch, CK high then falling at tck; D edge
     (both directions) at tck + offset. Reference copies with D far before."""
     dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps")
@@ -430,7 +460,8 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
             io = {ck: ckn, din: node}
             for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = dk.load_outputs(k, io, load)
+            bits = out_bits(table, {din: 1 - new, **{x: 1 for x in data[1:]}}) if table else None
+            outs = dk.load_outputs(k, io, load, bits)
             nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
             dk.inst(f"x{k}", _conn_io(cell, io))
             inst.append({"new": new, "off": off, "tD": tD, "node": outs[o]})
@@ -612,20 +643,21 @@ def plan_cell(cell, corner, text, work):
     tasks = []
     deck, meta = cap_bench(cell, corner, text, d / "cap")
     tasks.append(("cap", deck, meta))
-    for inp, o, sense, conds in comb_arcs(cell, d / "model"):
+    table = truth(cell, d / "model")
+    for inp, o, sense, conds in comb_arcs(cell, d / "model", table):
         for n, cond in enumerate(conds):
             if any(x == inp for x in cell.clocks):
                 continue
-            deck, meta = comb_bench(cell, corner, text, inp, cond, d / f"arc_{inp}_{o}_{n}")
+            deck, meta = comb_bench(cell, corner, text, inp, cond, d / f"arc_{inp}_{o}_{n}", table=table)
             meta.update(out=o, sense=sense)
             tasks.append((f"comb:{inp}:{o}:{n}", deck, meta))
     for ck in cell.clocks:
         data = [x for x in cell.inputs if x not in cell.clocks]
-        deck, meta = clk_bench(cell, corner, text, ck, data, d / f"clk_{ck}")
+        deck, meta = clk_bench(cell, corner, text, ck, data, d / f"clk_{ck}", table=table)
         tasks.append((f"clk:{ck}", deck, meta))
         for cs in CSLEWS:
             for ds in CSLEWS:
-                deck, meta = cons_bench(cell, corner, text, ck, data, d / f"cons_{ck}_{cs:g}_{ds:g}", cs, ds)
+                deck, meta = cons_bench(cell, corner, text, ck, data, d / f"cons_{ck}_{cs:g}_{ds:g}", cs, ds, table=table)
                 tasks.append((f"cons:{ck}:{cs}:{ds}", deck, meta))
     return tasks
 
@@ -1032,18 +1064,21 @@ def check_arc(lib_path, cell_name, corner, kind="extracted", work=None, slew=NOM
     if text is None:
         text, _ = netlist_of(cell, kind if has_layout(cell_name) else "schematic", work)
     si, li = SLEWS.index(slew), LOADS.index(load)
+    table = truth(cell, work / "model")
     if cell.clocks:
         ck = cell.clocks[0]
         data = [x for x in cell.inputs if x not in cell.clocks]
-        deck, meta = clk_bench(cell, corner, text, ck, data, work / "bench", slews=[slew], loads=[load])
+        deck, meta = clk_bench(cell, corner, text, ck, data, work / "bench", slews=[slew], loads=[load],
+                               table=table)
         res = measure_clk(run_deck(deck)[0], meta)
         inp, o, res_o = ck, cell.outputs[0], None
     else:
         # the table holds the worst of the arc's sensitising settings: so does the check
-        inp, o, sense, conds = comb_arcs(cell, work / "model")[0]
+        inp, o, sense, conds = comb_arcs(cell, work / "model", table)[0]
         res = None
         for n, cond in enumerate(conds):
-            deck, meta = comb_bench(cell, corner, text, inp, cond, work / f"bench{n}", slews=[slew], loads=[load])
+            deck, meta = comb_bench(cell, corner, text, inp, cond, work / f"bench{n}", slews=[slew], loads=[load],
+                                     table=table)
             r = measure_comb(run_deck(deck)[0], meta)
             if res is None:
                 res = r
@@ -1127,7 +1162,7 @@ def add_arguments(p):
     p.add_argument("--corner", action="append", choices=CORNER_NAMES, help="corner (repeatable); default both")
     p.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
     p.add_argument("--out", help=f"output folder (default {OUT_DIR.relative_to(ROOT)})")
-    p.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc/2)")
+    p.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc: each ngspice runs on one thread)")
     p.add_argument("--update", action="store_true",
                    help=f"copy the regenerated files to {LIB_DIR.relative_to(ROOT)} (the committed copies)")
     p.add_argument("--reuse", action="store_true",

@@ -507,6 +507,27 @@ def follow_setting(cell, pin, work):
 
 # --------------------------------------------------------------------------- bench
 
+
+def write_spiceinit(d, klu=False):
+    """The kit's .spiceinit in folder d, plus `set num_threads=1` (and with klu,
+    `option klu`: see liberty.Deck.write).
+
+    ngspice is built with OpenMP and, unless told otherwise, loads the devices
+    with 2 threads whatever OMP_NUM_THREADS says (it calls omp_set_num_threads
+    with its own `num_threads`, default 2). On our cell benches the second
+    thread gains nothing (measured, 36-copy latch bench alone on a quiet core:
+    4.8 s wall/4.8 s CPU with 1 thread, 5.7 s wall/10.2 s CPU with 2) and
+    its spin-waiting makes runs 10x slower when the machine is
+    oversubscribed. One thread per ngspice, and the callers run about nproc
+    of them at once."""
+    d = Path(d)
+    text = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    text = text.rstrip("\n") + "\n\n* pair-audit: one thread per ngspice (sim.write_spiceinit)\nset num_threads=1\n"
+    if klu:
+        text += "option klu\n"
+    (d / ".spiceinit").write_text(text)
+
+
 def _pwl(times_vals):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in times_vals) + ")"
 
@@ -578,7 +599,7 @@ class Bench:
         cell, c = self.cell, self.c
         d = self.run_dir
         d.mkdir(parents=True, exist_ok=True)
-        shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+        write_spiceinit(d)
         seq = self.sequences()
         ev, samples = self.events_ps(seq)
         exp = run_model(cell, ev, samples, cell.outputs, work_model)

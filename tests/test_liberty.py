@@ -1,14 +1,16 @@
 """Liberty files of the library (lib/liberty/pair_audit_{typ,slow}.lib).
 
 - the committed files equal a fresh characterisation (ngspice on the extracted
-  netlists) after normalising the date and number formatting;
+  netlists) after normalising the date and number formatting (part of every
+  `make test`: about 1.5 min on 4 cores);
+- the benches guess the outputs' operating point and run ngspice single-threaded
+  with KLU (what makes the regeneration fast and cml_ef_1's slow bench converge);
 - OpenSTA reads both with no warning or error (and does warn on a broken copy);
 - one arc per cell, re-simulated alone on its extracted netlist at 20 ps /
   5 fF, lies within 10 % of its table value; a copy with one delay table
   halved (tests/cases/liberty_delay_halved.py) is caught by that check.
 """
 import importlib.util
-import os
 from pathlib import Path
 
 import pytest
@@ -59,12 +61,29 @@ def test_committed_files_exist_and_cover_the_library():
         assert cells == set(CHAR_CELLS) | set(FILL_CELLS), f"{p.name}: cells {sorted(cells)}"
 
 
-@pytest.mark.skipif(os.environ.get("PAIR_AUDIT_FULL") != "1",
-                    reason="full Liberty regeneration takes 25-45 min; `make test-full` runs it")
 def test_committed_equals_regenerated(regenerated):
     for c, p in LIBS.items():
         msgs = L.compare(p.read_text(), Path(regenerated[c]).read_text())
         assert not msgs, f"{p.name} differs from the regenerated file:\n" + "\n".join(msgs[:20])
+
+
+def test_bench_guesses_outputs_and_runs_single_threaded_klu(tmp_path):
+    """Benches start the operating point from the model's output levels (an
+    emitter follower's output left at 0 V made the slow-corner operating point
+    of cml_ef_1's 25-copy bench fail) and run ngspice on one thread with KLU."""
+    from pair_audit import sim as S
+    cell = S.Cell("cml_ef_1")
+    table = L.truth(cell, tmp_path / "model")
+    text = "* no netlist needed to write the deck\n"
+    deck, meta = L.comb_bench(cell, "slow", text, "A", {}, tmp_path / "b", table=table)
+    cir = deck.read_text()
+    nodeset = next(ln for ln in cir.splitlines() if ln.startswith(".nodeset"))
+    hi, lo = L._levels(cell, "Z", cell.corner("slow")["vcc"])
+    assert hi < cell.corner("slow")["vcc"] - 0.5      # one VBE below collector level
+    for k in range(len(L.SLEWS) * len(L.LOADS)):        # A starts low, so Z starts low
+        assert f"v(o{k}_z_p)={lo:.4g}" in nodeset and f"v(o{k}_z_n)={hi:.4g}" in nodeset, k
+    init = (deck.parent / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in init and "option klu" in init
 
 
 @pytest.mark.parametrize("corner", L.CORNER_NAMES)

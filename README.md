@@ -108,8 +108,13 @@ their failures.
 Measured on a clean clone (4 cores, quiet machine, 2026-12-16): `bash .ci/run` took 5 min 47 s
 wall (venv set-up included; pytest 308 s: 188 passed, 4 skipped, 3 xfailed). Longest stages:
 kit DRC/LVS per cell 214 s, CML deck 108 s, DRC driver 70 s, extraction + ngspice 59 s.
-`make test-full` adds the full Liberty regeneration (committed == regenerated), which took
-25-45 min on a loaded machine and is therefore kept out of CI. The three xfails are the
+Since then `make test` also regenerates the whole Liberty library and compares it with
+the committed files (there is no `make test-full` any more). The regeneration (48 ngspice
+runs, both corners) took 98 s wall on 4 cores and 211 s on 2 (`taskset`, machine load 5-10
+from other jobs); before, 25-45 min, and 764 s on 4 cores for four of the five cells, the fifth
+aborting. The gain: ngspice on one thread (its OpenMP default of 2 spin-waits, 10x slower
+when cores are shared) and the KLU solver (the slow-corner operating points of the 25/36-copy
+benches: 3 s instead of 40 s; identical Liberty numbers). The three xfails are the
 two-level cells' pairs, which CML.pair finds unmatched (a known layout defect, strict xfail).
 
 ## Benchmark
