@@ -11,9 +11,9 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 123 (59.04 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.5 / 11.8 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 16.0 / 20.3 (max 18.3 / 23.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 280 / 272 (max 286 / 284) | - | pair_audit.sim, worst eye over the outputs |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.9 / 12.2 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, extracted bench | 16.0 / 20.4 (max 18.3 / 23.6) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 279 / 271 (max 286 / 284) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.16 / 0.40..1.08 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.912 / 0.867 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 3.010 / 2.600 static | 137.6 / 635.4 pW leakage + 10.1 / 8.2 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |

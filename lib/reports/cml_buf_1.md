@@ -11,7 +11,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 43 (20.64 um x 7.56 um) | 4 (1.92 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 4.9 / 6.0 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 5.0 / 6.0 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | delay typ/slow ps, extracted bench | 4.8 / 6.4 (max 4.8 / 6.4) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 297 / 308 (max 297 / 308) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.57 / 0.45..1.27 | - | pair_audit.sim, min while conducting, max |

@@ -11,11 +11,11 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 123 (59.04 um x 7.56 um) | 17 (8.16 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 11.2 / 13.3 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 16.1 / 20.4 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
-| delay typ/slow ps, extracted bench | 17.2 / 21.5 (max 20.1 / 25.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 287 / 283 (max 287 / 283) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.47..1.22 / 0.35..1.13 | - | pair_audit.sim, min while conducting, max |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 14.7 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 18.3 / 23.0 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
+| delay typ/slow ps, extracted bench | 16.8 / 21.1 (max 19.6 / 25.0) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 288 / 286 (max 289 / 286) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.48..1.22 / 0.36..1.13 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.913 / 0.868 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 3.012 / 2.604 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
 | power at 1 GHz output toggle, typ mW | 3.012 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |

@@ -11,10 +11,10 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 123 (59.04 um x 7.56 um) | 8 (3.84 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 11.5 / 13.8 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 18.5 / 23.0 (max 22.6 / 27.7) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 275 / 263 (max 275 / 263) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.55..1.19 / 0.40..1.11 | - | pair_audit.sim, min while conducting, max |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 14.6 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, extracted bench | 18.0 / 22.5 (max 22.1 / 27.2) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 277 / 266 (max 277 / 267) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.55..1.19 / 0.41..1.11 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.912 / 0.867 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 3.010 / 2.600 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
 | power at 1 GHz output toggle, typ mW | 3.010 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
