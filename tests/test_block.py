@@ -137,7 +137,8 @@ def test_bad_verilog_is_one_line_error(tmp_path):
 def test_sta_both_corners_no_warnings(tmp_path):
     """OpenSTA reads both Liberty corners, flow/block.v and flow/block.sdc:
     no warnings (missing cells, pins, arcs, unclocked or unconstrained pins),
-    and a reported path with a slack at each corner."""
+    and a reported path with a slack at each corner; the block meets its stated
+    clock (flow/block.sdc) at both corners: no negative slack."""
     typ, slow = block.liberty_files()
     if not (typ.is_file() and slow.is_file()):
         pytest.skip(f"Liberty files not generated yet: {typ.name}, {slow.name}")
@@ -146,6 +147,7 @@ def test_sta_both_corners_no_warnings(tmp_path):
     assert r["errors"] == [] and r["warnings"] == [], r["warnings"] + r["errors"]
     for corner in ("typ", "slow"):
         assert r["slack"][corner], f"no path reported at {corner}"
+        assert min(r["slack"][corner]) >= 0.0, f"{corner}: worst slack {min(r['slack'][corner])} ps"
 
 
 def test_sta_catches_missing_arc(tmp_path):
