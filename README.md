@@ -105,17 +105,61 @@ damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
 
-Measured on a clean clone (4 cores, quiet machine, 2026-12-16): `bash .ci/run` took 5 min 47 s
-wall (venv set-up included; pytest 308 s: 188 passed, 4 skipped, 3 xfailed). Longest stages:
-kit DRC/LVS per cell 214 s, CML deck 108 s, DRC driver 70 s, extraction + ngspice 59 s.
-Since then `make test` also regenerates the whole Liberty library and compares it with
-the committed files (there is no `make test-full` any more). The regeneration (48 ngspice
-runs, both corners) took 98 s wall on 4 cores and 211 s on 2 (`taskset`, machine load 5-10
-from other jobs); before, 25-45 min, and 764 s on 4 cores for four of the five cells, the fifth
-aborting. The gain: ngspice on one thread (its OpenMP default of 2 spin-waits, 10x slower
-when cores are shared) and the KLU solver (the slow-corner operating points of the 25/36-copy
-benches: 3 s instead of 40 s; identical Liberty numbers). The three xfails are the
-two-level cells' pairs, which CML.pair finds unmatched (a known layout defect, strict xfail).
+### The damage suite
+
+`tests/damage_suite.py` registers every file in `tests/cases/` with the test that uses it
+and the check that must catch it (recipe families by prefix and their `RULE` /
+`KIT_EXPECT`; the others by name). After the stage table the run prints one row per case:
+role (damage, control, fixture, helper), status (caught / NOT CAUGHT / NOT RUN) and the
+check. The run fails if a file in `tests/cases/` is registered by no rule, if a damage's
+test failed (NOT CAUGHT), or, in a whole run (`make test`, `--damage-suite=on`), if its
+test was skipped, deselected or not collected; a run of a subset judges only the cases
+whose tests ran. Each damage issue 9 names has its case(s): kit DRC spacing
+(`buf_m1_spacing`, `and_m2_spacing`), only contact of a node (`buf_tail_open`), inputs
+swapped (`sim_inputs_swapped`, simulation), inner node cut (`xor_inner_cut`), LEF pin moved
+(`lef_pin_moved`), Liberty delay halved (`liberty_delay_halved`), and the frame, Nx and
+CML decks' own copies. `tests/test_damage_suite.py` proves that removing a check fails
+the suite: it runs pytest on one damage test with that check neutralised
+(`tests/neutralise.py`: LEF compare a no-op, kit DRC reader finding nothing, kit LVS
+always matching, arc re-simulation tolerance unlimited, frame deck reading no markers)
+and requires exit 1 with the case reported NOT CAUGHT (27-65 s wall for the five).
+
+### Measured CI times
+
+`bash .ci/run` on a clean clone at commit 4337da7 (2026-12-16, this machine: 8
+cores, restricted with `taskset`; `.ci/run` prints cores and load before and after):
+
+| run | wall | result |
+|---|---|---|
+| 4 cores, clean clone, venv set-up included, load 0.5 at start | 6 min 32 s (pytest 353 s) | 225 passed, 3 skipped; damages caught 56 of 56 |
+| 2 cores, `make test JOBS=2`, venvs already set up, load 0.2 at start | 12 min 25 s (pytest 745 s) | 225 passed, 3 skipped; 56 of 56 |
+| 2 cores, `JOBS=2`, earlier commit 0d39d15, load 10-27 from other jobs | 33 min 39 s | 2 failed (cml_dlatch_1 arcs: committed Liberty stale after the redraw, since regenerated) |
+
+Stages of the 4-core run (wall span from first start to last end, and summed test time;
+stages run in parallel across the xdist workers, so the spans overlap):
+
+| stage | tests | wall s | test s |
+|---|---|---|---|
+| kit DRC + LVS per cell, arrays, damaged copies | 41 | 320 | 546 |
+| CML deck | 22 | 119 | 122 |
+| frame deck | 27 | 103 | 105 |
+| XOR against kit cells | 12 | 86 | 1 |
+| Liberty regeneration + arcs | 18 | 81 | 147 |
+| cell reports vs regenerated | 19 | 56 | 155 |
+| batch DRC driver | 11 | 54 | 54 |
+| LVS Nx extension | 19 | 39 | 74 |
+| block: OpenROAD, STA, merged DRC/LVS | 16 | 33 | 66 |
+| damage suite: registry, checks neutralised | 12 | 27 | 27 |
+| extraction + ngspice | 13 | 27 | 69 |
+| fill cells DC test, LEF regeneration, arrays | 18 | <1 | 2 |
+
+The venv set-up (pip: klayout, klayout-pex) took about 40 s of the clean-clone run.
+`make test` regenerates the whole Liberty library and compares it with the committed
+files; the regeneration (48 ngspice runs, both corners) took 98 s wall on 4 cores and
+211 s on 2 (`taskset`, machine load 5-10 from other jobs); before, 25-45 min. The gain:
+ngspice on one thread (its OpenMP default of 2 spin-waits, 10x slower when cores are
+shared) and the KLU solver (the slow-corner operating points of the 25/36-copy benches:
+3 s instead of 40 s; identical Liberty numbers).
 
 ## Benchmark
 
