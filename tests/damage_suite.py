@@ -32,7 +32,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 REQUIRED = {
     "spacing cut below the rule (DRC)": ["buf_m1_spacing", "and_m2_spacing"],
     "only contact of a node removed (LVS)": ["buf_tail_open"],
-    "two inputs swapped (LVS or simulation)": ["sim_inputs_swapped"],
+    "two inputs swapped (LVS or simulation)": ["sim_inputs_swapped", "sim_latch_d_ck_swapped"],
     "inner node cut (LVS)": ["xor_inner_cut"],
     "LEF pin moved off its shape (LEF check)": ["lef_pin_moved"],
     "Liberty delay halved (arc re-simulation)": ["liberty_delay_halved"],

@@ -99,7 +99,7 @@ DAMAGE = sorted(CASES.glob("sim_*.py"))
 def test_damaged_netlist_is_caught(case, pex_netlists, tmp_path):
     from pair_audit.sim import simulate
     mod = _load_case(case)
-    cell, netlists, _ = pex_netlists("cml_buf_1")
+    cell, netlists, _ = pex_netlists(getattr(mod, "CELL", "cml_buf_1"))
     info = simulate(cell, ["typ"], "extracted", tmp_path, netlists=netlists, netlist_filter=mod.damage, bits=BITS)
     r = info["corners"]["typ"]
     text = _report(info)

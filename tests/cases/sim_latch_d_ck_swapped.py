@@ -1,0 +1,26 @@
+"""Damaged netlist for the simulation test: cml_dlatch_1 with its two inputs
+swapped inside the cell (every device terminal on D_P/D_N now sits on
+CK_P/CK_N and back), as a layout whose D and CK labels were exchanged would be
+wired. The latch is asymmetric in D and CK, so the clocked bench must decode
+bits that differ from the Verilog model. (The kit LVS reports such a label swap
+only as a pin mismatch, with the circuit cross-reference still 'Match'.)
+
+damage(text, cell) rewrites the converted ngspice subcircuit of the cell
+(extracted or schematic); the port list (.subckt line) is left alone.
+"""
+CELL = "cml_dlatch_1"
+EXPECT = "mismatch"
+SWAP = {"D_P": "CK_P", "CK_P": "D_P", "D_N": "CK_N", "CK_N": "D_N"}
+
+
+def damage(text, cell):
+    out = []
+    for line in text.splitlines():
+        if line.lower().startswith((".subckt", ".ends", "*")):
+            out.append(line)
+            continue
+        out.append(" ".join(SWAP.get(t, t) for t in line.split()))
+    res = "\n".join(out) + "\n"
+    if res == text:
+        raise AssertionError("damage: no device touches D_P/D_N/CK_P/CK_N")
+    return res
