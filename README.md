@@ -116,7 +116,7 @@ test failed (NOT CAUGHT), or, in a whole run (`make test`, `--damage-suite=on`),
 test was skipped, deselected or not collected; a run of a subset judges only the cases
 whose tests ran. Each damage issue 9 names has its case(s): kit DRC spacing
 (`buf_m1_spacing`, `and_m2_spacing`), only contact of a node (`buf_tail_open`), inputs
-swapped (`sim_inputs_swapped`, simulation), inner node cut (`xor_inner_cut`), LEF pin moved
+swapped (`sim_inputs_swapped` in the buffer, `sim_latch_d_ck_swapped`: D and CK of the latch; simulation), inner node cut (`xor_inner_cut`), LEF pin moved
 (`lef_pin_moved`), Liberty delay halved (`liberty_delay_halved`), and the frame, Nx and
 CML decks' own copies. `tests/test_damage_suite.py` proves that removing a check fails
 the suite: it runs pytest on one damage test with that check neutralised
