@@ -43,7 +43,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -988,7 +987,8 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
     from .sim import run_ngspice, SimError
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    from .sim import write_spiceinit
+    write_spiceinit(work)
     (work / "cell.sp").write_text(ng_text)
     ins = sorted({m.group(1) for p in ports for m in [re.fullmatch(r"(.+)_P", p, re.I)] if m
                   and any(x.upper() == f"{m.group(1)}_N".upper() for x in ports)})
@@ -1431,7 +1431,8 @@ def measure_vbe(corner, current, work=None):
     c = CORNERS[corner]
     work = Path(work or tempfile.mkdtemp(prefix="vbe-"))
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    from .sim import write_spiceinit
+    write_spiceinit(work)
     deck = work / "vbe.cir"
     deck.write_text("\n".join([
         "* VBE", f".lib cornerHBT.lib {c['hbt']}", f".temp {c['temp']}",
