@@ -52,3 +52,16 @@ def build_damaged(name, out_dir):
     out = out_dir / f"{case.CELL}.gds"
     ly.write(str(out))
     return case, out
+
+
+def erase_one(layout, cell, layer, datatype, where, what):
+    """Erase the one shape on layer/datatype of `cell` whose box (DBox, um)
+    satisfies where(box); AssertionError naming `what` unless exactly one does
+    (a recipe that no longer finds its target must say so, not damage nothing).
+    Returns the erased box."""
+    li = layout.find_layer(layer, datatype)
+    hits = [] if li is None else [s for s in cell.shapes(li).each() if where(s.bbox().to_dtype(layout.dbu))]
+    assert len(hits) == 1, f"expected one {what}, found {len(hits)}"
+    box = hits[0].bbox().to_dtype(layout.dbu)
+    cell.shapes(li).erase(hits[0])
+    return box

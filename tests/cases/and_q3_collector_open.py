@@ -4,6 +4,7 @@ pulls Z_P. The kit LVS must report a mismatch."""
 import klayout.db as kdb
 
 from pair_audit.cells import load_generator
+from pair_audit.damage import erase_one
 
 CELL = "cml_and2_1"
 KIT_EXPECT = {"lvs": "mismatch"}
@@ -12,8 +13,5 @@ XV, YZ = TL.hbt_x()["Q3"] + TL.T_CX, TL.ZTRK["P"]
 
 
 def damage(layout, cell):
-    via2 = layout.find_layer(29, 0)
-    hits = [s for s in cell.shapes(via2).each()
-            if s.bbox().to_dtype(layout.dbu).center().distance(kdb.DPoint(XV, YZ)) < 0.01]
-    assert len(hits) == 1, f"expected one Via2 on Q3's collector riser, found {len(hits)}"
-    cell.shapes(via2).erase(hits[0])
+    erase_one(layout, cell, 29, 0, lambda b: b.center().distance(kdb.DPoint(XV, YZ)) < 0.01,
+              "Via2 on Q3's collector riser")

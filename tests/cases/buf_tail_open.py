@@ -1,6 +1,7 @@
 """cml_buf_1 with the only contact of the tail node removed: the Via1 that
 joins Q3's collector (Metal1) to the TAIL net (Metal2). Q3's collector then
 floats and LVS must report a mismatch."""
+from pair_audit.damage import erase_one
 
 CELL = "cml_buf_1"
 KIT_EXPECT = {"lvs": "mismatch"}
@@ -16,8 +17,4 @@ def damage(layout, cell):
     assert len(hbts) == 3, f"expected 3 npn13G2, found {len(hbts)}"
     xq3 = min(hbts, key=lambda x: abs(x - vb[0]))
     # its collector bar is the only Metal1 of the tail node; one Via1 joins it to Metal2
-    via1 = layout.find_layer(19, 0)
-    hits = [s for s in cell.shapes(via1).each()
-            if abs(s.bbox().to_dtype(dbu).center().x - xq3) < 0.01]
-    assert len(hits) == 1, f"expected one Via1 on Q3's collector, found {len(hits)}"
-    cell.shapes(via1).erase(hits[0])
+    erase_one(layout, cell, 19, 0, lambda b: abs(b.center().x - xq3) < 0.01, "Via1 on Q3's collector")

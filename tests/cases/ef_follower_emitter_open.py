@@ -3,17 +3,15 @@ Q1's emitter (the PCell's Metal2 emitter plate) up to the Z_P bar is removed.
 Q1's emitter then floats and the kit LVS must report a mismatch."""
 import klayout.db as kdb
 
+from pair_audit.damage import erase_one
+
 CELL = "cml_ef_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 
 
 def damage(layout, cell):
-    m2 = layout.find_layer(10, 0)
     bnd = layout.find_layer(189, 4)
     width = kdb.Region(cell.shapes(bnd)).bbox().to_dtype(layout.dbu).width()
     x1 = width / 2 - 2.9          # Q1: left follower, half an HBT pitch left of the centre
-    hits = [s for s in cell.shapes(m2).each()
-            if abs(s.bbox().to_dtype(layout.dbu).center().x - x1) < 0.01
-            and abs(s.bbox().to_dtype(layout.dbu).width() - 0.5) < 0.01]
-    assert len(hits) == 1, f"expected one Metal2 riser on Q1's emitter, found {len(hits)}"
-    cell.shapes(m2).erase(hits[0])
+    erase_one(layout, cell, 10, 0, lambda b: abs(b.center().x - x1) < 0.01 and abs(b.width() - 0.5) < 0.01,
+              "Metal2 riser on Q1's emitter")

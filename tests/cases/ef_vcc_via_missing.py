@@ -3,15 +3,14 @@
 collector floats and the kit LVS must report a mismatch."""
 import klayout.db as kdb
 
+from pair_audit.damage import erase_one
+
 CELL = "cml_ef_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 
 
 def damage(layout, cell):
-    via2 = layout.find_layer(29, 0)
     bnd = layout.find_layer(189, 4)
     width = kdb.Region(cell.shapes(bnd)).bbox().to_dtype(layout.dbu).width()
-    hits = [s for s in cell.shapes(via2).each()
-            if s.bbox().to_dtype(layout.dbu).center().x > width / 2]
-    assert len(hits) == 1, f"expected one Via2 right of the centre (Q2's VCC stack), found {len(hits)}"
-    cell.shapes(via2).erase(hits[0])
+    erase_one(layout, cell, 29, 0, lambda b: b.center().x > width / 2,
+              "Via2 right of the centre (Q2's VCC stack)")

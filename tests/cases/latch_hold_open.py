@@ -3,9 +3,8 @@ Q3 (the hold pair's HBT whose base is Q_P) to the Q_P copy below the VCC rail
 (Metal3) is removed, so Q3's base floats and the latch cannot hold. The kit
 LVS must report a mismatch. (A plain D/CK label swap is reported by the kit LVS
 only as a pin mismatch, with the circuits' cross-reference still 'Match'.)"""
-import klayout.db as kdb
-
 from pair_audit.cells import load_generator
+from pair_audit.damage import erase_one
 
 CELL = "cml_dlatch_1"
 KIT_EXPECT = {"lvs": "mismatch"}
@@ -14,8 +13,4 @@ XV = TL.hbt_x()["Q3"] + TL.T_BX
 
 
 def damage(layout, cell):
-    via2 = layout.find_layer(29, 0)
-    hits = [s for s in cell.shapes(via2).each()
-            if abs(s.bbox().to_dtype(layout.dbu).center().x - XV) < 0.01]
-    assert len(hits) == 1, f"expected one Via2 on Q3's base drop, found {len(hits)}"
-    cell.shapes(via2).erase(hits[0])
+    erase_one(layout, cell, 29, 0, lambda b: abs(b.center().x - XV) < 0.01, "Via2 on Q3's base drop")

@@ -5,6 +5,7 @@ must report a mismatch."""
 import klayout.db as kdb
 
 from pair_audit.cells import load_generator
+from pair_audit.damage import erase_one
 
 CELL = "cml_xor2_1"
 KIT_EXPECT = {"lvs": "mismatch"}
@@ -13,8 +14,5 @@ XV, YV = TL.hbt_x()["Q7"] - TL.XCROSS, TL.X_TRK
 
 
 def damage(layout, cell):
-    via2 = layout.find_layer(29, 0)
-    hits = [s for s in cell.shapes(via2).each()
-            if s.bbox().to_dtype(layout.dbu).center().distance(kdb.DPoint(XV, YV)) < 0.01]
-    assert len(hits) == 1, f"expected one Via2 at the X1 crossing, found {len(hits)}"
-    cell.shapes(via2).erase(hits[0])
+    erase_one(layout, cell, 29, 0, lambda b: b.center().distance(kdb.DPoint(XV, YV)) < 0.01,
+              "Via2 at the X1 crossing")
