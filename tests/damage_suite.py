@@ -69,7 +69,7 @@ EXPLICIT = {
     "cml_small_pair": ("fixture", "CML deck: hand schematic of the small pair",
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }
-HELPERS = {"cml_util.py": "cml_", "frame_util.py": "frame_"}
+HELPERS = {"cml_util.py": "cml_", "frame_util.py": "frame_", "report_util.py": "report_"}
 
 
 @dataclass
