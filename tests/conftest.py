@@ -28,6 +28,24 @@ def cell_gds(tmp_path_factory):
     return get
 
 
+def run_once(tmp_path_factory, worker_id, name, produce):
+    """Folder <basetemp>/<name>, filled once per session by produce(folder) and
+    shared by every xdist worker: the first to take the file lock produces it
+    and leaves a done marker, the others wait and reuse it."""
+    import fcntl
+    root = tmp_path_factory.getbasetemp()
+    if worker_id != "master":
+        root = root.parent
+    out = root / name
+    with open(root / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (out / ".done").is_file():
+            produce(out)
+            out.mkdir(parents=True, exist_ok=True)
+            (out / ".done").write_text("ok\n")
+    return out
+
+
 # --- stage table (issue 9): wall span and summed test time per stage -------------
 STAGES = {
     "test_cell_drc_lvs": "kit DRC + LVS per cell, arrays",

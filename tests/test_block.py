@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pair_audit import block
+from conftest import run_once
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -26,21 +27,10 @@ def load_case(name):
 
 @pytest.fixture(scope="session")
 def flow(tmp_path_factory, worker_id):
-    """One flow run shared by every xdist worker: the first takes a file lock
-    and runs it, the others wait for its result.json."""
-    import fcntl
+    """One flow run shared by every xdist worker (conftest.run_once)."""
     import json
-    root = tmp_path_factory.getbasetemp()
-    if worker_id != "master":
-        root = root.parent
-    out = root / "block_flow"
-    with open(root / "block_flow.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / "result.json"
-        if done.is_file():
-            res = json.loads(done.read_text())
-        else:
-            res = block.run_flow(out_dir=out)
+    out = run_once(tmp_path_factory, worker_id, "block_flow", lambda d: block.run_flow(out_dir=d))
+    res = json.loads((out / "result.json").read_text())
     res["lef_text"] = (out / "pair_audit.lef").read_text()
     res["placed"] = (out / "placed.def").read_text()
     res["routed"] = (out / "routed.def").read_text()

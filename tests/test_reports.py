@@ -16,32 +16,26 @@ from pathlib import Path
 import pytest
 
 from pair_audit import summary as S
+from conftest import run_once
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELLS = S.report_cells()
-DAMAGE = sorted(CASES.glob("report_*.py"))
+sys.path.insert(0, str(CASES))
+DAMAGE = sorted(p for p in CASES.glob("report_*.py") if p.stem != "report_util")
 
 
 @pytest.fixture(scope="session")
 def regenerated(tmp_path_factory, worker_id):
     """{cell: report text}, generated once and shared by every xdist worker
     (the first takes a file lock and generates, the others read its files)."""
-    import fcntl
-    root = tmp_path_factory.getbasetemp()
-    if worker_id != "master":
-        root = root.parent
-    out = root / "cell_reports"
-    with open(root / "cell_reports.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = out / "done"
-        if not done.is_file():
-            texts = S.build_reports(CELLS, work=root / "cell_reports_work",
-                                    jobs=max(2, (os.cpu_count() or 2) // 2))
-            out.mkdir(parents=True, exist_ok=True)
-            for n, t in texts.items():
-                (out / f"{n}.md").write_text(t)
-            done.write_text("ok\n")
+    def produce(out):
+        texts = S.build_reports(CELLS, work=out.parent / "cell_reports_work",
+                                jobs=max(2, (os.cpu_count() or 2) // 2))
+        out.mkdir(parents=True, exist_ok=True)
+        for n, t in texts.items():
+            (out / f"{n}.md").write_text(t)
+    out = run_once(tmp_path_factory, worker_id, "cell_reports", produce)
     return {n: (out / f"{n}.md").read_text() for n in CELLS}
 
 
