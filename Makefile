@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export PYTHON_EXE ?= $(abspath $(PY))
 
-.PHONY: all setup cells test clean drc frame lvs cml lef liberty block bench-drc reports
+.PHONY: all setup cells test clean drc frame lvs cml lef liberty block bench-drc bench-pictures reports
 all: setup cells
 	$(VENV)/bin/pair-audit all
 
@@ -48,12 +48,15 @@ liberty: setup
 block: setup
 	$(VENV)/bin/pair-audit block --report
 
-# lib/reports/summary.md and lib/reports/<cell>.md (kit DRC/LVS and extracted benches per cell)
+# lib/reports/summary.md, library.png and lib/reports/<cell>.md (kit DRC/LVS and extracted benches per cell)
 reports: setup
 	$(VENV)/bin/pair-audit summary --cells --jobs $(JOBS)
 
 bench-drc: $(VENV)/.done
 	$(PY) bench/drc_batch.py --jobs $(JOBS)
+
+bench-pictures: $(VENV)/.done
+	$(PY) bench/pictures.py
 
 # every check, the full Liberty regeneration included (about 1.5 min of it on 4 cores)
 test: setup

@@ -74,6 +74,7 @@ class Section:
     files: dict = field(default_factory=dict)     # name -> path relative to the cell folder
     notes: list = field(default_factory=list)
     time_s: float = 0.0
+    pictures: list = field(default_factory=list)  # picture records (pair_audit.picture), set by add_section
 
     def resolved_status(self):
         if self.status:
@@ -179,12 +180,30 @@ def add_section(cell_dir, cell, gds, section, layer_key=None, top=None):
     with _Locked(cell_dir / ".report.lock"):
         rep = load_report(cell_dir) or {"schema": SCHEMA, "cell": cell, "top": top or cell,
                                         "gds": str(gds) if gds else "", "sections": {}}
+        _pictures(cell_dir, gds, rep.get("top") or top or cell, section, rep)
         rep["sections"][section.check] = section.to_dict(layer_key)
         rep["status"] = max((s["status"] for s in rep["sections"].values()),
                             key=lambda s: STATUS_ORDER.get(s, 0), default="clean")
         _atomic_write(cell_dir / "report.json", json.dumps(rep, indent=1, ensure_ascii=False) + "\n")
         _atomic_write(cell_dir / "report.md", render_markdown(rep))
     return rep
+
+
+def _pictures(cell_dir, gds, top, section, rep):
+    """The cell's picture (once per report) and the section's marker pictures
+    (pair_audit.picture); a picture that cannot be drawn becomes a note."""
+    from . import picture
+    if not gds or section.resolved_status() == "error" and not section.findings:
+        return
+    try:
+        if not Path(gds).is_file():
+            raise InputError(f"no layout {gds}")
+        if not (rep.get("picture") and (cell_dir / rep["picture"]["file"]).is_file()):
+            rep["picture"] = picture.cell_picture(cell_dir, gds, top)
+        section.pictures = picture.section_pictures(cell_dir, gds, top, section.check,
+                                                    [_finding_dict(f) for f in section.findings])
+    except Exception as e:   # a picture never costs the report
+        section.notes.append(f"picture not drawn: {type(e).__name__}: {e}")
 
 
 def _atomic_write(path, text):
@@ -207,6 +226,9 @@ def render_markdown(rep):
         out.append(f"- **{s['title']}**: {s['status']}" + (f"; {head}" if head else "")
                    + (f" ({s['error']})" if s.get("error") else ""))
     out.append("")
+    if rep.get("picture"):
+        p = rep["picture"]
+        out += [f"![{rep['cell']}]({p['file']})", ""]
     for s in rep["sections"].values():
         out.append(f"## {s['title']}")
         out.append("")
@@ -227,6 +249,9 @@ def render_markdown(rep):
             out.append(f"- {n}")
         if s.get("notes"):
             out.append("")
+        for p in s.get("pictures") or []:
+            out += [f"{p['title']}" + (f" ({p['note']})" if p.get("note") else "") + ":", "",
+                    f"![{p['title']}]({p['file']})", ""]
         shown = [g for g in s["groups"] if g["count"]]
         if not shown and not s.get("error"):
             out.append("No violations.")
@@ -257,7 +282,9 @@ def write_summary(run_dir, errors=(), title="pair-audit summary"):
     rows = []
     for p in sorted(run_dir.glob("*/report.json")):
         rep = json.loads(p.read_text())
-        rows.append({"cell": rep["cell"], "folder": p.parent.name, "status": rep["status"],
+        pics = ([("cell", rep["picture"]["file"])] if rep.get("picture") else []) + [
+            (k, s["pictures"][0]["file"]) for k, s in rep["sections"].items() if s.get("pictures")]
+        rows.append({"cell": rep["cell"], "folder": p.parent.name, "status": rep["status"], "pictures": pics,
                      "sections": {k: {"status": s["status"], "summary": s.get("summary", {}),
                                       "error": s.get("error", ""), "time_s": s.get("time_s", 0)}
                                   for k, s in rep["sections"].items()}})
@@ -270,7 +297,7 @@ def write_summary(run_dir, errors=(), title="pair-audit summary"):
     data = {"rows": rows, "errors": list(errors)}
     _atomic_write(run_dir / "summary.json", json.dumps(data, indent=1, ensure_ascii=False) + "\n")
     out = [f"# {title}", "", f"Run folder: `{run_dir}`", ""]
-    head = ["cell", "status"] + [f"{k} {key.replace('_', '-')}" for k, key in cols] + ["time (s)", "report"]
+    head = ["cell", "status"] + [f"{k} {key.replace('_', '-')}" for k, key in cols] + ["time (s)", "report", "pictures"]
     out.append("| " + " | ".join(head) + " |")
     out.append("|" + "---|" * len(head))
     for r in rows:
@@ -279,7 +306,8 @@ def write_summary(run_dir, errors=(), title="pair-audit summary"):
             v = r["sections"].get(k, {}).get("summary", {}).get(key, "")
             vals.append(str(v))
         t = sum(s.get("time_s", 0) for s in r["sections"].values())
-        vals += [f"{t:.1f}", f"[report]({r['folder']}/report.md)"]
+        vals += [f"{t:.1f}", f"[report]({r['folder']}/report.md)",
+                 " ".join(f"[{k}]({r['folder']}/{f})" for k, f in r["pictures"]) or "-"]
         out.append("| " + " | ".join(_md(v) for v in vals) + " |")
     if errors:
         out += ["", "## Errors", ""] + [f"- {_md(e)}" for e in errors]

@@ -25,6 +25,8 @@ from .kit import InputError, pdk_root
 from . import liberty as L
 
 OUT = ROOT / "lib/reports/summary.md"
+LIBRARY_PNG = OUT.parent / "library.png"   # every cell side by side (pair_audit.picture.library_picture)
+LIBRARY_PNG_MAX_BYTES = 200_000
 KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 PAIRS = {"cml_buf_1": "sg13g2_buf_1", "cml_ef_1": "sg13g2_buf_1", "cml_and2_1": "sg13g2_and2_1",
          "cml_xor2_1": "sg13g2_xor2_1", "cml_dlatch_1": "sg13g2_dlhq_1"}
@@ -208,6 +210,9 @@ def build(lib_dir=None):
             f"{('%.2e' % kit['typ'].leakage_mW(k)) if k else '-'} | {kc} | "
             f"{_f(r['typ']['kit_data']) if k else '-'} | {_f(r['slow']['kit_data']) if k else '-'} | "
             f"{(_f(r['typ']['kit_clk']) + '/' + _f(r['slow']['kit_clk'])) if k and r['typ']['kit_clk'] else '-'} |")
+    lines += ["", f"![every cell of the library with its name, area and typ delay]({LIBRARY_PNG.name})",
+              "", f"`{LIBRARY_PNG.name}`: the cells as built from cells/, drawn with the kit's layer colours "
+              "(sg13g2.lyp), each labelled with its Liberty area (um2) and typ delay (ps) of this table."]
     fills = [c for c in sorted(ours["typ"].cells) if c.startswith("cml_fill")]
     if fills:
         lines += ["", "Fill cells: " + ", ".join(f"{c} ({_f(ours['typ'].area(c), 2)} um2)" for c in fills) + "."]
@@ -220,6 +225,41 @@ def build(lib_dir=None):
                   "bias current all the time (mW per cell against the kit's pW-to-nW leakage)."]
     lines.append("")
     return "\n".join(lines)
+
+
+def library_labels(ours, kit):
+    """[(cell, label)]: every cell of our Liberty, widest first (name, area, typ delay)."""
+    out = []
+    for cell in sorted(ours["typ"].cells):
+        d = None if cell.startswith("cml_fill") else cell_rows(ours, kit, cell)["typ"]["data"]
+        out.append((cell, f"{cell}  {ours['typ'].area(cell):.2f} um2" + (f"  {d:.1f} ps" if d is not None else "")))
+    return sorted(out, key=lambda x: -ours["typ"].area(x[0]))
+
+
+def write_library_picture(ours, kit, out=LIBRARY_PNG, gds_dir=None):
+    """Build every cell and draw lib/reports/library.png. -> picture record."""
+    from .cells import build_cell
+    from .picture import library_picture
+    gds_dir = Path(gds_dir or BUILD_DIR / "cells")
+    cells = [(n, build_cell(n, gds_dir), label) for n, label in library_labels(ours, kit)]
+    return library_picture(out, cells)
+
+
+def check_library_picture(path=LIBRARY_PNG):
+    """Problems with the committed library picture (existence, a PNG, width, file size), [] if none."""
+    from .picture import LIB_W, read_png
+    if not Path(path).is_file():
+        return [f"{path} does not exist: run `pair-audit summary`"]
+    try:
+        px = read_png(path)
+    except (InputError, RuntimeError) as e:
+        return [f"{path}: {e}"]
+    probs = []
+    if px.width() != LIB_W or not 100 <= px.height() <= 2 * LIB_W:
+        probs.append(f"{path}: {px.width()} x {px.height()} px, expected {LIB_W} px wide")
+    if Path(path).stat().st_size > LIBRARY_PNG_MAX_BYTES:
+        probs.append(f"{path}: {Path(path).stat().st_size} bytes, more than {LIBRARY_PNG_MAX_BYTES}")
+    return probs
 
 
 # ----------------------------------------------------------------- per-cell reports
@@ -526,11 +566,17 @@ def run(args):
     if args.check:
         ok = OUT.is_file() and OUT.read_text() == text
         print(f"{OUT}: {'up to date' if ok else 'DIFFERS from the Liberty files'}")
-        status = 0 if ok else 1
+        probs = check_library_picture()
+        for p in probs:
+            print(p)
+        status = 0 if ok and not probs else 1
     else:
         OUT.parent.mkdir(parents=True, exist_ok=True)
         OUT.write_text(text)
         print(f"wrote {OUT}")
+        pic = write_library_picture(*load_libs())
+        print(f"wrote {LIBRARY_PNG} ({pic['width']} x {pic['height']} px, "
+              f"{LIBRARY_PNG.stat().st_size // 1000} kB, drawn in {pic['render_ms']:.0f} ms)")
     if args.cells is None:
         return status
     known = report_cells()

@@ -60,6 +60,7 @@ STAGES = {
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",
     "test_reports": "cell reports vs regenerated",
+    "test_pictures": "report pictures",
     "test_damage_suite": "damage suite: registry, checks neutralised",
 }
 _stage_times = {}

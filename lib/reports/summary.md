@@ -13,6 +13,10 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 | cml_ef_1 | 203.21 | 0.50 | 3.322 | 2.07 | 0.9 | 1.2 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
 | cml_xor2_1 | 446.34 | 0.50 | 3.007 | 13.55/2.06 | 12.3 | 14.6 | -/- | sg13g2_xor2_1 | 14.52 | 1.85e-07 | 5.75/5.14 | 78.1 | 119.6 | - |
 
+![every cell of the library with its name, area and typ delay](library.png)
+
+`library.png`: the cells as built from cells/, drawn with the kit's layer colours (sg13g2.lyp), each labelled with its Liberty area (um2) and typ delay (ps) of this table.
+
 Fill cells: cml_fill_1 (3.63 um2), cml_fill_2 (7.26 um2), cml_fill_4 (14.52 um2).
 
 Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 6 to 14 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 14 to 49 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
