@@ -10,9 +10,10 @@ export PYTHON_EXE ?= $(abspath $(PY))
 
 .PHONY: all setup cells test clean drc frame lvs cml lef liberty block bench-drc bench-pictures reports
 all: setup cells
-	$(VENV)/bin/pair-audit all
+	$(VENV)/bin/pair-audit all --jobs $(JOBS)
 
 $(VENV)/.done: pyproject.toml
+	@echo "setup: creating $(VENV) (pip: klayout, pyyaml, pytest...; about 30 s)"
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -e .
@@ -20,6 +21,7 @@ $(VENV)/.done: pyproject.toml
 
 # klayout-pex needs Python 3.12 (DESIGN.md section 3)
 $(PEX)/.done:
+	@echo "setup: creating $(PEX) (pip: klayout-pex; about 30 s)"
 	$(or $(wildcard /root/.pyenv/versions/3.12.1/bin/python),python3.12) -m venv $(PEX)
 	$(PEX)/bin/python -m pip install -q --upgrade pip
 	$(PEX)/bin/python -m pip install -q klayout-pex psutil
@@ -28,6 +30,7 @@ $(PEX)/.done:
 setup: $(VENV)/.done $(PEX)/.done
 
 cells: $(VENV)/.done
+	@echo "cells: building every cell's GDS into build/cells"
 	$(PY) -m pair_audit.cli cells
 
 drc: $(VENV)/.done
@@ -36,8 +39,11 @@ drc: $(VENV)/.done
 frame: $(VENV)/.done
 	$(VENV)/bin/pair-audit frame --jobs $(JOBS)
 
+lvs: $(VENV)/.done
+	$(VENV)/bin/pair-audit lvs --jobs $(JOBS)
+
 cml: setup
-	$(VENV)/bin/pair-audit cml
+	$(VENV)/bin/pair-audit cml --jobs $(JOBS)
 
 lef: $(VENV)/.done
 	$(VENV)/bin/pair-audit lef --check
@@ -62,5 +68,6 @@ bench-pictures: $(VENV)/.done
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q --damage-suite=on tests
 
+# build/ only: the run folders under runs/ are reports, kept
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "ihp-sg13g2")
 os.environ.setdefault("PYTHON_EXE", sys.executable)
+from pair_audit.runs import cpus  # noqa: E402
 
 
 def case_gds(name, out_dir):
@@ -73,7 +74,7 @@ def plain_run(gds, cell, run_dir):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=os.cpu_count(), help="driver --jobs (default: cores)")
+    ap.add_argument("--jobs", type=int, default=cpus(), help="driver --jobs (default: cores)")
     ap.add_argument("--plain-jobs", type=int, default=1,
                     help="plain run_drc.py calls at once (default 1: one after the other)")
     ap.add_argument("--keep", help="keep the work folder here instead of a temporary one")
@@ -131,7 +132,7 @@ def main():
           f"same violations: {'yes' if same else 'NO'}")
     try:
         load = os.getloadavg()
-        print(f"machine: {os.cpu_count()} cores, load average {load[0]:.1f} at the end")
+        print(f"machine: {cpus()} CPUs, load average {load[0]:.1f} at the end")
     except OSError:
         pass
     return 0 if same else 1

@@ -135,7 +135,7 @@ w_txt = "FR.w: cell width is a whole number of #{FR['site_width']} um sites"
 fr_h = RBA::Region.new
 fr_w = RBA::Region.new
 if bnd_polys.empty?
-  fb = source.layout.top_cell.bbox
+  fb = source.cell_obj.bbox   # the audited cell (a file may hold many top cells)
   fr_h.insert(fb) unless fb.empty?
   fr_h.insert(RBA::Box.new(0, 0, SITE, H)) if fb.empty?
   frame_bbox = fb.empty? ? RBA::Box.new(0, 0, SITE, H) : fb

@@ -1,72 +1,87 @@
 """`pair-audit` with no arguments: build the project's cells and audit each one.
 
-One run folder (runs/audit/<run>/, never overwritten; `latest` points at the
-newest) holds one report per cell with a section per check: the kit's DRC
+One run folder (runs/all/<run>/, never overwritten; `latest` points at the newest
+finished run) holds one report per cell with a section per check: the kit's DRC
 (minimal and maximal sets), the frame deck, the kit's LVS with the npn13G2
-table, and the CML checks. Exit 0 when every cell is clean, 1 when any check
-finds something, 2 on bad input.
+table, and the CML checks. A cell whose schematic has no devices (the fill
+cells) gets the connectivity check of pair_audit.fill instead of the kit LVS,
+which cannot compare a circuit without devices, and no CML section (there is no
+HBT to check). Exit 0 when every cell is clean, 1 when any check finds
+something, 2 on bad input.
 """
-import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import CELLS_DIR, ROOT
+from . import CELLS_DIR
 from . import report as rpt
+from . import runs
 from .kit import InputError
-
-DEFAULT_OUT = ROOT / "runs" / "audit"
 
 
 def add_arguments(p):
-    p.add_argument("--cell", action="append", default=[], metavar="NAME", help="audit only these cells")
-    p.add_argument("--out", default=str(DEFAULT_OUT), help="folder of run folders")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells checked in parallel")
+    p.add_argument("--cell", action="append", default=[], metavar="C", help="audit only these project cells")
+    p.add_argument("--out", default=str(runs.default_out("all")), metavar="D",
+                   help="folder of run folders and the `latest` link (default: runs/all)")
+    p.add_argument("--jobs", type=int, default=runs.cpus(), metavar="N",
+                   help=f"cells checked in parallel (default: the CPUs this process may use, now {runs.cpus()})")
     p.add_argument("--no-sim", action="store_true", help="CML headroom without the DC operating points")
 
 
 def _lvs_and_cml(t, run_dir, no_sim):
+    """LVS (or the connectivity check of a cell without devices), then the CML checks."""
     from . import cml, lvs
     cell_dir = run_dir / t.key
-    cdl = CELLS_DIR / t.cell / f"{t.cell}.cdl"
+    cdl = lvs.schematic_for(t.cell)
+    sec, line = lvs.check_cell(t, cdl, cell_dir)
+    lines = [f"lvs {line}"]
     spec = CELLS_DIR / t.cell / "spec.yaml"
-    lines = []
-    data = lvs.check(t.gds, t.cell, cdl, cell_dir)
-    lines.append(f"lvs {t.cell}: {len(data['errors'])} error(s)")
-    if spec.is_file():
+    if sec.check == "lvs" and spec.is_file():
         res = cml.audit(t.cell, t.gds, cdl, cml.load_spec(spec), cell_dir / "cml", do_sim=not no_sim, layout=True)
-        sec, items = cml.to_section(t.cell, res, cell_dir / "cml")
-        rpt.add_section(cell_dir, t.cell, t.gds, sec)
-        lines.append(f"cml {t.cell}: {sec.headline}")
+        csec, _ = cml.to_section(t.cell, res, cell_dir / "cml")
+        rpt.add_section(cell_dir, t.cell, t.gds, csec)
+        lines.append(f"cml {t.cell}: {csec.headline}")
     return lines
 
 
 def run(args):
-    from . import drc, frame, rules_db
+    from . import drc, frame, lvs, rules_db
     drc.check_environment()
+    lvs.check_environment()
+    runs.check_jobs(args)
+    print(f"pair-audit: checking the cells' layouts (build/cells; a generator is re-run when its source "
+          f"changed), {args.jobs} job(s)", flush=True)
     targets, errors = drc.resolve_targets([], args.cell)
     for e in errors:
         print(f"pair-audit: error: {e}", file=sys.stderr)
     if not targets:
         raise InputError("no cells to audit" if not errors else errors[0])
+    for t in targets:   # every cell's schematic, before anything is written
+        lvs.schematic_for(t.cell)
     out = Path(args.out)
-    run_dir = rpt.new_run(out, "audit")
-    print(f"pair-audit: {len(targets)} cell(s) -> {run_dir}", flush=True)
+    run_dir = runs.open_run(out, "all")
+    print(f"pair-audit: {len(targets)} cell(s) -> {run_dir}; 4 stages: kit DRC, frame deck, LVS "
+          f"(connectivity for cells without devices), CML", flush=True)
     opts = SimpleNamespace(jobs=args.jobs, density=False, antenna=False, verify_minimal=False,
                            markers=5, timeout=1800, rules=None)
     catalog = rules_db.load_catalog(density=False, antenna=False)
-    results = drc.audit(targets, run_dir, catalog, opts, progress=lambda s: print(s, flush=True))
-    frame.audit(targets, run_dir, opts, progress=lambda s: print(s, flush=True))
+    say = runs.say
+    results = drc.audit(targets, run_dir, catalog, opts, progress=say)
+    frame.audit(targets, run_dir, opts, progress=say)
+    say(f"lvs + cml: {len(targets)} cell(s), {max(1, min(args.jobs // 2 or 1, len(targets)))} at a time "
+        f"(kit LVS, netlist walk, DC operating points at three corners)")
     with ThreadPoolExecutor(max(1, min(args.jobs // 2 or 1, len(targets)))) as ex:
-        for lines in ex.map(lambda t: _lvs_and_cml(t, run_dir, args.no_sim), targets):
-            for line in lines:
-                print(line, flush=True)
+        futs = [ex.submit(_lvs_and_cml, t, run_dir, args.no_sim) for t in targets]
+        for f in as_completed(futs):
+            for line in f.result():
+                say(line)
     errors += [r.error for r in results if r.error]
+    for t in targets:
+        rep = rpt.load_report(run_dir / t.key) or {"sections": {}}
+        errors += [f"cell {t.cell}: {k}: {s['error']}" for k, s in rep["sections"].items()
+                   if s.get("error") and k != "drc"]
     rpt.write_summary(run_dir, errors, title="pair-audit summary")
-    rpt.set_latest(out, run_dir)
-    bad = sum((rpt.load_report(run_dir / t.key) or {}).get("status") != "clean" for t in targets)
-    print(f"pair-audit: summary {run_dir / 'summary.md'}")
-    if errors:
-        return 2
-    return 1 if bad else 0
+    runs.close_run(run_dir, out)
+    statuses = [(rpt.load_report(run_dir / t.key) or {}).get("status", "error") for t in targets]
+    return runs.closing("all", statuses, errors, run_dir)

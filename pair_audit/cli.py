@@ -7,35 +7,57 @@ import argparse
 import importlib
 import sys
 
+from . import runs
 from .kit import InputError
 
-# sub-command -> (module, one-line help)
+# sub-command -> (module, one-line help). README.md's command table repeats these
+# texts word for word (tests/test_cli.py compares it with `pair-audit --help`).
 COMMANDS = {
-    "cells": ("pair_audit.cells", "build every cell's GDS from source into build/cells"),
-    "drc": ("pair_audit.drc", "kit DRC (minimal and maximal sets), one layer-grouped report per cell"),
-    "lvs": ("pair_audit.lvs", "kit LVS plus the npn13G2 Nx report"),
-    "frame": ("pair_audit.frame", "double-height frame deck (boundary, rails, bias, pins, edges)"),
-    "cml": ("pair_audit.cml", "CML checks: pair matching, bias, headroom, ties"),
-    "sim": ("pair_audit.sim", "extract (klayout-pex) and simulate a cell at its corners"),
+    "all": ("pair_audit.audit",
+            "the default: build the project's cells, then kit DRC, frame deck, LVS (connectivity for "
+            "cells without devices) and CML checks per cell, into one run (runs/all)"),
+    "drc": ("pair_audit.drc",
+            "kit run_drc.py per cell, one report grouped by layer then rule, each rule labelled minimal "
+            "(precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal"),
+    "frame": ("pair_audit.frame",
+              "decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell "
+              "of each file; --run RUN adds the section to an earlier run"),
+    "lvs": ("pair_audit.lvs",
+            "kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every "
+            "mismatch named by device; a cell without devices gets the connectivity check instead"),
+    "cml": ("pair_audit.cml",
+            "CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from "
+            "cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml"),
+    "cells": ("pair_audit.cells", "build every cell's GDS from its generator into build/cells"),
+    "sim": ("pair_audit.sim", "klayout-pex extraction and ngspice transient of a cell at typ and slow "
+                              "against its Verilog model"),
     "array": ("pair_audit.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),
     "kitxor": ("pair_audit.kitxor", "XOR our cells against the kit's standard cells (none may be equal)"),
-    "lef": ("pair_audit.lef", "write or check the LEF of the library (SITE DHSite)"),
-    "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (typ, slow)"),
-    "summary": ("pair_audit.summary", "lib/reports/summary.md: our cells next to the kit's (from the Liberty)"),
-    "block": ("pair_audit.block", "place and route the test block with OpenROAD, merged DRC/LVS"),
-    "all": ("pair_audit.audit", "build the cells and run every check on them (default)"),
+    "lef": ("pair_audit.lef", "write or check (--check) the LEF of the library (lib/lef, SITE DHSite)"),
+    "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (lib/liberty, typ "
+                                      "and slow; --update, --check)"),
+    "summary": ("pair_audit.summary", "lib/reports/summary.md and library.png from the Liberty; --cells also "
+                                      "lib/reports/<cell>.md from a kit DRC, kit LVS and extracted-bench run per "
+                                      "cell"),
+    "block": ("pair_audit.block", "OpenROAD place and route of flow/block.v on DHSite rows, merged GDS, kit "
+                                  "DRC and LVS; lib/reports/block.md"),
 }
 
+EPILOG = """\
+every check takes the same input shape:
+  pair-audit drc|frame|lvs|cml [GDS ...] [--cell C ...] [--schematic S] [--out D] [--jobs N]
+  no GDS: the project's cells (cells/<name>/); reports in runs/<command>/<run>/, `latest` -> newest
+exit status: 0 clean, 1 findings, 2 bad input or environment (one line on stderr)"""
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        argv = ["all"]
-    parser = argparse.ArgumentParser(prog="pair-audit", description=__doc__.splitlines()[0])
-    sub = parser.add_subparsers(dest="command", required=True)
+
+def build_parser():
+    """-> (parser, {command: module}) (a command whose module is missing is listed but not run)."""
+    parser = argparse.ArgumentParser(prog="pair-audit", description=__doc__.splitlines()[0], epilog=EPILOG,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
     modules = {}
     for name, (modname, helptext) in COMMANDS.items():
-        p = sub.add_parser(name, help=helptext)
+        p = sub.add_parser(name, help=helptext, description=helptext)
         try:
             mod = importlib.import_module(modname)
         except ModuleNotFoundError as e:
@@ -44,15 +66,43 @@ def main(argv=None) -> int:
             continue  # sub-command not built yet
         mod.add_arguments(p)
         modules[name] = mod
-    args = parser.parse_args(argv)
-    if args.command not in modules:
-        print(f"pair-audit: {args.command}: not available yet", file=sys.stderr)
-        return 2
+    return parser, modules
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        argv = ["all"]
+    parser, modules = build_parser()
+    restore = runs.guard(argv[0] if argv and argv[0] in COMMANDS else "")
     try:
-        return modules[args.command].run(args)
-    except InputError as e:
-        print(f"pair-audit {args.command}: error: {e}", file=sys.stderr)
-        return 2
+        args = parser.parse_args(argv)
+        if args.command not in modules:
+            print(f"pair-audit: {args.command}: not available yet", file=sys.stderr)
+            return 2
+        try:
+            return modules[args.command].run(args)
+        except InputError as e:
+            return _fail(args.command, str(e))
+        except OSError as e:
+            # an output folder that cannot be written (read-only, full, gone) or an
+            # input that cannot be read: one line, not a traceback
+            what = f" {e.filename}" if e.filename else ""
+            return _fail(args.command, f"{e.strerror or e}:{what}".rstrip(":"))
+        except (SystemExit, KeyboardInterrupt):
+            raise
+        except BaseException:
+            runs.mark_incomplete("the run stopped on an internal error (traceback above)")
+            raise
+    finally:
+        restore()
+
+
+def _fail(command, msg):
+    marked = runs.mark_incomplete(msg)
+    where = f"; run folder {marked[0]} marked incomplete, `latest` unchanged" if marked else ""
+    print(f"pair-audit {command}: error: {msg}{where}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -50,12 +50,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR, DECKS_DIR, ROOT
+from . import CELLS_DIR, DECKS_DIR
 from .kit import InputError, klayout_exe, pdk_root
 
 LIMITS_FILE = Path(__file__).with_name("cml_limits.yaml")
 DECK = DECKS_DIR / "cml.drc"
-RUNS_DIR = ROOT / "runs" / "cml"
 RES_MODELS = ("rppd", "rsil", "rhigh", "r")
 SUPPLY_NAMES = ("VCC", "VDD")
 GROUND_NAMES = ("VSS", "GND")
@@ -1174,7 +1173,32 @@ def run_tie_deck(gds, cell, lim, out_dir):
                     continue
                 boxes.append((b.left, b.bottom, b.right, b.top))
         got[cat.name()] = boxes
+    _keep_only(r, "CML.tie", db)
     return got, db
+
+
+def _keep_only(r, name, path):
+    """Rewrite the lyrdb with the violation category alone: the deck's informational
+    outputs (HBT outlines, tie contacts found) are counted in the report's notes and
+    must not show up in the marker browser as errors of a clean cell."""
+    import klayout.rdb as rdb
+    clean = rdb.ReportDatabase(r.description)
+    clean.top_cell_name = r.top_cell_name
+    clean.original_file = r.original_file
+    cells = {}
+    for cat in r.each_category():
+        if cat.name() != name:
+            continue
+        new_cat = clean.create_category(name)
+        new_cat.description = cat.description
+        for it in r.each_item_per_category(cat.rdb_id()):
+            if it.cell_id() not in cells:
+                old = r.cell_by_id(it.cell_id())
+                cells[it.cell_id()] = clean.create_cell(old.name(), old.variant)
+            new = clean.create_item(cells[it.cell_id()].rdb_id(), new_cat.rdb_id())
+            for v in it.each_value():
+                new.add_value(v)
+    clean.save(str(path))
 
 
 def check_tie(topo, gds, cell, lim, out_dir):
@@ -1320,6 +1344,9 @@ def to_section(cell, res, out_dir):
                   summary={"violations": n, **{r: sum(1 for i in items if i.rule == r) for r in ALL_RULES}},
                   findings=findings, notes=notes, time_s=res["times"]["total"],
                   files={"tie lyrdb": "cml/cml_tie.lyrdb"} if (Path(out_dir) / "cml_tie.lyrdb").is_file() else {})
+    if not topo.hbts:
+        # nothing was checked: say so instead of "all CML checks pass"
+        sec.status, sec.headline = "n/a", "not applicable: no HBT in the cell"
     return sec, items
 
 
@@ -1348,79 +1375,102 @@ def merge_spec(base, over):
 
 
 def add_arguments(p):
-    p.add_argument("cells", nargs="*", metavar="cell",
-                   help="cell name(s) (cells/<name>/: layout.py, <name>.cdl, spec.yaml); default: every cell")
-    p.add_argument("--gds", help="layout to check (default: build cells/<cell>)")
-    p.add_argument("--schematic", help="hand schematic CDL (default cells/<cell>/<cell>.cdl)")
-    p.add_argument("--spec", help="spec.yaml (default cells/<cell>/spec.yaml)")
+    from .runs import add_input_arguments
+    add_input_arguments(p, "cml", jobs_help="cells checked in parallel (each runs its corners in parallel too)")
+    p.add_argument("--spec", help="spec.yaml (default for a project cell: cells/<cell>/spec.yaml)")
     p.add_argument("--spec-override", help="YAML merged over the spec (test cases)")
     p.add_argument("--no-layout", action="store_true",
-                   help="walk the schematic only (hand-netlist cases): no pair layout, rail bands or ties")
+                   help="walk the schematic only (hand-netlist cases; no GDS, give --cell and --schematic): "
+                        "no pair layout, rail bands or ties")
     p.add_argument("--no-sim", action="store_true", help="skip the DC operating points")
-    p.add_argument("--out", default=str(RUNS_DIR), help="folder of run folders (a new run each time, plus 'latest')")
-    p.add_argument("--json", action="store_true", help="print the findings as JSON")
+    p.add_argument("--json", action="store_true", help="print the findings as JSON (and nothing else on stdout)")
 
 
-def _inputs(args, cell):
-    """Check one cell's inputs before anything is written: (gds, cdl, spec)."""
-    cdl = Path(args.schematic) if args.schematic else CELLS_DIR / cell / f"{cell}.cdl"
-    if not cdl.is_file():
-        raise InputError(f"schematic not found: {cdl}")
-    from .lvs import cdl_subckts
-    if cell.upper() not in (s.upper() for s in cdl_subckts(cdl)):
-        raise InputError(f"{cdl} has no .SUBCKT {cell}")
-    spec = load_spec(args.spec or CELLS_DIR / cell / "spec.yaml")
+def _spec_for(args, cell):
+    path = Path(args.spec) if args.spec else CELLS_DIR / cell / "spec.yaml"
+    if not args.spec and not path.is_file():
+        raise InputError(f"cell {cell}: no spec (give --spec; a project cell has cells/<cell>/spec.yaml)")
+    spec = load_spec(path)
     if args.spec_override:
         spec = merge_spec(spec, load_spec(args.spec_override))
-    gds = None
-    if not args.no_layout:
-        if args.gds:
-            gds = Path(args.gds)
-            if not gds.is_file():
-                raise InputError(f"layout not found: {gds}")
-        else:
-            if not (CELLS_DIR / cell / "layout.py").is_file():
-                raise InputError(f"unknown cell {cell!r}: no {CELLS_DIR / cell / 'layout.py'} (give --gds)")
-            from .cells import build_cell
-            gds = build_cell(cell, BUILD_DIR / "cells")
-        from .lvs import top_cells
-        if cell not in top_cells(gds):
-            raise InputError(f"{gds} has no cell {cell}")
-        gds = gds.resolve()
-    return gds, cdl.resolve(), spec
+    return spec
+
+
+def _na_section(cell, why):
+    from .report import Section
+    return Section(check="cml", title="CML checks (pair, bias, headroom, tie)",
+                   source="pair_audit/cml.py + decks/cml.drc", status="n/a",
+                   headline=f"not applicable: {why}", notes=[f"not run: {why}"])
+
+
+def _check_one(t, cdl, spec, run_dir, args):
+    """-> (section, items, report path)."""
+    from . import report
+    from .fill import schematic_has_devices
+    cdir = run_dir / t.key
+    if not schematic_has_devices(cdl, t.cell):
+        sec, items = _na_section(t.cell, "the schematic has no devices (see `pair-audit lvs`: connectivity "
+                                         "check)"), []
+    else:
+        res = audit(t.cell, t.gds, cdl, spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)
+        sec, items = to_section(t.cell, res, cdir / "cml")
+    report.add_section(cdir, t.cell, t.gds, sec)
+    return sec, items, cdir / "report.md"
 
 
 def run(args):
-    from . import report
-    from .cells import cell_names
-    cells = args.cells or [c for c in cell_names() if (CELLS_DIR / c / "spec.yaml").is_file()]
-    if not cells:
-        raise InputError("no cells to check")
-    if len(cells) > 1 and (args.gds or args.schematic or args.spec or args.spec_override):
-        raise InputError("--gds/--schematic/--spec/--spec-override take one cell")
-    inputs = {c: _inputs(args, c) for c in cells}
-    run_dir = report.new_run(args.out)
-    status, out = 0, []
-    for cell in cells:
-        gds, cdl, spec = inputs[cell]
-        cdir = run_dir / report.safe_name(cell)
-        res = audit(cell, gds, cdl, spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)
-        sec, items = to_section(cell, res, cdir / "cml")
-        report.add_section(cdir, cell, gds, sec)
-        status = max(status, 1 if items else 0)
-        out.append({"cell": cell, "items": [vars(i) for i in items], "notes": sec.notes,
-                    "report": str(cdir / "report.md")})
-        if not args.json:
-            print(f"{cell}: {sec.headline}")
+    from concurrent.futures import ThreadPoolExecutor
+    from types import SimpleNamespace
+    from . import report, runs
+    from .lvs import check_environment, schematic_for
+    check_environment()
+    runs.check_jobs(args)
+    if (args.spec or args.spec_override) and len(args.cell) > 1:
+        raise InputError("--spec/--spec-override take one cell")
+    if args.no_layout:
+        if args.gds:
+            raise InputError("--no-layout walks the schematic: give --cell and --schematic, no GDS")
+        if not args.cell:
+            raise InputError("--no-layout needs --cell C (the .SUBCKT to walk)")
+        targets = [SimpleNamespace(cell=c, gds=None, key=report.safe_name(c), origin="schematic")
+                   for c in args.cell]
+        errors = []
+    else:
+        targets, errors = runs.resolve(args, "cml", one_top=True)
+    jobs = []
+    for t in targets:
+        try:
+            cdl = schematic_for(t.cell, args.schematic)
+            jobs.append((t, cdl, _spec_for(args, t.cell)))
+        except InputError as e:
+            errors.append(str(e))
+    for e in errors:
+        print(f"pair-audit cml: error: {e}", file=sys.stderr)
+    if not jobs:
+        if errors:
+            return 2
+        print("pair-audit cml: no cells to check")
+        return 0
+    say = (lambda *a, **k: None) if args.json else print
+    out_root = Path(args.out)
+    run_dir = runs.open_run(out_root, "cml")
+    say(f"pair-audit cml: {len(jobs)} cell(s) -> {run_dir}", flush=True)
+    results = []
+    with ThreadPoolExecutor(max(1, min(len(jobs), args.jobs // 2 or 1))) as ex:
+        for (t, _, _), (sec, items, rep) in zip(jobs, ex.map(lambda j: _check_one(*j, run_dir, args), jobs)):
+            results.append((t, sec, items, rep))
+            say(f"{t.cell}: {sec.headline}", flush=True)
             for i in items:
-                print(f"  {i.rule}: {i.text}")
-            print(f"report: {cdir / 'report.md'}")
-    if len(cells) > 1:
-        report.write_summary(run_dir, title="pair-audit cml")
-    report.set_latest(args.out, run_dir)
+                say(f"  {i.rule}: {i.text}")
+            say(f"report: {rep}", flush=True)
+    report.write_summary(run_dir, errors, title="pair-audit cml summary", show_file=len(set(args.gds)) > 1)
+    runs.close_run(run_dir, out_root)
     if args.json:
+        out = [{"cell": t.cell, "status": sec.resolved_status(), "items": [vars(i) for i in items],
+                "notes": sec.notes, "report": str(rep)} for t, sec, items, rep in results]
         print(json.dumps(out[0] if len(out) == 1 else out, indent=1, default=str))
-    return status
+        return 2 if errors else (1 if any(r[2] for r in results) else 0)
+    return runs.closing("cml", [sec.resolved_status() for _, sec, _, _ in results], errors, run_dir)
 
 
 # ------------------------------------------------------------------------------- VBE measurement

@@ -19,7 +19,6 @@ Exit status: 0 every cell clean, 1 violations in some cell, 2 bad input (a
 missing, unreadable or non-GDS file, an unknown --cell, no kit, KLayout older
 than 0.30, a cell the deck crashes on). The other cells still get reports.
 """
-import os
 import re
 import shutil
 import subprocess
@@ -29,12 +28,12 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR
+from . import BUILD_DIR, CELLS_DIR, ROOT
 from . import report as rpt
 from . import rules_db
 from .kit import InputError, check_klayout_version, drc_script, pdk_root
 
-DEFAULT_OUT = BUILD_DIR / "reports" / "drc"
+DEFAULT_OUT = ROOT / "runs" / "drc"
 MIN_KLAYOUT = (0, 30)
 GDS_MAGIC = (b"\x00\x06\x00\x02", b"\x1f\x8b", b"%SEMI-OASIS")
 
@@ -59,12 +58,9 @@ class Result:
 
 
 def add_arguments(p):
-    p.add_argument("gds", nargs="*", help="GDS files to audit (default: the project's cells)")
-    p.add_argument("--cell", action="append", default=[], metavar="NAME",
-                   help="only these cells (top cells of the GDS files, or project cells); repeatable")
-    p.add_argument("--out", default=str(DEFAULT_OUT),
-                   help="folder that holds the run folders and the `latest` link (default: %(default)s)")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells run in parallel (default: cores)")
+    from .runs import add_input_arguments
+    add_input_arguments(p, "drc", schematic_help="not read by drc (accepted so that every check takes the "
+                                                 "same arguments)")
     p.add_argument("--density", action="store_true", help="also run the kit's density deck")
     p.add_argument("--antenna", action="store_true", help="also run the kit's antenna deck")
     p.add_argument("--verify-minimal", action="store_true",
@@ -304,7 +300,8 @@ def read_lyrdb(path, top, max_markers=5):
 
 def _kit_flags(opts):
     # KLayout threads per kit run: the cores shared by the cells that run at once
-    threads = max(1, (os.cpu_count() or 1) // max(1, getattr(opts, "parallel", opts.jobs)))
+    from .runs import cpus
+    threads = max(1, cpus() // max(1, getattr(opts, "parallel", opts.jobs)))
     flags = [f"--density_thr={threads}"]
     flags += [] if opts.density else ["--no_density"]
     if opts.antenna:
@@ -382,8 +379,12 @@ def audit(targets, run_dir, catalog, opts, progress=print):
     results = {}
     n = len(targets)
     opts.parallel = max(1, min(opts.jobs, n))
+    def one(t):
+        progress(f"drc: {t.cell} started")
+        return audit_cell(t, run_dir, catalog, opts)
+    progress(f"drc: {n} kit DRC run(s), {opts.parallel} at a time (each about 15-30 s on a free core)")
     with ThreadPoolExecutor(max(1, min(opts.jobs, n))) as ex:
-        futs = {ex.submit(audit_cell, t, run_dir, catalog, opts): t for t in targets}
+        futs = {ex.submit(one, t): t for t in targets}
         for i, f in enumerate(as_completed(futs), 1):
             r = f.result()
             results[r.target.key] = r
@@ -396,10 +397,10 @@ def audit(targets, run_dir, catalog, opts, progress=print):
 
 
 def run(args):
+    from . import runs
     check_environment()
-    if args.jobs < 1:
-        raise InputError("--jobs must be at least 1")
-    targets, errors = resolve_targets(args.gds, args.cell)
+    runs.check_jobs(args)
+    targets, errors = runs.resolve(args, "drc")
     for e in errors:
         print(f"pair-audit drc: error: {e}", file=sys.stderr)
     if not targets:
@@ -410,19 +411,14 @@ def run(args):
         return 0
     catalog = rules_db.load_catalog(density=args.density, antenna=args.antenna)
     out = Path(args.out)
-    run_dir = rpt.new_run(out, "drc")
+    run_dir = runs.open_run(out, "drc")
     print(f"pair-audit drc: {len(targets)} cell(s), {min(args.jobs, len(targets))} in parallel -> {run_dir}",
           flush=True)
-    results = audit(targets, run_dir, catalog, args, progress=lambda s: print(s, flush=True))
+    results = audit(targets, run_dir, catalog, args, progress=runs.say)
     for r in results:
         if r.error:
             print(f"pair-audit drc: error: {r.error}", file=sys.stderr)
             errors.append(r.error)
-    rpt.write_summary(run_dir, errors, title="pair-audit drc summary")
-    rpt.set_latest(out, run_dir)
-    bad = sum(r.status == "violations" for r in results)
-    print(f"pair-audit drc: {len(results)} cell(s): {sum(r.status == 'clean' for r in results)} clean, "
-          f"{bad} with violations, {len(errors)} error(s); summary {run_dir / 'summary.md'}")
-    if errors:
-        return 2
-    return 1 if bad else 0
+    rpt.write_summary(run_dir, errors, title="pair-audit drc summary", show_file=len(set(args.gds)) > 1)
+    runs.close_run(run_dir, out)
+    return runs.closing("drc", [r.status for r in results], errors, run_dir)

@@ -14,21 +14,19 @@ The numbers the deck checks against live in pair_audit/frame_rules.json (--rules
 to use another file). Exit status: 0 every cell clean, 1 frame violations, 2 bad
 input (missing/unreadable GDS, unknown cell, a deck error).
 """
-import os
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import BUILD_DIR
 from . import report as rpt
 from .kit import InputError, klayout_exe
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "decks" / "frame.drc"
 RULES = Path(__file__).with_name("frame_rules.json")
-DEFAULT_OUT = BUILD_DIR / "reports" / "frame"
+DEFAULT_OUT = ROOT / "runs" / "frame"
 RULE_ORDER = ["FR.h", "FR.w", "FR.vss", "FR.vcc", "FR.bias", "FR.pin", "FR.edge", "FR.grid"]
 
 
@@ -156,31 +154,29 @@ def audit(targets, run_dir, opts, progress=print):
 # ---------------------------------------------------------------- CLI
 
 def add_arguments(p):
-    p.add_argument("gds", nargs="*", help="GDS files to check (default: the project's cells)")
-    p.add_argument("--cell", action="append", default=[], metavar="NAME",
-                   help="only this cell (repeatable; with GDS files: a cell inside them)")
-    g = p.add_mutually_exclusive_group()
-    g.add_argument("--out", default=str(DEFAULT_OUT),
-                   help=f"reports go to a new run folder here (default: {DEFAULT_OUT})")
-    g.add_argument("--run", metavar="RUN_DIR",
-                   help="add the frame section to the cell reports of this existing run folder")
+    from .runs import add_input_arguments
+    add_input_arguments(p, "frame", schematic_help="not read by frame (accepted so that every check takes "
+                                                   "the same arguments)")
+    p.add_argument("--run", metavar="RUN_DIR",
+                   help="add the frame section to the cell reports of this existing run folder (instead of --out)")
     p.add_argument("--rules", help="frame rules JSON (default: pair_audit/frame_rules.json)")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells run in parallel")
     p.add_argument("--markers", type=int, default=5, help="marker locations listed per rule (default: 5)")
 
 
 def run(args):
-    from .drc import resolve_targets   # same target resolution as the kit DRC driver
+    from . import runs
+    from .drc import klayout_binary_version
     klayout_exe()
+    klayout_binary_version()
     if not DECK.is_file():
         raise InputError(f"frame deck not found: {DECK}")
     if args.rules and not Path(args.rules).is_file():
         raise InputError(f"--rules {args.rules}: no such file")
-    if args.jobs < 1:
-        raise InputError("--jobs must be at least 1")
+    runs.check_jobs(args)
     if args.run and not Path(args.run).is_dir():
         raise InputError(f"--run {args.run}: no such run folder")
-    targets, errors = resolve_targets(args.gds, args.cell)
+    # every top cell of each file, as drc does (the kit's stdcell GDS has 84)
+    targets, errors = runs.resolve(args, "frame")
     for e in errors:
         print(f"pair-audit frame: error: {e}", file=sys.stderr)
     if not targets:
@@ -190,24 +186,20 @@ def run(args):
         out = None
     else:
         out = Path(args.out)
-        run_dir = rpt.new_run(out, "frame")
-    print(f"pair-audit frame: {len(targets)} cell(s) -> {run_dir}", flush=True)
-    sections = audit(targets, run_dir, args, progress=lambda s: print(s, flush=True))
+        run_dir = runs.open_run(out, "frame")
+    print(f"pair-audit frame: {len(targets)} cell(s), {min(args.jobs, len(targets))} at a time -> {run_dir}",
+          flush=True)
+    sections = audit(targets, run_dir, args, progress=runs.say)
     for t, s in zip(targets, sections):
         if s.error:
             msg = f"cell {t.cell} ({t.gds}): {s.error}"
             print(f"pair-audit frame: error: {msg}", file=sys.stderr)
             errors.append(msg)
-    rpt.write_summary(run_dir, errors, title="pair-audit summary" if args.run else "pair-audit frame summary")
+    rpt.write_summary(run_dir, errors, title="pair-audit summary" if args.run else "pair-audit frame summary",
+                      show_file=len(set(args.gds)) > 1)
     if out is not None:
-        rpt.set_latest(out, run_dir)
-    bad = sum(s.resolved_status() == "violations" for s in sections)
-    print(f"pair-audit frame: {len(sections)} cell(s): "
-          f"{sum(s.resolved_status() == 'clean' for s in sections)} clean, {bad} with violations, "
-          f"{len(errors)} error(s); summary {run_dir / 'summary.md'}")
-    if errors:
-        return 2
-    return 1 if bad else 0
+        runs.close_run(run_dir, out)
+    return runs.closing("frame", [s.resolved_status() for s in sections], errors, run_dir)
 
 
 if __name__ == "__main__":

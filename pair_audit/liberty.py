@@ -48,6 +48,7 @@ from pathlib import Path
 
 from . import BUILD_DIR, CELLS_DIR, ROOT
 from .kit import InputError, pdk_root
+from .runs import cpus
 from . import sim as S
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]      # ps, 20-80 % differential
@@ -714,7 +715,7 @@ def characterise(names, corners, kind="extracted", work=None, jobs=None, log=pri
     if work.exists() and not reuse:
         shutil.rmtree(work)
     work.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or max(1, os.cpu_count() or 2)  # one thread per ngspice (OMP_NUM_THREADS=1)
+    jobs = jobs or cpus()  # one thread per ngspice (OMP_NUM_THREADS=1)
     cells = {n: S.Cell(n) for n in names}
     t0 = time.time()
     texts, kinds, areas = {}, {}, {}

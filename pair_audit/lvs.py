@@ -26,8 +26,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR
-from .kit import InputError
+from . import CELLS_DIR
+from .kit import InputError, lvs_script
 
 HBT_CLASSES = ("NPN13G2", "NPN13G2L", "NPN13G2V")
 HBT_PARAMS = ("Nx", "we", "le", "m")
@@ -680,59 +680,106 @@ def check(gds, cell, cdl, cell_dir, flags=(), shared_report=True):
 # CLI
 # ----------------------------------------------------------------------------------
 
-DEFAULT_OUT = BUILD_DIR / "reports" / "lvs"
+def schematic_for(cell, given=None):
+    """The hand schematic of a cell: --schematic, or cells/<cell>/<cell>.cdl for a
+    project cell. InputError (one line) if missing or without a .SUBCKT of the cell."""
+    if given:
+        cdl = Path(given)
+        if not cdl.is_file():
+            raise InputError(f"{cdl}: no such schematic")
+    else:
+        cdl = CELLS_DIR / cell / f"{cell}.cdl"
+        if not cdl.is_file():
+            raise InputError(f"cell {cell}: no schematic (give --schematic; a project cell has "
+                             f"cells/<cell>/<cell>.cdl)")
+    subs = cdl_subckts(cdl)
+    if cell.upper() not in (s.upper() for s in subs):
+        raise InputError(f"{cdl} has no .SUBCKT {cell} (it has: {', '.join(subs) or 'none'})")
+    return cdl.resolve()
+
+
+def check_cell(t, cdl, cell_dir, flags=()):
+    """Kit LVS + the extension on one target, or, for a schematic without devices
+    (a fill cell), the connectivity check of pair_audit.fill, which the kit LVS cannot
+    replace. Adds the section to the cell report. -> (section, one-line status)."""
+    from . import report as rpt
+    from .fill import fill_section, schematic_has_devices
+    if not schematic_has_devices(cdl, t.cell):
+        sec = fill_section(t.gds, t.cell, cell_dir)
+        rpt.add_section(cell_dir, t.cell, t.gds, sec, top=t.cell)
+        return sec, f"{t.cell}: no devices: connectivity check {sec.resolved_status()}; {sec.headline}" + \
+            (f" ({sec.error})" if sec.error else "")
+    data = check(t.gds, t.cell, cdl, cell_dir, flags)
+    sec = section_of(data)
+    line = (f"{t.cell}: kit LVS {data['kit']['verdict']} ({data['kit']['seconds']:.1f} s); "
+            f"{len(data['hbts'])} HBT(s), {len(data['errors'])} error(s)")
+    return sec, "\n".join([line] + [f"  {e['text']}" for e in data["errors"]])
+
+
+def check_environment():
+    from .drc import klayout_binary_version
+    from .kit import check_klayout_version, pdk_root
+    pdk_root()
+    if not lvs_script().is_file():
+        raise InputError(f"kit LVS script not found: {lvs_script()}")
+    check_klayout_version()
+    klayout_binary_version()
 
 
 def add_arguments(p):
-    p.add_argument("gds", nargs="?", help="layout (default: build cells/<cell> into build/cells)")
-    p.add_argument("--cell", required=True, help="top cell to compare")
-    p.add_argument("--schematic", help="hand CDL (default: cells/<cell>/<cell>.cdl)")
-    g = p.add_mutually_exclusive_group()
-    g.add_argument("--out", default=str(DEFAULT_OUT),
-                   help=f"reports go to a new run folder here (default: {DEFAULT_OUT})")
-    g.add_argument("--run", metavar="RUN_DIR",
-                   help="add the lvs section to the cell report of this existing run folder")
+    from .runs import add_input_arguments
+    add_input_arguments(p, "lvs")
+    p.add_argument("--run", metavar="RUN_DIR",
+                   help="add the lvs section to the cell reports of this existing run folder (instead of --out)")
     p.add_argument("--combine-devices", action="store_true", help="pass --combine_devices to the kit")
 
 
 def run(args):
+    from concurrent.futures import ThreadPoolExecutor, as_completed
     from . import report as rpt
-    cell = args.cell
-    cdl = Path(args.schematic) if args.schematic else CELLS_DIR / cell / f"{cell}.cdl"
-    if not cdl.is_file():
-        raise InputError(f"schematic not found: {cdl}")
-    subs = cdl_subckts(cdl)
-    if cell.upper() not in (s.upper() for s in subs):
-        raise InputError(f"{cdl} has no .SUBCKT {cell} (it has: {', '.join(subs) or 'none'})")
+    from . import runs
+    check_environment()
+    runs.check_jobs(args)
     if args.run and not Path(args.run).is_dir():
         raise InputError(f"--run {args.run}: no such run folder")
-    if args.gds:
-        gds = Path(args.gds)
-        if not gds.is_file():
-            raise InputError(f"layout not found: {gds}")
-    else:
-        from .cells import build_cell
-        gds = build_cell(cell, BUILD_DIR / "cells")
-    if cell not in top_cells(gds):
-        raise InputError(f"{gds} has no cell {cell}")
+    targets, errors = runs.resolve(args, "lvs", one_top=True)
+    jobs = []
+    for t in targets:
+        try:
+            jobs.append((t, schematic_for(t.cell, args.schematic)))
+        except InputError as e:
+            errors.append(str(e))
+    for e in errors:
+        print(f"pair-audit lvs: error: {e}", file=sys.stderr)
+    if not jobs:
+        if errors:
+            return 2
+        print("pair-audit lvs: no cells to compare")
+        return 0
     if args.run:
         run_dir, out = Path(args.run), None
     else:
         out = Path(args.out)
-        run_dir = rpt.new_run(out, "lvs")
+        run_dir = runs.open_run(out, "lvs")
+    print(f"pair-audit lvs: {len(jobs)} cell(s), {min(args.jobs, len(jobs))} at a time -> {run_dir}", flush=True)
     flags = ["--combine_devices"] if args.combine_devices else []
-    data = check(gds.resolve(), cell, cdl.resolve(), run_dir / rpt.safe_name(cell), flags)
+    secs = {}
+    with ThreadPoolExecutor(max(1, min(args.jobs, len(jobs)))) as ex:
+        futs = {ex.submit(check_cell, t, cdl, run_dir / t.key, flags): t for t, cdl in jobs}
+        for f in as_completed(futs):
+            t = futs[f]
+            sec, line = f.result()
+            secs[t.key] = sec
+            print(line, flush=True)
+            if sec.error:
+                errors.append(f"cell {t.cell} ({t.gds}): {sec.error}")
+                print(f"pair-audit lvs: error: {errors[-1]}", file=sys.stderr)
     if out is not None:
-        rpt.write_summary(run_dir, title="pair-audit lvs summary")
-        rpt.set_latest(out, run_dir)
-    print(f"{cell}: kit LVS {data['kit']['verdict']} ({data['kit']['seconds']:.1f} s); "
-          f"{len(data['hbts'])} HBT(s), {len(data['errors'])} error(s)")
-    for e in data["errors"]:
-        print(f"  {e['text']}")
-    print(f"report: {data['md']}")
-    if data.get("lvsdb") is None:
-        return 2
-    return 0 if not data["errors"] and data["kit"]["verdict"] == "match" else 1
+        rpt.write_summary(run_dir, errors, title="pair-audit lvs summary", show_file=len(set(args.gds)) > 1)
+        runs.close_run(run_dir, out)
+    else:
+        rpt.write_summary(run_dir, errors, title="pair-audit summary")
+    return runs.closing("lvs", [s.resolved_status() for s in secs.values()], errors, run_dir)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ from pathlib import Path
 from .kit import InputError
 
 SCHEMA = "pair-audit/cell-report/1"
-STATUS_ORDER = {"clean": 0, "violations": 1, "error": 2}
+STATUS_ORDER = {"n/a": -1, "clean": 0, "violations": 1, "error": 2}
 
 
 @dataclass
@@ -182,8 +182,9 @@ def add_section(cell_dir, cell, gds, section, layer_key=None, top=None):
                                         "gds": str(gds) if gds else "", "sections": {}}
         _pictures(cell_dir, gds, rep.get("top") or top or cell, section, rep)
         rep["sections"][section.check] = section.to_dict(layer_key)
-        rep["status"] = max((s["status"] for s in rep["sections"].values()),
-                            key=lambda s: STATUS_ORDER.get(s, 0), default="clean")
+        # a section that does not apply (n/a) does not make the cell clean or not
+        rep["status"] = max((s["status"] for s in rep["sections"].values() if s["status"] != "n/a"),
+                            key=lambda s: STATUS_ORDER.get(s, 0), default="n/a")
         _atomic_write(cell_dir / "report.json", json.dumps(rep, indent=1, ensure_ascii=False) + "\n")
         _atomic_write(cell_dir / "report.md", render_markdown(rep))
     return rep
@@ -266,7 +267,9 @@ def render_markdown(rep):
                     continue
                 ms = "; ".join(Marker(**m).text() for m in r["markers"])
                 more = r["count"] - len(r["markers"])
-                if more > 0:
+                if not r["markers"]:
+                    ms = "no location (see the rule text)"
+                elif more > 0:
                     ms += f"; ... {more} more"
                 out.append(f"| {_md(r['rule'])} | {_md(r['set'])} | {'yes' if r['recommended'] else 'no'} "
                            f"| {r['count']} | {_md(r['text'])} | {_md(ms)} |")
@@ -276,8 +279,10 @@ def render_markdown(rep):
 
 # ---------------------------------------------------------------- library summary
 
-def write_summary(run_dir, errors=(), title="pair-audit summary"):
-    """<run_dir>/summary.md and summary.json: a row per cell report found in run_dir."""
+def write_summary(run_dir, errors=(), title="pair-audit summary", show_file=False):
+    """<run_dir>/summary.md and summary.json: a row per cell report found in run_dir.
+    show_file adds a file column (the layout each row comes from): callers set it when
+    more than one input file was given; it is also shown when two rows share a cell name."""
     run_dir = Path(run_dir)
     rows = []
     for p in sorted(run_dir.glob("*/report.json")):
@@ -285,6 +290,7 @@ def write_summary(run_dir, errors=(), title="pair-audit summary"):
         pics = ([("cell", rep["picture"]["file"])] if rep.get("picture") else []) + [
             (k, s["pictures"][0]["file"]) for k, s in rep["sections"].items() if s.get("pictures")]
         rows.append({"cell": rep["cell"], "folder": p.parent.name, "status": rep["status"], "pictures": pics,
+                     "file": rep.get("gds", ""),
                      "sections": {k: {"status": s["status"], "summary": s.get("summary", {}),
                                       "error": s.get("error", ""), "time_s": s.get("time_s", 0)}
                                   for k, s in rep["sections"].items()}})
@@ -297,11 +303,14 @@ def write_summary(run_dir, errors=(), title="pair-audit summary"):
     data = {"rows": rows, "errors": list(errors)}
     _atomic_write(run_dir / "summary.json", json.dumps(data, indent=1, ensure_ascii=False) + "\n")
     out = [f"# {title}", "", f"Run folder: `{run_dir}`", ""]
-    head = ["cell", "status"] + [f"{k} {key.replace('_', '-')}" for k, key in cols] + ["time (s)", "report", "pictures"]
+    names = [r["cell"] for r in rows]
+    show_file = show_file or len(set(names)) < len(names)
+    head = ["cell"] + (["file"] if show_file else []) + ["status"] + \
+        [f"{k} {key.replace('_', '-')}" for k, key in cols] + ["time (s)", "report", "pictures"]
     out.append("| " + " | ".join(head) + " |")
     out.append("|" + "---|" * len(head))
     for r in rows:
-        vals = [r["cell"], r["status"]]
+        vals = [r["cell"]] + ([r["file"]] if show_file else []) + [r["status"]]
         for k, key in cols:
             v = r["sections"].get(k, {}).get("summary", {}).get(key, "")
             vals.append(str(v))

@@ -64,6 +64,7 @@ from pathlib import Path
 
 from . import BUILD_DIR, CELLS_DIR, ROOT
 from .kit import InputError, pdk_root
+from .runs import cpus
 
 CORNERS = {
     "typ": {"vcc": 3.3, "temp": 25, "hbt": "hbt_typ", "res": "res_typ", "mos": "mos_tt"},
@@ -961,7 +962,7 @@ def simulate(cell, corners, kind="extracted", run_dir=None, gds=None, netlist_fi
         netlists[cell.name] = (netlist_filter(text, cell), hbts)
     benches = [Bench(cell, c, run_dir / c, netlists, seed=seed, bits=bits) for c in corners]
     decks = [b.write(run_dir / c / "model") for b, c in zip(benches, corners)]
-    jobs = jobs or max(1, (os.cpu_count() or 2) // 2)
+    jobs = jobs or max(1, cpus() // 2)
 
     def one(bd):
         b, deck = bd

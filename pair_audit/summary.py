@@ -14,14 +14,14 @@ LVS, extracted-netlist benches at typ and slow). With --check the reports are
 regenerated and compared: statuses and Liberty numbers exactly, bench numbers
 within SIM_TOL.
 """
-import os
 import re
 import sys
 import time
 from pathlib import Path
 
-from . import BUILD_DIR, CELLS_DIR, ROOT
+from . import CELLS_DIR, ROOT
 from .kit import InputError, pdk_root
+from .runs import cpus
 from . import liberty as L
 
 OUT = ROOT / "lib/reports/summary.md"
@@ -361,7 +361,7 @@ def measure_cells(names, work, jobs=None, log=print):
     from .cells import build_cell
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    jobs = max(1, jobs or os.cpu_count() or 1)
+    jobs = max(1, jobs or cpus())
     gds = {n: build_cell(n, work / "gds") for n in names}   # in-process KLayout: one at a time
     res = {n: {"geometry": _geometry(gds[n], n)} for n in names}
     catalog = rules_db.load_catalog(density=False, antenna=False)
@@ -545,7 +545,7 @@ def build_reports(names=None, work=None, jobs=None, lib_dir=None, log=print):
     """{cell: report text} measured now (build, kit DRC/LVS, benches) into work."""
     names = list(names or report_cells())
     ours, kit = load_libs(lib_dir)
-    work = Path(work or BUILD_DIR / "reports" / "cells" / time.strftime("%Y%m%d-%H%M%S"))
+    work = Path(work or ROOT / "runs" / "summary" / time.strftime("summary-%Y%m%d-%H%M%S"))
     meas = measure_cells(names, work, jobs=jobs, log=log)
     return {n: cell_report(n, meas[n], ours, kit) for n in names}
 
@@ -556,8 +556,8 @@ def add_arguments(p):
     p.add_argument("--cells", nargs="*", metavar="CELL",
                    help="also the per-cell reports lib/reports/<cell>.md (default with --cells: every logic cell); "
                         "builds, runs the kit DRC/LVS and the extracted benches")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs in parallel (default: cores)")
-    p.add_argument("--work", help="folder for the runs (default: a new build/reports/cells/<time>)")
+    p.add_argument("--jobs", type=int, default=cpus(), help="runs in parallel (default: the CPUs this process may use)")
+    p.add_argument("--work", help="folder for the runs (default: a new run folder in runs/summary)")
 
 
 def run(args):
@@ -587,7 +587,11 @@ def run(args):
     if args.jobs < 1:
         raise InputError("--jobs must be at least 1")
     t0 = time.monotonic()
-    reports = build_reports(names, work=args.work, jobs=args.jobs)
+    from . import runs
+    work = Path(args.work) if args.work else runs.open_run(runs.default_out("summary"), "summary")
+    reports = build_reports(names, work=work, jobs=args.jobs)
+    if not args.work:
+        runs.close_run(work, runs.default_out("summary"))
     print(f"measured {len(names)} cell(s) in {time.monotonic() - t0:.0f} s")
     for n, t in reports.items():
         path = report_path(n)

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import damage_suite  # noqa: E402  (tests/damage_suite.py)
+
+# a skip must cite a row of lib/reports/unmet.md (tests/unmet.py)
+pytest_plugins = ["unmet"]
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "ihp-sg13g2")
 os.environ.setdefault("PYTHON_EXE", sys.executable)

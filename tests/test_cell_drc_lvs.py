@@ -82,13 +82,18 @@ def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_kit_lvs_matches_hand_schematic(name, cell_gds, tmp_path):
+    """The kit LVS against the hand schematic; a cell whose schematic has no devices
+    (a fill cell) gets the check that fits it instead, as `pair-audit lvs` does: the
+    kit deck purges circuits without devices (rfmos_model_mapping.lvs), so it cannot
+    compare one; pair_audit.fill checks rails, labels and ties by extraction."""
+    from pair_audit.fill import fill_section, schematic_has_devices
     cdl = CELLS_DIR / name / f"{name}.cdl"
     assert cdl.is_file(), f"{name}: no hand schematic {cdl}"
-    import yaml
-    spec = CELLS_DIR / name / "spec.yaml"
-    if spec.is_file() and (yaml.safe_load(spec.read_text()) or {}).get("kind") == "fill":
-        pytest.skip(f"{name}: fill cell without devices; the kit LVS purges device-less "
-                    "circuits (rfmos_model_mapping.lvs), tests/test_fill_dc.py checks it instead")
+    if not schematic_has_devices(cdl, name):
+        sec = fill_section(cell_gds(name), name, tmp_path / "fill")
+        assert sec.resolved_status() == "clean", f"{name}: connectivity: {sec.error or sec.headline}"
+        assert [f.rule for f in sec.findings] == ["FILL.rail", "FILL.net", "FILL.tie"]
+        return
     ok, details = _lvs(cell_gds(name), name, cdl, tmp_path / "lvs")
     assert ok, f"{name}: LVS does not match:\n" + "\n".join(details)
 

@@ -68,15 +68,19 @@ def damaged_gds(mod, out_dir):
 
 @pytest.mark.parametrize("cell", PROJECT)
 def test_project_cell_passes(cell, cell_gds, tmp_path):
-    p = run_cli(cell, "--gds", str(cell_gds(cell)), out=tmp_path)
+    p = run_cli(str(cell_gds(cell)), "--cell", cell, out=tmp_path)
     data, by = findings(p)
     assert not by, f"{cell}: " + "; ".join(f"{r}: {i['text']}" for r, its in by.items() for i in its)
     assert p.returncode == 0
     notes = " ".join(data["notes"])
-    if "no HBT in the cell" not in notes:       # fill cells have nothing to check
-        assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
     rep = json.loads((Path(data["report"]).with_suffix(".json")).read_text())
     sec = rep["sections"]["cml"]
+    if data["status"] == "n/a":
+        # a fill cell: nothing to check, and the report says so (not "all CML checks pass")
+        assert "schematic has no devices" in notes and sec["status"] == "n/a", notes
+        assert (ROOT / "cells" / cell / "spec.yaml").read_text().count("kind: fill") == 1
+        return
+    assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
     assert sec["status"] == "clean"
     assert {r["rule"] for g in sec["groups"] for r in g["rules"]} == set(CML_RULES)
 
@@ -91,7 +95,7 @@ def base_findings(cell, gds, out):
     findings only under its own rule. (Every project cell is meant to have none;
     test_project_cell_passes says so separately.)"""
     if cell not in _BASE:
-        _, by = findings(run_cli(cell, "--gds", str(gds), out=out))
+        _, by = findings(run_cli(str(gds), "--cell", cell, out=out))
         _BASE[cell] = {r: {i["text"] for i in its} for r, its in by.items()}
     return _BASE[cell]
 
@@ -100,7 +104,7 @@ def base_findings(cell, gds, out):
 def test_layout_case_flagged(case, tmp_path, cell_gds):
     mod = load_case(case)
     gds = damaged_gds(mod, tmp_path)
-    p = run_cli(mod.CELL, "--gds", str(gds), out=tmp_path / "runs")
+    p = run_cli(str(gds), "--cell", mod.CELL, out=tmp_path / "runs")
     data, by = findings(p)
     assert p.returncode == 1
     assert mod.RULE in by, f"{case}: {mod.RULE} not flagged; got {list(by)}"
@@ -130,7 +134,7 @@ def test_netlist_case_flagged(case, tmp_path):
     ov = tmp_path / "override.yaml"
     ov.write_text(yaml.safe_dump(over or {}))
     base = ROOT / "cells" / meta["spec_from"] / "spec.yaml"
-    p = run_cli(meta["cell"], "--schematic", str(CASES / f"{case}.cdl"), "--spec", str(base),
+    p = run_cli("--cell", meta["cell"], "--schematic", str(CASES / f"{case}.cdl"), "--spec", str(base),
                 "--spec-override", str(ov), "--no-layout", out=tmp_path / "runs")
     data, by = findings(p)
     assert p.returncode == 1
@@ -155,9 +159,9 @@ def test_vbe_limits_match_the_models(corner, tmp_path):
 
 
 def test_bad_input_one_line(tmp_path):
-    p = run_cli("cml_buf_1", "--gds", str(tmp_path / "missing.gds"), out=tmp_path / "runs")
+    p = run_cli(str(tmp_path / "missing.gds"), "--cell", "cml_buf_1", out=tmp_path / "runs")
     assert p.returncode == 2
-    assert len(p.stderr.strip().splitlines()) == 1 and "layout not found" in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and "missing.gds: no such file" in p.stderr
     assert not (tmp_path / "runs").exists()
 
 

@@ -8,7 +8,6 @@ report (tests/cases/report_*.py: a number or a status changed) must be caught by
 the same comparison.
 """
 import importlib.util
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from pair_audit import summary as S
+from pair_audit.runs import cpus
 from conftest import run_once
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ def regenerated(tmp_path_factory, worker_id):
     (the first takes a file lock and generates, the others read its files)."""
     def produce(out):
         texts = S.build_reports(CELLS, work=out.parent / "cell_reports_work",
-                                jobs=max(2, (os.cpu_count() or 2) // 2))
+                                jobs=max(2, cpus() // 2))
         out.mkdir(parents=True, exist_ok=True)
         for n, t in texts.items():
             (out / f"{n}.md").write_text(t)

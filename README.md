@@ -22,11 +22,16 @@ and a Python 3.12 venv `.venv-pex` with klayout-pex (DESIGN.md: kpex needs 3.12)
 need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and klayout,
 ngspice, iverilog, openroad and sta on PATH (all on the project's machine kind).
 
-`make` writes `runs/audit/<run>/`: per cell `report.md` / `report.json` with one
-section per check (kit DRC minimal and maximal, frame deck, kit LVS with the npn13G2
-table, CML checks), the tools' own lyrdb files beside them
-(`klayout build/cells/X.gds -m runs/audit/latest/X/report.lyrdb`), and `summary.md`
-with a row per cell. A run folder is never overwritten; `latest` points at the newest.
+`make` runs `pair-audit all --jobs $(JOBS)` (JOBS defaults to `nproc`, the CPUs the
+process may use; every `--jobs` default is the same figure, from `os.sched_getaffinity`).
+It prints what it starts as it goes and ends with one line: cells audited, clean, with
+findings, errors, and the run folder `runs/all/<run>/`. There, per cell, `report.md` /
+`report.json` with one section per check (kit DRC minimal and maximal, frame deck, kit
+LVS with the npn13G2 table, CML checks; a cell without devices, the fill cells, gets the
+connectivity check instead of the kit LVS, which cannot compare a circuit without
+devices), the tools' own lyrdb files beside them
+(`klayout build/cells/X.gds -m runs/all/latest/X/report.lyrdb`), and `summary.md` with a
+row per cell (and a file column when several input files were given).
 
 Every cell report shows pictures, drawn headless by KLayout's LayoutView with the kit's
 layer colours (`sg13g2.lyp`) into the cell's `pictures/` folder in the run (never
@@ -49,22 +54,53 @@ from the Liberty.
 
 ## Commands
 
+Every check takes the same input shape; without GDS files it checks the project's cells
+(`cells/<name>/`, built into `build/cells`), and a project cell's schematic and spec are
+found by its name (`cells/<cell>/<cell>.cdl`, `spec.yaml`):
+
+```
+pair-audit drc|frame|lvs|cml [GDS ...] [--cell C ...] [--schematic S] [--out D] [--jobs N]
+```
+
+`drc` and `frame` check every top cell of each file; `lvs` and `cml` compare one cell with
+its schematic, so a file with several top cells needs `--cell`. The table is
+`pair-audit --help`, word for word (tests/test_cli.py compares them):
+
 | command | what |
 |---|---|
-| `pair-audit` / `pair-audit all` | build the cells, then DRC + frame + LVS + CML per cell into one run |
-| `pair-audit cells [NAME...]` | build GDS from the generators into `build/cells` |
-| `pair-audit drc [GDS...] [--cell N] [--out D] [--jobs N] [--density] [--antenna] [--verify-minimal]` | kit `run_drc.py` per cell in parallel; report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal), recommended or not; "minimal: N, maximal-only: M" at the top |
-| `pair-audit frame [GDS...] [--run RUN]` | `decks/frame.drc`: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid |
-| `pair-audit lvs [GDS] --cell C [--schematic S.cdl]` | kit LVS, then every npn13G2 with Nx/we/le/m and terminal nets; mismatches named by device (Nx, swapped terminals, missing/extra devices, resistor/MOS/tap parameters, unlabelled pins), floating HBT substrate |
-| `pair-audit cml [CELL...]` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; limits in `pair_audit/cml_limits.yaml` |
-| `pair-audit sim CELL` | klayout-pex CC extraction, ngspice transient at typ/slow against the Verilog model (iverilog) |
-| `pair-audit lef [--check]`, `pair-audit liberty [--update\|--check]` | views: `lib/lef/pair_audit.lef`, `lib/liberty/pair_audit_{typ,slow}.lib` |
-| `pair-audit summary [--cells [CELL...]] [--check]` | `lib/reports/summary.md` and `library.png` from the Liberty; `--cells` also writes `lib/reports/<cell>.md` per logic cell from a kit DRC (`--no_density`), kit LVS and extracted-bench run, cells in parallel (`make reports`, 2-5 min measured on a loaded 8-core machine); `--check` compares instead |
-| `pair-audit block` | OpenROAD place and route of `flow/block.v` on DHSite rows, merged GDS, kit DRC and LVS; `lib/reports/block.md` |
-| `pair-audit array`, `pair-audit kitxor` | abutment arrays for the kit DRC; XOR of our cells against every kit standard cell |
+| `pair-audit all` | the default: build the project's cells, then kit DRC, frame deck, LVS (connectivity for cells without devices) and CML checks per cell, into one run (runs/all) |
+| `pair-audit drc` | kit run_drc.py per cell, one report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal |
+| `pair-audit frame` | decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell of each file; --run RUN adds the section to an earlier run |
+| `pair-audit lvs` | kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every mismatch named by device; a cell without devices gets the connectivity check instead |
+| `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml |
+| `pair-audit cells` | build every cell's GDS from its generator into build/cells |
+| `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ and slow against its Verilog model |
+| `pair-audit array` | write an abutment array of cells (rows plain/mirrored) for the kit DRC |
+| `pair-audit kitxor` | XOR our cells against the kit's standard cells (none may be equal) |
+| `pair-audit lef` | write or check (--check) the LEF of the library (lib/lef, SITE DHSite) |
+| `pair-audit liberty` | characterise the cells with ngspice into Liberty (lib/liberty, typ and slow; --update, --check) |
+| `pair-audit summary` | lib/reports/summary.md and library.png from the Liberty; --cells also lib/reports/<cell>.md from a kit DRC, kit LVS and extracted-bench run per cell |
+| `pair-audit block` | OpenROAD place and route of flow/block.v on DHSite rows, merged GDS, kit DRC and LVS; lib/reports/block.md |
 
-Exit status everywhere: 0 clean, 1 findings, 2 bad input (one line naming the file or cell).
-The `frame`, `lvs` and `cml` sections can be added to an existing DRC run with `--run RUN_DIR`.
+Every run has one home, `runs/<command>/<run>/` (never under `build/`; `make clean`
+removes `build/` only), a new folder each time, and `runs/<command>/latest` points at the
+newest finished run. A run folder holds a file `INCOMPLETE` until the run has finished;
+a run stopped by Ctrl-C, a closed stdout (`| head -1`) or an unwritable folder keeps it,
+with the reason, and `latest` is not moved. The `frame` and `lvs` sections can be added to
+an existing run with `--run RUN_DIR`.
+
+Exit status everywhere: 0 clean, 1 findings, 2 bad input or environment: one line on
+stderr naming the file, cell or tool, no traceback, and no earlier run touched (a missing,
+unreadable or non-GDS file, an unknown cell, several top cells where one is needed, an
+unwritable output folder, a closed stdout, Ctrl-C, the kit or KLayout missing or older
+than 0.30).
+
+## Figures not yet met
+
+`lib/reports/unmet.md` is the one list of figures the library or its tools do not yet
+reach (what, goal, measured now, issue). A test may be skipped only when its reason cites
+a row of that list (`unmet: <id>`); any other skip fails the run (tests/unmet.py), and
+`.ci/run` prints the list at the end of every run. No release tag while the list holds a row.
 
 ## The frame and the level convention
 
