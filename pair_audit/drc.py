@@ -140,13 +140,14 @@ def resolve_targets(gds_files, cell_filter, build_dir=None):
     """-> (targets, errors). Each error is one line naming the file or cell."""
     targets, errors = [], []
     if gds_files:
-        seen_cells = set()
+        seen_cells, readable = set(), []
         for g in gds_files:
             try:
                 tops, all_cells = _gds_cells(g)
             except InputError as e:
                 errors.append(str(e))
                 continue
+            readable.append(g)
             if cell_filter:
                 chosen = [c for c in cell_filter if c in all_cells]
                 seen_cells.update(chosen)
@@ -155,8 +156,8 @@ def resolve_targets(gds_files, cell_filter, build_dir=None):
             for c in chosen:
                 targets.append(Target(c, Path(g).resolve(), origin=str(g)))
         for c in cell_filter:
-            if c not in seen_cells:
-                errors.append(f"unknown cell {c!r}: not in {', '.join(map(str, gds_files))}")
+            if c not in seen_cells and readable:    # (a file that failed has its own line)
+                errors.append(f"unknown cell {c!r}: not in {', '.join(map(str, readable))}")
     else:
         from .cells import build_cell, cell_names
         names = cell_names()

@@ -149,7 +149,7 @@ def test_clean_case(first_run):
     assert rep["sections"]["drc"]["summary"] == {"minimal": 0, "maximal_only": 0}
 
 
-def test_markdown_lyrdb_and_summary(first_run):
+def test_markdown_lyrdb_and_summary(first_run, cases):
     import klayout.rdb as rdb
     run_dir = first_run[2]
     md = (run_dir / "drc_main_only" / "report.md").read_text()
@@ -163,9 +163,11 @@ def test_markdown_lyrdb_and_summary(first_run):
     summary = (run_dir / "summary.md").read_text()
     rows = {l.split("|")[1].strip(): l for l in summary.splitlines() if l.startswith("| drc_")}
     assert set(rows) == set(GOOD)
-    assert "| drc_minimal | violations | 1 | 0 |" in rows["drc_minimal"]
-    assert "| drc_extra_only | violations | 0 | 1 |" in rows["drc_extra_only"]
-    assert "| drc_clean | clean | 0 | 0 |" in rows["drc_clean"]
+    # several input files: a file column after the cell
+    assert summary.splitlines()[4].startswith("| cell | file | status |"), summary
+    for n, row in (("drc_minimal", "violations | 1 | 0 |"), ("drc_extra_only", "violations | 0 | 1 |"),
+                   ("drc_clean", "clean | 0 | 0 |")):
+        assert rows[n].startswith(f"| {n} | {Path(cases[n][0]).resolve()} | {row}"), rows[n]
 
 
 def test_bad_input_keeps_earlier_report(first_run, cases, tmp_path):
