@@ -189,6 +189,8 @@ cores, restricted with `taskset`; `.ci/run` prints cores and load before and aft
 | 4 cores, clean clone, venv set-up included, load 0.5 at start | 6 min 32 s (pytest 353 s) | 225 passed, 3 skipped; damages caught 56 of 56 |
 | 4 cores, clean clone at bc85525 (block clock 150 ps, latch D/CK swap case), set-up included, load 5 | 7 min 36 s (pytest 421 s) | 226 passed, 3 skipped; 57 of 57 |
 | 2 cores, `make test JOBS=2`, venvs already set up, load 0.2 at start | 12 min 25 s (pytest 745 s) | 225 passed, 3 skipped; 56 of 56 |
+| 4 cores (`taskset -c 0-3`), `make test JOBS=2`, clean clone at 484c1c8, venvs set up by the `make` before, load 13-15 from other jobs | 34 min 40 s (pytest 2080 s) | 267 passed, 0 skipped; 57 of 57 |
+| 4 cores (`taskset -c 0-3`), `make JOBS=2` (the main job, not the tests), clean clone at 484c1c8, set-up included, load 0.5 at start rising to ~10 | 9 min 24 s (`pair-audit all` 8 min 29 s) | exit 0; 8 cells audited: 8 clean, 0 with findings, 0 errors |
 | 2 cores, `JOBS=2`, earlier commit 0d39d15, load 10-27 from other jobs | 33 min 39 s | 2 failed (cml_dlatch_1 arcs: committed Liberty stale after the redraw, since regenerated) |
 
 Stages of the 4-core run (wall span from first start to last end, and summed test time;
