@@ -29,6 +29,9 @@ COMMANDS = {
             "CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from "
             "cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml"),
     "cells": ("pair_audit.cells", "build every cell's GDS from its generator into build/cells"),
+    "symmetry": ("pair_audit.symmetry",
+                 "every differential pair's two nets compared on klayout-pex capacitances (total, to ground, "
+                 "coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry)"),
     "sim": ("pair_audit.sim", "klayout-pex extraction and ngspice transient of a cell at typ and slow "
                               "against its Verilog model"),
     "array": ("pair_audit.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),
