@@ -58,6 +58,14 @@ write_db $out/placed.odb
 stage place
 # --- routing: VB and the data nets are ordinary signal nets ---
 set_routing_layers -signal Metal2-Metal5
+# Optional pair rule (pair_audit/block.py, pair_rule=...): a non-default rule with
+# extra spacing on both nets of every differential pair, so that neither net of a
+# pair runs at minimum spacing beside an aggressor (VB, a clock, another signal).
+if {[info exists ::env(PAIR_NDR_SPACING)] && $::env(PAIR_NDR_SPACING) ne ""} {
+  set ndr [create_ndr -name diffpair -spacing $::env(PAIR_NDR_SPACING)]
+  foreach n $::env(PAIR_NETS) { assign_ndr -ndr diffpair -net $n }
+  puts "PAIR_AUDIT_NDR diffpair spacing $::env(PAIR_NDR_SPACING) on [llength $::env(PAIR_NETS)] nets"
+}
 global_route -allow_congestion
 stage global_route
 detailed_route -droute_end_iter 30 -output_drc $out/route_drc.rpt -verbose 0

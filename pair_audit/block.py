@@ -458,9 +458,28 @@ def floorplan(verilog, lef_text, rows, util):
     return round(int(w / site + 1) * site, 3), round(rows * fr["cell_height"], 3), total
 
 
+def pair_nets(verilog):
+    """Nets of the Verilog that are one side of a differential pair (x_p with an x_n)."""
+    v = parse_verilog(verilog)
+    names = {p for p, _ in v["ports"]} | {n for _, _, pins in v["instances"] for n in pins.values()}
+    out = []
+    for n in sorted(names):
+        m = re.fullmatch(r"(.+)_([pP])", n)
+        if m:
+            partner = next((x for x in names if x == m.group(1) + ("_n" if m.group(2) == "p" else "_N")), None)
+            if partner:
+                out += [n, partner]
+    return out
+
+
 def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=0.6,
-             drc=True, lvs=True, sta=True, log=print):
-    """Run the whole flow. Returns a result dict (also written as result.json)."""
+             drc=True, lvs=True, sta=True, log=print, pair_rule=None, symmetry=False):
+    """Run the whole flow. Returns a result dict (also written as result.json).
+
+    pair_rule: None, or a spacing in um for a non-default rule on every
+    differential pair's nets (flow/pnr.tcl, PAIR_NDR_SPACING). symmetry: run
+    pair_audit.symmetry on the merged GDS (kpex on the flat block, 1.5 min);
+    res["symmetry"] then has every routed pair's imbalance."""
     from .cells import cell_names
     from .kitrun import run_drc, run_lvs, lyrdb_error_count
     from .lef import LEF_FILE
@@ -499,7 +518,9 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", TECH_LEF=str(tech_lef()), CELL_LEF=str(lef), VERILOG=str(verilog), TOP=v["top"],
                OUT_DIR=str(out), PLATFORM_DIR=str(platform_dir()), CORE_W=str(cw), CORE_H=str(ch),
                MARGIN_X="4.8", MARGIN_Y="7.56", STRAP_W="1.2", STRAP_SP="2.4", STRAP_PITCH="24",
-               STRAP_OFF="2.0", DENSITY=str(min(0.9, util + 0.15)), FILL_CELLS=" ".join(FILL_CELLS))
+               STRAP_OFF="2.0", DENSITY=str(min(0.9, util + 0.15)), FILL_CELLS=" ".join(FILL_CELLS),
+               PAIR_NDR_SPACING=str(pair_rule) if pair_rule else "", PAIR_NETS=" ".join(pair_nets(verilog)))
+    res["pair_rule"] = pair_rule
     t = time.time()
     with open(out / "openroad.log", "w") as fh:
         p = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "2", str(FLOW_DIR / "pnr.tcl")],
@@ -559,6 +580,10 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
         res["lvs_match"] = ("Congratulations! Netlists match." in text and "Netlists don't match" not in text)
         res["lvs_log_tail"] = text.strip().splitlines()[-5:]
         res["times"]["lvs"] = round(time.time() - t, 1)
+    if symmetry:
+        t = time.time()
+        res["symmetry"] = block_symmetry(gds, v["top"], block_schematic(verilog, out / f"{v['top']}.cdl"), out / "symmetry")
+        res["times"]["symmetry"] = round(time.time() - t, 1)
     typ, slow = liberty_files()
     if sta and typ.is_file() and slow.is_file():
         t = time.time()
@@ -574,6 +599,23 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     res["times"]["total"] = round(time.time() - t_all, 1)
     (out / "result.json").write_text(json.dumps(res, indent=1))
     return res
+
+
+def block_symmetry(gds, top, cdl, out_dir):
+    """pair_audit.symmetry on the merged block: a section in out_dir/report.md and,
+    per routed pair (a block net, not a cell's internal one), how far it is off."""
+    from . import report as rpt
+    from .symmetry import check
+    sec, data = check(gds, top, cdl, out_dir)
+    rpt.add_section(out_dir, top, gds, sec, top=top)
+    if sec.error:
+        return {"error": sec.error, "report": str(Path(out_dir) / "report.md")}
+    routed = [r for r in data["pairs"] if "." not in r["p"] + r["n"]]
+    return {"report": str(Path(out_dir) / "report.md"), "pairs": len(data["pairs"]), "findings": len(data["findings"]),
+            "routed": [{"pair": f"{r['p']}/{r['n']}", "total_fF": r["total_fF"], "total_diff": r["total_diff"],
+                        "ground_diff": r["ground_diff"], "findings": r["findings"],
+                        "worst_coupling": max((c["diff_fF"] for c in r["coupling"]), default=0.0)} for r in routed],
+            "routed_within_limits": sum(1 for r in routed if not r["findings"])}
 
 
 def liberty_files():
@@ -689,13 +731,17 @@ def add_arguments(p):
     p.add_argument("--util", type=float, default=0.6)
     p.add_argument("--no-drc", action="store_true")
     p.add_argument("--no-lvs", action="store_true")
+    p.add_argument("--pair-rule", type=float, metavar="UM",
+                   help="non-default rule: this spacing (um) around every differential pair's nets")
+    p.add_argument("--symmetry", action="store_true",
+                   help="pair symmetry (pair_audit.symmetry) of the routed block: how far each pair is off")
     p.add_argument("--report", nargs="?", const=str(ROOT / "lib/reports/block.md"),
                    help="write the markdown report (default lib/reports/block.md)")
 
 
 def run(args):
     res = run_flow(args.verilog, args.out, rows=args.rows, util=args.util,
-                   drc=not args.no_drc, lvs=not args.no_lvs)
+                   drc=not args.no_drc, lvs=not args.no_lvs, pair_rule=args.pair_rule, symmetry=args.symmetry)
     for k in ("die_um", "logic_cells", "fill_cells", "cell_area_um2", "wire_length_um", "route_drc",
               "drc_errors", "drc_by_rule", "lvs_match", "times"):
         if k in res:
@@ -706,6 +752,12 @@ def run(args):
             print("  " + p)
     if args.report:
         print(write_report(res, args.report))
+    if "symmetry" in res:
+        sy = res["symmetry"]
+        print(f"symmetry: {sy.get('error') or str(sy['routed_within_limits']) + ' of ' + str(len(sy['routed'])) + ' routed pairs within the limits'}; {sy['report']}")
+        for r in sy.get("routed", []):
+            print(f"  {r['pair']}: total {r['total_fF'][0]:.2f}/{r['total_fF'][1]:.2f} fF, off {r['total_diff'][0]:.2f} fF "
+                  f"({r['total_diff'][1]:.1f} %){': ' + ', '.join(sorted(set(r['findings']))) if r['findings'] else ''}")
     if "sta" in res:
         print(f"sta: warnings {len(res['sta']['warnings'])}, errors {len(res['sta']['errors'])}, "
               f"worst slack {res['sta']['worst_slack']}")

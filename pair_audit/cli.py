@@ -32,6 +32,10 @@ COMMANDS = {
     "symmetry": ("pair_audit.symmetry",
                  "every differential pair's two nets compared on klayout-pex capacitances (total, to ground, "
                  "coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry)"),
+    "shuttle": ("pair_audit.shuttle",
+                "one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a "
+                "row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin "
+                "labels, cell names)"),
     "sim": ("pair_audit.sim", "klayout-pex extraction and ngspice transient of a cell at typ and slow "
                               "against its Verilog model"),
     "array": ("pair_audit.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),

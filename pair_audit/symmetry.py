@@ -195,10 +195,18 @@ def find_pairs(ckt, topo):
         tag = f"{pr.a.name}/{pr.b.name}"
         add(pr.a.nets.get("C"), pr.b.nets.get("C"), f"collectors of {tag}")
         add(pr.a.nets.get("B"), pr.b.nets.get("B"), f"bases of {tag}")
+    # level-shifted pairs: two followers whose bases are a pair. A net that
+    # drives followers in several cells (a block's fanout) pairs each follower
+    # with the one of the same instance (device name up to the last '.').
     pair_keys = {p.key for p in found.values()}
-    for e1, e2 in itertools.combinations(topo.efs, 2):
-        if frozenset((e1.nets.get("B"), e2.nets.get("B"))) in pair_keys:
-            add(e1.nets.get("E"), e2.nets.get("E"), f"level-shifted (emitters of {e1.name}/{e2.name})")
+    cands = [(e1, e2) for e1, e2 in itertools.combinations(topo.efs, 2)
+             if frozenset((e1.nets.get("B"), e2.nets.get("B"))) in pair_keys]
+    inst = lambda q: q.name.rsplit(".", 1)[0] if "." in q.name else ""
+    for e1, e2 in cands:
+        rivals = [c for c in cands if c != (e1, e2) and ({id(c[0]), id(c[1])} & {id(e1), id(e2)})]
+        if rivals and inst(e1) != inst(e2):
+            continue
+        add(e1.nets.get("E"), e2.nets.get("E"), f"level-shifted (emitters of {e1.name}/{e2.name})")
     pairs = sorted(found.values(), key=lambda p: (ckt.nname(p.p), ckt.nname(p.n)))
     partner = {}
     for p in pairs:
