@@ -57,6 +57,8 @@ STAGES = {
     "test_frame": "frame deck",
     "test_lvs_ext": "LVS Nx extension",
     "test_cml": "CML deck",
+    "test_symmetry": "pair symmetry (kpex)",
+    "test_shuttle": "shuttle summary of the block",
     "test_lef": "LEF regeneration",
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",

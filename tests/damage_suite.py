@@ -39,6 +39,7 @@ REQUIRED = {
     "frame deck's own damaged copies": ["frame_*"],
     "Nx (LVS extension) damaged copies": ["lvs_nx"],
     "CML deck's own damaged copies": ["cml_*"],
+    "pair symmetry's damaged copies (issue 18)": ["sym_*"],
 }
 
 # Cases that do not follow a family rule: name -> (role, check, [test ids]).
@@ -146,6 +147,9 @@ def registry(cases_dir=CASES):
             m = re.search(r"rule:\s*([\w.]+)", y)
             add(stem, p, "damage", f"CML deck {m.group(1) if m else '?'} (netlist)",
                 [f"test_cml.py::test_netlist_case_flagged[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("sym_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"pair symmetry {_lit(text, 'RULE')} on {'/'.join(_lit(text, 'NAMES')[:2])}",
+                [f"test_symmetry.py::test_damaged_copy_flagged[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("fill_dc_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"fill DC test: {_lit(text, 'FILL_DC_EXPECT')}",
                 [f"test_fill_dc.py::test_damaged_fill_is_caught[{stem}]"])

@@ -8,3 +8,6 @@ this file at the end of every run. No release tag while the table holds a row.
 
 | id | what | goal | measured now | issue |
 |---|---|---|---|---|
+| symmetry-cml_and2_1 | pair symmetry (pair-audit symmetry) of cml_and2_1 | no SYM finding (limits: pair_audit/cml_limits.yaml symmetry) | 13 findings: Z_P/Z_N total 4.640/1.485 fF (off 3.16 fF, 68 %: the AND's Z_P collector carries two HBTs, Z_N one); BS_P/BS_N total 6.50/4.39 fF (32 %), BS_P couples 2.53 fF to EDEG, BS_N 0.006 fF; A_N runs over X1/X2 (1.28/1.42 fF against 0.24/0.15 fF for A_P) | 18 |
+| symmetry-cml_xor2_1 | pair symmetry of cml_xor2_1 | no SYM finding | 12 findings: BS_P/BS_N total 6.50/4.39 fF (off 2.11 fF, 32 %), BS_P couples 2.53 fF to EDEG, BS_N 0.006 fF; A_N runs over X1/X2 (1.28/1.42 fF against 0.24/0.15 fF); Z_P/Z_N ground 1.84/2.52 fF (10.8 %) | 18 |
+| symmetry-cml_dlatch_1 | pair symmetry of cml_dlatch_1 | no SYM finding | 10 findings: Q_P/Q_N total 8.70/11.49 fF (off 2.79 fF, 24 %); CKS_P/CKS_N total 5.55/4.78 fF (14 %), CKS_P couples 2.53 fF to EDEG, CKS_N 0.006 fF; CKS_N couples 1.31 fF to Q_P | 18 |
