@@ -702,6 +702,14 @@ def write_report(res, path):
                  f"{len(st['errors'])} errors; worst reported slack "
                  + ", ".join(f"{c} {v} ps" for c, v in st["worst_slack"].items())
                  + f" at a {st.get('period_ps')} ps clock (typ worst path {st.get('worst_path')}; no wire parasitics)")
+    if res.get("symmetry") and not res["symmetry"].get("error"):
+        sy = res["symmetry"]
+        L.append(f"- Pair symmetry (pair-audit symmetry, kpex 2.5D CC on the flat block): {sy['routed_within_limits']} of "
+                 f"{len(sy['routed'])} routed pairs within the limits of pair_audit/cml_limits.yaml"
+                 + (f" (non-default rule {res['pair_rule']} um spacing on the pairs' nets)" if res.get("pair_rule") else
+                    " (the router does not route pairs symmetrically)") + "; per pair below")
+    elif res.get("symmetry"):
+        L.append(f"- Pair symmetry: error: {res['symmetry']['error']}")
     L.append(f"- LEF used for placement = committed lib/lef/pair_audit.lef: "
              f"{'yes' if not res.get('lef_diff') else 'NO (' + str(len(res['lef_diff'])) + ' differences)'}")
     L += ["", "## Flow", "",
@@ -715,6 +723,7 @@ def write_report(res, path):
           "- Merged GDS: KLayout reads the routed DEF with the platform's layer map and replaces the LEF abstracts by "
           "the cells' GDS. LVS runs in deep mode (cells stay sub-circuits).",
           "",
+          ] + (symmetry_table(res["symmetry"]) if res.get("symmetry", {}).get("routed") else []) + [
           "Times (s, wall, openroad with 2 threads): "
           + ", ".join(f"{k} {v}" for k, v in res["times"].items() if not isinstance(v, dict))
           + "; openroad stages: "
@@ -722,6 +731,18 @@ def write_report(res, path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
     return path
+
+
+def symmetry_table(sy):
+    """Rows of the block report: each routed pair, how far it is off."""
+    L = ["## Routed pairs (pair symmetry)", "",
+         "| pair | C total P / N (fF) | off (fF, %) | C ground off (fF, %) | worst coupling off (fF) | findings |",
+         "|---|---|---|---|---|---|"]
+    for r in sy["routed"]:
+        L.append(f"| {r['pair']} | {r['total_fF'][0]:.2f} / {r['total_fF'][1]:.2f} | {r['total_diff'][0]:.2f}, "
+                 f"{r['total_diff'][1]:.1f} | {r['ground_diff'][0]:.2f}, {r['ground_diff'][1]:.1f} | "
+                 f"{r['worst_coupling']:.2f} | {', '.join(sorted(set(r['findings']))) or '-'} |")
+    return L + ["", "Aggressors and markers per pair: symmetry/report.md in the flow's output folder (not committed).", ""]
 
 
 def add_arguments(p):

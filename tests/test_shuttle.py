@@ -1,0 +1,124 @@
+"""pair-audit shuttle: the one-page shuttle-readiness summary, generated on the
+routed block (the flow of tests/test_block.py, shared through conftest.run_once)
+and on a library cell, with its verdict asserted.
+
+The block's expected verdict is fixed here, row by row: a row that changes status
+(a check that stops running, or one that starts failing) fails the test. The
+block is NOT READY while its routed pairs are off the symmetry limits
+(lib/reports/unmet.md: shuttle-block).
+"""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pair_audit import shuttle
+from test_block import flow  # noqa: F401  (the one shared flow run)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# row -> status on the routed block
+BLOCK_EXPECT = {
+    "precheck DRC": "pass", "full DRC": "pass", "antenna": "pass", "LVS": "pass", "frame": "pass", "CML": "pass",
+    "symmetry": "FAIL", "emitter budget": "pass", "pin labels": "pass", "cell names": "pass",
+}
+
+
+def run_cli(*args, out):
+    cmd = [sys.executable, "-m", "pair_audit.cli", "shuttle", *args, "--out", str(out), "--json", "--jobs", "2"]
+    return subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, timeout=3600)
+
+
+def page(p):
+    assert p.returncode in (0, 1), p.stderr[-3000:]
+    return json.loads(p.stdout[p.stdout.index("\n{") + 1:] if not p.stdout.startswith("{") else p.stdout)
+
+
+@pytest.fixture(scope="module")
+def block_page(flow, tmp_path_factory):  # noqa: F811
+    out = tmp_path_factory.mktemp("shuttle_block")
+    gds = Path(flow["gds"])
+    cdl = gds.with_suffix(".cdl")
+    p = run_cli(str(gds), "--schematic", str(cdl), out=out)
+    d = page(p)
+    d["_rc"] = p.returncode
+    d["_dir"] = out / "latest" / d["design"]
+    return d
+
+
+def test_block_verdict(block_page):
+    d = block_page
+    assert d["kind"] == "block"
+    got = {r["check"]: r["status"] for r in d["rows"]}
+    assert list(got) == shuttle.ROWS, "one row per check, in order"
+    assert got == BLOCK_EXPECT, {k: (got.get(k), v) for k, v in BLOCK_EXPECT.items() if got.get(k) != v}
+    bad = [k for k, v in BLOCK_EXPECT.items() if v != "pass"]
+    assert d["ready"] is (not bad)
+    assert d["verdict"].startswith("NOT READY" if bad else "READY") and all(b in d["verdict"] for b in bad)
+    assert d["_rc"] == (1 if bad else 0)
+
+
+def test_block_page_files(block_page):
+    d = block_page
+    md = (d["_dir"] / "shuttle.md").read_text()
+    js = json.loads((d["_dir"] / "shuttle.json").read_text())
+    assert js["verdict"] == d["verdict"]
+    lines = md.splitlines()
+    assert f"**{d['verdict']}**" in lines[:4], "the verdict line at the top"
+    for r in d["rows"]:
+        assert any(ln.startswith(f"| {r['check']} | {r['status']} |") for ln in lines), r["check"]
+        if r["report"]:
+            assert (d["_dir"] / r["report"].split("#")[0].replace("<cell>", d["cells_checked"][0])).is_file(), r
+    assert len(md.splitlines()) < 60, "one page"
+
+
+def test_block_emitter_budget_counts_every_instance(block_page, flow):  # noqa: F811
+    """Sum of Nx x m over every npn13G2 of every instance, against 4000."""
+    import re
+    from pair_audit.sim import _subckt_block
+    row = next(r for r in block_page["rows"] if r["check"] == "emitter budget")
+    n = int(row["detail"].split()[0])
+    # the hand schematics: emitters per cell x instances of the cell in the block
+    want = 0
+    for cell, k in flow["cells"].items():
+        cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+        _, body = _subckt_block(cdl.read_text(), cell)
+        for ln in body:
+            t = ln.split()
+            if t[0][:1].upper() in "QX" and any(x.lower() == "npn13g2" for x in t):
+                par = dict(re.findall(r"(\w+)=([\w.]+)", ln.lower()))
+                want += k * int(par.get("nx", 1)) * int(par.get("m", 1))
+    assert n == want > 0 and "of 4000" in row["detail"]
+
+
+def test_block_routed_pairs_reported(block_page):
+    """The symmetry row and the block's report carry every routed pair of flow/block.v with its imbalance."""
+    from pair_audit.block import FLOW_DIR, pair_nets
+    nets = pair_nets(FLOW_DIR / "block.v")
+    want = {f"{nets[i].upper()}/{nets[i + 1].upper()}" for i in range(0, len(nets), 2)}
+    rep = json.loads((block_page["_dir"] / "report.json").read_text())
+    sec = rep["sections"]["symmetry"]
+    notes = " ".join(sec["notes"])
+    for pr in want:
+        assert f"{pr} (" in notes, f"routed pair {pr} not in the symmetry section"
+    row = next(r for r in block_page["rows"] if r["check"] == "symmetry")
+    assert "pair(s) off the limits" in row["detail"] and " fF (" in row["detail"]
+
+
+def test_library_cell_page(cell_gds, tmp_path):
+    """A library cell that passes every check is READY; its page has every row."""
+    p = run_cli(str(cell_gds("cml_buf_1")), out=tmp_path)
+    d = page(p)
+    got = {r["check"]: r["status"] for r in d["rows"]}
+    assert d["kind"] == "cell" and list(got) == shuttle.ROWS
+    assert d["ready"] and p.returncode == 0, {k: v for k, v in got.items() if v != "pass"}
+    assert d["verdict"].startswith("READY")
+
+
+def test_bad_input(tmp_path):
+    out = tmp_path / "runs"
+    p = run_cli(str(tmp_path / "nosuch.gds"), out=out)
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "nosuch.gds" in p.stderr
+    assert "Traceback" not in p.stderr and not out.exists()
