@@ -70,6 +70,7 @@ def fill(gds, out):
     script = pdk_root() / "libs.tech/klayout/tech/scripts/filler.py"
     if not script.is_file():
         raise InputError(f"kit filler not found: {script}")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK=pdk_root().name)
     p = subprocess.run([klayout_exe(), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"output_file={out}", str(gds)],
                        capture_output=True, text=True, env=env, timeout=1800)
@@ -313,22 +314,27 @@ def check(gds, cell, cdl, cell_dir, jobs=4, verify_minimal=False, block=None):
     t0 = time.monotonic()
     times = {}
 
-    def timed(name, fn, *a):
+    def timed(name, names, fn, *a):
+        """Run one driver; a bad input or a crash is an ERROR row for each of its checks."""
         t = time.monotonic()
         try:
             out = fn(*a)
         except InputError as e:
-            out = [row(name, ERROR, str(e))]
+            out = [row(n, ERROR, str(e)) for n in names]
+        except Exception as e:          # a check that crashed is an ERROR row, not a traceback
+            out = [row(n, ERROR, f"{type(e).__name__}: {e}") for n in names]
         times[name] = round(time.monotonic() - t, 1)
         return out if isinstance(out, list) else [out]
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        futs = [ex.submit(timed, "DRC", drc_rows, gds, cell, cell_dir, block, verify_minimal),
-                ex.submit(timed, "LVS", lvs_rows, gds, cell, cdl, cell_dir, block),
-                ex.submit(timed, "symmetry", symmetry_row, gds, cell, cdl, cell_dir),
-                ex.submit(timed, "CML", cml_row, gds, cells, cell_dir, max(1, jobs // 2)),
-                ex.submit(timed, "frame", frame_row, gds, cells, cell_dir)]
+        futs = [ex.submit(timed, "DRC", ["precheck DRC", "full DRC", "antenna"], drc_rows, gds, cell, cell_dir, block,
+                          verify_minimal),
+                ex.submit(timed, "LVS", ["LVS", "emitter budget"], lvs_rows, gds, cell, cdl, cell_dir, block),
+                ex.submit(timed, "symmetry", ["symmetry"], symmetry_row, gds, cell, cdl, cell_dir),
+                ex.submit(timed, "CML", ["CML"], cml_row, gds, cells, cell_dir, max(1, jobs // 2)),
+                ex.submit(timed, "frame", ["frame"], frame_row, gds, cells, cell_dir)]
         rows = [r for f in futs for r in f.result()]
-    rows += [pin_label_row(gds, cell, cdl), cell_name_row(gds, cell)]
+    rows += [timed("pin labels", ["pin labels"], pin_label_row, gds, cell, cdl)[0],
+             timed("cell names", ["cell names"], cell_name_row, gds, cell)[0]]
     order = {r: i for i, r in enumerate(ROWS)}
     rows.sort(key=lambda r: order.get(r["check"], 99))
     bad = [r["check"] for r in rows if r["status"] in (FAIL, ERROR)]
