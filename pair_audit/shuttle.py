@@ -295,7 +295,7 @@ def cell_name_row(gds, cell):
         probs.append(f"no prBoundary ({PR_BOUNDARY[0]}/{PR_BOUNDARY[1]}) in {cell}")
     else:
         bb = kdb.Region(top.begin_shapes_rec(li)).bbox()
-        if not bb.contains(top.bbox()):
+        if not top.bbox().inside(bb):
             probs.append(f"shapes outside the prBoundary {bb.to_dtype(ly.dbu)}: cell extent {top.dbbox()}")
     return row("cell names", FAIL if probs else PASS, "; ".join(probs) if probs else
                f"one top cell {cell}, {ly.cells()} cell name(s) clean, everything inside the prBoundary")

@@ -74,6 +74,8 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit lvs` | kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every mismatch named by device; a cell without devices gets the connectivity check instead |
 | `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml |
 | `pair-audit cells` | build every cell's GDS from its generator into build/cells |
+| `pair-audit symmetry` | every differential pair's two nets compared on klayout-pex capacitances (total, to ground, coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry) |
+| `pair-audit shuttle` | one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin labels, cell names) |
 | `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ and slow against its Verilog model |
 | `pair-audit array` | write an abutment array of cells (rows plain/mirrored) for the kit DRC |
 | `pair-audit kitxor` | XOR our cells against the kit's standard cells (none may be equal) |
@@ -86,8 +88,20 @@ Every run has one home, `runs/<command>/<run>/` (never under `build/`; `make cle
 removes `build/` only), a new folder each time, and `runs/<command>/latest` points at the
 newest finished run. A run folder holds a file `INCOMPLETE` until the run has finished;
 a run stopped by Ctrl-C, a closed stdout (`| head -1`) or an unwritable folder keeps it,
-with the reason, and `latest` is not moved. The `frame` and `lvs` sections can be added to
-an existing run with `--run RUN_DIR`.
+with the reason, and `latest` is not moved. The `frame`, `lvs` and `symmetry` sections can
+be added to an existing run with `--run RUN_DIR`.
+
+`pair-audit symmetry` takes the checks' input shape; per pair (X_P/X_N nets, and from the
+CML topology the two collectors, the two bases and the level-shifted emitters of a pair) it
+lists each net's C total, C to ground and its coupling to every other net above 0.01 fF,
+flags SYM.total, SYM.ground and SYM.coupling (the aggressor named with its kind: clock,
+bias, supply, signal) when a difference exceeds both its fF and its % limit, and marks each
+finding in `symmetry.lyrdb`. kpex's R/RC modes refuse EmWind, so no resistance is given.
+`pair-audit shuttle [GDS] [--cell C] [--schematic S] [--out D]` writes one page
+(`shuttle.md`, `shuttle.json`) beside the design's report.md; for a block the DRC runs on a
+copy filled by the kit's `filler.py` with density on. `pair-audit block --symmetry` adds
+how far each routed pair is off to `lib/reports/block.md`; `--pair-rule UM` routes every
+pair's nets with a non-default spacing rule.
 
 Exit status everywhere: 0 clean, 1 findings, 2 bad input or environment: one line on
 stderr naming the file, cell or tool, no traceback, and no earlier run touched (a missing,
