@@ -54,6 +54,7 @@ DEFAULT_OUT = ROOT / "runs" / "shuttle"
 EMITTER_BUDGET = 4000          # npn13G2.bR, main_rules.md 6.1.3
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 PR_BOUNDARY = (189, 4)
+EDGE_SEAL = (39, 0)
 ROWS = ["precheck DRC", "full DRC", "antenna", "LVS", "frame", "CML", "symmetry", "emitter budget",
         "pin labels", "cell names"]
 PASS, FAIL, NA, ERROR = "pass", "FAIL", "n/a", "ERROR"
@@ -66,18 +67,55 @@ def row(check, status, detail, report=""):
 # ------------------------------------------------------------------------------- fill
 
 def fill(gds, out):
-    """The kit's filler.py (KLayout batch) on a copy of gds -> out."""
+    """The kit's filler.py (KLayout batch) on a copy of gds -> out.
+
+    The kit's fill macros fill only inside the holes of EdgeSeal (39/0), i.e.
+    inside a chip's seal ring: on a block without one they add nothing. The copy
+    handed to the filler gets an EdgeSeal ring just outside the design's
+    bounding box (the die of the block); the ring is removed from the filled
+    result, so DRC sees the design and the kit's fill only."""
+    import klayout.db as kdb
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     script = pdk_root() / "libs.tech/klayout/tech/scripts/filler.py"
     if not script.is_file():
         raise InputError(f"kit filler not found: {script}")
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise InputError(f"{gds}: the filler needs one top cell, found {len(tops)}")
+    top = tops[0]
+    seal = ly.layer(*EDGE_SEAL)
+    die = top.bbox()
+    ring = kdb.Region(die.enlarged(round(1.0 / ly.dbu), round(1.0 / ly.dbu))) - kdb.Region(die)
+    top.shapes(seal).insert(ring)
+    sealed = Path(out).with_name(Path(out).stem + "_sealed.gds")
+    ly.write(str(sealed))
     env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK=pdk_root().name)
-    p = subprocess.run([klayout_exe(), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"output_file={out}", str(gds)],
+    p = subprocess.run([klayout_exe(), "-n", "sg13g2", "-zz", "-r", str(script), "-rd", f"output_file={out}", str(sealed)],
                        capture_output=True, text=True, env=env, timeout=1800)
     Path(out).with_suffix(".log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not Path(out).is_file():
         raise InputError(f"kit filler failed (exit {p.returncode}): {(p.stdout + p.stderr).strip().splitlines()[-1:]}")
+    ly = kdb.Layout()
+    ly.read(str(out))
+    li = ly.find_layer(*EDGE_SEAL)
+    if li is not None:
+        for c in ly.each_cell():
+            c.shapes(li).clear()
+    ly.write(str(out))
+    sealed.unlink()
     return Path(out)
+
+
+def fill_shapes(gds):
+    """Number of fill shapes (datatype 22) in gds, every instance counted."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+    return sum(sum(1 for _ in top.begin_shapes_rec(li).each())
+               for li in ly.layer_indexes() if ly.get_info(li).datatype == 22)
 
 
 # ------------------------------------------------------------------------------- rows
@@ -106,7 +144,8 @@ def drc_rows(gds, cell, cell_dir, block, verify_minimal=False):
     mini = by_set.get(rules_db.MINIMAL, {})
     ant = by_set.get(rules_db.ANTENNA, {})
     full = {k: v for s, d in by_set.items() if s != rules_db.ANTENNA for k, v in d.items()}
-    on = f"on the kit-filled copy ({Path(src).name})" if block else "(a cell: no density, the rules are chip-global)"
+    on = (f"on the kit-filled copy ({Path(src).name}, {fill_shapes(src)} fill shapes)" if block
+          else "(a cell: no density, the rules are chip-global)")
     return [
         row("precheck DRC", FAIL if mini else PASS,
             (f"{sum(mini.values())} marker(s): {fmt(mini)}" if mini else "no precheck-set marker") + f" {on}", rep),

@@ -8,6 +8,7 @@ block is NOT READY while its routed pairs are off the symmetry limits
 (lib/reports/unmet.md: shuttle-block).
 """
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,9 +22,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # row -> status on the routed block
 BLOCK_EXPECT = {
-    "precheck DRC": "pass", "full DRC": "pass", "antenna": "pass", "LVS": "pass", "frame": "pass", "CML": "pass",
+    "precheck DRC": "FAIL", "full DRC": "FAIL", "antenna": "pass", "LVS": "pass", "frame": "pass", "CML": "pass",
     "symmetry": "FAIL", "emitter budget": "pass", "pin labels": "pass", "cell names": "pass",
 }
+# The block's DRC rows fail on the chip-global density minima only (the kit's
+# filler reaches about 20 % metal and 22 % Activ on it; the rules ask 35 %):
+# lib/reports/unmet.md shuttle-block. Any other rule fails the test.
+DENSITY_RULE = re.compile(r"^(AFil\.g|GFil\.g|M[1-5]\.j|TM[12]\.c)$")
 
 
 def run_cli(*args, out):
@@ -58,6 +63,11 @@ def test_block_verdict(block_page):
     assert d["ready"] is (not bad)
     assert d["verdict"].startswith("NOT READY" if bad else "READY") and all(b in d["verdict"] for b in bad)
     assert d["_rc"] == (1 if bad else 0)
+    for r in d["rows"]:
+        if r["check"] in ("precheck DRC", "full DRC") and r["status"] != "pass":
+            rules = re.findall(r"([A-Za-z0-9]+\.[a-z0-9]+) \d+", r["detail"].split(" on the kit-filled")[0])
+            assert rules and all(DENSITY_RULE.match(x) for x in rules), r["detail"]
+            assert "fill shapes" in r["detail"] and not r["detail"].endswith(", 0 fill shapes)")
 
 
 def test_block_page_files(block_page):
@@ -108,13 +118,18 @@ def test_block_routed_pairs_reported(block_page):
 
 
 def test_library_cell_page(cell_gds, tmp_path):
-    """A library cell that passes every check is READY; its page has every row."""
+    """A library cell alone: every check of the cell passes, but the cell is no
+    stand-alone shuttle design: its frame draws the shared edge ties and rails
+    across the prBoundary (they merge with the neighbour's), which the
+    cell-names row reports. The verdict follows the rows."""
     p = run_cli(str(cell_gds("cml_buf_1")), out=tmp_path)
     d = page(p)
-    got = {r["check"]: r["status"] for r in d["rows"]}
+    got = {r["check"]: r for r in d["rows"]}
     assert d["kind"] == "cell" and list(got) == shuttle.ROWS
-    assert d["ready"] and p.returncode == 0, {k: v for k, v in got.items() if v != "pass"}
-    assert d["verdict"].startswith("READY")
+    bad = {k: r["detail"] for k, r in got.items() if r["status"] != "pass"}
+    assert list(bad) == ["cell names"] and "outside the prBoundary" in bad["cell names"], bad
+    assert not d["ready"] and p.returncode == 1 and d["verdict"].startswith("NOT READY") and "(cell names)" in d["verdict"]
+    assert got["emitter budget"]["detail"].startswith("3 npn13G2 emitter(s) of 4000")
 
 
 def test_bad_input(tmp_path):
