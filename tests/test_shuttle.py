@@ -41,15 +41,21 @@ def page(p):
     return json.loads(p.stdout[p.stdout.index("\n{") + 1:] if not p.stdout.startswith("{") else p.stdout)
 
 
-@pytest.fixture(scope="module")
-def block_page(flow, tmp_path_factory):  # noqa: F811
-    out = tmp_path_factory.mktemp("shuttle_block")
-    gds = Path(flow["gds"])
-    cdl = gds.with_suffix(".cdl")
-    p = run_cli(str(gds), "--schematic", str(cdl), out=out)
-    d = page(p)
-    d["_rc"] = p.returncode
-    d["_dir"] = out / "latest" / d["design"]
+@pytest.fixture(scope="session")
+def block_page(flow, tmp_path_factory, worker_id):  # noqa: F811
+    """One shuttle run on the block, shared by every xdist worker (conftest.run_once)."""
+    from conftest import run_once
+
+    def produce(out):
+        gds = Path(flow["gds"])
+        p = run_cli(str(gds), "--schematic", str(gds.with_suffix(".cdl")), out=out / "runs")
+        d = page(p)
+        d["_rc"] = p.returncode
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "page.json").write_text(json.dumps(d))
+    out = run_once(tmp_path_factory, worker_id, "shuttle_block", produce)
+    d = json.loads((out / "page.json").read_text())
+    d["_dir"] = out / "runs" / "latest" / d["design"]
     return d
 
 
