@@ -50,7 +50,6 @@ from . import BUILD_DIR, CELLS_DIR, ROOT
 from . import report as rpt
 from .kit import InputError, klayout_exe, pdk_root
 
-DEFAULT_OUT = ROOT / "runs" / "shuttle"
 EMITTER_BUDGET = 4000          # npn13G2.bR, main_rules.md 6.1.3
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 PR_BOUNDARY = (189, 4)
@@ -403,46 +402,42 @@ def to_markdown(d):
 
 
 def add_arguments(p):
-    p.add_argument("gds", nargs="?", help="layout (default: the project cell --cell, built from source)")
-    p.add_argument("--cell", help="top cell (default: the layout's only top cell)")
-    p.add_argument("--schematic", help="CDL (default: cells/<cell>/<cell>.cdl)")
-    p.add_argument("--out", default=str(DEFAULT_OUT), help="folder of run folders (default: %(default)s)")
-    p.add_argument("--jobs", type=int, default=4, help="checks run in parallel (default 4)")
+    from .runs import add_input_arguments
+    add_input_arguments(p, "shuttle", jobs_help="checks run in parallel")
     p.add_argument("--verify-minimal", action="store_true", help="also run the kit's --precheck_drc and compare")
-    p.add_argument("--json", action="store_true", help="print the page's JSON")
+    p.add_argument("--json", action="store_true", help="print the page's JSON (and nothing else on stdout)")
 
 
 def run(args):
-    from .drc import check_environment, resolve_targets
+    from . import runs
+    from .drc import check_environment
+    from .lvs import schematic_for
     check_environment()
-    if args.jobs < 1:
-        raise InputError("--jobs must be at least 1")
+    runs.check_jobs(args)
     if not args.gds and not args.cell:
-        raise InputError("give a GDS or --cell")
-    targets, errors = resolve_targets([args.gds] if args.gds else [], [args.cell] if args.cell else [])
+        raise InputError("give a GDS or --cell (one design per page)")
+    if len(args.gds) > 1 or len(args.cell) > 1:
+        raise InputError("one design per page: give one GDS and at most one --cell")
+    targets, errors = runs.resolve(args, "shuttle", one_top=True)
     if errors:
         raise InputError(errors[0])
     if len(targets) != 1:
-        raise InputError(f"{args.gds}: {len(targets)} top cells ({', '.join(t.cell for t in targets)}): give --cell")
+        raise InputError("no design to check")
     t = targets[0]
-    cdl = Path(args.schematic) if args.schematic else CELLS_DIR / t.cell / f"{t.cell}.cdl"
-    if not cdl.is_file():
-        raise InputError(f"schematic not found: {cdl}" + ("" if args.schematic else " (give --schematic)"))
-    from .lvs import cdl_subckts
-    if t.cell.upper() not in (s.upper() for s in cdl_subckts(cdl)):
-        raise InputError(f"{cdl} has no .SUBCKT {t.cell}")
+    cdl = schematic_for(t.cell, args.schematic)
     out = Path(args.out)
-    run_dir = rpt.new_run(out, "shuttle")
-    print(f"pair-audit shuttle: {t.cell} -> {run_dir}", flush=True)
-    data = check(t.gds, t.cell, cdl.resolve(), run_dir / t.key, jobs=args.jobs, verify_minimal=args.verify_minimal)
-    rpt.set_latest(out, run_dir)
+    run_dir = runs.open_run(out, "shuttle")
+    say = (lambda *a, **k: None) if args.json else runs.say
+    say(f"pair-audit shuttle: {t.cell} -> {run_dir}")
+    data = check(t.gds, t.cell, cdl, run_dir / t.key, jobs=args.jobs, verify_minimal=args.verify_minimal)
+    runs.close_run(run_dir, out)
     if args.json:
         print(json.dumps(data, indent=1))
     else:
         print(data["verdict"])
         for r in data["rows"]:
             print(f"  {r['check']:15s} {r['status']:5s} {r['detail']}")
-        print(f"page: {run_dir / t.key / 'shuttle.md'}")
+        print(f"pair-audit shuttle: page {run_dir / t.key / 'shuttle.md'}; run folder {run_dir}")
     if any(r["status"] == ERROR for r in data["rows"]):
         return 2
     return 0 if data["ready"] else 1

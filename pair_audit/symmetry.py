@@ -1,7 +1,7 @@
 """`pair-audit symmetry`: the two nets of every differential pair, compared on
 their extracted parasitics.
 
-    pair-audit symmetry [GDS ...] [--cell C ...] [--schematic S] [--out D | --run RUN_DIR]
+    pair-audit symmetry [GDS ...] [--cell C ...] [--schematic S] [--out D | --run RUN_DIR] [--jobs N]
 
 Pairs, per cell or block (the nets of the extracted layout):
   - declared pairs: nets named X_P / X_N (the pins of a cell; in a block also
@@ -47,11 +47,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-from . import BUILD_DIR, CELLS_DIR, ROOT
 from . import report as rpt
 from .kit import InputError
 
-DEFAULT_OUT = ROOT / "runs" / "symmetry"
 GROUND_NAMES = ("VSS", "GND", "VSUBS")
 SUPPLY_NAMES = ("VCC", "VDD")
 CLOCK_RX = re.compile(r"(^|[._])(CK|CLK|CLOCK)[A-Z0-9]*(_[PN])?$", re.I)
@@ -427,7 +425,9 @@ def check(gds, cell, cdl, cell_dir, lim=None, bias="VB"):
                              "limits pair_audit/cml_limits.yaml (symmetry)")
     data = {"cell": cell, "gds": str(gds), "schematic": str(cdl), "limits": lim, "pairs": [], "findings": []}
     if not _cdl_has_hbt_or_pairs(cdl, cell):
-        sec.headline = "no differential pair (no X_P/X_N pin, no device): nothing to compare"
+        sec.headline = "not applicable: no differential pair (no X_P/X_N pin, no device)"
+        sec.status = "n/a"
+        sec.notes = ["not run: the schematic has no X_P/X_N pin pair and no device"]
         sec.summary = {"pairs": 0, "violations": 0}
         sec.findings = [rpt.Finding(rule=r, layer="SYM", text=RULE_TEXT[r], set="symmetry", count=0,
                                     source="pair_audit/symmetry.py") for r in RULES]
@@ -522,28 +522,11 @@ def _bb(b):
 # ------------------------------------------------------------------------------- CLI
 
 def add_arguments(p):
-    p.add_argument("gds", nargs="*", help="layouts (default: the project's cells, built from source)")
-    p.add_argument("--cell", action="append", default=[], metavar="NAME",
-                   help="top cell(s) to check (repeatable; default: every top cell / project cell)")
-    p.add_argument("--schematic", help="schematic CDL (default: cells/<cell>/<cell>.cdl); one cell only")
-    g = p.add_mutually_exclusive_group()
-    g.add_argument("--out", default=str(DEFAULT_OUT), help="folder of run folders (default: %(default)s)")
-    g.add_argument("--run", metavar="RUN_DIR", help="add the symmetry section to the cell reports of this run folder")
-    p.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2), help="cells extracted in parallel")
-    p.add_argument("--json", action="store_true", help="print the per-cell data as JSON")
-
-
-def _schematic(args, t):
-    if args.schematic:
-        s = Path(args.schematic)
-    else:
-        s = CELLS_DIR / t.cell / f"{t.cell}.cdl"
-    if not s.is_file():
-        raise InputError(f"schematic not found: {s}" + ("" if args.schematic else " (give --schematic)"))
-    from .lvs import cdl_subckts
-    if t.cell.upper() not in (x.upper() for x in cdl_subckts(s)):
-        raise InputError(f"{s} has no .SUBCKT {t.cell}")
-    return s.resolve()
+    from .runs import add_input_arguments
+    add_input_arguments(p, "symmetry", jobs_help="cells extracted in parallel (one kpex each)")
+    p.add_argument("--run", metavar="RUN_DIR",
+                   help="add the symmetry section to the cell reports of this existing run folder (instead of --out)")
+    p.add_argument("--json", action="store_true", help="print the per-cell data as JSON (and nothing else on stdout)")
 
 
 def audit_cell(t, run_dir, cdl):
@@ -555,53 +538,64 @@ def audit_cell(t, run_dir, cdl):
 
 def run(args):
     from concurrent.futures import ThreadPoolExecutor
-    from .drc import resolve_targets
+    from . import runs
+    from .lvs import check_environment, schematic_for
     from .sim import KPEX
+    check_environment()
+    runs.check_jobs(args)
     if not KPEX.exists():
         raise InputError(f"klayout-pex not installed: {KPEX} (run make setup)")
-    if args.jobs < 1:
-        raise InputError("--jobs must be at least 1")
     if args.run and not Path(args.run).is_dir():
         raise InputError(f"--run {args.run}: no such run folder")
-    targets, errors = resolve_targets(args.gds, args.cell)
-    if errors:
-        raise InputError(errors[0])
-    if not targets:
-        raise InputError("no cells to check")
-    if args.schematic and len(targets) > 1:
-        raise InputError("--schematic takes one cell (give --cell)")
-    cdls = {t.key: _schematic(args, t) for t in targets}
+    if args.schematic and len(args.cell) > 1:
+        raise InputError("--schematic takes one cell (give one --cell)")
     load_limits()
+    targets, errors = runs.resolve(args, "symmetry", one_top=True)
+    jobs = []
+    for t in targets:
+        try:
+            jobs.append((t, schematic_for(t.cell, args.schematic)))
+        except InputError as e:
+            errors.append(str(e))
+    for e in errors:
+        print(f"pair-audit symmetry: error: {e}", file=sys.stderr)
+    if not jobs:
+        if errors:
+            return 2
+        print("pair-audit symmetry: no cells to check")
+        return 0
+    say = (lambda *a, **k: None) if args.json else runs.say
     if args.run:
         run_dir, out = Path(args.run), None
     else:
         out = Path(args.out)
-        run_dir = rpt.new_run(out, "symmetry")
-    print(f"pair-audit symmetry: {len(targets)} cell(s) -> {run_dir}", flush=True)
-    with ThreadPoolExecutor(max(1, min(args.jobs, len(targets)))) as ex:
-        results = list(ex.map(lambda t: audit_cell(t, run_dir, cdls[t.key]), targets))
-    status, out_json = 0, []
-    for t, (sec, data) in zip(targets, results):
-        st = sec.resolved_status()
-        if st == "error":
-            print(f"pair-audit symmetry: error: {t.cell}: {sec.error}", file=sys.stderr)
-            status = 2
-        elif st == "violations":
-            status = max(status, 1)
-        if not args.json:
-            print(f"{t.cell}: {sec.headline}" + (f" ({sec.error})" if sec.error else ""))
+        run_dir = runs.open_run(out, "symmetry")
+    say(f"pair-audit symmetry: {len(jobs)} cell(s) -> {run_dir}")
+    results = []
+    with ThreadPoolExecutor(max(1, min(args.jobs, len(jobs)))) as ex:
+        for (t, _), (sec, data) in zip(jobs, ex.map(lambda j: audit_cell(j[0], run_dir, j[1]), jobs)):
+            results.append((t, sec, data))
+            say(f"{t.cell}: {sec.headline}" + (f" ({sec.error})" if sec.error else ""))
             for f in data.get("findings", []):
-                print(f"  {f['rule']}: {f['text']}")
-        out_json.append({"cell": t.cell, "status": st, "report": str(Path(run_dir) / t.key / "report.md"),
-                         "pairs": data.get("pairs", []), "findings": data.get("findings", []),
-                         "error": data.get("error", "")})
-    rpt.write_summary(run_dir, title="pair-audit symmetry")
-    if out is not None:
-        rpt.set_latest(out, run_dir)
-    print(f"pair-audit symmetry: summary {Path(run_dir) / 'summary.md'}")
+                say(f"  {f['rule']}: {f['text']}")
+    for t, sec, _ in results:
+        if sec.resolved_status() == "error":
+            errors.append(f"{t.cell}: {sec.error}")
+            print(f"pair-audit symmetry: error: {t.cell}: {sec.error}", file=sys.stderr)
+    rpt.write_summary(run_dir, errors, title="pair-audit summary" if args.run else "pair-audit symmetry summary",
+                      show_file=len(set(args.gds)) > 1)
+    if args.run:
+        runs.close_run(run_dir)
+    else:
+        runs.close_run(run_dir, out)
+    statuses = [sec.resolved_status() for _, sec, _ in results]
     if args.json:
-        print(json.dumps(out_json[0] if len(out_json) == 1 else out_json, indent=1, default=str))
-    return status
+        js = [{"cell": t.cell, "status": sec.resolved_status(), "report": str(Path(run_dir) / t.key / "report.md"),
+               "pairs": data.get("pairs", []), "findings": data.get("findings", []), "error": data.get("error", "")}
+              for t, sec, data in results]
+        print(json.dumps(js[0] if len(js) == 1 else js, indent=1, default=str))
+        return 2 if errors else (1 if "violations" in statuses else 0)
+    return runs.closing("symmetry", statuses, errors, run_dir)
 
 
 if __name__ == "__main__":

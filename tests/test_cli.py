@@ -29,7 +29,7 @@ from pair_audit.runs import cpus
 
 ROOT = Path(__file__).resolve().parent.parent
 SHAPE = "[GDS ...] [--cell C ...] [--schematic S] [--out D] [--jobs N]"
-CHECKS = ["drc", "frame", "lvs", "cml"]
+CHECKS = ["drc", "frame", "lvs", "cml", "symmetry", "shuttle"]
 
 
 def pa(*args, env=None, **kw):

@@ -81,7 +81,7 @@ def test_library_cell_passes(cell, cell_gds, tmp_path):
     if not data["pairs"]:
         # only a cell without devices and pins pairs has nothing to compare
         assert cell.startswith("cml_fill_"), f"{cell}: no pair found"
-        assert p.returncode == 0 and sec["status"] == "clean"
+        assert p.returncode == 0 and sec["status"] == "n/a"
         return
     # every declared X_P/X_N pin pair is among the pairs, with both nets extracted
     from pair_audit.sim import cdl_ports
