@@ -1,13 +1,15 @@
 """`pair-audit shuttle`: one page saying whether a design is ready for an IHP
 open-source shuttle.
 
-    pair-audit shuttle [GDS] [--cell C] [--schematic S] [--out D] [--jobs N]
+    pair-audit shuttle [GDS] [--cell C] [--schematic S] [--out D] [--jobs N]   (runs/shuttle/<run>/)
 
 Without a GDS it checks a project cell (--cell, built from source). A design
 that is not one of the project's cells is a block: its sub-cells that are
 project cells get the cell checks (frame, CML), and its DRC runs on a copy
 filled by the kit's own filler (libs.tech/klayout/tech/scripts/filler.py) with
-the density deck on. Every row reuses an existing driver; this module only
+the density deck on. The kit's fill macros fill only inside a seal ring's
+EdgeSeal (39/0) holes, so the copy gets a temporary EdgeSeal ring around the
+die, removed again after the fill. Every row reuses an existing driver; this module only
 orchestrates and judges:
 
   precheck DRC    kit run_drc.py: the rules of the kit's precheck (minimal) set
