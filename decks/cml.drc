@@ -9,9 +9,9 @@
 #   CML.tie  every npn13G2 (its TRANS 26/0 outline that holds an EmWind 33/0) has a tie
 #            contact within tie_distance um: a Cont (6/0) on p+ active (Activ 1/0 and
 #            pSD 14/0, outside NWell 31/0 and outside every TRANS) whose Metal1 (8/0)
-#            polygon carries a VSS label (Metal1.text 8/25), i.e. a p+ tap wired to the
-#            VSS rail on Metal1. A tie reached only through a higher metal is not seen
-#            (stricter than needed, never looser).
+#            is on the VSS net: the net a VSS label (Metal1..TopMetal2 .text, x/25) names,
+#            through Via1..TopVia2, as the kit's LVS connects them (a foreign layout
+#            often reaches its VSS on a higher metal).
 #
 # The distance comes from pair_audit/cml_limits.yaml (tie_distance); pair_audit/cml.py
 # passes it with -rd, together with the VSS net name (frame_rules.json power_nets).
@@ -37,7 +37,22 @@ metal1  = input(8, 0)
 nwell   = input(31, 0)
 trans   = input(26, 0)
 emwind  = input(33, 0)
-m1_text = labels(8, 25)
+
+# the metal stack and its labels (kit layer numbers), connected as the kit's LVS does
+stack = [[8, nil], [10, 19], [30, 29], [50, 49], [67, 66], [126, 125], [134, 133]]
+below = nil
+m1_net = nil
+stack.each do |m, v|
+  metal = input(m, 0)
+  if v
+    via = input(v, 0)
+    connect(below, via)
+    connect(via, metal)
+  end
+  connect(metal, labels(m, 25))
+  m1_net ||= metal
+  below = metal
+end
 
 # the HBTs: one TRANS outline per npn13G2 device, holding its emitter window(s)
 hbt = trans.interacting(emwind)
@@ -46,7 +61,7 @@ hbt = trans.interacting(emwind)
 ptap = activ.and(psd).not(nwell).not(trans)
 
 # Metal1 that carries the VSS label (merged: the rail and what touches it)
-m1_vss = metal1.interacting(m1_text.texts(vss_name))
+m1_vss = m1_net.nets(vss_name)
 
 # tie contacts: Cont on p+ tap active, under VSS Metal1
 tie_cont = cont.inside(ptap).interacting(m1_vss)

@@ -175,8 +175,24 @@ def ckt_from_cdl(path, name):
     return Ckt(name, devs, labels, set(pins), source=str(path))
 
 
-def ckt_from_lvsdb(path, name):
-    """Layout netlist of the kit's LVS (.lvsdb) -> Ckt, names from the cross-reference."""
+def _element_name(cls, bare, names, cell):
+    """The schematic's element name of a device the kit's reader stripped of its letter:
+    as written in the CDL (names: lvs.cdl_names) or the letter of its class put back."""
+    from .lvs import _PREFIX
+    hit = names.get((cell.upper(), cls.upper(), bare.upper()))
+    if hit:
+        return hit
+    for rx, letter in _PREFIX:
+        if rx.search(cls):
+            return letter + bare
+    return bare
+
+
+def ckt_from_lvsdb(path, name, cdl=None):
+    """Layout netlist of the kit's LVS (.lvsdb) -> Ckt, names from the cross-reference
+    (element names as the schematic cdl writes them)."""
+    from .lvs import cdl_names
+    elem_names = cdl_names(cdl) if cdl else {}
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(path))
@@ -235,26 +251,20 @@ def ckt_from_lvsdb(path, name):
         if xref is not None:
             od = xref.other_device_for(d)
             if od is not None:
-                sname = od.expanded_name()
                 # the kit's reader strips the element letter: put it back
-                from .lvs import _PREFIX
-                for rx, letter in _PREFIX:
-                    if rx.search(dc.name) and not sname.upper().startswith(letter):
-                        sname = letter + sname
-                        break
+                sname = _element_name(dc.name, od.expanded_name(), elem_names, name)
         lname = d.expanded_name()
         dv = Dev(sname or lname, dc.name, nets, params, box, lname)
         dv._matched = sname is not None
         devs.append(dv)
-    _name_unmatched(lvs, name, devs, labels)
+    _name_unmatched(lvs, name, devs, labels, elem_names)
     return Ckt(name, devs, labels, pins, source=str(path)), lvs
 
 
-def _name_unmatched(lvs, name, devs, labels):
+def _name_unmatched(lvs, name, devs, labels, names=None):
     """Devices the kit's cross-reference left unpaired (a damaged layout) get the
     name of the schematic device of the same class whose terminal nets carry the
-    same names on most terminals (at least two)."""
-    from .lvs import _PREFIX
+    same names on most terminals (at least two; a resistor's ends in either order)."""
     ref = lvs.reference
     if ref is None:
         return
@@ -270,21 +280,26 @@ def _name_unmatched(lvs, name, devs, labels):
             dc = sd.device_class()
             if dc.name.upper() != d.model.upper():
                 continue
-            sn = sd.expanded_name()
-            for rx, letter in _PREFIX:
-                if rx.search(dc.name) and not sn.upper().startswith(letter):
-                    sn = letter + sn
-                    break
+            sn = _element_name(dc.name, sd.expanded_name(), names or {}, name)
             if sn in taken:
                 continue
             score = 0
+            ends = [{x.upper() for x in labels.get(n, ())} for n in (d.ends() if not d.is_hbt else [])]
             for td in dc.terminal_definitions():
                 tn = td.name
-                if not d.is_hbt:
-                    tn = "S" if "sub" in tn.lower() else None
                 net = sd.net_for_terminal(td.id())
-                ln = d.nets.get(tn) if tn else None
-                if net is not None and ln is not None and net.name and net.name.upper() in {x.upper() for x in labels.get(ln, ())}:
+                sname_ = (net.name or "").upper() if net is not None else ""
+                if not d.is_hbt and "sub" not in tn.lower():
+                    # interchangeable ends (a resistor's): any unused layout end with that name
+                    hit = next((e for e in ends if sname_ and sname_ in e), None)
+                    if hit is not None:
+                        ends.remove(hit)
+                        score += 1
+                    continue
+                if not d.is_hbt:
+                    tn = "S"
+                ln = d.nets.get(tn)
+                if ln is not None and sname_ and sname_ in {x.upper() for x in labels.get(ln, ())}:
                     score += 1
             if score >= 2 and (best is None or score > best[0]):
                 best = (score, sn)
@@ -299,7 +314,15 @@ def _name_unmatched(lvs, name, devs, labels):
 class Pair:
     a: Dev
     b: Dev
-    emitter: str
+    emitter: str                                   # the common node (the tail's collector)
+    degen: dict = field(default_factory=dict)      # HBT name -> its emitter resistor (degenerated pair)
+
+
+@dataclass
+class Mirror:
+    ref: Dev                   # diode-connected reference (base = collector)
+    net: str                   # its base/collector net: the bias of the mirror's outputs
+    feeds: list                # resistors that feed the reference
 
 
 @dataclass
@@ -309,29 +332,75 @@ class Topo:
     vss: list
     hbts: list
     pairs: list
-    tails: list            # HBTs whose collector is a pair's common emitter
+    tails: list            # HBTs whose collector is a pair's common node
     efs: list              # emitter followers (collector on VCC, not in a pair)
     ef_sources: list       # HBTs whose collector is an emitter follower's emitter
     loads: dict            # HBT name -> [resistors on its collector]
     res: list
+    mirrors: list = field(default_factory=list)
+    bias_nets: list = field(default_factory=list)   # base nets of the current sources (tails, follower sources)
+
+    def mirror_of(self, k):
+        return next((m for m in self.mirrors if m.net == k), None)
+
+
+def rail_names(spec):
+    """(supply names, ground names): VCC/VDD and VSS/GND, plus the spec's supply
+    entries (a supply of 0 V is a ground)."""
+    sup, gnd = list(SUPPLY_NAMES), list(GROUND_NAMES)
+    for k, v in ((spec or {}).get("supply") or {}).items():
+        if isinstance(v, dict):
+            v = v.get("nominal", v.get("typ", next(iter(v.values()), None)))
+        try:
+            v = _num(v)
+        except Exception:
+            continue
+        (gnd if v == 0 else sup).append(str(k))
+    return sup, gnd
+
+
+def _emitter_node(q, res, rails, ckt, terms):
+    """(common node, resistor) of an HBT whose emitter reaches the rest of the circuit
+    through exactly one resistor (an emitter-degenerated pair half), else (emitter, None)."""
+    e = q.nets.get("E")
+    if e is None or e in rails or e in ckt.pins:
+        return e, None
+    on = terms.get(e, [])
+    rs = [d for d, t in on if d.is_res and t in ("A", "B")]
+    others = [(d, t) for d, t in on if not (d is q and t == "E") and not (d.is_res and t in ("A", "B"))
+              and t != "S"]
+    if len(rs) == 1 and not others:
+        r = rs[0]
+        a, b = r.ends()
+        n = b if a == e else a
+        if n is not None and n != e and n not in rails:
+            return n, r
+    return e, None
 
 
 def topology(ckt, spec=None):
-    vcc = ckt.nets_named(SUPPLY_NAMES)
-    vss = ckt.nets_named(GROUND_NAMES)
+    sup, gnd = rail_names(spec)
+    vcc = ckt.nets_named(sup)
+    vss = ckt.nets_named(gnd)
     rails = set(vcc) | set(vss)
     hbts = [d for d in ckt.devs if d.is_hbt]
     res = [d for d in ckt.devs if d.is_res]
+    terms = {}
+    for d in ckt.devs:
+        for t, n in d.nets.items():
+            terms.setdefault(n, []).append((d, t))
     by_e = {}
     for q in hbts:
-        by_e.setdefault(q.nets.get("E"), []).append(q)
+        node, r = _emitter_node(q, res, rails, ckt, terms)
+        by_e.setdefault(node, []).append((q, r))
     pairs = []
     for e, group in by_e.items():
         if e is None or e in rails:
             continue
-        for a, b in itertools.combinations(group, 2):
-            if a.nets.get("B") != b.nets.get("B"):
-                pairs.append(Pair(a, b, e))
+        for (a, ra), (b, rb) in itertools.combinations(group, 2):
+            if a.nets.get("B") != b.nets.get("B") and a.nets.get("B") != a.nets.get("C") \
+                    and b.nets.get("B") != b.nets.get("C"):
+                pairs.append(Pair(a, b, e, {q.name: r for q, r in ((a, ra), (b, rb)) if r is not None}))
     in_pair = {id(p.a) for p in pairs} | {id(p.b) for p in pairs}
     ce = {p.emitter for p in pairs}
     tails = [q for q in hbts if q.nets.get("C") in ce and id(q) not in in_pair]
@@ -345,7 +414,22 @@ def topology(ckt, spec=None):
             if c in ce:
                 continue   # collector feeds the pair above: no load
             loads[q.name] = [r for r in res if c in r.ends()]
-    return Topo(ckt, vcc, vss, hbts, pairs, tails, efs, ef_sources, loads, res)
+    # current mirrors: a diode-connected HBT (base = collector, not a rail) fed through a
+    # resistor; its base net biases the current sources that share it
+    mirrors = []
+    for q in hbts:
+        k = q.nets.get("B")
+        if k is None or k != q.nets.get("C") or k in rails or id(q) in in_pair:
+            continue
+        feeds = [r for r in res if k in r.ends()]
+        if feeds:
+            mirrors.append(Mirror(q, k, feeds))
+    bias_nets = []
+    for q in tails + ef_sources:
+        k = q.nets.get("B")
+        if k is not None and k not in rails and k not in bias_nets:
+            bias_nets.append(k)
+    return Topo(ckt, vcc, vss, hbts, pairs, tails, efs, ef_sources, loads, res, mirrors, bias_nets)
 
 
 # ------------------------------------------------------------------------------- findings
@@ -477,9 +561,11 @@ def check_pair(topo, ld, lim):
         tag = f"pair {a.name}/{b.name} (common emitter {topo.ckt.nname(p.emitter)})"
         where = [_dbox(x.box) for x in (a, b) if x.box is not None]
         ok = True
-        for prm in ("Nx", "we", "le"):
+        for prm in ("Nx", "we", "le", "m"):
             va = _param(a, prm)
             vb = _param(b, prm)
+            if prm == "m":
+                va, vb = va or 1, vb or 1
             if not _close(va, vb):
                 items.append(Item("CML.pair", f"{tag}: {prm} differs: {a.name} {prm}={_fmt(va)}, {b.name} {prm}={_fmt(vb)}",
                                   where, [a.name, b.name]))
@@ -498,6 +584,14 @@ def check_pair(topo, ld, lim):
                 items.append(Item("CML.pair", f"{tag}: collector loads differ ({desc(a, la)}; {desc(b, lb)})",
                                   rw or where, [a.name, b.name] + [r.name for r in la + lb]))
                 ok = False
+        ra, rb = p.degen.get(a.name), p.degen.get(b.name)
+        if (ra is None) != (rb is None) or (ra is not None and _rsig(ra) != _rsig(rb)):
+            def dg(q, r):
+                return f"{q.name}: " + (f"{r.name} {r.model} w={_fmt(_param(r, 'w'))} l={_fmt(_param(r, 'l'))}" if r else "none")
+            items.append(Item("CML.pair", f"{tag}: emitter degeneration differs ({dg(a, ra)}; {dg(b, rb)})",
+                              [_dbox(r.box) for r in (ra, rb) if r is not None and r.box is not None] or where,
+                              [a.name, b.name] + [r.name for r in (ra, rb) if r is not None]))
+            ok = False
         lay = "not compared (no layout)"
         if ld is not None and a.box is not None and b.box is not None:
             verdict, w, why = compare_layouts(ld, lim, a, b)
@@ -506,7 +600,10 @@ def check_pair(topo, ld, lim):
                 items.append(Item("CML.pair", f"{tag}: {b.name} layout {verdict} against {a.name}: {why}",
                                   w or where, [a.name, b.name]))
                 ok = False
-        info.append(f"{tag}: Nx {_fmt(_param(a, 'Nx'))}/{_fmt(_param(b, 'Nx'))}, loads "
+        info.append(f"{tag}: Nx {_fmt(_param(a, 'Nx'))}/{_fmt(_param(b, 'Nx'))}, m {_fmt(_param(a, 'm') or 1)}/"
+                    f"{_fmt(_param(b, 'm') or 1)}, "
+                    + (f"degenerated by {ra.name if ra else '-'}/{rb.name if rb else '-'}, " if (ra or rb) else "")
+                    + "loads "
                     f"{', '.join(r.name for r in (la or [])) or '-'} / {', '.join(r.name for r in (lb or [])) or '-'}, "
                     f"layout {lay}: {'ok' if ok else 'FAIL'}")
     if not topo.pairs:
@@ -585,37 +682,67 @@ def metal_nets(gds, cell):
     return out, ly.dbu
 
 
+def bias_names(spec):
+    """The bias nets the spec (or --bias) gives a voltage for."""
+    b = (spec or {}).get("bias") or {}
+    return [str(k) for k in b] if isinstance(b, dict) else []
+
+
 def check_bias(topo, spec, gds, cell, lim):
+    """Every bias net (those the spec or --bias names, and the base net of every current
+    source the walk finds) reaches only current-source bases, its pin, and, for a current
+    mirror's net, the diode-connected reference and the resistor that feeds it. gds: check
+    the rail bands too (library-frame cells only)."""
     items, info = [], []
     ckt = topo.ckt
-    vb = bias_name(spec)
-    keys = ckt.nets_named([vb])
-    if not keys:
-        items.append(Item("CML.bias", f"no bias net {vb} in the netlist", [], [vb]))
-        return items, info
+    checks = {}
+    for vb in bias_names(spec):
+        keys = ckt.nets_named([vb])
+        if not keys:
+            items.append(Item("CML.bias", f"no bias net {vb} in the netlist", [], [vb]))
+            continue
+        for k in keys:
+            checks.setdefault(k, vb)
+    for k in topo.bias_nets:
+        checks.setdefault(k, ckt.nname(k))
+    if not checks:
+        info.append("no bias net: the cell has no current source (tail or follower source)")
     rails = {k: "VCC" for k in topo.vcc}
     rails.update({k: "VSS" for k in topo.vss})
+    sup, gnd = rail_names(spec)
+    rail_up = {n.upper() for n in sup + gnd}
     sources = {id(q) for q in topo.tails + topo.ef_sources}
-    for k in keys:
+    for k, vb in checks.items():
         names = ckt.labels.get(k, set())
         on_rail = rails.get(k)
-        if on_rail or any(n.upper() in SUPPLY_NAMES + GROUND_NAMES for n in names):
-            which = on_rail or next(n for n in names if n.upper() in SUPPLY_NAMES + GROUND_NAMES)
-            title = "bias on VDD/VCC" if which.upper() in SUPPLY_NAMES else "bias on VSS"
+        if on_rail or any(n.upper() in rail_up for n in names):
+            which = on_rail or next(n for n in names if n.upper() in rail_up)
+            title = "bias on VDD/VCC" if (k in topo.vcc or which.upper() in {n.upper() for n in sup}) else "bias on VSS"
             items.append(Item("CML.bias", f"{title}: net {vb} is the same net as {which} (net {ckt.nname(k)})",
                               [], [vb, which]))
             continue
+        mirror = topo.mirror_of(k)
         for d in ckt.devs:
             for t, n in d.nets.items():
                 if n != k:
                     continue
                 if d.is_hbt and t == "B" and id(d) in sources:
                     continue
+                if mirror is not None and ((d is mirror.ref and t in ("B", "C")) or
+                                           (any(d is r for r in mirror.feeds) and t in ("A", "B"))):
+                    continue          # the mirror's reference and its feed set this bias
                 what = ("the base of {0}, which is not a current source (its collector is net {1})".format(d.name, ckt.nname(d.nets.get("C")))
                         if d.is_hbt and t == "B" else f"terminal {t} of {d.name} ({d.model})")
                 items.append(Item("CML.bias", f"{vb} reaches {what}", [_dbox(d.box)] if d.box else [], [vb, d.name]))
         srcs = [q.name for q in topo.tails + topo.ef_sources if q.nets.get("B") == k]
-        info.append(f"{vb} drives the bases of {', '.join(srcs) or 'nothing'}")
+        line = f"{vb} drives the bases of {', '.join(srcs) or 'nothing'}"
+        if mirror is not None:
+            line += (f"; set by the current mirror's diode-connected reference {mirror.ref.name} (base = collector), "
+                     f"fed by {', '.join(r.name for r in mirror.feeds)}")
+        elif k in ckt.pins:
+            line += "; from its pin"
+        info.append(line)
+    vb = bias_name(spec)
     if gds is not None:
         from .draw import frame
         fr = frame()
@@ -658,27 +785,47 @@ def spec_tail_current(spec):
     raise InputError("spec.yaml gives no tail_current")
 
 
+def main_supply(spec):
+    """(name, entry) of the positive supply that sets the corners' VCC: the spec's
+    supply entry of VCC/VDD, else its first non-zero one; (VCC, None) if none."""
+    sup = (spec or {}).get("supply") or {}
+    names, _ = rail_names(spec)
+    for n in names:
+        for k, v in sup.items():
+            if str(k).upper() == n.upper():
+                return str(k), v
+    return "VCC", None
+
+
 def corner_table(spec):
     """Corners of the headroom check: typ, slow and cold (slow at -40 C). The spec's
     corners override pair_audit.sim.CORNERS; the spec's corner at -40 C or colder (any
-    name, e.g. headroom_cold) is the cold one."""
+    name, e.g. headroom_cold) is the cold one. A corner's supply: the spec's corner
+    vcc, else the spec's supply (nominal at typ, slow at the others), else CORNERS."""
     from .sim import CORNERS
     table = {k: dict(v) for k, v in CORNERS.items()}
     c = (spec or {}).get("corners")
+    own_vcc = set()
     if isinstance(c, dict):
         for k, v in c.items():
             table[k] = {**table.get(k, {}), **(v or {})}
+            if v and "vcc" in v:
+                own_vcc.add(k)
         cold = [k for k, v in c.items() if v and float(v.get("temp", 25)) <= -40]
         if cold:
             table["cold"] = table[cold[0]]
+            if cold[0] in own_vcc:
+                own_vcc.add("cold")
+    _, sup = main_supply(spec)
     for k, v in table.items():
         v.setdefault("name", k)
-        if "vcc" not in v:
-            sup = ((spec or {}).get("supply") or {}).get("VCC")
-            if isinstance(sup, dict):
-                v["vcc"] = _num(sup.get("slow" if k in ("slow", "cold") else "nominal", sup.get("nominal")))
-            elif sup is not None:
-                v["vcc"] = _num(sup)
+        if k in own_vcc or sup is None:
+            continue
+        if isinstance(sup, dict):
+            key = "nominal" if k == "typ" else "slow"
+            v["vcc"] = _num(sup.get(key, sup.get("nominal", sup.get("typ"))))
+        else:
+            v["vcc"] = _num(sup)
     return table
 
 
@@ -692,7 +839,13 @@ def spec_swing(spec):
 
 
 def _pin_level(spec, net_name):
+    """VBE shifts below collector level of an input pin (spec sim.pins.<X>.level for
+    X_P/X_N, or sim.pins.<name>.level); 0 for a differential pin the spec does not name,
+    None for any other name."""
     pins = ((spec or {}).get("sim") or {}).get("pins") or {}
+    p = pins.get(net_name) or pins.get(net_name.upper())
+    if isinstance(p, dict) and "level" in p:
+        return int(p["level"])
     m = re.fullmatch(r"(.+)_[PN]", net_name, re.I)
     if not m:
         return None
@@ -700,17 +853,58 @@ def _pin_level(spec, net_name):
     return int(p.get("level", 0))
 
 
+def input_nets(topo, spec):
+    """Ports that reach nothing but HBT bases (and are no bias net): the cell's inputs."""
+    ckt = topo.ckt
+    given = {k for n in bias_names(spec) for k in ckt.nets_named([n])}
+    rails = set(topo.vcc) | set(topo.vss)
+    out = []
+    for k in sorted(ckt.pins, key=str):
+        if k in rails or k in given or k in topo.bias_nets or topo.mirror_of(k):
+            continue
+        terms = [(d, t) for d in ckt.devs for t, n in d.nets.items() if n == k]
+        if terms and all(d.is_hbt and t == "B" for d, t in terms):
+            out.append(k)
+    return out
+
+
 class Levels:
     """Worst-case DC node voltages of a CML cell, as linear forms a*VCC + b (a in {0, 1}).
 
     Inputs: a signal pin at level L is high at VCC - L*VBE, low at high - swing.
-    An emitter follower's emitter is its base minus VBE; a pair's common emitter is
-    its higher base minus VBE; a loaded collector is VCC (off) or VCC - I*R (on); a
-    current source's emitter is I*Rdeg above VSS; VB is the spec's value."""
+    An emitter follower's emitter is its base minus VBE; a pair's common node is
+    its higher base minus VBE (minus I*R of an emitter-degenerated pair); a loaded
+    collector is VCC (off) or VCC - I*R (on, R of its load in the cell or of the
+    bench's load on an output); a current source's emitter is I*Rdeg above VSS; a
+    bias net is its given voltage, a current mirror's net one VBE above the
+    reference's emitter."""
 
-    def __init__(self, topo, spec, vbe, itail, swing, vb_value):
-        self.t, self.spec, self.vbe, self.i, self.swing, self.vb = topo, spec, vbe, itail, swing, vb_value
+    def __init__(self, topo, spec, vbe, itail, swing, corner="typ", ext_loads=None):
+        self.t, self.spec, self.vbe, self.i, self.swing = topo, spec, vbe, itail, swing
+        self.vb = {}
+        for n in bias_names(spec):
+            for k in topo.ckt.nets_named([n]):
+                self.vb[k] = _bias_value(spec, corner, n)
+        self.inputs = set(input_nets(topo, spec))
+        self.ext = dict(ext_loads or {})
         self.memo = {}
+
+    def _deg_drop(self, q):
+        """I*R of the resistor from q's emitter to a ground rail (0 if the emitter is on it)."""
+        e = q.nets.get("E")
+        if e in self.t.vss:
+            return 0.0
+        degs = [r for r in self.t.res if e in r.ends() and set(r.ends()) & set(self.t.vss)]
+        return self.i * min(_res_ohm(r) for r in degs) if degs else None
+
+    def common_node(self, p, depth=0):
+        ha = self.net_high(p.a.nets["B"], depth + 1)
+        hb = self.net_high(p.b.nets["B"], depth + 1)
+        if not (ha and hb and ha[0] == hb[0]):
+            return None
+        drop = min((self.i * _res_ohm(r) for r in p.degen.values()), default=0.0) \
+            if len(p.degen) == 2 else 0.0
+        return (ha[0], max(ha[1], hb[1]) - self.vbe - drop)
 
     def net_high(self, k, depth=0):
         """(a, b) of the highest static voltage of net k, or None if unknown."""
@@ -725,9 +919,12 @@ class Levels:
             return self.memo[k]
         self.memo[k] = None
         r = None
-        name = t.ckt.nname(k)
-        if k in t.ckt.nets_named([bias_name(self.spec)]):
-            r = (0, self.vb)
+        mirror = t.mirror_of(k)
+        if k in self.vb:
+            r = (0, self.vb[k])
+        elif mirror is not None:
+            d = self._deg_drop(mirror.ref)
+            r = None if d is None else (0, self.vbe + d)
         else:
             lvl = None
             for n in t.ckt.labels.get(k, ()):
@@ -740,12 +937,11 @@ class Levels:
                 hb = self.net_high(ef.nets["B"], depth + 1)
                 r = None if hb is None else (hb[0], hb[1] - self.vbe)
             elif pair is not None:
-                ha = self.net_high(pair.a.nets["B"], depth + 1)
-                hb = self.net_high(pair.b.nets["B"], depth + 1)
-                if ha and hb and ha[0] == hb[0]:
-                    r = (ha[0], max(ha[1], hb[1]) - self.vbe)
-            elif lvl is not None and k in t.ckt.pins:
-                r = (1, -lvl * self.vbe)
+                r = self.common_node(pair, depth)
+            elif k in t.ckt.pins and (lvl is not None or k in self.inputs):
+                r = (1, -(lvl or 0) * self.vbe)
+            elif k in self.ext:
+                r = (1, 0.0)
             elif any(k in [r_.nets.get("A"), r_.nets.get("B")] for r_ in t.res) and self._loaded(k):
                 r = (1, 0.0)
         self.memo[k] = r
@@ -762,25 +958,22 @@ class Levels:
         if loads:
             rl = min(_res_ohm(r) for r in loads)
             return (1, -self.i * rl)
-        pair = next((p for p in t.pairs if p.emitter == c), None)
-        if pair is not None:
-            # upper pair conducting: its common emitter follows its higher base; in a
-            # static state of differential inputs one base is high
-            return self.net_high(c)
+        if c in self.ext:
+            return (1, -self.i * self.ext[c])
+        # an upper pair conducting: its common node follows its higher base; in a
+        # static state of differential inputs one base is high
         return self.net_high(c)
 
     def emitter_of_source(self, q):
         e = q.nets.get("E")
         if e in self.t.vss:
             return (0, 0.0)
-        if q.nets.get("B") in self.t.ckt.nets_named([bias_name(self.spec)]):
-            # a current source on VB: its emitter sits one VBE below VB (the
-            # degeneration drop is VB - VBE, which sets the current)
-            return (0, self.vb - self.vbe)
-        degs = [r for r in self.t.res if e in r.ends() and set(r.ends()) & set(self.t.vss)]
-        if degs:
-            return (0, self.i * min(_res_ohm(r) for r in degs))
-        return None
+        if q.nets.get("B") in self.vb:
+            # a current source on a bias voltage: its emitter sits one VBE below it
+            # (the degeneration drop is VB - VBE, which sets the current)
+            return (0, self.vb[q.nets["B"]] - self.vbe)
+        d = self._deg_drop(q)
+        return None if d is None else (0, d)
 
 
 def _res_ohm(r):
@@ -798,14 +991,14 @@ def _res_ohm(r):
     raise InputError(f"resistor {r.name}: model {r.model} has no resistance formula")
 
 
-def predict_vce(topo, spec, lim, corner, vcc):
+def predict_vce(topo, spec, lim, corner, vcc, ext_loads=None):
     """Predicted worst (lowest, highest) static VCE per HBT at a corner and supply.
-    Returns {hbt name: (vce_min, vce_max, role, a)} where a = d(vce_min)/d(VCC)."""
+    Returns {hbt name: (vce_min, vce_max, role, a)} where a = d(vce_min)/d(VCC).
+    ext_loads: {net: ohm} loads the DC bench puts on outputs with none in the cell."""
     itail = spec_tail_current(spec)
     vbe = vbe_at(lim, corner, itail)
     swing = spec_swing(spec)
-    vbv = _bias_value(spec, corner)
-    L = Levels(topo, spec, vbe, itail, swing, vbv)
+    L = Levels(topo, spec, vbe, itail, swing, corner, ext_loads)
     out = {}
 
     def ev(f):
@@ -836,11 +1029,9 @@ def predict_vce(topo, spec, lim, corner, vcc):
             c = q.nets["C"]
             if q in topo.tails:
                 p = next(p for p in topo.pairs if p.emitter == c)
-                ba = L.net_high(p.a.nets["B"])
-                bb = L.net_high(p.b.nets["B"])
-                if not ba or not bb:
+                chi = L.common_node(p)
+                if not chi:
                     continue
-                chi = (ba[0], max(ba[1], bb[1]) - vbe)
                 clo = chi  # static differential inputs: one base is always high
             else:
                 ef = next(x for x in topo.efs if x.nets.get("E") == c)
@@ -848,7 +1039,8 @@ def predict_vce(topo, spec, lim, corner, vcc):
                 if not bh:
                     continue
                 chi = (bh[0], bh[1] - vbe)
-                clo = (bh[0], bh[1] - vbe - (swing if ef.nets["B"] in topo.ckt.pins or L._loaded(ef.nets["B"]) else 0))
+                clo = (bh[0], bh[1] - vbe - (swing if ef.nets["B"] in topo.ckt.pins or L._loaded(ef.nets["B"])
+                                             or ef.nets["B"] in L.ext else 0))
             e = L.emitter_of_source(q)
             if e is None:
                 continue
@@ -859,14 +1051,16 @@ def predict_vce(topo, spec, lim, corner, vcc):
                 continue
             vmax = vcc - (ev(bh) - vbe - (swing if bh[0] else 0))
             out[q.name] = (vcc - (ev(bh) - vbe), vmax, "follower", 1 - bh[0])
+        elif any(q is m.ref for m in topo.mirrors):
+            out[q.name] = (vbe, vbe, "mirror reference", 0)
     return out
 
 
-def _bias_value(spec, corner):
+def _bias_value(spec, corner, name=None):
     b = (spec or {}).get("bias") or {}
     if not b:
         raise InputError("spec.yaml gives no bias voltage (bias: {VB: ...})")
-    v = list(b.values())[0]
+    v = b.get(name) if name is not None and name in b else list(b.values())[0]
     if isinstance(v, dict):
         for k in (corner, "slow" if corner == "cold" else None, "nominal", "typ"):
             if k and k in v:
@@ -908,7 +1102,7 @@ def stacks(topo):
     return out
 
 
-def analytic_headroom(topo, spec, lim, supply_by_corner):
+def analytic_headroom(topo, spec, lim, supply_by_corner, ext_loads=None):
     """Per stack (VCC -> VSS path): the supply it needs and the margin at the worst
     slow corner; plus the per-corner VCE predictions of every HBT.
 
@@ -918,13 +1112,13 @@ def analytic_headroom(topo, spec, lim, supply_by_corner):
     source) needs VCC >= VCC_now + (vce_min - VCE_now); one whose VCE does not
     depend on VCC (a pair HBT between two levels) either has VCE >= vce_min at any
     supply or at none (need = infinity)."""
-    preds = {c: predict_vce(topo, spec, lim, c, supply_by_corner[c]) for c in supply_by_corner}
+    preds = {c: predict_vce(topo, spec, lim, c, supply_by_corner[c], ext_loads) for c in supply_by_corner}
     itail = spec_tail_current(spec)
     vmin = lim["vce_min"]
     rows = []
     emitters = {}
     for c in supply_by_corner:
-        L = Levels(topo, spec, vbe_at(lim, c, itail), itail, spec_swing(spec), _bias_value(spec, c))
+        L = Levels(topo, spec, vbe_at(lim, c, itail), itail, spec_swing(spec), c, ext_loads)
         emitters[c] = {q.name: (L.emitter_of_source(q) or (0, None))[1] for q in topo.tails + topo.ef_sources}
     for path in stacks(topo):
         worst = None
@@ -980,70 +1174,234 @@ def _supplies(spec, table, lim):
     return sup
 
 
-def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
-    """DC operating points: every static input state, each corner. Returns
-    {corner: {hbt: (vce_min, vce_max)}} and a list of errors."""
-    from .sim import run_ngspice, SimError
+def bench_netlist(ckt, cname, ports, extra=()):
+    """ngspice subcircuit of the walked netlist itself (so the DC bench simulates the
+    devices under the names the walk and the report use: an LVS-merged device, m=2,
+    is one element with m=2 and its LVS name). ports: the schematic's pins; extra: net
+    keys made pins too (bias nets inside the cell that get a voltage). A net that
+    reaches only substrate terminals (a substrate tied outside the cell) is tied to
+    ground. Returns (text, bench ports, {instance: device name}, [(inst, C, E, B)])."""
+    from .sim import to_ngspice
+    names, used = {}, set()
+    for p in ports:
+        ks = ckt.nets_named([p])
+        if not ks:
+            raise InputError(f"pin {p} is not on any net of the netlist (open in the layout)")
+        k = ks[0]
+        if k in names:
+            raise InputError(f"pins {names[k]} and {p} are one net")
+        names[k] = p
+        used.add(p.upper())
+    bench_ports = list(ports)
+    terms = {}
+    for d in ckt.devs:
+        for t, n in d.nets.items():
+            terms.setdefault(n, []).append((d, t))
+
+    def nm(k):
+        if k is None:
+            return "0"
+        if k not in names:
+            on = terms.get(k, [])
+            if on and all(t == "S" for _, t in on) and k not in ckt.pins:
+                return "0"
+            base = sorted(ckt.labels.get(k) or [str(k)])[0]
+            cand = re.sub(r"[^A-Za-z0-9_]", "_", base).strip("_") or "n"
+            if not cand[0].isalpha():
+                cand = "n" + cand
+            while cand.upper() in used:
+                cand += "_x"
+            names[k] = cand
+            used.add(cand.upper())
+        return names[k]
+    for k in extra:
+        if k not in names:
+            bench_ports.append(nm(k))
+    lines = [f".SUBCKT {cname} {' '.join(bench_ports)}"]
+    order = []
+    for i, d in enumerate(ckt.devs, 1):
+        if d.is_hbt:
+            nx = int(round(_param(d, "Nx") or 1))
+            m = _param(d, "m") or 1
+            lines.append(f"Q{i} {nm(d.nets.get('C'))} {nm(d.nets.get('B'))} {nm(d.nets.get('E'))} "
+                         f"{nm(d.nets.get('S'))} {d.model} Nx={nx} m={int(round(m))}")
+            order.append(d)
+        elif d.is_res and d.model.lower() != "r":
+            w, length = _param(d, "w"), _param(d, "l")
+            if not w or not length:
+                raise InputError(f"resistor {d.name}: no w/l")
+            extra_p = ""
+            b = _param(d, "b")
+            if b:
+                extra_p += f" b={int(round(b))}"
+                ps = _param(d, "ps")
+                if ps:
+                    extra_p += f" ps={ps if abs(ps) >= 1e-3 else ps * 1e6}u"
+            m = _param(d, "m")
+            if m and m != 1:
+                extra_p += f" m={int(round(m))}"
+            a_, b_ = d.ends()
+            lines.append(f"R{i} {nm(a_)} {nm(b_)} {nm(d.nets.get('S'))} {d.model} w={w}u l={length}u{extra_p}")
+        elif d.model.lower() == "r":
+            a_, b_ = d.ends()
+            lines.append(f"R{i} {nm(a_)} {nm(b_)} {_num(d.params.get('value'))}")
+        elif d.model.lower() in ("ptap1", "ntap1"):
+            continue
+        else:
+            raise InputError(f"device {d.name}: model {d.model} is not simulated by the DC bench")
+    lines.append(f".ENDS {cname}")
+    text, hbts = to_ngspice("\n".join(lines) + "\n", cname, bench_ports, "the walked netlist")
+    if len(hbts) != len(order):
+        raise InputError("the DC bench lost an HBT")
+    return text, bench_ports, {h[0]: d.name for h, d in zip(hbts, order)}, hbts
+
+
+def bench_plan(topo, spec, ports, lim):
+    """How the DC bench drives the cell, as a neighbour would: supplies and every given
+    bias (also on a net that is no pin), differential or single inputs at their levels,
+    outputs with no load in the cell loaded as the next stage's load would (spec
+    output_load, else swing / tail current) or, for a follower's emitter with no pull-
+    down, sunk by the tail current. Returns a dict; its 'notes' say what was assumed."""
+    ckt = topo.ckt
+    itail = spec_tail_current(spec)
+    swing = spec_swing(spec)
+    rails_sup, rails_gnd = set(topo.vcc), set(topo.vss)
+    main, _ = main_supply(spec)
+    plan = {"conn": {}, "bias": [], "inputs": [], "loads": [], "ext": {}, "extra": [], "notes": []}
+    port_key = {p: (ckt.nets_named([p]) or [None])[0] for p in ports}
+    given = {}
+    for n in bias_names(spec):
+        for k in ckt.nets_named([n]):
+            given.setdefault(k, n)
+    inputs = set(input_nets(topo, spec))
+    for k, n in given.items():
+        node = "vb_" + re.sub(r"[^a-z0-9_]", "_", n.lower())
+        plan["bias"].append((n, node))
+        if k not in ckt.pins:
+            plan["extra"].append((k, node))
+            plan["notes"].append(f"bias {n} is no pin of the cell: the bench applies it to the net inside")
+    out_ports = []
+    for p, k in port_key.items():
+        if k in rails_gnd:
+            plan["conn"][p] = "0"
+        elif k in rails_sup:
+            plan["conn"][p] = "vcc"
+        elif k in given:
+            plan["conn"][p] = "vb_" + re.sub(r"[^a-z0-9_]", "_", given[k].lower())
+        else:
+            plan["conn"][p] = "n_" + re.sub(r"[^a-z0-9_]", "_", p.lower())
+            if k in inputs:
+                continue
+            out_ports.append((p, k))
+    # inputs: X_P/X_N pins, then the two bases of a pair, then single pins
+    left = {k: p for p, k in port_key.items() if k in inputs}
+    groups = []
+    for p, k in list(port_key.items()):
+        m = re.fullmatch(r"(.+)_P", p, re.I)
+        if k in left and m:
+            n = next((q for q in port_key if q.upper() == f"{m.group(1)}_N".upper() and port_key[q] in left), None)
+            if n:
+                groups.append([p, n])
+                left.pop(k)
+                left.pop(port_key[n])
+    for pr in topo.pairs:
+        ka, kb = pr.a.nets.get("B"), pr.b.nets.get("B")
+        if ka in left and kb in left:
+            groups.append([left.pop(ka), left.pop(kb)])
+    groups += [[p] for p in left.values()]
+    for g in groups:
+        plan["inputs"].append([(p, _level_of(spec, p)) for p in g])
+    # outputs
+    loaded = []
+    for p, k in out_ports:
+        on = [(d, t) for d in ckt.devs for t, n in d.nets.items() if n == k]
+        sources = {id(q) for q in topo.tails + topo.ef_sources}
+        emitter = any(d.is_hbt and t == "E" and d.nets.get("C") in rails_sup for d, t in on)
+        collector = not emitter and any(d.is_hbt and t == "C" and id(d) not in sources for d, t in on)
+        to_sup = [d for d, t in on if d.is_res and set(d.ends()) & rails_sup]
+        to_gnd = [d for d, t in on if (d.is_res and set(d.ends()) & rails_gnd) or (d.is_hbt and t == "C")]
+        if collector and not to_sup:
+            r_ext, how = _output_load(spec, itail, swing)
+            plan["loads"].append(f"Rload_{p.lower()} {plan['conn'][p]} vcc {r_ext:.6g}")
+            plan["ext"][k] = r_ext
+            plan["notes"].append(f"output {p} has no load in the cell: the bench loads it with {r_ext:.0f} ohm to "
+                                 f"{main} ({how})")
+        elif emitter and not to_gnd:
+            plan["loads"].append(f"Iload_{p.lower()} {plan['conn'][p]} 0 {itail:.6g}")
+            plan["notes"].append(f"output {p} (a follower's emitter) has no pull-down in the cell: the bench sinks "
+                                 f"{itail * 1e3:.3g} mA from it (the tail current)")
+        elif collector or emitter:
+            loaded.append(p)
+        else:
+            plan["notes"].append(f"pin {p} is neither input, output, supply nor bias: left open in the bench")
+    if loaded:
+        plan["notes"].append(f"outputs {', '.join(loaded)}: loaded in the cell; the next stage's inputs (bases) "
+                             f"draw no DC load worth adding")
+    return plan
+
+
+def _level_of(spec, pin):
+    lvl = _pin_level(spec, pin)
+    return lvl or 0
+
+
+def _output_load(spec, itail, swing):
+    v = (spec or {}).get("output_load")
+    if isinstance(v, dict):
+        v = v.get("R", v.get("r"))
+    if v is not None:
+        return _num(v), "the spec's output_load"
+    return swing / itail, f"default: swing {swing:.3g} V / tail current {itail * 1e3:.3g} mA; set output_load"
+
+
+def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
+    """DC operating points: every static input state, each corner. bench: (bench
+    ports, {instance: name}, HBT probes, plan). Returns {corner: {device name:
+    (vce_min, vce_max)}} and a list of errors."""
+    bench_ports, names, hbts, plan = bench
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     from .sim import write_spiceinit
     write_spiceinit(work)
     (work / "cell.sp").write_text(ng_text)
-    ins = sorted({m.group(1) for p in ports for m in [re.fullmatch(r"(.+)_P", p, re.I)] if m
-                  and any(x.upper() == f"{m.group(1)}_N".upper() for x in ports)})
-    outs_driven = set()
     itail = spec_tail_current(spec)
     swing = spec_swing(spec)
-    vb = bias_name(spec)
     res, errors = {}, []
-    # which differential pins are inputs: those that reach an HBT base only
+    conn = dict(plan["conn"])
+    extra_nodes = [node for _, node in plan["extra"]]
+    port_nodes = [conn.get(p) for p in bench_ports[:len(bench_ports) - len(extra_nodes)]] + extra_nodes
     jobs = []
     for c in corners:
         cc = table[c]
         vcc = float(cc["vcc"])
         vbe = vbe_at(lim, c, itail)
-        conn = []
-        srcs = []
-        for p in ports:
-            pu = p.upper()
-            if pu in SUPPLY_NAMES:
-                conn.append("vcc")
-            elif pu in GROUND_NAMES:
-                conn.append("0")
-            elif pu == vb.upper():
-                conn.append("vbias")
-            else:
-                conn.append(p.lower())
         lines = [f"* pair-audit cml: DC operating points, corner {c}",
                  f".lib cornerHBT.lib {cc['hbt']}", f".lib cornerRES.lib {cc['res']}",
-                 ".include cell.sp", f".temp {cc['temp']}",
-                 f"Vvcc vcc 0 {vcc}", f"Vvbias vbias 0 {_bias_value(spec, c)}",
-                 f"Xdut {' '.join(conn)} {cname}"]
-        inputs = [i for i in ins if i in hbts_map["inputs"]]
-        states = list(itertools.product((0, 1), repeat=len(inputs)))
-        for i in inputs:
-            lines.append(f"Vin_{i.lower()}_p {i.lower()}_p 0 0")
-            lines.append(f"Vin_{i.lower()}_n {i.lower()}_n 0 0")
+                 ".include cell.sp", f".temp {cc['temp']}", f"Vvcc vcc 0 {vcc}"]
+        for n, node in plan["bias"]:
+            lines.append(f"V{node} {node} 0 {_bias_value(spec, c, n)}")
+        lines.append(f"Xdut {' '.join(port_nodes)} {cname}")
+        lines += plan["loads"]
+        ins = [p for g in plan["inputs"] for p, _ in g]
+        for p in ins:
+            lines.append(f"Vin_{p.lower()} {conn[p]} 0 0")
+        states = list(itertools.product((0, 1), repeat=len(plan["inputs"])))
         probes = []
-        for dev, cn, en, *_ in hbts_map["hbts"]:
-            bn = hbts_map["base"].get(dev, "0")
-
+        sub_ports = {p.lower(): n for p, n in zip(bench_ports, port_nodes)}
+        for inst, cn, en, bn in hbts:
             def node(n):
                 if n == "0":
                     return "0"
-                for p, x in zip(ports, conn):
-                    if p.lower() == n.lower():
-                        return x
-                return f"xdut.{n}".lower()
-            probes.append((dev, node(cn), node(en), node(bn)))
+                return sub_ports.get(n.lower(), f"xdut.{n}".lower())
+            probes.append((inst, node(cn), node(en), node(bn)))
         ctl = [".control", "option numdgt=7"]
         for si, st in enumerate(states):
-            for i, b in zip(inputs, st):
-                lvl = _pin_level(spec, f"{i}_P") or 0
-                hi = vcc - lvl * vbe
-                lo = hi - swing
-                ctl.append(f"alter vin_{i.lower()}_p dc={hi if b else lo}")
-                ctl.append(f"alter vin_{i.lower()}_n dc={lo if b else hi}")
+            for g, b in zip(plan["inputs"], st):
+                for j, (p, lvl) in enumerate(g):
+                    hi = vcc - lvl * vbe
+                    lo = hi - swing
+                    on = b if j == 0 else 1 - b
+                    ctl.append(f"alter vin_{p.lower()} dc={hi if on else lo}")
             ctl.append("op")
             for dev, cn, en, bn in probes:
                 vc = f"v({cn})" if cn != "0" else "0"
@@ -1075,8 +1433,10 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
         # VCE min over the states in which the HBT conducts (VBE within
         # conducting_vbe_drop of its nominal VBE); VCE max over all states
         on = vbe - lim["conducting_vbe_drop"]
-        return c, {d: (min((x for x, b in v if b >= on), default=None), max(x for x, _ in v))
-                   for d, v in vals.items()}, None
+        out = {}
+        for d, v in vals.items():
+            out[names.get(d, d)] = (min((x for x, b in v if b >= on), default=None), max(x for x, _ in v))
+        return c, out, None
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(jobs) or 1) as ex:
@@ -1088,12 +1448,20 @@ def run_op(ng_text, ports, cname, spec, table, lim, corners, work, hbts_map):
     return res, errors
 
 
-def check_headroom(topo, spec, lim, ng, work, do_sim=True):
-    """ng: (ngspice subckt text, ports, cell name, hbt probes map) or None."""
+def check_headroom(topo, spec, lim, ng, work, do_sim=True, analytic=True, why_not=""):
+    """ng: (ngspice subckt text, cell name, bench (ports, names, probes, plan)) or None.
+    analytic False: the analytic part (and so the consistency check) does not run, why_not
+    says why. Returns (items, info, stack rows, VCE table {corner: {device: (lo, hi)}})."""
     items, info = [], []
     table = corner_table(spec)
     sup = _supplies(spec, table, lim)
-    rows, preds = analytic_headroom(topo, spec, lim, sup)
+    ext = ng[2][3]["ext"] if ng is not None else {}
+    if analytic:
+        rows, preds = analytic_headroom(topo, spec, lim, sup, ext)
+    else:
+        rows, preds = [], {}
+        info.append(f"analytic headroom not run ({why_not}); the DC operating points decide alone, "
+                    f"CML.headroom.consistency is not checked")
     vmin, vmax, band = lim["vce_min"], lim["vce_max"], lim["agreement_band"]
     for r in rows:
         need = "no supply is enough" if math.isinf(r["need"]) else f"{r['need']:.2f} V"
@@ -1105,16 +1473,14 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True):
             items.append(Item("CML.headroom", f"no headroom: {line}{why}", [], r["devices"]))
     sim = None
     if ng is not None and do_sim:
-        sim, errs = run_op(ng[0], ng[1], ng[2], spec, table, lim, [c for c in lim["headroom_corners"] if c in table], work, ng[3])
+        sim, errs = run_op(ng[0], ng[1], spec, table, lim, [c for c in lim["headroom_corners"] if c in table], work, ng[2])
         for e in errs:
             items.append(Item("CML.headroom.consistency", e, [], []))
     if sim:
-        name_map = ng[3]["names"]
         for c, vals in sim.items():
             pr = preds.get(c, {})
             s_low, s_high = [], []
-            for dev, (lo, hi) in sorted(vals.items()):
-                dn = name_map.get(dev, dev)
+            for dn, (lo, hi) in sorted(vals.items()):
                 where = f"at {c} ({table[c]['vcc']} V, {table[c]['temp']} C)"
                 if lo is not None and lo < vmin:
                     s_low.append(dn)
@@ -1131,17 +1497,20 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True):
             a_high_m = [d for d, p in pr.items() if p[1] > vmax - band]
             for what, a, am, sv, lim_v in (("VCE >= %s V" % vmin, a_low, a_low_m, s_low, vmin),
                                            ("VCE <= %s V" % vmax, a_high, a_high_m, s_high, vmax)):
-                if (a and not sv) or (sv and not am):
+                if analytic and ((a and not sv) or (sv and not am)):
                     items.append(Item("CML.headroom.consistency",
                                       f"at {c}: the analytic headroom says {what} fails for {', '.join(sorted(a)) or 'no HBT'}, "
                                       f"the DC operating point for {', '.join(sorted(sv)) or 'no HBT'}: the check disagrees with itself",
                                       [], sorted(set(a) | set(sv))))
             fmt = lambda v: "off" if v is None else f"{v:.2f}"
-            info.append(f"DC op {c}: " + ", ".join(f"{name_map.get(d, d)} {fmt(lo)}..{hi:.2f}" for d, (lo, hi) in sorted(vals.items()))
-                        + "; predicted " + ", ".join(f"{d} {v[0]:.2f}..{v[1]:.2f}" for d, v in sorted(pr.items())))
+            info.append(f"DC op {c}: " + ", ".join(f"{d} {fmt(lo)}..{hi:.2f}" for d, (lo, hi) in sorted(vals.items()))
+                        + ("; predicted " + ", ".join(f"{d} {v[0]:.2f}..{v[1]:.2f}" for d, v in sorted(pr.items()))
+                           if analytic else ""))
     elif ng is None:
         info.append("no DC operating point (no netlist to simulate)")
-    return items, info, rows
+    if ng is not None:
+        info += [f"DC bench: {n}" for n in ng[2][3]["notes"]]
+    return items, info, rows, sim or {}
 
 
 # ------------------------------------------------------------------------------- CML.tie
@@ -1218,33 +1587,97 @@ def _overlap(dbox, b):
 
 # ------------------------------------------------------------------------------- driver
 
-def _ng_from_text(text, cname, ports, source, ckt, layout):
-    """ngspice subcircuit of a netlist text (sim.to_ngspice) and a map of its HBT
-    instances to the walk's device names; which differential pins are inputs."""
-    from .sim import to_ngspice
-    ng, hbts = to_ngspice(text, cname, ports, source)
-    names = {}
-    hq = [d for d in ckt.devs if d.is_hbt]
-    for inst, cn, en, *_ in hbts:
-        # XQ<n>_<name>: the element name of the source netlist
-        m = re.match(r"XQ\d+_(.+)$", inst)
-        src = m.group(1) if m else inst
-        # the kit writes layout device $n as element Q$n; a hand netlist keeps its names
-        clean = lambda x: re.sub(r"[^A-Za-z0-9_]", "", x)
-        dev = next((d for d in hq if clean("Q" + d.lname if layout else d.name) == src), None)
-        names[inst] = dev.name if dev else src
-    base = {}
-    for line in ng.splitlines():
-        t = line.split()
-        if t and t[0] in names:
-            base[t[0]] = t[2]
-    based = {n for d in hq for n in ckt.labels.get(d.nets.get("B"), ())}
-    inputs = sorted({m.group(1) for p in ports for m in [re.fullmatch(r"(.+)_P", p, re.I)] if m and p in based})
-    return ng, ports, cname, {"hbts": hbts, "names": names, "inputs": inputs, "base": base}
+def _supply_value(spec, name=None):
+    """Nominal value of a supply (default the main one), or None."""
+    sup = (spec or {}).get("supply") or {}
+    if name is None:
+        name, v = main_supply(spec)
+    else:
+        v = next((x for k, x in sup.items() if str(k).upper() == name.upper()), None)
+    if isinstance(v, dict):
+        v = v.get("nominal", v.get("typ"))
+    return None if v is None else _num(v)
 
 
-def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
-    """Run the four checks; return (sections data, items, infos)."""
+def estimate_tail_current(topo, spec, lim):
+    """(amps, how) of the tail current from the circuit when no spec gives it: a
+    source on a given bias voltage with an emitter resistor, (VB - VBE) / R; a source on a
+    current mirror, the reference current (supply - VBE) / (R feed + R reference's
+    emitter) scaled by the emitter resistors (or, without them, by Nx*m). (None, why)
+    if no tail can be worked out."""
+    vbe = vbe_at(lim, "typ", 0.5e-3)
+    vb = {}
+    for n in bias_names(spec):
+        for k in topo.ckt.nets_named([n]):
+            vb[k] = (n, _bias_value(spec, "typ", n))
+    vss = set(topo.vss)
+
+    def r_deg(q):
+        e = q.nets.get("E")
+        if e in vss:
+            return 0.0
+        rs = [r for r in topo.res if e in r.ends() and set(r.ends()) & vss]
+        return _res_ohm(rs[0]) if rs else None
+
+    def area(q):
+        return (_param(q, "Nx") or 1) * (_param(q, "m") or 1)
+    for q in topo.tails or topo.ef_sources:
+        b = q.nets.get("B")
+        rd = r_deg(q)
+        if b in vb and rd:
+            i = (vb[b][1] - vbe) / rd
+            return i, f"estimated from {q.name}: ({vb[b][0]} {vb[b][1]:.3g} V - VBE {vbe:.3g} V) / {rd:.0f} ohm"
+        m = topo.mirror_of(b)
+        if m is not None:
+            feed = next((r for r in m.feeds if set(r.ends()) & set(topo.vcc)), None)
+            vsup = _supply_value(spec)
+            rr = r_deg(m.ref)
+            if feed is None or vsup is None or rr is None:
+                continue
+            iref = (vsup - vbe) / (_res_ohm(feed) + rr)
+            if rd and rr:
+                i, scale = iref * rr / rd, f"x {rr:.0f}/{rd:.0f} ohm"
+            else:
+                i, scale = iref * area(q) / area(m.ref), f"x area {area(q):g}/{area(m.ref):g}"
+            return i, (f"estimated from the mirror {m.ref.name} -> {q.name}: ({vsup:.3g} V - VBE {vbe:.3g} V) / "
+                       f"({feed.name} {_res_ohm(feed):.0f} + {rr:.0f} ohm) {scale}")
+    return None, "no tail current given (tail_current: in a spec, or --tail-current) and none can be worked " \
+                 "out from a bias voltage or a current mirror"
+
+
+def required_bias(topo, spec):
+    """Bias nets of current sources that need a voltage from outside (a pin or a net
+    that nothing in the cell drives) and have none: [(net name, [source names])]."""
+    ckt = topo.ckt
+    given = {k for n in bias_names(spec) for k in ckt.nets_named([n])}
+    out = []
+    for k in topo.bias_nets:
+        if k in given or topo.mirror_of(k):
+            continue
+        drivers = [(d, t) for d in ckt.devs for t, n in d.nets.items() if n == k
+                   and not (d.is_hbt and t == "B") and t != "S"]
+        if drivers and k not in ckt.pins:
+            continue        # set inside the cell (a divider, a follower): the bench simulates it
+        srcs = [q.name for q in topo.tails + topo.ef_sources if q.nets.get("B") == k]
+        out.append((ckt.nname(k), srcs))
+    return out
+
+
+def is_frame_cell(ld):
+    """Does the layout follow the library's frame (a prBoundary 189/4 of the cell height)?"""
+    from .draw import CELL_H, frame
+    if ld is None:
+        return False
+    l, d = frame()["boundary_layer"]
+    r = ld.region(l, d)
+    return not r.is_empty() and abs(r.bbox().height() * ld.dbu - CELL_H) < 1e-3
+
+
+def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit_flags=(),
+          substrate_outside=False, assumed=()):
+    """Run the four checks; return the results. spec: the cell's spec merged with the
+    command line's values (--supply, --bias ...); assumed: notes on where they came from.
+    Raises InputError (one line) when a value the checks need is missing."""
     from .lvs import kit_lvs
     from .sim import cdl_ports
     lim = lim or load_limits()
@@ -1254,30 +1687,57 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
     t0 = time.monotonic()
     ports = cdl_ports(Path(cdl).read_text(), cell)
     ld = None
+    notes = list(assumed)
     if layout:
-        secs, lvsdb, verdict, tail = kit_lvs(gds, cell, cdl, out_dir / "lvs")
+        secs, lvsdb, verdict, tail = kit_lvs(gds, cell, cdl, out_dir / "lvs", flags=kit_flags)
         times["kit LVS"] = secs
         if lvsdb is None:
             raise InputError(f"the kit's LVS wrote no lvsdb for {cell}: {' / '.join(tail)}")
-        ckt, _ = ckt_from_lvsdb(lvsdb, cell)
+        ckt, _ = ckt_from_lvsdb(lvsdb, cell, cdl)
         ld = LayoutData(gds, cell)
-        ext = sorted((out_dir / "lvs").glob("*_extracted.cir"))
-        net_text = ext[0].read_text() if ext else None
-        net_src = ext[0].name if ext else None
     else:
         ckt = ckt_from_cdl(cdl, cell)
-        net_text, net_src, verdict = Path(cdl).read_text(), Path(cdl).name, "not run"
+        verdict = "not run"
     topo = topology(ckt, spec)
     results = {}
+    base = {"topo": topo, "lvs_verdict": verdict, "lim": lim, "notes": notes, "vce": {}}
     if not topo.hbts:
         note = "no HBT in the cell: the CML checks do not apply"
         results = {r: ([], [note] if r == "CML.pair" else []) for r in ("CML.pair", "CML.bias", "CML.headroom", "CML.tie")}
-        return {"topo": topo, "results": results, "times": {"total": time.monotonic() - t0},
-                "lvs_verdict": verdict, "lim": lim}
-    spec_tail_current(spec)
+        return {**base, "results": results, "times": {"total": time.monotonic() - t0}}
+    # values the checks need: a bias voltage for every bias pin, a supply, a tail current
+    need = required_bias(topo, spec)
+    if need:
+        n, srcs = need[0]
+        raise InputError(f"no bias voltage for net {n} (base of {', '.join(srcs)}): give --bias {n}=<volts> "
+                         f"or bias: {{{n}: ...}} in a spec")
+    if _supply_value(spec) is None:
+        raise InputError(f"no supply voltage: give --supply {main_supply(spec)[0]}=<volts> or supply: in a spec")
+    analytic, why_not = True, ""
+    try:
+        spec_tail_current(spec)
+    except InputError:
+        i, how = estimate_tail_current(topo, spec, lim)
+        if i is None:
+            analytic, why_not = False, how
+            i, how = 0.5e-3, "not known: 0.5 mA assumed for the VBE and the bench's default output load only"
+        spec = dict(spec, tail_current=i)
+        notes.append(f"tail current {i * 1e3:.3g} mA: {how}")
+    if (spec or {}).get("swing") is None and (spec or {}).get("swing_single_ended") is None:
+        rl = [_res_ohm(r) for rs in topo.loads.values() for r in rs]
+        if rl:
+            sw, how = spec_tail_current(spec) * min(rl), f"load {min(rl):.0f} ohm x tail current"
+        else:
+            sw, how = 0.3, "default (no load in the cell); set swing: in a spec"
+        spec = dict(spec, swing=sw)
+        notes.append(f"swing {sw * 1e3:.0f} mV: {how}")
     t = time.monotonic()
     results["CML.pair"] = check_pair(topo, ld, lim)
-    results["CML.bias"] = check_bias(topo, spec, gds if layout else None, cell, lim)
+    frame_cell = layout and is_frame_cell(ld)
+    results["CML.bias"] = check_bias(topo, spec, gds if frame_cell else None, cell, lim)
+    if layout and not frame_cell:
+        results["CML.bias"][1].append("rail bands not checked: the layout does not follow the library's frame "
+                                      "(no prBoundary 189/4 of the 7.56 um cell height)")
     times["pair+bias"] = time.monotonic() - t
     t = time.monotonic()
     bias_blocked = [i for i in results["CML.bias"][0] if i.text.startswith("bias on")]
@@ -1286,26 +1746,32 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True):
                                         "no operating point is meaningful"], [])
     else:
         ng, why = None, ""
-        if net_text:
-            try:
-                ng = _ng_from_text(net_text, cell, ports, net_src, ckt, layout)
-            except InputError as e:
-                # a layout whose extracted netlist lacks a port (an open the kit's
-                # LVS reports) cannot be simulated; the analytic part still runs
-                why = f"DC operating point not run: {e}"
-        results["CML.headroom"] = check_headroom(topo, spec, lim, ng, out_dir / "op", do_sim)
+        try:
+            plan = bench_plan(topo, spec, ports, lim)
+            text, bports, names, hbts = bench_netlist(ckt, cell, ports, [k for k, _ in plan["extra"]])
+            ng = (text, cell, (bports, names, hbts, plan))
+        except InputError as e:
+            # a layout whose netlist lacks a pin (an open the kit's LVS reports)
+            # cannot be simulated; the analytic part still runs
+            why = f"DC operating point not run: {e}"
+        hr = check_headroom(topo, spec, lim, ng, out_dir / "op", do_sim, analytic, why_not)
+        results["CML.headroom"] = hr[:3]
+        base["vce"] = hr[3]
         if why:
             results["CML.headroom"][1].append(why)
     times["headroom"] = time.monotonic() - t
     t = time.monotonic()
-    if layout:
+    if layout and substrate_outside:
+        results["CML.tie"] = ([], ["not run: the substrate is tied outside the cell (--substrate-outside); "
+                                   "the cell that instantiates it must tie it near every HBT"])
+    elif layout:
         ti, tinfo, tdb = check_tie(topo, gds, cell, lim, out_dir)
         results["CML.tie"] = (ti, tinfo)
     else:
         results["CML.tie"] = ([], ["not checked: no layout"])
     times["tie deck"] = time.monotonic() - t
     times["total"] = time.monotonic() - t0
-    return {"topo": topo, "results": results, "times": times, "lvs_verdict": verdict, "lim": lim}
+    return {**base, "results": results, "times": times, "spec": spec}
 
 
 def to_section(cell, res, out_dir):
@@ -1316,10 +1782,26 @@ def to_section(cell, res, out_dir):
         items += r[0]
         notes += [f"{check}: {x}" for x in r[1]]
     topo = res["topo"]
+    def pair_str(p):
+        return p.a.name + "/" + p.b.name + (f" (degenerated: {'/'.join(r.name for r in p.degen.values())})" if p.degen else "")
     notes.insert(0, f"walk: {len(topo.hbts)} HBT(s), {len(topo.pairs)} pair(s) "
-                    f"({', '.join(p.a.name + '/' + p.b.name for p in topo.pairs) or '-'}), tails "
+                    f"({', '.join(pair_str(p) for p in topo.pairs) or '-'}), tails "
                     f"{', '.join(q.name for q in topo.tails) or '-'}, followers {', '.join(q.name for q in topo.efs) or '-'}"
+                    f", follower sources {', '.join(q.name for q in topo.ef_sources) or '-'}"
+                    f", mirrors {', '.join(m.ref.name + ' on ' + topo.ckt.nname(m.net) for m in topo.mirrors) or '-'}"
+                    f", bias nets {', '.join(topo.ckt.nname(k) for k in topo.bias_nets) or '-'}"
                     f"; kit LVS {res['lvs_verdict']}")
+    for i, n in enumerate(res.get("notes", [])):
+        notes.insert(1 + i, f"input: {n}")
+    vce = res.get("vce") or {}
+    if vce:
+        devs = sorted({d for v in vce.values() for d in v})
+        fmt = lambda v: "off" if v is None else f"{v:.2f}"
+        notes.append("VCE table (V, min over conducting states .. max; device names as in the LVS netlist): "
+                     + "; ".join(f"{d}: " + ", ".join(f"{c} {fmt(vce[c][d][0])}..{vce[c][d][1]:.2f}"
+                                                      for c in vce if d in vce[c]) for d in devs))
+        Path(out_dir).mkdir(parents=True, exist_ok=True)
+        (Path(out_dir) / "vce.json").write_text(json.dumps(vce, indent=1) + "\n")
     notes.append("times (s): " + ", ".join(f"{k} {v:.1f}" for k, v in res["times"].items()))
     # items without geometry (headroom, bias shorts) are marked on the devices they name
     boxes = {d.name: _dbox(d.box) for d in topo.ckt.devs if d.box is not None}
@@ -1343,7 +1825,8 @@ def to_section(cell, res, out_dir):
                   headline=f"{n} violation(s)" if n else "all CML checks pass",
                   summary={"violations": n, **{r: sum(1 for i in items if i.rule == r) for r in ALL_RULES}},
                   findings=findings, notes=notes, time_s=res["times"]["total"],
-                  files={"tie lyrdb": "cml/cml_tie.lyrdb"} if (Path(out_dir) / "cml_tie.lyrdb").is_file() else {})
+                  files={**({"tie lyrdb": "cml/cml_tie.lyrdb"} if (Path(out_dir) / "cml_tie.lyrdb").is_file() else {}),
+                         **({"vce table": "cml/vce.json"} if vce else {})})
     if not topo.hbts:
         # nothing was checked: say so instead of "all CML checks pass"
         sec.status, sec.headline = "n/a", "not applicable: no HBT in the cell"
@@ -1375,25 +1858,105 @@ def merge_spec(base, over):
 
 
 def add_arguments(p):
+    from .lvs import add_kit_arguments
     from .runs import add_input_arguments
     add_input_arguments(p, "cml", jobs_help="cells checked in parallel (each runs its corners in parallel too)")
-    p.add_argument("--spec", help="spec.yaml (default for a project cell: cells/<cell>/spec.yaml)")
+    p.add_argument("--spec", help="spec.yaml (default for a project cell: cells/<cell>/spec.yaml; without one, "
+                                  "give --supply and the bias voltages)")
     p.add_argument("--spec-override", help="YAML merged over the spec (test cases)")
+    p.add_argument("--supply", action="append", default=[], metavar="NET=V[:VSLOW]",
+                   help="a supply's voltage (typ, optionally the slow corners' value), e.g. --supply VCC=3.3:3.0; "
+                        "NET=0 names a ground; overrides the spec; repeatable")
+    p.add_argument("--bias", action="append", default=[], metavar="NET=V[:VSLOW]",
+                   help="a bias net's voltage, also for a net that is no pin (the DC bench applies it there); "
+                        "overrides the spec; repeatable")
+    p.add_argument("--tail-current", metavar="A", help="tail current in A (default: the spec's, else worked out "
+                                                         "from a bias voltage or a current mirror)")
+    p.add_argument("--output-load", metavar="OHM", help="load the DC bench puts on an output with none in the cell "
+                                                         "(default: the spec's output_load, else swing / tail current)")
     p.add_argument("--no-layout", action="store_true",
                    help="walk the schematic only (hand-netlist cases; no GDS, give --cell and --schematic): "
                         "no pair layout, rail bands or ties")
     p.add_argument("--no-sim", action="store_true", help="skip the DC operating points")
     p.add_argument("--json", action="store_true", help="print the findings as JSON (and nothing else on stdout)")
+    add_kit_arguments(p)
 
 
-def _spec_for(args, cell):
-    path = Path(args.spec) if args.spec else CELLS_DIR / cell / "spec.yaml"
-    if not args.spec and not path.is_file():
-        raise InputError(f"cell {cell}: no spec (give --spec; a project cell has cells/<cell>/spec.yaml)")
-    spec = load_spec(path)
+def _volts(opt, raw):
+    """NET=V[:VSLOW] -> (net, typ, slow)."""
+    net, eq, val = raw.partition("=")
+    try:
+        parts = [_num(x) for x in val.split(":")] if eq and val else []
+    except Exception:
+        parts = []
+    if not net or not parts or len(parts) > 2:
+        raise InputError(f"--{opt} {raw}: expected NET=VOLTS or NET=VOLTS:VOLTS_SLOW (e.g. --{opt} VCC=3.3:3.0)")
+    return net, parts[0], parts[-1]
+
+
+def apply_options(spec, args):
+    """The spec with the command line's values over it; returns (spec, notes)."""
+    spec = dict(spec or {})
+    notes = []
+    if args.supply:
+        sup = dict(spec.get("supply") or {})
+        for raw in args.supply:
+            net, typ, slow = _volts("supply", raw)
+            sup = {k: v for k, v in sup.items() if str(k).upper() != net.upper()}
+            sup[net] = {"nominal": typ, "slow": slow} if typ else 0.0
+            notes.append(f"supply {net} {typ:g} V" + (f" (slow corners {slow:g} V)" if slow != typ else
+                                                      " at every corner") + ": --supply")
+        spec["supply"] = sup
+        name, entry = main_supply(spec)
+        if isinstance(entry, dict) and any(r.partition("=")[0].upper() == name.upper() for r in args.supply):
+            corners = {k: dict(v or {}) for k, v in (spec.get("corners") or {}).items()}
+            for c in set(corners) | {"typ", "slow", "cold"}:
+                corners.setdefault(c, {})["vcc"] = entry["nominal"] if c == "typ" else entry["slow"]
+            spec["corners"] = corners
+    if args.bias:
+        b = dict(spec.get("bias") or {})
+        for raw in args.bias:
+            net, typ, slow = _volts("bias", raw)
+            b = {k: v for k, v in b.items() if str(k).upper() != net.upper()}
+            b[net] = typ if typ == slow else {"typ": typ, "nominal": typ, "slow": slow, "cold": slow}
+            notes.append(f"bias {net} {typ:g} V" + (f" (slow corners {slow:g} V)" if slow != typ else "") + ": --bias")
+        spec["bias"] = b
+    for opt, key, unit in (("tail_current", "tail_current", "A"), ("output_load", "output_load", "ohm")):
+        v = getattr(args, opt, None)
+        if v is not None:
+            try:
+                spec[key] = _num(v)
+            except Exception:
+                raise InputError(f"--{opt.replace('_', '-')} {v}: not a number ({unit})")
+            notes.append(f"{key.replace('_', ' ')} {v} {unit}: --{opt.replace('_', '-')}")
+    return spec, notes
+
+
+def _spec_for(args, cell, cdl):
+    """A cell's spec and the notes on where its values come from: --spec, a project
+    cell's spec.yaml, or none (then --supply/--bias and what the netlist gives), with
+    the command line's values over it. A missing supply voltage is bad input."""
+    notes = []
+    if args.spec:
+        spec = load_spec(args.spec)
+    elif (CELLS_DIR / cell / "spec.yaml").is_file():
+        spec = load_spec(CELLS_DIR / cell / "spec.yaml")
+    else:
+        spec = {}
+        notes.append("no spec: supply, bias and currents from the command line or worked out from the netlist")
     if args.spec_override:
         spec = merge_spec(spec, load_spec(args.spec_override))
-    return spec
+    spec, more = apply_options(spec, args)
+    notes += more
+    if _supply_value(spec) is None:
+        from .lvs import cdl_subckts
+        from .sim import cdl_ports
+        sub = next((x for x in cdl_subckts(cdl) if x.upper() == cell.upper()), cell)
+        ports = cdl_ports(Path(cdl).read_text(), sub)
+        sup, _ = rail_names(spec)
+        net = next((p for p in ports if p.upper() in {x.upper() for x in sup}), "VCC")
+        raise InputError(f"no supply voltage for {net}: give --supply {net}=<volts> (or a spec with supply:)")
+    return spec, notes
 
 
 def _na_section(cell, why):
@@ -1403,30 +1966,34 @@ def _na_section(cell, why):
                    headline=f"not applicable: {why}", notes=[f"not run: {why}"])
 
 
-def _check_one(t, cdl, spec, run_dir, args):
-    """-> (section, items, report path)."""
+def _check_one(t, cdl, spec, notes, run_dir, args, flags):
+    """-> (section, items, report path, input notes, vce table)."""
     from . import report
     from .fill import schematic_has_devices
     cdir = run_dir / t.key
+    res = {}
     if not schematic_has_devices(cdl, t.cell):
         sec, items = _na_section(t.cell, "the schematic has no devices (see `pair-audit lvs`: connectivity "
                                          "check)"), []
     else:
-        res = audit(t.cell, t.gds, cdl, spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout)
+        res = audit(t.cell, t.gds, cdl, spec, cdir / "cml", do_sim=not args.no_sim, layout=not args.no_layout,
+                    kit_flags=flags, substrate_outside=args.substrate_outside, assumed=notes)
         sec, items = to_section(t.cell, res, cdir / "cml")
     report.add_section(cdir, t.cell, t.gds, sec)
-    return sec, items, cdir / "report.md"
+    return sec, items, cdir / "report.md", res.get("notes", []), res.get("vce", {})
 
 
 def run(args):
+    import shutil
     from concurrent.futures import ThreadPoolExecutor
     from types import SimpleNamespace
     from . import report, runs
-    from .lvs import check_environment, schematic_for
+    from .lvs import check_environment, kit_flags, schematic_for
     check_environment()
     runs.check_jobs(args)
     if (args.spec or args.spec_override) and len(args.cell) > 1:
         raise InputError("--spec/--spec-override take one cell")
+    flags = kit_flags(args)
     if args.no_layout:
         if args.gds:
             raise InputError("--no-layout walks the schematic: give --cell and --schematic, no GDS")
@@ -1441,9 +2008,11 @@ def run(args):
     for t in targets:
         try:
             cdl = schematic_for(t.cell, args.schematic)
-            jobs.append((t, cdl, _spec_for(args, t.cell)))
+            jobs.append((t, cdl, *_spec_for(args, t.cell, cdl)))
         except InputError as e:
             errors.append(str(e))
+    if len(targets) == 1 and len(errors) == 1 and not jobs:
+        raise InputError(errors[0])
     for e in errors:
         print(f"pair-audit cml: error: {e}", file=sys.stderr)
     if not jobs:
@@ -1455,22 +2024,46 @@ def run(args):
     out_root = Path(args.out)
     run_dir = runs.open_run(out_root, "cml")
     say(f"pair-audit cml: {len(jobs)} cell(s) -> {run_dir}", flush=True)
+
+    def one(j):
+        try:
+            return _check_one(*j, run_dir, args, flags)
+        except InputError as e:
+            # a value the checks need turned out missing only after the LVS (a bias net
+            # found in the netlist): named, and that cell's part of the run removed
+            shutil.rmtree(run_dir / j[0].key, ignore_errors=True)
+            return e
     results = []
     with ThreadPoolExecutor(max(1, min(len(jobs), args.jobs // 2 or 1))) as ex:
-        for (t, _, _), (sec, items, rep) in zip(jobs, ex.map(lambda j: _check_one(*j, run_dir, args), jobs)):
-            results.append((t, sec, items, rep))
+        for (t, _, _, _), r in zip(jobs, ex.map(one, jobs)):
+            if isinstance(r, InputError):
+                errors.append(f"cell {t.cell}: {r}" if len(jobs) > 1 else str(r))
+                continue
+            sec, items, rep, notes, vce = r
+            results.append((t, sec, items, rep, vce))
             say(f"{t.cell}: {sec.headline}", flush=True)
             for i in items:
                 say(f"  {i.rule}: {i.text}")
+            for n in notes:
+                say(f"  input: {n}")
             say(f"report: {rep}", flush=True)
+    if not results:
+        # nothing finished: no half-written run folder is left behind
+        shutil.rmtree(run_dir, ignore_errors=True)
+        runs._open.pop(Path(run_dir), None)
+        if len(errors) == 1:
+            raise InputError(errors[0])
+        for e in errors:
+            print(f"pair-audit cml: error: {e}", file=sys.stderr)
+        return 2
     report.write_summary(run_dir, errors, title="pair-audit cml summary", show_file=len(set(args.gds)) > 1)
     runs.close_run(run_dir, out_root)
     if args.json:
         out = [{"cell": t.cell, "status": sec.resolved_status(), "items": [vars(i) for i in items],
-                "notes": sec.notes, "report": str(rep)} for t, sec, items, rep in results]
+                "notes": sec.notes, "report": str(rep), "vce": vce} for t, sec, items, rep, vce in results]
         print(json.dumps(out[0] if len(out) == 1 else out, indent=1, default=str))
         return 2 if errors else (1 if any(r[2] for r in results) else 0)
-    return runs.closing("cml", [sec.resolved_status() for _, sec, _, _ in results], errors, run_dir)
+    return runs.closing("cml", [sec.resolved_status() for _, sec, _, _, _ in results], errors, run_dir)
 
 
 # ------------------------------------------------------------------------------- VBE measurement

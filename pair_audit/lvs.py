@@ -301,6 +301,13 @@ def _net_terms_str(net, names=None):
                      for r in net.each_terminal())
 
 
+def _we_le_swapped(p):
+    """An npn13G2-family HBT extracted with we > le: its emitter window lies across
+    (the device is placed rotated), so the kit swapped the two (issue 896)."""
+    we, le = p.get("we"), p.get("le")
+    return we is not None and le is not None and we > le * 1.0001
+
+
 def substrate_floats(circ, lnet):
     """True if the HBT substrate net reaches nothing but substrate terminals (no tap, no pin, no label)."""
     if lnet is None:
@@ -316,8 +323,14 @@ def substrate_floats(circ, lnet):
     return True
 
 
-def analyse(lvsdb, cell, cdl=None):
-    """Read the kit's lvsdb; return the report data (dict, JSON-ready)."""
+def analyse(lvsdb, cell, cdl=None, gds=None, substrate_outside=False, ignore_ports=False, verdict=None):
+    """Read the kit's lvsdb; return the report data (dict, JSON-ready).
+
+    gds: the layout, to look for emitter windows the kit did not extract and
+    for pin labels on layers the kit does not read. substrate_outside: the
+    cell's substrate is tied by its parent (a floating substrate net is then
+    reported once as a note, not as an error). ignore_ports: the kit ran with
+    --ignore_top_ports_mismatch (unpaired top pins are then notes)."""
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     try:
@@ -327,7 +340,8 @@ def analyse(lvsdb, cell, cdl=None):
     xref = lvs.xref()
     names = cdl_names(cdl) if cdl else {}
     data = {"cell": cell, "lvsdb": str(lvsdb), "circuits": [], "hbts": [], "errors": [],
-            "warnings": [], "devices": []}
+            "warnings": [], "devices": [], "notes": [],
+            "options": {"substrate_outside": bool(substrate_outside), "ignore_ports": bool(ignore_ports)}}
     if xref is None or xref.circuit_count() == 0:
         data["errors"].append({"kind": "no-compare", "device": None,
                                "text": "the lvsdb has no layout/schematic cross-reference (comparison did not run)"})
@@ -343,6 +357,8 @@ def analyse(lvsdb, cell, cdl=None):
                                    "text": f"{which} has no partner on the other side"})
             continue
         _analyse_circuit(circ, cp, data)
+    if gds is not None:
+        _foreign_layout(lvs, gds, cell, data, verdict)
     return data
 
 
@@ -382,6 +398,7 @@ def _analyse_circuit(circ, cp, data):
     cname = circ.lay.name
     lay2sch = {a.expanded_name(): circ.sch_dev_name(b) for a, b, _, _ in pairs}
     kit_only = []   # devices the kit flags where pair-audit finds no difference of their own
+    rotated = []    # HBTs extracted with we/le swapped (placed rotated; kit issue 896)
     for a, b, st, by in pairs:
         cls = a.device_class().name.upper()
         is_hbt = cls in HBT_CLASSES
@@ -389,8 +406,13 @@ def _analyse_circuit(circ, cp, data):
         lp, sp = circ.params(a), circ.params(b)
         problems = []
         check_params = is_hbt or st != "match"
+        swapped = is_hbt and _we_le_swapped(lp)
+        if swapped:
+            rotated.append({"device": sname, "where": circ.where(a), "layout": lp, "schematic": sp})
         if check_params:
             for k in (HBT_PARAMS if is_hbt else sorted(set(lp) & set(sp))):
+                if swapped and k in ("we", "le"):
+                    continue           # reported once, with its cause, below
                 if k in lp and k in sp and not _close(lp[k], sp[k]):
                     problems.append({"kind": f"{k}" if is_hbt else "parameter",
                                      "text": f"layout {k}={_fmt(lp[k])}, schematic {k}={_fmt(sp[k])}"})
@@ -401,13 +423,16 @@ def _analyse_circuit(circ, cp, data):
         if len(problems) == 1 and problems[0]["kind"] == "kit":
             kit_only.append((sname, a, problems[0]))
         for p in problems:
-            if p["kind"] == "kit":
+            if p["kind"] in ("kit", "rotated"):
                 continue
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
                            "terminals": p.get("terminals"), "_lnet": p.get("_lnet"), "where": circ.where(a),
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
+        if swapped:
+            problems.append({"kind": "rotated", "text": "we/le swapped"})
         row_status = "ok" if not problems else "; ".join(
-            ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else p["kind"] + (" " + "/".join(p.get("terminals", []))
+            ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else
+             "we/le swapped (rotated, kit issue 896)" if p["kind"] == "rotated" else p["kind"] + (" " + "/".join(p.get("terminals", []))
              if p.get("terminals") else "")) for p in problems)
         rec = {"circuit": cname, "class": a.device_class().name, "layout": circ.lay_dev_name(a), "where": circ.where(a),
                "schematic": sname, "kit_status": st, "paired_by": by, "status": row_status,
@@ -420,6 +445,9 @@ def _analyse_circuit(circ, cp, data):
                 if a.device_class().has_terminal("S") else None
     for a in lonly:
         cls = a.device_class().name.upper()
+        if cls in HBT_CLASSES and _we_le_swapped(circ.params(a)):
+            rotated.append({"device": circ.lay_dev_name(a), "where": circ.where(a), "layout": circ.params(a),
+                            "schematic": {}})
         nets = ", ".join(f"{t}={circ.lay_net_str(n)}" for t, _, n in circ.terms(a))
         lp = circ.params(a)
         ptxt = " ".join(f"{k}={_fmt(v)}" for k, v in lp.items())
@@ -441,29 +469,42 @@ def _analyse_circuit(circ, cp, data):
         nets = ", ".join(f"{t}={_nname(n)}" for t, _, n in circ.terms(b))
         errors.append({"kind": "missing-in-layout", "device": sname, "class": b.device_class().name,
                        "circuit": cname,
-                       "text": f"{sname}: in the schematic ({b.device_class().name} {nets}) but not in the layout"})
+                       "text": f"{sname}: in the schematic ({b.device_class().name} {nets}; "
+                               + " ".join(f"{k}={_fmt(v)}" for k, v in circ.params(b).items()) + ") but not in the layout"})
         rec = {"circuit": cname, "class": b.device_class().name, "layout": None, "schematic": sname,
                "kit_status": "unmatched", "paired_by": None, "status": "not in layout",
                "layout_params": {}, "schematic_params": circ.params(b), "layout_nets": {},
                "schematic_nets": {t: _nname(n) for t, _, n in circ.terms(b)}}
         (data["hbts"] if cls in HBT_CLASSES else data["devices"]).append(rec)
 
-    # floating substrate of an HBT (the kit's LVS passes it)
+    # floating substrate (the kit's LVS passes it): one finding per substrate net, naming its HBTs
+    floating = {}
     for rec in data["hbts"]:
         if "_snet" not in rec:
             continue
         snet = rec.pop("_snet")
         if rec["circuit"] == cname and substrate_floats(circ, snet):
-            who = rec["schematic"] or rec["layout"]
-            errors.append({"kind": "floating-substrate", "device": who, "class": rec["class"], "circuit": cname,
-                           "where": rec.get("where"),
-                           "text": f"{who}: substrate terminal S on net {_nname(snet)} floats "
-                                   f"(reaches only {_net_terms_str(snet, lay2sch)}; no ptap1, no pin)"
-                                   + (f"; the schematic puts S on {rec['schematic_nets']['S']}"
-                                      if rec["schematic_nets"].get("S") else "")})
+            floating.setdefault(snet.cluster_id, (snet, []))[1].append(rec)
             rest = [x for x in rec["status"].split("; ") if x not in ("ok", "terminal S")]
-            rec["status"] = "; ".join(rest + ["substrate floats"])
+            rec["status"] = "; ".join(rest + ["substrate tied outside" if data["options"]["substrate_outside"]
+                                              else "substrate floats"])
             rec["_float_cid"] = snet.cluster_id
+    for cid, (snet, recs) in floating.items():
+        who = [r["schematic"] or r["layout"] for r in recs]
+        sch = sorted({r["schematic_nets"].get("S") for r in recs if r["schematic_nets"].get("S")})
+        if data["options"]["substrate_outside"]:
+            data["notes"].append({"kind": "substrate-outside", "circuit": cname, "devices": who,
+                                  "text": f"substrate tied outside the cell (--substrate-outside): the substrate "
+                                          f"net {_nname(snet)} of {len(who)} HBT(s) ({', '.join(who)}) has no tie "
+                                          f"in {cname}; the cell that instantiates it must tie it"
+                                          + (f" (the schematic puts S on {', '.join(sch)})" if sch else "")})
+            continue
+        errors.append({"kind": "floating-substrate", "device": who[0], "devices": who, "class": recs[0]["class"],
+                       "circuit": cname, "where": recs[0].get("where"),
+                       "text": f"substrate net {_nname(snet)} floats: it reaches only the substrate terminals of "
+                               f"{len(who)} HBT(s) ({', '.join(who)}); no ptap1, no tie, no pin"
+                               + (f"; the schematic puts S on {', '.join(sch)}" if sch else "")
+                               + " (if the cell that instantiates this one ties it, say --substrate-outside)"})
 
     # a substrate terminal on a floating substrate net is one fault, reported once as the floating substrate
     float_ids = {r["_float_cid"] for r in data["hbts"] if r.get("_float_cid") is not None}
@@ -471,7 +512,8 @@ def _analyse_circuit(circ, cp, data):
         ln = e.pop("_lnet", None)
         if e["kind"] == "terminal" and ln is not None and ln.cluster_id in float_ids:
             errors.remove(e)
-            e["text"] += " (follows from the floating substrate)"
+            e["text"] += (" (follows from the substrate tied outside the cell)" if data["options"]["substrate_outside"]
+                          else " (follows from the floating substrate)")
             data["warnings"].append(e)
     for r in data["hbts"]:
         r.pop("_float_cid", None)
@@ -524,14 +566,175 @@ def _analyse_circuit(circ, cp, data):
                 pin_faults.append({"kind": "pin", "device": None, "circuit": cname, "pin": a.expanded_name(),
                                    "text": f"pin {a.expanded_name()}: labelled in the layout, not a pin of the "
                                            f"schematic"})
-    # unpaired pins are a cause only when no device explains them
-    if not any(e.get("circuit") == cname for e in errors):
+    # unpaired pins are a cause only when no device explains them, and not at all when the
+    # kit was told to ignore top-level port mismatches (as it runs its own HBT test cases)
+    if data["options"]["ignore_ports"] and circ.lay.name.upper() == data["cell"].upper():
+        for f in pin_faults:
+            f["text"] += " (not compared: --ignore_top_ports_mismatch)"
+        data["warnings"].extend(pin_faults)
+    elif not any(e.get("circuit") == cname for e in errors):
         errors.extend(pin_faults)
+
+    # HBTs placed rotated: the kit takes we/le from the emitter's bounding box (kit issue 896).
+    # One finding with the cause; what the kit then fails to pair follows from it.
+    if rotated:
+        lst = ", ".join(f"{r['device']} at ({r['where'][0]:.2f}, {r['where'][1]:.2f})" for r in rotated)
+        lp = rotated[0]["layout"]
+        errors.append({"kind": "rotated-hbt", "device": rotated[0]["device"], "devices": [r["device"] for r in rotated],
+                       "class": "npn13G2", "circuit": cname, "where": rotated[0]["where"],
+                       "text": f"{len(rotated)} HBT(s) extracted with we and le swapped (layout we={_fmt(lp.get('we'))} "
+                               f"le={_fmt(lp.get('le'))}): {lst}. Cause: they are placed rotated by 90 or 270 degrees "
+                               f"and the kit's LVS takes we/le from the emitter window's bounding box (IHP-Open-PDK "
+                               f"issue 896); draw them unrotated or expect this mismatch"})
+        names = {r["device"] for r in rotated}
+        unpaired_rot = [r for r in rotated if not r["schematic"]]
+        missing_hbt = [e for e in errors if e["kind"] == "missing-in-layout" and e.get("circuit") == cname
+                       and (e.get("class") or "").upper() in HBT_CLASSES]
+        for e in list(errors):
+            if e.get("circuit") != cname or e["kind"] in ("rotated-hbt", "Nx", "m", "floating-substrate"):
+                continue
+            follows = e["kind"] in ("terminal", "swap", "kit", "net-name", "pin", "circuit", "parameter")
+            if e["kind"] == "extra-in-layout":
+                follows = any(e["text"].startswith(f"layout {e.get('class')} {n}") for n in names)
+            if e["kind"] == "missing-in-layout":
+                follows = e in missing_hbt and len(missing_hbt) <= len(unpaired_rot)
+            if follows or (e.get("device") in names and e["kind"] not in ("extra-in-layout", "missing-in-layout")):
+                errors.remove(e)
+                e["text"] += " (follows from the rotated-HBT misextraction)"
+                data["warnings"].append(e)
     if circ.status not in ("match", "match (warning)") and not any(e.get("circuit") == cname for e in errors):
         nets = [w["text"] for w in data["warnings"] if w.get("circuit") == cname]
         errors.append({"kind": "circuit", "device": None, "circuit": cname,
                        "text": f"circuit {cname}: kit status '{circ.status}'; no device differs, the nets do: "
                                + ("; ".join(nets) if nets else "(no net named)")})
+
+
+# ----------------------------------------------------------------------------------
+# what a foreign layout may do that the kit's LVS does not say
+# ----------------------------------------------------------------------------------
+
+# the layers under an emitter window that make the kit's LVS see an HBT
+# (rule_decks/bjt_derivations.lvs: npn13G2 = EmWind & Activ.mask & nSD.block &
+# TRANS; npn13G2l = EmWind & Activ & TRANS; npn13G2v = EmWiHV & Activ & TRANS)
+EMITTER_LAYERS = {"EmWind": (33, 0), "EmWiHV": (156, 0)}
+HBT_LAYERS = {"TRANS": (26, 0), "Activ": (1, 0), "Activ.mask": (1, 20), "nSD.block": (7, 21)}
+# metal drawing layer -> the text purpose the kit's LVS reads labels from
+TEXT_LAYERS = {(8, 0): (8, 25), (10, 0): (10, 25), (30, 0): (30, 25), (50, 0): (50, 25), (67, 0): (67, 25),
+               (126, 0): (126, 25), (134, 0): (134, 25)}
+METAL_NAMES = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1",
+               134: "TopMetal2"}
+
+
+def _hbt_boxes(circ, trans, il):
+    """Boxes (um, top-cell coordinates) of every HBT the kit extracted, through subcircuits."""
+    for d in circ.each_device():
+        if d.device_class().name.upper() in HBT_CLASSES and d.device_abstract is not None:
+            yield trans * d.trans * il.cell(d.device_abstract.cell_index()).dbbox()
+            for ca in d.each_combined_abstract():      # the parallel devices the kit merged into this one (m > 1)
+                yield trans * d.trans * ca.trans * il.cell(ca.device_abstract.cell_index()).dbbox()
+    for sc in circ.each_subcircuit():
+        if sc.circuit_ref() is not None:
+            yield from _hbt_boxes(sc.circuit_ref(), trans * sc.trans, il)
+
+
+def _foreign_layout(lvs, gds, cell, data, verdict=None):
+    """Emitter windows the kit did not extract as HBTs (missing recognition layers), named
+    with their place and the schematic HBTs left unmatched; pin labels drawn on a metal's
+    drawing purpose where the kit reads only the .text purpose."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell) or next((c for c in ly.each_cell() if c.name.upper() == cell.upper()), None)
+    nl = lvs.netlist()
+    circ = nl.circuit_by_name(cell) if nl else None
+    if top is None or circ is None:
+        return
+    dbu = ly.dbu
+
+    def region(ld_):
+        li = ly.find_layer(*ld_)
+        return kdb.Region() if li is None else kdb.Region(top.begin_shapes_rec(li))
+    boxes = [b.to_itype(dbu) for b in _hbt_boxes(circ, kdb.DCplxTrans(), lvs.internal_layout())]
+    known = kdb.Region()
+    for b in boxes:
+        known.insert(b)
+    windows = kdb.Region()
+    for ld_ in EMITTER_LAYERS.values():
+        windows += region(ld_)
+    lost = windows.merged().not_interacting(known)
+    clusters = []
+    if not lost.is_empty():
+        hbt_layers = {n: region(v) for n, v in HBT_LAYERS.items()}
+        grow = int(round(3.0 / dbu))           # windows of one device lie within 3 um of each other
+        for cl in lost.sized(grow).merged().each():
+            ws = lost.interacting(kdb.Region(cl))
+            bb = ws.bbox()
+            missing = [n for n, r in hbt_layers.items() if (r & ws).is_empty() and n != "Activ"]
+            if not missing and (hbt_layers["Activ"] & ws).is_empty():
+                missing = ["Activ"]
+            clusters.append({"where": [round(bb.center().x * dbu, 3), round(bb.center().y * dbu, 3)],
+                             "windows": ws.count(), "missing": missing})
+    if clusters:
+        cname = circ.name
+        errors = data["errors"]
+        missing_hbt = [e for e in errors if e["kind"] == "missing-in-layout"
+                       and (e.get("class") or "").upper() in HBT_CLASSES]
+        left = [e["device"] for e in missing_hbt]
+        where = "; ".join(f"at ({c['where'][0]:.2f}, {c['where'][1]:.2f}) um: {c['windows']} emitter window(s), "
+                          + (f"no {', '.join(c['missing'])} over them" if c["missing"] else
+                             "recognition layers present but the window's shape or exclusions keep the kit from "
+                             "extracting it") for c in clusters)
+        errors.append({"kind": "unrecognised-hbt", "device": left[0] if left else None, "devices": left,
+                       "class": "npn13G2", "circuit": cname, "where": clusters[0]["where"],
+                       "clusters": clusters,
+                       "text": f"{len(clusters)} HBT(s) drawn but not recognised by the kit's LVS (an emitter "
+                               f"window counts only under TRANS 26/0 with nSD.block 7/21 and Activ.mask 1/20, or "
+                               f"Activ for npn13G2l/v): {where}. Schematic HBT(s) left unmatched: "
+                               f"{', '.join(left) or 'none'}"})
+        for e in list(errors):
+            if e["kind"] == "unrecognised-hbt" or e.get("circuit") != cname:
+                continue
+            if e in missing_hbt or e["kind"] in ("terminal", "swap", "kit", "net-name", "pin", "circuit"):
+                errors.remove(e)
+                e["text"] += " (follows from the unrecognised HBT(s))"
+                data["warnings"].append(e)
+        for r in data["hbts"]:
+            if r["schematic"] in left and r["layout"] is None:
+                r["status"] = "not in layout: HBT drawn without the kit's recognition layers"
+    # labels the kit does not read
+    ports = set()
+    sch = lvs.reference.circuit_by_name(cell) if lvs.reference else None
+    if sch is None and lvs.reference:
+        sch = next((c for c in lvs.reference.each_circuit() if c.name.upper() == cell.upper()), None)
+    if sch is not None:
+        ports = {p.expanded_name().upper() for p in sch.each_pin()}
+    read = set()
+    for txt in TEXT_LAYERS.values():
+        li = ly.find_layer(*txt)
+        if li is not None:
+            it = top.begin_shapes_rec(li)
+            while not it.at_end():
+                if it.shape().is_text():
+                    read.add(it.shape().text_string.upper())
+                it.next()
+    stray = {}
+    for drw in TEXT_LAYERS:
+        li = ly.find_layer(*drw)
+        if li is None:
+            continue
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text() and sh.text_string.upper() in ports and sh.text_string.upper() not in read:
+                stray.setdefault(sh.text_string, METAL_NAMES[drw[0]] + f" {drw[0]}/{drw[1]}")
+            it.next()
+    if stray:
+        lst = ", ".join(f"{n} ({l})" for n, l in sorted(stray.items()))
+        item = {"kind": "labels", "device": None, "circuit": cell,
+                "text": f"{len(stray)} pin label(s) of the schematic are drawn on a metal's drawing layer, which "
+                        f"the kit's LVS does not read (it reads the .text purpose, e.g. Metal1.text 8/25): {lst}; "
+                        f"the layout nets stay unnamed, so the kit cannot pair the devices by their pins"}
+        (data["warnings"] if verdict == "match" else data["errors"]).append(item)
 
 
 # ----------------------------------------------------------------------------------
@@ -552,7 +755,11 @@ def to_markdown(data):
              + (f" in {kit['seconds']:.1f} s" if "seconds" in kit else ""))
     L.append(f"- layout: `{data.get('layout', '')}`  schematic: `{data.get('schematic', '')}`")
     L.append(f"- lvsdb: `{data['lvsdb']}` (open it in KLayout's netlist browser)")
+    if kit.get("options"):
+        L.append(f"- kit options: `{' '.join(kit['options'])}`")
     L.append(f"- result: **{'clean' if not data['errors'] else str(len(data['errors'])) + ' error(s)'}**")
+    for n in data.get("notes", []):
+        L.append(f"- note: {n['text']}")
     L.append("")
     L.append("## HBTs (npn13G2, npn13G2l, npn13G2v)")
     L.append("")
@@ -612,7 +819,8 @@ def write_report(out_dir, data):
 def section_of(data):
     """The LVS part of the shared per-cell report (pair_audit.report)."""
     from . import report as rpt
-    groups = {"Nx": "HBT", "we": "HBT", "le": "HBT", "m": "HBT", "floating-substrate": "substrate"}
+    groups = {"Nx": "HBT", "we": "HBT", "le": "HBT", "m": "HBT", "rotated-hbt": "HBT", "unrecognised-hbt": "HBT",
+              "floating-substrate": "substrate", "labels": "nets"}
     findings = []
     for e in data["errors"]:
         hbt = (e.get("class") or "").upper() in HBT_CLASSES
@@ -628,7 +836,10 @@ def section_of(data):
              f"Nx {_fmt(r['layout_params'].get('Nx'))}/{_fmt(r['schematic_params'].get('Nx'))} "
              f"(layout/schematic), " + " ".join(f"{t}={n}" for t, n in (r['layout_nets'] or r['schematic_nets']).items())
              + f": {r['status']}" for r in data["hbts"]]
+    notes = [n["text"] for n in data.get("notes", [])] + notes
     kit = data.get("kit", {})
+    if kit.get("options"):
+        notes.insert(0, "kit options: " + " ".join(kit["options"]))
     status = "error" if data.get("lvsdb") is None else ("violations" if data["errors"] or
                                                           kit.get("verdict") != "match" else "clean")
     head = (f"kit LVS {kit.get('verdict', '?')}; {len(data['hbts'])} HBT(s), "
@@ -645,9 +856,10 @@ def section_of(data):
                        notes=notes, time_s=kit.get("seconds", 0) + data.get("extension_seconds", 0))
 
 
-def check(gds, cell, cdl, cell_dir, flags=(), shared_report=True):
+def check(gds, cell, cdl, cell_dir, flags=(), shared_report=True, substrate_outside=False):
     """Kit LVS + the extension for one cell. Files go to cell_dir/lvs/ (kit run in lvs/kit/);
-    with shared_report the 'lvs' section is added to cell_dir/report.{md,json}. Returns the data."""
+    with shared_report the 'lvs' section is added to cell_dir/report.{md,json}. flags: the kit's
+    own run_lvs.py options (kit_flags). Returns the data."""
     from . import report as rpt
     cell_dir = Path(cell_dir)
     lvs_dir = cell_dir / "lvs"
@@ -655,17 +867,19 @@ def check(gds, cell, cdl, cell_dir, flags=(), shared_report=True):
     secs, db, verdict, tail = kit_lvs(gds, cell, cdl, kit_dir, flags)
     t0 = time.monotonic()
     if db is None:
-        data = {"cell": cell, "lvsdb": None, "circuits": [], "hbts": [], "devices": [], "warnings": [],
+        data = {"cell": cell, "lvsdb": None, "circuits": [], "hbts": [], "devices": [], "warnings": [], "notes": [],
                 "errors": [{"kind": "kit-failed", "device": None,
                             "text": "the kit's LVS wrote no lvsdb: " + (" / ".join(tail) or "see kit/ logs")}]}
     else:
-        data = analyse(db, cell, cdl)
+        data = analyse(db, cell, cdl, gds=gds, substrate_outside=substrate_outside,
+                       ignore_ports="--ignore_top_ports_mismatch" in flags, verdict=verdict)
         data["lvsdb_rel"] = os.path.relpath(db, cell_dir)
     if verdict == "mismatch" and not data["errors"]:
         data["errors"].append({"kind": "kit", "device": None,
                                "text": "the kit says the netlists don't match, but the lvsdb names no difference"})
     data.update({"layout": str(gds), "schematic": str(cdl),
-                 "kit": {"verdict": verdict, "seconds": round(secs, 2), "run_dir": str(kit_dir)},
+                 "kit": {"verdict": verdict, "seconds": round(secs, 2), "run_dir": str(kit_dir),
+                         "options": list(flags)},
                  "extension_seconds": round(time.monotonic() - t0, 3)})
     md, js = write_report(lvs_dir, data)
     data["md"], data["json"] = str(md), str(js)
@@ -698,7 +912,7 @@ def schematic_for(cell, given=None):
     return cdl.resolve()
 
 
-def check_cell(t, cdl, cell_dir, flags=()):
+def check_cell(t, cdl, cell_dir, flags=(), substrate_outside=False):
     """Kit LVS + the extension on one target, or, for a schematic without devices
     (a fill cell), the connectivity check of pair_audit.fill, which the kit LVS cannot
     replace. Adds the section to the cell report. -> (section, one-line status)."""
@@ -709,11 +923,12 @@ def check_cell(t, cdl, cell_dir, flags=()):
         rpt.add_section(cell_dir, t.cell, t.gds, sec, top=t.cell)
         return sec, f"{t.cell}: no devices: connectivity check {sec.resolved_status()}; {sec.headline}" + \
             (f" ({sec.error})" if sec.error else "")
-    data = check(t.gds, t.cell, cdl, cell_dir, flags)
+    data = check(t.gds, t.cell, cdl, cell_dir, flags, substrate_outside=substrate_outside)
     sec = section_of(data)
     line = (f"{t.cell}: kit LVS {data['kit']['verdict']} ({data['kit']['seconds']:.1f} s); "
             f"{len(data['hbts'])} HBT(s), {len(data['errors'])} error(s)")
-    return sec, "\n".join([line] + [f"  {e['text']}" for e in data["errors"]])
+    return sec, "\n".join([line] + [f"  {e['text']}" for e in data["errors"]]
+                          + [f"  note: {n['text']}" for n in data.get("notes", [])])
 
 
 def check_environment():
@@ -731,7 +946,69 @@ def add_arguments(p):
     add_input_arguments(p, "lvs")
     p.add_argument("--run", metavar="RUN_DIR",
                    help="add the lvs section to the cell reports of this existing run folder (instead of --out)")
-    p.add_argument("--combine-devices", action="store_true", help="pass --combine_devices to the kit")
+    add_kit_arguments(p)
+
+
+# run_lvs.py options pair-audit sets itself (or that would stop the comparison it reads)
+_KIT_OWN = {"layout", "netlist", "layout_netlist", "run_dir", "topcell", "net_only", "help", "h"}
+
+
+def kit_options():
+    """The options the kit's run_lvs.py takes, read from its usage text: {name: takes a value}."""
+    from .kit import lvs_script
+    try:
+        text = lvs_script().read_text(errors="replace")
+    except OSError as e:
+        raise InputError(f"cannot read the kit's run_lvs.py: {e.strerror}")
+    m = re.search(r'USAGE\s*=\s*"""(.*?)"""', text, re.S)
+    if not m:
+        raise InputError("the kit's run_lvs.py has no USAGE text to read its options from")
+    opts = {}
+    for o in re.finditer(r"--(\w+)(=<[^>]*>)?", m.group(1)):
+        if o.group(1) not in _KIT_OWN:
+            opts[o.group(1)] = opts.get(o.group(1), False) or bool(o.group(2))
+    return opts
+
+
+def add_kit_arguments(p):
+    """The kit-LVS options every command that runs the kit's LVS takes (lvs, cml)."""
+    p.add_argument("--kit-option", action="append", default=[], metavar="OPT[=VALUE]",
+                   help="pass an option of the kit's run_lvs.py through, e.g. --kit-option ignore_top_ports_mismatch "
+                        "(as the kit runs its own HBT test cases), combine_devices, implicit_nets=VSS; repeatable")
+    p.add_argument("--combine-devices", action="store_true", help="same as --kit-option combine_devices")
+    p.add_argument("--substrate-outside", action="store_true",
+                   help="the cell's substrate is tied by the cell that instantiates it: a floating substrate is "
+                        "reported once as a note, not as an error per HBT")
+
+
+def kit_flags(args):
+    """run_lvs.py flags from --kit-option / --combine-devices; an unknown option is bad input."""
+    known = kit_options()
+    out = []
+    for raw in list(getattr(args, "kit_option", []) or []) + (["combine_devices"] if getattr(args, "combine_devices", False) else []):
+        name, eq, val = raw.lstrip("-").partition("=")
+        if name not in known:
+            raise InputError(f"--kit-option {raw}: not an option of the kit's run_lvs.py "
+                             f"(it takes: {', '.join(sorted(known))})")
+        if known[name] and not val:
+            raise InputError(f"--kit-option {name} needs a value ({name}=...)")
+        if not known[name] and eq:
+            raise InputError(f"--kit-option {name} takes no value")
+        flag = f"--{name}" + (f"={val}" if val else "")
+        if flag not in out:
+            out.append(flag)
+    return out
+
+
+def find_cell(gds, cell):
+    """The layout's name for cell (case-insensitive, as the kit's SPICE reader is); bad input if absent."""
+    names = top_cells(gds)
+    if cell in names:
+        return cell
+    alt = [n for n in names if n.upper() == cell.upper()]
+    if len(alt) == 1:
+        return alt[0]
+    raise InputError(f"{gds} has no cell {cell}")
 
 
 def run(args):
@@ -742,6 +1019,7 @@ def run(args):
     runs.check_jobs(args)
     if args.run and not Path(args.run).is_dir():
         raise InputError(f"--run {args.run}: no such run folder")
+    flags = kit_flags(args)
     targets, errors = runs.resolve(args, "lvs", one_top=True)
     jobs = []
     for t in targets:
@@ -762,10 +1040,9 @@ def run(args):
         out = Path(args.out)
         run_dir = runs.open_run(out, "lvs")
     print(f"pair-audit lvs: {len(jobs)} cell(s), {min(args.jobs, len(jobs))} at a time -> {run_dir}", flush=True)
-    flags = ["--combine_devices"] if args.combine_devices else []
     secs = {}
     with ThreadPoolExecutor(max(1, min(args.jobs, len(jobs)))) as ex:
-        futs = {ex.submit(check_cell, t, cdl, run_dir / t.key, flags): t for t, cdl in jobs}
+        futs = {ex.submit(check_cell, t, cdl, run_dir / t.key, flags, args.substrate_outside): t for t, cdl in jobs}
         for f in as_completed(futs):
             t = futs[f]
             sec, line = f.result()

@@ -127,8 +127,14 @@ def test_small_floating_substrate(small_gds, tmp_path):
     data = lvs.check(small_gds[False], "lvs_small", cdl, tmp_path)
     assert data["kit"]["verdict"] == "match"
     fl = errors_of(data, "floating-substrate")
-    assert sorted(e["device"] for e in fl) == ["Q1", "Q2"], data["errors"]
-    assert len(data["errors"]) == 2
+    # one finding for the one floating substrate net, naming both HBTs (no finding per HBT)
+    assert len(fl) == 1 and sorted(fl[0]["devices"]) == ["Q1", "Q2"], data["errors"]
+    assert len(data["errors"]) == 1
+    # said to be tied outside: a note, no error, still named
+    data = lvs.check(small_gds[False], "lvs_small", cdl, tmp_path / "outside", substrate_outside=True)
+    assert data["errors"] == [] and [n["kind"] for n in data["notes"]] == ["substrate-outside"]
+    assert sorted(data["notes"][0]["devices"]) == ["Q1", "Q2"]
+    assert all(r["status"] == "substrate tied outside" for r in data["hbts"])
 
 
 # ----------------------------------------------------------------------------------
@@ -234,7 +240,7 @@ def test_buf_notie(cell_gds, tmp_path):
     ly.write(str(gds))
     data = buf_check(gds, BUF_CDL, tmp_path)
     fl = errors_of(data, "floating-substrate")
-    assert sorted(e["device"] for e in fl) == ["Q1", "Q2", "Q3"], data["errors"]
+    assert len(fl) == 1 and sorted(fl[0]["devices"]) == ["Q1", "Q2", "Q3"], data["errors"]
     assert all(e["kind"] == "floating-substrate" for e in data["errors"])
     assert all(r["status"] == "substrate floats" for r in data["hbts"])
 
