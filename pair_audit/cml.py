@@ -1749,6 +1749,11 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         try:
             plan = bench_plan(topo, spec, ports, lim)
             text, bports, names, hbts = bench_netlist(ckt, cell, ports, [k for k, _ in plan["extra"]])
+            loose = sorted(ckt.nname(k) for k in {n for d in ckt.devs for t, n in d.nets.items() if t == "S"}
+                           if k not in ckt.pins and all(t == "S" for d in ckt.devs for t, n in d.nets.items() if n == k))
+            if loose:
+                plan["notes"].append(f"substrate net(s) {', '.join(loose)} reach no tie in the cell: the bench ties "
+                                     f"them to ground")
             ng = (text, cell, (bports, names, hbts, plan))
         except InputError as e:
             # a layout whose netlist lacks a pin (an open the kit's LVS reports)
@@ -1758,7 +1763,8 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         results["CML.headroom"] = hr[:3]
         base["vce"] = hr[3]
         if why:
-            results["CML.headroom"][1].append(why)
+            info = results["CML.headroom"][1]
+            info[:] = [x for x in info if not x.startswith("no DC operating point")] + [why]
     times["headroom"] = time.monotonic() - t
     t = time.monotonic()
     if layout and substrate_outside:
@@ -1820,9 +1826,17 @@ def to_section(cell, res, out_dir):
                                 if rule != "CML.tie" else "decks/cml.drc",
                                 extra={"items": [{"text": i.text, "names": i.names} for i in its]}))
     n = sum(f.count for f in findings)
+    # parts that did not run are named in the headline too (never a silent skip)
+    skipped = [check + (" (analytic)" if "analytic" in x else " (DC operating point)" if "DC operating point" in x else "")
+               for check, r in res["results"].items() for x in r[1]
+               if x.startswith(("not run", "not checked", "analytic headroom not run", "DC operating point not run"))
+               and "no layout" not in x]
+    head = f"{n} violation(s)" if n else "all CML checks pass"
+    if skipped:
+        head += "; not run: " + ", ".join(dict.fromkeys(skipped)) + " (see notes)"
     sec = Section(check="cml", title="CML checks (pair, bias, headroom, tie)",
                   source="pair_audit/cml.py + decks/cml.drc, limits pair_audit/cml_limits.yaml",
-                  headline=f"{n} violation(s)" if n else "all CML checks pass",
+                  headline=head,
                   summary={"violations": n, **{r: sum(1 for i in items if i.rule == r) for r in ALL_RULES}},
                   findings=findings, notes=notes, time_s=res["times"]["total"],
                   files={**({"tie lyrdb": "cml/cml_tie.lyrdb"} if (Path(out_dir) / "cml_tie.lyrdb").is_file() else {}),

@@ -417,6 +417,8 @@ def _analyse_circuit(circ, cp, data):
                     problems.append({"kind": f"{k}" if is_hbt else "parameter",
                                      "text": f"layout {k}={_fmt(lp[k])}, schematic {k}={_fmt(sp[k])}"})
         problems += circ.compare_terminals(a, b)
+        if swapped:
+            problems.append({"kind": "rotated", "text": "we/le swapped"})
         if st != "match" and not problems:
             problems.append({"kind": "kit", "text": f"the kit reports this device as '{st}' "
                              f"(its nets: {', '.join(f'{t}={circ.lay_net_str(n)}' for t, _, n in circ.terms(a))})"})
@@ -428,8 +430,6 @@ def _analyse_circuit(circ, cp, data):
             errors.append({"kind": p["kind"], "device": sname, "class": a.device_class().name,
                            "terminals": p.get("terminals"), "_lnet": p.get("_lnet"), "where": circ.where(a),
                            "circuit": cname, "text": f"{sname}: {p['text']}"})
-        if swapped:
-            problems.append({"kind": "rotated", "text": "we/le swapped"})
         row_status = "ok" if not problems else "; ".join(
             ("Nx mismatch" if p["kind"] == "Nx" else "kit: mismatch" if p["kind"] == "kit" else
              "we/le swapped (rotated, kit issue 896)" if p["kind"] == "rotated" else p["kind"] + (" " + "/".join(p.get("terminals", []))

@@ -59,6 +59,7 @@ STAGES = {
     "test_cml": "CML deck",
     "test_symmetry": "pair symmetry (kpex)",
     "test_shuttle": "shuttle summary of the block",
+    "test_foreign": "foreign layouts (kit HBT cases, tape-out, drawn circuits)",
     "test_lef": "LEF regeneration",
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",

@@ -6,7 +6,8 @@ Roles of the files in tests/cases/:
   damage   a damaged copy (layout recipe, netlist, LEF/Liberty edit, placement):
            its test(s) assert that the named check flags it, so "caught" means
            every one of its tests ran and passed;
-  control  an undamaged reference the same check must pass (drc_clean);
+  control  an undamaged reference the same check must pass (drc_clean, and the
+           foreign-style circuits of issue 14 the CML/LVS checks must accept);
   fixture  an input of a test that is no damage itself (a hand schematic);
   helper   a module the recipes import (cml_util.py, frame_util.py).
 
@@ -70,7 +71,8 @@ EXPLICIT = {
     "cml_small_pair": ("fixture", "CML deck: hand schematic of the small pair",
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }
-HELPERS = {"cml_util.py": "cml_", "frame_util.py": "frame_", "report_util.py": "report_"}
+HELPERS = {"cml_util.py": "cml_", "frame_util.py": "frame_", "report_util.py": "report_",
+           "foreign_util.py": "foreign_"}
 
 
 @dataclass
@@ -150,6 +152,13 @@ def registry(cases_dir=CASES):
         elif p.suffix == ".py" and stem.startswith("sym_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"pair symmetry {_lit(text, 'RULE')} on {'/'.join(_lit(text, 'NAMES')[:2])}",
                 [f"test_symmetry.py::test_damaged_copy_flagged[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("foreign_") and "\nROLE = " in text:
+            # foreign-style circuits (issue 14): ROLE, CHECK and TESTS in the recipe; its
+            # hand schematic <stem>.cdl (or the SCHEMATIC it names) belongs to the case
+            add(stem, p, _lit(text, "ROLE"), _lit(text, "CHECK"), list(_lit(text, "TESTS")))
+        elif p.suffix == ".cdl" and stem.startswith("foreign_") and (Path(cases_dir) / f"{stem}.py").is_file():
+            t = (Path(cases_dir) / f"{stem}.py").read_text()
+            add(stem, p, _lit(t, "ROLE"), _lit(t, "CHECK"), list(_lit(t, "TESTS")))
         elif p.suffix == ".py" and stem.startswith("fill_dc_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"fill DC test: {_lit(text, 'FILL_DC_EXPECT')}",
                 [f"test_fill_dc.py::test_damaged_fill_is_caught[{stem}]"])

@@ -9,6 +9,7 @@ from foreign_util import draw, hbt, res, tap
 CELL = "degen_pair"
 ROLE = "control"
 CHECK = "cml without a spec: degenerated pair Q1/Q2 found, no finding"
+TESTS = ['test_foreign.py::test_degenerated_pair_without_spec', 'test_foreign.py::test_missing_values_named']
 PORTS = ["INP", "INN", "ZP", "ZN", "VB", "VCC", "VSS"]
 
 

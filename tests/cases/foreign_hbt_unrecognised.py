@@ -10,6 +10,7 @@ import foreign_degen_pair as base
 CELL = "degen_pair"
 ROLE = "damage"
 CHECK = "lvs: unrecognised HBT (no TRANS) named with its place; schematic Q2 left unmatched"
+TESTS = ['test_foreign.py::test_unrecognised_hbt_named']
 SCHEMATIC = "foreign_degen_pair.cdl"
 PORTS = base.PORTS
 

@@ -10,6 +10,7 @@ from foreign_util import draw, hbt, res, tap
 CELL = "mirror_ef"
 ROLE = "control"
 CHECK = "cml without a spec: mirror-biased pair Q1/Q2 with followers Q5/Q6, no finding"
+TESTS = ['test_foreign.py::test_mirror_biased_pair']
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCC", "VSS"]
 
 

@@ -10,6 +10,7 @@ from foreign_util import draw, hbt, res, tap
 CELL = "parallel_tail"
 ROLE = "control"
 CHECK = "cml: pair of Nx=2 m=2 HBTs found; VCE table names equal the LVS netlist's (merged m=2), no finding"
+TESTS = ['test_foreign.py::test_merged_devices_keep_their_names']
 PORTS = ["INP", "INN", "ZP", "ZN", "VB", "VCC", "VSS"]
 
 

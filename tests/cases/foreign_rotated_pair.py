@@ -10,6 +10,7 @@ from foreign_util import draw, hbt, res, tap
 CELL = "rotated_pair"
 ROLE = "damage"
 CHECK = "lvs: one finding naming the rotated-HBT we/le misextraction (kit issue 896) on Q1, Q2"
+TESTS = ['test_foreign.py::test_rotated_pair_one_finding']
 PORTS = ["INP", "INN", "ZP", "ZN", "VB", "VCC", "VSS"]
 
 
