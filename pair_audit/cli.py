@@ -27,7 +27,8 @@ COMMANDS = {
             "mismatch named by device; a cell without devices gets the connectivity check instead"),
     "cml": ("pair_audit.cml",
             "CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from "
-            "cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml"),
+            "cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see \"Tried on foreign layouts\"); "
+            "limits in pair_audit/cml_limits.yaml"),
     "cells": ("pair_audit.cells", "build every cell's GDS from its generator into build/cells"),
     "symmetry": ("pair_audit.symmetry",
                  "every differential pair's two nets compared on klayout-pex capacitances (total, to ground, "

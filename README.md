@@ -72,7 +72,7 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit drc` | kit run_drc.py per cell, one report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal |
 | `pair-audit frame` | decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell of each file; --run RUN adds the section to an earlier run |
 | `pair-audit lvs` | kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every mismatch named by device; a cell without devices gets the connectivity check instead |
-| `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml or --spec; limits in pair_audit/cml_limits.yaml |
+| `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see "Tried on foreign layouts"); limits in pair_audit/cml_limits.yaml |
 | `pair-audit cells` | build every cell's GDS from its generator into build/cells |
 | `pair-audit symmetry` | every differential pair's two nets compared on klayout-pex capacitances (total, to ground, coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry) |
 | `pair-audit shuttle` | one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin labels, cell names) |
@@ -83,6 +83,11 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit liberty` | characterise the cells with ngspice into Liberty (lib/liberty, typ and slow; --update, --check) |
 | `pair-audit summary` | lib/reports/summary.md and library.png from the Liberty; --cells also lib/reports/<cell>.md from a kit DRC, kit LVS and extracted-bench run per cell |
 | `pair-audit block` | OpenROAD place and route of flow/block.v on DHSite rows, merged GDS, kit DRC and LVS; lib/reports/block.md |
+
+Options of `lvs` and `cml` for layouts that are not the library's own:
+`lvs` (and `cml`, which runs the kit LVS first) takes `--kit-option OPT[=V]` (repeatable)
+and `--substrate-outside`. What `lvs` reports: kit LVS, then every npn13G2 with Nx/we/le/m and terminal nets; mismatches named by device (Nx, swapped terminals, missing/extra devices, resistor/MOS/tap parameters, unlabelled pins), a floating HBT substrate (once per substrate net; a note with `--substrate-outside`), HBTs placed rotated (we/le swapped by the kit, issue 896: one finding with the cause), emitter windows the kit does not extract (place, missing layer, schematic HBTs left unmatched), pin labels on a drawing layer the kit does not read. `--kit-option` passes any `run_lvs.py` option through (`ignore_top_ports_mismatch`, `combine_devices`, `implicit_nets=...`; read from the kit's own usage text). `cml` also takes `--spec Y`,
+`--supply NET=V[:VSLOW]`, `--bias NET=V[:VSLOW]`, `--tail-current A` and `--output-load OHM`.
 
 Every run has one home, `runs/<command>/<run>/` (never under `build/`; `make clean`
 removes `build/` only), a new folder each time, and `runs/<command>/latest` points at the
@@ -243,6 +248,43 @@ i.e. no gain there; a quiet-machine figure is still to be measured.
 
 `make bench-pictures` (bench/pictures.py) times the report pictures against a 1 s
 budget per picture; figures in the reports paragraph above.
+
+## Tried on foreign layouts
+
+The checks were first proven on the library's own cells only. `tests/test_foreign.py`
+runs them on third-party SG13G2 layouts (`tests/fixtures/`, origin in
+`tests/fixtures/SOURCES.md`) and on foreign-style circuits drawn with the kit PCells
+(`tests/cases/foreign_*.py` with hand schematics `foreign_*.cdl`).
+
+`pair-audit cml GDS --cell C --schematic S` needs no spec: the walk reads the topology
+from the kit LVS's netlist (pairs, also emitter-degenerated ones whose emitters meet
+through two resistors; tails; followers and their current sources; current mirrors, a
+diode-connected HBT fed through a resistor, whose net is a legitimate bias; loads; bias
+nets). Supply and bias voltages come from `--supply NET=V[:VSLOW]` / `--bias NET=V[:VSLOW]`
+(or a spec); a missing one is one line naming it, exit 2 (`no bias voltage for net VB
+(base of Q3): give --bias VB=<volts>`), and no run folder is left. The tail current is
+the spec's, `--tail-current`, or worked out from a bias voltage and an emitter resistor
+or from a mirror's reference; if none, the analytic headroom does not run and the
+report says so (headline `not run: CML.headroom (analytic)`). The DC benches simulate
+the walked netlist itself, so every device keeps its LVS name (a merged m=2 device is
+one element), apply every bias (also on a net that is no pin), drive inputs as a CML
+neighbour would and load an output that has no load in the cell with `output_load` /
+`--output-load` or swing / tail current to the supply (a follower's emitter with the tail
+current); each assumption is a line of the report. The frame's rail bands are checked
+only on library-frame cells (prBoundary of the 7.56 um height); CML.tie follows VSS
+through the vias (decks/cml.drc), and `--substrate-outside` replaces it by a stated "not run".
+
+| fixture | command | drc | frame | lvs | cml |
+|---|---|---|---|---|---|
+| kit's npn13G2 LVS case (3 HBTs, m = 1, 2, 4) | `pair-audit lvs tests/fixtures/kit_lvs_npn13G2.gds --cell npn13G2 --schematic tests/fixtures/kit_lvs_npn13G2.cdl --kit-option ignore_top_ports_mismatch --substrate-outside` | 26 minimal (Metal1/Metal2 off the 5 nm grid), as the kit | 18, FR.* (not a library cell) | kit match; clean, one note "substrate tied outside" naming Q1-Q3 (without `--substrate-outside`: one floating-substrate finding; without the kit option: kit mismatch on the unlabelled pins) | `pair-audit cml GDS --schematic S --supply VCC=3.3 --kit-option ignore_top_ports_mismatch --substrate-outside`: "no differential pair found"; headline `not run: CML.headroom (analytic), CML.tie` (no tail current; tied outside) |
+| kit's npn_adv LVS case (10 HBTs, npn13G2/l/v, Nx 2..10, m up to 4) | same, `--cell npn_adv` | 7 maximal-only (V1.c1) | 47, FR.* | kit match; clean, one note; Nx per device = emitter windows drawn (test) | as above: no pair, the same two parts not run |
+| public tape-out GPS LNA cascode `NPN_60_2` (12 HBTs) | `pair-audit lvs tests/fixtures/gps_lna_npn_60_2.gds --cell npn_60_2 --schematic tests/fixtures/gps_lna_npn_60_2.spice --substrate-outside` | clean | 15, FR.* | kit mismatch, named: the pin labels are on Metal1 drawing 8/0 (the kit reads 8/25), so nets stay unnamed; the layout's 12 HBTs (Nx=10) merge into two devices Nx=10 m=6, the schematic's (m=10) into two Nx=1 m=60: both listed with their parameters | `--supply VDD=3.3 --substrate-outside`: no pair; DC operating point not run (VSS has no label the kit reads), analytic not run (no tail current), CML.tie not run: all three in the headline |
+| `foreign_degen_pair`: pair Q1/Q2 degenerated by RE1/RE2, tail Q3 on VB | `pair-audit cml X.gds --schematic tests/cases/foreign_degen_pair.cdl --supply VCC=3.3:3.0 --bias VB=1.75` | - | - | kit match | pass: pair found (degenerated: RE1/RE2), tail 0.495 mA estimated from VB and RT, analytic and DC agree |
+| `foreign_mirror_ef`: pair on a tail mirrored from diode Q4 (RREF from VCC), followers Q5/Q6 with mirrored sources Q7/Q8, no bias pin | `... --supply VCC=3.3:3.0` | - | - | kit match | pass: mirror Q4 on VBN is the bias source (no CML.bias finding), tail 0.509 mA from the mirror |
+| `foreign_parallel`: pair sides two Nx=2 HBTs in parallel, tail two in parallel | `... --supply VCC=3.3:3.0 --bias VB=1.8` | - | - | kit match (merged to m=2) | pass; VCE table names = LVS names Q1, Q2, Q3A, each once (before: Q2's VCE was pinned on Q3A) |
+| `foreign_rotated_pair`: pair HBTs placed R90 | `pair-audit lvs ...` | - | - | kit mismatch; one finding: we/le swapped on Q1, Q2, cause kit issue 896 | pass, pair found |
+| `foreign_hbt_unrecognised`: Q2 drawn without TRANS | `pair-audit lvs ...` | - | - | one finding: HBT at its place not recognised, no TRANS, schematic Q2 left unmatched | - |
+| `foreign_tied_outside`: the degenerated pair with no tie, S on sub! | `pair-audit lvs ... --substrate-outside`, `pair-audit cml ... --substrate-outside` | - | - | one floating-substrate finding (a note with the option) | pass; CML.tie "not run", stated in the headline |
 
 ## Substitutions
 
