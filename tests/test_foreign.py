@@ -257,3 +257,18 @@ def test_substrate_tied_outside(tmp_path):
     p = cml_cli(gds, "--schematic", sch, "--supply", "VCC=3.3:3.0", "--bias", "VB=1.75", out=tmp_path / "runs2")
     data, by = cml_json(p)
     assert sorted(re.findall(r"^(Q\d)", t)[0] for t in by.get("CML.tie", [])) == ["Q1", "Q2", "Q3"]
+
+
+def test_mirror_bias_misuse_flagged(tmp_path):
+    """The mirror is a bias source for current sources only: its net on a pair HBT's base is flagged,
+    and the DC bench that cannot run (INN left open) says why."""
+    gds, cell, sch = drawn("foreign_mirror_misuse", tmp_path)
+    p = cml_cli(gds, "--schematic", sch, "--supply", "VCC=3.3:3.0", out=tmp_path / "runs")
+    data, by = cml_json(p)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert list(by) == ["CML.bias"] and len(by["CML.bias"]) == 1, by
+    assert "VBN reaches the base of Q2, which is not a current source" in by["CML.bias"][0]
+    # the correct uses of the mirror (tail, follower sources) are still accepted, named in the note
+    bias = [n for n in data["notes"] if n.startswith("CML.bias: VBN drives")][0]
+    assert "Q3, Q7, Q8" in bias and "reference Q4" in bias
+    assert note(data, "CML.headroom: DC operating point not run: pin INN is not on any net")
