@@ -1174,6 +1174,9 @@ def _supplies(spec, table, lim):
     return sup
 
 
+BENCH_SUBCKT = "pa_dut"     # the DC bench's name for the cell under test
+
+
 def bench_netlist(ckt, cname, ports, extra=()):
     """ngspice subcircuit of the walked netlist itself (so the DC bench simulates the
     devices under the names the walk and the report use: an LVS-merged device, m=2,
@@ -1748,13 +1751,18 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         ng, why = None, ""
         try:
             plan = bench_plan(topo, spec, ports, lim)
-            text, bports, names, hbts = bench_netlist(ckt, cell, ports, [k for k, _ in plan["extra"]])
+            if "vcc" not in plan["conn"].values():
+                raise InputError(f"no pin of the cell is on the supply {main_supply(spec)[0]} "
+                                 f"(pins: {', '.join(ports) or 'none'}): nothing powers the cell in a bench")
+            # the bench's subcircuit has a name of its own: a cell may be named like a
+            # device model (the kit's test case npn13G2), which ngspice would then redefine
+            text, bports, names, hbts = bench_netlist(ckt, BENCH_SUBCKT, ports, [k for k, _ in plan["extra"]])
             loose = sorted(ckt.nname(k) for k in {n for d in ckt.devs for t, n in d.nets.items() if t == "S"}
                            if k not in ckt.pins and all(t == "S" for d in ckt.devs for t, n in d.nets.items() if n == k))
             if loose:
                 plan["notes"].append(f"substrate net(s) {', '.join(loose)} reach no tie in the cell: the bench ties "
                                      f"them to ground")
-            ng = (text, cell, (bports, names, hbts, plan))
+            ng = (text, BENCH_SUBCKT, (bports, names, hbts, plan))
         except InputError as e:
             # a layout whose netlist lacks a pin (an open the kit's LVS reports)
             # cannot be simulated; the analytic part still runs

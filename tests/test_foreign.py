@@ -272,3 +272,42 @@ def test_mirror_bias_misuse_flagged(tmp_path):
     bias = [n for n in data["notes"] if n.startswith("CML.bias: VBN drives")][0]
     assert "Q3, Q7, Q8" in bias and "reference Q4" in bias
     assert note(data, "CML.headroom: DC operating point not run: pin INN is not on any net")
+
+
+@pytest.mark.parametrize("cell", sorted(KIT))
+def test_kit_cases_cml_says_what_did_not_run(cell, tmp_path):
+    """The kit's cases have no pin: the DC bench cannot power them, and says so (before, npn13G2's bench
+    failed in ngspice on the cell's name and npn_adv's 'passed' with every node floating)."""
+    gds, cdl = FIX / f"{KIT[cell]}.gds", FIX / f"{KIT[cell]}.cdl"
+    p = cml_cli(gds, "--schematic", cdl, "--supply", "VCC=3.3", "--kit-option", "ignore_top_ports_mismatch",
+                "--substrate-outside", out=tmp_path / "runs")
+    data, by = cml_json(p)
+    assert p.returncode == 0 and not by, by
+    assert note(data, "CML.pair: no differential pair found")
+    assert note(data, "CML.headroom: DC operating point not run: no pin of the cell is on the supply VCC")
+    rep = json.loads(Path(data["report"]).with_suffix(".json").read_text())
+    head = rep["sections"]["cml"]["headline"]
+    assert all(s in head for s in ("CML.headroom (analytic)", "CML.headroom (DC operating point)", "CML.tie")), head
+
+
+def test_cell_named_like_a_device_model(tmp_path):
+    """A cell named npn13G2 (as the kit's test case is): the DC bench still simulates it."""
+    import klayout.db as kdb
+    gds, cell, sch = drawn("foreign_degen_pair", tmp_path)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    for c in ly.each_cell():
+        if c.name.startswith("npn13G2"):
+            c.name = "dev_" + c.name          # the kit PCell's variant cells carry the name
+    ly.cell(cell).name = "npn13G2"
+    gds2 = tmp_path / "named.gds"
+    ly.write(str(gds2))
+    text = re.sub(rf"(?im)^(\.(SUBCKT|ENDS))\s+{cell}\b", r"\1 npn13G2", sch.read_text())
+    sch2 = tmp_path / "named.cdl"
+    sch2.write_text(text)
+    p = cml_cli(gds2, "--cell", "npn13G2", "--schematic", sch2, "--supply", "VCC=3.3:3.0", "--bias", "VB=1.75",
+                out=tmp_path / "runs")
+    data, by = cml_json(p)
+    assert p.returncode == 0 and not by, by
+    assert set(data["vce"]["typ"]) == {"Q1", "Q2", "Q3"}
+    assert all(v[0] is not None for v in data["vce"]["typ"].values())

@@ -133,3 +133,21 @@ def res(name, a, b, w=0.5, length=1.0, **opt):
 
 def tap(name, net="VSS"):
     return (name, "tie", {}, {"A": net}, {})
+
+
+if __name__ == "__main__":
+    # draw one recipe to a GDS for trying pair-audit by hand (README "tried on foreign layouts"):
+    #   python tests/cases/foreign_util.py foreign_degen_pair build/foreign_degen_pair.gds
+    import importlib
+    import sys
+    from pathlib import Path
+    if len(sys.argv) != 3:
+        sys.exit("usage: foreign_util.py RECIPE OUT.gds")
+    sys.path.insert(0, str(Path(__file__).parent))
+    from pair_audit.cells import new_layout
+    mod = importlib.import_module(sys.argv[1])
+    ly = new_layout()
+    top = mod.build(ly)
+    Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(sys.argv[2])
+    print(f"{sys.argv[2]}: cell {top.name}")
