@@ -149,8 +149,19 @@ def resolve_targets(gds_files, cell_filter, build_dir=None):
                 continue
             readable.append(g)
             if cell_filter:
-                chosen = [c for c in cell_filter if c in all_cells]
-                seen_cells.update(chosen)
+                chosen = []
+                for c in cell_filter:
+                    if c in all_cells:
+                        chosen.append(c)
+                    else:
+                        # the kit's SPICE reader is case-insensitive, so a schematic's cell name
+                        # may differ in case from the layout's (a tape-out's npn_60_2 / NPN_60_2):
+                        # a unique case-insensitive match is that cell
+                        alt = [a for a in all_cells if a.upper() == c.upper()]
+                        if len(alt) != 1:
+                            continue
+                        chosen.append(alt[0])
+                    seen_cells.add(c)
             else:
                 chosen = tops
             for c in chosen:

@@ -164,7 +164,7 @@ def test_missing_values_named(tmp_path):
         assert p.returncode == 2, p.stdout + p.stderr
         assert len(p.stderr.strip().splitlines()) == 1 and want in p.stderr, p.stderr
     # nothing half-written: the run folder made before the LVS named the missing bias is gone
-    assert not out.exists() or not [x for x in out.iterdir() if x.name.startswith("run-")]
+    assert not out.exists() or not [x for x in out.iterdir() if x.name != "latest"], list(out.iterdir())
 
 
 def test_mirror_biased_pair(tmp_path):

@@ -277,7 +277,8 @@ through the vias (decks/cml.drc), and `--substrate-outside` replaces it by a sta
 The drawn circuits are written to a GDS with
 `.venv/bin/python tests/cases/foreign_util.py foreign_degen_pair build/foreign_degen_pair.gds`
 (any `foreign_*` recipe name); X.gds in the table is that file, `...` the same GDS and
-its schematic `--schematic tests/cases/<recipe>.cdl`.
+its schematic `--schematic tests/cases/<recipe>.cdl`. A GDS with one top cell needs no `--cell`;
+the cell name may differ in case from the schematic's (`npn_60_2` finds `NPN_60_2`).
 
 | fixture | command | drc | frame | lvs | cml |
 |---|---|---|---|---|---|
@@ -289,7 +290,7 @@ its schematic `--schematic tests/cases/<recipe>.cdl`.
 | `foreign_mirror_misuse`: the mirror circuit with Q2's base mis-wired to VBN (damage) | `... --supply VCC=3.3:3.0` | - | - | kit match | exit 1, one CML.bias finding: "VBN reaches the base of Q2, which is not a current source"; DC operating point not run (pin INN open), stated |
 | `foreign_parallel`: pair sides two Nx=2 HBTs in parallel, tail two in parallel | `... --supply VCC=3.3:3.0 --bias VB=1.8` | - | - | kit match (merged to m=2) | pass; VCE table names = LVS names Q1, Q2, Q3A, each once (before: Q2's VCE was pinned on Q3A) |
 | `foreign_rotated_pair`: pair HBTs placed R90 | `pair-audit lvs ...` | - | - | kit mismatch; one finding: we/le swapped on Q1, Q2, cause kit issue 896 | pass, pair found |
-| `foreign_hbt_unrecognised`: Q2 drawn without TRANS | `pair-audit lvs ...` | - | - | one finding: HBT at its place not recognised, no TRANS, schematic Q2 left unmatched | - |
+| `foreign_hbt_unrecognised`: Q2 drawn without TRANS | `pair-audit lvs X.gds --schematic tests/cases/foreign_degen_pair.cdl` (the degenerated pair's schematic) | - | - | one finding: HBT at its place not recognised, no TRANS, schematic Q2 left unmatched | - |
 | `foreign_tied_outside`: the degenerated pair with no tie, S on sub! | `pair-audit lvs ... --substrate-outside`, `pair-audit cml ... --substrate-outside` | - | - | one floating-substrate finding (a note with the option) | pass; CML.tie "not run", stated in the headline |
 
 ## Substitutions
