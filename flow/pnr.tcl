@@ -22,8 +22,13 @@ initialize_floorplan -site DHSite \
 source $::env(PLATFORM_DIR)/make_tracks.tcl
 # I/O pins on the bottom and top edges only: the VSS/VCC rails run to the
 # left and right die edges.
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks \
-  -exclude left:* -exclude right:*
+# With a placement plan (PLACE_TCL, pair_audit/block.py plan_placement) the
+# pins are placed with the cells, pair-aware; otherwise place_pins spreads them.
+set plan [expr {[info exists ::env(PLACE_TCL)] && $::env(PLACE_TCL) ne ""}]
+if {!$plan} {
+  place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks \
+    -exclude left:* -exclude right:*
+}
 
 stage floorplan
 # --- power: VSS and VCC are special nets ---
@@ -46,8 +51,14 @@ write_def $out/pdn.def
 
 stage pdn
 # --- placement ---
-global_placement -density $::env(DENSITY) -pad_left 0 -pad_right 0
-detailed_placement
+if {$plan} {
+  # pair-aware placement: every logic cell and I/O pin where the plan puts it
+  source $::env(PLACE_TCL)
+  puts "PAIR_AUDIT_PLAN $::env(PLACE_TCL)"
+} else {
+  global_placement -density $::env(DENSITY) -pad_left 0 -pad_right 0
+  detailed_placement
+}
 check_placement -verbose
 filler_placement $::env(FILL_CELLS)
 global_connect

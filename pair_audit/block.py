@@ -472,8 +472,170 @@ def pair_nets(verilog):
     return out
 
 
+PLACE_PLAN = FLOW_DIR / "block_place.yaml"
+ORIENT_TCL = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
+
+
+def _pin_centre(macro, pin):
+    rects = macro["pins"].get(pin)
+    if not rects:
+        return None
+    x1 = min(r[0] for _, r in rects)
+    y1 = min(r[1] for _, r in rects)
+    x2 = max(r[2] for _, r in rects)
+    y2 = max(r[3] for _, r in rects)
+    return ((x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def _pair_base(net):
+    m = re.fullmatch(r"(.+)_([PN])", net, re.I)
+    return (m.group(1), m.group(2).upper()) if m else (None, None)
+
+
+def plan_placement(verilog, lef_text, plan_path, core, margin, rows):
+    """The pair-aware placement of flow/block_place.yaml -> dict(cells {inst:
+    (x, y, orient)} um / DEF orientation, pins {port: (x, edge)}, tcl).
+
+    Rows are filled from the plan; a stacked cell's pins on the pair net it
+    shares with its partner get the partner's mirror axis (flipped where that
+    puts its P pin on the partner's P side). Port pairs X_P/X_N go straight
+    below/above the cell pins they connect to, as mirror images about those
+    pins' axis, on the M2 track grid (0.42 um)."""
+    import yaml
+    from .draw import frame
+    fr = frame()
+    site, H = fr["site_width"], fr["cell_height"]
+    try:
+        plan = yaml.safe_load(Path(plan_path).read_text())
+    except (OSError, yaml.YAMLError) as e:
+        raise InputError(f"placement plan {plan_path}: {e}")
+    v = parse_verilog(verilog)
+    macros = parse_lef_macros(lef_text)
+    insts = {name: (master, pins) for master, name, pins in v["instances"]}
+    cw, ch = core
+    mx, my = margin
+    prow = plan.get("rows") or []
+    stack = plan.get("stack") or {}
+    if len(prow) > rows:
+        raise InputError(f"{plan_path}: {len(prow)} rows planned, the floorplan has {rows}")
+    row_of = {}
+    for r, names in enumerate(prow):
+        for n in names:
+            if n not in insts:
+                raise InputError(f"{plan_path}: {n} is not an instance of {verilog}")
+            if n in row_of:
+                raise InputError(f"{plan_path}: {n} planned twice")
+            row_of[n] = r
+    missing = sorted(set(insts) - set(row_of))
+    if missing:
+        raise InputError(f"{plan_path}: instances without a row: {missing}")
+    snap = lambda x: mx + round((x - mx) / site) * site
+    cells = {}
+
+    def flipped(o):
+        return o in ("FN", "S")
+
+    def abs_pin(inst, pin):
+        x, y, o = cells[inst]
+        m = macros[insts[inst][0]]
+        c = _pin_centre(m, pin)
+        w = m["size"][0]
+        return (x + (w - c[0] if flipped(o) else c[0]), y + (H - c[1] if o in ("FS", "S") else c[1]))
+
+    for r, names in enumerate(prow):
+        y = my + r * H
+        free = [n for n in names if n not in stack]
+        wsum = sum(macros[insts[n][0]]["size"][0] for n in free)
+        gap = (cw - wsum) / (len(free) + 1)
+        x = mx
+        for n in free:
+            x += gap
+            cells[n] = (round(snap(x), 3), round(y, 3), "N" if r % 2 == 0 else "FS")
+            x = cells[n][0] + macros[insts[n][0]]["size"][0]
+    for n, partner in stack.items():
+        if n not in insts or partner not in cells:
+            raise InputError(f"{plan_path}: stack {n}: {partner} is not a placed row cell")
+        r = row_of[n]
+        y = my + r * H
+        m = macros[insts[n][0]]
+        shared = None
+        for pin, net in insts[n][1].items():
+            base, side = _pair_base(net)
+            if side != "P":
+                continue
+            nnet = next((x for x in insts[n][1].values() if _pair_base(x) == (base, "N")), None)
+            pp = next((q for q, x in insts[partner][1].items() if x == net), None)
+            pn = next((q for q, x in insts[partner][1].items() if x == nnet), None)
+            mp = pin
+            mn = next((q for q, x in insts[n][1].items() if x == nnet), None)
+            if nnet and pp and pn and mn:
+                shared = (pp, pn, mp, mn)
+                break
+        if shared is None:
+            raise InputError(f"{plan_path}: {n} and {partner} share no pair net")
+        pp, pn, mp, mn = shared
+        ax_p = (abs_pin(partner, pp)[0] + abs_pin(partner, pn)[0]) / 2
+        side_p = abs_pin(partner, pp)[0] > abs_pin(partner, pn)[0]
+        cp, cn = _pin_centre(m, mp)[0], _pin_centre(m, mn)[0]
+        flip = (cp > cn) != side_p
+        base_o = "N" if r % 2 == 0 else "FS"
+        o = {"N": "FN", "FS": "S"}[base_o] if flip else base_o
+        w = m["size"][0]
+        ax_local = w - (cp + cn) / 2 if flip else (cp + cn) / 2
+        cells[n] = (round(snap(ax_p - ax_local), 3), round(y, 3), o)
+    # overlaps and core bounds
+    for r in range(len(prow)):
+        spans = sorted((cells[n][0], cells[n][0] + macros[insts[n][0]]["size"][0], n) for n in prow[r])
+        for a, b in zip(spans, spans[1:]):
+            if b[0] < a[1] - 1e-6:
+                raise InputError(f"{plan_path}: {a[2]} and {b[2]} overlap in row {r}")
+        if spans and (spans[0][0] < mx - 1e-6 or spans[-1][1] > mx + cw + 1e-6):
+            raise InputError(f"{plan_path}: row {r} does not fit in the core")
+    # I/O pins
+    die_h = ch + 2 * my
+    pins = {}
+    ports = [p for p, _ in v["ports"] if p not in ("VCC", "VSS")]
+    for p in ports:
+        base, side = _pair_base(p)
+        if side != "P":
+            continue
+        q = next((x for x in ports if _pair_base(x) == (base, "N")), None)
+        if q is None:
+            continue
+        hit = {}
+        for name, (master, conns) in insts.items():
+            for pin, net in conns.items():
+                if net in (p, q) and net not in hit:
+                    hit[net] = (name, pin)
+        if len(hit) < 2:
+            continue
+        xp = abs_pin(*hit[p])[0]
+        xn = abs_pin(*hit[q])[0]
+        axis = round((xp + xn) / 2 / 0.21) * 0.21
+        half = round(abs(xp - axis) / 0.42) * 0.42
+        if round(axis / 0.21) % 2:
+            half = round((abs(xp - axis) - 0.21) / 0.42) * 0.42 + 0.21
+        edge = "bottom" if row_of[hit[p][0]] < len(prow) / 2 else "top"
+        sp = 1 if xp > xn else -1
+        pins[p] = (round(axis + sp * half, 3), edge)
+        pins[q] = (round(axis - sp * half, 3), edge)
+    other = [p for p in ports if p not in pins]
+    where = plan.get("other_pins", "bottom-left")
+    x = mx + 1.26
+    for p in other:
+        pins[p] = (round(round(x / 0.42) * 0.42, 3), "top" if where.startswith("top") else "bottom")
+        x += 2.1
+    tcl = ["# generated by pair_audit/block.py from " + Path(plan_path).name]
+    for n, (x, y, o) in sorted(cells.items()):
+        tcl.append(f"place_inst -name {n} -location {{{x} {y}}} -orientation {ORIENT_TCL[o]} -status FIRM")
+    for p, (x, edge) in sorted(pins.items()):
+        yc = 0.36 if edge == "bottom" else die_h - 0.36
+        tcl.append(f"place_pin -pin_name {p} -layer Metal2 -location {{{x} {round(yc, 3)}}} -pin_size {{0.2 0.72}} -placed_status")
+    return {"cells": cells, "pins": pins, "tcl": "\n".join(tcl) + "\n"}
+
+
 def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=0.6,
-             drc=True, lvs=True, sta=True, log=print, pair_rule=None, symmetry=False):
+             drc=True, lvs=True, sta=True, log=print, pair_rule=None, symmetry=False, plan=PLACE_PLAN):
     """Run the whole flow. Returns a result dict (also written as result.json).
 
     pair_rule: None, or a spacing in um for a non-default rule on every
@@ -515,11 +677,19 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     res["times"]["cells"] = round(time.time() - t, 1)
 
     cw, ch, cell_w = floorplan(verilog, lef_text, rows, util)
+    place_tcl = ""
+    res["plan"] = str(plan) if plan else None
+    if plan:
+        pl = plan_placement(verilog, lef_text, plan, (cw, ch), (4.8, 7.56), rows)
+        place_tcl = out / "place_plan.tcl"
+        place_tcl.write_text(pl["tcl"])
+        res["placement"] = {"cells": pl["cells"], "pins": pl["pins"]}
     env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE", TECH_LEF=str(tech_lef()), CELL_LEF=str(lef), VERILOG=str(verilog), TOP=v["top"],
                OUT_DIR=str(out), PLATFORM_DIR=str(platform_dir()), CORE_W=str(cw), CORE_H=str(ch),
                MARGIN_X="4.8", MARGIN_Y="7.56", STRAP_W="1.2", STRAP_SP="2.4", STRAP_PITCH="24",
                STRAP_OFF="2.0", DENSITY=str(min(0.9, util + 0.15)), FILL_CELLS=" ".join(FILL_CELLS),
-               PAIR_NDR_SPACING=str(pair_rule) if pair_rule else "", PAIR_NETS=" ".join(pair_nets(verilog)))
+               PAIR_NDR_SPACING=str(pair_rule) if pair_rule else "", PAIR_NETS=" ".join(pair_nets(verilog)),
+               PLACE_TCL=str(place_tcl))
     res["pair_rule"] = pair_rule
     t = time.time()
     with open(out / "openroad.log", "w") as fh:
@@ -754,6 +924,8 @@ def add_arguments(p):
     p.add_argument("--no-lvs", action="store_true")
     p.add_argument("--pair-rule", type=float, metavar="UM",
                    help="non-default rule: this spacing (um) around every differential pair's nets")
+    p.add_argument("--plan", default=str(PLACE_PLAN),
+                   help="pair-aware placement plan (default flow/block_place.yaml); 'none': global placement")
     p.add_argument("--symmetry", action="store_true",
                    help="pair symmetry (pair_audit.symmetry) of the routed block: how far each pair is off")
     p.add_argument("--report", nargs="?", const=str(ROOT / "lib/reports/block.md"),
@@ -762,7 +934,8 @@ def add_arguments(p):
 
 def run(args):
     res = run_flow(args.verilog, args.out, rows=args.rows, util=args.util,
-                   drc=not args.no_drc, lvs=not args.no_lvs, pair_rule=args.pair_rule, symmetry=args.symmetry)
+                   drc=not args.no_drc, lvs=not args.no_lvs, pair_rule=args.pair_rule, symmetry=args.symmetry,
+                   plan=None if args.plan == "none" else args.plan)
     for k in ("die_um", "logic_cells", "fill_cells", "cell_area_um2", "wire_length_um", "route_drc",
               "drc_errors", "drc_by_rule", "lvs_match", "times"):
         if k in res:
