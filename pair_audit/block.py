@@ -473,6 +473,17 @@ def pair_nets(verilog):
 
 
 PLACE_PLAN = FLOW_DIR / "block_place.yaml"
+
+
+def strap_centres(core_w, mx, off, pitch, width, spacing):
+    """x centres (um) of the Metal4 VSS/VCC straps as pdngen draws them
+    (flow/pnr.tcl: a VSS/VCC pair every pitch from the core's left edge + off)."""
+    out = []
+    x = mx + off          # the DEF's strap centre line (measured: 6.8, 10.4, 30.8 ...)
+    while x < mx + core_w:
+        out += [x, x + width + spacing]
+        x += pitch
+    return [round(c, 3) for c in out if c < mx + core_w]
 ORIENT_TCL = {"N": "R0", "FN": "MY", "FS": "MX", "S": "R180"}
 
 
@@ -492,7 +503,7 @@ def _pair_base(net):
     return (m.group(1), m.group(2).upper()) if m else (None, None)
 
 
-def plan_placement(verilog, lef_text, plan_path, core, margin, rows):
+def plan_placement(verilog, lef_text, plan_path, core, margin, rows, straps=(), strap_clear=1.6):
     """The pair-aware placement of flow/block_place.yaml -> dict(cells {inst:
     (x, y, orient)} um / DEF orientation, pins {port: (x, edge)}, tcl).
 
@@ -542,19 +553,8 @@ def plan_placement(verilog, lef_text, plan_path, core, margin, rows):
         w = m["size"][0]
         return (x + (w - c[0] if flipped(o) else c[0]), y + (H - c[1] if o in ("FS", "S") else c[1]))
 
-    for r, names in enumerate(prow):
-        y = my + r * H
-        free = [n for n in names if n not in stack]
-        wsum = sum(macros[insts[n][0]]["size"][0] for n in free)
-        gap = (cw - wsum) / (len(free) + 1)
-        x = mx
-        for n in free:
-            x += gap
-            cells[n] = (round(snap(x), 3), round(y, 3), "N" if r % 2 == 0 else "FS")
-            x = cells[n][0] + macros[insts[n][0]]["size"][0]
-    for n, partner in stack.items():
-        if n not in insts or partner not in cells:
-            raise InputError(f"{plan_path}: stack {n}: {partner} is not a placed row cell")
+    def place_stacked(n):
+        partner = stack[n]
         r = row_of[n]
         y = my + r * H
         m = macros[insts[n][0]]
@@ -566,10 +566,9 @@ def plan_placement(verilog, lef_text, plan_path, core, margin, rows):
             nnet = next((x for x in insts[n][1].values() if _pair_base(x) == (base, "N")), None)
             pp = next((q for q, x in insts[partner][1].items() if x == net), None)
             pn = next((q for q, x in insts[partner][1].items() if x == nnet), None)
-            mp = pin
             mn = next((q for q, x in insts[n][1].items() if x == nnet), None)
             if nnet and pp and pn and mn:
-                shared = (pp, pn, mp, mn)
+                shared = (pp, pn, pin, mn)
                 break
         if shared is None:
             raise InputError(f"{plan_path}: {n} and {partner} share no pair net")
@@ -583,6 +582,57 @@ def plan_placement(verilog, lef_text, plan_path, core, margin, rows):
         w = m["size"][0]
         ax_local = w - (cp + cn) / 2 if flip else (cp + cn) / 2
         cells[n] = (round(snap(ax_p - ax_local), 3), round(y, 3), o)
+
+    # pins that a pair reaches straight from above or below: the ports' pairs
+    # and the nets a stacked cell shares with its partner. Their verticals keep
+    # clear of the Metal4 straps (whose via stacks sit on every rail), so that
+    # neither net of a pair has to detour round a strap.
+    port_nets = {p for p, _ in v["ports"] if _pair_base(p)[0]}
+    def vertical_pins(n):
+        nets = set(port_nets)
+        for a, b in stack.items():
+            if n in (a, b):
+                nets |= set(insts[a][1].values()) & set(insts[b][1].values())
+        return [q for q, net in insts[n][1].items() if net in nets and _pair_base(net)[0]]
+
+    def clear(n):
+        for q in vertical_pins(n):
+            x = abs_pin(n, q)[0]
+            if any(abs(x - s) < strap_clear for s in straps):
+                return False
+        return True
+
+    for r, names in enumerate(prow):
+        y = my + r * H
+        free = [n for n in names if n not in stack]
+        widths = [macros[insts[n][0]]["size"][0] for n in free]
+        gap = (cw - sum(widths)) / (len(free) + 1)
+        x = mx
+        lo = mx
+        for i, n in enumerate(free):
+            x += gap
+            hi = mx + cw - sum(widths[i:])
+            o = "N" if r % 2 == 0 else "FS"
+            best = None
+            for k in sorted(range(-16, 17), key=abs):
+                xs = snap(x) + k * site
+                if xs < lo - 1e-6 or xs > hi + 1e-6:
+                    continue
+                cells[n] = (round(xs, 3), round(y, 3), o)
+                deps = [a for a, b in stack.items() if b == n]
+                for a in deps:
+                    place_stacked(a)
+                if clear(n) and all(clear(a) for a in deps):
+                    best = xs
+                    break
+            if best is None:
+                cells[n] = (round(snap(x), 3), round(y, 3), o)
+            lo = cells[n][0] + widths[i]
+            x = cells[n][0] + widths[i]
+    for n in stack:
+        if n not in insts or stack[n] not in cells:
+            raise InputError(f"{plan_path}: stack {n}: {stack[n]} is not a placed row cell")
+        place_stacked(n)
     # overlaps and core bounds
     for r in range(len(prow)):
         spans = sorted((cells[n][0], cells[n][0] + macros[insts[n][0]]["size"][0], n) for n in prow[r])
@@ -680,7 +730,8 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     place_tcl = ""
     res["plan"] = str(plan) if plan else None
     if plan:
-        pl = plan_placement(verilog, lef_text, plan, (cw, ch), (4.8, 7.56), rows)
+        straps = strap_centres(cw, mx=4.8, off=2.0, pitch=24.0, width=1.2, spacing=2.4)
+        pl = plan_placement(verilog, lef_text, plan, (cw, ch), (4.8, 7.56), rows, straps=straps)
         place_tcl = out / "place_plan.tcl"
         place_tcl.write_text(pl["tcl"])
         res["placement"] = {"cells": pl["cells"], "pins": pl["pins"]}
