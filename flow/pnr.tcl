@@ -77,6 +77,14 @@ if {[info exists ::env(PAIR_NDR_SPACING)] && $::env(PAIR_NDR_SPACING) ne ""} {
   foreach n $::env(PAIR_NETS) { assign_ndr -ndr diffpair -net $n }
   puts "PAIR_AUDIT_NDR diffpair spacing $::env(PAIR_NDR_SPACING) on [llength $::env(PAIR_NETS)] nets"
 }
+# VB on Metal2 beside a cell's off-track Metal2 edge: the kit's M2.e (0.24 um
+# between lines wider than 0.195 um over more than 1 um) is not in the tech LEF,
+# and TritonRoute left VB 0.235 um from a latch's Metal2 (kit DRC M2.e, measured
+# with the pair-aware plan). A spacing rule on VB keeps it 0.24 um away.
+if {$plan} {
+  create_ndr -name vbspace -spacing 0.24
+  assign_ndr -ndr vbspace -net VB
+}
 global_route -allow_congestion
 stage global_route
 detailed_route -droute_end_iter 30 -output_drc $out/route_drc.rpt -verbose 0

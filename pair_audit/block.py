@@ -935,6 +935,11 @@ def write_report(res, path):
              f"{'yes' if not res.get('lef_diff') else 'NO (' + str(len(res['lef_diff'])) + ' differences)'}")
     L += ["", "## Flow", "",
           "- Floorplan: DHSite rows only (0.48 x 7.56 um), R0/MX alternating; I/O pins on Metal2 at the bottom and top edges.",
+          ("- Placement: pair-aware plan (" + Path(res["plan"]).name + "): cells in planned rows; each emitter follower "
+           "stacked over its buffer on the buffer's mirror axis (flipped so that P faces P); every port pair X_P/X_N "
+           "straight below/above its cell pins as mirror images; pair pins kept 1.6 um clear of the Metal4 straps; "
+           "VB with a 0.24 um spacing rule (kit M2.e)." if res.get("plan") else
+           "- Placement: global_placement + detailed_placement; place_pins."),
           "- Power grid (pdngen, explicit stripes, no follow-pins): VSS Metal1 0.44 um at every row boundary, "
           "VCC Metal3 0.88 um at every row's mid-height, both to the die edge; Metal4 straps (1.2 um, VSS/VCC pairs, "
           "24 um pitch) tied to every VSS rail by Via1-Via3 stacks and to every VCC rail by Via3.",

@@ -119,6 +119,36 @@ def fill_shapes(gds):
                for li in ly.layer_indexes() if ly.get_info(li).datatype == 22)
 
 
+DENSITY_LAYERS = {   # rule: (name, drawing, filler, slit, min %) as the kit's density.drc reads them
+    "AFil.g": ("Activ", (1, 0), (1, 22), None, 35), "GFil.g": ("GatPoly", (5, 0), (5, 22), None, 15),
+    "M1.j": ("Metal1", (8, 0), (8, 22), (8, 24), 35), "M2.j": ("Metal2", (10, 0), (10, 22), (10, 24), 35),
+    "M3.j": ("Metal3", (30, 0), (30, 22), (30, 24), 35), "M4.j": ("Metal4", (50, 0), (50, 22), (50, 24), 35),
+    "M5.j": ("Metal5", (67, 0), (67, 22), (67, 24), 35),
+    "TM1.c": ("TopMetal1", (126, 0), (126, 22), (126, 24), 25), "TM2.c": ("TopMetal2", (134, 0), (134, 22), (134, 24), 25),
+}
+
+
+def densities(gds):
+    """{rule: (layer, percent, min percent)}: each global-density layer's area
+    (drawing + fill - slits, as the kit's density.drc joins them) over the chip
+    area the deck takes (prBoundary 189/0 if present, else the layout extent)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cells()[0]
+
+    def reg(ld):
+        li = ly.find_layer(*ld) if ld else None
+        return kdb.Region(top.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+    pr = reg((189, 0))
+    chip = pr.area() if not pr.is_empty() else top.bbox().area()
+    out = {}
+    for rule, (name, drw, fil, slit, lim) in DENSITY_LAYERS.items():
+        a = ((reg(drw) | reg(fil)) - reg(slit)).area()
+        out[rule] = (name, round(100.0 * a / chip, 1), lim)
+    return out
+
+
 # ------------------------------------------------------------------------------- rows
 
 def drc_rows(gds, cell, cell_dir, block, verify_minimal=False):
