@@ -661,10 +661,21 @@ def plan_placement(verilog, lef_text, plan_path, core, margin, rows, straps=(), 
             continue
         xp = abs_pin(*hit[p])[0]
         xn = abs_pin(*hit[q])[0]
-        axis = round((xp + xn) / 2 / 0.21) * 0.21
-        half = round(abs(xp - axis) / 0.42) * 0.42
-        if round(axis / 0.21) % 2:
-            half = round((abs(xp - axis) - 0.21) / 0.42) * 0.42 + 0.21
+        # both pins on the 0.42 um Metal2 track grid, mirror images about an axis
+        # on the 0.21 um half-grid: the (axis, half distance) nearest the cell pins
+        best = None
+        k0 = round((xp + xn) / 2 / 0.21)
+        for k in range(k0 - 2, k0 + 3):
+            axis = k * 0.21
+            for j in range(0, round(abs(xp - xn) / 0.21) + 4):
+                half = j * 0.21
+                if (k + j) % 2:
+                    continue       # axis +- half off the 0.42 grid
+                sp = 1 if xp > xn else -1
+                err = max(abs(axis + sp * half - xp), abs(axis - sp * half - xn))
+                if best is None or err < best[0]:
+                    best = (err, axis, half)
+        _, axis, half = best
         edge = "bottom" if row_of[hit[p][0]] < len(prow) / 2 else "top"
         sp = 1 if xp > xn else -1
         pins[p] = (round(axis + sp * half, 3), edge)

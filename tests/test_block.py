@@ -188,3 +188,61 @@ def test_case_only_net_names_are_bad_input(tmp_path):
                    "endmodule\n")
     with pytest.raises(block.InputError, match="differ only in case"):
         block.parse_verilog(bad)
+
+
+def _plan(tmp_path, plan=block.PLACE_PLAN):
+    from pair_audit.lef import LEF_FILE
+    lef_text = LEF_FILE.read_text()
+    cw, ch, _ = block.floorplan(block.FLOW_DIR / "block.v", lef_text, 3, 0.6)
+    straps = block.strap_centres(cw, mx=4.8, off=2.0, pitch=24.0, width=1.2, spacing=2.4)
+    return block.plan_placement(block.FLOW_DIR / "block.v", lef_text, plan, (cw, ch), (4.8, 7.56), 3,
+                                straps=straps), lef_text, straps
+
+
+def test_pair_aware_plan(tmp_path):
+    """flow/block_place.yaml: every port pair's two pins are mirror images about
+    the axis of the cell pins they drive (within half a site), on the same edge,
+    the cell pins 1.6 um clear of the Metal4 straps; each stacked follower's input pins share its
+    buffer's output axis, P over P; no two cells overlap."""
+    pl, lef_text, straps = _plan(tmp_path)
+    macros = block.parse_lef_macros(lef_text)
+    v = block.parse_verilog(block.FLOW_DIR / "block.v")
+    insts = {n: (m, pins) for m, n, pins in v["instances"]}
+
+    def pin_x(inst, pin):
+        x, y, o = pl["cells"][inst]
+        m = macros[insts[inst][0]]
+        c = block._pin_centre(m, pin)[0]
+        return x + (m["size"][0] - c if o in ("FN", "S") else c)
+
+    for base in ("A", "B", "CK", "X", "Z"):
+        (xp, ep), (xn, en) = pl["pins"][base + "_P"], pl["pins"][base + "_N"]
+        assert ep == en
+        hit = {net: (n, q) for n, (m, pins) in insts.items() for q, net in pins.items() if net in (base + "_P", base + "_N")}
+        cp, cn = pin_x(*hit[base + "_P"]), pin_x(*hit[base + "_N"])
+        assert abs((xp + xn) / 2 - (cp + cn) / 2) <= 0.24, base
+        assert abs(abs(xp - xn) - abs(cp - cn)) <= 0.48, base
+        assert min(abs(x - s) for x in (cp, cn) for s in straps) >= 1.6, base
+        assert min(abs(x - s) for x in (xp, xn) for s in straps) >= 1.2, base   # pins on the 0.42 grid
+    for ef, buf, net in (("u_efx", "u_obx", "x1"), ("u_efq", "u_obq", "q1")):
+        ax_buf = (pin_x(buf, "Z_P") + pin_x(buf, "Z_N")) / 2
+        ax_ef = (pin_x(ef, "A_P") + pin_x(ef, "A_N")) / 2
+        assert abs(ax_buf - ax_ef) <= 0.24
+        assert (pin_x(buf, "Z_P") > pin_x(buf, "Z_N")) == (pin_x(ef, "A_P") > pin_x(ef, "A_N"))
+    spans = {}
+    for n, (x, y, o) in pl["cells"].items():
+        spans.setdefault(y, []).append((x, x + macros[insts[n][0]]["size"][0]))
+    for row in spans.values():
+        row.sort()
+        assert all(b[0] >= a[1] - 1e-6 for a, b in zip(row, row[1:]))
+
+
+def test_plan_errors(tmp_path):
+    """A plan naming a cell that is not in the Verilog, or leaving one out, is an InputError."""
+    bad = tmp_path / "p.yaml"
+    bad.write_text("rows:\n  - [u_ina, u_nope]\n")
+    with pytest.raises(block.InputError, match="u_nope"):
+        _plan(tmp_path, bad)
+    bad.write_text("rows:\n  - [u_ina]\n")
+    with pytest.raises(block.InputError, match="without a row"):
+        _plan(tmp_path, bad)
