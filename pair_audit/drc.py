@@ -5,8 +5,12 @@
 Without GDS files it audits the project's own cells (cells/<name>/layout.py,
 built into build/cells when the GDS is missing or older than its source).
 
-Each cell gets one run of the kit's run_drc.py with the main deck plus the
+Each cell is checked by the kit's run_drc.py with the main deck plus the
 extra rules (sg13g2_maximal.drc), --no_density: that is the maximal set. The
+cells share kit runs: they are placed apart on library sheets, one sheet per
+group of cells, and each marker is given back to its cell in the cell's own
+coordinates (pair_audit/drcsheet.py says why that finds what one run per cell
+finds, and when a cell runs alone instead). The
 minimal set (--precheck_drc, the former sg13g2_minimal deck) is a subset of the
 main deck: the precheck run executes the same rule code and only skips the
 rules inside `unless PRECHECK_DRC` blocks. So one run finds both; each rule is
@@ -24,7 +28,6 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -201,49 +204,10 @@ def resolve_targets(gds_files, cell_filter, build_dir=None):
 
 # ---------------------------------------------------------------- kit run + lyrdb
 
-def _stage_gds(gds, work):
-    """run_drc.py wants a .gds/.gds.gz/.oas name; link other names into the work folder."""
-    name = str(gds).lower()
-    if name.endswith((".gds", ".gds.gz", ".gds2", ".gds2.gz", ".oas")):
-        return gds
-    with open(gds, "rb") as f:
-        head = f.read(16)
-    ext = ".gds.gz" if head.startswith(b"\x1f\x8b") else ".oas" if head.startswith(b"%SEMI") else ".gds"
-    link = work / f"input{ext}"
-    link.symlink_to(Path(gds).resolve())
-    return link
-
-
-def _last_error_line(text):
-    """The line that says why a kit run died (the cause before the Python traceback)."""
-    lines = [l.strip() for l in (text or "").splitlines() if l.strip()]
-    stop = next((i for i, l in enumerate(lines) if l.startswith("Traceback")), len(lines))
-    pat = re.compile(r"error|exception|fail|not found|no such|abort|killed", re.I)
-    for l in reversed(lines[:stop]):
-        if pat.search(l) and "Violated rules" not in l and "| INFO" not in l:
-            return re.sub(r"^.*\|\s*(ERROR|CRITICAL)\s*\|\s*", "", l)[:200]
-    return (lines[-1][:200] if lines else "no output")
-
-
 def run_kit(gds, cell, work, flags, timeout):
-    """One run_drc.py call. -> (lyrdb path or None, error line, log text)."""
-    from .kitrun import run_drc
-    work.mkdir(parents=True, exist_ok=True)
-    staged = _stage_gds(gds, work)
-    try:
-        proc, _ = run_drc(staged, cell, work, flags=["--mp=1", *flags], timeout=timeout)
-    except subprocess.TimeoutExpired:
-        return None, f"kit DRC timed out after {timeout:.0f} s", ""
-    log = (proc.stdout or "") + (proc.stderr or "")
-    (work / "run_drc.out").write_text(log)
-    finished = ("DRC Check Passed" in log) or ("DRC Check Failed" in log)
-    if proc.returncode not in (0, 1) or not finished or "Traceback" in log:
-        return None, (f"kit DRC crashed (exit {proc.returncode}, no result database): {_last_error_line(log)}"
-                      f" [log: {work / 'run_drc.out'}]"), log
-    dbs = sorted(work.glob("*_full.lyrdb")) or sorted(work.glob("*.lyrdb"))
-    if len(dbs) != 1:
-        return None, f"kit DRC left {len(dbs)} result databases in {work}", log
-    return dbs[0], "", log
+    """One run_drc.py call on one cell. -> (lyrdb path or None, error line, log text)."""
+    from .kitrun import run_drc_checked
+    return run_drc_checked(gds, cell, work, flags, timeout)
 
 
 def _value_bbox(v):
@@ -294,7 +258,7 @@ def read_lyrdb(path, top, max_markers=5):
         name, text = cats.get(item.category_id(), (f"category{item.category_id()}", ""))
         r = out.setdefault(name, {"count": 0, "text": text, "markers": []})
         r["count"] += 1
-        if len(r["markers"]) >= max_markers:
+        if not max_markers:
             continue
         trans, in_cell = _to_top(db, item.cell_id(), top)
         for v in item.each_value():
@@ -305,24 +269,35 @@ def read_lyrdb(path, top, max_markers=5):
                 r["markers"].append(rpt.Marker(round(b.left, 4), round(b.bottom, 4), round(b.right, 4),
                                                round(b.top, 4), in_cell, kind))
                 break
+    for r in out.values():     # the first markers by position, whatever order the kit wrote them in
+        r["markers"] = sorted(r["markers"], key=lambda m: (m.y1, m.x1, m.y2, m.x2, m.cell, m.kind))[:max_markers]
     return out
 
 
 # ---------------------------------------------------------------- one cell
 
-def _kit_flags(opts):
-    # KLayout threads per kit run: the cores shared by the cells that run at once
-    from .runs import cpus
-    threads = max(1, cpus() // max(1, getattr(opts, "parallel", opts.jobs)))
-    flags = [f"--density_thr={threads}"]
-    flags += [] if opts.density else ["--no_density"]
+PRECHECK_FLAGS = ["--precheck_drc", "--disable_extra_rules"]
+
+
+def _deck_flags(opts):
+    flags = [] if opts.density else ["--no_density"]
     if opts.antenna:
         flags.append("--antenna")
     return flags
 
 
-def audit_cell(t, run_dir, catalog, opts):
-    """Run the kit DRC on one cell and write its report section. -> Result."""
+def _kit_flags(opts):
+    # KLayout threads per kit run: the cores shared by the cells that run at once
+    from .drcsheet import usable_cpus
+    threads = max(1, usable_cpus() // max(1, getattr(opts, "parallel", opts.jobs)))
+    return [f"--density_thr={threads}", *_deck_flags(opts)]
+
+
+def audit_cell(t, run_dir, catalog, opts, kit=None, precheck=None):
+    """Write the DRC report section of one cell. -> Result.
+
+    kit / precheck: the cell's kit runs (drcsheet.KitRun) when the driver ran them
+    (batched); without them the kit runs here, on this cell alone."""
     t0 = time.time()
     cell_dir = Path(run_dir) / t.key
     cell_dir.mkdir(parents=True, exist_ok=True)
@@ -332,7 +307,11 @@ def audit_cell(t, run_dir, catalog, opts):
     source = f"IHP SG13G2 run_drc.py (ihp-sg13g2.drc + rule_decks/sg13g2_maximal.drc) {shown}".rstrip()
     section = rpt.Section("drc", "Kit DRC (minimal and maximal sets)", source=source)
     try:
-        lyrdb, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit", flags, opts.timeout)
+        if kit is not None:
+            lyrdb, err = kit.lyrdb, kit.error
+            t0 -= kit.time_s
+        else:
+            lyrdb, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit", flags, opts.timeout)
         if not lyrdb:
             raise InputError(err)
         dest = cell_dir / "report.lyrdb"
@@ -358,8 +337,11 @@ def audit_cell(t, run_dir, catalog, opts):
             if c["set"] == rules_db.UNKNOWN:
                 section.notes.append(f"rule {rule} is not in the probed rule sets; counted as maximal-only")
         if opts.verify_minimal:
-            pre_db, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit-precheck",
-                                     ["--precheck_drc", "--disable_extra_rules", *flags], opts.timeout)
+            if precheck is not None:
+                pre_db, err = precheck.lyrdb, precheck.error
+            else:
+                pre_db, err, _ = run_kit(t.gds, t.cell, cell_dir / "kit-precheck",
+                                         [*PRECHECK_FLAGS, *flags], opts.timeout)
             if not pre_db:
                 raise InputError(f"precheck run: {err}")
             pre = {k: v["count"] for k, v in read_lyrdb(pre_db, t.cell, 0).items() if v["count"]}
@@ -387,24 +369,50 @@ def audit_cell(t, run_dir, catalog, opts):
 # ---------------------------------------------------------------- driver
 
 def audit(targets, run_dir, catalog, opts, progress=print):
-    """Audit targets in parallel; -> list of Result in input order."""
+    """Audit targets with few kit runs; -> list of Result in input order.
+
+    The cells share library sheets, one per group of cells (groups: --jobs, at most
+    the CPUs this process may use), one kit run per group and deck set (see
+    drcsheet); a group the kit crashes on falls back to one run per cell, so the
+    cell that crashes gets its own error. Reports are written as cells finish."""
+    from .kitrun import run_drc_many
     results = {}
     n = len(targets)
     opts.parallel = max(1, min(opts.jobs, n))
-    def one(t):
-        progress(f"drc: {t.cell} started")
-        return audit_cell(t, run_dir, catalog, opts)
-    progress(f"drc: {n} kit DRC run(s), {opts.parallel} at a time (each about 15-30 s on a free core)")
-    with ThreadPoolExecutor(max(1, min(opts.jobs, n))) as ex:
-        futs = {ex.submit(one, t): t for t in targets}
-        for i, f in enumerate(as_completed(futs), 1):
-            r = f.result()
-            results[r.target.key] = r
-            if r.status == "error":
-                progress(f"drc [{i}/{n}] {r.target.cell}: ERROR after {r.time_s:.1f} s")
-            else:
-                progress(f"drc [{i}/{n}] {r.target.cell}: {r.status} in {r.time_s:.1f} s, "
-                         f"minimal {r.minimal}, maximal-only {r.maximal_only}")
+    by_key = {t.key: t for t in targets}
+    run_dir = Path(run_dir)
+    sheets = run_dir / ".kit-sheets"
+    main_runs, pre_runs = {}, {}
+
+    def finish(key):
+        t = by_key[key]
+        r = audit_cell(t, run_dir, catalog, opts, kit=main_runs[key],
+                       precheck=pre_runs.get(key) if opts.verify_minimal else None)
+        results[key] = r
+        i = len(results)
+        if r.status == "error":
+            progress(f"drc [{i}/{n}] {t.cell}: ERROR after {r.time_s:.1f} s")
+        else:
+            progress(f"drc [{i}/{n}] {t.cell}: {r.status} in {r.time_s:.1f} s, "
+                     f"minimal {r.minimal}, maximal-only {r.maximal_only}")
+
+    def main_done(key, run):
+        main_runs[key] = run
+        if not opts.verify_minimal:
+            finish(key)
+
+    def pre_done(key, run):
+        pre_runs[key] = run
+        if key in main_runs:
+            finish(key)
+
+    items = [(t.key, t.gds, t.cell, run_dir / t.key / "kit") for t in targets]
+    run_drc_many(items, sheets / "main", _deck_flags(opts), opts.jobs, opts.timeout,
+                 on_done=main_done, note=progress)
+    if opts.verify_minimal:
+        items = [(t.key, t.gds, t.cell, run_dir / t.key / "kit-precheck") for t in targets]
+        run_drc_many(items, sheets / "precheck", [*PRECHECK_FLAGS, *_deck_flags(opts)], opts.jobs,
+                     opts.timeout, on_done=pre_done, note=progress)
     return [results[t.key] for t in targets]
 
 
@@ -424,7 +432,7 @@ def run(args):
     catalog = rules_db.load_catalog(density=args.density, antenna=args.antenna)
     out = Path(args.out)
     run_dir = runs.open_run(out, "drc")
-    print(f"pair-audit drc: {len(targets)} cell(s), {min(args.jobs, len(targets))} in parallel -> {run_dir}",
+    print(f"pair-audit drc: {len(targets)} cell(s), {min(args.jobs, len(targets))} kit runs at a time -> {run_dir}",
           flush=True)
     results = audit(targets, run_dir, catalog, args, progress=runs.say)
     for r in results:

@@ -52,6 +52,8 @@ EXPLICIT = {
     "drc_crash": ("damage", "DRC driver: kit crash is an error (exit 2)",
                   ["test_drc_batch.py::test_bad_input_keeps_earlier_report"]),
     "drc_clean": ("control", "DRC driver: clean layout reports clean", ["test_drc_batch.py::test_clean_case"]),
+    "drc_edges": ("damage", "DRC driver: markers at the edges of neighbouring cells, batched = alone",
+                  ["test_drc_batch.py::test_edge_markers_same_as_alone"]),
     "lef_pin_moved": ("damage", "LEF check (regenerated diff + pin on shape)", ["test_lef.py::test_moved_pin_is_caught"]),
     "liberty_delay_halved": ("damage", "Liberty arc re-simulation (10 %)", ["test_liberty.py::test_halved_delay_caught"]),
     "liberty_bad_template": ("damage", "OpenSTA reads Liberty without warnings",

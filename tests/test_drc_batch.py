@@ -244,3 +244,126 @@ def test_other_checks_add_sections(first_run, tmp_path):
     summary = (run / "summary.md").read_text()
     assert "| drc minimal | drc maximal-only | frame violations |" in summary
     assert "| drc_minimal | violations | 1 | 0 | 1 |" in summary
+
+
+# ---------------------------------------------------------------- batched kit runs (issue 15)
+
+def _all_markers(lyrdb, top):
+    """{rule: sorted [(x1, y1, x2, y2, cell)]} of every marker, in the top cell's coordinates."""
+    from pair_audit.drc import read_lyrdb
+    return {rule: sorted((m.x1, m.y1, m.x2, m.y2, m.cell) for m in r["markers"])
+            for rule, r in read_lyrdb(lyrdb, top, 10 ** 6).items() if r["count"]}
+
+
+def _alone(items, jobs=3):
+    """One plain kit run per cell (the reference). -> {key: markers or error}."""
+    from concurrent.futures import ThreadPoolExecutor
+    from pair_audit.kitrun import run_drc_checked
+
+    def one(it):
+        key, gds, cell, d = it
+        db, err, _ = run_drc_checked(gds, cell, d, ["--no_density"])
+        return key, (_all_markers(db, cell) if db else err)
+    with ThreadPoolExecutor(jobs) as ex:
+        return dict(ex.map(one, items))
+
+
+def test_edge_markers_same_as_alone(tmp_path):
+    """Cells with violations on their boundaries, audited on shared library sheets, get
+    exactly the markers of a kit run on each cell alone (rule, count, marker boxes)."""
+    import importlib.util
+    import klayout.db as kdb
+    from pair_audit import drcsheet
+    from pair_audit.kitrun import run_drc_many
+    spec = importlib.util.spec_from_file_location("case_drc_edges", CASES / "drc_edges.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    tops = mod.build_cells(ly, 7)
+    gds = tmp_path / "edges.gds"
+    ly.write(str(gds))
+    boxes = {t.name: t.dbbox() for t in tops}
+    items = [(t.name, gds, t.name, tmp_path / "batch" / t.name) for t in tops]
+    runs = run_drc_many(items, tmp_path / "work", ["--no_density"], jobs=2)
+    assert all(r.how.startswith("sheet") for r in runs.values()), {k: r.how for k, r in runs.items()}
+    assert len({r.how for r in runs.values()}) == 2                 # two sheets: 7 cells, 2 jobs
+    batched = {k: _all_markers(r.lyrdb, k) for k, r in runs.items()}
+    alone = _alone([(t.name, gds, t.name, tmp_path / "alone" / t.name) for t in tops])
+    assert batched == alone
+    near_edge = 0
+    for name, rules in batched.items():
+        b = boxes[name]
+        for marks in rules.values():
+            near_edge += sum(1 for x1, y1, x2, y2, _ in marks
+                             if min(x1 - b.left, y1 - b.bottom, b.right - x2, b.top - y2) < 1.0)
+    # what the recipe draws: M1.a left, M1.b right, Act.d top, M1.b in the rotated child
+    assert {r for rules in batched.values() for r in rules} >= {"M1.a", "M1.b", "Act.d"}
+    assert sum(1 for rules in batched.values() if rules) == 6 and batched[tops[6].name] == {}
+    assert near_edge >= 9
+    assert any(m[4] == "drc_edges_pair" for m in batched[tops[0].name]["M1.b"])   # child's own markers
+    lim = drcsheet.deck_limits()
+    for r in runs.values():                     # the cells sat the derived distance apart
+        assert f"cells {lim.spacing_um:g} um apart" in r.log.read_text()
+
+
+def _fake_kit(tmp_path):
+    """A copy of the kit (links) whose run_drc.py dies on a top cell holding the text
+    KIT_CRASH, as the kit dies on a cell it cannot handle."""
+    real = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    root = tmp_path / "pdk" / "ihp-sg13g2"
+    tech = root / "libs.tech" / "klayout" / "tech"
+    (tech / "drc").mkdir(parents=True)
+    for p in (real / "libs.tech").iterdir():
+        if p.name != "klayout":
+            (root / "libs.tech" / p.name).symlink_to(p)
+    for p in (real / "libs.tech" / "klayout").iterdir():
+        if p.name != "tech":
+            (root / "libs.tech" / "klayout" / p.name).symlink_to(p)
+    for p in (real / "libs.tech" / "klayout" / "tech").iterdir():
+        if p.name != "drc":
+            (tech / p.name).symlink_to(p)
+    for p in (real / "libs.tech" / "klayout" / "tech" / "drc").iterdir():
+        if p.name != "run_drc.py":
+            (tech / "drc" / p.name).symlink_to(p)
+    (tech / "drc" / "run_drc.py").write_text(f'''import runpy, sys
+import klayout.db as kdb
+arg = lambda k: next(a.split("=", 1)[1] for a in sys.argv if a.startswith(k + "="))
+ly = kdb.Layout()
+ly.read(arg("--path"))
+top = ly.cell(arg("--topcell"))
+if any(it.shape().is_text() and it.shape().text_string == "KIT_CRASH"
+       for li in ly.layer_indexes() for it in top.begin_shapes_rec(li).each()):
+    raise RuntimeError("injected kit crash")
+sys.argv[0] = {str(real / "libs.tech/klayout/tech/drc/run_drc.py")!r}
+runpy.run_path(sys.argv[0], run_name="__main__")
+''')
+    return root.parent
+
+
+def test_crashed_sheet_falls_back_to_one_run_per_cell(tmp_path, monkeypatch):
+    """A cell that crashes the kit on a shared sheet: the group is run again cell by
+    cell; that cell gets its own one-line error, the others their markers."""
+    import klayout.db as kdb
+    from pair_audit.kitrun import run_drc_many
+    monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path)))
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    m1 = ly.layer(8, 0)
+    items = []
+    for i, gap in enumerate((0.15, 0.30, 0.15)):        # M1.b, clean, M1.b + crash text
+        c = ly.create_cell(f"cell{i}")
+        c.shapes(m1).insert(kdb.Box(0, 0, 1000, 160))
+        c.shapes(m1).insert(kdb.Box(0, 160 + int(gap * 1000), 1000, 320 + int(gap * 1000)))
+        if i == 2:
+            c.shapes(ly.layer(8, 25)).insert(kdb.Text("KIT_CRASH", 100, 100))
+        items.append((c.name, tmp_path / "lib.gds", c.name, tmp_path / "out" / c.name))
+    ly.write(str(tmp_path / "lib.gds"))
+    notes = []
+    runs = run_drc_many(items, tmp_path / "work", ["--no_density"], jobs=1, note=notes.append)
+    assert len(notes) == 1 and "sheet 01 (3 cells)" in notes[0] and "one kit run per cell" in notes[0], notes
+    assert [runs[k].how for k in ("cell0", "cell1", "cell2")] == ["single"] * 3
+    assert runs["cell2"].lyrdb is None and "crashed" in runs["cell2"].error
+    assert "\n" not in runs["cell2"].error and "injected kit crash" in runs["cell2"].error
+    assert _all_markers(runs["cell0"].lyrdb, "cell0") == {"M1.b": [(0.0, 0.16, 1.0, 0.31, "")]}
+    assert _all_markers(runs["cell1"].lyrdb, "cell1") == {}
