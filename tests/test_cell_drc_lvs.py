@@ -3,31 +3,104 @@
 Parametrised over pair_audit.cells.cell_names(), so a new cells/<name>/ is
 picked up without editing this file. Damaged copies (tests/cases/*.py with
 CELL / EXPECT / damage) prove the checks can fail.
+
+The kit DRC of every layout here (each cell alone, its abutment array, its
+row between kit fill cells, each damaged copy) runs once per session through
+the batched path of `pair-audit drc` (kitrun.run_drc_many: the layouts share
+library sheets, one kit run per group of cells; each layout gets its own
+lyrdb in its own coordinates), shared by all xdist workers.
 """
+import json
 import math
 import time
 from pathlib import Path
 
 import pytest
 
-
+from conftest import run_once
 from pair_audit import CELLS_DIR
 from pair_audit.array import cell_width, kit_fill_gds, write_array
-from pair_audit.cells import cell_names
+from pair_audit.cells import build_cell, cell_names
 from pair_audit.checks import drc_markers, lvs_result
 from pair_audit.damage import build_damaged, case_names, load_case
-from pair_audit.kitrun import run_drc, run_lvs
+from pair_audit.kitrun import run_drc_many, run_lvs
 
 CELLS = cell_names()
 
+# NW.b1: two separate NWells >= 1.8 um apart. The kit's fill cells carry NWell
+# at their edges, so one of ours narrower than this between two kit fills fails
+# NW.b1 whatever it draws (our fills have no NWell; FR.edge forbids it at the
+# edge). The kit fills' NWell overhangs their boundary by 0.24 um on each side,
+# so such cells stand in runs at least 1.8 + 2 x 0.24 um wide between kit fills.
+NW_B1 = 1.8
+KIT_FILL_NWELL_OVERHANG = 0.24
 
-def _drc(gds, top, run_dir):
+
+def _fill_row(name, g, folder):
+    """DESIGN.md section 1: the kit's fill cells (stacked double height) abut
+    our cells on both sides: cell | fill_1 | cell | fill_2 | cell, one copy each
+    (so fills touch both the cell's left and right edges), plus the mirrored row."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(g))
+    width, _ = cell_width(ly, ly.cell(name))
+    f1 = kit_fill_gds("sg13g2_fill_1", folder / "fill_1_dh.gds")
+    f2 = kit_fill_gds("sg13g2_fill_2", folder / "fill_2_dh.gds")
+    run = max(1, math.ceil((NW_B1 + 2 * KIT_FILL_NWELL_OVERHANG) / width - 1e-9))
+    order = [g, f1] + [g] * run + [f2, g]
+    return write_array(order, folder / f"{name}_fill_array.gds", copies=1)
+
+
+def _layouts(folder):
+    """(key, builder) of every layout this file checks with the kit DRC."""
+    out, built = [], {}
+    for name in CELLS:
+        def cell(name=name):
+            if name not in built:
+                built[name] = build_cell(name, folder / "cells")
+            return built[name], name
+        out.append((f"cell-{name}", cell))
+        out.append((f"array-{name}", lambda cell=cell, name=name:
+                    write_array([cell()[0]], folder / f"{name}_array.gds", copies=4)))
+        out.append((f"fill-{name}", lambda cell=cell, name=name: _fill_row(name, cell()[0], folder)))
+    for case in case_names():
+        c = load_case(case)
+        if "drc" in c.KIT_EXPECT:
+            out.append((f"damaged-{case}", lambda case=case, c=c:
+                        (build_damaged(case, folder / "damaged" / case)[1], c.CELL)))
+    return out
+
+
+def _produce_kit_drc(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    items, runs = [], {}
+    for key, make in _layouts(folder):
+        try:
+            gds, top = make()
+        except Exception as e:  # that layout's test fails with this line, the others run
+            runs[key] = {"lyrdb": None, "error": f"build failed: {e}", "how": "", "time_s": 0}
+            continue
+        items.append((key, gds, top, folder / "drc" / key))
     t0 = time.time()
-    proc, lyrdb = run_drc(gds, top, run_dir, flags=("--no_density",))
-    dt = time.time() - t0
-    assert lyrdb is not None, f"kit DRC wrote no lyrdb (exit {proc.returncode}):\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}"
-    print(f"DRC {top}: {dt:.1f} s")
-    return drc_markers(lyrdb)
+    for key, r in run_drc_many(items, folder / "work", ["--no_density"]).items():
+        runs[key] = {"lyrdb": str(r.lyrdb) if r.lyrdb else None, "error": r.error, "how": r.how,
+                     "time_s": round(r.time_s, 1)}
+    runs["_wall_s"] = round(time.time() - t0, 1)
+    (folder / "runs.json").write_text(json.dumps(runs, indent=1))
+
+
+@pytest.fixture(scope="session")
+def kit_drc(tmp_path_factory, worker_id):
+    """key -> {rule: marker count} of the session's one batched kit DRC."""
+    out = run_once(tmp_path_factory, worker_id, "kit_drc_batch", _produce_kit_drc)
+    runs = json.loads((out / "runs.json").read_text())
+
+    def get(key):
+        r = runs[key]
+        assert r["lyrdb"], f"{key}: kit DRC wrote no lyrdb: {r['error']}"
+        print(f"DRC {key}: {r['how']}, {r['time_s']} s (all layouts: {runs['_wall_s']} s wall)")
+        return drc_markers(r["lyrdb"])
+    return get
 
 
 def _lvs(gds, top, cdl, run_dir):
@@ -40,43 +113,21 @@ def _lvs(gds, top, cdl, run_dir):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_kit_drc_clean(name, cell_gds, tmp_path):
-    markers = _drc(cell_gds(name), name, tmp_path / "drc")
+def test_kit_drc_clean(name, kit_drc):
+    markers = kit_drc(f"cell-{name}")
     assert markers == {}, f"{name}: kit DRC markers {markers}"
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_kit_drc_abutment_array(name, cell_gds, tmp_path):
-    gds, top = write_array([cell_gds(name)], tmp_path / f"{name}_array.gds", copies=4)
-    markers = _drc(gds, top, tmp_path / "drc")
+def test_kit_drc_abutment_array(name, kit_drc):
+    markers = kit_drc(f"array-{name}")
     assert markers == {}, f"{name} abutment array: kit DRC markers {markers}"
 
 
-# NW.b1: two separate NWells >= 1.8 um apart. The kit's fill cells carry NWell
-# at their edges, so one of ours narrower than this between two kit fills fails
-# NW.b1 whatever it draws (our fills have no NWell; FR.edge forbids it at the
-# edge). The kit fills' NWell overhangs their boundary by 0.24 um on each side,
-# so such cells stand in runs at least 1.8 + 2 x 0.24 um wide between kit fills.
-NW_B1 = 1.8
-KIT_FILL_NWELL_OVERHANG = 0.24
-
-
 @pytest.mark.parametrize("name", CELLS)
-def test_kit_drc_next_to_kit_fill_cells(name, cell_gds, tmp_path):
-    """DESIGN.md section 1: the kit's fill cells (stacked double height) abut
-    our cells on both sides: cell | fill_1 | cell | fill_2 | cell, one copy each
-    (so fills touch both the cell's left and right edges), plus the mirrored row."""
-    import klayout.db as kdb
-    g = cell_gds(name)
-    ly = kdb.Layout()
-    ly.read(str(g))
-    width, _ = cell_width(ly, ly.cell(name))
-    f1 = kit_fill_gds("sg13g2_fill_1", tmp_path / "fill_1_dh.gds")
-    f2 = kit_fill_gds("sg13g2_fill_2", tmp_path / "fill_2_dh.gds")
-    run = max(1, math.ceil((NW_B1 + 2 * KIT_FILL_NWELL_OVERHANG) / width - 1e-9))
-    order = [g, f1] + [g] * run + [f2, g]
-    gds, top = write_array(order, tmp_path / f"{name}_fill_array.gds", copies=1)
-    markers = _drc(gds, top, tmp_path / "drc")
+def test_kit_drc_next_to_kit_fill_cells(name, kit_drc):
+    """cell | fill_1 | cell | fill_2 | cell between the kit's fill cells (_fill_row)."""
+    markers = kit_drc(f"fill-{name}")
     assert markers == {}, f"{name} next to kit fill cells: kit DRC markers {markers}"
 
 
@@ -99,14 +150,14 @@ def test_kit_lvs_matches_hand_schematic(name, cell_gds, tmp_path):
 
 
 @pytest.mark.parametrize("case", case_names())
-def test_damaged_copy_is_caught(case, tmp_path):
+def test_damaged_copy_is_caught(case, tmp_path, kit_drc):
     c = load_case(case)
-    _, gds = build_damaged(case, tmp_path / "gds")
     if "drc" in c.KIT_EXPECT:
-        markers = _drc(gds, c.CELL, tmp_path / "drc")
+        markers = kit_drc(f"damaged-{case}")
         for rule in c.KIT_EXPECT["drc"]:
             assert markers.get(rule, 0) > 0, f"{case}: kit DRC did not flag {rule} (markers {markers})"
     if "lvs" in c.KIT_EXPECT:
+        _, gds = build_damaged(case, tmp_path / "gds")
         cdl = CELLS_DIR / c.CELL / f"{c.CELL}.cdl"
         ok, details = _lvs(gds, c.CELL, cdl, tmp_path / "lvs")
         assert c.KIT_EXPECT["lvs"] == "mismatch"
