@@ -287,9 +287,9 @@ def _deck_flags(opts):
 
 
 def _kit_flags(opts):
-    # KLayout threads per kit run: the cores shared by the cells that run at once
+    # KLayout threads per kit run: the --jobs budget shared by the cells that run at once
     from .drcsheet import usable_cpus
-    threads = max(1, usable_cpus() // max(1, getattr(opts, "parallel", opts.jobs)))
+    threads = max(1, min(opts.jobs, usable_cpus()) // max(1, getattr(opts, "parallel", opts.jobs)))
     return [f"--density_thr={threads}", *_deck_flags(opts)]
 
 

@@ -673,7 +673,9 @@ def run_many(items, work, flags, jobs, timeout=1800, on_done=None, note=None, si
         groups, singles = [], list(items)
     tasks = [("sheet", g, i) for i, g in enumerate(groups, 1)] + [("single", [it], 0) for it in singles]
     running = max(1, min(jobs, len(tasks)))
-    threads = max(1, usable_cpus() // running)
+    # KLayout threads per kit run: the --jobs budget shared by the runs at once (never more
+    # threads than --jobs in all, so the driver and N plain one-thread runs use equal cores)
+    threads = max(1, min(jobs, usable_cpus()) // running)
     done_cb = on_done or (lambda key, run: None)
     say = note or (lambda s: None)
 
