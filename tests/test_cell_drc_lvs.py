@@ -12,6 +12,7 @@ lyrdb in its own coordinates), shared by all xdist workers.
 """
 import json
 import math
+import os
 import time
 from pathlib import Path
 
@@ -22,6 +23,7 @@ from pair_audit import CELLS_DIR
 from pair_audit.array import cell_width, kit_fill_gds, write_array
 from pair_audit.cells import build_cell, cell_names
 from pair_audit.checks import drc_markers, lvs_result
+from pair_audit.drcsheet import usable_cpus
 from pair_audit.damage import build_damaged, case_names, load_case
 from pair_audit.kitrun import run_drc_many, run_lvs
 
@@ -81,8 +83,10 @@ def _produce_kit_drc(folder):
             runs[key] = {"lyrdb": None, "error": f"build failed: {e}", "how": "", "time_s": 0}
             continue
         items.append((key, gds, top, folder / "drc" / key))
+    # the cores of the session: one xdist worker each (the other workers wait for this)
+    jobs = min(usable_cpus(), int(os.environ.get("PYTEST_XDIST_WORKER_COUNT") or usable_cpus()))
     t0 = time.time()
-    for key, r in run_drc_many(items, folder / "work", ["--no_density"]).items():
+    for key, r in run_drc_many(items, folder / "work", ["--no_density"], jobs=jobs).items():
         runs[key] = {"lyrdb": str(r.lyrdb) if r.lyrdb else None, "error": r.error, "how": r.how,
                      "time_s": round(r.time_s, 1)}
     runs["_wall_s"] = round(time.time() - t0, 1)
