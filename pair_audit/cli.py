@@ -17,7 +17,8 @@ COMMANDS = {
             "the default: build the project's cells, then kit DRC, frame deck, LVS (connectivity for "
             "cells without devices) and CML checks per cell, into one run (runs/all)"),
     "drc": ("pair_audit.drc",
-            "kit run_drc.py per cell, one report grouped by layer then rule, each rule labelled minimal "
+            "kit run_drc.py on library sheets (cells as far apart as the decks reach, one kit run per group of "
+            "cells, markers given back per cell), one report grouped by layer then rule, each rule labelled minimal "
             "(precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal"),
     "frame": ("pair_audit.frame",
               "decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell "

@@ -69,7 +69,7 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | command | what |
 |---|---|
 | `pair-audit all` | the default: build the project's cells, then kit DRC, frame deck, LVS (connectivity for cells without devices) and CML checks per cell, into one run (runs/all) |
-| `pair-audit drc` | kit run_drc.py per cell, one report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal |
+| `pair-audit drc` | kit run_drc.py on library sheets (cells as far apart as the decks reach, one kit run per group of cells, markers given back per cell), one report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal |
 | `pair-audit frame` | decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell of each file; --run RUN adds the section to an earlier run |
 | `pair-audit lvs` | kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every mismatch named by device; a cell without devices gets the connectivity check instead |
 | `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see "Tried on foreign layouts"); limits in pair_audit/cml_limits.yaml |
@@ -240,11 +240,40 @@ shared) and the KLU solver (the slow-corner operating points of the 25/36-copy b
 
 ## Benchmark
 
-`make bench-drc` (bench/drc_batch.py) audits the project's cells and the DRC test
-layouts with the driver (cells in parallel) and with one plain run_drc.py per cell,
-checks that both find the same violations and prints the wall-time ratio. Measured only
-on a machine loaded by other jobs (load average 30-50): ratio driver/plain 1.00 to 1.13,
-i.e. no gain there; a quiet-machine figure is still to be measured.
+`make bench-drc` (`bench/drc_batch.py --jobs N`) runs, at the same `--jobs`, the
+driver (`pair-audit drc`: cells on library sheets, see `pair_audit/drcsheet.py`) and
+one plain `run_drc.py --no_density --mp=1 --density_thr=1` per cell, N at a time, on four
+sets: the project's cells, the DRC test layouts and damaged copies with a kit DRC
+expectation, the kit's `sg13g2_stdcell.gds` (84 cells) and 200 generated tiny cells
+(`tests/cases/drc_edges.py`: violations on the cell boundaries, rotated child cells).
+For every cell it compares all markers (rule, count, every marker box in the cell's
+coordinates) and prints the wall-time ratio driver/plain per set. The driver never
+uses more KLayout threads than `--jobs` in all (kit runs at a time x threads).
+
+Measured 2026-12-16 at commit TBD_SHA, `--jobs 2` on the shared 8-core machine (load
+average 11-16 from other jobs during the whole run):
+
+| set | cells | driver s | plain s | ratio | same violations |
+|---|---|---|---|---|---|
+TBD_ROWS
+
+The kit's start-up (about 13 s per deck) is paid once per sheet instead of once per
+cell; what remains is engine time, which grows with the cell's content: the extra
+deck's `ext_enlarge_inside` loop (316 `sized` + `&` steps) dominates a sheet of
+large cells, so our CML cells (and their arrays) gain less than the kit's small cells.
+
+Kit DRC stage of the tests (`tests/test_cell_drc_lvs.py -k "kit_drc or damaged_copy"`:
+8 cells alone, in abutment arrays and beside kit fill cells, plus the damaged copies,
+whose LVS runs are included), `pytest -n 2`, same machine and load:
+
+| | wall | kit DRC |
+|---|---|---|
+| before (one run_drc.py per layout, commit 443028c) | 725 s | 24 + 3 runs |
+| after (one batched run_drc_many for all 27 layouts, 2 sheets) | 461 s | 364 s wall |
+
+The stage falls to 0.64 of its time, not to 0.15: the layouts there are large (arrays of
+4, rows of 5 cells and kit fills), so engine time, not start-up, dominates (see
+`lib/reports/unmet.md`).
 
 `make bench-pictures` (bench/pictures.py) times the report pictures against a 1 s
 budget per picture; figures in the reports paragraph above.
@@ -296,7 +325,7 @@ the cell name may differ in case from the schematic's (`npn_60_2` finds `NPN_60_
 ## Substitutions
 
 - DESIGN.md names no tool that is missing; the "minimal" deck is the kit's `--precheck_drc`
-  set and "maximal" the main deck plus `sg13g2_maximal.drc`, read from one kit run per cell
+  set and "maximal" the main deck plus `sg13g2_maximal.drc`, read from one kit run per group of cells
   (`--verify-minimal` runs the precheck itself and compares).
 - Magic/netgen do not handle npn13G2 (DESIGN.md section 3); LVS is the kit's KLayout LVS.
 
