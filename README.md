@@ -250,12 +250,15 @@ For every cell it compares all markers (rule, count, every marker box in the cel
 coordinates) and prints the wall-time ratio driver/plain per set. The driver never
 uses more KLayout threads than `--jobs` in all (kit runs at a time x threads).
 
-Measured 2026-12-16 at commit TBD_SHA, `--jobs 2` on the shared 8-core machine (load
+Measured 2026-12-16 at commit c4197e3, `--jobs 2` on the shared 8-core machine (load
 average 11-16 from other jobs during the whole run):
 
 | set | cells | driver s | plain s | ratio | same violations |
 |---|---|---|---|---|---|
-TBD_ROWS
+| project cells | 8 | 59.5 | 324.6 | 0.183 | yes (0 markers) |
+| DRC test layouts + damaged copies | 14 | 93.4 | 227.0 | 0.412 | yes (27 markers; the crash case an error both ways) |
+| kit sg13g2_stdcell.gds | 84 | 87.2 | 1765.6 | **0.049** | yes (1 marker) |
+| generated tiny cells | 200 | 49.4 | 1958.0 | **0.025** | yes (315 markers, many within 1 um of a boundary) |
 
 The kit's start-up (about 13 s per deck) is paid once per sheet instead of once per
 cell; what remains is engine time, which grows with the cell's content: the extra
