@@ -209,7 +209,7 @@ def main():
               f"{'yes' if r['same'] else 'NO'}")
     try:
         load = os.getloadavg()
-        print(f"machine: {usable_cpus()} usable CPUs of {os.cpu_count()}, load average {load[0]:.1f} at the end")
+        print(f"machine: {usable_cpus()} usable CPUs, load average {load[0]:.1f} at the end")
     except OSError:
         pass
     return 0 if rows and all(r["same"] for r in rows) else 1

@@ -406,6 +406,8 @@ def audit(targets, run_dir, catalog, opts, progress=print):
         if key in main_runs:
             finish(key)
 
+    progress(f"drc: {n} cell(s), kit runs on library sheets (one per group of cells), "
+             f"{opts.parallel} at a time")
     items = [(t.key, t.gds, t.cell, run_dir / t.key / "kit") for t in targets]
     run_drc_many(items, sheets / "main", _deck_flags(opts), opts.jobs, opts.timeout,
                  on_done=main_done, note=progress)

@@ -622,10 +622,9 @@ class KitRun:
 
 
 def usable_cpus():
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except (AttributeError, OSError):
-        return os.cpu_count() or 1
+    """The CPUs this process may use (pair_audit.runs.cpus)."""
+    from .runs import cpus
+    return cpus()
 
 
 def _lyrdb_name(item):
@@ -681,6 +680,8 @@ def run_many(items, work, flags, jobs, timeout=1800, on_done=None, note=None, si
 
     def run_group(g, gi):
         t0 = time.time()
+        names = ", ".join(it.cell for it in g[:4]) + (f" and {len(g) - 4} more" if len(g) > 4 else "")
+        say(f"drc: sheet {gi:02d} ({len(g)} cells: {names}) started")
         gdir = work / f"sheet-{gi:02d}"
         if gdir.exists():
             shutil.rmtree(gdir)
@@ -716,6 +717,7 @@ def run_many(items, work, flags, jobs, timeout=1800, on_done=None, note=None, si
 
     def run_single(it):
         t0 = time.time()
+        say(f"drc: {it.cell} started")
         p, err, _ = single(it, flags, threads)
         return {it.key: KitRun(p, err, it.run_dir / "run_drc.out", "single", time.time() - t0)}
 
