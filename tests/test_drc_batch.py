@@ -361,7 +361,11 @@ def test_crashed_sheet_falls_back_to_one_run_per_cell(tmp_path, monkeypatch):
     ly.write(str(tmp_path / "lib.gds"))
     notes = []
     runs = run_drc_many(items, tmp_path / "work", ["--no_density"], jobs=1, note=notes.append)
-    assert len(notes) == 1 and "sheet 01 (3 cells)" in notes[0] and "one kit run per cell" in notes[0], notes
+    fallback = [n for n in notes if not n.endswith(" started")]
+    assert len(fallback) == 1 and "sheet 01 (3 cells)" in fallback[0] and "one kit run per cell" in fallback[0], notes
+    # every kit run says it started: the sheet, then each cell alone after the fallback
+    assert notes.index(fallback[0]) == 1 and notes[0].startswith("drc: sheet 01 (3 cells: "), notes
+    assert sorted(notes[2:]) == [f"drc: cell{i} started" for i in range(3)], notes
     assert [runs[k].how for k in ("cell0", "cell1", "cell2")] == ["single"] * 3
     assert runs["cell2"].lyrdb is None and "crashed" in runs["cell2"].error
     assert "\n" not in runs["cell2"].error and "injected kit crash" in runs["cell2"].error

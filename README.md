@@ -272,9 +272,10 @@ whose LVS runs are included), `pytest -n 2`, same machine and load:
 | | wall | kit DRC |
 |---|---|---|
 | before (one run_drc.py per layout, commit 443028c) | 725 s | 24 + 3 runs |
-| after (one batched run_drc_many for all 27 layouts, 2 sheets) | 461 s | 364 s wall |
+| after, same time as the benchmark ran (one batched run_drc_many for all 27 layouts, 2 sheets) | 461 s | 364 s wall |
+| after, rebased on main (issue 13), load 7-12, benchmark not running | 154 s | 129 s wall |
 
-The stage falls to 0.64 of its time, not to 0.15: the layouts there are large (arrays of
+The stage falls to 0.64 (equal load) or 0.21 (the later run, lighter load) of its time, not to 0.15: the layouts there are large (arrays of
 4, rows of 5 cells and kit fills), so engine time, not start-up, dominates (see
 `lib/reports/unmet.md`).
 
