@@ -2,19 +2,16 @@
 * IHP SG13G2. Hand-written from the circuit (not extracted). Pin order as the Verilog model.
 .SUBCKT cml_and2_1 A_P A_N B_P B_N Z_P Z_N VB VCC VSS
 * upper level (A, straight from a collector). B=1 (X1): Z = A ; B=0 (X2): Z = 0.
-* Q3/Q4 both pull Z_P: they keep the B=0 branch's lower HBT at the same VCE as
-* the B=1 branch (a lower collector straight on Z_P would see VCE ~1.76 V).
+* Balanced: each output carries two upper collectors. In the B=0 branch Q3
+* (base on VCC) is a cascode that pulls Z_P whatever A is and keeps Q6 at the
+* same VCE as Q5; Q4 (base on its own emitter, never conducting) is a dummy that
+* gives Z_N the collector Q3 gives Z_P.
 Q1 Z_N A_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Z_P A_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q3 Z_P A_P X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q4 Z_P A_N X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-* lower level: inputs shifted one VBE inside the cell by emitter followers
-Q8 VCC B_P BS_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q9 VCC B_N BS_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RFP BS_P VSS VSS rhigh w=0.5u l=3.4u
-RFN BS_N VSS VSS rhigh w=0.5u l=3.4u
-Q5 X1 BS_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q6 X2 BS_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q3 Z_P VCC X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q4 Z_N X2 X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q5 X1 B_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q6 X2 B_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration (common VB)
 Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 RE EDEG VSS VSS rppd w=0.5u l=3.26u

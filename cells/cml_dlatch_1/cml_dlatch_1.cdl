@@ -6,13 +6,8 @@ Q1 Q_N D_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Q_P D_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q3 Q_N Q_P X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q4 Q_P Q_N X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-* lower level: inputs shifted one VBE inside the cell by emitter followers
-Q8 VCC CK_P CKS_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q9 VCC CK_N CKS_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RFP CKS_P VSS VSS rhigh w=0.5u l=3.4u
-RFN CKS_N VSS VSS rhigh w=0.5u l=3.4u
-Q5 X1 CKS_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q6 X2 CKS_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q5 X1 CK_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q6 X2 CK_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration (common VB)
 Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 RE EDEG VSS VSS rppd w=0.5u l=3.26u

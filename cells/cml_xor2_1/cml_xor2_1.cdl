@@ -6,13 +6,8 @@ Q1 Z_P A_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Z_N A_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q3 Z_N A_P X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q4 Z_P A_N X2 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-* lower level: inputs shifted one VBE inside the cell by emitter followers
-Q8 VCC B_P BS_P VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q9 VCC B_N BS_N VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RFP BS_P VSS VSS rhigh w=0.5u l=3.4u
-RFN BS_N VSS VSS rhigh w=0.5u l=3.4u
-Q5 X1 BS_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-Q6 X2 BS_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q5 X1 B_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+Q6 X2 B_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration (common VB)
 Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 RE EDEG VSS VSS rppd w=0.5u l=3.26u
