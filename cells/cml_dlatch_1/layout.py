@@ -9,7 +9,7 @@ from pair_audit.cells import load_generator
 NAME = "cml_dlatch_1"
 # Q1 (Q_N) far and Q2 (Q_P) near on the left; the hold pair Q3 (Q_N) near and
 # Q4 (Q_P) far on the right: each output has one near and one far collector.
-ORDER = ["Q7", "Q5", "Q1", "Q2", "Q3", "Q4", "Q6"]
+ORDER = ["Q7", "Q5", "Q1", "Q2", "Q4", "Q3", "Q6"]
 WIRING = {"Q1": ("N", "A_P"), "Q2": ("P", "A_N"), "Q3": ("N", "ZP"), "Q4": ("P", "ZN")}
 PINS = {"A_P": "D_P", "A_N": "D_N", "B_P": "CK_P", "B_N": "CK_N", "Z_P": "Q_P", "Z_N": "Q_N"}
 

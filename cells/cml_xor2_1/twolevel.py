@@ -64,14 +64,17 @@ A_RE = 0.7                   # RE body start (as cml_buf_1)
 
 YC = Y0 + (C_BAR[1] + C_BAR[3]) / 2     # collector bar centre 4.62
 YB = Y0 + (B_BAR[1] + B_BAR[3]) / 2     # base bar centre 2.35
-TRK_W = 0.24
+TRK_W = 0.20                 # Metal3 tracks: minimum width (M3.a), less coupling
+M3_END = 0.145               # track end / pad half length past a via centre (via 0.095 + endcap 0.05)
 # Metal3 tracks (y). Below the rail: the emitter row (the only height where a
 # Via2 lands on an HBT's emitter Metal2, 0.26 um below the rail: M3.e), TAIL,
 # then the base tracks. Above the rail: the X locals (4.60: 0.24 um clear of
 # the rail, M3.e) and the two outputs. Pitch 0.45 (0.24 + 0.21, M3.b).
 YE = 2.96
-TRACK_LO = {"TAIL": 2.51, "T2": 2.06, "T1": 1.61, "TB": 1.16}
-TRACK_HI = {"X": 4.60, "P": 5.05, "N": 5.50}
+X_ROW = 2.51                 # X1 / X2 rows: emitters jog down from YE (away from the VCC rail)
+TRACK_LO = {"T2": 2.06, "T1": 1.61, "TB": 1.16}
+TRACK_HI = {"X": 4.60, "P": 5.05, "N": 5.95, "TAIL": 6.85}
+X_TAIL_R = 3.3               # TAIL crosses the rail this far right of Q6 (outside its window)
 VCC_Y = d.VCC_Y
 # Template offsets (relative to the HBT origin in x)
 T_CX = 0.0                   # collector Via1 / riser
@@ -122,7 +125,7 @@ def _via1(top, x, y):
 def _via2(top, x, y):
     """Via2 with a 0.3 x 0.24 Metal2 pad (endcaps in x: fits on a riser, drop,
     bar or lane without widening it) and a 0.38 x 0.24 Metal3 pad."""
-    d.via(top, 2, x, y, pad_lo=(0.3, TRK_W), pad_hi=(0.38, TRK_W))
+    d.via(top, 2, x, y, pad_lo=(0.3, 0.24), pad_hi=(2 * M3_END, TRK_W))
 
 
 def _m2v(top, x, y1, y2, w=0.3):
@@ -134,11 +137,11 @@ def _m2v(top, x, y1, y2, w=0.3):
 
 
 def _m3h(top, x1, x2, y):
-    d.rect(top, "Metal3", min(x1, x2) - 0.19, y - TRK_W / 2, max(x1, x2) + 0.19, y + TRK_W / 2)
+    d.rect(top, "Metal3", min(x1, x2) - M3_END, y - TRK_W / 2, max(x1, x2) + M3_END, y + TRK_W / 2)
 
 
 def _m3v(top, x, y1, y2):
-    d.rect(top, "Metal3", x - 0.19, min(y1, y2) - TRK_W / 2, x + 0.19, max(y1, y2) + TRK_W / 2)
+    d.rect(top, "Metal3", x - M3_END, min(y1, y2) - M3_END, x + M3_END, max(y1, y2) + M3_END)
 
 
 class Tracks:
@@ -156,7 +159,7 @@ class Tracks:
         by_y = {}
         for (y, net), pts in self.pts.items():
             xs = [x for x, _ in pts]
-            by_y.setdefault(y, []).append((min(xs) - 0.19, max(xs) + 0.19, net))
+            by_y.setdefault(y, []).append((min(xs) - M3_END, max(xs) + M3_END, net))
             _m3h(top, min(xs), max(xs), y)
             for x, via in pts:
                 if via:
@@ -167,10 +170,12 @@ class Tracks:
                 assert b1 - a2 >= 0.21 - 1e-9, f"Metal3 track {y}: {n1} and {n2} {b1 - a2:.3f} um apart"
 
 
-def pair_template(top, x, c_top, b_bot, bar):
+def pair_template(top, x, c_top, b_bot, bar, sides=(-1, 1)):
     """The terminal template of a pair HBT at x (see the module docstring):
     collector Via1 + Metal2 riser up to c_top, base Via1 + Metal2 drop down to
-    b_bot, and crossing bars at x -+ BAR_DX over bar = (y1, y2) (None: no bars).
+    b_bot, and crossing bars at x + s * BAR_DX (s in sides) over bar = (y1, y2)
+    (None: no bars). Every bar must join a net (a floating bar is a floating
+    node in the extracted netlist).
     The Via1 pads are the bars' own height (0.24), as cml_buf_1's tail via."""
     d.via(top, 1, x + T_CX, YC, pad_lo=(0.6, 0.24), pad_hi=(0.3, 0.29))
     c_top = max(c_top, YC - 0.145 + 0.5)             # Metal2 minimum area
@@ -178,7 +183,7 @@ def pair_template(top, x, c_top, b_bot, bar):
     d.via(top, 1, x + T_BX, YB, pad_lo=(0.6, 0.24), pad_hi=(0.3, 0.29))
     d.rect(top, "Metal2", x + T_BX - 0.15, b_bot, x + T_BX + 0.15, YB + 0.145)
     if bar:
-        for s in (-1, 1):
+        for s in sides:
             d.rect(top, "Metal2", x + s * BAR_DX - 0.15, bar[0] - 0.145, x + s * BAR_DX + 0.15, bar[1] + 0.145)
 
 
@@ -238,19 +243,24 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     assert xt + 0.15 <= X["Q5"] - WIN_X, "TAIL crossing inside Q5's window"
     d.rect(top, "Metal1", x7 - 0.15, Y0 + C_BAR[1], xt + 0.15, Y0 + C_BAR[3])
     _via1(top, xt, YC)
-    _m2v(top, xt, YE, YC)
+    _m2v(top, xt, YE, TRACK_HI["TAIL"])
     tr.add(YE, "TAIL", xt)
+    tr.add(TRACK_HI["TAIL"], "TAIL", xt)
 
     # --- lower pair Q5 / Q6: bases are the lower input pins, emitters TAIL, collectors X1 / X2 ---
     x5, x6 = X["Q5"], X["Q6"]
     for q, xq, s, xnet in (("Q5", x5, 1, "X1"), ("Q6", x6, -1, "X2")):
-        pair_template(top, xq, TRACK_HI["X"] + 0.145, TRACK_LO["TB"] - 0.145, (YE, TRACK_HI["X"]))
+        pair_template(top, xq, TRACK_HI["X"] + 0.145, TRACK_LO["TB"] - 0.145, (X_ROW, TRACK_HI["X"]))
         tr.add(YE, "TAIL" if q == "Q5" else "TAIL6", xq)              # emitter
-        _m3v(top, xq, YE, TRACK_LO["TAIL"])                          # down to the TAIL track
-        tr.add(TRACK_LO["TAIL"], "TAIL", xq, via=False)
         tr.add(TRACK_HI["X"], xnet, xq)                              # collector riser
         tr.add(TRACK_HI["X"], xnet, xq + s * BAR_DX)                 # the bar towards the group
-        tr.add(YE, xnet, xq + s * BAR_DX)
+        tr.add(X_ROW, xnet, xq + s * BAR_DX)
+        tr.add(YE, "TAIL" if q == "Q5" else "TAIL6", xq - s * BAR_DX)   # the other bar: TAIL
+    # TAIL: Q5's emitter row runs left to Q7's crossing; Q6's right past its window, up, and back along the top track
+    xtr = x6 + X_TAIL_R
+    tr.add(YE, "TAIL6", xtr)
+    _m2v(top, xtr, YE, TRACK_HI["TAIL"])
+    tr.add(TRACK_HI["TAIL"], "TAIL", xtr)
     tr.add(TRACK_LO["TB"], "B_P", x5 + T_BX)
     tr.add(TRACK_LO["TB"], "B_P", lane["BP"])
     tr.add(TRACK_LO["TB"], "B_N", x6 + T_BX)
@@ -264,12 +274,14 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         bar = None
         if any(k in ("VCC", "X2") for k in kinds):
             lo = min(TRACK_LO[BASE_TRACK[k]] for k in kinds if k in ("VCC", "X2"))
-            hi = VCC_Y if "VCC" in kinds else YE
+            hi = VCC_Y if "VCC" in kinds else X_ROW
             bar = (lo, hi)
         for q in (a, b):
             xq = X[q]
-            pair_template(top, xq, TRACK_HI["N"] + 0.145, b_bot, bar)
-            tr.add(YE, xnet, xq)                                      # emitter
+            pair_template(top, xq, TRACK_HI["N"] + 0.145, b_bot, bar, sides=(1,))
+            _via2(top, xq, YE)                                        # emitter, down to the X row
+            _m3v(top, xq, YE, X_ROW)
+            tr.add(X_ROW, xnet, xq, via=False)
             out, kind = wiring[q]
             tr.add(TRACK_HI[out], "Z_" + out, xq + T_CX)             # collector
             t = TRACK_LO[BASE_TRACK[kind]]
@@ -282,7 +294,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
                 tr.add(t, q + kind, xb)
                 tr.add(t, q + kind, xq + BAR_DX)
                 if kind == "X2":
-                    tr.add(YE, "X2", xq + BAR_DX)
+                    tr.add(X_ROW, "X2", xq + BAR_DX)
                 else:
                     _via2(top, xq + BAR_DX, VCC_Y)                   # onto the VCC rail
     kinds = {wiring[q][1] for q in uppers}
