@@ -280,7 +280,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
             xq = X[q]
             pair_template(top, xq, TRACK_HI["N"] + 0.145, b_bot, bar, sides=(1,))
             _via2(top, xq, YE)                                        # emitter, down to the X row
-            _m3v(top, xq, YE, X_ROW)
+            d.rect(top, "Metal3", xq - M3_END, X_ROW - TRK_W / 2, xq + M3_END, YE + M3_END)   # jog down, stops at the X row's edge (M3.b to T2)
             tr.add(X_ROW, xnet, xq, via=False)
             out, kind = wiring[q]
             tr.add(TRACK_HI[out], "Z_" + out, xq + T_CX)             # collector
