@@ -72,8 +72,8 @@ M3_END = 0.145               # track end / pad half length past a via centre (vi
 # the rail, M3.e) and the two outputs. Pitch 0.45 (0.24 + 0.21, M3.b).
 YE = 2.96
 X_ROW = 2.51                 # X1 / X2 rows: emitters jog down from YE (away from the VCC rail)
-TRACK_LO = {"T2": 2.06, "T1": 1.61, "TB": 1.16}
-TRACK_HI = {"X": 4.60, "P": 5.05, "N": 5.95, "TAIL": 6.85}
+TRACK_LO = {"T2": 2.01, "T1": 1.38, "TB": 0.71}
+TRACK_HI = {"X": 4.60, "N": 5.05, "P": 5.95, "TAIL": 6.85}
 X_TAIL_R = 3.3               # TAIL crosses the rail this far right of Q6 (outside its window)
 VCC_Y = d.VCC_Y
 # Template offsets (relative to the HBT origin in x)
@@ -90,6 +90,8 @@ A_LN = 2.34
 A_LP = 4.34
 Y_ZN = A_LN + sum(HEAD_LO) / 2                     # RLN lower head centre: Z_N (2.06)
 Y_ZP = A_LP + L_LOAD + 0.13 + 0.15                 # RLP upper head centre: Z_P (5.505)
+ZP_STUB = 2.45               # lower end of Z_P's balancing stub (see the mid zone)
+Y_BPIN = 0.97                # lower-input pins: Via2 from the TB track; pin clear of the VSS rail band + keep-out (FR.pin: 0.22 + 0.6)
 PIN_H = 0.9                  # output pin length on its lane
 EDGE_R = 0.4                 # right edge: HBT pSD this far inside the boundary (or more)
 
@@ -262,9 +264,9 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     _m2v(top, xtr, YE, TRACK_HI["TAIL"])
     tr.add(TRACK_HI["TAIL"], "TAIL", xtr)
     tr.add(TRACK_LO["TB"], "B_P", x5 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_P", lane["BP"])
+    tr.add(TRACK_LO["TB"], "B_P", lane["BP"], via=False)     # (the pin section draws its Via2)
     tr.add(TRACK_LO["TB"], "B_N", x6 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_N", lane["BN"])
+    tr.add(TRACK_LO["TB"], "B_N", lane["BN"], via=False)
 
     # --- upper pairs ---
     uppers = ("Q1", "Q2", "Q3", "Q4")
@@ -278,7 +280,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
             bar = (lo, hi)
         for q in (a, b):
             xq = X[q]
-            pair_template(top, xq, TRACK_HI["N"] + 0.145, b_bot, bar, sides=(1,))
+            pair_template(top, xq, max(TRACK_HI["N"], TRACK_HI["P"]) + 0.145, b_bot, bar, sides=(1,))
             _via2(top, xq, YE)                                        # emitter, down to the X row
             d.rect(top, "Metal3", xq - M3_END, X_ROW - TRK_W / 2, xq + M3_END, YE + M3_END)   # jog down, stops at the X row's edge (M3.b to T2)
             tr.add(X_ROW, xnet, xq, via=False)
@@ -318,14 +320,19 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     tr.add(TRACK_HI["N"], "Z_N", lane["ZN"])
     if hn:
         _via1(top, lane["HN"], Y_ZN)
-        _m2v(top, lane["HN"], Y_ZN, Y_ZN)
+        _m2v(top, lane["HN"], Y_ZN, TRACK_LO["T2"])
         tr.add(TRACK_LO["T2"], "HN", lane["HN"])
     # Z_P: RLP upper head -> Metal1 to the ZP lane (and the hold lane) -> lane down to its track
     hp = "ZP" in kinds
     d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, (lane["HP"] + 0.15) if hp else xr + W_R - 0.02, Y_ZP + 0.15)
     _via1(top, lane["ZP"], Y_ZP)
-    zp_lo = TRACK_HI["P"] - 0.145
-    d.rect(top, "Metal2", lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, Y_ZP + 0.145)
+    zp_lo, zp_hi = min(TRACK_HI["P"], Y_ZP) - 0.145, max(TRACK_HI["P"], Y_ZP) + 0.145
+    d.rect(top, "Metal2", lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
+    # balance: Z_N's lane crosses the VCC rail from its head below it; Z_P's lane
+    # carries a stub down across the rail beside it so that both outputs see the
+    # same wiring load (extracted within 10 %, lib/reports/<cell>.md)
+    if not hp:                                  # (the latch's hold lane HP already crosses it)
+        d.rect(top, "Metal2", lane["ZP"] - 0.15, ZP_STUB, lane["ZP"] + 0.15, zp_lo + 0.01)
     tr.add(TRACK_HI["P"], "Z_P", lane["ZP"])
     if hp:
         _via1(top, lane["HP"], Y_ZP)
@@ -334,16 +341,22 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # output pins: the upper ends of the two lanes, side by side
     zy1, zy2 = TRACK_HI["N"] - PIN_H / 2, TRACK_HI["N"] + PIN_H / 2
     d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
-    d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, Y_ZP + 0.145)
+    d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
     # input pins on lanes: lower inputs on TB, upper inputs on T1 (A_P) / T2 (A_N)
     for pin_name, key, trk in (("B_P", "BP", "TB"), ("B_N", "BN", "TB"), ("A_P", "AP", "T1"), ("A_N", "AN", "T2")):
         if pin_name in ("A_P", "A_N") and pin_name not in kinds:
             continue
         y = TRACK_LO[trk]
-        tr.add(y, pin_name, lane[key])
-        y1, y2 = y - 0.145, y + 0.49
         if trk == "TB":
-            y1, y2 = 0.85, y + 0.25
+            # the TB track runs inside the VSS pin keep-out: a Metal3 jog up to a
+            # Via2 on the pin, which stays clear of it (FR.pin)
+            tr.add(y, pin_name, lane[key], via=False)
+            d.rect(top, "Metal3", lane[key] - M3_END, y - TRK_W / 2, lane[key] + M3_END, Y_BPIN + TRK_W / 2)
+            _via2(top, lane[key], Y_BPIN)
+            y1, y2 = Y_BPIN - 0.12, Y_BPIN + 0.38
+        else:
+            tr.add(y, pin_name, lane[key])
+            y1, y2 = y - 0.145, y + 0.49
         d.pin(top, "Metal2", pins[pin_name], lane[key] - 0.15, y1, lane[key] + 0.15, y2)
 
     # --- TAIL: the emitter row left of Q5 and the TAIL track across to Q6 ---
