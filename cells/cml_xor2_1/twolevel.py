@@ -40,6 +40,19 @@ loads; Metal3 = horizontal tracks (TRACK_LO below the VCC rail, TRACK_HI above)
 and short vertical jogs. Nothing on Metal2/Metal3 comes within 0.46 um of a VSS
 rail's centre (FR.grid), and the upper tracks keep 0.24 um from the VCC rail
 (M3.e).
+
+Tracks (y, measured on the extracted cells, issue 19): below the rail the
+emitter row YE, the X rows, the upper bases A_N (T2) and A_P (T1) and the
+lower inputs (TB, 0.71, over the bottom ring ties: the lower inputs are the
+least sensitive to it); T1 sits midway so that A_P couples little to A_N and
+B. The TB pins are reached by a Metal3 jog and a Via2 at Y_BPIN, clear of the
+VSS pin keep-out (FR.pin). Above the rail Z_N (5.05) and Z_P (5.95) 0.9 um
+apart (their mutual coupling counts twice in a differential edge: in the
+latch 0.76 fF of it is 0.65 ps of CK->Q), TAIL on top. Output balance: Z_N's
+lane crosses the rail from its load head below it, and Z_P's HP lane crosses it
+too (the latch's hold feedback, or a stub in the other cells), so both outputs
+carry the same wiring (extracted 2.75 / 2.65 fF in the XOR and AND, 3.72 /
+3.96 fF in the latch).
 """
 from pair_audit import draw as d
 
@@ -324,19 +337,19 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         tr.add(TRACK_LO["T2"], "HN", lane["HN"])
     # Z_P: RLP upper head -> Metal1 to the ZP lane (and the hold lane) -> lane down to its track
     hp = "ZP" in kinds
-    d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, (lane["HP"] + 0.15) if hp else xr + W_R - 0.02, Y_ZP + 0.15)
+    d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, lane["HP"] + 0.15, Y_ZP + 0.15)
     _via1(top, lane["ZP"], Y_ZP)
     zp_lo, zp_hi = min(TRACK_HI["P"], Y_ZP) - 0.145, max(TRACK_HI["P"], Y_ZP) + 0.145
     d.rect(top, "Metal2", lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
-    # balance: Z_N's lane crosses the VCC rail from its head below it; Z_P's lane
-    # carries a stub down across the rail beside it so that both outputs see the
-    # same wiring load (extracted within 10 %, lib/reports/<cell>.md)
-    if not hp:                                  # (the latch's hold lane HP already crosses it)
-        d.rect(top, "Metal2", lane["ZP"] - 0.15, ZP_STUB, lane["ZP"] + 0.15, zp_lo + 0.01)
     tr.add(TRACK_HI["P"], "Z_P", lane["ZP"])
+    # The HP lane: Z_N's lane crosses the VCC rail from its head below it, and so
+    # does HP from Z_P's head: in the latch down to the hold pair's base track, in
+    # the other cells as a balancing stub (same wiring load on both outputs,
+    # extracted within 10 %; on the far side of the loads from Z_N's lane, so
+    # that it adds no Z_P-Z_N coupling).
+    _via1(top, lane["HP"], Y_ZP)
+    _m2v(top, lane["HP"], TRACK_LO["T1"] if hp else ZP_STUB, Y_ZP)
     if hp:
-        _via1(top, lane["HP"], Y_ZP)
-        _m2v(top, lane["HP"], TRACK_LO["T1"], Y_ZP)
         tr.add(TRACK_LO["T1"], "HP", lane["HP"])
     # output pins: the upper ends of the two lanes, side by side
     zy1, zy2 = TRACK_HI["N"] - PIN_H / 2, TRACK_HI["N"] + PIN_H / 2

@@ -1,6 +1,6 @@
 """cml_and2_1 with Q3's collector left open: the Via2 that joins Q3's collector
-riser (Metal2) to the Z_P track (Metal3) is removed, so the B=0 branch no longer
-pulls Z_P. The kit LVS must report a mismatch."""
+riser (Metal2) to the Z_P track (Metal3) is removed, so the B=0 branch's
+cascode no longer pulls Z_P. The kit LVS must report a mismatch."""
 import klayout.db as kdb
 
 from pair_audit.cells import load_generator
@@ -9,7 +9,8 @@ from pair_audit.damage import erase_one
 CELL = "cml_and2_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 TL = load_generator("cml_xor2_1", "twolevel.py")
-XV, YZ = TL.hbt_x()["Q3"] + TL.T_CX, TL.ZTRK["P"]
+XV = TL.plan(load_generator(CELL, "layout.py").ORDER)["Q3"] + TL.T_CX
+YZ = TL.TRACK_HI["P"]
 
 
 def damage(layout, cell):

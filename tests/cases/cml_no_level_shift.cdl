@@ -1,10 +1,10 @@
-* CML.headroom: cml_xor2_1 with its lower-level inputs NOT shifted: the
-* emitter followers Q8/Q9 and their pull-downs RFP/RFN are removed and the lower
-* pair Q5/Q6 takes B_P/B_N straight from a collector-level signal. At 3.0 V
-* (slow) Q5/Q6 sit at VCE ~ 0 at any supply: a tail stack with no headroom
-* (DESIGN.md 2 measured 0.14 to 0.20 V, saturated).
-* Derived by hand from cells/cml_xor2_1/cml_xor2_1.cdl (same devices, same
-* spec: tests/cases/cml_no_level_shift.yaml names cells/cml_xor2_1/spec.yaml).
+* CML.headroom: cml_xor2_1's lower pair Q5/Q6 driven at collector level: the
+* netlist is the cell's own (its lower inputs take the emitter-follower level
+* from their driver, cml_ef_1), and the case's spec override says B comes
+* straight from a collector (level 0), as a block that wires a collector output
+* to B without the follower would. At 3.0 V (slow) Q5/Q6 sit at VCE ~ 0 at any
+* supply: a tail stack with no headroom (DESIGN.md 2 measured 0.14 to 0.20 V,
+* saturated). Written by hand from cells/cml_xor2_1/cml_xor2_1.cdl.
 .SUBCKT cml_xor2_1 A_P A_N B_P B_N Z_P Z_N VB VCC VSS
 Q1 Z_P A_P X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Z_N A_N X1 VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1

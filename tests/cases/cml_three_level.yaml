@@ -8,3 +8,9 @@ cell: cml_xor3_x
 degeneration_r: 499
 bias:
   VB: {typ: 1.09, slow: 1.02, cold: 1.15}
+# B and C at collector level, shifted inside the cell as drawn in the netlist
+# (cml_xor2_1's own B takes the follower level from its driver: level 1).
+sim:
+  pins:
+    B: {level: 0}
+    C: {level: 0}

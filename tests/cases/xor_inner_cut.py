@@ -1,7 +1,8 @@
-"""cml_xor2_1 with its inner node X1 cut: the Via2 that takes X1 (the emitters
-of Q1/Q2, on Metal3) onto its Metal2 crossing of the VCC rail beside Q7 is
-removed. Q5's collector floats and X1 loses its current source: the kit LVS
-must report a mismatch."""
+"""cml_xor2_1 with its inner node X1 cut: the Via2 that takes X1 from the
+Metal2 crossing bar beside Q5 (Q5's collector, brought over the VCC rail) onto
+the X1 row below the rail (Metal3, the emitters of Q1/Q2) is removed. Q5's
+collector floats and X1 loses its current source: the kit LVS must report a
+mismatch."""
 import klayout.db as kdb
 
 from pair_audit.cells import load_generator
@@ -10,7 +11,7 @@ from pair_audit.damage import erase_one
 CELL = "cml_xor2_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 TL = load_generator("cml_xor2_1", "twolevel.py")
-XV, YV = TL.hbt_x()["Q7"] - TL.XCROSS, TL.X_TRK
+XV, YV = TL.plan(load_generator(CELL, "layout.py").ORDER)["Q5"] + TL.BAR_DX, TL.X_ROW
 
 
 def damage(layout, cell):
