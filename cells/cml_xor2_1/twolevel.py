@@ -95,7 +95,7 @@ T_BX = -0.6                  # base Via1 / drop
 BAR_DX = 1.4                 # crossing bars
 TCROSS = 1.5                 # Q7: TAIL comes down this far right of Q7
 # Mid zone: half width (window edge to centre) and its Metal2 lanes (offsets from xm).
-MID_HW = 2.1
+MID_HW = 2.05                # lanes reach xm +- 1.95: 0.1 um outside the pair windows
 LANE = {"ZN": -1.2, "BP": -1.2, "AP": -0.6, "ZP": -0.6, "AN": 0.6, "BN": 0.6, "HN": 1.2, "HP": 1.8}
 # Load column (x = xm -+ W_R/2): RLN body from A_LN, RLP body from A_LP; their
 # VCC heads (RLN upper, RLP lower) meet under the VCC rail.
@@ -107,6 +107,9 @@ ZP_STUB = 2.45               # lower end of Z_P's balancing stub (see the mid zo
 Y_BPIN = 0.97                # lower-input pins: Via2 from the TB track; pin clear of the VSS rail band + keep-out (FR.pin: 0.22 + 0.6)
 PIN_H = 0.9                  # output pin length on its lane
 EDGE_R = 0.4                 # right edge: HBT pSD this far inside the boundary (or more)
+TRANS_X = 2.45               # npn13G2 TRANS half width (Nx=1)
+EDGE_TRANS = 1.45            # TRANS to the right edge: npnG2.d (1.21 to unrelated NWell) + the kit fill
+                             # cells' NWell overhang past their boundary (0.24): a kit fill may abut
 
 # Base-net kinds (WIRING values): an input pin name ("A_P", "A_N"), an output's
 # copy for the latch's hold pair ("ZP", "ZN"), "VCC" or "X2" (the pair's own
@@ -124,7 +127,7 @@ def plan(order):
     x3 = round(xm + MID_HW + WIN_X, 3)
     p.update({q: round(x3 + i * HBT_PITCH, 3) for i, q in enumerate(order[4:])})
     p["xm"] = xm
-    p["width_min"] = round(p["Q6"] + PSD_X + EDGE_R, 3)
+    p["width_min"] = round(p["Q6"] + max(PSD_X + EDGE_R, TRANS_X + EDGE_TRANS), 3)
     return p
 
 
