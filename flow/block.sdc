@@ -17,7 +17,7 @@ set_input_transition 20.0 [get_ports {A_P A_N B_P B_N CK_P CK_N}]
 # VB is the common tail bias: a DC input with no timing arcs in the cells.
 set_input_delay 0.0 -clock ck [get_ports VB]
 set_false_path -from [get_ports VB]
-# The clock buffer u_inck is a differential pair: CK_P -> ck1_p and CK_N ->
+# The clock's input follower u_inck is a differential pair: CK_P -> ck1_p and CK_N ->
 # ck1_n are the same physical edges as the cross arcs (CK_N -> ck1_p, inverted).
 # Without this each clock pin would see both clocks (ck via A_P and ck_n via
 # A_N) and OpenSTA warns of latch pins with multiple clocks.

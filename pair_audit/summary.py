@@ -162,6 +162,7 @@ def cell_rows(ours, kit, cell):
         out[c] = {"data": _avg([v for x in data for v in x[3:]]),
                   "data_max": max([v for x in data for v in x[3:]], default=None),
                   "clk": _avg([v for x in clk for v in x[3:]]),
+                  "clk_max": max([v for x in clk for v in x[3:]], default=None),
                   "kit_data": _avg([v for x in kdata for v in x[3:]]),
                   "kit_data_max": max([v for x in kdata for v in x[3:]], default=None),
                   "kit_clk": _avg([v for x in kclk for v in x[3:]])}
@@ -319,6 +320,56 @@ def _geometry(gds, cell):
             "site_width": fr["site_width"]}
 
 
+def _pin_pairs(gds, cell):
+    """[(pair "X_P/X_N", layers, centre distance um)] of the signal pin pairs, from
+    the pins of the cell's LEF abstract (the shapes a router reaches). A pin with
+    several shapes: the closest pair of shape centres."""
+    from .lef import cell_abstract
+    a = cell_abstract(gds, cell)
+    out = []
+    for pn in sorted(a["pins"]):
+        if not pn.endswith("_P") or pn[:-2] + "_N" not in a["pins"]:
+            continue
+        best = None
+        for lp, rp in a["pins"][pn]["ports"]:
+            for ln, rn in a["pins"][pn[:-2] + "_N"]["ports"]:
+                for bp in rp:
+                    for bn in rn:
+                        cp = ((bp[0] + bp[2]) / 2, (bp[1] + bp[3]) / 2)
+                        cn = ((bn[0] + bn[2]) / 2, (bn[1] + bn[3]) / 2)
+                        dist = ((cp[0] - cn[0]) ** 2 + (cp[1] - cn[1]) ** 2) ** 0.5
+                        if best is None or dist < best[2]:
+                            best = (lp, ln, dist)
+        out.append((f"{pn}/{pn[:-2]}_N", best[0] if best[0] == best[1] else f"{best[0]}/{best[1]}", best[2]))
+    return out
+
+
+def net_wiring_fF(netlist_path):
+    """{net: fF} wiring capacitance of every net of a kpex netlist (ground and
+    coupling capacitors, a coupling capacitor counted on both of its nets)."""
+    tot = {}
+    for ln in Path(netlist_path).read_text().splitlines():
+        t = ln.split()
+        if len(t) >= 4 and t[0][:1] in "cC" and not t[0].lower().startswith(("cell", "c=")):
+            m = re.match(r"^([-+\d.eE]+)f?$", t[3])
+            if not m:
+                continue
+            for n in (t[1], t[2]):
+                tot[n] = tot.get(n, 0.0) + float(m.group(1))
+    return tot
+
+
+def _output_loads(run_dir, cell):
+    """[(pair "Z_P/Z_N", P fF, N fF)] wiring on each output pair, from the kpex
+    netlist the cell's bench extracted (run_dir)."""
+    from .sim import Cell
+    nets = sorted(Path(run_dir).rglob(f"{cell}_k25d_pex_netlist.spice"))
+    if not nets:
+        return None
+    w = net_wiring_fF(nets[0])
+    return [(f"{o}_P/{o}_N", w.get(f"{o}_P", 0.0), w.get(f"{o}_N", 0.0)) for o in Cell(cell).outputs]
+
+
 def _drc_task(name, gds, run_dir, catalog, opts):
     from . import drc
     r = drc.audit_cell(drc.Target(name, Path(gds), key=name, origin="project"), run_dir, catalog, opts)
@@ -338,7 +389,8 @@ def _sim_task(name, gds, run_dir):
     from . import sim
     t0 = time.monotonic()
     info = sim.simulate(sim.Cell(name), list(REPORT_CORNERS), "extracted", Path(run_dir) / name, gds=gds, jobs=2)
-    out = {"seconds": round(time.monotonic() - t0, 1), "corners": {}}
+    out = {"seconds": round(time.monotonic() - t0, 1), "corners": {},
+           "output_loads": _output_loads(Path(run_dir) / name, name)}
     for c, r in info["corners"].items():
         if "sim_error" in r:
             out["corners"][c] = {"error": r["sim_error"]}
@@ -363,7 +415,7 @@ def measure_cells(names, work, jobs=None, log=print):
     work.mkdir(parents=True, exist_ok=True)
     jobs = max(1, jobs or cpus())
     gds = {n: build_cell(n, work / "gds") for n in names}   # in-process KLayout: one at a time
-    res = {n: {"geometry": _geometry(gds[n], n)} for n in names}
+    res = {n: {"geometry": _geometry(gds[n], n), "pin_pairs": _pin_pairs(gds[n], n)} for n in names}
     catalog = rules_db.load_catalog(density=False, antenna=False)
     opts = SimpleNamespace(jobs=jobs, parallel=min(jobs, len(names)), density=False, antenna=False,
                            timeout=1800, verify_minimal=False, markers=5)
@@ -434,8 +486,27 @@ def cell_report(cell, meas, ours, kit):
             row(f"clock->Q typ/slow ps, Liberty {SLEW_PS:g} ps / {LOAD_FF:g} fF",
                 _pair([r[x]["clk"] for x in REPORT_CORNERS], _f),
                 _pair([r[x]["kit_clk"] for x in REPORT_CORNERS], _f) if k else "-", "lib/liberty; kit GATE->Q")
+        row(f"worst data arc typ/slow ps, Liberty {SLEW_PS:g} ps / {LOAD_FF:g} fF",
+            _pair([r[x]["data_max"] for x in REPORT_CORNERS], _f),
+            _pair([r[x]["kit_data_max"] for x in REPORT_CORNERS], _f) if k else "-",
+            "lib/liberty data arcs, the largest rise or fall")
+        if r["typ"]["clk"] is not None:
+            row(f"worst clock->Q typ/slow ps, Liberty {SLEW_PS:g} ps / {LOAD_FF:g} fF",
+                _pair([r[x]["clk_max"] for x in REPORT_CORNERS], _f), "-", "lib/liberty, the largest rise or fall")
+        caps = ours["typ"].pin_caps(cell)
+        row("input pin capacitance typ fF, Liberty",
+            ", ".join(f"{p} {v:.2f}" for p, v in caps.items() if p not in c.bias),
+            ", ".join(f"{p} {v:.2f}" for p, v in kit["typ"].pin_caps(k).items()) if k else "-",
+            "lib/liberty pin capacitance (1 GHz AC at the operating point, extracted)")
     else:
         row("delay typ/slow ps, Liberty", "not in lib/liberty", "-", "lib/liberty")
+    row("signal pin pairs: layer, centre distance um",
+        ", ".join(f"{pr} {lay} {dist:.2f}" for pr, lay, dist in meas.get("pin_pairs") or []) or "-", "-",
+        "pins of the LEF abstract of the built GDS")
+    ol = meas["sim"].get("output_loads")
+    row("output wiring load P / N fF, extracted (difference)",
+        "-" if not ol else ", ".join(f"{pr} {p:.2f} / {n:.2f} ({abs(p - n) / max(p, n, 1e-9):.0%})" for pr, p, n in ol),
+        "-", "klayout-pex netlist of the bench: ground + coupling capacitance on each output net")
     row("delay typ/slow ps, extracted bench",
         _pair([s.get("delay_mean") for s in sc], _f) + " (max " + _pair([s.get("delay_max") for s in sc], _f) + ")",
         "-", "pair_audit.sim, fanout 1, mean of rise/fall")

@@ -137,26 +137,37 @@ rail centres and no cell draws Metal4: the block's strap via stacks land on the 
 `pair_audit/frame_rules.json` (read by `pair_audit/draw.py`, `decks/frame.drc` and the
 LEF writer). Every cell ties its own substrate next to each HBT, so there is no tap cell.
 
-Logic levels: all CML outputs are collector level (high = VCC, low = VCC - 300 mV).
-Every input of `cml_buf_1`, `cml_xor2_1`, `cml_and2_1`, `cml_dlatch_1` accepts it; the
-lower-level inputs of the two-level cells (B, CK) are shifted one VBE inside the cell.
-`cml_ef_1` is the exception: its outputs are one VBE lower (0.85 V typ) and are meant
-for loads that expect that level (long wires, off-block inputs). No input of ours takes
-them: measured with the extracted follower driving `cml_buf_1` at VB 1.75 V, the
-buffer's off-side pair HBT sees VCE 1.78 V at typ (above the model's 1.6 V) and its tail
-0.25 V at slow -40 C. A collector-level input and a one-VBE-lower input differ by 0.85 V
-of common mode, and the window between saturation and VCE max (1.3 V) cannot hold both
-over 3.0-3.3 V and -40..125 C, so "every input accepts every output" holds for every
-cell but the follower.
+Logic levels: every output of a logic cell is at collector level (high = VCC, low =
+VCC - 300 mV), and every upper-level input takes it (`cml_buf_1`'s A, `cml_xor2_1`'s and
+`cml_and2_1`'s A, `cml_dlatch_1`'s D). The lower-level inputs of the two-level cells
+(`cml_xor2_1` and `cml_and2_1` B, `cml_dlatch_1` CK) take the emitter-follower level, one
+VBE lower (0.85 V typ): the output of `cml_ef_1`. Until issue 19 the two-level cells
+shifted B and CK themselves with a follower pair and two rhigh pull-downs per cell; the
+shift now lives in the driver, because one follower pair serves every lower input on
+its net (the block's B and CK each feed two cells through one `cml_ef_1`), and without
+it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123, lower-input pins of
+4.8 fF instead of the 6.5 fF of wiring alone on the old upper inputs, 11.7-12.5 ps instead
+of 16.6-18.4 ps (typ, extracted, Liberty 20 ps / 5 fF). Each cell's `spec.yaml`
+(`sim.pins.<input>.level`: 0 collector level, 1 follower level) says which level a pin
+takes; the CML deck (CML.headroom) computes every stack at those levels and flags a cell
+whose lower pair is given collector-level inputs (tests/cases/cml_no_level_shift: no
+headroom at any supply), and the benches drive each pin from a cell of its level. No
+upper-level input takes the follower level: measured with the extracted follower
+driving `cml_buf_1` at VB 1.75 V, the buffer's off-side pair HBT sees VCE 1.78 V at typ
+(above the model's 1.6 V) and its tail 0.25 V at slow -40 C. A collector-level input and
+a one-VBE-lower input differ by 0.85 V of common mode, and the window between saturation
+and VCE max (1.3 V) cannot hold both over 3.0-3.3 V and -40..125 C, so a net carries one
+level: collector level from a logic cell, follower level from `cml_ef_1` (which also
+drives off-block loads). Do not chain two followers.
 
 ## Cells
 
 | cell | what | sites | supply, tail |
 |---|---|---|---|
 | `cml_buf_1` | buffer Z = A | 43 | 3.3 V (slow 3.0 V), 0.5 mA, 300 mV swing |
-| `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (shifted in the cell) | see spec.yaml | 3.3 V, 0.5 mA |
-| `cml_dlatch_1` | D latch, transparent while CK high | see spec.yaml | 3.3 V, 0.5 mA |
-| `cml_ef_1` | differential emitter follower, Z = A - VBE | 56 | 3.3 V, 0.5 mA per side |
+| `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.3 V, 0.5 mA |
+| `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.3 V, 0.5 mA |
+| `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.3 V, 0.5 mA per side |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
 
 Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells npn13G2
