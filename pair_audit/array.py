@@ -3,10 +3,12 @@ their edges abut cleanly (kit DRC on the array).
 
 For each input GDS (one cell each: a library cell, a fill cell ...) the array
 holds `copies` instances in a row, alternating plain (R0) and mirrored about the
-vertical axis (MY), and a second row above it mirrored about the x axis (MX /
-R180), so the two rows share the VSS rail at y = cell height. The cells of all
-inputs follow each other along the same two rows, so a later cell also abuts
-the previous one.
+vertical axis (MY), a second row above it mirrored about the x axis (MX /
+R180), so the two rows share the VSS rail at y = cell height (the cells' top
+edges meet), and a third row below it, mirrored the same way, sharing the VSS
+rail at y = 0 (the cells' bottom edges meet), as alternating R0/MX placement
+rows put them. The cells of all inputs follow each other along the same rows,
+so a later cell also abuts the previous one.
 
 Cell widths come from the prBoundary (189/4) shape.
 """
@@ -65,8 +67,11 @@ def build_array(gds_files, copies=4, name="abut_array"):
             # upper row: mirrored about x, VSS rail shared at y = CELL_H
             t1 = kdb.DTrans(kdb.DTrans.R180, x + w, 2 * CELL_H) if mirror_y \
                 else kdb.DTrans(kdb.DTrans.M0, x, 2 * CELL_H)
+            # row below: mirrored about x, VSS rail shared at y = 0 (bottom edges meet)
+            tb = kdb.DTrans(kdb.DTrans.R180, x + w, 0) if mirror_y else kdb.DTrans(kdb.DTrans.M0, x, 0)
             top.insert(kdb.DCellInstArray(c.cell_index(), t0))
             top.insert(kdb.DCellInstArray(c.cell_index(), t1))
+            top.insert(kdb.DCellInstArray(c.cell_index(), tb))
             x += w
     return out, top
 

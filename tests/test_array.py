@@ -15,17 +15,20 @@ def test_array_rows_and_mirrors(cell_gds):
     w, h = cell_width(src, src.top_cells()[0])
     ly, top = build_array([g], copies=4)
     box = top.dbbox()
-    assert abs(box.width() - 4 * w) < 0.5 and abs(box.height() - 2 * CELL_H) < 0.5
-    trans = sorted((round(i.dbbox().left, 3), round(i.dcplx_trans.disp.y, 3),
+    assert abs(box.width() - 4 * w) < 0.5 and abs(box.height() - 3 * CELL_H) < 0.5
+    assert abs(box.bottom + CELL_H) < 0.5
+    trans = sorted((round(i.dbbox().left, 3), round(i.dbbox().center().y / CELL_H - 0.5),
                     i.dcplx_trans.is_mirror(), round(i.dcplx_trans.angle)) for i in top.each_inst())
-    assert len(trans) == 8
-    lower = [t for t in trans if t[1] == 0]
-    upper = [t for t in trans if t[1] != 0]
-    # lower row: R0 and mirrored about the vertical axis, alternating
-    assert [t[2] for t in lower] == [False, True, False, True]
-    # upper row: mirrored about x (plain M0, or R180 for the MY copies), sharing the VSS rail
-    assert all(abs(t[1] - 2 * CELL_H) < 1e-6 for t in upper)
+    assert len(trans) == 12
+    middle = [t for t in trans if t[1] == 0]
+    upper = [t for t in trans if t[1] == 1]
+    below = [t for t in trans if t[1] == -1]
+    # middle row: R0 and mirrored about the vertical axis, alternating
+    assert [t[2] for t in middle] == [False, True, False, True]
+    # rows above and below: mirrored about x (plain M0, or R180 for the MY
+    # copies), sharing the VSS rail at the top edges and at the bottom edges
     assert [(t[2], t[3]) for t in upper] == [(True, 0), (False, 180), (True, 0), (False, 180)]
+    assert [(t[2], t[3]) for t in below] == [(True, 0), (False, 180), (True, 0), (False, 180)]
 
 
 def test_array_bad_input(tmp_path):

@@ -106,7 +106,7 @@ def build(layout):
     d.rect(top, "pSD", x1 - PSD_X, 0, x2 + PSD_X, Y0 - 3.33 + 0.1)
 
     # --- resistors ---
-    a = 0.7                       # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2)
+    a = 0.77                      # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2), EXTBlock 0.16 from the bottom edge so that two cells meeting there keep EXTB.b (0.31)
     bl = round(a + L_RE + 0.43 + 0.18 + 0.43, 3)   # RLN body start (5.32)
     br = 4.855                    # RLP body start: its pSD ends at 6.35
     d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG

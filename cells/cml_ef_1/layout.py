@@ -84,7 +84,7 @@ def build(layout):
     d.rect(top, "pSD", x4 + PSD_X - 0.01, 0, xr + W_R + 0.18, H)
 
     # --- degeneration resistors, lower head on VSS
-    a = 0.7
+    a = 0.77                      # body start: EXTBlock 0.16 from the bottom edge, so two cells meeting there keep EXTB.b (0.31)
     d.rppd(top, xl, a, W_R, L_RE)      # REP
     d.rppd(top, xr, a, W_R, L_RE)      # REN
     for x in (xl, xr):

@@ -73,7 +73,7 @@ L_LOAD = 0.885               # 600 ohm rppd
 L_RE = 3.26                  # 1835 ohm rppd: 0.5 mA at VB = 1.75 V
 HEAD_LO = (-0.43, -0.13)
 XL = 0.53                    # RE column body x (as cml_buf_1's left column)
-A_RE = 0.7                   # RE body start (as cml_buf_1)
+A_RE = 0.77                  # RE body start (as cml_buf_1): EXTBlock 0.16 from the bottom edge (EXTB.b 0.31 to a cell below)
 
 YC = Y0 + (C_BAR[1] + C_BAR[3]) / 2     # collector bar centre 4.62
 YB = Y0 + (B_BAR[1] + B_BAR[3]) / 2     # base bar centre 2.35

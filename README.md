@@ -145,9 +145,10 @@ VBE lower (0.85 V typ): the output of `cml_ef_1`. Until issue 19 the two-level c
 shifted B and CK themselves with a follower pair and two rhigh pull-downs per cell; the
 shift now lives in the driver, because one follower pair serves every lower input on
 its net (the block's B and CK each feed two cells through one `cml_ef_1`), and without
-it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123, lower-input pins of
-4.8 fF instead of the 6.5 fF of wiring alone on the old upper inputs, 11.7-12.5 ps instead
-of 16.6-18.4 ps (typ, extracted, Liberty 20 ps / 5 fF). Each cell's `spec.yaml`
+it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123; worst data arc
+10.1-11.9 ps instead of 12.6-16.7 ps, latch CK->Q 12.5 instead of 18.4 ps (typ,
+extracted, Liberty 20 ps / 5 fF); input pins 4.2-4.8 fF except the XOR's A (9.8 fF: two
+bases) instead of up to 13.5 fF. Each cell's `spec.yaml`
 (`sim.pins.<input>.level`: 0 collector level, 1 follower level) says which level a pin
 takes; the CML deck (CML.headroom) computes every stack at those levels and flags a cell
 whose lower pair is given collector-level inputs (tests/cases/cml_no_level_shift: no

@@ -7,18 +7,22 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 
 | quantity | cml_and2_1 | sg13g2_and2_1 | from |
 |---|---|---|---|
-| area um2 | 446.34 | 9.07 | prBoundary of the built GDS; kit: Liberty area |
-| width, sites of 0.48 um | 123 (59.04 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
+| area um2 | 359.25 | 9.07 | prBoundary of the built GDS; kit: Liberty area |
+| width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.9 / 12.2 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 16.0 / 20.4 (max 18.3 / 23.6) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 279 / 271 (max 286 / 284) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.16 / 0.40..1.08 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.912 / 0.867 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 3.010 / 2.600 static | 137.6 / 635.4 pW leakage + 10.1 / 8.2 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.010 | 0.0203 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 148 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 8.8 / 10.7 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.9 / 14.1 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 4.64, A_N 4.21, B_P 4.78, B_N 4.46 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal2 1.36, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.75 / 2.66 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 8.0 / 10.9 (max 10.1 / 13.8) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 291 / 299 (max 292 / 300) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.25 / 0.39..1.16 | - | pair_audit.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.502 / 0.488 | - | pair_audit.sim, the cell's VCC source |
+| power typ/slow mW | 1.655 / 1.465 static | 137.6 / 635.4 pW leakage + 10.1 / 8.2 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.655 | 0.0203 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 82 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
-| kit LVS (run_lvs.py) | match (9 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_and2_1/cml_and2_1.cdl |
+| kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_and2_1/cml_and2_1.cdl |

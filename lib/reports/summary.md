@@ -7,11 +7,11 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 
 | cell | area um2 | tail mA (spec) | static mW typ | input cap fF (A_P/B_P/D_P/CK_P) | delay typ ps | delay slow ps | clock->Q typ/slow ps | kit cell | kit area um2 | kit leakage mW typ | kit input cap fF | kit delay typ ps | kit delay slow ps | kit clock->Q typ/slow ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cml_and2_1 | 446.34 | 0.50 | 3.007 | 13.54/2.06 | 9.9 | 12.2 | -/- | sg13g2_and2_1 | 9.07 | 1.38e-07 | 2.54/2.54 | 75.5 | 115.5 | - |
+| cml_and2_1 | 359.25 | 0.50 | 1.653 | 4.64/4.78 | 8.8 | 10.7 | -/- | sg13g2_and2_1 | 9.07 | 1.38e-07 | 2.54/2.54 | 75.5 | 115.5 | - |
 | cml_buf_1 | 156.04 | 0.50 | 1.663 | 3.51 | 5.0 | 6.0 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
-| cml_dlatch_1 | 446.34 | 0.50 | 3.008 | 3.64/2.07 | 12.5 | 14.7 | 18.3/23.0 | sg13g2_dlhq_1 | 30.84 | 3.69e-07 | 2.28/2.28 | 178.0 | 275.4 | 167.1/259.8 |
+| cml_dlatch_1 | 359.25 | 0.50 | 1.653 | 4.64/4.78 | 9.9 | 11.9 | 12.4/15.6 | sg13g2_dlhq_1 | 30.84 | 3.69e-07 | 2.28/2.28 | 178.0 | 275.4 | 167.1/259.8 |
 | cml_ef_1 | 203.21 | 0.50 | 3.322 | 2.07 | 0.9 | 1.2 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
-| cml_xor2_1 | 446.34 | 0.50 | 3.007 | 13.55/2.06 | 12.3 | 14.6 | -/- | sg13g2_xor2_1 | 14.52 | 1.85e-07 | 5.75/5.14 | 78.1 | 119.6 | - |
+| cml_xor2_1 | 359.25 | 0.50 | 1.652 | 9.76/4.78 | 9.1 | 10.7 | -/- | sg13g2_xor2_1 | 14.52 | 1.85e-07 | 5.75/5.14 | 78.1 | 119.6 | - |
 
 ![every cell of the library with its name, area and typ delay](library.png)
 
@@ -19,4 +19,4 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 
 Fill cells: cml_fill_1 (3.63 um2), cml_fill_2 (7.26 um2), cml_fill_4 (14.52 um2).
 
-Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 6 to 14 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 14 to 49 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
+Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 9 to 18 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 12 to 40 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).

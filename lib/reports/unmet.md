@@ -13,3 +13,5 @@ this file at the end of every run. No release tag while the table holds a row.
 | symmetry-cml_dlatch_1 | pair symmetry of cml_dlatch_1 | no SYM finding | 10 findings: Q_P/Q_N total 8.70/11.49 fF (off 2.79 fF, 24 %); CKS_P/CKS_N total 5.55/4.78 fF (14 %), CKS_P couples 2.53 fF to EDEG, CKS_N 0.006 fF; CKS_N couples 1.31 fF to Q_P | 18 |
 | shuttle-block | `pair-audit shuttle` of the routed block (flow/block.v) | READY | NOT READY: symmetry: 5 of 14 routed pairs within the limits with the pair-aware plan (flow/block_place.yaml; was 0 of 14): the port pairs A, B, CK, X, Z (e.g. X_P/X_N 2.67/2.62 fF); off: the pairs on cml_xor2_1/cml_and2_1/cml_dlatch_1 pins (their cells are asymmetric, rows above; e.g. CK1_P/CK1_N 9.43/19.72 fF, CK1_N runs beside M_N) and the two buffer-to-follower pairs, where TritonRoute reaches the pins differently (Q1 off 0.51 fF, 14.9 %; X1 coupling to the buffer's EDEG 0.29/0.04 fF); the NDR (--pair-rule 0.3/0.5) on top of the plan leaves 5 of 14. Density: precheck and full DRC on the kit-filled copy fail the global minima only; the kit's fill reaches Metal1-5 20-23 %, Activ 22 %, GatPoly 7.5 %, TopMetal 1.2 % on the block against 42-46 %, 42 %, 25.5 %, 32 % on an empty area of its size (TopMetal fill is kept 4.9 um from every HBT: 58 % of the block); the rules are chip-global (lib/reports/fill_density.md) | 18 |
 | drc-ci-stage | kit DRC stage of the tests (cells, abutment arrays, fill rows, damaged copies) on the batched path | CI wall time falls with the driver's ratio (<= 0.15) | `pytest -n 2 tests/test_cell_drc_lvs.py -k "kit_drc or damaged_copy"`: 725 s before, 461 s after (0.64), both at load 11-16; after rebase 154 s (0.21 of the earlier before) at load 7-12; the batched kit DRC itself 364 s (129 s at the lower load) for 27 layouts on 2 sheets: engine time of large layouts (the extra deck's ext_enlarge_inside loop, 316 sized + & steps), not start-up | 15 |
+| input-cap-cml_xor2_1-A | cml_xor2_1 A_P / A_N input capacitance (typ, extracted, Liberty) | <= 6 fF per input pin | 9.76 / 8.72 fF (slow 10.94 / 9.91). Each A input drives two upper-pair bases (Q1 and Q3, Q2 and Q4): the hand schematic alone, no wiring, measures 6.80 fF per A pin on the same bench, above the goal before any wire; the extracted wiring adds 2.9 fF (A_P, a 22 um Metal3 track to the far HBTs of the output-balanced order) and 1.8 fF (A_N). npn13G2 Nx=1 is the kit's smallest HBT, and an in-cell follower on A would put the upper pair at the follower level, leaving the tail no headroom at 3.0 V (three VBE stacked). Would meet it: an HBT with a smaller base than the kit offers; otherwise the Liberty states 9.8 fF and STA times it | 19 |
+| clk-q-cml_dlatch_1 | cml_dlatch_1 CK->Q (the clock arc; the goal names data arcs, D->Q is 10.1 ps) if held to the data-arc goal (typ, extracted, Liberty 20 ps / 5 fF) | <= 12 ps | 12.52 ps rise, 12.34 ps fall (slow 15.74). Hand schematic 10.77 ps; by zeroing capacitors of the extracted netlist on the Liberty bench: all wiring 1.9 ps (10.59 without), the Q_P-Q_N coupling alone (0.76 fF, counted twice by a differential edge) 0.65 ps, the outputs' 3.2 fF to VSS 0.5 ps, the X nodes 0.8 ps. Would meet it: halving the Q_P-Q_N coupling (about -0.35 ps by the same measurement; most of it is each output track passing over the other output's collector bars and risers, which the pair-matching template shares within a pair) together with shorter X rows, or a 0.6 mA tail with 500 ohm loads (same 300 mV swing, a library-wide spec change) | 19 |
