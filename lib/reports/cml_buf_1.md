@@ -15,7 +15,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 5.2 / 6.2 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 3.51, A_N 3.51 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 16.03 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.00 / 1.04 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.01 / 1.06 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 4.8 / 6.4 (max 4.8 / 6.4) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 297 / 308 (max 297 / 308) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.57 / 0.45..1.27 | - | pair_audit.sim, min while conducting, max |
