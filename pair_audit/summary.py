@@ -19,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import CELLS_DIR, ROOT
+from . import BUILD_DIR, CELLS_DIR, ROOT
 from .kit import InputError, pdk_root
 from .runs import cpus
 from . import liberty as L
