@@ -770,6 +770,11 @@ def run_ngspice(deck, timeout=1800):
     if proc.returncode != 0 or not waves.is_file():
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise SimError(f"ngspice failed on {deck} (rc {proc.returncode}): {err[0] if err else log.splitlines()[-1:] }")
+    if "simulation(s) aborted" in log:
+        # ngspice exits 0 and writes what it has (nothing past the failing point):
+        # a transient that did not run is a failed bench, not a short waveform
+        err = [ln for ln in log.splitlines() if "too small" in ln.lower() or "abort" in ln.lower()]
+        raise SimError(f"ngspice transient aborted on {deck}: {err[0]}")
     m = re.search(r"Total analysis time \(seconds\) = ([-+\d.eE]+)", log)
     return waves, dt, (float(m.group(1)) if m else None)
 

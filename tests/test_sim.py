@@ -106,6 +106,9 @@ def test_damaged_netlist_is_caught(case, pex_netlists, tmp_path):
     assert not info["ok"], f"{case.stem} not caught:\n{text}"
     if mod.EXPECT == "mismatch":
         assert r["mismatches"], text
+    elif mod.EXPECT == "aborted":
+        # the damaged cell cannot even be biased: the transient stops at its first step
+        assert "transient aborted" in r.get("sim_error", ""), text
     elif mod.EXPECT == "swing":
         assert r["swing_violations"] and not r["mismatches"], text
         assert r["swing_min"] > cell.swing_limits[1], text
