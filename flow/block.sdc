@@ -1,8 +1,7 @@
 # pair_audit_block constraints. Times in ps (the Liberty files' time unit),
 # capacitance in fF (the Liberty files declare 1ps and 1fF).
-# The clock is differential: CK_P carries it, CK_N is its complement, so both
-# ports get a clock (CK_N half a period later) and the latches' CK_P/CK_N pins
-# are all clocked.
+# The clock is differential: CK_P carries it, CK_N is its complement (the same
+# clock half a period later; a load only, its cell pin has no arcs).
 # 150 ps (6.7 GHz): met at both corners (measured worst slack 0.0 ps with latch
 # time borrowing; the limit is the slow corner at about 141 ps, typ about 117 ps,
 # set by input -> buffer -> XOR -> AND -> master latch -> slave latch in half a cycle).
@@ -17,12 +16,10 @@ set_input_transition 20.0 [get_ports {A_P A_N B_P B_N CK_P CK_N}]
 # VB is the common tail bias: a DC input with no timing arcs in the cells.
 set_input_delay 0.0 -clock ck [get_ports VB]
 set_false_path -from [get_ports VB]
-# The clock's input follower u_inck is a differential pair: CK_P -> ck1_p and CK_N ->
-# ck1_n are the same physical edges as the cross arcs (CK_N -> ck1_p, inverted).
-# Without this each clock pin would see both clocks (ck via A_P and ck_n via
-# A_N) and OpenSTA warns of latch pins with multiple clocks.
-set_disable_timing -from A_N -to Z_P [get_cells u_inck]
-set_disable_timing -from A_P -to Z_N [get_cells u_inck]
+# One logical signal per pair (the Liberty's convention): the cells' _N inputs
+# carry no arcs, so CK_N -> u_inck (the clock's input follower) is a load only and the clock reaches the
+# latches through u_inck's Z_P and its complement Z_N (the master's crossed
+# clock pair), both timed from CK_P.
 # VCC and VSS are block ports only for the supplies (pg_pins in the Liberty):
 # constants, not timing start or end points.
 set_case_analysis 1 [get_ports VCC]

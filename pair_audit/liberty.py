@@ -29,11 +29,18 @@ pair_audit.sim for extraction, netlist conversion, models and corners):
   currents all the time) as cell_leakage_power; no internal_power tables.
 Fill cells (no spec.yaml, only VCC/VSS): area, pg_pins, zero leakage.
 
-Differential pins: each pair is two Liberty pins; the _N pin carries
-`complementary_pin` naming the _P pin (and vice versa) and the same arcs with
-the opposite sense, so STA times both wires of a pair. Delays are measured on
-the differential signal (its zero crossing = 50 %, transitions 20-80 % of the
-differential swing); the _N pin's rise is the _P pin's fall.
+Differential pins (one logical signal per pair): each pair is two Liberty
+pins naming each other with `complementary_pin`. Only the _P input pin is
+timed: a _N input pin is a load (capacitance) with no arcs and no setup/hold
+of its own, and every arc starts at a _P input. A _N output pin is the
+complement of its _P pin: function the negation, the same arcs from the _P
+inputs with the opposite sense (its rise is the _P pin's fall). So a block
+that inverts a signal by crossing the wires of a pair (Q_N into D_P) is timed
+through the driving cell's _N output, and a _P/_N pair never gives STA two
+independent signals (no D_N->Q combinational arc through a latch, no clock on
+CK_N). Delays are measured on the differential signal (its zero crossing =
+50 %, transitions 20-80 % of the differential swing). Latches get a latch
+group (enable CK_P, data_in D_P), flip-flops an ff group (clocked_on CK_P).
 Units: time 1ps, capacitance 1fF, voltage 1V, current 1mA, leakage power 1mW.
 """
 import json
@@ -808,6 +815,16 @@ def verilog_function(cell):
     return f
 
 
+SEQ_FF = ("dff", "div2")
+
+
+def seq_kind(cell):
+    """'ff' (edge-triggered: flip-flop, divider), 'latch', or None (combinational)."""
+    if not cell.clocks:
+        return None
+    return "ff" if cell.spec.get("function") in SEQ_FF else "latch"
+
+
 def write_liberty(corner, data, cells, fills, stamp=None):
     c = S.CORNERS[corner]
     name = lib_name(corner)
@@ -822,9 +839,11 @@ def write_liberty(corner, data, cells, fills, stamp=None):
           " (extracted = klayout-pex 2.5D CC of the cell's GDS; schematic = the hand CDL, used only",
           " while a cell has no layout yet.)",
           " Units: time 1ps, capacitance 1fF, voltage 1V, current 1mA, leakage power 1mW.",
-          " Differential pins: each pair X_P/X_N is two pins, each naming the other with",
-          " complementary_pin; both carry arcs (the _N pin with the opposite sense, its rise",
-          " being the _P pin's fall). Delays: differential zero crossing to differential zero",
+          " Differential pins: one logical signal per pair X_P/X_N (each names the other with",
+          " complementary_pin). Only _P inputs are timed; a _N input is a load without arcs or",
+          " checks. A _N output is the complement of its _P output: negated function, the same",
+          " arcs from the _P inputs with the opposite sense (its rise being the _P pin's fall).",
+          " Delays: differential zero crossing to differential zero",
           " crossing; transitions: 20-80 % of the differential swing; input slew likewise.",
           " Loads: capacitance on each output pin (the same on its complement).",
           " Power: CML draws its bias currents all the time: cell_leakage_power = static",
@@ -893,8 +912,12 @@ def write_liberty(corner, data, cells, fills, stamp=None):
               "    }", *pg]
         if cell.clocks:
             ck = cell.clocks[0]
-            dat = [x for x in cell.inputs if x not in cell.clocks][0]
-            L += ["    latch (IQ, IQN) {", f'      enable : "{ck}_P";', f'      data_in : "{dat}_P";', "    }"]
+            dat = [x for x in cell.inputs if x not in cell.clocks]
+            if seq_kind(cell) == "ff":
+                nxt = f"{dat[0]}_P" if dat else "IQN"   # a divide-by-2 toggles
+                L += ["    ff (IQ, IQN) {", f'      clocked_on : "{ck}_P";', f'      next_state : "{nxt}";', "    }"]
+            else:
+                L += ["    latch (IQ, IQN) {", f'      enable : "{ck}_P";', f'      data_in : "{dat[0]}_P";', "    }"]
         for i in cell.inputs:
             for pol in ("P", "N"):
                 pin = f"{i}_{pol}"
@@ -905,23 +928,21 @@ def write_liberty(corner, data, cells, fills, stamp=None):
                       f"      capacitance : {_fmt(d['cap_fF'][pin])};",
                       f"      rise_capacitance : {_fmt(d['cap_fF'][pin])};",
                       f"      fall_capacitance : {_fmt(d['cap_fF'][pin])};"]
-                if i in cell.clocks:
+                if i in cell.clocks and pol == "P":
                     L += ["      clock : true;"]
-                cons = d["constraints"].get(i) if False else None
-                if i not in cell.clocks and cell.clocks:
+                if pol == "P" and i not in cell.clocks and cell.clocks:
                     ck = cell.clocks[0]
                     cd = d["constraints"][ck]
-                    for ckpol in ("P", "N"):
-                        for typ in ("setup", "hold"):
-                            # closing edge: CK_P falls = CK_N rises
-                            tt = f"{typ}_{'falling' if ckpol == 'P' else 'rising'}"
-                            L += ["      timing () {", f'        related_pin : "{ck}_{ckpol}";',
-                                  f"        timing_type : {tt};"]
-                            for lk, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
-                                src_edge = edge if pol == "P" else ("fall" if edge == "rise" else "rise")
-                                tab = [[cd[typ][src_edge][(cs, ds)] for ds in CSLEWS] for cs in CSLEWS]
-                                L += [f"        {lk} ({ctemp}) {{", _values(tab, "          "), "        }"]
-                            L += ["      }"]
+                    # the checking edge: a latch closes on the falling CK_P edge,
+                    # a flip-flop samples on the rising one
+                    edge_word = "rising" if seq_kind(cell) == "ff" else "falling"
+                    for typ in ("setup", "hold"):
+                        L += ["      timing () {", f'        related_pin : "{ck}_P";',
+                              f"        timing_type : {typ}_{edge_word};"]
+                        for lk, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                            tab = [[cd[typ][edge][(cs, ds)] for ds in CSLEWS] for cs in CSLEWS]
+                            L += [f"        {lk} ({ctemp}) {{", _values(tab, "          "), "        }"]
+                        L += ["      }"]
                 L += ["    }"]
         for bp in cell.bias:
             L += [f"    pin ({bp}) {{", "      direction : input;",
@@ -941,22 +962,18 @@ def write_liberty(corner, data, cells, fills, stamp=None):
                 for arc in d["arcs"]:
                     if arc["to"] != o:
                         continue
-                    for ipol in ("P", "N"):
-                        sense = arc["sense"]
-                        if (ipol == "N") != (pol == "N"):
-                            sense = _FLIP[sense]
-                        L += ["      timing () {", f'        related_pin : "{arc["from"]}_{ipol}";',
-                              f"        timing_sense : {sense};", "        timing_type : combinational;"]
-                        L += _tables(arc, "        ", swap=(pol == "N"))
-                        L += ["      }"]
+                    sense = arc["sense"] if pol == "P" else _FLIP[arc["sense"]]
+                    L += ["      timing () {", f'        related_pin : "{arc["from"]}_P";',
+                          f"        timing_sense : {sense};", "        timing_type : combinational;"]
+                    L += _tables(arc, "        ", swap=(pol == "N"))
+                    L += ["      }"]
                 for arc in d["clock_arcs"]:
                     if arc["to"] != o:
                         continue
-                    for ipol in ("P", "N"):
-                        L += ["      timing () {", f'        related_pin : "{arc["from"]}_{ipol}";',
-                              f"        timing_type : {'rising_edge' if ipol == 'P' else 'falling_edge'};"]
-                        L += _tables(arc, "        ", swap=(pol == "N"))
-                        L += ["      }"]
+                    L += ["      timing () {", f'        related_pin : "{arc["from"]}_P";',
+                          "        timing_type : rising_edge;"]
+                    L += _tables(arc, "        ", swap=(pol == "N"))
+                    L += ["      }"]
                 L += ["    }"]
         L += ["  }"]
     for n, area in sorted(fills.items()):

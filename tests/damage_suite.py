@@ -58,6 +58,8 @@ EXPLICIT = {
     "liberty_delay_halved": ("damage", "Liberty arc re-simulation (10 %)", ["test_liberty.py::test_halved_delay_caught"]),
     "liberty_bad_template": ("damage", "OpenSTA reads Liberty without warnings",
                              ["test_liberty.py::test_sta_warns_on_broken_copy"]),
+    "liberty_latch_dn_arc": ("damage", "OpenSTA on sequential netlists: loop / slack fixed by a D_N arc",
+                             ["test_sta_sequential.py::test_latch_dn_arc_caught"]),
     "lib_arcs_removed": ("damage", "OpenSTA on the block: missing arcs warned",
                          ["test_block.py::test_sta_catches_missing_arc"]),
     "block_cell_off_row": ("damage", "block: row parity check", ["test_block.py::test_cell_off_row_caught"]),

@@ -1,5 +1,6 @@
 // cml_buf_1: single-level SiGe CML buffer, drive _1 (IHP SG13G2).
-// Logic model: differential in, differential out; Z_P follows A_P.
+// Logic model: one logical signal per pair (A_N is A_P's complement, a load
+// only in the Liberty); Z_P follows A_P, Z_N is its complement.
 // VB (tail bias), VCC and VSS are analog/supply ports, as in the Liberty file.
 module cml_buf_1 (A_P, A_N, Z_P, Z_N, VB, VCC, VSS);
   input  A_P;
@@ -11,5 +12,5 @@ module cml_buf_1 (A_P, A_N, Z_P, Z_N, VB, VCC, VSS);
   inout  VSS;
 
   assign Z_P = A_P;
-  assign Z_N = A_N;
+  assign Z_N = ~A_P;
 endmodule

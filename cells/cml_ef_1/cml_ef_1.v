@@ -8,5 +8,5 @@ module cml_ef_1 (A_P, A_N, Z_P, Z_N, VB, VCC, VSS);
   input  VB;
   inout  VCC, VSS;
   assign Z_P = A_P;
-  assign Z_N = A_N;
+  assign Z_N = ~A_P;
 endmodule

@@ -1,0 +1,21 @@
+// STA_SLACK_MOVES: 0.5   (latch to latch: half-period paths)
+// A three-stage pipeline of rising-edge flip-flops, each built from two
+// cml_dlatch_1 (master transparent while CK is low: its clock pair crossed),
+// with a buffer between stages and a clock buffer: every pair wired as a pair.
+module dff_pipeline_latches (A_P, A_N, CK_P, CK_N, Z_P, Z_N, VB, VCC, VSS);
+  input  A_P, A_N, CK_P, CK_N;
+  output Z_P, Z_N;
+  input  VB;
+  inout  VCC, VSS;
+  wire c_p, c_n, m1_p, m1_n, q1_p, q1_n, b1_p, b1_n, m2_p, m2_n, q2_p, q2_n, b2_p, b2_n, m3_p, m3_n;
+  cml_buf_1    u_ck (.A_P(CK_P), .A_N(CK_N), .Z_P(c_p), .Z_N(c_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_m1 (.D_P(A_P),  .D_N(A_N),  .CK_P(c_n), .CK_N(c_p), .Q_P(m1_p), .Q_N(m1_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_s1 (.D_P(m1_p), .D_N(m1_n), .CK_P(c_p), .CK_N(c_n), .Q_P(q1_p), .Q_N(q1_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_buf_1    u_b1 (.A_P(q1_p), .A_N(q1_n), .Z_P(b1_p), .Z_N(b1_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_m2 (.D_P(b1_p), .D_N(b1_n), .CK_P(c_n), .CK_N(c_p), .Q_P(m2_p), .Q_N(m2_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_s2 (.D_P(m2_p), .D_N(m2_n), .CK_P(c_p), .CK_N(c_n), .Q_P(q2_p), .Q_N(q2_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  // inverting stage: the pair crossed into the buffer
+  cml_buf_1    u_b2 (.A_P(q2_n), .A_N(q2_p), .Z_P(b2_p), .Z_N(b2_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_m3 (.D_P(b2_p), .D_N(b2_n), .CK_P(c_n), .CK_N(c_p), .Q_P(m3_p), .Q_N(m3_n), .VB(VB), .VCC(VCC), .VSS(VSS));
+  cml_dlatch_1 u_s3 (.D_P(m3_p), .D_N(m3_n), .CK_P(c_p), .CK_N(c_n), .Q_P(Z_P), .Q_N(Z_N), .VB(VB), .VCC(VCC), .VSS(VSS));
+endmodule

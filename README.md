@@ -161,6 +161,24 @@ and VCE max (1.3 V) cannot hold both over 3.0-3.3 V and -40..125 C, so a net car
 level: collector level from a logic cell, follower level from `cml_ef_1` (which also
 drives off-block loads). Do not chain two followers.
 
+## Timing views of differential pins
+
+One logical signal per pair. In the Liberty files only a _P input is timed: a
+_N input pin is a load (capacitance, `complementary_pin` naming its _P pin) with
+no arcs and no setup/hold of its own. A _N output is the complement of its _P
+output (negated function, the same arcs from the _P inputs with the opposite
+sense). The Verilog models follow it (`Z_N = ~...` of the _P inputs), and block
+netlists wire pairs as pairs: an inversion is the pair crossed (Q_N into D_P,
+Q_P into D_N), which STA times through the driver's _N output. Latches have a
+latch group (enable CK_P, data_in D_P, setup/hold against the falling CK_P),
+flip-flops and dividers an ff group (clocked_on CK_P). A clock enters a block on
+CK_P (CK_N gets the same clock half a period later). OpenSTA on a two-latch
+divide-by-2 and a flip-flop pipeline (`tests/test_sta_sequential.py`,
+`tests/sta/`): no loop, no warning, slack that moves with the period (by half
+the period change on latch-to-latch paths, which are half-cycle paths). With
+the former two-independent-pins view (`tests/cases/liberty_latch_dn_arc.py`)
+the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
+
 ## Cells
 
 | cell | what | sites | supply, tail |
