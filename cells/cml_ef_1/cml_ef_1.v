@@ -1,4 +1,4 @@
-// cml_ef_1: differential emitter follower. Logically a buffer: Z_P = A_P, Z_N = A_N.
+// cml_ef_1: differential emitter follower. Logically a buffer: Z_P = A_P, Z_N = ~A_P (one logical signal per pair).
 // Electrically the outputs sit one VBE (about 0.85 V) below the inputs; see spec.yaml.
 // VB biases the followers' current sources; VCC/VSS are the supplies.
 `timescale 1ps/1fs
