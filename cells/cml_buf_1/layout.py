@@ -56,8 +56,14 @@ def head_hi(l):
 
 
 def build(layout):
-    top = layout.create_cell(NAME)
-    W = d.width_for_sites(SITES)
+    return build_buf(layout)
+
+
+def build_buf(layout, name=NAME, sites=SITES, w_r=W_R, l_load=L_LOAD, l_re=L_RE):
+    """The buffer's floor plan for any drive: cml_buf_2 (1 mA) calls it with
+    1 um wide resistors (Imax 1.2 mA per um of width) and its own lengths."""
+    top = layout.create_cell(name)
+    W = d.width_for_sites(sites)
     H = d.CELL_H
     d.frame_all(top, W)
 
@@ -67,7 +73,7 @@ def build(layout):
     # 0.16 um beyond it (y < 1.03, > 6.53), field GatPoly 0.16 um beyond it
     # (y 1.23..2.75, 4.81..6.33), an n-tap touching it (y 3.63..3.93) and NWell
     # 0.24 um into our cell (y 1.75..5.81).
-    # Left column (RE + RLN), body x xl .. xl+W_R: SalBlock 0.33 um inside the
+    # Left column (RE + RLN), body x xl .. xl+w_r: SalBlock 0.33 um inside the
     # edge; pSD and EXTBlock 0.35 um inside, drawn out to the edge in the
     # fill's pSD bands (side_psd_bands: merged with the fill's, pSD.b/EXTB.c)
     # and left 0.35 um inside at the n-tap (pSD.d1; a mirrored copy leaves a
@@ -78,10 +84,10 @@ def build(layout):
     # EXTBlock out to the edge over its whole height (they merge with the
     # copy's and the fill's; the fill's n-tap ends at 3.93, its N+ starts at
     # 6.53 = 6.35 + 0.18).
-    xr = round(W - 0.41 - W_R, 3)
+    xr = round(W - 0.41 - w_r, 3)
     # HBTs: both columns' SalBlock 0.2 um from the shared ring (Sal.d;
     # npnG2.d2: 0.9 um from TRANS). That fixes x1 - 3.15 = xl + 0.9.
-    x1 = round(xl + 0.7 + 0.2 + RING_OUT_X, 3)
+    x1 = round(xl + w_r + 0.2 + 0.2 + RING_OUT_X, 3)
     x3 = round(x1 + HBT_PITCH, 3)
     x2 = round(x3 + HBT_PITCH, 3)
     assert x2 + RING_OUT_X + 0.2 <= xr - 0.2 + 1e-6, "cell too narrow for the right column"
@@ -107,23 +113,26 @@ def build(layout):
 
     # --- resistors ---
     a = 0.77                      # RE body start: its EXTBlock/contact bar clear the edge p-tap contacts (Rppd.c, CntB.b2), EXTBlock 0.16 from the bottom edge so that two cells meeting there keep EXTB.b (0.31)
-    bl = round(a + L_RE + 0.43 + 0.18 + 0.43, 3)   # RLN body start (5.32)
+    # RE's EXTBlock ends with its body; it must reach the left edge's EXTBlock
+    # band at 3.96 (a notch between them is EXTB.b): a short RE starts higher.
+    a = round(max(a, 3.96 - l_re), 3)
+    bl = round(a + l_re + 0.43 + 0.18 + 0.43, 3)   # RLN body start (5.32)
     br = 4.855                    # RLP body start: its pSD ends at 6.35
-    d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
-    d.rppd(top, xl, bl, W_R, L_LOAD)   # RLN: lower head Z_N, upper head VCC
-    d.rppd(top, xr, br, W_R, L_LOAD)   # RLP: lower head Z_P, upper head VCC
+    d.rppd(top, xl, a, w_r, l_re)      # RE: lower head on VSS, upper head EDEG
+    d.rppd(top, xl, bl, w_r, l_load)   # RLN: lower head Z_N, upper head VCC
+    d.rppd(top, xr, br, w_r, l_load)   # RLP: lower head Z_P, upper head VCC
     # pSD between the columns and the HBTs' pSD (merged)
     d.rect(top, "pSD", xl - 0.18, 0, x1 - PSD_X + 0.01, H)
-    d.rect(top, "pSD", x2 + PSD_X - 0.01, br - 0.61, W, br + L_LOAD + 0.61)
+    d.rect(top, "pSD", x2 + PSD_X - 0.01, br - 0.61, W, br + l_load + 0.61)
     # left edge bands, right column out to the edge (see above)
     d.side_psd_bands(top, W, xl - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
-    d.rect(top, "EXTBlock", xr + W_R, br - 0.61, W, br + L_LOAD + 0.61)
+    d.rect(top, "EXTBlock", xr + w_r, br - 0.61, W, br + l_load + 0.61)
     # RE lower head down to the VSS rail
-    d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
+    d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + w_r - 0.02, a + HEAD_LO[1])
 
     # --- VCC: load upper heads -> Via1/Via2 -> Metal3 spur -> rail ---
-    for xc, b in ((xl + W_R / 2, bl), (xr + W_R / 2, br)):
-        yv = b + sum(head_hi(L_LOAD)) / 2
+    for xc, b in ((xl + w_r / 2, bl), (xr + w_r / 2, br)):
+        yv = b + sum(head_hi(l_load)) / 2
         d.via_stack(top, xc, yv, 1, 3)
         d.rect(top, "Metal3", xc - 0.19, d.VCC_Y, xc + 0.19, yv + 0.19)
 
@@ -141,9 +150,9 @@ def build(layout):
     xe1, xe2 = x3 + E_M2[0], x3 + E_M2[0] + 0.4
     d.rect(top, "Metal2", xe1, ye1, xe2, Y0 + E_M2[1] + 0.1)
     d.rect(top, "Metal2", xl, ye1, x2 + STUB, ye2)   # under Q1, Q3 and Q2 alike (CML.pair)
-    yh = a + sum(head_hi(L_RE)) / 2
-    d.rect(top, "Metal2", xl, ye1, xl + W_R, yh + 0.145)
-    d.via(top, 1, xl + W_R / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
+    yh = a + sum(head_hi(l_re)) / 2
+    d.rect(top, "Metal2", xl, ye1, xl + w_r, yh + 0.145)
+    d.via(top, 1, xl + w_r / 2, yh, pad_lo=(0.46, 0.3), pad_hi=(0.5, 0.29))
 
     # --- Z_N / Z_P (Metal1): collector bar -> load lower head ---
     # Both pair HBTs carry the same collector wiring within their pair window
@@ -157,10 +166,10 @@ def build(layout):
         xv = x + C_BAR[0]
         d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yzn2)
     xv = x1 + C_BAR[0]
-    d.pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2)
+    d.pin(top, "Metal1", "Z_N", xl + w_r / 2, yzn1, xv + 0.3, yzn2)
     d.rect(top, "Metal1", x1 + C_BAR[2] - 0.3, yzp1, x1 + STUB, yzp2)
     d.rect(top, "Metal1", x2 - STUB, yzn1, x2 + C_BAR[0] + 0.3, yzn2)
-    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + W_R / 2, yzp2)
+    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + w_r / 2, yzp2)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
