@@ -29,7 +29,8 @@ LIBRARY_PNG = OUT.parent / "library.png"   # every cell side by side (pair_audit
 LIBRARY_PNG_MAX_BYTES = 200_000
 KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 PAIRS = {"cml_buf_1": "sg13g2_buf_1", "cml_ef_1": "sg13g2_buf_1", "cml_and2_1": "sg13g2_and2_1",
-         "cml_xor2_1": "sg13g2_xor2_1", "cml_dlatch_1": "sg13g2_dlhq_1"}
+         "cml_xor2_1": "sg13g2_xor2_1", "cml_dlatch_1": "sg13g2_dlhq_1", "cml_buf_2": "sg13g2_buf_2",
+         "cml_mux2_1": "sg13g2_mux2_1", "cml_dff_1": "sg13g2_dfrbpq_1", "cml_dff_2": "sg13g2_dfrbpq_2"}
 SLEW_PS, LOAD_FF = 20.0, 5.0
 
 
