@@ -810,9 +810,24 @@ def verilog_function(cell):
     src = S._strip_comments(cell.verilog.read_text())
     f = {}
     for m in re.finditer(r"assign\s+(\w+)\s*=\s*(.+?);", src):
-        e = m.group(2).replace("~", "!").replace("&", "*").replace("|", "+")
-        f[m.group(1)] = " ".join(e.split())
+        f[m.group(1)] = " ".join(_lib_expr(m.group(2)).split())
     return f
+
+
+def _lib_expr(e):
+    """A Verilog expression as a Liberty function: ~ & | as ! * +, and a
+    select c ? a : b (optionally negated as a whole) as (c * a) + (!c * b)."""
+    e = e.strip()
+    neg = False
+    if e.startswith("~(") and e.endswith(")"):
+        neg, e = True, e[2:-1].strip()
+    m = re.fullmatch(r"(.+?)\?(.+?):(.+)", e)
+    if m:
+        c, a, b = (_lib_expr(x) for x in m.groups())
+        e = f"(({c}) * ({a}) + !({c}) * ({b}))"
+    else:
+        e = e.replace("~", "!").replace("&", "*").replace("|", "+")
+    return f"!({e})" if neg else e
 
 
 SEQ_FF = ("dff", "div2")

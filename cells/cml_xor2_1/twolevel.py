@@ -111,10 +111,12 @@ TRANS_X = 2.45               # npn13G2 TRANS half width (Nx=1)
 EDGE_TRANS = 1.45            # TRANS to the right edge: npnG2.d (1.21 to unrelated NWell) + the kit fill
                              # cells' NWell overhang past their boundary (0.24): a kit fill may abut
 
-# Base-net kinds (WIRING values): an input pin name ("A_P", "A_N"), an output's
+# Base-net kinds (WIRING values): an input pin name ("A_P", "A_N"; "C_P",
+# "C_N": a second upper input pair on the right-hand group, the multiplexer's,
+# its pins on the H lanes of the mid zone), an output's
 # copy for the latch's hold pair ("ZP", "ZN"), "VCC" or "X2" (the pair's own
 # emitter, a dummy that never conducts).
-BASE_TRACK = {"A_P": "T1", "A_N": "T2", "ZP": "T1", "ZN": "T2", "VCC": "T2", "X2": "T2"}
+BASE_TRACK = {"A_P": "T1", "A_N": "T2", "C_P": "T1", "C_N": "T2", "ZP": "T1", "ZN": "T2", "VCC": "T2", "X2": "T2"}
 
 
 def plan(order):
@@ -225,7 +227,8 @@ def _ring_ties(top, xs):
 def build_twolevel(layout, name, order, wiring, pins, sites=None):
     """order: [Q7, Q5, U1, U2, U3, U4, Q6] (U1/U2 = Q1/Q2 in some order, U3/U4 = Q3/Q4).
     wiring: {"Q1": ("P"|"N": the output its collector pulls, base net kind), ... "Q4"}.
-    pins: this cell's names for A_P, A_N, B_P, B_N, Z_P, Z_N."""
+    pins: this cell's names for A_P, A_N, B_P, B_N, Z_P, Z_N (and C_P, C_N when
+    wiring uses them)."""
     top = layout.create_cell(name)
     p = plan(order)
     sites = sites or sites_for(order)
@@ -304,7 +307,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
             tr.add(TRACK_HI[out], "Z_" + out, xq + T_CX)             # collector
             t = TRACK_LO[BASE_TRACK[kind]]
             xb = xq + T_BX
-            if kind in ("A_P", "A_N"):
+            if kind in ("A_P", "A_N", "C_P", "C_N"):
                 tr.add(t, kind, xb)
             elif kind in ("ZP", "ZN"):
                 tr.add(t, "H" + kind[1], xb)
@@ -359,8 +362,12 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
     d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
     # input pins on lanes: lower inputs on TB, upper inputs on T1 (A_P) / T2 (A_N)
-    for pin_name, key, trk in (("B_P", "BP", "TB"), ("B_N", "BN", "TB"), ("A_P", "AP", "T1"), ("A_N", "AN", "T2")):
-        if pin_name in ("A_P", "A_N") and pin_name not in kinds:
+    # a second upper pair (C) on the H lanes, free when no output feeds back:
+    # C_P on HP below Z_P's balancing stub, C_N on HN
+    assert not ({"C_P", "C_N"} & kinds and {"ZP", "ZN"} & kinds), "C inputs and a hold pair share the H lanes"
+    for pin_name, key, trk in (("B_P", "BP", "TB"), ("B_N", "BN", "TB"), ("A_P", "AP", "T1"), ("A_N", "AN", "T2"),
+                               ("C_P", "HP", "T1"), ("C_N", "HN", "T2")):
+        if pin_name in ("A_P", "A_N", "C_P", "C_N") and pin_name not in kinds:
             continue
         y = TRACK_LO[trk]
         if trk == "TB":

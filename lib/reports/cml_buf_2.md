@@ -12,6 +12,10 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 3.5 / 4.2 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.4 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 3.54, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 16.50 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.15 / 1.19 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 3.0 / 3.9 (max 3.0 / 4.0) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 291 / 299 (max 291 / 299) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.58..1.56 / 0.50..1.26 | - | pair_audit.sim, min while conducting, max |
