@@ -2,9 +2,12 @@
 # capacitance in fF (the Liberty files declare 1ps and 1fF).
 # The clock is differential: CK_P carries it, CK_N is its complement (the same
 # clock half a period later; a load only, its cell pin has no arcs).
-# 150 ps (6.7 GHz): met at both corners (measured worst slack 0.0 ps with latch
-# time borrowing; the limit is the slow corner at about 141 ps, typ about 117 ps,
-# set by input -> buffer -> XOR -> AND -> master latch -> slave latch in half a cycle).
+# 150 ps (6.7 GHz): met at both corners. Measured with the issue-16 views (one
+# logical signal per pair): setup slack typ 49.1 ps, slow 43.7 ps (latch to
+# latch, half-cycle paths: the slack moves by half the period change, 24.1 /
+# 18.7 ps at 100 ps; zero without time borrowing near 52 ps typ, 63 ps slow);
+# hold slack typ 12.5 ps, slow 15.2 ps. (The former views, with arcs on every
+# _N pin, gave 0.0 ps and a limit near 141 ps: D_N -> Q timed as combinational.)
 set period 150.0
 create_clock -name ck   -period $period -waveform [list 0 [expr {$period / 2}]]       [get_ports CK_P]
 create_clock -name ck_n -period $period -waveform [list [expr {$period / 2}] $period] [get_ports CK_N]

@@ -184,8 +184,10 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | cell | what | sites | supply, tail |
 |---|---|---|---|
 | `cml_buf_1` | buffer Z = A | 43 | 3.3 V (slow 3.0 V), 0.5 mA, 300 mV swing |
+| `cml_buf_2` | buffer Z = A, drive _2 (cml_buf_1's floor plan, 300 ohm loads, all rppd 1 um wide) | 46 | 3.3 V, 1 mA, 300 mV swing |
 | `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.3 V, 0.5 mA |
 | `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.3 V, 0.5 mA |
+| `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.3 V, 0.5 mA |
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.3 V, 0.5 mA per side |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
 
@@ -308,6 +310,12 @@ whose LVS runs are included), `pytest -n 2`, same machine and load:
 The stage falls to 0.64 (equal load) or 0.21 (the later run, lighter load) of its time, not to 0.15: the layouts there are large (arrays of
 4, rows of 5 cells and kit fills), so engine time, not start-up, dominates (see
 `lib/reports/unmet.md`).
+
+`bench/div2_latch_pair.py` sweeps a static divide-by-2 made of two extracted
+`cml_dlatch_1` (sine clock at the follower level, output checked for f/2 and the
+250 mV swing) and prints the highest input frequency, the self-oscillation
+frequency and the ratio to the 40 GHz that issue 16 asks of `cml_div2_1` (figures in
+lib/reports/unmet.md, row div2-40ghz).
 
 `make bench-pictures` (bench/pictures.py) times the report pictures against a 1 s
 budget per picture; figures in the reports paragraph above.

@@ -9,8 +9,10 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | cml_and2_1 | 359.25 | 0.50 | 1.653 | 4.64/4.78 | 8.8 | 10.7 | -/- | sg13g2_and2_1 | 9.07 | 1.38e-07 | 2.54/2.54 | 75.5 | 115.5 | - |
 | cml_buf_1 | 156.04 | 0.50 | 1.663 | 3.51 | 5.0 | 6.0 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
+| cml_buf_2 | 166.92 | 1.00 | 3.237 | 3.54 | 3.5 | 4.2 | -/- | sg13g2_buf_2 | 9.07 | 1.82e-07 | 2.62 | 65.0 | 97.2 | - |
 | cml_dlatch_1 | 359.25 | 0.50 | 1.653 | 4.64/4.78 | 9.9 | 11.9 | 12.4/15.6 | sg13g2_dlhq_1 | 30.84 | 3.69e-07 | 2.28/2.28 | 178.0 | 275.4 | 167.1/259.8 |
 | cml_ef_1 | 203.21 | 0.50 | 3.322 | 2.07 | 0.9 | 1.2 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
+| cml_mux2_1 | 359.25 | 0.50 | 1.652 | 5.30/4.37/4.68 | 8.4 | 10.0 | -/- | sg13g2_mux2_1 | 18.14 | 2.46e-07 | 2.78/2.88/5.05 | 110.9 | 172.3 | - |
 | cml_xor2_1 | 359.25 | 0.50 | 1.652 | 9.76/4.78 | 9.1 | 10.7 | -/- | sg13g2_xor2_1 | 14.52 | 1.85e-07 | 5.75/5.14 | 78.1 | 119.6 | - |
 
 ![every cell of the library with its name, area and typ delay](library.png)
@@ -19,4 +21,4 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 
 Fill cells: cml_fill_1 (3.63 um2), cml_fill_2 (7.26 um2), cml_fill_4 (14.52 um2).
 
-Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 9 to 18 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 12 to 40 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
+Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 9 to 19 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 12 to 40 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
