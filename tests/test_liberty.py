@@ -11,6 +11,7 @@
   halved (tests/cases/liberty_delay_halved.py) is caught by that check.
 """
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -120,3 +121,53 @@ def test_halved_delay_caught(extracted, tmp_path):
     r = L.check_arc(bad, case.CELL, "typ", work=tmp_path, text=extracted(case.CELL))
     assert not r["ok"], f"halved delay table not caught: {r}"
     assert r["edges"]["rise"]["rel_err"] > 0.4
+
+
+def _eval_lib_function(expr, vals):
+    """Evaluate a Liberty function (! * + ^ and parentheses) for pin values {pin: 0/1}."""
+    import re as _re
+    py = _re.sub(r"\b([A-Za-z]\w*)\b", lambda m: str(vals[m.group(1)]), expr)
+    py = py.replace("!", " 1 - ").replace("*", " & ").replace("+", " | ")   # unary minus binds tightest, as !
+    return eval(py) & 1  # noqa: S307 (a Liberty function of our own file: digits and operators only)
+
+
+def function_problems(lib_path, name, work):
+    """Where the Liberty functions of a combinational cell differ from its
+    Verilog model (iverilog), or use a _N input pin."""
+    cell = L.S.Cell(name)
+    ins, tt = L.truth(cell, work)
+    root = L.parse_groups(Path(lib_path).read_text())
+    cg = next(g for g in root[3][0][3] if g[0] == "cell" and g[1] == name)
+    funcs = {p[1]: p[2]["function"] for p in cg[3] if p[0] == "pin" and "function" in p[2]}
+    out = []
+    for o in cell.outputs:
+        for pol in ("P", "N"):
+            f = funcs.get(f"{o}_{pol}")
+            if f is None:
+                out.append(f"{name} {o}_{pol}: no function")
+                continue
+            if re.search(r"\b\w+_N\b", f):
+                out.append(f"{name} {o}_{pol}: function {f!r} uses a _N pin")
+            for combo, outs in tt.items():
+                vals = {f"{i}_P": b for i, b in zip(ins, combo)}
+                want = outs[o] if pol == "P" else 1 - outs[o]
+                if _eval_lib_function(f, vals) != want:
+                    out.append(f"{name} {o}_{pol} = {f!r} at {vals}: model {want}")
+    return out
+
+
+@pytest.mark.parametrize("name", [n for n in CHAR_CELLS if not L.S.Cell(n).clocks])
+def test_liberty_function_equals_verilog_model(name, tmp_path):
+    """The committed Liberty function of every output pin, over every input
+    setting, equals the Verilog model: Z_N the complement of Z_P and written in
+    the _P inputs only (one logical signal per pair)."""
+    problems = function_problems(LIBS["typ"], name, tmp_path)
+    assert not problems, "\n".join(problems[:10])
+
+
+def test_swapped_mux_function_caught(tmp_path):
+    case = _case("liberty_mux_function_swapped")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(case.damage(LIBS["typ"].read_text()))
+    problems = function_problems(bad, case.CELL, tmp_path / "model")
+    assert problems, "a multiplexer whose Liberty function selects the wrong input passed"
