@@ -12,7 +12,7 @@ self-oscillation frequency with the clock pair held at its common mode
 Prints per corner: highest passing frequency, the first failing one, the
 self-oscillation frequency, and the ratio max / 40 GHz.
 
-  .venv/bin/python bench/div2_latch_pair.py [--netlist schematic] [--corner typ]
+  .venv/bin/python bench/div2_latch_pair.py [--netlist schematic] [--corner typ] [--drive2]
 """
 import argparse
 import math
@@ -80,13 +80,18 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
     ap.add_argument("--corner", action="append", choices=L.CORNER_NAMES)
+    ap.add_argument("--drive2", action="store_true",
+                    help="schematic latches at 1 mA (cml_buf_2's resistors: loads 300 ohm, RE 902 ohm, all 1 um wide)")
     ap.add_argument("--fmin", type=float, default=10.0)
     ap.add_argument("--fmax", type=float, default=80.0)
     ap.add_argument("--step", type=float, default=2.5)
     a = ap.parse_args()
     cell = S.Cell("cml_dlatch_1")
     work = Path(tempfile.mkdtemp(prefix="div2_"))
-    text, _, _ = S.cell_netlist(cell, a.netlist, work)
+    text, _, _ = S.cell_netlist(cell, "schematic" if a.drive2 else a.netlist, work)
+    if a.drive2:
+        text = text.replace("rppd w=0.5u l=3.26u", "rppd w=1u l=3.2u").replace("rppd w=0.5u l=0.885u", "rppd w=1u l=0.885u")
+        a.netlist = "schematic, 1 mA"
     swing_min = cell.swing_limits[0]
     for corner in a.corner or L.CORNER_NAMES:
         best, first_fail, rows = None, None, []

@@ -204,7 +204,7 @@ alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the
 fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
-the OpenROAD block with merged DRC/LVS; the XOR against the kit cells; the per-cell
+the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
 reports regenerated and compared with the committed ones (statuses and Liberty numbers
 exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand

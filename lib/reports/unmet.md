@@ -16,6 +16,6 @@ this file at the end of every run. No release tag while the table holds a row.
 | drc-ci-stage | kit DRC stage of the tests (cells, abutment arrays, fill rows, damaged copies) on the batched path | CI wall time falls with the driver's ratio (<= 0.15) | `pytest -n 2 tests/test_cell_drc_lvs.py -k "kit_drc or damaged_copy"`: 725 s before, 461 s after (0.64), both at load 11-16; after rebase 154 s (0.21 of the earlier before) at load 7-12; the batched kit DRC itself 364 s (129 s at the lower load) for 27 layouts on 2 sheets: engine time of large layouts (the extra deck's ext_enlarge_inside loop, 316 sized + & steps), not start-up | 15 |
 | input-cap-cml_xor2_1-A | cml_xor2_1 A_P / A_N input capacitance (typ, extracted, Liberty) | <= 6 fF per input pin | 9.76 / 8.72 fF (slow 10.94 / 9.91). Each A input drives two upper-pair bases (Q1 and Q3, Q2 and Q4): the hand schematic alone, no wiring, measures 6.80 fF per A pin on the same bench, above the goal before any wire; the extracted wiring adds 2.9 fF (A_P, a 22 um Metal3 track to the far HBTs of the output-balanced order) and 1.8 fF (A_N). npn13G2 Nx=1 is the kit's smallest HBT, and an in-cell follower on A would put the upper pair at the follower level, leaving the tail no headroom at 3.0 V (three VBE stacked). Would meet it: an HBT with a smaller base than the kit offers; otherwise the Liberty states 9.8 fF and STA times it | 19 |
 | clk-q-cml_dlatch_1 | cml_dlatch_1 CK->Q (the clock arc; the goal names data arcs, D->Q is 10.1 ps) if held to the data-arc goal (typ, extracted, Liberty 20 ps / 5 fF) | <= 12 ps | 12.52 ps rise, 12.34 ps fall (slow 15.74). Hand schematic 10.77 ps; by zeroing capacitors of the extracted netlist on the Liberty bench: all wiring 1.9 ps (10.59 without), the Q_P-Q_N coupling alone (0.76 fF, counted twice by a differential edge) 0.65 ps, the outputs' 3.2 fF to VSS 0.5 ps, the X nodes 0.8 ps. Would meet it: halving the Q_P-Q_N coupling (about -0.35 ps by the same measurement; most of it is each output track passing over the other output's collector bars and risers, which the pair-matching template shares within a pair) together with shorter X rows, or a 0.6 mA tail with 500 ohm loads (same 300 mV swing, a library-wide spec change) | 19 |
-| div2-40ghz | cml_div2_1 static divide-by-2: maximum input frequency after extraction (f/2 out, 250 mV swing), typ | >= 40 GHz | cml_div2_1 not built yet. Two extracted cml_dlatch_1 wired as a divider (bench/div2_latch_pair.py, 0.5 mA, 2 fF per output): typ 32.5 GHz (divides correctly to 40 GHz, swing 210 mV there), slow 27.5 GHz; self-oscillation 16.6 GHz typ / 10.0 GHz slow at the output. A divider cell wants 1 mA or lower loads | 16 |
+| div2-40ghz | cml_div2_1 static divide-by-2: maximum input frequency after extraction (f/2 out, 250 mV swing), typ | >= 40 GHz | cml_div2_1 not built yet. Two extracted cml_dlatch_1 wired as a divider (bench/div2_latch_pair.py, 0.5 mA, 2 fF per output): typ 32.5 GHz (divides correctly to 40 GHz, swing 210 mV there), slow 27.5 GHz; self-oscillation 16.6 GHz typ / 10.0 GHz slow at the output. The same latches as schematics: 42.5 / 32.5 GHz; at 1 mA (`--drive2`, cml_buf_2's resistors, schematic): >= 60 GHz typ (the sweep's top), 57.5 GHz slow, self-oscillation 24.4 / 24.6 GHz: the divider cell is to be drawn at 1 mA | 16 |
 | seq-cells-16 | cml_dff_1, cml_dff_2 (master-slave, shared clock), cml_div2_1 as complete as the release-1 cells | built and passing every release-1 check | not built: the two-level template draws one latch per cell; a flip-flop needs two latch units in one cell with the master's hold tracks carried on to the slave's D (T1/T2) and CK_N joined across on a second Metal3 track | 16 |
 | prbs-block-10ghz | flow/ block: PRBS-7 (7 flip-flops + XOR) -> 2:1 serializer -> divide-by-2 chain, routed; STA with routed parasitics; extracted transient decodes PRBS-7 | >= 10 GHz clock (typ), DRC 0, LVS match | not built (needs cml_dff_1 and cml_div2_1) | 16 |
