@@ -41,18 +41,40 @@ and short vertical jogs. Nothing on Metal2/Metal3 comes within 0.46 um of a VSS
 rail's centre (FR.grid), and the upper tracks keep 0.24 um from the VCC rail
 (M3.e).
 
-Tracks (y, measured on the extracted cells, issue 19): below the rail the
-emitter row YE, the X rows, the upper bases A_N (T2) and A_P (T1) and the
-lower inputs (TB, 0.71, over the bottom ring ties: the lower inputs are the
-least sensitive to it); T1 sits midway so that A_P couples little to A_N and
-B. The TB pins are reached by a Metal3 jog and a Via2 at Y_BPIN, clear of the
-VSS pin keep-out (FR.pin). Above the rail Z_N (5.05) and Z_P (5.95) 0.9 um
-apart (their mutual coupling counts twice in a differential edge: in the
-latch 0.76 fF of it is 0.65 ps of CK->Q), TAIL on top. Output balance: Z_N's
-lane crosses the rail from its load head below it, and Z_P's HP lane crosses it
-too (the latch's hold feedback, or a stub in the other cells), so both outputs
-carry the same wiring (extracted 2.75 / 2.65 fF in the XOR and AND, 3.72 /
-3.96 fF in the latch).
+Tracks (y, measured on the extracted cells, issues 19 and 18): below the rail
+the emitter row YE, the X rows, the upper-base tracks T2 and T1 and the lower
+inputs (TB, 0.61: its Metal2 drops end 0.46 um from the VSS rail centre,
+FR.grid). The TB pins are reached by a Metal3 jog and a Via2 at Y_BPIN, clear
+of the VSS pin keep-out (FR.pin). Above the rail the N (5.05) and P (5.95)
+tracks 0.9 um apart (the outputs' mutual coupling counts twice in a
+differential edge), TAIL on top. Output balance: Z_N's lane crosses the rail
+from its load head below it, and Z_P's HP lane crosses it too, so both outputs
+carry the same wiring.
+
+Pair symmetry (pair-audit symmetry, issue 18: each pair's two nets within the
+limits of pair_audit/cml_limits.yaml on kpex capacitances, every coupling to a
+third net matched on the partner or crosswise):
+  - the outputs change tracks in the mid zone (Z_N up on a Metal2 jog at
+    XZ_N, Z_P down through the RLP head and the HP lane): left of it Z_N runs
+    on N and Z_P on P, right of it the other way round, so each output has
+    half its length next to the VCC rail and half under TAIL;
+  - the A inputs are mirror images: A_P on T1 left of the mid zone (over
+    B_P) and on T2 right of it (under X2), A_N on T2 left (under X1) and on
+    T1 right (over B_N). They cross in the mid zone: A_P's pin joins T1 to T2,
+    A_N rises at XA_UP to the X row (free there) and comes down on its pin at
+    XA_N. Where only one group has A bases (the AND, the latch's D) the right
+    halves are unconnected ends up to the mirror image of the near left base
+    drop (+ A_DUMMY_EXTRA); in the XOR A_N runs on to A_P's far ends;
+  - a pair whose bases are VCC, X2 or an output (the AND's cascode and dummy,
+    the latch's hold pair) needs no base track: each base is strapped on Metal1
+    to its own bar (BAR_DX, HOLD_BAR_DX for the hold pair, further from the
+    emitter Metal2), which reaches the X row (X2), YE and a Metal3 jog into the
+    rail (VCC; its mirror image on the left is a VCC stub for X1) or the
+    output tracks above the rail (the hold pair). Left free, T1 and T2 on the
+    right carry the A mirror images; in the latch Z_P's left half runs ZP_END
+    past its collector so that both outputs couple alike to TAIL.
+Measured (kpex, typ Liberty): XOR A_P/A_N 3.39/3.60 fF, Z 2.63/2.81 fF; AND
+A 2.29/2.02, Z 2.66/2.83; latch D 2.29/2.02, Q 3.83/4.09; no SYM finding.
 """
 from pair_audit import draw as d
 
@@ -85,7 +107,7 @@ M3_END = 0.145               # track end / pad half length past a via centre (vi
 # the rail, M3.e) and the two outputs. Pitch 0.45 (0.24 + 0.21, M3.b).
 YE = 2.96
 X_ROW = 2.51                 # X1 / X2 rows: emitters jog down from YE (away from the VCC rail)
-TRACK_LO = {"T2": 2.01, "T1": 1.38, "TB": 0.71}
+TRACK_LO = {"T2": 2.01, "T1": 1.38, "TB": 0.61}
 TRACK_HI = {"X": 4.60, "N": 5.05, "P": 5.95, "TAIL": 6.85}
 X_TAIL_R = 3.3               # TAIL crosses the rail this far right of Q6 (outside its window)
 VCC_Y = d.VCC_Y
@@ -93,6 +115,8 @@ VCC_Y = d.VCC_Y
 T_CX = 0.0                   # collector Via1 / riser
 T_BX = -0.6                  # base Via1 / drop
 BAR_DX = 1.4                 # crossing bars
+ZP_END = 2.5                 # the latch: Z_P's unconnected left end past its near collector
+HOLD_BAR_DX = 2.3            # the latch's hold pair: base bars up to the outputs, 0.6 um from the emitter Metal2
 TCROSS = 1.5                 # Q7: TAIL comes down this far right of Q7
 # Mid zone: half width (window edge to centre) and its Metal2 lanes (offsets from xm).
 MID_HW = 2.05                # lanes reach xm +- 1.95: 0.1 um outside the pair windows
@@ -103,6 +127,10 @@ A_LN = 2.34
 A_LP = 4.34
 Y_ZN = A_LN + sum(HEAD_LO) / 2                     # RLN lower head centre: Z_N (2.06)
 Y_ZP = A_LP + L_LOAD + 0.13 + 0.15                 # RLP upper head centre: Z_P (5.505)
+A_DUMMY_EXTRA = 0.8          # AND: the right-hand A ends run this far past the mirror image of the near left base drop
+XA_UP = -1.8                 # XOR: A_N's jog up to the X row (offset from xm)
+XA_N = 0.0                   # XOR: A_N's pin, down from the X row to T1
+XZ_N = 0.9                   # Z_N's jog from the N to the P track (offset from xm)
 ZP_STUB = 2.45               # lower end of Z_P's balancing stub (see the mid zone)
 Y_BPIN = 0.97                # lower-input pins: Via2 from the TB track; pin clear of the VSS rail band + keep-out (FR.pin: 0.22 + 0.6)
 PIN_H = 0.9                  # output pin length on its lane
@@ -190,7 +218,7 @@ class Tracks:
                 assert b1 - a2 >= 0.21 - 1e-9, f"Metal3 track {y}: {n1} and {n2} {b1 - a2:.3f} um apart"
 
 
-def pair_template(top, x, c_top, b_bot, bar, sides=(-1, 1)):
+def pair_template(top, x, c_top, b_bot, bar, sides=(-1, 1), bar_dx=BAR_DX):
     """The terminal template of a pair HBT at x (see the module docstring):
     collector Via1 + Metal2 riser up to c_top, base Via1 + Metal2 drop down to
     b_bot, and crossing bars at x + s * BAR_DX (s in sides) over bar = (y1, y2)
@@ -200,11 +228,16 @@ def pair_template(top, x, c_top, b_bot, bar, sides=(-1, 1)):
     d.via(top, 1, x + T_CX, YC, pad_lo=(0.6, 0.24), pad_hi=(0.3, 0.29))
     c_top = max(c_top, YC - 0.145 + 0.5)             # Metal2 minimum area
     d.rect(top, "Metal2", x + T_CX - 0.15, YC - 0.145, x + T_CX + 0.15, c_top)
-    d.via(top, 1, x + T_BX, YB, pad_lo=(0.6, 0.24), pad_hi=(0.3, 0.29))
-    d.rect(top, "Metal2", x + T_BX - 0.15, b_bot, x + T_BX + 0.15, YB + 0.145)
+    if b_bot is None:
+        # base strapped on Metal1 to the bar at +BAR_DX (the AND's cascode and dummy)
+        d.rect(top, "Metal1", x + B_BAR[0], Y0 + B_BAR[1], x + bar_dx + 0.15, Y0 + B_BAR[3])
+        d.via(top, 1, x + bar_dx, YB, pad_lo=(0.3, 0.24), pad_hi=(0.3, 0.29))
+    else:
+        d.via(top, 1, x + T_BX, YB, pad_lo=(0.6, 0.24), pad_hi=(0.3, 0.29))
+        d.rect(top, "Metal2", x + T_BX - 0.15, b_bot, x + T_BX + 0.15, YB + 0.145)
     if bar:
         for s in sides:
-            d.rect(top, "Metal2", x + s * BAR_DX - 0.15, bar[0] - 0.145, x + s * BAR_DX + 0.15, bar[1] + 0.145)
+            d.rect(top, "Metal2", x + s * bar_dx - 0.15, bar[0] - 0.145, x + s * bar_dx + 0.15, bar[1] + 0.145)
 
 
 def _ring_ties(top, xs):
@@ -289,28 +322,63 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
 
     # --- upper pairs ---
     uppers = ("Q1", "Q2", "Q3", "Q4")
+    # A inputs on both groups (the XOR): mirrored tracks, A_P on T1 left and T2
+    # right, A_N the other way round, crossing in the mid zone (see the pins)
+    a_mirror = any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
+        not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)   # (the mux's C pair owns T1/T2 on the right)
+
+    def base_track(kind, xq):
+        t = BASE_TRACK[kind]
+        if a_mirror and kind in ("A_P", "A_N") and xq > xm:
+            t = {"T1": "T2", "T2": "T1"}[t]
+        return TRACK_LO[t]
     for a, b, xnet in (("Q1", "Q2", "X1"), ("Q3", "Q4", "X2")):
         kinds = [wiring[a][1], wiring[b][1]]
-        b_bot = min(TRACK_LO[BASE_TRACK[k]] for k in kinds) - 0.145
+        strap = all(k in ("VCC", "X2", "ZP", "ZN") for k in kinds)
+        # the hold pair's bars run up past the emitter (X2): further out than the others
+        bdx = HOLD_BAR_DX if {"ZP", "ZN"} & set(kinds) and strap else BAR_DX
+        b_bot = None if strap else min(base_track(k, X[a]) for k in kinds) - 0.145
         bar = None
-        if any(k in ("VCC", "X2") for k in kinds):
+        if strap:
+            # no base track: each base strapped to its own bar (Metal1 + Via1); the
+            # bars reach the X row (X2: a Via2 there) and YE (VCC: a Via2 and a
+            # Metal3 jog up into the rail), so no bar runs under the VCC rail
+            bar = (YB, max(TRACK_HI["N"], TRACK_HI["P"]) if {"ZP", "ZN"} & set(kinds) else
+                   YE if "VCC" in kinds else X_ROW)
+        elif any(k in ("VCC", "X2") for k in kinds):
             lo = min(TRACK_LO[BASE_TRACK[k]] for k in kinds if k in ("VCC", "X2"))
             hi = VCC_Y if "VCC" in kinds else X_ROW
             bar = (lo, hi)
         for q in (a, b):
             xq = X[q]
-            pair_template(top, xq, max(TRACK_HI["N"], TRACK_HI["P"]) + 0.145, b_bot, bar, sides=(1,))
+            pair_template(top, xq, max(TRACK_HI["N"], TRACK_HI["P"]) + 0.145, b_bot, bar, sides=(1,), bar_dx=bdx)
             _via2(top, xq, YE)                                        # emitter, down to the X row
             d.rect(top, "Metal3", xq - M3_END, X_ROW - TRK_W / 2, xq + M3_END, YE + M3_END)   # jog down, stops at the X row's edge (M3.b to T2)
             tr.add(X_ROW, xnet, xq, via=False)
             out, kind = wiring[q]
-            tr.add(TRACK_HI[out], "Z_" + out, xq + T_CX)             # collector
-            t = TRACK_LO[BASE_TRACK[kind]]
+            if xq > xm:                                               # outputs cross over in the mid zone
+                out_y = TRACK_HI[{"P": "N", "N": "P"}[out]]
+            else:
+                out_y = TRACK_HI[out]
+            tr.add(out_y, "Z_" + out, xq + T_CX)                      # collector
+            t = None if strap else base_track(kind, xq)
             xb = xq + T_BX
             if kind in ("A_P", "A_N", "C_P", "C_N"):
                 tr.add(t, kind, xb)
+            elif strap and kind in ("ZP", "ZN"):                     # the latch's hold pair: bar up to the output
+                o = kind[1]
+                tr.add(TRACK_HI[{"P": "N", "N": "P"}[o]] if xq > xm else TRACK_HI[o], "Z_" + o, xq + bdx)
             elif kind in ("ZP", "ZN"):
                 tr.add(t, "H" + kind[1], xb)
+            elif strap:
+                if kind == "X2":
+                    tr.add(X_ROW, "X2", xq + BAR_DX)
+                else:
+                    # a Metal3 jog up into the rail; its mirror image on the left (a VCC
+                    # stub down from the rail, no via) gives X1 the same coupling to it
+                    _via2(top, xq + BAR_DX, YE)
+                    for xj in (xq + BAR_DX, 2 * xm - xq - BAR_DX):
+                        d.rect(top, "Metal3", xj - M3_END, YE - TRK_W / 2, xj + M3_END, VCC_Y)
             else:                                                     # VCC / X2 through the pair's own bar
                 tr.add(t, q + kind, xb)
                 tr.add(t, q + kind, xq + BAR_DX)
@@ -320,6 +388,11 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
                     _via2(top, xq + BAR_DX, VCC_Y)                   # onto the VCC rail
     kinds = {wiring[q][1] for q in uppers}
 
+    if "ZP" in kinds:
+        # the latch: Z_P's left half (near collector only) runs on ZP_END um
+        # further left (an unconnected end): Z_P and Z_N couple alike to TAIL
+        # above them (Z_N's left half, one track lower, sees TAIL past it)
+        tr.add(TRACK_HI["P"], "Z_P", X[order[3]] - ZP_END, via=False)
     # --- mid zone: loads, pins ---
     xr = xm - W_R / 2
     d.rppd(top, xr, A_LN, W_R, L_LOAD)          # RLN: lower head Z_N, upper head VCC
@@ -332,17 +405,25 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         d.rect_c(top, "Via1", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
         d.rect_c(top, "Via2", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
     # Z_N: RLN lower head -> Metal1 to the ZN lane (and the hold lane) -> lane up to its track
-    hn = "ZN" in kinds
+    hn = False                                  # (hold lanes: the hold pair now reaches the outputs through its bars)
     d.rect(top, "Metal1", lane["ZN"] - 0.15, Y_ZN - 0.15, (lane["HN"] + 0.15) if hn else xr + W_R - 0.02, Y_ZN + 0.15)
     _via1(top, lane["ZN"], Y_ZN)
     _m2v(top, lane["ZN"], Y_ZN, TRACK_HI["N"] + PIN_H / 2 - 0.145)
     tr.add(TRACK_HI["N"], "Z_N", lane["ZN"])
+    # the outputs change tracks in the mid zone (Z_N from the N track to the P
+    # track on a Metal2 jog at XZ_N, Z_P from the P track through the RLP head
+    # and the HP lane to the N track): each output runs half its length next to
+    # the VCC rail and half next to TAIL
+    _m2v(top, xm + XZ_N, TRACK_HI["N"], TRACK_HI["P"])
+    tr.add(TRACK_HI["N"], "Z_N", xm + XZ_N)
+    tr.add(TRACK_HI["P"], "Z_N", xm + XZ_N)
+    tr.add(TRACK_HI["N"], "Z_P", lane["HP"])
     if hn:
         _via1(top, lane["HN"], Y_ZN)
         _m2v(top, lane["HN"], Y_ZN, TRACK_LO["T2"])
         tr.add(TRACK_LO["T2"], "HN", lane["HN"])
     # Z_P: RLP upper head -> Metal1 to the ZP lane (and the hold lane) -> lane down to its track
-    hp = "ZP" in kinds
+    hp = False
     d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, lane["HP"] + 0.15, Y_ZP + 0.15)
     _via1(top, lane["ZP"], Y_ZP)
     zp_lo, zp_hi = min(TRACK_HI["P"], Y_ZP) - 0.145, max(TRACK_HI["P"], Y_ZP) + 0.145
@@ -365,9 +446,38 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # a second upper pair (C) on the H lanes, free when no output feeds back:
     # C_P on HP below Z_P's balancing stub, C_N on HN
     assert not ({"C_P", "C_N"} & kinds and {"ZP", "ZN"} & kinds), "C inputs and a hold pair share the H lanes"
+    if a_mirror:
+        # the A crossing: A_P comes in on T1 and leaves on T2 through its pin (the
+        # AP lane, T1 to T2); A_N comes in on T2, rises at XA_UP to the X row (free
+        # in the mid zone), runs over A_P's pin and comes down on its pin (XA_N)
+        # to T1. Each A net then has one half on T1 (over a B track) and one on
+        # T2 (under an X row); A_N's halves run on as unconnected ends to the
+        # ends of A_P's, so that the two nets are one the other's mirror image.
+        t1, t2 = TRACK_LO["T1"], TRACK_LO["T2"]
+        xp, xn, xu = lane["AP"], round(xm + XA_N, 3), round(xm + XA_UP, 3)
+        tr.add(t1, "A_P", xp)
+        tr.add(t2, "A_P", xp)
+        d.pin(top, "Metal2", pins["A_P"], xp - 0.15, t1 - 0.145, xp + 0.15, t2 + 0.145)
+        tr.add(t2, "A_N", xu)
+        _m2v(top, xu, t2, X_ROW)
+        tr.add(X_ROW, "A_N", xu)
+        tr.add(X_ROW, "A_N", xn)
+        tr.add(t1, "A_N", xn)
+        d.pin(top, "Metal2", pins["A_N"], xn - 0.15, t1 - 0.145, xn + 0.15, X_ROW + 0.145)
+        x_hi = max(x for x, _ in tr.pts[(round(t2, 3), "A_P")])
+        if x_hi > xp:                         # A on both groups (the XOR)
+            tr.add(t2, "A_N", min(x for x, _ in tr.pts[(round(t1, 3), "A_P")]), via=False)
+        else:
+            # A on the left group only (the AND): both run on as far as the mirror
+            # image of the near left base drop, under the X2 row and over B_N
+            x_hi = round(2 * xm - (X[g1[-1]] + T_BX) + A_DUMMY_EXTRA, 3)
+            tr.add(t2, "A_P", x_hi, via=False)
+        tr.add(t1, "A_N", x_hi, via=False)
     for pin_name, key, trk in (("B_P", "BP", "TB"), ("B_N", "BN", "TB"), ("A_P", "AP", "T1"), ("A_N", "AN", "T2"),
                                ("C_P", "HP", "T1"), ("C_N", "HN", "T2")):
         if pin_name in ("A_P", "A_N", "C_P", "C_N") and pin_name not in kinds:
+            continue
+        if pin_name in ("A_P", "A_N") and a_mirror:
             continue
         y = TRACK_LO[trk]
         if trk == "TB":

@@ -1,5 +1,6 @@
 """cml_and2_1 with Q3's collector left open: the Via2 that joins Q3's collector
-riser (Metal2) to the Z_P track (Metal3) is removed, so the B=0 branch's
+riser (Metal2) to the Z_P track (Metal3; right of the mid zone Z_P runs on the
+N track, the outputs changing tracks there) is removed, so the B=0 branch's
 cascode no longer pulls Z_P. The kit LVS must report a mismatch."""
 import klayout.db as kdb
 
@@ -10,7 +11,7 @@ CELL = "cml_and2_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 TL = load_generator("cml_xor2_1", "twolevel.py")
 XV = TL.plan(load_generator(CELL, "layout.py").ORDER)["Q3"] + TL.T_CX
-YZ = TL.TRACK_HI["P"]
+YZ = TL.TRACK_HI["N"]
 
 
 def damage(layout, cell):

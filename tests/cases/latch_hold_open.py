@@ -1,16 +1,20 @@
-"""cml_dlatch_1 with its hold loop cut: the Via2 that joins the base drop of
-Q3 (the hold pair's HBT whose base is Q_P) to the Q_P hold track below the VCC
-rail (Metal3) is removed, so Q3's base floats and the latch cannot hold. The
-kit LVS must report a mismatch. (A plain D/CK label swap is reported by the kit
-LVS only as a pin mismatch, with the circuits' cross-reference still 'Match'.)"""
+"""cml_dlatch_1 with its hold loop cut: the Via2 that joins the base bar of
+Q3 (the hold pair's HBT whose base is Q_P; its base is strapped on Metal1 to a
+Metal2 bar HOLD_BAR_DX right of it that rises to the outputs above the VCC
+rail) to Q_P's track (Metal3; right of the mid zone Q_P runs on the N track) is
+removed, so Q3's base floats and the latch cannot hold. The kit LVS must report
+a mismatch. (A plain D/CK label swap is reported by the kit LVS only as a pin
+mismatch, with the circuits' cross-reference still 'Match'.)"""
 from pair_audit.cells import load_generator
 from pair_audit.damage import erase_one
 
 CELL = "cml_dlatch_1"
 KIT_EXPECT = {"lvs": "mismatch"}
 TL = load_generator("cml_xor2_1", "twolevel.py")
-XV = TL.plan(load_generator(CELL, "layout.py").ORDER)["Q3"] + TL.T_BX
+XV = TL.plan(load_generator(CELL, "layout.py").ORDER)["Q3"] + TL.HOLD_BAR_DX
+YV = TL.TRACK_HI["N"]
 
 
 def damage(layout, cell):
-    erase_one(layout, cell, 29, 0, lambda b: abs(b.center().x - XV) < 0.01, "Via2 on Q3's base drop")
+    erase_one(layout, cell, 29, 0, lambda b: abs(b.center().x - XV) < 0.01 and abs(b.center().y - YV) < 0.01,
+              "Via2 on Q3's base bar")

@@ -13,10 +13,10 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 8.8 / 10.7 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.9 / 14.1 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 4.64, A_N 4.21, B_P 4.78, B_N 4.46 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal2 1.36, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.75 / 2.66 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 8.0 / 10.9 (max 10.1 / 13.8) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| input pin capacitance typ fF, Liberty | A_P 5.37, A_N 5.14, B_P 4.72, B_N 4.60 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.66 / 2.83 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 8.4 / 11.4 (max 10.5 / 14.2) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 291 / 299 (max 292 / 300) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.25 / 0.39..1.16 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.502 / 0.488 | - | pair_audit.sim, the cell's VCC source |

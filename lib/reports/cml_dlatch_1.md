@@ -11,15 +11,15 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 17 (8.16 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.9 / 11.9 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.4 / 15.6 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.1 / 12.1 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.7 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.1 / 12.2 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
 | worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.7 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 4.64, D_N 4.25, CK_P 4.78, CK_N 4.70 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 1.80, D_P/D_N Metal2 1.36, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.70 / 3.95 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 11.9 / 15.6 (max 12.7 / 16.9) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 293 / 299 (max 293 / 299) | - | pair_audit.sim, worst eye over the outputs |
+| input pin capacitance typ fF, Liberty | D_P 5.37, D_N 5.14, CK_P 4.72, CK_N 4.62 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 1.80, D_P/D_N Metal2 0.65, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.83 / 4.09 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 12.5 / 16.2 (max 13.2 / 17.4) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 293 / 297 (max 293 / 297) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.49..1.26 / 0.36..1.17 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.502 / 0.489 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 1.656 / 1.466 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |

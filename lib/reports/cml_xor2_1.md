@@ -11,13 +11,13 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 8 (3.84 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.1 / 10.7 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.0 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 9.76, A_N 8.72, B_P 4.78, B_N 4.73 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal2 1.36, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.74 / 2.65 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 10.5 / 13.8 (max 13.1 / 16.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 290 / 296 (max 291 / 297) | - | pair_audit.sim, worst eye over the outputs |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.1 / 10.8 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.9 / 14.1 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 10.09, A_N 10.27, B_P 4.73, B_N 4.68 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.63 / 2.81 (7%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 11.2 / 14.7 (max 14.0 / 17.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 290 / 295 (max 290 / 295) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.54..1.26 / 0.39..1.16 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.501 / 0.487 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 1.654 / 1.462 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
