@@ -324,6 +324,9 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     uppers = ("Q1", "Q2", "Q3", "Q4")
     # A inputs on both groups (the XOR): mirrored tracks, A_P on T1 left and T2
     # right, A_N the other way round, crossing in the mid zone (see the pins)
+    # the outputs change tracks in the mid zone; not yet in the mux (issue 16: its
+    # far/far Z_N and near/near Z_P would grow further apart)
+    twist = not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)
     a_mirror = any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
         not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)   # (the mux's C pair owns T1/T2 on the right)
 
@@ -356,7 +359,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
             d.rect(top, "Metal3", xq - M3_END, X_ROW - TRK_W / 2, xq + M3_END, YE + M3_END)   # jog down, stops at the X row's edge (M3.b to T2)
             tr.add(X_ROW, xnet, xq, via=False)
             out, kind = wiring[q]
-            if xq > xm:                                               # outputs cross over in the mid zone
+            if twist and xq > xm:                                     # outputs cross over in the mid zone
                 out_y = TRACK_HI[{"P": "N", "N": "P"}[out]]
             else:
                 out_y = TRACK_HI[out]
@@ -367,7 +370,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
                 tr.add(t, kind, xb)
             elif strap and kind in ("ZP", "ZN"):                     # the latch's hold pair: bar up to the output
                 o = kind[1]
-                tr.add(TRACK_HI[{"P": "N", "N": "P"}[o]] if xq > xm else TRACK_HI[o], "Z_" + o, xq + bdx)
+                tr.add(TRACK_HI[{"P": "N", "N": "P"}[o]] if twist and xq > xm else TRACK_HI[o], "Z_" + o, xq + bdx)
             elif kind in ("ZP", "ZN"):
                 tr.add(t, "H" + kind[1], xb)
             elif strap:
@@ -414,10 +417,11 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # track on a Metal2 jog at XZ_N, Z_P from the P track through the RLP head
     # and the HP lane to the N track): each output runs half its length next to
     # the VCC rail and half next to TAIL
-    _m2v(top, xm + XZ_N, TRACK_HI["N"], TRACK_HI["P"])
-    tr.add(TRACK_HI["N"], "Z_N", xm + XZ_N)
-    tr.add(TRACK_HI["P"], "Z_N", xm + XZ_N)
-    tr.add(TRACK_HI["N"], "Z_P", lane["HP"])
+    if twist:
+        _m2v(top, xm + XZ_N, TRACK_HI["N"], TRACK_HI["P"])
+        tr.add(TRACK_HI["N"], "Z_N", xm + XZ_N)
+        tr.add(TRACK_HI["P"], "Z_N", xm + XZ_N)
+        tr.add(TRACK_HI["N"], "Z_P", lane["HP"])
     if hn:
         _via1(top, lane["HN"], Y_ZN)
         _m2v(top, lane["HN"], Y_ZN, TRACK_LO["T2"])
