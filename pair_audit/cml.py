@@ -73,6 +73,8 @@ RULE_TEXT = {
                                 "(a disagreement is a failure of the check itself).",
     "CML.tie": "Every HBT has a contacted p+ substrate tie on VSS within tie_distance (decks/cml.drc).",
 }
+from . import em as _em      # CML.em lives in pair_audit/em.py
+RULE_TEXT.update(_em.RULE_TEXT)
 ALL_RULES = list(RULE_TEXT)
 
 
@@ -339,9 +341,20 @@ class Topo:
     res: list
     mirrors: list = field(default_factory=list)
     bias_nets: list = field(default_factory=list)   # base nets of the current sources (tails, follower sources)
+    coll_res: dict = field(default_factory=dict)   # source HBT name -> resistor in series with its collector
 
     def mirror_of(self, k):
         return next((m for m in self.mirrors if m.net == k), None)
+
+    def collector(self, q):
+        """A current source's collector net as its pair / follower sees it: past a
+        series collector resistor (one that alone shares the HBT's collector net,
+        e.g. cml_buf_1's RC dropping the tail's excess VCE at the top of the supply)."""
+        r = self.coll_res.get(q.name)
+        if r is None:
+            return q.nets.get("C")
+        a, b = r.ends()
+        return b if a == q.nets.get("C") else a
 
 
 def rail_names(spec):
@@ -403,10 +416,23 @@ def topology(ckt, spec=None):
                 pairs.append(Pair(a, b, e, {q.name: r for q, r in ((a, ra), (b, rb)) if r is not None}))
     in_pair = {id(p.a) for p in pairs} | {id(p.b) for p in pairs}
     ce = {p.emitter for p in pairs}
-    tails = [q for q in hbts if q.nets.get("C") in ce and id(q) not in in_pair]
     efs = [q for q in hbts if q.nets.get("C") in vcc and id(q) not in in_pair]
     ef_out = {q.nets.get("E") for q in efs}
-    ef_sources = [q for q in hbts if q.nets.get("C") in ef_out and id(q) not in in_pair]
+    # a series collector resistor: the only other device on the HBT's collector net
+    coll_res = {}
+    for q in hbts:
+        c = q.nets.get("C")
+        if id(q) in in_pair or c in rails or c in ce or c in ef_out:
+            continue
+        on = [d for d in ckt.devs if d is not q and c in d.nets.values()]
+        if len(on) == 1 and on[0].is_res and c in on[0].ends():
+            a, b = on[0].ends()
+            if (b if a == c else a) in ce | ef_out:
+                coll_res[q.name] = on[0]
+    eff = lambda q: next((b if a == q.nets.get("C") else a for a, b in [coll_res[q.name].ends()]), None) \
+        if q.name in coll_res else q.nets.get("C")
+    tails = [q for q in hbts if eff(q) in ce and id(q) not in in_pair]
+    ef_sources = [q for q in hbts if eff(q) in ef_out and id(q) not in in_pair]
     loads = {}
     for p in pairs:
         for q in (p.a, p.b):
@@ -429,7 +455,7 @@ def topology(ckt, spec=None):
         k = q.nets.get("B")
         if k is not None and k not in rails and k not in bias_nets:
             bias_nets.append(k)
-    return Topo(ckt, vcc, vss, hbts, pairs, tails, efs, ef_sources, loads, res, mirrors, bias_nets)
+    return Topo(ckt, vcc, vss, hbts, pairs, tails, efs, ef_sources, loads, res, mirrors, bias_nets, coll_res)
 
 
 # ------------------------------------------------------------------------------- findings
@@ -811,7 +837,10 @@ def corner_table(spec):
             table[k] = {**table.get(k, {}), **(v or {})}
             if v and "vcc" in v:
                 own_vcc.add(k)
-        cold = [k for k, v in c.items() if v and float(v.get("temp", 25)) <= -40]
+        # the fast corner (bcs models, top of the supply) is cold too, but not the
+        # headroom corner: take a -40 C corner on the wcs/typ models
+        cold = [k for k, v in c.items() if v and float(v.get("temp", 25)) <= -40
+                and k != "fast" and "bcs" not in str(v.get("hbt", ""))]
         if cold:
             table["cold"] = table[cold[0]]
             if cold[0] in own_vcc:
@@ -1026,7 +1055,7 @@ def predict_vce(topo, spec, lim, corner, vcc, ext_loads=None):
             vmax = (ev(chi) if chi else ev(cl)) - ev(e)
             out[q.name] = (vmin, vmax, "pair", cl[0] - eo[0])
         elif q in topo.tails or q in topo.ef_sources:
-            c = q.nets["C"]
+            c = topo.collector(q)
             if q in topo.tails:
                 p = next(p for p in topo.pairs if p.emitter == c)
                 chi = L.common_node(p)
@@ -1044,6 +1073,10 @@ def predict_vce(topo, spec, lim, corner, vcc, ext_loads=None):
             e = L.emitter_of_source(q)
             if e is None:
                 continue
+            rc = topo.coll_res.get(q.name)
+            if rc is not None:      # the series collector resistor drops I x R
+                drop = itail * _res_ohm(rc)
+                chi, clo = (chi[0], chi[1] - drop), (clo[0], clo[1] - drop)
             out[q.name] = (ev(clo) - ev(e), ev(chi) - ev(e), "tail" if q in topo.tails else "follower source", clo[0] - e[0])
         elif q in topo.efs:
             bh = L.net_high(q.nets["B"])
@@ -1061,6 +1094,9 @@ def _bias_value(spec, corner, name=None):
     if not b:
         raise InputError("spec.yaml gives no bias voltage (bias: {VB: ...})")
     v = b.get(name) if name is not None and name in b else list(b.values())[0]
+    from . import bias
+    if bias.is_source(v):       # VB from the bias cell (pair_audit/bias.py)
+        return bias.vb(corner_table(spec)[corner], v["source"])
     if isinstance(v, dict):
         for k in (corner, "slow" if corner == "cold" else None, "nominal", "typ"):
             if k and k in v:
@@ -1676,6 +1712,21 @@ def is_frame_cell(ld):
     return not r.is_empty() and abs(r.bbox().height() * ld.dbu - CELL_H) < 1e-3
 
 
+def em_bench(ng, ckt):
+    """The DC bench's netlist as CML.em (pair_audit/em.py) takes it: (text, ports, cell
+    name, {hbts, names, inputs}); names maps every HBT and resistor instance to the
+    walk's device name."""
+    text, cname, (bports, names, hbts, plan) = ng
+    names = dict(names)
+    for line in text.splitlines():
+        m = re.match(r"(XR\d+_R(\d+))\s", line)
+        if m and 0 < int(m.group(2)) <= len(ckt.devs):
+            names[m.group(1)] = ckt.devs[int(m.group(2)) - 1].name
+    based = {n for d in ckt.devs if d.is_hbt for n in ckt.labels.get(d.nets.get("B"), ())}
+    inputs = sorted({m.group(1) for p in bports for m in [re.fullmatch(r"(.+)_P", p, re.I)] if m and p in based})
+    return text, bports, cname, {"hbts": hbts, "names": names, "inputs": inputs}
+
+
 def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit_flags=(),
           substrate_outside=False, assumed=()):
     """Run the four checks; return the results. spec: the cell's spec merged with the
@@ -1706,7 +1757,7 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
     base = {"topo": topo, "lvs_verdict": verdict, "lim": lim, "notes": notes, "vce": {}}
     if not topo.hbts:
         note = "no HBT in the cell: the CML checks do not apply"
-        results = {r: ([], [note] if r == "CML.pair" else []) for r in ("CML.pair", "CML.bias", "CML.headroom", "CML.tie")}
+        results = {r: ([], [note] if r == "CML.pair" else []) for r in ("CML.pair", "CML.bias", "CML.headroom", "CML.tie", "CML.em")}
         return {**base, "results": results, "times": {"total": time.monotonic() - t0}}
     # values the checks need: a bias voltage for every bias pin, a supply, a tail current
     need = required_bias(topo, spec)
@@ -1747,6 +1798,7 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
     if bias_blocked:
         results["CML.headroom"] = ([], ["not checked: the bias net is a supply net (CML.bias); "
                                         "no operating point is meaningful"], [])
+        results["CML.em"] = ([], ["not checked: the bias net is a supply net (CML.bias)"])
     else:
         ng, why = None, ""
         try:
@@ -1773,7 +1825,12 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         if why:
             info = results["CML.headroom"][1]
             info[:] = [x for x in info if not x.startswith("no DC operating point")] + [why]
-    times["headroom"] = time.monotonic() - t
+        times["headroom"] = time.monotonic() - t
+        t = time.monotonic()
+        results["CML.em"] = (_em.check(em_bench(ng, ckt), spec, out_dir / "em") if do_sim and ng
+                             else ([], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]))
+        times["em"] = time.monotonic() - t
+    times.setdefault("headroom", time.monotonic() - t)
     t = time.monotonic()
     if layout and substrate_outside:
         results["CML.tie"] = ([], ["not run: the substrate is tied outside the cell (--substrate-outside); "

@@ -71,7 +71,7 @@ def offsets(cslew, dslew, n=N_OFFSETS):
     lo, hi = -(15.0 + 0.6 * cslew + 0.2 * dslew), 10.0 + 0.35 * dslew + 0.1 * cslew
     return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
 NOMINAL = (20.0, 5.0)                      # (slew ps, load fF) for reports/checks
-CORNER_NAMES = ("typ", "slow")
+CORNER_NAMES = ("typ", "slow", "fast")
 LIB_DIR = ROOT / "lib/liberty"
 OUT_DIR = BUILD_DIR / "liberty"
 SETUP_PUSHOUT = 0.10

@@ -70,7 +70,11 @@ CORNERS = {
     "typ": {"vcc": 3.3, "temp": 25, "hbt": "hbt_typ", "res": "res_typ", "mos": "mos_tt"},
     "slow": {"vcc": 3.0, "temp": 125, "hbt": "hbt_wcs", "res": "res_wcs", "mos": "mos_ss"},
     "cold": {"vcc": 3.0, "temp": -40, "hbt": "hbt_wcs", "res": "res_wcs", "mos": "mos_ss"},
+    "fast": {"vcc": 3.6, "temp": -40, "hbt": "hbt_bcs", "res": "res_bcs", "mos": "mos_ff"},
 }
+# The library's supply range (README, every spec's supply.VCC min/max): slow and
+# cold sit at its bottom, fast at its top.
+SUPPLY_RANGE = (3.0, 3.6)
 SUPPLY_NAMES = ("VCC", "VDD")
 GROUND_NAMES = ("VSS", "GND")
 SUBSTRATE = ("sub!", "sub", "vsubs", "sub!:")
@@ -169,6 +173,9 @@ class Cell:
 
     def bias_value(self, pin, corner):
         v = self.bias[pin]
+        from . import bias
+        if bias.is_source(v):
+            return bias.vb(self.corner(corner), v["source"])
         if isinstance(v, dict):
             v = v.get(corner, v.get("nominal"))
             if v is None:

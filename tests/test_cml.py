@@ -150,7 +150,7 @@ def test_netlist_case_flagged(case, tmp_path):
 
 # ------------------------------------------------------------------------------ limits and bad input
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "cold"])
+@pytest.mark.parametrize("corner", ["typ", "slow", "cold", "fast"])
 def test_vbe_limits_match_the_models(corner, tmp_path):
     lim = cml.load_limits()
     for i, v in lim["vbe"][corner]:

@@ -29,7 +29,7 @@ def _has_signals(d):
 
 SIM_CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/spec.yaml")
                    if (p.parent / "layout.py").is_file() and _has_signals(p.parent))
-CORNERS = ["typ", "slow"]
+CORNERS = ["typ", "slow", "fast"]
 BITS = 16  # random bits per run (CLI default 24): every input value and transition occurs
 
 
