@@ -3,19 +3,25 @@
 Circuit (cml_ef_1.cdl is the hand schematic):
   Q1 npn13G2 Nx=1: C = VCC, B = A_P, E = Z_P     (follower)
   Q2 npn13G2 Nx=1: C = VCC, B = A_N, E = Z_N     (follower)
-  Q3 npn13G2 Nx=1: C = Z_P, B = VB, E = EP       (current source)
-  Q4 npn13G2 Nx=1: C = Z_N, B = VB, E = EN       (current source)
-  REP rppd EP - VSS, REN rppd EN - VSS           (degeneration, ~1.8 kohm)
+  Q3 npn13G2 Nx=1: C = CP, B = VB, E = EP        (current source)
+  Q4 npn13G2 Nx=1: C = CN, B = VB, E = EN        (current source)
+  RCP rppd Z_P - CP, RCN rppd Z_N - CN           (collector resistors, 1.27 kohm:
+                                                  the sources' VCE stays in 0.3..1.6 V
+                                                  over 3.0-3.6 V)
+  REP rppd EP - VSS, REN rppd EN - VSS           (degeneration, 1.48 kohm)
 
 Floor plan (x from the left, mirror-symmetric about the cell centre):
-  | REP | Q3 | Q1 | Q2 | Q4 | REN |
+  | RCP over REP | Q3 | Q1 | Q2 | Q4 | RCN over REN |
 Same frame and style as cml_buf_1: HBTs at 5.8 um pitch sharing one substrate
 ring, contacted ties along the bottom and top of the shared ring wired to the
 VSS rails, degeneration resistors in the outer columns (lower head on VSS).
 Routing:
   VCC  follower collector bars -> Via1/Via2 -> Metal3 spur -> VCC rail.
-  Z_P  Metal2 bar above the collectors from Q3's collector (Via1) to Q1's
-       emitter (Metal2); Z_N likewise Q4 -> Q2. The Z pins are on that Metal2.
+  Z_P  Metal2 bar above the collectors from Q1's emitter (Metal2) out to the
+       left column, down to RCP's lower head; Z_N likewise Q2 -> RCN. The Z
+       pins are on that Metal2.
+  CP   Q3's collector bar (Metal1) out beside the column, up to RCP's upper
+       head (CN likewise).
   EP/EN Metal2 from the current source's emitter down past its base, out to
        the resistor's upper head (as EDEG in cml_buf_1).
   VB   Metal2 bar below the bases from Q3's base to Q4's base (Via1 on each
@@ -29,7 +35,9 @@ NAME = "cml_ef_1"
 SITES = 56
 
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
-L_RE = 3.26                 # 260*3.26/0.5 + 70/0.5 = 1835 ohm: 0.5 mA at the library VB 1.75 V
+L_RE = 2.57                 # 260*2.57/0.5 + 70/0.5 = 1476 ohm: 0.5 mA on the bias cell's VB
+L_RC = 2.17                 # 260*2.17/0.5 + 70/0.5 = 1268 ohm: source collector resistor
+B_RC = round(0.7 + L_RE + 1.04, 3)   # RC body start, above RE (as cml_buf_1's RLN above RE)
 HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
 HBT_PITCH = 5.8
 Y0 = 3.49                   # HBT origin (as cml_buf_1)
@@ -87,6 +95,8 @@ def build(layout):
     a = 0.77                      # body start: EXTBlock 0.16 from the bottom edge, so two cells meeting there keep EXTB.b (0.31)
     d.rppd(top, xl, a, W_R, L_RE)      # REP
     d.rppd(top, xr, a, W_R, L_RE)      # REN
+    d.rppd(top, xl, B_RC, W_R, L_RC)   # RCP
+    d.rppd(top, xr, B_RC, W_R, L_RC)   # RCN
     for x in (xl, xr):
         d.rect(top, "Metal1", x + 0.02, d.RAIL_W / 2 - 0.01, x + W_R - 0.02, a + HEAD_LO[1])
 
@@ -110,10 +120,23 @@ def build(layout):
     # --- Z_P / Z_N: source collector (Via1) and follower emitter on a Metal2 bar
     yc_bar = Y0 + (C_BAR[1] + C_BAR[3]) / 2
     z1, z2 = Y0 + Z_BAR[0], Y0 + Z_BAR[1]
-    for xs, xf, name in ((x3, x1, "Z_P"), (x4, x2, "Z_N")):
-        d.via(top, 1, xs, yc_bar, pad_lo=(0.6, 0.24), pad_hi=(0.5, 0.29))
-        d.rect(top, "Metal2", xs - 0.25, yc_bar - 0.145, xs + 0.25, z2)
+    yhi = B_RC + sum(head_hi(L_RC)) / 2      # RC upper heads: CP / CN
+    ylo = B_RC + sum(HEAD_LO) / 2            # RC lower heads: Z_P / Z_N (the pin nets stay
+                                             # 0.6 um clear of the VSS rail: FR.pin)
+    for xs, xf, xres, sgn, name in ((x3, x1, xl, -1, "Z_P"), (x4, x2, xr, 1, "Z_N")):
+        cres = xres + W_R / 2
+        # CP: collector bar -> Metal1 out beside the column -> up -> RC upper head
+        xin = xres + W_R + 0.17 if sgn < 0 else xres - 0.17   # Metal1 riser beside the column
+        d.rect(top, "Metal1", min(xs - sgn * 0.925, xin - 0.15), Y0 + C_BAR[1], max(xs - sgn * 0.925, xin + 0.15), Y0 + C_BAR[3])
+        d.rect(top, "Metal1", xin - 0.15, Y0 + C_BAR[1], xin + 0.15, yhi + 0.15)
+        d.rect(top, "Metal1", min(xres + 0.02, xin - 0.15), yhi - 0.15, max(xres + W_R - 0.02, xin + 0.15), yhi + 0.15)
+        # Z: follower emitter -> bar -> out to the column -> down -> RC lower head
         d.rect(top, "Metal2", xf - 0.25, Y0 + E_M2[3] - 0.1, xf + 0.25, z2)
+        d.rect(top, "Metal2", min(cres, xf) - 0.15, z1, max(cres, xf) + 0.15, z2)
+        # (Via1 0.02 above the head's centre, Metal2 pad 0.25 tall: 0.23 um above
+        # the RE head's Metal2, M2.b)
+        d.rect(top, "Metal2", cres - 0.15, ylo + 0.02 - 0.125, cres + 0.15, z2)
+        d.via(top, 1, cres, ylo + 0.02, pad_lo=(0.46, 0.3), pad_hi=(0.3, 0.25))
         lo, hi = sorted((xs, xf))
         d.pin(top, "Metal2", name, lo - 0.25, z1, hi + 0.25, z2)
 
