@@ -128,6 +128,9 @@ def build(layout):
     # left edge bands, right column out to the edge (see above)
     d.side_psd_bands(top, W, xl - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
     d.rect(top, "EXTBlock", xr + W_R, br - 0.61, W, br + L_LOAD + 0.61)
+    # EXTBlock of RE and RLN joined (0.08 um apart with RE 2.57 um long: EXTB.b),
+    # 0.35 um inside the edge as the pSD there
+    d.rect(top, "EXTBlock", xl - 0.18, a + L_RE + 0.55, xl + W_R + 0.18, bl - 0.57)
     # RE lower head down to the VSS rail
     d.rect(top, "Metal1", xl + 0.02, d.RAIL_W / 2 - 0.01, xl + W_R - 0.02, a + HEAD_LO[1])
 
