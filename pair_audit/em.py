@@ -103,7 +103,9 @@ def run(ng, spec, work, lim=None):
     text, ports, cname, hmap = ng
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(work, klu=True)
+    # the default (Sparse 1.3) solver: with KLU, cml_and2_1's extracted netlist
+    # with the bias cell fails 6 of 108 operating points (gmin and source stepping too)
+    write_spiceinit(work, klu=False)
     sub, meters = with_ammeters(text, cname)
     bcell, vbfix = _bias_deck(spec)
     cells = sub
