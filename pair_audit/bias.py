@@ -59,39 +59,23 @@ def _key(corner, name, load, n):
     return h.hexdigest()[:16]
 
 
-def write_deck(d, hbt, res, points, name=BIAS_CELL, load=None, n=None):
+def write_deck(d, hbt, res, points, name=BIAS_CELL, load=None, n=None, cdl=None):
     """Deck in folder d: bias cell + n static load copies; echo one line per point
     (temp, vcc): VB, total load supply current, bias cell supply current."""
-    from .sim import Cell, to_ngspice, write_spiceinit
+    from .sim import to_ngspice, write_spiceinit
     if load is None or n is None:
         load, n = load_of(name)
-    btext, _ = to_ngspice((CELLS_DIR / name / f"{name}.cdl").read_text(), name,
+    cdl = Path(cdl) if cdl else CELLS_DIR / name / f"{name}.cdl"
+    btext, _ = to_ngspice(cdl.read_text(), name,
                           ["VB", "VCC", "VSS"], f"{name}.cdl")
-    lc = Cell(load)
-    ltext, _ = to_ngspice(lc.cdl.read_text(), load, lc.ports, lc.cdl.name)
+    ltext, llines = load_lines(load, n, vb="vb", vcc="vcl")
     d = Path(d)
     d.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(d, klu=True)
+    write_spiceinit(d, klu=False)     # KLU fails some points (as in CML.em)
     lines = [f"* pair-audit bias: {name} feeding {n} x {load}", f".lib cornerHBT.lib {hbt}",
              f".lib cornerRES.lib {res}", ".include cells.sp",
              "Vvcc vcc 0 3.3", "Vvcl vcl 0 3.3", "Vhi hi 0 3.3", "Vlo lo 0 3.0",
-             f"Xbias vb vcc 0 {name}"]
-    for k in range(n):
-        conn = []
-        for p in lc.ports:
-            if p == lc.vcc:
-                conn.append("vcl")
-            elif p == lc.vss:
-                conn.append("0")
-            elif p in lc.bias:
-                conn.append("vb")
-            elif re.fullmatch(r".+_P", p, re.I) and p[:-2] in lc.inputs:
-                conn.append("hi")
-            elif re.fullmatch(r".+_N", p, re.I) and p[:-2] in lc.inputs:
-                conn.append("lo")
-            else:
-                conn.append(f"o{k}_{p.lower()}")
-        lines.append(f"Xl{k} {' '.join(conn)} {load}")
+             f"Xbias vb vcc 0 {name}"] + llines
     ctl = [".control", "option numdgt=7"]
     for t, v in points:
         ctl += [f"option temp={t}", f"alter vvcc dc={v}", f"alter vvcl dc={v}", f"alter vhi dc={v}",
@@ -101,6 +85,33 @@ def write_deck(d, hbt, res, points, name=BIAS_CELL, load=None, n=None):
     (d / "cells.sp").write_text(btext + ltext)
     (d / "bias.cir").write_text("\n".join(lines + ctl))
     return d / "bias.cir", n
+
+
+def load_lines(load, n, vb="vb", vcc="vcl", hi="hi", lo="lo"):
+    """(subcircuit text, instance lines) of n static copies of the load cell's hand
+    schematic on VB net vb, supply vcc, inputs _P on node hi and _N on node lo
+    (the caller drives hi and lo)."""
+    from .sim import Cell, to_ngspice
+    lc = Cell(load)
+    ltext, _ = to_ngspice(lc.cdl.read_text(), load, lc.ports, lc.cdl.name)
+    lines = []
+    for k in range(n):
+        conn = []
+        for p in lc.ports:
+            if p == lc.vcc:
+                conn.append(vcc)
+            elif p == lc.vss:
+                conn.append("0")
+            elif p in lc.bias:
+                conn.append(vb)
+            elif re.fullmatch(r".+_P", p, re.I) and p[:-2] in lc.inputs:
+                conn.append(hi)
+            elif re.fullmatch(r".+_N", p, re.I) and p[:-2] in lc.inputs:
+                conn.append(lo)
+            else:
+                conn.append(f"o{k}_{p.lower()}")
+        lines.append(f"Xl{k} {' '.join(conn)} {load}")
+    return ltext, lines
 
 
 def _run(deck, points):
@@ -120,7 +131,7 @@ def _run(deck, points):
     return got
 
 
-def sweep(models, temps, vccs, name=BIAS_CELL, work=None, load=None, n=None):
+def sweep(models, temps, vccs, name=BIAS_CELL, work=None, load=None, n=None, cdl=None):
     """Every (model corner, temp, vcc): {"hbt", "res", "temp", "vcc", "vb", "itail", "ibias"}.
     models: [(hbt, res), ...]. Runs the model corners in parallel."""
     from concurrent.futures import ThreadPoolExecutor
@@ -130,7 +141,7 @@ def sweep(models, temps, vccs, name=BIAS_CELL, work=None, load=None, n=None):
     pts = [(t, v) for t in temps for v in vccs]
 
     def one(m):
-        deck, _ = write_deck(work / f"{m[0]}_{m[1]}", m[0], m[1], pts, name, load, n)
+        deck, _ = write_deck(work / f"{m[0]}_{m[1]}", m[0], m[1], pts, name, load, n, cdl)
         return m, _run(deck, pts)
 
     out = []
@@ -168,7 +179,7 @@ def vb(corner, name=BIAS_CELL):
 MODEL_CORNERS = {"typ": ("hbt_typ", "res_typ"), "slow": ("hbt_wcs", "res_wcs"), "fast": ("hbt_bcs", "res_bcs")}
 
 
-def spread(name=BIAS_CELL, work=None):
+def spread(name=BIAS_CELL, work=None, cdl=None):
     """The bias cell's tail-current spread over the grid its spec names."""
     s = _spec(name)
     g = s.get("grid") or {}
@@ -176,7 +187,7 @@ def spread(name=BIAS_CELL, work=None):
     temps = g.get("temps", [-40, 25, 125])
     sup = (s.get("supply") or {}).get("VCC") or {}
     vccs = g.get("vcc", [sup.get("min", 3.0), sup.get("nominal", 3.3), sup.get("max", 3.6)])
-    rows = sweep(models, temps, vccs, name, work)
+    rows = sweep(models, temps, vccs, name, work, cdl=cdl)
     spec_i = float(s.get("tail_current", 0.5e-3))
     lo, hi = min(r["itail"] for r in rows), max(r["itail"] for r in rows)
     return {"rows": rows, "spec": spec_i, "min": lo, "max": hi,
@@ -194,11 +205,20 @@ def table(res):
 
 def add_arguments(p):
     p.add_argument("--cell", default=BIAS_CELL, help="bias cell (default cml_bias_1)")
+    p.add_argument("--schematic", help="bias cell CDL (default cells/<cell>/<cell>.cdl; damaged copies)")
     p.add_argument("--json", action="store_true")
 
 
 def run(args):
-    res = spread(args.cell)
+    if not (CELLS_DIR / args.cell / "spec.yaml").is_file():
+        raise InputError(f"unknown bias cell {args.cell!r}: no {CELLS_DIR / args.cell / 'spec.yaml'}")
+    if args.schematic:
+        from .lvs import cdl_subckts
+        if not Path(args.schematic).is_file():
+            raise InputError(f"schematic not found: {args.schematic}")
+        if args.cell.upper() not in (x.upper() for x in cdl_subckts(Path(args.schematic))):
+            raise InputError(f"{args.schematic} has no .SUBCKT {args.cell}")
+    res = spread(args.cell, cdl=args.schematic)
     if args.json:
         print(json.dumps(res, indent=1))
     else:
@@ -211,7 +231,5 @@ def run(args):
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser()
-    add_arguments(ap)
-    sys.exit(run(ap.parse_args()))
+    from .cli import main
+    sys.exit(main(["bias", *sys.argv[1:]]))

@@ -1786,6 +1786,9 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         spec = dict(spec, swing=sw)
         notes.append(f"swing {sw * 1e3:.0f} mV: {how}")
     t = time.monotonic()
+    if (spec or {}).get("kind") == "bias":
+        return _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, net_text, net_src, layout, do_sim,
+                                out_dir, times, t0, verdict)
     results["CML.pair"] = check_pair(topo, ld, lim)
     frame_cell = layout and is_frame_cell(ld)
     results["CML.bias"] = check_bias(topo, spec, gds if frame_cell else None, cell, lim)
@@ -1843,6 +1846,38 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
     times["tie deck"] = time.monotonic() - t
     times["total"] = time.monotonic() - t0
     return {**base, "results": results, "times": times, "spec": spec}
+
+
+def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, net_text, net_src, layout, do_sim,
+                     out_dir, times, t0, verdict):
+    """A bias cell (spec kind: bias) makes VB and has no pair, no bias input and no
+    logic state: CML.em runs its DC grid while it feeds its rated load (VCE window,
+    current limits of its own devices), CML.tie ties its HBTs. pair-audit bias
+    (tests/test_bias.py) holds the tail current it sets."""
+    results = {"CML.pair": ([], ["a bias cell: no differential pair"]),
+               "CML.bias": ([], ["a bias cell: it makes VB (pair-audit bias: tail current over the grid)"]),
+               "CML.headroom": ([], ["a bias cell: its VCE window is checked by CML.em at every point"])}
+    t = time.monotonic()
+    ng, why = None, ""
+    if net_text:
+        try:
+            ng = _ng_from_text(net_text, cell, ports, net_src, ckt, layout)
+        except InputError as e:
+            why = f"DC operating point not run: {e}"
+    results["CML.em"] = (_em.check(ng, spec, out_dir / "em", _em.names(ng, ckt, layout)) if do_sim and ng
+                         else ([], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]))
+    if why and do_sim:
+        results["CML.em"][0].append(Item("CML.em", why, [], []))
+    times["em"] = time.monotonic() - t
+    t = time.monotonic()
+    if layout:
+        ti, tinfo, tdb = check_tie(topo, gds, cell, lim, out_dir)
+        results["CML.tie"] = (ti, tinfo)
+    else:
+        results["CML.tie"] = ([], ["not checked: no layout"])
+    times["tie deck"] = time.monotonic() - t
+    times["total"] = time.monotonic() - t0
+    return {"topo": topo, "results": results, "times": times, "lvs_verdict": verdict, "lim": lim}
 
 
 def to_section(cell, res, out_dir):

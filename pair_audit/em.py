@@ -109,11 +109,23 @@ def run(ng, spec, work, lim=None):
     sub, meters = with_ammeters(text, cname)
     bcell, vbfix = _bias_deck(spec)
     cells = sub
-    if bcell:
+    is_bias = (spec or {}).get("kind") == "bias"
+    load_lines = []
+    if is_bias:
+        # the bias cell itself: VB feeds its rated load (spec load: cell x serves),
+        # the loads' inputs static (collector high / low levels)
+        from . import bias
+        bcell, vbfix = None, None
+        ld = spec.get("load") or {}
+        ltext, load_lines = bias.load_lines(ld.get("cell", "cml_buf_1"), int(ld.get("serves", 16)),
+                                            vb="vbias", vcc="vcc", hi="vhi", lo="vlo")
+        cells += ltext
+        load_lines += ["Vhi vhi 0 3.3", "Vlo vlo 0 3.0"]
+    elif bcell:
         bt, _ = to_ngspice((CELLS_DIR / bcell / f"{bcell}.cdl").read_text(), bcell, ["VB", "VCC", "VSS"], f"{bcell}.cdl")
         cells += bt
     (work / "cells.sp").write_text(cells)
-    vb = bias_name(spec) if (spec or {}).get("bias") else None
+    vb = "VB" if is_bias else (bias_name(spec) if (spec or {}).get("bias") else None)
     conn = []
     for p in ports:
         pu = p.upper()
@@ -143,9 +155,10 @@ def run(ng, spec, work, lim=None):
     for m, (h, r) in lim["models"].items():
         lines = [f"* pair-audit CML.em: {cname}, models {h}/{r}", f".lib cornerHBT.lib {h}", f".lib cornerRES.lib {r}",
                  ".include cells.sp", "Vvcc vcc 0 3.3", f"Xdut {' '.join(conn)} {cname}"]
+        lines += load_lines
         if bcell:
             lines.append(f"Xbias vbias vcc 0 {bcell}")
-        elif vb:
+        elif vb and not is_bias:
             lines.append(f"Vvbias vbias 0 {vbfix}")
         for i in inputs:
             lines += [f"Vin_{i.lower()}_p {i.lower()}_p 0 0", f"Vin_{i.lower()}_n {i.lower()}_n 0 0"]
@@ -153,6 +166,8 @@ def run(ng, spec, work, lim=None):
         for name, _, _, t, v in [p for p in pts if p[1] == h and p[2] == r]:
             vbe = lim["vbe_by_temp"][t]
             ctl += [f"option temp={t}", f"alter vvcc dc={v}"]
+            if is_bias:
+                ctl += [f"alter vhi dc={v}", f"alter vlo dc={v - swing}"]
             for si, st in enumerate(states):
                 for i, b in zip(inputs, st):
                     hi = v - (_pin_level(spec, f"{i}_P") or 0) * vbe
@@ -262,8 +277,12 @@ def check(ng, spec, work, names=None, lim=None, itail=None):
             items.append(Item("CML.em", f"{nm}: VCE {w['lo'][0]:.3f} V < {vmin} V at {w['lo'][1]} (saturated)", [], [nm]))
         if w["hi"][0] is not None and w["hi"][0] > vmax:
             items.append(Item("CML.em", f"{nm}: VCE {w['hi'][0]:.3f} V > {vmax} V at {w['hi'][1]} (over-voltage)", [], [nm]))
-    info = [f"{len(res)} points x {2 ** len(ng[3]['inputs'])} input states; VB "
-            + ("from " + _bias_deck(spec)[0] if _bias_deck(spec)[0] else "fixed")]
+    if (spec or {}).get("kind") == "bias":
+        ld = spec.get("load") or {}
+        src = f"this bias cell feeding {ld.get('serves', 16)} x {ld.get('cell', 'cml_buf_1')} (static inputs)"
+    else:
+        src = "from " + _bias_deck(spec)[0] if _bias_deck(spec)[0] else "fixed"
+    info = [f"{len(res)} points x {2 ** len(ng[3]['inputs'])} input states; VB {src}"]
     info += [f"{nm}: {r[1] * 1e3:.3f} of {r[2] * 1e3:.3f} mA ({100 * r[0]:.0f} %) at {r[3]}" for nm, r in sorted(worst_r.items())]
     info += [f"{nm}: Ic max {w['ic'][0] * 1e3:.3f} mA, VCE "
              + ("off" if w["lo"][0] is None else f"{w['lo'][0]:.2f}") + f"..{w['hi'][0]:.2f} V" for nm, w in sorted(worst_q.items())]

@@ -9,10 +9,13 @@
 *    VBE's -0.9 mV/K;
 *  - the supply: RC drops QM's current x RC, which cancels QM's VBE rising
 *    with the feed current (VCC - VT) / RF.
+* RQ (1.19 kohm) in QM's collector, below the VB tap, keeps QM's VCE under 1.6 V
+* (VB reaches 1.71 V at hbt_wcs, -40 C); the loop that sets VT does not see it.
 .SUBCKT cml_bias_1 VB VCC VSS
 RF VCC VT VSS rppd w=1.5u l=8u
 RC VT VB VSS rppd w=1u l=0.5u
-QM VB M VSS VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+RQ VB QC VSS rppd w=1u l=4.3u
+QM QC M VSS VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 RA1 VT MA VSS rhigh w=4u l=0.96u
 RA2 MA M VSS rsil w=0.5u l=55u
 RB M VSS VSS rppd w=1u l=4.1u
