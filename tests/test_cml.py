@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -22,7 +23,7 @@ sys.path.insert(0, str(CASES))
 from pair_audit import cml  # noqa: E402
 
 CML_RULES = ["CML.pair", "CML.bias", "CML.headroom", "CML.headroom.vce_max",
-             "CML.headroom.consistency", "CML.tie"]
+             "CML.headroom.consistency", "CML.tie", "CML.em"]
 # project cells with a layout, a schematic and a spec (a cell still being drawn
 # by its author is left out until its three files exist)
 PROJECT = sorted(p.parent.name for p in (ROOT / "cells").glob("*/layout.py")
@@ -80,7 +81,12 @@ def test_project_cell_passes(cell, cell_gds, tmp_path):
         assert "schematic has no devices" in notes and sec["status"] == "n/a", notes
         assert (ROOT / "cells" / cell / "spec.yaml").read_text().count("kind: fill") == 1
         return
-    assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
+    spec = yaml.safe_load((ROOT / "cells" / cell / "spec.yaml").read_text())
+    if spec.get("kind") == "bias":              # the bias cell: CML.em over its grid, feeding its load
+        assert "CML.em: 27 points x 1 input states; VB this bias cell feeding 16 x" in notes, notes
+    else:
+        assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
+        assert "CML.em: 27 points" in notes, notes
     assert sec["status"] == "clean"
     assert {r["rule"] for g in sec["groups"] for r in g["rules"]} == set(CML_RULES)
 
@@ -141,7 +147,9 @@ def test_netlist_case_flagged(case, tmp_path):
     assert meta["rule"] in by, f"{case}: {meta['rule']} not flagged; got {list(by)}"
     # CML.headroom.vce_max is the headroom check's own over-voltage error (a
     # stack that is wrong often over-stresses another HBT); consistency is not
-    others = {r for r in by if not (r == meta["rule"] or r == meta["rule"] + ".vce_max")}
+    # meta "also": checks that see the same fault from their side (CML.em checks
+    # the VCE window at every corner too, so a stack without headroom fails it)
+    others = {r for r in by if not (r == meta["rule"] or r == meta["rule"] + ".vce_max" or r in meta.get("also", ()))}
     assert not others, f"{case}: unrelated CML checks flagged: " + "; ".join(i["text"] for r in others for i in by[r])
     text = " ".join(i["text"] for i in by[meta["rule"]])
     for n in meta["names"]:

@@ -3,7 +3,7 @@
 # and B (the cell shifts B and C inside); RE 499 ohm, so VB = VBE + 0.25 V per
 # corner (VBE at 0.5 mA from pair_audit/cml_limits.yaml), as a bias generator
 # that holds 0.5 mA would set it.
-case: {cell: cml_xor3_x, spec_from: cml_xor2_1, rule: CML.headroom, names: [Q15, "no headroom"]}
+case: {cell: cml_xor3_x, spec_from: cml_xor2_1, rule: CML.headroom, also: [CML.em], names: [Q15, "no headroom"]}
 cell: cml_xor3_x
 degeneration_r: 499
 bias:
@@ -14,3 +14,5 @@ sim:
   pins:
     B: {level: 0}
     C: {level: 0}
+# also: CML.em checks the VCE window at every corner and supply, so it sees the
+# same saturated / over-voltage HBTs (and the currents of the wrong stack).
