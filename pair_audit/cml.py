@@ -74,6 +74,7 @@ RULE_TEXT = {
     "CML.tie": "Every HBT has a contacted p+ substrate tie on VSS within tie_distance (decks/cml.drc).",
 }
 from . import em as _em      # CML.em lives in pair_audit/em.py
+from .sim import MOS_MODELS
 RULE_TEXT.update(_em.RULE_TEXT)
 ALL_RULES = list(RULE_TEXT)
 
@@ -163,6 +164,8 @@ def ckt_from_cdl(path, name):
         kind, dname, nets, p = _device(t)
         if kind.startswith("npn"):
             tn = dict(zip("CBES", nets))
+        elif kind in MOS_MODELS:
+            tn = dict(zip("DGSB", nets))
         elif kind in ("rppd", "rsil", "rhigh", "ptap1", "ntap1", "r", "c"):
             tn = dict(zip(("A", "B", "S"), nets))
         else:
@@ -235,7 +238,7 @@ def ckt_from_lvsdb(path, name, cdl=None):
         for td in dc.terminal_definitions():
             n = key(d.net_for_terminal(td.id()))
             tn = td.name
-            if not dc.name.lower().startswith("npn"):
+            if not dc.name.lower().startswith("npn") and dc.name.lower() not in MOS_MODELS:
                 # rppd_1 / rppd_2 / rppd_sub, ptap1 ... -> A, B, S
                 if "sub" in tn.lower():
                     tn = "S"
@@ -858,6 +861,26 @@ def corner_table(spec):
     return table
 
 
+def cmos_inputs(spec):
+    """{pin: VDD} of the spec's single-ended kit CMOS inputs (cmos_inputs: {A: {vdd: 1.2}}):
+    the benches drive them at 0 V and at VDD."""
+    out = {}
+    for k, v in ((spec or {}).get("cmos_inputs") or {}).items():
+        out[k] = float((v or {}).get("vdd", 1.2)) if isinstance(v, dict) else float(v)
+    return out
+
+
+def mos_lib_lines(ng_text, mos_corner):
+    """.lib lines for the kit's MOS models when the netlist has MOS devices."""
+    t = ng_text.lower()
+    out = []
+    if "sg13_hv_" in t:
+        out.append(f".lib cornerMOShv.lib {mos_corner}")
+    if "sg13_lv_" in t:
+        out.append(f".lib cornerMOSlv.lib {mos_corner}")
+    return out
+
+
 def spec_swing(spec):
     s = (spec or {}).get("swing")
     if s is None:
@@ -1286,6 +1309,13 @@ def bench_netlist(ckt, cname, ports, extra=()):
             lines.append(f"R{i} {nm(a_)} {nm(b_)} {_num(d.params.get('value'))}")
         elif d.model.lower() in ("ptap1", "ntap1"):
             continue
+        elif d.model.lower() in MOS_MODELS:
+            w, length = _param(d, "w"), _param(d, "l")
+            if not w or not length:
+                raise InputError(f"MOS {d.name}: no w/l")
+            extra_p = "".join(f" {k}={int(round(_param(d, k)))}" for k in ("ng", "m") if (_param(d, k) or 1) != 1)
+            lines.append(f"M{i} {' '.join(nm(d.nets.get(t)) for t in ('D', 'G', 'S', 'B'))} {d.model.lower()} "
+                         f"w={w}u l={length}u{extra_p}")
         else:
             raise InputError(f"device {d.name}: model {d.model} is not simulated by the DC bench")
     lines.append(f".ENDS {cname}")
@@ -1320,8 +1350,14 @@ def bench_plan(topo, spec, ports, lim):
             plan["extra"].append((k, node))
             plan["notes"].append(f"bias {n} is no pin of the cell: the bench applies it to the net inside")
     out_ports = []
+    cins = {p.upper(): v for p, v in cmos_inputs(spec).items()}
+    plan["cmos"] = []
     for p, k in port_key.items():
-        if k in rails_gnd:
+        if p.upper() in cins:
+            # a kit CMOS input (cmos_inputs: in the spec): driven at 0 V and at its VDD
+            plan["conn"][p] = "n_" + re.sub(r"[^a-z0-9_]", "_", p.lower())
+            plan["cmos"].append((p, plan["conn"][p], cins[p.upper()]))
+        elif k in rails_gnd:
             plan["conn"][p] = "0"
         elif k in rails_sup:
             plan["conn"][p] = "vcc"
@@ -1416,6 +1452,7 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
         vbe = vbe_at(lim, c, itail)
         lines = [f"* pair-audit cml: DC operating points, corner {c}",
                  f".lib cornerHBT.lib {cc['hbt']}", f".lib cornerRES.lib {cc['res']}",
+                 *mos_lib_lines(ng_text, cc.get("mos", "mos_tt")),
                  ".include cell.sp", f".temp {cc['temp']}", f"Vvcc vcc 0 {vcc}"]
         for n, node in plan["bias"]:
             lines.append(f"V{node} {node} 0 {_bias_value(spec, c, n)}")
@@ -1424,7 +1461,10 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
         ins = [p for g in plan["inputs"] for p, _ in g]
         for p in ins:
             lines.append(f"Vin_{p.lower()} {conn[p]} 0 0")
-        states = list(itertools.product((0, 1), repeat=len(plan["inputs"])))
+        cins = plan.get("cmos", [])
+        for p, node, _ in cins:
+            lines.append(f"Vcin_{p.lower()} {node} 0 0")
+        states = list(itertools.product((0, 1), repeat=len(plan["inputs"]) + len(cins)))
         probes = []
         sub_ports = {p.lower(): n for p, n in zip(bench_ports, port_nodes)}
         for inst, cn, en, bn in hbts:
@@ -1441,6 +1481,8 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
                     lo = hi - swing
                     on = b if j == 0 else 1 - b
                     ctl.append(f"alter vin_{p.lower()} dc={hi if on else lo}")
+            for (p, _, vdd), b in zip(cins, st[len(plan["inputs"]):]):
+                ctl.append(f"alter vcin_{p.lower()} dc={vdd if b else 0}")
             ctl.append("op")
             for dev, cn, en, bn in probes:
                 vc = f"v({cn})" if cn != "0" else "0"

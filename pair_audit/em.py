@@ -98,7 +98,7 @@ def run(ng, spec, work, lim=None):
     """ng: (ngspice subckt text, ports, cell name, hbt map) as cml.em_bench
     returns it. Returns ({point: {"res": {meter: I}, "hbt": {inst: [(ic, vce)...]}}}, meters, errors)."""
     from .sim import to_ngspice, write_spiceinit
-    from .cml import _pin_level, bias_name, spec_swing
+    from .cml import _pin_level, bias_name, cmos_inputs, mos_lib_lines, spec_swing
     lim = lim or load_limits()
     text, ports, cname, hmap = ng
     work = Path(work)
@@ -138,7 +138,8 @@ def run(ng, spec, work, lim=None):
         else:
             conn.append(p.lower())
     inputs = hmap["inputs"]
-    states = list(itertools.product((0, 1), repeat=len(inputs)))
+    cins = cmos_inputs(spec)
+    states = list(itertools.product((0, 1), repeat=len(inputs) + len(cins)))
     swing = spec_swing(spec)
     probes = []
     for dev, cn, en, *_ in hmap["hbts"]:
@@ -154,6 +155,7 @@ def run(ng, spec, work, lim=None):
     jobs = []
     for m, (h, r) in lim["models"].items():
         lines = [f"* pair-audit CML.em: {cname}, models {h}/{r}", f".lib cornerHBT.lib {h}", f".lib cornerRES.lib {r}",
+                 *mos_lib_lines(cells, lim.get("mos", {}).get(m, "mos_tt")),
                  ".include cells.sp", "Vvcc vcc 0 3.3", f"Xdut {' '.join(conn)} {cname}"]
         lines += load_lines
         if bcell:
@@ -162,6 +164,8 @@ def run(ng, spec, work, lim=None):
             lines.append(f"Vvbias vbias 0 {vbfix}")
         for i in inputs:
             lines += [f"Vin_{i.lower()}_p {i.lower()}_p 0 0", f"Vin_{i.lower()}_n {i.lower()}_n 0 0"]
+        for i in cins:
+            lines.append(f"Vcin_{i.lower()} {i.lower()} 0 0")
         ctl = [".control", "option numdgt=7"]
         for name, _, _, t, v in [p for p in pts if p[1] == h and p[2] == r]:
             vbe = lim["vbe_by_temp"][t]
@@ -173,6 +177,8 @@ def run(ng, spec, work, lim=None):
                     hi = v - (_pin_level(spec, f"{i}_P") or 0) * vbe
                     ctl += [f"alter vin_{i.lower()}_p dc={hi if b else hi - swing}",
                             f"alter vin_{i.lower()}_n dc={hi - swing if b else hi}"]
+                for (i, vdd), b in zip(cins.items(), st[len(inputs):]):
+                    ctl.append(f"alter vcin_{i.lower()} dc={vdd if b else 0}")
                 ctl.append("op")
                 tag = f"{name}|{si}"
                 for a in meters:
@@ -282,7 +288,8 @@ def check(ng, spec, work, names=None, lim=None, itail=None):
         src = f"this bias cell feeding {ld.get('serves', 16)} x {ld.get('cell', 'cml_buf_1')} (static inputs)"
     else:
         src = "from " + _bias_deck(spec)[0] if _bias_deck(spec)[0] else "fixed"
-    info = [f"{len(res)} points x {2 ** len(ng[3]['inputs'])} input states; VB {src}"]
+    from .cml import cmos_inputs
+    info = [f"{len(res)} points x {2 ** (len(ng[3]['inputs']) + len(cmos_inputs(spec)))} input states; VB {src}"]
     info += [f"{nm}: {r[1] * 1e3:.3f} of {r[2] * 1e3:.3f} mA ({100 * r[0]:.0f} %) at {r[3]}" for nm, r in sorted(worst_r.items())]
     info += [f"{nm}: Ic max {w['ic'][0] * 1e3:.3f} mA, VCE "
              + ("off" if w["lo"][0] is None else f"{w['lo'][0]:.2f}") + f"..{w['hi'][0]:.2f} V" for nm, w in sorted(worst_q.items())]

@@ -1,7 +1,7 @@
 """Characterise the CML cells with ngspice and write Liberty files (NLDM).
 
 `pair-audit liberty` writes build/liberty/pair_audit_<corner>.lib for the typ
-(3.3 V, 25 C) and slow (3.0 V, 125 C) corners; `--update` also copies them to
+(3.3 V, 25 C), slow (3.0 V, 125 C) and fast (3.6 V, -40 C) corners; `--update` also copies them to
 lib/liberty/ (the committed copies are rewritten only then).
 
 What is simulated (all on the kpex 2.5D CC extracted netlist, reusing
@@ -28,6 +28,8 @@ pair_audit.sim for extraction, netlist conversion, models and corners):
 - power: the static supply current x VCC (CML draws its tail and follower
   currents all the time) as cell_leakage_power; no internal_power tables.
 Fill cells (no spec.yaml, only VCC/VSS): area, pg_pins, zero leakage.
+The bias cell (spec kind: bias): area, pg_pins, its own supply current as
+leakage (feeding its rated load, pair_audit.bias) and the VB output pin, no arcs.
 
 Differential pins (one logical signal per pair): each pair is two Liberty
 pins naming each other with `complementary_pin`. Only the _P input pin is
@@ -94,9 +96,29 @@ def library_cells():
         ports = S.verilog_ports((d / f"{d.name}.v").read_text(), d.name)
         if set(p.upper() for p in ports) <= {"VCC", "VSS"}:
             fills.append(d.name)
-        elif (d / "spec.yaml").is_file():
+        elif (d / "spec.yaml").is_file() and not is_bias_cell(d.name):
             chars.append(d.name)
     return chars, fills
+
+
+def is_bias_cell(name):
+    """A bias cell (spec kind: bias, cml_bias_1): VB out, no logic, no arcs."""
+    import yaml
+    p = CELLS_DIR / name / "spec.yaml"
+    return p.is_file() and (yaml.safe_load(p.read_text()) or {}).get("kind") == "bias"
+
+
+def bias_cells():
+    return sorted(d.name for d in CELLS_DIR.iterdir() if d.is_dir() and is_bias_cell(d.name))
+
+
+def bias_data(name, corner, work):
+    """(area, static supply current mA of the bias cell itself) at a corner, the
+    bias cell feeding its rated load (pair_audit.bias)."""
+    from . import bias
+    c = S.CORNERS[corner]
+    r = bias.sweep([(c["hbt"], c["res"])], [c["temp"]], [c["vcc"]], name, Path(work) / name / "bias")[0]
+    return cell_area(name, Path(work) / name)[0], r["ibias"] * 1e3, r["vb"]
 
 
 def cell_area(name, work):
@@ -840,7 +862,7 @@ def seq_kind(cell):
     return "ff" if cell.spec.get("function") in SEQ_FF else "latch"
 
 
-def write_liberty(corner, data, cells, fills, stamp=None):
+def write_liberty(corner, data, cells, fills, stamp=None, biases=None):
     c = S.CORNERS[corner]
     name = lib_name(corner)
     stamp = stamp or time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime())
@@ -863,7 +885,7 @@ def write_liberty(corner, data, cells, fills, stamp=None):
           " Loads: capacitance on each output pin (the same on its complement).",
           " Power: CML draws its bias currents all the time: cell_leakage_power = static",
           " supply current x VCC; no internal_power tables (switching adds little).",
-          " VB: tail/current-source bias input, no timing arcs; the block supplies it.",
+          " VB: tail/current-source bias input, no timing arcs; the bias cell cml_bias_1 drives it.",
           f" Latch constraints: setup = D->Q pushout {SETUP_PUSHOUT:.0%} over transparent; hold = Q glitch",
           f" {HOLD_GLITCH:.0%} of the differential swing beyond the CK edge's own kick-back; both against",
           " the closing (falling) CK edge.",
@@ -991,6 +1013,16 @@ def write_liberty(corner, data, cells, fills, stamp=None):
                     L += ["      }"]
                 L += ["    }"]
         L += ["  }"]
+    for n, (area, icc, vb) in sorted((biases or {}).items()):
+        pw = icc * c["vcc"]
+        L += [f"  cell ({n}) {{",
+              f"    /* bias cell: VB {vb:.3f} V feeding its rated load; its own supply current {icc:.4f} mA */",
+              f"    area : {_fmt(area)};", "    dont_touch : true;",
+              f"    cell_leakage_power : {_fmt(pw)};",
+              "    leakage_power () {", f"      value : {_fmt(pw)};", "      related_pg_pin : VCC;", "    }", *pg,
+              "    pin (VB) {", "      direction : output;",
+              "      related_power_pin : VCC;", "      related_ground_pin : VSS;",
+              f"      max_capacitance : {1000:g};", "    }", "  }"]
     for n, area in sorted(fills.items()):
         L += [f"  cell ({n}) {{", "    /* fill: no devices */", f"    area : {_fmt(area)};",
               "    dont_touch : true;", "    dont_use : true;",
@@ -1158,9 +1190,9 @@ def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, na
     out_dir.mkdir(parents=True, exist_ok=True)
     chars, fills = library_cells()
     if names:
-        bad = [n for n in names if n not in chars + fills]
+        bad = [n for n in names if n not in chars + fills + bias_cells()]
         if bad:
-            raise InputError(f"unknown cell(s): {', '.join(bad)} (known: {', '.join(chars + fills)})")
+            raise InputError(f"unknown cell(s): {', '.join(bad)} (known: {', '.join(chars + fills + bias_cells())})")
         chars = [n for n in chars if n in names]
         fills = [n for n in fills if n in names]
     if not chars:
@@ -1168,9 +1200,11 @@ def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, na
     t0 = time.time()
     data, cells = characterise(chars, corners, kind, out_dir / "work", jobs, log, reuse)
     fill_area = {n: cell_area(n, out_dir / "work" / n)[0] for n in fills}
+    bnames = [n for n in bias_cells() if not names or n in names]
     paths = {}
     for c in corners:
-        text = write_liberty(c, data[c], cells, fill_area, stamp)
+        biases = {n: bias_data(n, c, out_dir / "work") for n in bnames}
+        text = write_liberty(c, data[c], cells, fill_area, stamp, biases)
         p = out_dir / f"{lib_name(c)}.lib"
         p.write_text(text)
         paths[c] = p
@@ -1192,7 +1226,7 @@ def summary_numbers(d, cell, corner):
 
 def add_arguments(p):
     p.add_argument("--cell", action="append", help="only this cell (repeatable); default: every cell")
-    p.add_argument("--corner", action="append", choices=CORNER_NAMES, help="corner (repeatable); default both")
+    p.add_argument("--corner", action="append", choices=CORNER_NAMES, help="corner (repeatable); default all three")
     p.add_argument("--netlist", choices=("extracted", "schematic"), default="extracted")
     p.add_argument("--out", help=f"output folder (default {OUT_DIR.relative_to(ROOT)})")
     p.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc: each ngspice runs on one thread)")
@@ -1217,7 +1251,7 @@ def run(args):
         bad = 0 if ok else 1
         for p, c in zip(paths, args.corner or CORNER_NAMES):
             for n in lib_cells(p):
-                if n.startswith("cml_fill") or (args.cell and n not in args.cell):
+                if n.startswith("cml_fill") or is_bias_cell(n) or (args.cell and n not in args.cell):
                     continue
                 r = check_arc(p, n, c, args.netlist)
                 e = r["edges"]

@@ -269,6 +269,10 @@ def _params(tokens):
     return out
 
 
+# the kit's MOS (lv: 1.2 V core, hv: 3.3 V); the interface cells use them
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
 def _device(tokens):
     """Parse one device line into (kind, name, nets, params) with kind in
     {'npn13G2', 'rppd', 'ptap1', 'c', ...}. Handles CDL (Q.., R.. with
@@ -279,7 +283,7 @@ def _device(tokens):
     pos = [x for x in t[1:] if "=" not in x]
     params = _params(t[1:])
     models = ("npn13g2", "npn13g2l", "npn13g2v", "rppd", "res_rppd", "rsil", "res_rsil",
-              "rhigh", "res_rhigh", "ptap1", "ntap1")
+              "rhigh", "res_rhigh", "ptap1", "ntap1") + MOS_MODELS
     midx = next((i for i, x in enumerate(pos) if x.lower() in models), None)
     c0 = name[0].upper()
     if midx is None:
@@ -296,6 +300,9 @@ def _device(tokens):
             nets = nets + [params.get("sub", "sub!")]
         if len(nets) != 4:
             raise InputError(f"device {name}: npn needs C B E S, got {nets}")
+    elif model in MOS_MODELS:
+        if len(nets) != 4:
+            raise InputError(f"device {name}: {model} needs D G S B, got {nets}")
     elif model in ("rppd", "rsil", "rhigh"):
         nets = [n for n in nets if not re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?[a-z]*", n, re.I)]
         if len(nets) == 2:
@@ -346,6 +353,12 @@ def to_ngspice(text, name, ports, source):
             if p.get("m", "1") not in ("1", "1.0"):
                 extra += f" m={p['m']}"
             lines.append(f"XR{n}_{iname} {' '.join(nets)} {kind} w={w} l={length}{extra}")
+        elif kind in MOS_MODELS:
+            w, length = p.get("w"), p.get("l")
+            if not w or not length:
+                raise InputError(f"{source}: MOS {dname} without w/l")
+            extra = "".join(f" {k}={p[k]}" for k in ("ng", "m") if k in p)
+            lines.append(f"XM{n}_{iname} {' '.join(nets)} {kind} w={w} l={length}{extra}")
         elif kind in ("ptap1", "ntap1"):
             # substrate/well tie: the substrate is the global ground 0 in the
             # bench, tied to VSS; the tap's resistance is not simulated.
