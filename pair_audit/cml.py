@@ -870,6 +870,16 @@ def cmos_inputs(spec):
     return out
 
 
+def second_supply(spec, ports):
+    """(port, volts) of a cell's kit CMOS supply (VDD beside VCC: the interface
+    cells), else None: the benches give it its own source at the spec's nominal."""
+    up = {p.upper(): p for p in ports}
+    if "VCC" in up and "VDD" in up:
+        v = ((spec or {}).get("supply") or {}).get("VDD") or {}
+        return up["VDD"], float(v.get("nominal", 1.2) if isinstance(v, dict) else v)
+    return None
+
+
 def mos_lib_lines(ng_text, mos_corner):
     """.lib lines for the kit's MOS models when the netlist has MOS devices."""
     t = ng_text.lower()
@@ -1352,8 +1362,12 @@ def bench_plan(topo, spec, ports, lim):
     out_ports = []
     cins = {p.upper(): v for p, v in cmos_inputs(spec).items()}
     plan["cmos"] = []
+    sec = second_supply(spec, ports)
+    plan["vdd"] = sec[1] if sec else None
     for p, k in port_key.items():
-        if p.upper() in cins:
+        if sec and p == sec[0]:
+            plan["conn"][p] = "vdd"     # the kit's CMOS supply beside VCC: its own source
+        elif p.upper() in cins:
             # a kit CMOS input (cmos_inputs: in the spec): driven at 0 V and at its VDD
             plan["conn"][p] = "n_" + re.sub(r"[^a-z0-9_]", "_", p.lower())
             plan["cmos"].append((p, plan["conn"][p], cins[p.upper()]))
@@ -1457,6 +1471,8 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
         for n, node in plan["bias"]:
             lines.append(f"V{node} {node} 0 {_bias_value(spec, c, n)}")
         lines.append(f"Xdut {' '.join(port_nodes)} {cname}")
+        if plan.get("vdd") is not None:
+            lines.append(f"Vvdd vdd 0 {plan['vdd']}")
         lines += plan["loads"]
         ins = [p for g in plan["inputs"] for p, _ in g]
         for p in ins:

@@ -126,10 +126,14 @@ def run(ng, spec, work, lim=None):
         cells += bt
     (work / "cells.sp").write_text(cells)
     vb = "VB" if is_bias else (bias_name(spec) if (spec or {}).get("bias") else None)
+    from .cml import second_supply
+    sec = second_supply(spec, ports)
     conn = []
     for p in ports:
         pu = p.upper()
-        if pu in ("VCC", "VDD"):
+        if sec and p == sec[0]:
+            conn.append("vdd")
+        elif pu in ("VCC", "VDD"):
             conn.append("vcc")
         elif pu in ("VSS", "GND"):
             conn.append("0")
@@ -158,6 +162,8 @@ def run(ng, spec, work, lim=None):
                  *mos_lib_lines(cells, lim.get("mos", {}).get(m, "mos_tt")),
                  ".include cells.sp", "Vvcc vcc 0 3.3", f"Xdut {' '.join(conn)} {cname}"]
         lines += load_lines
+        if sec:
+            lines.append(f"Vvdd vdd 0 {sec[1]}")
         if bcell:
             lines.append(f"Xbias vbias vcc 0 {bcell}")
         elif vb and not is_bias:
