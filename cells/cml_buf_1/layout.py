@@ -65,8 +65,27 @@ def head_hi(l):
 def build(layout):
     top = layout.create_cell(NAME)
     W = d.width_for_sites(SITES)
-    H = d.CELL_H
     d.frame_all(top, W)
+    draw(top, W)
+    d.cleanup(layout)
+    return top
+
+
+def _pin(top, layer, net, x1, y1, x2, y2, names):
+    """A pin of this cell, or (names maps the net to None) a plain shape of an
+    internal net when another cell (cmos2cml_1) draws this one into itself."""
+    n = names.get(net, net) if names else net
+    if n is None:
+        d.rect(top, layer, x1, y1, x2, y2)
+    else:
+        d.pin(top, layer, n, x1, y1, x2, y2)
+
+
+def draw(top, W, names=None, l_rc=None):
+    """Everything but the frame into top (W um wide). names: {pin: new name or
+    None} for a cell that reuses this layout; l_rc: RC's length (default L_RC)."""
+    L_RC_ = L_RC if l_rc is None else l_rc
+    H = d.CELL_H
 
     # Side edges: a mirrored copy of this cell and a kit fill cell
     # (sg13g2_fill_1/2 stacked double height) must both abut. The fill has pSD
@@ -120,8 +139,8 @@ def build(layout):
     d.rppd(top, xl, a, W_R, L_RE)      # RE: lower head on VSS, upper head EDEG
     d.rppd(top, xl, bl, W_R, L_LOAD)   # RLN: lower head Z_N, upper head VCC
     d.rppd(top, xr, br, W_R, L_LOAD)   # RLP: lower head Z_P, upper head VCC
-    d.rppd(top, xk, A_RC, W_R, L_RC)   # RC: lower head TC, upper head TAIL
-    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, xk + W_R + 0.6, A_RC + L_RC + 0.61)
+    d.rppd(top, xk, A_RC, W_R, L_RC_)   # RC: lower head TC, upper head TAIL
+    d.rect(top, "pSD", x2 + PSD_X - 0.01, 0, xk + W_R + 0.6, A_RC + L_RC_ + 0.61)
     # pSD between the columns and the HBTs' pSD (merged)
     d.rect(top, "pSD", xl - 0.18, 0, x1 - PSD_X + 0.01, H)
     d.rect(top, "pSD", x2 + PSD_X - 0.01, br - 0.61, W, br + L_LOAD + 0.61)
@@ -146,7 +165,7 @@ def build(layout):
     d.rect(top, "Metal2", x1 - STUB, yt1, x2 + STUB, yt2)   # through both pair windows
     # TAIL on to RC's upper head (past Q2's pair window)
     cc = xk + W_R / 2
-    yrc = A_RC + sum(head_hi(L_RC)) / 2
+    yrc = A_RC + sum(head_hi(L_RC_)) / 2
     d.rect(top, "Metal2", x2 + STUB - 0.1, yt1, cc + 0.15, yt2)
     d.rect(top, "Metal2", cc - 0.15, yrc - 0.145, cc + 0.15, yt2)
     d.via(top, 1, cc, yrc, pad_lo=(0.46, 0.3), pad_hi=(0.3, 0.29))
@@ -187,17 +206,15 @@ def build(layout):
         xv = x + C_BAR[0]
         d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yzn2)
     xv = x1 + C_BAR[0]
-    d.pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2)
+    _pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2, names)
     d.rect(top, "Metal1", x1 + C_BAR[2] - 0.3, yzp1, x1 + STUB, yzp2)
     d.rect(top, "Metal1", x2 - STUB, yzn1, x2 + C_BAR[0] + 0.3, yzn2)
-    d.pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + W_R / 2, yzp2)
+    _pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + W_R / 2, yzp2, names)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
         lo = xc + B_BAR[0]
         if name == "VB":      # keep the left part of Q3's base free for EDEG's Metal2 column
             lo = xc - 0.2
-        d.pin(top, "Metal1", name, lo, Y0 + B_BAR[1] - 0.3, xc + B_BAR[2], Y0 + B_BAR[3])
-
-    d.cleanup(layout)
-    return top
+        _pin(top, "Metal1", name, lo, Y0 + B_BAR[1] - 0.3, xc + B_BAR[2], Y0 + B_BAR[3], names)
+    return {"x1": x1, "x2": x2, "x3": x3, "xk": xk, "xr": xr, "xl": xl}
