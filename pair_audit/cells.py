@@ -16,6 +16,17 @@ def cell_names():
     return sorted(p.parent.name for p in CELLS_DIR.glob("*/layout.py"))
 
 
+def cell_kind(name):
+    """The spec's kind: "bias" (cml_bias_1), "interface" (cmos2cml_1, cml2cmos_1:
+    kit CMOS levels on one side) or "logic" (every differential CML cell; also
+    a cell without a kind)."""
+    import yaml
+    p = CELLS_DIR / name / "spec.yaml"
+    if not p.is_file():
+        return "logic"
+    return (yaml.safe_load(p.read_text()) or {}).get("kind") or "logic"
+
+
 def load_generator(name, file="layout.py"):
     """The module cells/<name>/<file> (default: the cell's generator)."""
     path = CELLS_DIR / name / file

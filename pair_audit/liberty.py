@@ -59,6 +59,7 @@ from . import BUILD_DIR, CELLS_DIR, ROOT
 from .kit import InputError, pdk_root
 from .runs import cpus
 from . import sim as S
+from .cells import cell_kind
 
 SLEWS = [5.0, 10.0, 20.0, 40.0, 80.0]      # ps, 20-80 % differential
 LOADS = [1.0, 2.0, 5.0, 10.0, 20.0]        # fF on each output pin
@@ -96,7 +97,7 @@ def library_cells():
         ports = S.verilog_ports((d / f"{d.name}.v").read_text(), d.name)
         if set(p.upper() for p in ports) <= {"VCC", "VSS"}:
             fills.append(d.name)
-        elif (d / "spec.yaml").is_file() and not is_bias_cell(d.name):
+        elif (d / "spec.yaml").is_file() and cell_kind(d.name) == "logic":
             chars.append(d.name)
     return chars, fills
 

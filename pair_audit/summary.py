@@ -20,6 +20,7 @@ import time
 from pathlib import Path
 
 from . import BUILD_DIR, CELLS_DIR, ROOT
+from .cells import cell_kind
 from .kit import InputError, pdk_root
 from .runs import cpus
 from . import liberty as L
@@ -27,7 +28,8 @@ from . import liberty as L
 OUT = ROOT / "lib/reports/summary.md"
 LIBRARY_PNG = OUT.parent / "library.png"   # every cell side by side (pair_audit.picture.library_picture)
 LIBRARY_PNG_MAX_BYTES = 200_000
-KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+KIT_LIBS = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 PAIRS = {"cml_buf_1": "sg13g2_buf_1", "cml_ef_1": "sg13g2_buf_1", "cml_and2_1": "sg13g2_and2_1",
          "cml_xor2_1": "sg13g2_xor2_1", "cml_dlatch_1": "sg13g2_dlhq_1", "cml_buf_2": "sg13g2_buf_2",
          "cml_mux2_1": "sg13g2_mux2_1", "cml_dff_1": "sg13g2_dfrbpq_1", "cml_dff_2": "sg13g2_dfrbpq_2"}
@@ -195,7 +197,7 @@ def build(lib_dir=None):
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     ratios = []
     for cell in sorted(ours["typ"].cells):
-        if cell.startswith("cml_fill"):
+        if cell.startswith("cml_fill") or cell_kind(cell) != "logic":
             continue
         spec = yaml.safe_load((CELLS_DIR / cell / "spec.yaml").read_text()) or {}
         r = cell_rows(ours, kit, cell)
@@ -212,6 +214,11 @@ def build(lib_dir=None):
             f"{('%.2e' % kit['typ'].leakage_mW(k)) if k else '-'} | {kc} | "
             f"{_f(r['typ']['kit_data']) if k else '-'} | {_f(r['slow']['kit_data']) if k else '-'} | "
             f"{(_f(r['typ']['kit_clk']) + '/' + _f(r['slow']['kit_clk'])) if k and r['typ']['kit_clk'] else '-'} |")
+    biases = [c for c in sorted(ours["typ"].cells) if cell_kind(c) == "bias"]
+    if biases:
+        lines += ["", "Bias cell: " + ", ".join(f"{c} ({_f(ours['typ'].area(c), 2)} um2, "
+                                               f"{_f(ours['typ'].leakage_mW(c), 3)} mW of its own at typ; VB for 16 tails)"
+                                               for c in biases) + "."]
     lines += ["", f"![every cell of the library with its name, area and typ delay]({LIBRARY_PNG.name})",
               "", f"`{LIBRARY_PNG.name}`: the cells as built from cells/, drawn with the kit's layer colours "
               "(sg13g2.lyp), each labelled with its Liberty area (um2) and typ delay (ps) of this table."]
@@ -289,13 +296,14 @@ SIM_TOL = {
 
 
 def report_cells():
-    """Logic cells: a layout generator and differential pins on the CDL's .SUBCKT line."""
-    from .cells import cell_names
+    """Logic cells: a layout generator and differential pins on the CDL's .SUBCKT line
+    (not the bias cell nor the interface cells: tests/test_bias.py, test_interface.py)."""
+    from .cells import cell_kind, cell_names
     out = []
     for n in cell_names():
         cdl = CELLS_DIR / n / f"{n}.cdl"
         m = cdl.is_file() and re.search(r"^\.subckt\s+\S+(.*)$", cdl.read_text(), re.I | re.M)
-        if m and re.search(r"\b\w+_P\b", m.group(1)):
+        if m and re.search(r"\b\w+_P\b", m.group(1)) and cell_kind(n) == "logic":
             out.append(n)
     return out
 

@@ -59,7 +59,7 @@ def test_committed_files_exist_and_cover_the_library():
     for c, p in LIBS.items():
         assert p.is_file(), f"missing {p} (pair-audit liberty --update)"
         cells = set(L.lib_cells(p))
-        assert cells == set(CHAR_CELLS) | set(FILL_CELLS), f"{p.name}: cells {sorted(cells)}"
+        assert cells == set(CHAR_CELLS) | set(FILL_CELLS) | set(L.bias_cells()), f"{p.name}: cells {sorted(cells)}"
 
 
 def test_committed_equals_regenerated(regenerated):

@@ -27,8 +27,12 @@ def _has_signals(d):
     return bool(m and re.search(r"\b\w+_P\b", m.group(1)))
 
 
+# logic cells only: the bias cell and the interface cells (kit CMOS levels on one
+# side) have their own tests (test_bias.py, test_interface.py; lib/reports/unmet.md)
+from pair_audit.cells import cell_kind  # noqa: E402
 SIM_CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/spec.yaml")
-                   if (p.parent / "layout.py").is_file() and _has_signals(p.parent))
+                   if (p.parent / "layout.py").is_file() and _has_signals(p.parent)
+                   and cell_kind(p.parent.name) == "logic")
 CORNERS = ["typ", "slow", "fast"]
 BITS = 16  # random bits per run (CLI default 24): every input value and transition occurs
 
