@@ -1,0 +1,127 @@
+"""DC truth of the interface cells (kit CMOS levels on one side) at every point.
+
+cmos2cml_1 takes a single-ended kit CMOS input (0 / VDD) and makes a CML pair;
+cml2cmos_1 takes a CML pair and makes a 0 / VDD output. Neither fits the
+differential benches of pair_audit.sim, so this module checks them on their own
+terms: at every model corner (typ/wcs/bcs with mos tt/ss/ff) x temperature x
+VCC of pair_audit/em_limits.yaml, and at VDD's minimum and maximum from the
+spec, with VB from the bias cell's schematic on the same VCC, a DC operating
+point per input state must give
+
+  - a CML output pair: Z_P - Z_N >= the spec's minimum swing with the right sign;
+  - a CMOS output: Z <= 10 % of VDD when low, >= 90 % of VDD when high.
+
+The netlist is the kit LVS's extraction of the layout (as CML.em uses it), or
+the hand schematic for a cell without a layout yet.
+"""
+import itertools
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import CELLS_DIR
+from .kit import InputError, pdk_root
+
+
+def _spec(cell):
+    import yaml
+    return yaml.safe_load((CELLS_DIR / cell / "spec.yaml").read_text()) or {}
+
+
+def netlist(cell, gds, work):
+    """(netlist text, source name, kit LVS verdict): the extraction of gds, else the hand CDL."""
+    cdl = CELLS_DIR / cell / f"{cell}.cdl"
+    if gds is None:
+        return cdl.read_text(), cdl.name, "not run"
+    from .lvs import kit_lvs
+    _, db, verdict, tail = kit_lvs(gds, cell, cdl, Path(work) / "lvs")
+    ext = sorted((Path(work) / "lvs").glob("*_extracted.cir"))
+    if not ext:
+        raise InputError(f"the kit's LVS wrote no extracted netlist for {cell}: {' / '.join(tail)}")
+    return ext[0].read_text(), ext[0].name, verdict
+
+
+def dc_truth(cell, gds=None, work=None, lim=None):
+    """Rows {point, vdd, state, value, ok} and the failing rows."""
+    import tempfile
+    from . import em
+    from .cml import mos_lib_lines, spec_swing
+    from .sim import cdl_ports, to_ngspice, write_spiceinit
+    lim = lim or em.load_limits()
+    spec = _spec(cell)
+    work = Path(work or tempfile.mkdtemp(prefix=f"iface-{cell}-"))
+    work.mkdir(parents=True, exist_ok=True)
+    ports = cdl_ports((CELLS_DIR / cell / f"{cell}.cdl").read_text(), cell)
+    text, src, verdict = netlist(cell, gds, work)
+    sub, _ = to_ngspice(text, cell, ports, src)
+    bsrc = (((spec.get("bias") or {}).get("VB")) or {}).get("source", "cml_bias_1")
+    btext, _ = to_ngspice((CELLS_DIR / bsrc / f"{bsrc}.cdl").read_text(), bsrc, ["VB", "VCC", "VSS"], f"{bsrc}.cdl")
+    write_spiceinit(work)
+    (work / "cells.sp").write_text(sub + btext)
+    vdd = (spec.get("supply") or {}).get("VDD") or {}
+    vdds = [float(vdd.get("min", 1.08)), float(vdd.get("max", 1.32))]
+    swing = spec_swing(spec)
+    cmos_in = list((spec.get("cmos_inputs") or {}))
+    up = {p.upper(): p for p in ports}
+    diff_in = sorted({p[:-2] for p in ports if p.upper().endswith("_P") and f"{p[:-2]}_N".upper() in up
+                      and _is_input(cell, p)})
+    out_diff = "Z_P" in up and not _is_input(cell, up["Z_P"])
+    conn = []
+    for p in ports:
+        pu = p.upper()
+        conn.append({"VCC": "vcc", "VSS": "0", "VDD": "vdd", "VB": "vbias"}.get(pu, p.lower()))
+    probe = "v(z_p)-v(z_n)" if out_diff else "v(z)"
+    rows = []
+    for m, (h, r) in lim["models"].items():
+        mos = lim.get("mos", {}).get(m, "mos_tt")
+        lines = [f"* pair-audit interface DC truth: {cell} ({src}), {m}", f".lib cornerHBT.lib {h}",
+                 f".lib cornerRES.lib {r}", *mos_lib_lines(sub, mos), ".include cells.sp",
+                 "Vvcc vcc 0 3.3", "Vvdd vdd 0 1.2", f"Xbias vbias vcc 0 {bsrc}", f"Xdut {' '.join(conn)} {cell}"]
+        for i in cmos_in:
+            lines.append(f"Vcin_{i.lower()} {i.lower()} 0 0")
+        for i in diff_in:
+            lines += [f"Vin_{i.lower()}_p {i.lower()}_p 0 0", f"Vin_{i.lower()}_n {i.lower()}_n 0 0"]
+        ctl = [".control", "option numdgt=7"]
+        for t in lim["temps"]:
+            for v in lim["vcc"]:
+                for vd in vdds:
+                    for a in (0, 1):
+                        ctl += [f"option temp={t}", f"alter vvcc dc={v}", f"alter vvdd dc={vd}"]
+                        for i in cmos_in:
+                            ctl.append(f"alter vcin_{i.lower()} dc={vd if a else 0}")
+                        for i in diff_in:
+                            ctl += [f"alter vin_{i.lower()}_p dc={v if a else v - swing}",
+                                    f"alter vin_{i.lower()}_n dc={v - swing if a else v}"]
+                        ctl += ["op", f"let ifv = {probe}", f"echo IFACE {m}/{t:g}C/{v:g}V {vd:g} {a} $&ifv"]
+        ctl += ["quit", ".endc", ".end", ""]
+        deck = work / f"iface_{m}.cir"
+        deck.write_text("\n".join(lines + ctl))
+        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                              env=env, timeout=600)
+        (work / f"iface_{m}.log").write_text(proc.stdout + proc.stderr)
+        for mm in re.finditer(r"^IFACE (\S+) (\S+) (\d) ([-+\d.eE]+)\s*$", proc.stdout, re.M):
+            pt, vd, a, val = mm.group(1), float(mm.group(2)), int(mm.group(3)), float(mm.group(4))
+            if out_diff:
+                ok = val >= spec_min_swing(spec) if a else val <= -spec_min_swing(spec)
+            else:
+                ok = val >= 0.9 * vd if a else val <= 0.1 * vd
+            rows.append({"point": pt, "vdd": vd, "state": a, "value": val, "ok": ok})
+    expect = len(lim["models"]) * len(lim["temps"]) * len(lim["vcc"]) * len(vdds) * 2
+    bad = [r for r in rows if not r["ok"]]
+    if len(rows) != expect:
+        bad.append({"point": "operating points", "vdd": None, "state": None,
+                    "value": f"{len(rows)} of {expect} ran (see {work})", "ok": False})
+    return rows, bad, verdict
+
+
+def spec_min_swing(spec):
+    s = spec.get("swing_single_ended") or {}
+    return float(s.get("min", 0.25)) if isinstance(s, dict) else 0.25
+
+
+def _is_input(cell, pin):
+    from .sim import verilog_ports
+    v = verilog_ports((CELLS_DIR / cell / f"{cell}.v").read_text(), cell)
+    return {k.upper(): d for k, d in v.items()}.get(pin.upper()) == "input"
