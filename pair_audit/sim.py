@@ -44,7 +44,9 @@ and the simulation's own section (all optional):
                                     so that its output follows, found by
                                     running the Verilog model)
       Z: {level: 1, load: cml_and2_1, load_pin: B}   load cell for this
-                                    output and (optional) its input to use
+                                    output and (optional) its input to use;
+                                    load: cap (+ load_ff: 5) a capacitor
+                                    on each wire instead
     vbe: 0.88                       VBE used for shifted ideal levels
 Signal pins are the X_P/X_N pairs of the CDL's .SUBCKT line; their direction
 comes from the Verilog module.
@@ -714,6 +716,13 @@ class Bench:
         # loads
         for o in cell.outputs:
             lname = cell.pin_spec(o).get("load", cell.name)
+            if lname == "cap":
+                # a capacitor on each wire (sim.pins.Z.load_ff, fF): for an output
+                # no cell of the library takes (cml_ef_1's one-VBE-lower level)
+                cf = float(cell.pin_spec(o).get("load_ff", 5.0))
+                for s_ in "pn":
+                    sources.append(f"Cload_{o.lower()}_{s_} {o.lower()}_{s_} 0 {cf}f")
+                continue
             lcell = cell if lname == cell.name else Cell(lname, cell.dir.parent / lname)
             used[lcell.name] = lcell
             add_bias(lcell)
@@ -960,7 +969,7 @@ def prepare_netlists(cell, kind="extracted", work=None, gds=None):
     names = {cell.name}
     for pin in cell.inputs + cell.outputs:
         ps = cell.pin_spec(pin)
-        names.update(x for x in (ps.get("driver"), ps.get("load")) if x)
+        names.update(x for x in (ps.get("driver"), ps.get("load")) if x and x != "cap")
     for n in sorted(names):
         cl = cell if n == cell.name else Cell(n, cell.dir.parent / n)
         text, hbts, ninfo = cell_netlist(cl, kind, work, gds if n == cell.name else None)

@@ -41,6 +41,9 @@ REQUIRED = {
     "Nx (LVS extension) damaged copies": ["lvs_nx"],
     "CML deck's own damaged copies": ["cml_*"],
     "pair symmetry's damaged copies (issue 18)": ["sym_*"],
+    "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
+    "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
+    "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open"],
 }
 
 # Cases that do not follow a family rule: name -> (role, check, [test ids]).
@@ -74,6 +77,8 @@ EXPLICIT = {
     "lvs_small": ("fixture", "LVS extension: hand schematic of the small layout",
                   ["test_lvs_ext.py::test_small_clean", "test_lvs_ext.py::test_small_nx",
                    "test_lvs_ext.py::test_small_swap", "test_lvs_ext.py::test_small_missing"]),
+    "bias_rb_short": ("damage", "bias cell: tail current +-10 % over models x temps x supplies",
+                      ["test_bias.py::test_damaged_bias_cell_flagged"]),
     "cml_small_pair": ("fixture", "CML deck: hand schematic of the small pair",
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }

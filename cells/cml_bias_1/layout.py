@@ -33,7 +33,7 @@ Routing:
 from pair_audit import draw as d
 
 NAME = "cml_bias_1"
-SITES = 70
+SITES = 72
 
 A = 1.3                         # body start of every resistor
 GAP = 1.0                       # body-to-body gap between columns of different resistors
@@ -68,8 +68,9 @@ def build(layout):
     H = d.CELL_H
     d.frame_all(top, W)
 
-    # --- QM: its pSD 0.4 um inside the left edge (no kit fill pSD band reaches it)
-    xq = round(0.4 + PSD_X, 3)
+    # --- QM: its ring 1.45 um inside the left edge, as cml_buf_1's first HBT (a
+    # kit fill cell's NWell reaches 0.24 um into the cell: npnG2.d.NWell)
+    xq = round(1.45 + RING_OUT_X, 3)
     d.npn13g2(top, xq, Y0)
     for yc, yr in ((Y0 + mid(RING_ACT[:2]), 0.0), (Y0 + mid(RING_ACT[2:]), H)):
         for i in range(TIE_N):
