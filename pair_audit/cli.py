@@ -27,9 +27,10 @@ COMMANDS = {
             "kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every "
             "mismatch named by device; a cell without devices gets the connectivity check instead"),
     "cml": ("pair_audit.cml",
-            "CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from "
-            "cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see \"Tried on foreign layouts\"); "
-            "limits in pair_audit/cml_limits.yaml"),
+            "CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie, CML.em (resistor current "
+            "density, Ic < 3 mA x Nx, 0.3..1.6 V VCE at hbt/res typ/wcs/bcs x -40/25/125 C x 3.0/3.3/3.6 V); "
+            "spec from cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see \"Tried on foreign layouts\"); "
+            "limits in pair_audit/cml_limits.yaml, pair_audit/em_limits.yaml"),
     "cells": ("pair_audit.cells", "build every cell's GDS from its generator into build/cells"),
     "symmetry": ("pair_audit.symmetry",
                  "every differential pair's two nets compared on klayout-pex capacitances (total, to ground, "
@@ -40,13 +41,13 @@ COMMANDS = {
                 "labels, cell names)"),
     "bias": ("pair_audit.bias", "the bias cell's VB and the tail current it sets in its rated load over models x "
                                 "temperatures x supplies; exit 1 outside +-10 %"),
-    "sim": ("pair_audit.sim", "klayout-pex extraction and ngspice transient of a cell at typ and slow "
+    "sim": ("pair_audit.sim", "klayout-pex extraction and ngspice transient of a cell at typ, slow and fast "
                               "against its Verilog model"),
     "array": ("pair_audit.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),
     "kitxor": ("pair_audit.kitxor", "XOR our cells against the kit's standard cells (none may be equal)"),
     "lef": ("pair_audit.lef", "write or check (--check) the LEF of the library (lib/lef, SITE DHSite)"),
-    "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (lib/liberty, typ "
-                                      "and slow; --update, --check)"),
+    "liberty": ("pair_audit.liberty", "characterise the cells with ngspice into Liberty (lib/liberty, typ, "
+                                      "slow and fast; --update, --check)"),
     "summary": ("pair_audit.summary", "lib/reports/summary.md and library.png from the Liberty; --cells also "
                                       "lib/reports/<cell>.md from a kit DRC, kit LVS and extracted-bench run per "
                                       "cell"),

@@ -72,15 +72,16 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit drc` | kit run_drc.py on library sheets (cells as far apart as the decks reach, one kit run per group of cells, markers given back per cell), one report grouped by layer then rule, each rule labelled minimal (precheck set), main or extra (sg13g2_maximal); --density, --antenna, --verify-minimal |
 | `pair-audit frame` | decks/frame.drc: FR.h, FR.w, FR.vss, FR.vcc, FR.bias, FR.pin, FR.edge, FR.grid; every top cell of each file; --run RUN adds the section to an earlier run |
 | `pair-audit lvs` | kit LVS against the hand schematic, then every npn13G2 (Nx, we, le, m, terminal nets) and every mismatch named by device; a cell without devices gets the connectivity check instead |
-| `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie; spec from cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see "Tried on foreign layouts"); limits in pair_audit/cml_limits.yaml |
+| `pair-audit cml` | CML.pair, CML.bias, CML.headroom (+ .vce_max, .consistency), CML.tie, CML.em (resistor current density, Ic < 3 mA x Nx, 0.3..1.6 V VCE at hbt/res typ/wcs/bcs x -40/25/125 C x 3.0/3.3/3.6 V); spec from cells/<cell>/spec.yaml, --spec or none (--supply, --bias, see "Tried on foreign layouts"); limits in pair_audit/cml_limits.yaml, pair_audit/em_limits.yaml |
 | `pair-audit cells` | build every cell's GDS from its generator into build/cells |
 | `pair-audit symmetry` | every differential pair's two nets compared on klayout-pex capacitances (total, to ground, coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry) |
 | `pair-audit shuttle` | one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin labels, cell names) |
-| `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ and slow against its Verilog model |
+| `pair-audit bias` | the bias cell's VB and the tail current it sets in its rated load over models x temperatures x supplies; exit 1 outside +-10 % |
+| `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ, slow and fast against its Verilog model |
 | `pair-audit array` | write an abutment array of cells (rows plain/mirrored) for the kit DRC |
 | `pair-audit kitxor` | XOR our cells against the kit's standard cells (none may be equal) |
 | `pair-audit lef` | write or check (--check) the LEF of the library (lib/lef, SITE DHSite) |
-| `pair-audit liberty` | characterise the cells with ngspice into Liberty (lib/liberty, typ and slow; --update, --check) |
+| `pair-audit liberty` | characterise the cells with ngspice into Liberty (lib/liberty, typ, slow and fast; --update, --check) |
 | `pair-audit summary` | lib/reports/summary.md and library.png from the Liberty; --cells also lib/reports/<cell>.md from a kit DRC, kit LVS and extracted-bench run per cell |
 | `pair-audit block` | OpenROAD place and route of flow/block.v on DHSite rows, merged GDS, kit DRC and LVS; lib/reports/block.md |
 
@@ -129,9 +130,11 @@ rails 0.44 um wide on both edges, with p-taps along them. VCC runs on a full-wid
 Metal3 rail, 0.88 um wide, centred at 3.78 um: there is no Metal1 rail at mid height
 because the npn13G2 terminals own that band, so blocks use DHSite rows (`SITE DHSite`
 0.48 x 7.56) with no Metal1/Metal2 follow-pin across mid-height. VB (the tail bias) is
-never on a rail: it has its own Metal1 track or Metal2; the library uses one VB,
-1.75 V, for every cell (tail VCE = VCC - VB = 1.55 V for a single-level cell at typ,
-0.35 V for a two-level tail at slow -40 C). Metal2/Metal3 stay 0.46 um clear of the VSS
+never on a rail: it has its own Metal1 track or Metal2. VB comes from the bias cell
+`cml_bias_1` (one per 16 tails; 1.43..1.71 V over the corners), which holds every
+0.5 mA tail (RE 1.48 k) within -1.8..+4.6 % over hbt/res typ/wcs/bcs, -40..125 C and
+3.0..3.6 V (`pair-audit bias`); single-level tails carry a collector resistor (RC) so
+that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
 rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
 (FR.grid). The numbers live in one place,
 `pair_audit/frame_rules.json` (read by `pair_audit/draw.py`, `decks/frame.drc` and the
@@ -157,9 +160,13 @@ upper-level input takes the follower level: measured with the extracted follower
 driving `cml_buf_1` at VB 1.75 V, the buffer's off-side pair HBT sees VCE 1.78 V at typ
 (above the model's 1.6 V) and its tail 0.25 V at slow -40 C. A collector-level input and
 a one-VBE-lower input differ by 0.85 V of common mode, and the window between saturation
-and VCE max (1.3 V) cannot hold both over 3.0-3.3 V and -40..125 C, so a net carries one
+and VCE max (1.3 V) cannot hold both over 3.0-3.6 V and -40..125 C, so a net carries one
 level: collector level from a logic cell, follower level from `cml_ef_1` (which also
 drives off-block loads). Do not chain two followers.
+
+Supply range: VCC 3.0-3.6 V for every cell. Corners: typ (hbt_typ/res_typ/mos_tt, 25 C,
+3.3 V), slow (wcs/ss, 125 C, 3.0 V), fast (bcs/ff, -40 C, 3.6 V), and the cold headroom
+corner (wcs, -40 C, 3.0 V); CML.em covers the full 27-point grid.
 
 ## Timing views of differential pins
 
@@ -183,12 +190,15 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 
 | cell | what | sites | supply, tail |
 |---|---|---|---|
-| `cml_buf_1` | buffer Z = A | 43 | 3.3 V (slow 3.0 V), 0.5 mA, 300 mV swing |
-| `cml_buf_2` | buffer Z = A, drive _2 (cml_buf_1's floor plan, 300 ohm loads, all rppd 1 um wide) | 46 | 3.3 V, 1 mA, 300 mV swing |
-| `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.3 V, 0.5 mA |
-| `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.3 V, 0.5 mA |
-| `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.3 V, 0.5 mA |
-| `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.3 V, 0.5 mA per side |
+| `cml_buf_1` | buffer Z = A | 47 | 3.0-3.6 V, 0.5 mA, 300 mV swing |
+| `cml_buf_2` | buffer Z = A, drive _2 (cml_buf_1's floor plan, 300 ohm loads, all rppd 1 um wide) | 46 | 3.0-3.6 V, 1 mA, 300 mV swing |
+| `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.0-3.6 V, 0.5 mA |
+| `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.0-3.6 V, 0.5 mA |
+| `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.0-3.6 V, 0.5 mA |
+| `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.0-3.6 V, 0.5 mA per side |
+| `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.83-1.55 mA of its own |
+| `cmos2cml_1` | one kit CMOS input A (0 / 1.2 V) to a CML pair Z = A: a 3.3 V NMOS pulls X below VR = 0.95 VCC, a pair compares; no VDD pin (A drives a gate only) | 86 | 3.0-3.6 V, 0.5 mA + 0.3 mA divider |
+| `cml2cmos_1` | a CML pair to a 0 / VDD output Z = A for kit cells (followers, 0.25 mA pair, 3.3 V PMOS mirror into RN, 1.2 V inverter); VDD on its own Metal2 pin, never a Metal1 rail at mid height | schematic only (unmet.md) | 3.0-3.6 V and VDD 1.08-1.32 V |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
 
 Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells npn13G2
