@@ -113,7 +113,11 @@ def test_all_computes_every_section(all_run):
             assert "connectivity" in sec["title"].lower()
         else:
             assert rep["sections"]["lvs"]["summary"]["kit_lvs"] == "match"
-            assert "DC op slow" in " ".join(rep["sections"]["cml"]["notes"])
+            notes = " ".join(rep["sections"]["cml"]["notes"])
+            if c == "cml_bias_1":       # the bias cell: no stack; CML.em runs its grid feeding its load
+                assert "CML.em: 27 points x 1 input states; VB this bias cell" in notes, notes
+            else:
+                assert "DC op slow" in notes, notes
 
 
 def test_no_empty_marker_rows(all_run):

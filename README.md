@@ -76,7 +76,7 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit cells` | build every cell's GDS from its generator into build/cells |
 | `pair-audit symmetry` | every differential pair's two nets compared on klayout-pex capacitances (total, to ground, coupling per aggressor); limits in pair_audit/cml_limits.yaml (symmetry) |
 | `pair-audit shuttle` | one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin labels, cell names) |
-| `pair-audit bias` | the bias cell's VB and the tail current it sets in its rated load over models x temperatures x supplies; exit 1 outside +-10 % |
+| `pair-audit bias` | the bias cell's VB and the tail current it sets in its rated load over models x temperatures x supplies; exit 1 when a tail leaves the spec's tolerance |
 | `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ, slow and fast against its Verilog model |
 | `pair-audit array` | write an abutment array of cells (rows plain/mirrored) for the kit DRC |
 | `pair-audit kitxor` | XOR our cells against the kit's standard cells (none may be equal) |
