@@ -13,6 +13,10 @@ LONGER = 0.1
 def damage(layout, cell):
     p = label(cell, "Z_P")
     res = instances(cell, "rppd")
+    # the loads are the shortest rppd (RC, the tail's collector resistor, sits
+    # nearer to the Z_P label than RLP does)
+    hmin = min(i.dbbox().height() for i in res)
+    res = [i for i in res if abs(i.dbbox().height() - hmin) < 0.01]
     r = min(res, key=lambda i: i.dbbox().center().distance(p))
     pr = schematic_params(CELL, "RLP")
     w, l = um(pr["w"]), um(pr["l"])
