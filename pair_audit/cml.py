@@ -1845,7 +1845,7 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         notes.append(f"swing {sw * 1e3:.0f} mV: {how}")
     t = time.monotonic()
     if (spec or {}).get("kind") == "bias":
-        return _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, net_text, net_src, layout, do_sim,
+        return _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, layout, do_sim,
                                 out_dir, times, t0, verdict)
     results["CML.pair"] = check_pair(topo, ld, lim)
     frame_cell = layout and is_frame_cell(ld)
@@ -1906,7 +1906,7 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
     return {**base, "results": results, "times": times, "spec": spec}
 
 
-def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, net_text, net_src, layout, do_sim,
+def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, layout, do_sim,
                      out_dir, times, t0, verdict):
     """A bias cell (spec kind: bias) makes VB and has no pair, no bias input and no
     logic state: CML.em runs its DC grid while it feeds its rated load (VCE window,
@@ -1917,12 +1917,12 @@ def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, net_text, net_src, 
                "CML.headroom": ([], ["a bias cell: its VCE window is checked by CML.em at every point"])}
     t = time.monotonic()
     ng, why = None, ""
-    if net_text:
-        try:
-            ng = _ng_from_text(net_text, cell, ports, net_src, ckt, layout)
-        except InputError as e:
-            why = f"DC operating point not run: {e}"
-    results["CML.em"] = (_em.check(ng, spec, out_dir / "em", _em.names(ng, ckt, layout)) if do_sim and ng
+    try:
+        text, bports, names, hbts = bench_netlist(ckt, BENCH_SUBCKT, ports)
+        ng = em_bench((text, BENCH_SUBCKT, (bports, names, hbts, {})), ckt)
+    except InputError as e:
+        why = f"DC operating point not run: {e}"
+    results["CML.em"] = (_em.check(ng, spec, out_dir / "em") if do_sim and ng
                          else ([], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]))
     if why and do_sim:
         results["CML.em"][0].append(Item("CML.em", why, [], []))

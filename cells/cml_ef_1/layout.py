@@ -37,7 +37,9 @@ SITES = 56
 W_R = 0.5                   # rppd width (Imax 0.6 mA at 1.2 mA/um > 0.5 mA)
 L_RE = 2.57                 # 260*2.57/0.5 + 70/0.5 = 1476 ohm: 0.5 mA on the bias cell's VB
 L_RC = 2.17                 # 260*2.17/0.5 + 70/0.5 = 1268 ohm: source collector resistor
-B_RC = round(0.7 + L_RE + 1.04, 3)   # RC body start, above RE (as cml_buf_1's RLN above RE)
+A_RE = 0.77                 # RE body start: EXTBlock 0.16 um above the VSS edge, 0.32 um to a copy
+                            # flipped across the rail (EXTB.b 0.31)
+B_RC = round(A_RE + L_RE + 1.04, 3)   # RC body start, above RE (as cml_buf_1's RLN above RE)
 HEAD_LO = (-0.43, -0.13)    # rppd PCell lower head Metal1, relative to body start
 HBT_PITCH = 5.8
 Y0 = 3.49                   # HBT origin (as cml_buf_1)
@@ -92,7 +94,7 @@ def build(layout):
     d.rect(top, "pSD", x4 + PSD_X - 0.01, 0, xr + W_R + 0.18, H)
 
     # --- degeneration resistors, lower head on VSS
-    a = 0.77                      # body start: EXTBlock 0.16 from the bottom edge, so two cells meeting there keep EXTB.b (0.31)
+    a = A_RE
     d.rppd(top, xl, a, W_R, L_RE)      # REP
     d.rppd(top, xr, a, W_R, L_RE)      # REN
     d.rppd(top, xl, B_RC, W_R, L_RC)   # RCP

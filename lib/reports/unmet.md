@@ -20,4 +20,3 @@ this file at the end of every run. No release tag while the table holds a row.
 | iface-liberty | Liberty arcs of the interface cells | `cmos2cml_1` and `cml2cmos_1` in `pair_audit_{typ,slow,fast}.lib` with NLDM arcs | not characterised: `pair_audit.sim` and `pair_audit.liberty` drive and measure differential pins only (single-ended kit CMOS pins not supported); kept out by spec kind (`cells.cell_kind`), DC truth instead (tests/test_interface.py) | 17 |
 | iface-transient | extracted transient of `cmos2cml_1` against its Verilog model | as the logic cells (test_sim.py, lib/reports/<cell>.md) | DC truth only, on the kit LVS's extraction: swing 0.267..0.326 V, right sign at all 108 points; no transient delay yet | 17 |
 | mixed-block | mixed block in flow/ | kit CMOS counter/LFSR -> `cmos2cml_1` -> CML path -> `cml2cmos_1` -> kit flip-flops, VB from `cml_bias_1`, CMOS and DHSite rows in one floorplan, merged DRC 0, LVS match, STA across both libraries | not built; `flow/block.v` is still the CML-only block with a VB pin, so tests/test_block.py's "every cell in the block" fails for `cml_bias_1` and `cmos2cml_1` until it is | 17 |
-| block-drc-17 | merged kit DRC of the routed CML block (flow/block.v) after this issue's layouts | 0 | 3 (LVS match, router DRC 0): EXTB.b 2: the degeneration resistors' EXTBlock starts 0.09 um from the VSS edge in cml_buf_1 and cml_ef_1 (RE at y 0.7), so two cells facing across a shared rail (u_efq under u_obq at (170.3, 22.7), and at (25.6, 0.0)) leave 0.18 um; fix: RE body at 0.78 um (EXTBlock 0.17 um from the edge: 0.34 um apart, still over the edge p-tap's pSD). M2.e 1: a router Metal2 wire 0.215 um from a wide Metal2 of cml_and2_1 at (73.6, 18.3)-(73.8, 20.1) | 17 |
