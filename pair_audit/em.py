@@ -172,7 +172,10 @@ def run(ng, spec, work, lim=None):
             lines += [f"Vin_{i.lower()}_p {i.lower()}_p 0 0", f"Vin_{i.lower()}_n {i.lower()}_n 0 0"]
         for i in cins:
             lines.append(f"Vcin_{i.lower()} {i.lower()} 0 0")
-        ctl = [".control", "option numdgt=7"]
+        # rshunt: 1 Tohm from every node to ground (pA at 3.6 V) lets the DC solution
+        # converge where the two-level cells' follower-level inputs meet 125 C after -40 C
+        # (measured: cml_xor2_1 at slow/125C/3V failed without it)
+        ctl = [".control", "option numdgt=7", "option rshunt=1e12"]
         for name, _, _, t, v in [p for p in pts if p[1] == h and p[2] == r]:
             vbe = lim["vbe_by_temp"][t]
             ctl += [f"option temp={t}", f"alter vvcc dc={v}"]

@@ -10,7 +10,7 @@ and 3 rppd.
           take the emitter-follower level (one VBE below collector level, the
           output of cml_ef_1: README "level convention"); collectors X1 / X2
   Q7      tail source (base VB, emitter EDEG -> RE -> VSS)
-  RLN/RLP loads 600 ohm, RE degeneration 1835 ohm.
+  RLN/RLP loads 600 ohm, RE degeneration 1476 ohm (0.5 mA on cml_bias_1's VB).
 
 Floor plan (x from the left; `plan(order)` gives the numbers):
   | RE | Q7 Q5 U1 U2 | mid zone | U3 U4 Q6 |
@@ -92,7 +92,7 @@ TIE_SPAN = (TIE_N - 1) * 0.48 + 0.16
 
 W_R = 0.5
 L_LOAD = 0.885               # 600 ohm rppd
-L_RE = 3.26                  # 1835 ohm rppd: 0.5 mA at VB = 1.75 V
+L_RE = 2.57                  # 1476 ohm rppd: 0.5 mA on the bias cell's VB (VB - VBE = 0.74 V, cml_bias_1)
 HEAD_LO = (-0.43, -0.13)
 XL = 0.53                    # RE column body x (as cml_buf_1's left column)
 A_RE = 0.77                  # RE body start (as cml_buf_1): EXTBlock 0.16 from the bottom edge (EXTB.b 0.31 to a cell below)
@@ -284,6 +284,9 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     d.rect(top, "pSD", XL - 0.18, 0, X["Q7"] - PSD_X + 0.01, H)
     d.side_psd_bands(top, W, XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
     d.rect(top, "Metal1", XL + 0.02, d.RAIL_W / 2 - 0.01, XL + W_R - 0.02, A_RE + HEAD_LO[1])
+    # RE's EXTBlock carried up into the edge band's (3.96..5.80, side_psd_bands): with
+    # RE 2.57 um it would end 0.01 um below it (EXTB.b); 4.64 is where the 3.26 um RE ended
+    d.rect(top, "EXTBlock", XL - 0.18, A_RE + L_RE + 0.55, XL + W_R + 0.18, 4.64)
     # EDEG: RE upper head -> Via1 -> Metal2 right into Q7's emitter Metal2
     y_edeg = A_RE + L_RE + 0.28
     x_re = XL + W_R / 2
