@@ -43,7 +43,7 @@ REQUIRED = {
     "pair symmetry's damaged copies (issue 18)": ["sym_*"],
     "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
-    "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open"],
+    "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
 }
 
 # Cases that do not follow a family rule: name -> (role, check, [test ids]).

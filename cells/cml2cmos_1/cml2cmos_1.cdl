@@ -18,9 +18,9 @@ Q1 CQ AS_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 G AS_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q3 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 RE EDEG VSS VSS rppd w=0.5u l=5.41u
-MP0 CQ CQ VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 m=1
-MP1 G G VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 m=1
-MP2 N G VCC VCC sg13_hv_pmos w=40u l=0.45u ng=8 m=1
+MP0 CQ CQ VCC VCC sg13_hv_pmos w=40u l=0.45u ng=16 m=1
+MP1 G G VCC VCC sg13_hv_pmos w=40u l=0.45u ng=16 m=1
+MP2 N G VCC VCC sg13_hv_pmos w=40u l=0.45u ng=16 m=1
 RN N VSS VSS rppd w=0.5u l=7.4u
 MPO Z N VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 MNO Z N VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 m=1

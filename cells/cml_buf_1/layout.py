@@ -209,7 +209,12 @@ def draw(top, W, names=None, l_rc=None):
     _pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2, names)
     d.rect(top, "Metal1", x1 + C_BAR[2] - 0.3, yzp1, x1 + STUB, yzp2)
     d.rect(top, "Metal1", x2 - STUB, yzn1, x2 + C_BAR[0] + 0.3, yzn2)
-    _pin(top, "Metal1", "Z_P", x2 + C_BAR[2] - 0.3, yzp1, xr + W_R / 2, yzp2, names)
+    # Z_P's bar runs on past the RC column to RLP; its pin is the part next to the
+    # collector, as long as Z_N's (the pair's pins mirror images in length; the
+    # block's plan keeps both 1.6 um clear of the power straps)
+    zp1 = x2 + C_BAR[2] - 0.3
+    d.rect(top, "Metal1", zp1, yzp1, xr + W_R / 2, yzp2)
+    _pin(top, "Metal1", "Z_P", zp1, yzp1, zp1 + (xv + 0.3 - (xl + W_R / 2)), yzp2, names)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
