@@ -13,6 +13,10 @@ point per input state must give
 
 The netlist is the kit LVS's extraction of the layout (as CML.em uses it), or
 the hand schematic for a cell without a layout yet.
+
+transient(): one input pulse at typ, slow and fast (VDD nominal, min, max), 5 fF on
+each output: the output must settle on the Verilog model's value (Z = A) after each
+edge; the 50 %-to-50 % delays are reported (tests/test_interface.py).
 """
 import itertools
 import os
@@ -125,3 +129,97 @@ def _is_input(cell, pin):
     from .sim import verilog_ports
     v = verilog_ports((CELLS_DIR / cell / f"{cell}.v").read_text(), cell)
     return {k.upper(): d for k, d in v.items()}.get(pin.upper()) == "input"
+
+
+# Transient against the Verilog model (Z = A): one rising and one falling input
+# edge (20 ps), the output must settle on the model's value after each edge; the
+# delay is the 50 % crossing of the input to the 50 % crossing of the output
+# (a pair: Z_P - Z_N through 0; a CMOS output: Z through VDD / 2).
+TRAN_CORNERS = {"typ": ("typ", 25, 3.3, "nominal"), "slow": ("slow", 125, 3.0, "min"),
+                "fast": ("fast", -40, 3.6, "max")}
+T_EDGE, T_RISE, T_FALL, T_STOP = 20e-12, 1e-9, 3e-9, 5e-9
+OUT_LOAD_F = 5e-15           # per output pin: a kit gate / a CML input with its wire
+
+
+def transient(cell, gds=None, work=None, corners=("typ", "slow", "fast"), lim=None):
+    """{corner: {"rise": s, "fall": s, "settled": (low value, high value), "ok": bool,
+    "why": str}} of one input pulse on the extraction (or the schematic)."""
+    import tempfile
+    from . import em
+    from .cml import mos_lib_lines, spec_swing
+    from .sim import cdl_ports, to_ngspice, write_spiceinit
+    lim = lim or em.load_limits()
+    spec = _spec(cell)
+    work = Path(work or tempfile.mkdtemp(prefix=f"iface-tran-{cell}-"))
+    work.mkdir(parents=True, exist_ok=True)
+    ports = cdl_ports((CELLS_DIR / cell / f"{cell}.cdl").read_text(), cell)
+    text, src, verdict = netlist(cell, gds, work)
+    sub, _ = to_ngspice(text, cell, ports, src)
+    bsrc = (((spec.get("bias") or {}).get("VB")) or {}).get("source", "cml_bias_1")
+    btext, _ = to_ngspice((CELLS_DIR / bsrc / f"{bsrc}.cdl").read_text(), bsrc, ["VB", "VCC", "VSS"], f"{bsrc}.cdl")
+    write_spiceinit(work)
+    (work / "cells.sp").write_text(sub + btext)
+    vdd_spec = (spec.get("supply") or {}).get("VDD") or {}
+    swing = spec_swing(spec)
+    cmos_in = list((spec.get("cmos_inputs") or {}))
+    up = {p.upper(): p for p in ports}
+    diff_in = sorted({p[:-2] for p in ports if p.upper().endswith("_P") and f"{p[:-2]}_N".upper() in up
+                      and _is_input(cell, p)})
+    out_diff = "Z_P" in up and not _is_input(cell, up["Z_P"])
+    conn = [{"VCC": "vcc", "VSS": "0", "VDD": "vdd", "VB": "vbias"}.get(p.upper(), p.lower()) for p in ports]
+    res = {}
+    for name in corners:
+        m, temp, vcc, vkey = TRAN_CORNERS[name]
+        h, r = lim["models"][m]
+        vdd = float(vdd_spec.get(vkey, vdd_spec.get("nominal", 1.2))) if isinstance(vdd_spec, dict) else 1.2
+        mos = lim.get("mos", {}).get(m, "mos_tt")
+
+        def pwl(lo, hi):
+            pts = [(0, lo), (T_RISE, lo), (T_RISE + T_EDGE, hi), (T_FALL, hi), (T_FALL + T_EDGE, lo), (T_STOP, lo)]
+            return "PWL(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in pts) + ")"
+        lines = [f"* pair-audit interface transient: {cell} ({src}), {name}", f".lib cornerHBT.lib {h}",
+                 f".lib cornerRES.lib {r}", *mos_lib_lines(sub, mos), ".include cells.sp", f".temp {temp}",
+                 f"Vvcc vcc 0 {vcc}", f"Vvdd vdd 0 {vdd}", f"Xbias vbias vcc 0 {bsrc}",
+                 f"Xdut {' '.join(conn)} {cell}"]
+        for i in cmos_in:
+            lines.append(f"Vcin_{i.lower()} {i.lower()} 0 {pwl(0, vdd)}")
+            vin, vmid = f"v({i.lower()})", vdd / 2
+        for i in diff_in:
+            lines += [f"Vin_{i.lower()}_p {i.lower()}_p 0 {pwl(vcc - swing, vcc)}",
+                      f"Vin_{i.lower()}_n {i.lower()}_n 0 {pwl(vcc, vcc - swing)}"]
+            vin, vmid = f"v({i.lower()}_p)-v({i.lower()}_n)", 0.0
+        if out_diff:
+            lines += [f"Cl_p z_p 0 {OUT_LOAD_F}", f"Cl_n z_n 0 {OUT_LOAD_F}"]
+            vout, omid = "v(z_p)-v(z_n)", 0.0
+        else:
+            lines.append(f"Cl_z z 0 {OUT_LOAD_F}")
+            vout, omid = "v(z)", vdd / 2
+        ctl = [".control", "option numdgt=7", f"tran 1p {T_STOP:g}",
+               f"let vi = {vin}", f"let vo = {vout}",
+               f"meas tran tin_r when vi={vmid} rise=1", f"meas tran tout_r when vo={omid} rise=1",
+               f"meas tran tin_f when vi={vmid} fall=1", f"meas tran tout_f when vo={omid} fall=1",
+               f"meas tran vlo find vo at={T_RISE - 0.1e-9:g}", f"meas tran vhi find vo at={T_FALL - 0.1e-9:g}",
+               f"meas tran vend find vo at={T_STOP - 0.1e-9:g}",
+               "echo IFT $&tin_r $&tout_r $&tin_f $&tout_f $&vlo $&vhi $&vend", "quit", ".endc", ".end", ""]
+        deck = work / f"tran_{name}.cir"
+        deck.write_text("\n".join(lines + ctl))
+        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                              env=env, timeout=900)
+        (work / f"tran_{name}.log").write_text(proc.stdout + proc.stderr)
+        num = r"([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)"
+        mm = re.search(rf"^IFT {num} {num} {num} {num} {num} {num} {num}\s*$", proc.stdout, re.M)
+        lo_ok = (lambda v: v <= -spec_min_swing(spec)) if out_diff else (lambda v: v <= 0.1 * vdd)
+        hi_ok = (lambda v: v >= spec_min_swing(spec)) if out_diff else (lambda v: v >= 0.9 * vdd)
+        if not mm:
+            # a missing crossing: the output never followed the input (ngspice's meas failed)
+            vals = dict(re.findall(r"^(v(?:lo|hi|end))\s*=\s*" + num, proc.stdout, re.M))
+            res[name] = {"rise": None, "fall": None, "ok": False,
+                         "why": f"the output does not follow the input at {name} "
+                                f"(settled values {vals or 'not measured'}; see {deck})"}
+            continue
+        tin_r, tout_r, tin_f, tout_f, vlo, vhi, vend = (float(x) for x in mm.groups())
+        ok = lo_ok(vlo) and hi_ok(vhi) and lo_ok(vend) and tout_r > tin_r and tout_f > tin_f
+        res[name] = {"rise": tout_r - tin_r, "fall": tout_f - tin_f, "settled": (vlo, vhi, vend), "ok": ok,
+                     "why": "" if ok else f"settled {vlo:.3g} / {vhi:.3g} / {vend:.3g} V (low / high / low expected)"}
+    return res, verdict
