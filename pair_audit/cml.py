@@ -1559,6 +1559,16 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True, analytic=True, why_no
         rows, preds = [], {}
         info.append(f"analytic headroom not run ({why_not}); the DC operating points decide alone, "
                     f"CML.headroom.consistency is not checked")
+    if analytic:
+        # a pair HBT whose collector load is a kit MOS (cml2cmos_1's PMOS mirror): the
+        # analytic stacks model resistor loads only; say so, the DC points decide
+        for p in topo.pairs:
+            for q in (p.a, p.b):
+                c = q.nets.get("C")
+                mos = sorted(d.name for d in topo.ckt.devs if d.model.lower() in MOS_MODELS and c in d.nets.values())
+                if mos and not topo.loads.get(q.name):
+                    info.append(f"stack through {q.name}: no analytic figure (its collector load {', '.join(mos)} "
+                                f"is a MOS); the DC operating points and CML.em decide")
     vmin, vmax, band = lim["vce_min"], lim["vce_max"], lim["agreement_band"]
     for r in rows:
         need = "no supply is enough" if math.isinf(r["need"]) else f"{r['need']:.2f} V"

@@ -85,7 +85,9 @@ def test_project_cell_passes(cell, cell_gds, tmp_path):
     if spec.get("kind") == "bias":              # the bias cell: CML.em over its grid, feeding its load
         assert "CML.em: 27 points x 1 input states; VB this bias cell feeding 16 x" in notes, notes
     else:
-        assert "DC op slow" in notes and "DC op cold" in notes and "stack" in notes, notes
+        assert "DC op slow" in notes and "DC op cold" in notes, notes
+        # an analytic stack per pair, or (a pair on MOS loads: cml2cmos_1) the note why not
+        assert "stack " in notes and ("needs:" in notes or "no analytic figure" in notes), notes
         assert "CML.em: 27 points" in notes, notes
     assert sec["status"] == "clean"
     assert {r["rule"] for g in sec["groups"] for r in g["rules"]} == set(CML_RULES)

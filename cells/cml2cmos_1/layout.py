@@ -136,7 +136,9 @@ def layout_x():
 
 def sites():
     *_, px = layout_x()
-    return math.ceil((px + 0.88 + 1.6) / d.SITE - 1e-9)
+    # the VDD NWell (right edge px + 1.12) 1.8 um (NW.b1) from a kit fill cell's NWell,
+    # which reaches 0.24 um into this cell at its right edge
+    return math.ceil((px + 1.12 + 1.8 + 0.24 + 0.3) / d.SITE - 1e-9)
 
 
 SITES = sites()

@@ -198,7 +198,7 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.0-3.6 V, 0.5 mA per side |
 | `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.83-1.55 mA of its own |
 | `cmos2cml_1` | one kit CMOS input A (0 / 1.2 V) to a CML pair Z = A: a 3.3 V NMOS pulls X below VR = 0.95 VCC, a pair compares; no VDD pin (A drives a gate only) | 86 | 3.0-3.6 V, 0.5 mA + 0.3 mA divider |
-| `cml2cmos_1` | a CML pair to a 0 / VDD output Z = A for kit cells (followers, 0.25 mA pair, 3.3 V PMOS mirror into RN, 1.2 V inverter); VDD on its own Metal2 pin, never a Metal1 rail at mid height | 199 | 3.0-3.6 V and VDD 1.08-1.32 V |
+| `cml2cmos_1` | a CML pair to a 0 / VDD output Z = A for kit cells (followers, 0.25 mA pair, 3.3 V PMOS mirror into RN, 1.2 V inverter); VDD on its own Metal2 pin, never a Metal1 rail at mid height | 207 | 3.0-3.6 V and VDD 1.08-1.32 V |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
 
 Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells npn13G2
