@@ -11,29 +11,18 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 47 (22.56 um x 7.56 um) | 4 (1.92 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-<<<<<<< HEAD
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 5.0 / 6.0 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 5.2 / 6.2 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 3.51, A_N 3.51 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 16.03 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.01 / 1.06 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 4.8 / 6.4 (max 4.8 / 6.4) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 297 / 308 (max 297 / 308) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.57 / 0.45..1.27 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.504 / 0.491 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 1.665 / 1.474 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.665 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 89 | - | where the kit cell's dynamic power equals ours |
-=======
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 5.1 / 6.2 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 4.9 / 6.7 (max 5.0 / 6.8) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 5.3 / 6.3 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 3.52, A_N 3.52 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 16.03 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.33 / 1.03 (22%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 4.9 / 6.7 (max 5.0 / 6.7) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 304 / 309 (max 304 / 309) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..0.99 / 0.45..0.90 | - | pair_audit.sim, min while conducting, max |
 | supply current typ/slow mA, extracted bench | 0.517 / 0.493 | - | pair_audit.sim, the cell's VCC source |
 | power typ/slow mW | 1.706 / 1.479 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
 | power at 1 GHz output toggle, typ mW | 1.706 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
 | break-even toggle frequency, typ GHz | 91 | - | where the kit cell's dynamic power equals ours |
->>>>>>> 2892af2 (README: supply range 3.0-3.6 V and the corners, VB from cml_bias_1, CML.em and pair-audit bias, the bias and interface cells; lib/reports: per-cell reports regenerated, cml_bias_1.md (tail current over the grid), unmet.md)
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (3 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_buf_1/cml_buf_1.cdl |

@@ -11,29 +11,18 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 56 (26.88 um x 7.56 um) | 4 (1.92 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-<<<<<<< HEAD
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 0.9 / 1.2 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 1.0 / 1.3 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 2.07, A_N 2.07 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 5.80, Z_P/Z_N Metal2 11.60 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.81 / 1.81 (0%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 1.3 / 1.7 (max 1.3 / 1.7) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 297 / 308 (max 297 / 308) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.83..1.56 / 0.76..1.26 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.007 / 0.980 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 3.325 / 2.940 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.325 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 178 | - | where the kit cell's dynamic power equals ours |
-=======
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 1.0 / 1.4 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 1.0 / 1.3 (max 1.0 / 1.3) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 304 / 310 (max 304 / 310) | - | pair_audit.sim, worst eye over the outputs |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 1.1 / 1.5 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 2.08, A_N 2.08 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 5.80, Z_P/Z_N Metal2 11.60 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.23 / 2.23 (0%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 1.2 / 1.6 (max 1.2 / 1.6) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 304 / 309 (max 304 / 309) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.75..1.17 / 0.45..1.09 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.033 / 0.982 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 3.409 / 2.946 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.409 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
+| supply current typ/slow mA, extracted bench | 1.034 / 0.984 | - | pair_audit.sim, the cell's VCC source |
+| power typ/slow mW | 3.411 / 2.952 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 3.411 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
 | break-even toggle frequency, typ GHz | 183 | - | where the kit cell's dynamic power equals ours |
->>>>>>> 2892af2 (README: supply range 3.0-3.6 V and the corners, VB from cml_bias_1, CML.em and pair-audit bias, the bias and interface cells; lib/reports: per-cell reports regenerated, cml_bias_1.md (tail current over the grid), unmet.md)
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (4 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_ef_1/cml_ef_1.cdl |
