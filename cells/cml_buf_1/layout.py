@@ -63,10 +63,16 @@ def head_hi(l):
 
 
 def build(layout):
-    top = layout.create_cell(NAME)
-    W = d.width_for_sites(SITES)
+    return build_buf(layout)
+
+
+def build_buf(layout, name=NAME, sites=SITES, w_r=W_R, l_load=L_LOAD, l_re=L_RE, l_rc=L_RC):
+    """The buffer's floor plan for any drive: cml_buf_2 (1 mA) calls it with
+    1 um wide resistors (Imax 1.2 mA per um of width) and its own lengths."""
+    top = layout.create_cell(name)
+    W = d.width_for_sites(sites)
     d.frame_all(top, W)
-    draw(top, W)
+    draw(top, W, l_rc=l_rc, w_r=w_r, l_load=l_load, l_re=l_re)
     d.cleanup(layout)
     return top
 
@@ -81,10 +87,12 @@ def _pin(top, layer, net, x1, y1, x2, y2, names):
         d.pin(top, layer, n, x1, y1, x2, y2)
 
 
-def draw(top, W, names=None, l_rc=None):
+def draw(top, W, names=None, l_rc=None, w_r=W_R, l_load=L_LOAD, l_re=L_RE):
     """Everything but the frame into top (W um wide). names: {pin: new name or
-    None} for a cell that reuses this layout; l_rc: RC's length (default L_RC)."""
+    None} for a cell that reuses this layout; l_rc: RC's length (default L_RC);
+    w_r, l_load, l_re: the resistors' width and lengths (cml_buf_2: 1 um wide)."""
     L_RC_ = L_RC if l_rc is None else l_rc
+    W_R, L_LOAD, L_RE = w_r, l_load, l_re
     H = d.CELL_H
 
     # Side edges: a mirrored copy of this cell and a kit fill cell
@@ -107,10 +115,10 @@ def draw(top, W, names=None, l_rc=None):
     xr = round(W - 0.41 - W_R, 3)
     # HBTs: both columns' SalBlock 0.2 um from the shared ring (Sal.d;
     # npnG2.d2: 0.9 um from TRANS). That fixes x1 - 3.15 = xl + 0.9.
-    x1 = round(xl + 0.7 + 0.2 + RING_OUT_X, 3)
+    x1 = round(xl + W_R + 0.2 + 0.2 + RING_OUT_X, 3)
     x3 = round(x1 + HBT_PITCH, 3)
     x2 = round(x3 + HBT_PITCH, 3)
-    xk = round(xr - 1.5, 3)       # RC column, between Q2 and RLP
+    xk = round(xr - 1.0 - W_R, 3)  # RC column, between Q2 and RLP
     assert x2 + RING_OUT_X + 0.4 <= xk + 1e-6, "cell too narrow for the RC column"
     for x in (x1, x2, x3):
         d.npn13g2(top, x, Y0)

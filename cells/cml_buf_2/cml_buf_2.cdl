@@ -5,8 +5,9 @@
 Q1 Z_N A_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q2 Z_P A_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration (1 mA)
-Q3 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RE EDEG VSS VSS rppd w=1u l=3.2u
+RC TAIL TC VSS rppd w=1u l=2.8u
+Q3 TC VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
+RE EDEG VSS VSS rppd w=1u l=2.57u
 * collector loads (300 ohm, 1 um wide for 1 mA)
 RLP VCC Z_P VSS rppd w=1u l=0.885u
 RLN VCC Z_N VSS rppd w=1u l=0.885u

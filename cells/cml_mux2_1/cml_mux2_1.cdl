@@ -11,7 +11,7 @@ Q5 X1 S_N TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 Q6 X2 S_P TAIL VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
 * tail current source with emitter degeneration (common VB)
 Q7 TAIL VB EDEG VSS npn13G2 we=0.07u le=0.9u Nx=1 m=1
-RE EDEG VSS VSS rppd w=0.5u l=3.26u
+RE EDEG VSS VSS rppd w=0.5u l=2.57u
 * collector loads
 RLP VCC Z_P VSS rppd w=0.5u l=0.885u
 RLN VCC Z_N VSS rppd w=0.5u l=0.885u

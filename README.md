@@ -191,7 +191,7 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | cell | what | sites | supply, tail |
 |---|---|---|---|
 | `cml_buf_1` | buffer Z = A | 47 | 3.0-3.6 V, 0.5 mA, 300 mV swing |
-| `cml_buf_2` | buffer Z = A, drive _2 (cml_buf_1's floor plan, 300 ohm loads, all rppd 1 um wide) | 46 | 3.0-3.6 V, 1 mA, 300 mV swing |
+| `cml_buf_2` | buffer Z = A, drive _2 (cml_buf_1's floor plan, 300 ohm loads, all rppd 1 um wide) | 50 | 3.0-3.6 V, 1 mA, 300 mV swing |
 | `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.0-3.6 V, 0.5 mA |
 | `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.0-3.6 V, 0.5 mA |
 | `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.0-3.6 V, 0.5 mA |
