@@ -7,21 +7,21 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 
 | quantity | cml_buf_2 | sg13g2_buf_2 | from |
 |---|---|---|---|
-| area um2 | 166.92 | 9.07 | prBoundary of the built GDS; kit: Liberty area |
-| width, sites of 0.48 um | 46 (22.08 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
+| area um2 | 181.44 | 9.07 | prBoundary of the built GDS; kit: Liberty area |
+| width, sites of 0.48 um | 50 (24.00 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 3.5 / 4.2 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.4 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 3.54, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 16.50 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.15 / 1.19 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 3.0 / 3.9 (max 3.0 / 4.0) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 291 / 299 (max 291 / 299) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.58..1.56 / 0.50..1.26 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.983 / 0.949 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 3.243 / 2.848 static | 181.5 / 882.3 pW leakage + 13.2 / 10.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.243 | 0.0265 | ours static; kit 2 transitions per cycle + leakage |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 3.55, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 14.36 | - | pins of the LEF abstract of the built GDS |
+| output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.50 / 1.13 (24%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| delay typ/slow ps, extracted bench | 3.1 / 4.1 (max 3.1 / 4.2) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 291 / 292 (max 291 / 292) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.58..0.98 / 0.51..0.91 | - | pair_audit.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.982 / 0.927 | - | pair_audit.sim, the cell's VCC source |
+| power typ/slow mW | 3.240 / 2.780 static | 181.5 / 882.3 pW leakage + 13.2 / 10.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 3.240 | 0.0265 | ours static; kit 2 transitions per cycle + leakage |
 | break-even toggle frequency, typ GHz | 122 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
