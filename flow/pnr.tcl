@@ -80,10 +80,21 @@ if {[info exists ::env(PAIR_NDR_SPACING)] && $::env(PAIR_NDR_SPACING) ne ""} {
 # VB on Metal2 beside a cell's off-track Metal2 edge: the kit's M2.e (0.24 um
 # between lines wider than 0.195 um over more than 1 um) is not in the tech LEF,
 # and TritonRoute left VB 0.235 um from a latch's Metal2 (kit DRC M2.e, measured
-# with the pair-aware plan). A spacing rule on VB keeps it 0.24 um away.
+# with the pair-aware plan). A spacing rule on VB keeps it 0.24 um away; the same
+# rule on every other signal net without a pair rule (TritonRoute left a1_p 0.23 um
+# from cml_ef_1's 0.5 um wide EN Metal2 at the cell's edge: kit M2.e, issue 17).
 if {$plan} {
   create_ndr -name vbspace -spacing 0.24
-  assign_ndr -ndr vbspace -net VB
+  set ndr_nets {}
+  if {[info exists ::env(PAIR_NDR_SPACING)] && $::env(PAIR_NDR_SPACING) ne ""} {
+    set ndr_nets $::env(PAIR_NETS)
+  }
+  foreach net [[ord::get_db_block] getNets] {
+    set n [$net getName]
+    if {[$net getSigType] eq "SIGNAL" && [lsearch -exact $ndr_nets $n] < 0} {
+      assign_ndr -ndr vbspace -net $n
+    }
+  }
 }
 global_route -allow_congestion
 stage global_route

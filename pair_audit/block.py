@@ -614,7 +614,7 @@ def plan_placement(verilog, lef_text, plan_path, core, margin, rows, straps=(), 
             hi = mx + cw - sum(widths[i:])
             o = "N" if r % 2 == 0 else "FS"
             best = None
-            for k in sorted(range(-16, 17), key=abs):
+            for k in sorted(range(-52, 53), key=abs):   # a full strap period (24 um) either way
                 xs = snap(x) + k * site
                 if xs < lo - 1e-6 or xs > hi + 1e-6:
                     continue
@@ -949,7 +949,7 @@ def write_report(res, path):
           ("- Placement: pair-aware plan (" + Path(res["plan"]).name + "): cells in planned rows; each emitter follower "
            "stacked over its buffer on the buffer's mirror axis (flipped so that P faces P); every port pair X_P/X_N "
            "straight below/above its cell pins as mirror images; pair pins kept 1.6 um clear of the Metal4 straps; "
-           "VB with a 0.24 um spacing rule (kit M2.e)." if res.get("plan") else
+           "VB and every other signal net without a pair rule with a 0.24 um spacing rule (kit M2.e)." if res.get("plan") else
            "- Placement: global_placement + detailed_placement; place_pins."),
           "- Power grid (pdngen, explicit stripes, no follow-pins): VSS Metal1 0.44 um at every row boundary, "
           "VCC Metal3 0.88 um at every row's mid-height, both to the die edge; Metal4 straps (1.2 um, VSS/VCC pairs, "

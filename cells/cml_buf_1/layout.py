@@ -55,7 +55,7 @@ RING_ACT = (-3.13, -2.63, 3.08, 3.58)   # ring Activ: bottom y1,y2, top y1,y2
 PSD_X = 3.35                # HBT pSD half width
 TIE_N = 12                  # ring tie contacts per HBT, top and bottom
 TIE_SPAN = (TIE_N - 1) * 0.48 + 0.16   # 5.44 (< 5.8 - 0.18)
-ZPIN_L = 1.5                # output pin length (next to the collector)
+ZPIN_L = 1.5                # Z_P pin length (next to the collector)
 STUB = 3.0                  # pair wires run past the pair window (2.95 um from the HBT origin)
 
 
@@ -215,16 +215,19 @@ def draw(top, W, names=None, l_rc=None, w_r=W_R, l_load=L_LOAD, l_re=L_RE):
         xv = x + C_BAR[0]
         d.rect(top, "Metal1", xv, Y0 + C_BAR[1], xv + 0.3, yzn2)
     xv = x1 + C_BAR[0]
-    # the output pins: the 1.5 um of each bar next to its collector (the bars run on
-    # to the loads at the cell's edges): the pair's pins mirror images, 14-15 um
-    # apart, so that a block's plan finds them clear of its power straps
-    d.rect(top, "Metal1", xl + W_R / 2, yzn1, xv + 0.3, yzn2)
-    _pin(top, "Metal1", "Z_N", xv + 0.3 - ZPIN_L, yzn1, xv + 0.3, yzn2, names)
+    _pin(top, "Metal1", "Z_N", xl + W_R / 2, yzn1, xv + 0.3, yzn2, names)
     d.rect(top, "Metal1", x1 + C_BAR[2] - 0.3, yzp1, x1 + STUB, yzp2)
     d.rect(top, "Metal1", x2 - STUB, yzn1, x2 + C_BAR[0] + 0.3, yzn2)
+    # Z_P's bar runs on past the RC column to RLP; its pin is 1.5 um of it near the
+    # collector (Z_N's pin is its whole bar: the router reaches it only out at the
+    # left column), so the pins are 15 um apart and a block's plan finds both 1.6 um
+    # clear of its Metal4 straps
     zp1 = x2 + C_BAR[2] - 0.3
     d.rect(top, "Metal1", zp1, yzp1, xr + W_R / 2, yzp2)
-    _pin(top, "Metal1", "Z_P", zp1, yzp1, zp1 + ZPIN_L, yzp2, names)
+    # (the pin starts 0.375 um right of Q2's emitter Metal2, 1.85 um wide: a router
+    # wire dropping onto it keeps the kit's M2.e 0.24 um to that wide Metal2)
+    zpx = x2 + E_M2[2] + 0.375
+    _pin(top, "Metal1", "Z_P", zpx, yzp1, zpx + ZPIN_L, yzp2, names)
 
     # --- base pins: A_P (Q1), A_N (Q2), VB (Q3) ---
     for xc, name in ((x1, "A_P"), (x2, "A_N"), (x3, "VB")):
