@@ -14,7 +14,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 3.5 / 4.2 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 3.55, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
-| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 14.36 | - | pins of the LEF abstract of the built GDS |
+| signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 15.99 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.50 / 1.13 (24%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 3.1 / 4.1 (max 3.1 / 4.2) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 291 / 292 (max 291 / 292) | - | pair_audit.sim, worst eye over the outputs |

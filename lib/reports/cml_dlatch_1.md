@@ -7,40 +7,24 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 
 | quantity | cml_dlatch_1 | sg13g2_dlhq_1 | from |
 |---|---|---|---|
-<<<<<<< HEAD
 | area um2 | 359.25 | 30.84 | prBoundary of the built GDS; kit: Liberty area |
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 17 (8.16 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.7 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.1 / 12.2 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.7 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 5.37, D_N 5.14, CK_P 4.72, CK_N 4.62 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.8 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.2 / 12.2 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 15.8 | - | lib/liberty, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | D_P 5.38, D_N 5.14, CK_P 4.72, CK_N 4.63 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 1.80, D_P/D_N Metal2 0.65, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.83 / 4.09 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 12.5 / 16.2 (max 13.2 / 17.4) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 293 / 297 (max 293 / 297) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.49..1.26 / 0.36..1.17 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.502 / 0.489 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 1.656 / 1.466 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.656 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 47 | - | where the kit cell's dynamic power equals ours |
-=======
-| area um2 | 486.26 | 30.84 | prBoundary of the built GDS; kit: Liberty area |
-| width, sites of 0.48 um | 134 (64.32 um x 7.56 um) | 17 (8.16 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
-| supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
-| tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 12.5 / 14.7 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 18.4 / 23.4 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
-| delay typ/slow ps, extracted bench | 16.9 / 21.3 (max 19.9 / 25.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 297 / 288 (max 297 / 288) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.46..1.23 / 0.35..1.13 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.900 / 0.847 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 2.970 / 2.540 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 2.970 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 85 | - | where the kit cell's dynamic power equals ours |
->>>>>>> 2892af2 (README: supply range 3.0-3.6 V and the corners, VB from cml_bias_1, CML.em and pair-audit bias, the bias and interface cells; lib/reports: per-cell reports regenerated, cml_bias_1.md (tail current over the grid), unmet.md)
+| delay typ/slow ps, extracted bench | 12.5 / 16.2 (max 13.2 / 17.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 301 / 299 (max 301 / 300) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.48..1.26 / 0.36..1.17 | - | pair_audit.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.517 / 0.492 | - | pair_audit.sim, the cell's VCC source |
+| power typ/slow mW | 1.705 / 1.477 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.705 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 49 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_dlatch_1/cml_dlatch_1.cdl |

@@ -7,37 +7,22 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 
 | quantity | cml_xor2_1 | sg13g2_xor2_1 | from |
 |---|---|---|---|
-<<<<<<< HEAD
 | area um2 | 359.25 | 14.52 | prBoundary of the built GDS; kit: Liberty area |
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 8 (3.84 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 9.1 / 10.8 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.9 / 14.1 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 10.09, A_N 10.27, B_P 4.73, B_N 4.68 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.1 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 10.10, A_N 10.27, B_P 4.73, B_N 4.68 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.63 / 2.81 (7%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 11.2 / 14.7 (max 14.0 / 17.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 290 / 295 (max 290 / 295) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.54..1.26 / 0.39..1.16 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.501 / 0.487 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 1.654 / 1.462 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.654 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 81 | - | where the kit cell's dynamic power equals ours |
-=======
-| area um2 | 486.26 | 14.52 | prBoundary of the built GDS; kit: Liberty area |
-| width, sites of 0.48 um | 134 (64.32 um x 7.56 um) | 8 (3.84 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
-| supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
-| tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 12.4 / 14.8 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| delay typ/slow ps, extracted bench | 18.2 / 22.8 (max 22.5 / 27.7) | - | pair_audit.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 285 / 267 (max 285 / 267) | - | pair_audit.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.54..1.20 / 0.46..1.11 | - | pair_audit.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.899 / 0.845 | - | pair_audit.sim, the cell's VCC source |
-| power typ/slow mW | 2.968 / 2.536 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 2.968 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 145 | - | where the kit cell's dynamic power equals ours |
->>>>>>> 2892af2 (README: supply range 3.0-3.6 V and the corners, VB from cml_bias_1, CML.em and pair-audit bias, the bias and interface cells; lib/reports: per-cell reports regenerated, cml_bias_1.md (tail current over the grid), unmet.md)
+| delay typ/slow ps, extracted bench | 11.2 / 14.7 (max 13.9 / 17.5) | - | pair_audit.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 299 / 297 (max 299 / 298) | - | pair_audit.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.26 / 0.44..1.17 | - | pair_audit.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.516 / 0.491 | - | pair_audit.sim, the cell's VCC source |
+| power typ/slow mW | 1.703 / 1.473 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.703 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 83 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.lvs against cells/cml_xor2_1/cml_xor2_1.cdl |
