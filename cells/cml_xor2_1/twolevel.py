@@ -257,18 +257,21 @@ def _ring_ties(top, xs):
     d.rect(top, "pSD", min(xs) - PSD_X, 0, max(xs) + PSD_X, Y0 - 3.33 + 0.1)
 
 
-def build_twolevel(layout, name, order, wiring, pins, sites=None):
+def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
     """order: [Q7, Q5, U1, U2, U3, U4, Q6] (U1/U2 = Q1/Q2 in some order, U3/U4 = Q3/Q4).
     wiring: {"Q1": ("P"|"N": the output its collector pulls, base net kind), ... "Q4"}.
     pins: this cell's names for A_P, A_N, B_P, B_N, Z_P, Z_N (and C_P, C_N when
-    wiring uses them)."""
+    wiring uses them). A pin given as None is not drawn, nor its lane's track
+    point (the flip-flop's internal nodes: cells/cml_dff_1); frame=False leaves
+    out the boundary, rails and side bands (a unit inside a larger cell)."""
     top = layout.create_cell(name)
     p = plan(order)
     sites = sites or sites_for(order)
     W = d.width_for_sites(sites)
     assert W >= p["width_min"] - 1e-6, f"{name}: {sites} sites too narrow"
     H = d.CELL_H
-    d.frame_all(top, W)
+    if frame:
+        d.frame_all(top, W)
     X = {q: p[q] for q in order}
     xm = p["xm"]
     lane = {k: round(xm + v, 3) for k, v in LANE.items()}
@@ -282,7 +285,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # --- RE column (left edge, as cml_buf_1's left column) ---
     d.rppd(top, XL, A_RE, W_R, L_RE)
     d.rect(top, "pSD", XL - 0.18, 0, X["Q7"] - PSD_X + 0.01, H)
-    d.side_psd_bands(top, W, XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
+    if frame:
+        d.side_psd_bands(top, W, XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
     d.rect(top, "Metal1", XL + 0.02, d.RAIL_W / 2 - 0.01, XL + W_R - 0.02, A_RE + HEAD_LO[1])
     # EDEG: RE upper head -> Via1 -> Metal2 right into Q7's emitter Metal2
     y_edeg = A_RE + L_RE + 0.28
@@ -292,7 +296,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     d.rect(top, "Metal2", x_re - 0.15, y_edeg - 0.145, x7, y_edeg + 0.145)
     assert y_edeg - 0.145 < Y0 + E_M2[3], "EDEG strip misses Q7's emitter"
     # Q7: VB pin on its base bar; collector (TAIL) right into the gap before Q5, down across the rail
-    d.pin(top, "Metal1", "VB", x7 + B_BAR[0], Y0 + B_BAR[1], x7 + B_BAR[2], Y0 + B_BAR[3])
+    if pins.get("VB", "VB"):
+        d.pin(top, "Metal1", pins.get("VB", "VB"), x7 + B_BAR[0], Y0 + B_BAR[1], x7 + B_BAR[2], Y0 + B_BAR[3])
     xt = x7 + TCROSS
     assert xt + 0.15 <= X["Q5"] - WIN_X, "TAIL crossing inside Q5's window"
     d.rect(top, "Metal1", x7 - 0.15, Y0 + C_BAR[1], xt + 0.15, Y0 + C_BAR[3])
@@ -316,9 +321,11 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     _m2v(top, xtr, YE, TRACK_HI["TAIL"])
     tr.add(TRACK_HI["TAIL"], "TAIL", xtr)
     tr.add(TRACK_LO["TB"], "B_P", x5 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_P", lane["BP"], via=False)     # (the pin section draws its Via2)
+    if pins.get("B_P"):
+        tr.add(TRACK_LO["TB"], "B_P", lane["BP"], via=False)     # (the pin section draws its Via2)
     tr.add(TRACK_LO["TB"], "B_N", x6 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_N", lane["BN"], via=False)
+    if pins.get("B_N"):
+        tr.add(TRACK_LO["TB"], "B_N", lane["BN"], via=False)
 
     # --- upper pairs ---
     uppers = ("Q1", "Q2", "Q3", "Q4")
@@ -444,8 +451,10 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         tr.add(TRACK_LO["T1"], "HP", lane["HP"])
     # output pins: the upper ends of the two lanes, side by side
     zy1, zy2 = TRACK_HI["N"] - PIN_H / 2, TRACK_HI["N"] + PIN_H / 2
-    d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
-    d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
+    if pins.get("Z_N"):
+        d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
+    if pins.get("Z_P"):
+        d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
     # input pins on lanes: lower inputs on TB, upper inputs on T1 (A_P) / T2 (A_N)
     # a second upper pair (C) on the H lanes, free when no output feeds back:
     # C_P on HP below Z_P's balancing stub, C_N on HN
@@ -482,6 +491,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         if pin_name in ("A_P", "A_N", "C_P", "C_N") and pin_name not in kinds:
             continue
         if pin_name in ("A_P", "A_N") and a_mirror:
+            continue
+        if not pins.get(pin_name):
             continue
         y = TRACK_LO[trk]
         if trk == "TB":

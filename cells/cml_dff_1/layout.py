@@ -1,0 +1,83 @@
+"""cml_dff_1: master-slave CML D flip-flop, drive _1 (0.5 mA per latch),
+Q takes D at the rising edge of CK_P.
+
+Two latch units of the two-level floor plan (cells/cml_xor2_1/twolevel.py)
+side by side in one cell: the master (left, transparent while CK = 0: its
+lower pair's D side takes CK_N) and the slave (right, transparent while
+CK = 1). Both lower pairs take CK at the emitter-follower level from the one
+driver on the CK net (cml_ef_1): one clock level shift serves both latches.
+Hand schematic: cml_dff_1.cdl.
+
+Joins between the units (Metal3 tracks and Metal2 risers outside every pair
+window, so the pairs' terminal templates stay as in the latch):
+  QM_P / QM_N  the master's hold tracks T1 / T2 run on to the slave's D bases
+  CK_P         along TB from the master's Q6 base (pin on the master's BN lane)
+               to the slave's Q5 base
+  CK_N         a Metal3 track at Y_CKN: a Metal2 riser between the master's Q7
+               and Q5 (from the master's Q5 base track on TB) and the slave's
+               BN lane (the CK_N pin)
+  VB           a Metal3 track at Y_VB: from each Q7 base bar a Metal2 strip
+               below Q7's emitter Metal2 to a riser left of the CK_N riser
+"""
+import klayout.db as kdb
+
+from pair_audit import draw as d
+from pair_audit.cells import load_generator
+
+NAME = "cml_dff_1"
+ORDER = ["Q7", "Q5", "Q1", "Q2", "Q4", "Q3", "Q6"]
+WIRING = {"Q1": ("N", "A_P"), "Q2": ("P", "A_N"), "Q3": ("N", "ZP"), "Q4": ("P", "ZN")}
+MASTER_PINS = {"A_P": "D_P", "A_N": "D_N", "B_P": None, "B_N": "CK_P", "Z_P": None, "Z_N": None, "VB": "VB"}
+SLAVE_PINS = {"A_P": None, "A_N": None, "B_P": None, "B_N": "CK_N", "Z_P": "Q_P", "Z_N": "Q_N", "VB": None}
+Y_CKN = 6.40                 # between Z_P (5.95) and TAIL (6.85)
+Y_VB = 5.50                  # between Z_N (5.05) and Z_P (5.95)
+DX_VB = 2.02                 # risers right of Q7: clear of the TAIL crossing (Q7 + 1.5) by M2.b,
+DX_CKN = 2.54                # and left of Q5's pair window (Q7 + 2.85)
+DX_VB_VIA = 0.6              # Via1 on Q7's base bar
+
+
+def build(layout):
+    tl = load_generator("cml_xor2_1", "twolevel.py")
+    p = tl.plan(ORDER)
+    n_unit = tl.sites_for(ORDER)
+    wu = d.width_for_sites(n_unit)
+    top = layout.create_cell(NAME)
+    W = d.width_for_sites(2 * n_unit)
+    d.frame_all(top, W)
+    d.side_psd_bands(top, W, tl.XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
+    for nm, pins, x0 in (("master", MASTER_PINS, 0.0), ("slave", SLAVE_PINS, wu)):
+        u = tl.build_twolevel(layout, NAME + "_" + nm, ORDER, WIRING, pins, frame=False)
+        inst = top.insert(kdb.DCellInstArray(u.cell_index(), kdb.DTrans(x0, 0)))
+        inst.flatten(1)
+        layout.delete_cell(u.cell_index())
+
+    m = {q: p[q] for q in p}                       # master positions
+    s = {q: round(p[q] + wu, 3) for q in p}        # slave positions
+    T1, T2, TB = tl.TRACK_LO["T1"], tl.TRACK_LO["T2"], tl.TRACK_LO["TB"]
+    # QM_P: master hold track (lane HP .. Q3's base) on to the slave's Q1 base (D_P role)
+    tl._m3h(top, m["Q3"] + tl.T_BX, s["Q1"] + tl.T_BX, T1)
+    # QM_N: master lane HN .. Q4's base on to the slave's Q2 base
+    tl._m3h(top, m["Q4"] + tl.T_BX, s["Q2"] + tl.T_BX, T2)
+    # CK_P: the master's Q6 base to the slave's Q5 base on TB
+    tl._m3h(top, m["Q6"] + tl.T_BX, s["Q5"] + tl.T_BX, TB)
+    # CK_N: master Q5 base left along TB to a riser, up to Y_CKN, across to the slave's BN lane
+    xc = m["Q7"] + DX_CKN
+    tl._m3h(top, xc, m["Q5"] + tl.T_BX, TB)
+    tl._via2(top, xc, TB)
+    tl._m2v(top, xc, TB, Y_CKN)
+    tl._via2(top, xc, Y_CKN)
+    xbn = s["xm"] + tl.LANE["BN"]
+    tl._m2v(top, xbn, tl.Y_BPIN, Y_CKN)
+    tl._via2(top, xbn, Y_CKN)
+    tl._m3h(top, xc, xbn, Y_CKN)
+    # VB: each Q7's base bar -> Via1 -> Metal2 strip under its emitter Metal2 -> riser -> Y_VB
+    for q in (m, s):
+        x7 = q["Q7"]
+        xv = x7 + DX_VB
+        tl._via1(top, x7 + DX_VB_VIA, tl.YB)
+        d.rect(top, "Metal2", x7 + DX_VB_VIA - 0.15, tl.YB - 0.145, xv + 0.15, tl.YB + 0.145)
+        tl._m2v(top, xv, tl.YB, Y_VB)
+        tl._via2(top, xv, Y_VB)
+    tl._m3h(top, m["Q7"] + DX_VB, s["Q7"] + DX_VB, Y_VB)
+    d.cleanup(layout)
+    return top
