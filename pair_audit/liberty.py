@@ -70,6 +70,14 @@ def offsets(cslew, dslew, n=N_OFFSETS):
     pushout starts there; measured boundaries on cml_dlatch_1 lie inside)."""
     lo, hi = -(15.0 + 0.6 * cslew + 0.2 * dslew), 10.0 + 0.35 * dslew + 0.1 * cslew
     return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
+
+
+def offsets_ff(cslew, dslew, n=N_OFFSETS + 8):
+    """As offsets() for a flip-flop, the window 30 ps further early: its setup
+    is the master's D->QM settling before the rising CK edge (measured on
+    cml_dff_1 at CK/D 5 ps, typ: CK->Q pushout 12 % at -18 ps)."""
+    lo, hi = -(45.0 + 0.6 * cslew + 0.2 * dslew), 10.0 + 0.35 * dslew + 0.1 * cslew
+    return [round(lo + (hi - lo) * k / (n - 1), 3) for k in range(n)]
 NOMINAL = (20.0, 5.0)                      # (slew ps, load fF) for reports/checks
 CORNER_NAMES = ("typ", "slow")
 LIB_DIR = ROOT / "lib/liberty"
@@ -444,22 +452,38 @@ def measure_clk(w, meta):
 
 def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1], table=None):
     """Setup/hold: copies of the latch, CK high then falling at tck; D edge
-    (both directions) at tck + offset. Reference copies with D far before."""
+    (both directions) at tck + offset. Reference copies with D far before.
+    A flip-flop (seq_kind 'ff') checks against the rising CK edge: CK starts
+    low, rises at t1 (Q takes the old D), falls at t2 and rises at tck; the
+    reference copies' D changes between t1 and t2 (the master is open after t2)."""
+    ff = seq_kind(cell) == "ff"
     dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps")
     tfc, tfd = _tf(cslew), _tf(dslew)
-    tck = 200e-12 + tfd  # CK 50 % crossing
+    if ff:
+        t1 = 50e-12 + tfc
+        t2 = t1 + 250e-12
+        tck = t2 + 250e-12 + tfd
+        t_ref = t2 + 50e-12
+    else:
+        tck = 200e-12 + tfd  # CK 50 % crossing
+        t_ref = 40e-12
     tstop = tck + 300e-12
     din = data[0]
     for x in data[1:]:
         dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
     ckn = "ck"
-    dk.diff_pwl(cell, ck, ckn, [1, 0], [(tck - tfc / 2, tfc)])
+    if ff:
+        dk.diff_pwl(cell, ck, ckn, [0, 1, 0, 1], [(t1 - tfc / 2, tfc), (t2 - tfc / 2, tfc), (tck - tfc / 2, tfc)])
+    else:
+        dk.diff_pwl(cell, ck, ckn, [1, 0], [(tck - tfc / 2, tfc)])
     inst, nodes = [], []
     k = 0
     o = cell.outputs[0]
+    if offs is None:
+        offs = offsets_ff(cslew, dslew) if ff else offsets(cslew, dslew)
     for new in (1, 0):
-        for off in [None, "never"] + list(offs or offsets(cslew, dslew)):
-            tD = (40e-12 if off is None else tstop + 10e-12 if off == "never" else tck + off * 1e-12)  # D 50 % crossing
+        for off in [None, "never"] + list(offs):
+            tD = (t_ref if off is None else tstop + 10e-12 if off == "never" else tck + off * 1e-12)  # D 50 % crossing
             node = f"d{k}"
             if off == "never":  # CK kick-back alone: the glitch baseline
                 dk.diff_dc(cell, din, node, 1 - new)
@@ -476,7 +500,7 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
             k += 1
     deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
     return deck, {"kind": "cons", "inst": inst, "tck": tck, "tstop": tstop, "cslew": cslew, "dslew": dslew,
-                  "out": o}
+                  "out": o, "ff": ff, "t_from": (t2 if ff else None)}
 
 
 def _interp_cross(xs, ys, level):
@@ -499,29 +523,41 @@ def measure_cons(w, meta):
         yr = _diff(w, ref["node"])
         dsw = abs(S._interp(t, yr, tstop))  # settled differential amplitude
         want = 1 if new else -1
-        # transparent D->Q delay of the reference copy
-        x = _cross(t, yr, 0.0, ref["tD"] - 100e-12, tck, want)
-        if x is None:
-            raise S.SimError("latch reference copy did not follow D")
-        dq0 = x - ref["tD"]
+        ff = meta.get("ff")
+        # transparent D->Q delay of the reference copy (a flip-flop: its CK->Q delay)
+        if ff:
+            x = _cross(t, yr, 0.0, tck - 50e-12, tstop, want)
+            if x is None:
+                raise S.SimError("flip-flop reference copy did not take D at the CK edge")
+            dq0 = x - tck
+        else:
+            x = _cross(t, yr, 0.0, ref["tD"] - 100e-12, tck, want)
+            if x is None:
+                raise S.SimError("latch reference copy did not follow D")
+            dq0 = x - ref["tD"]
         def glitch_of(y, t_from):
             ks = [j for j in range(len(t)) if t[j] >= t_from]
             return max(0.0, max(y[j] * want + dsw for j in ks) / (2 * dsw))
         base = next(it for it in rows if it["off"] == "never")
-        g0 = glitch_of(_diff(w, base["node"]), tck - 100e-12)
+        g0 = glitch_of(_diff(w, base["node"]), (meta["t_from"] if ff else tck - 100e-12))
         offs, push, glitch = [], [], []
         for it in rows:
             if it["off"] in (None, "never"):
                 continue
             y = _diff(w, it["node"])
             final = S._interp(t, y, tstop) * want
-            xq = _cross(t, y, 0.0, it["tD"] - 100e-12, tstop, want)
+            xq = _cross(t, y, 0.0, (meta["t_from"] if ff else it["tD"] - 100e-12), tstop, want)
             captured = final > 0.5 * dsw and xq is not None
             # pushout: (D->Q delay) / transparent delay - 1; large when not captured
-            p = (xq - it["tD"]) / dq0 - 1.0 if captured else 10.0
+            # (a flip-flop: (CK->Q delay) / the reference's CK->Q delay - 1)
+            if ff:
+                p = (xq - tck) / dq0 - 1.0 if captured else 10.0
+            else:
+                p = (xq - it["tD"]) / dq0 - 1.0 if captured else 10.0
             # glitch: deepest excursion of Q toward the new value after tD, as a
             # fraction of the differential swing (2 * amplitude); 1 when flipped
-            dev = glitch_of(y, min(it["tD"], tck) - 100e-12) - g0 if not captured else 1.0
+            t_g = meta["t_from"] if ff else min(it["tD"], tck) - 100e-12
+            dev = glitch_of(y, t_g) - g0 if not captured else 1.0
             offs.append(it["off"])
             push.append(p)
             glitch.append(min(dev, 1.0))
