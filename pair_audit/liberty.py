@@ -406,8 +406,13 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     tfmax = _tf(max(slews))
     tfd = _tf(dslew)
     T = tfmax + 100e-12
-    # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat
-    a1, b1, c1 = 20e-12, 20e-12 + T, 20e-12 + 2 * T
+    # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat.
+    # A flip-flop first gets a rising edge at a0 with D = 0 (CK low before it:
+    # the master open), so that Q starts from a known 0, not the DC solution's.
+    ff = seq_kind(cell) == "ff"
+    a0 = 20e-12
+    t0 = a0 + T if ff else 20e-12
+    a1, b1, c1 = t0, t0 + T, t0 + 2 * T
     a2, b2, c2 = c1 + T, c1 + 2 * T, c1 + 3 * T
     tstop = c2 + T + 100e-12
     others = [x for x in data]
@@ -421,7 +426,10 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
         for cl in loads:
             tf = _tf(s)
             node = f"c{k}"
-            dk.diff_pwl(cell, ck, node, [1, 0, 1, 0, 1], [(a1, tf), (c1, tf), (a2, tf), (c2, tf)])
+            if ff:
+                dk.diff_pwl(cell, ck, node, [0, 1, 0, 1, 0, 1], [(a0, tf), (a1, tf), (c1, tf), (a2, tf), (c2, tf)])
+            else:
+                dk.diff_pwl(cell, ck, node, [1, 0, 1, 0, 1], [(a1, tf), (c1, tf), (a2, tf), (c2, tf)])
             io = {ck: node, others[0]: dnode}
             for x in others[1:]:
                 io[x] = f"hold_{x.lower()}"

@@ -60,6 +60,8 @@ EXPLICIT = {
                              ["test_liberty.py::test_sta_warns_on_broken_copy"]),
     "liberty_latch_dn_arc": ("damage", "OpenSTA on sequential netlists: loop / slack fixed by a D_N arc",
                              ["test_sta_sequential.py::test_latch_dn_arc_caught"]),
+    "liberty_dff_as_latch": ("damage", "OpenSTA on the flip-flop pipeline: a flip-flop described as a latch",
+                             ["test_sta_sequential.py::test_dff_as_latch_caught"]),
     "liberty_mux_function_swapped": ("damage", "Liberty function = Verilog model (mux select swapped)",
                                      ["test_liberty.py::test_swapped_mux_function_caught"]),
     "lib_arcs_removed": ("damage", "OpenSTA on the block: missing arcs warned",

@@ -86,3 +86,33 @@ def test_latch_dn_arc_caught(tmp_path):
     bad.write_text(mod.damage(LIBS["typ"].read_text()))
     problems, _ = judge(bad, "div2_latches", tmp_path / "w")
     assert problems, "a latch with a D_N -> Q arc timed without complaint"
+
+
+def test_dff_as_latch_caught(tmp_path):
+    """The flip-flop written with the latch branch of seq_kind (a latch group)
+    must fail the flip-flop pipeline's checks."""
+    path = ROOT / "tests" / "cases" / "liberty_dff_as_latch.py"
+    spec = importlib.util.spec_from_file_location("case", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(mod.damage(LIBS["typ"].read_text()))
+    problems, _ = judge(bad, "dff_pipeline", tmp_path / "w")
+    assert problems, "a flip-flop described as a latch timed without complaint"
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_dff_liberty_is_a_flip_flop(corner):
+    """cml_dff_1 takes the ff branch of seq_kind: an ff group clocked on CK_P
+    with next_state D_P, setup/hold against the rising edge, rising_edge arcs
+    to Q_P and Q_N, and no combinational arc through it."""
+    text = LIBS[corner].read_text()
+    m = re.search(r"\n  cell \(cml_dff_1\) \{(.*?)\n  \}\n", text, re.S)
+    assert m, f"{corner}: no cml_dff_1"
+    body = m.group(1)
+    assert re.search(r'ff \(IQ, IQN\) \{\s*clocked_on : "CK_P";\s*next_state : "D_P";', body), body[:400]
+    assert "latch (" not in body
+    assert "timing_type : setup_rising;" in body and "timing_type : hold_rising;" in body
+    assert "falling" not in body
+    assert body.count("timing_type : rising_edge;") == 2
+    assert "combinational" not in body
