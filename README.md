@@ -188,6 +188,7 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.3 V, 0.5 mA |
 | `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.3 V, 0.5 mA |
 | `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.3 V, 0.5 mA |
+| `cml_dff_1` | D flip-flop, Q takes D at the rising edge of CK_P: two latch units of the two-level floor plan in one cell (master open while CK low), one CK pair at follower level for both | 198 | 3.3 V, 2 x 0.5 mA |
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.3 V, 0.5 mA per side |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
 
