@@ -39,7 +39,7 @@ def _nums(s):
 
 
 def _interp1(xs, x):
-    if x <= xs[0]:
+    if len(xs) == 1 or x <= xs[0]:   # one point (a scalar table's axis): no interpolation
         return 0, 0, 0.0
     if x >= xs[-1]:
         n = len(xs) - 1
@@ -85,7 +85,7 @@ class Lib:
 
     def _table(self, tb):
         t = self.templates.get(tb[1], {})
-        i1 = _nums((tb[2].get("index_1") or t.get("index_1"))[0])
+        i1 = _nums((tb[2].get("index_1") or t.get("index_1") or ["0"])[0])   # a scalar table has no index
         i2 = _nums((tb[2].get("index_2") or t.get("index_2") or ["0"])[0])
         v1 = (t.get("variable_1") or "input_net_transition")
         rows = [_nums(r) for r in re.findall(r'"([^"]*)"', tb[2]["values"][0])]
