@@ -11,8 +11,8 @@ Hand schematic: cml_dff_1.cdl.
 Joins between the units (Metal3 tracks and Metal2 risers outside every pair
 window, so the pairs' terminal templates stay as in the latch):
   QM_P / QM_N  the master's hold tracks T1 / T2 run on to the slave's D bases
-  CK_P         along TB from the master's Q6 base (pin on the master's BN lane)
-               to the slave's Q5 base
+  CK_P         along TB from the master's Q6 base to the slave's Q5 base and on
+               to the slave's BP lane (the CK_P pin, 1.8 um from CK_N as in the latch)
   CK_N         a Metal3 track at Y_CKN: a Metal2 riser between the master's Q7
                and Q5 (from the master's Q5 base track on TB) and the slave's
                BN lane (the CK_N pin)
@@ -27,8 +27,8 @@ from pair_audit.cells import load_generator
 NAME = "cml_dff_1"
 ORDER = ["Q7", "Q5", "Q1", "Q2", "Q4", "Q3", "Q6"]
 WIRING = {"Q1": ("N", "A_P"), "Q2": ("P", "A_N"), "Q3": ("N", "ZP"), "Q4": ("P", "ZN")}
-MASTER_PINS = {"A_P": "D_P", "A_N": "D_N", "B_P": None, "B_N": "CK_P", "Z_P": None, "Z_N": None, "VB": "VB"}
-SLAVE_PINS = {"A_P": None, "A_N": None, "B_P": None, "B_N": "CK_N", "Z_P": "Q_P", "Z_N": "Q_N", "VB": None}
+MASTER_PINS = {"A_P": "D_P", "A_N": "D_N", "B_P": None, "B_N": None, "Z_P": None, "Z_N": None, "VB": "VB"}
+SLAVE_PINS = {"A_P": None, "A_N": None, "B_P": "CK_P", "B_N": "CK_N", "Z_P": "Q_P", "Z_N": "Q_N", "VB": None}
 Y_CKN = 6.40                 # between Z_P (5.95) and TAIL (6.85)
 Y_VB = 5.50                  # between Z_N (5.05) and Z_P (5.95)
 DX_VB = 2.02                 # risers right of Q7: clear of the TAIL crossing (Q7 + 1.5) by M2.b,
