@@ -177,7 +177,7 @@ divide-by-2 and a flip-flop pipeline (`tests/test_sta_sequential.py`,
 `tests/sta/`): no loop, no warning, slack that moves with the period (by half
 the period change on latch-to-latch paths, which are half-cycle paths; by the
 whole change on the `cml_dff_1` pipeline, `tests/sta/dff_pipeline.v`: worst
-setup slack typ 104.2 -> 204.2 ps, slow 94.4 -> 194.4 ps for 150 -> 250 ps;
+setup slack typ 104.4 -> 204.4 ps, slow 94.7 -> 194.7 ps for 150 -> 250 ps;
 the same flip-flop written as a latch, `tests/cases/liberty_dff_as_latch.py`,
 is caught). A flip-flop's setup/hold come from the latch's criteria applied to
 its CK->Q delay and Q glitch against the rising CK_P edge. With
