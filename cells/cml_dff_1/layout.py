@@ -46,7 +46,7 @@ def build(layout):
     d.frame_all(top, W)
     d.side_psd_bands(top, W, tl.XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
     for nm, pins, x0 in (("master", MASTER_PINS, 0.0), ("slave", SLAVE_PINS, wu)):
-        u = tl.build_twolevel(layout, NAME + "_" + nm, ORDER, WIRING, pins, frame=False)
+        u = tl.build_twolevel(layout, NAME + "_" + nm, ORDER, WIRING, pins, frame=False, hold_tracks=True)
         inst = top.insert(kdb.DCellInstArray(u.cell_index(), kdb.DTrans(x0, 0)))
         inst.flatten(1)
         layout.delete_cell(u.cell_index())

@@ -257,13 +257,17 @@ def _ring_ties(top, xs):
     d.rect(top, "pSD", min(xs) - PSD_X, 0, max(xs) + PSD_X, Y0 - 3.33 + 0.1)
 
 
-def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
+def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True, hold_tracks=False):
     """order: [Q7, Q5, U1, U2, U3, U4, Q6] (U1/U2 = Q1/Q2 in some order, U3/U4 = Q3/Q4).
     wiring: {"Q1": ("P"|"N": the output its collector pulls, base net kind), ... "Q4"}.
     pins: this cell's names for A_P, A_N, B_P, B_N, Z_P, Z_N (and C_P, C_N when
     wiring uses them). A pin given as None is not drawn, nor its lane's track
     point (the flip-flop's internal nodes: cells/cml_dff_1); frame=False leaves
-    out the boundary, rails and side bands (a unit inside a larger cell)."""
+    out the boundary, rails and side bands (a unit inside a larger cell).
+    hold_tracks=True keeps the plan before issue 18 for the latch wiring: the
+    hold pair's bases on the H lanes and the T1/T2 tracks, no output twist, no
+    A mirror (the flip-flop runs its master's hold tracks on into the slave's
+    D bases; issue 16). The other cells leave it False."""
     top = layout.create_cell(name)
     p = plan(order)
     sites = sites or sites_for(order)
@@ -333,8 +337,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
     # right, A_N the other way round, crossing in the mid zone (see the pins)
     # the outputs change tracks in the mid zone; not yet in the mux (issue 16: its
     # far/far Z_N and near/near Z_P would grow further apart)
-    twist = not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)
-    a_mirror = any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
+    twist = not hold_tracks and not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)
+    a_mirror = not hold_tracks and any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
         not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)   # (the mux's C pair owns T1/T2 on the right)
 
     def base_track(kind, xq):
@@ -344,7 +348,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
         return TRACK_LO[t]
     for a, b, xnet in (("Q1", "Q2", "X1"), ("Q3", "Q4", "X2")):
         kinds = [wiring[a][1], wiring[b][1]]
-        strap = all(k in ("VCC", "X2", "ZP", "ZN") for k in kinds)
+        strap = all(k in ("VCC", "X2", "ZP", "ZN") for k in kinds) and \
+            not (hold_tracks and {"ZP", "ZN"} & set(kinds))
         # the hold pair's bars run up past the emitter (X2): further out than the others
         bdx = HOLD_BAR_DX if {"ZP", "ZN"} & set(kinds) and strap else BAR_DX
         b_bot = None if strap else min(base_track(k, X[a]) for k in kinds) - 0.145
@@ -398,7 +403,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
                     _via2(top, xq + BAR_DX, VCC_Y)                   # onto the VCC rail
     kinds = {wiring[q][1] for q in uppers}
 
-    if "ZP" in kinds:
+    if "ZP" in kinds and not hold_tracks:
         # the latch: Z_P's left half (near collector only) runs on ZP_END um
         # further left (an unconnected end): Z_P and Z_N couple alike to TAIL
         # above them (Z_N's left half, one track lower, sees TAIL past it)
@@ -415,7 +420,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
         d.rect_c(top, "Via1", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
         d.rect_c(top, "Via2", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
     # Z_N: RLN lower head -> Metal1 to the ZN lane (and the hold lane) -> lane up to its track
-    hn = False                                  # (hold lanes: the hold pair now reaches the outputs through its bars)
+    hn = hold_tracks and "ZN" in kinds         # (hold lanes only with hold_tracks: otherwise the hold pair reaches the outputs through its bars)
     d.rect(top, "Metal1", lane["ZN"] - 0.15, Y_ZN - 0.15, (lane["HN"] + 0.15) if hn else xr + W_R - 0.02, Y_ZN + 0.15)
     _via1(top, lane["ZN"], Y_ZN)
     _m2v(top, lane["ZN"], Y_ZN, TRACK_HI["N"] + PIN_H / 2 - 0.145)
@@ -434,7 +439,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True):
         _m2v(top, lane["HN"], Y_ZN, TRACK_LO["T2"])
         tr.add(TRACK_LO["T2"], "HN", lane["HN"])
     # Z_P: RLP upper head -> Metal1 to the ZP lane (and the hold lane) -> lane down to its track
-    hp = False
+    hp = hold_tracks and "ZP" in kinds
     d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, lane["HP"] + 0.15, Y_ZP + 0.15)
     _via1(top, lane["ZP"], Y_ZP)
     zp_lo, zp_hi = min(TRACK_HI["P"], Y_ZP) - 0.145, max(TRACK_HI["P"], Y_ZP) + 0.145
