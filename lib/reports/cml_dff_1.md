@@ -15,9 +15,9 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.4 / 16.7 | 166.7 / 259.2 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
 | worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.4 / 16.8 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 5.09, D_N 4.86, CK_P 9.51, CK_N 16.33 | CLK 2.77, D 1.42, RESET_B 5.09 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| input pin capacitance typ fF, Liberty | D_P 5.09, D_N 4.86, CK_P 9.38, CK_N 16.31 | CLK 2.77, D 1.42, RESET_B 5.09 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 1.80, D_P/D_N Metal2 1.36, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
-| output wiring load P / N fF, extracted (difference) | Q_P/Q_N 4.15 / 3.95 (5%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
+| output wiring load P / N fF, extracted (difference) | Q_P/Q_N 4.08 / 3.95 (3%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 12.4 / 16.7 (max 12.6 / 16.9) | - | pair_audit.sim, fanout 1, mean of rise/fall |
 | swing single-ended typ/slow mV, extracted bench | 292 / 301 (max 293 / 301) | - | pair_audit.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.44..1.23 / 0.32..1.17 | - | pair_audit.sim, min while conducting, max |
