@@ -257,18 +257,25 @@ def _ring_ties(top, xs):
     d.rect(top, "pSD", min(xs) - PSD_X, 0, max(xs) + PSD_X, Y0 - 3.33 + 0.1)
 
 
-def build_twolevel(layout, name, order, wiring, pins, sites=None):
+def build_twolevel(layout, name, order, wiring, pins, sites=None, frame=True, hold_tracks=False):
     """order: [Q7, Q5, U1, U2, U3, U4, Q6] (U1/U2 = Q1/Q2 in some order, U3/U4 = Q3/Q4).
     wiring: {"Q1": ("P"|"N": the output its collector pulls, base net kind), ... "Q4"}.
     pins: this cell's names for A_P, A_N, B_P, B_N, Z_P, Z_N (and C_P, C_N when
-    wiring uses them)."""
+    wiring uses them). A pin given as None is not drawn, nor its lane's track
+    point (the flip-flop's internal nodes: cells/cml_dff_1); frame=False leaves
+    out the boundary, rails and side bands (a unit inside a larger cell).
+    hold_tracks=True keeps the plan before issue 18 for the latch wiring: the
+    hold pair's bases on the H lanes and the T1/T2 tracks, no output twist, no
+    A mirror (the flip-flop runs its master's hold tracks on into the slave's
+    D bases; issue 16). The other cells leave it False."""
     top = layout.create_cell(name)
     p = plan(order)
     sites = sites or sites_for(order)
     W = d.width_for_sites(sites)
     assert W >= p["width_min"] - 1e-6, f"{name}: {sites} sites too narrow"
     H = d.CELL_H
-    d.frame_all(top, W)
+    if frame:
+        d.frame_all(top, W)
     X = {q: p[q] for q in order}
     xm = p["xm"]
     lane = {k: round(xm + v, 3) for k, v in LANE.items()}
@@ -282,7 +289,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # --- RE column (left edge, as cml_buf_1's left column) ---
     d.rppd(top, XL, A_RE, W_R, L_RE)
     d.rect(top, "pSD", XL - 0.18, 0, X["Q7"] - PSD_X + 0.01, H)
-    d.side_psd_bands(top, W, XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
+    if frame:
+        d.side_psd_bands(top, W, XL - 0.18 + 0.01, 0, layers=("pSD", "EXTBlock"))
     d.rect(top, "Metal1", XL + 0.02, d.RAIL_W / 2 - 0.01, XL + W_R - 0.02, A_RE + HEAD_LO[1])
     # RE's EXTBlock carried up into the edge band's (3.96..5.80, side_psd_bands): with
     # RE 2.57 um it would end 0.01 um below it (EXTB.b); 4.64 is where the 3.26 um RE ended
@@ -295,7 +303,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     d.rect(top, "Metal2", x_re - 0.15, y_edeg - 0.145, x7, y_edeg + 0.145)
     assert y_edeg - 0.145 < Y0 + E_M2[3], "EDEG strip misses Q7's emitter"
     # Q7: VB pin on its base bar; collector (TAIL) right into the gap before Q5, down across the rail
-    d.pin(top, "Metal1", "VB", x7 + B_BAR[0], Y0 + B_BAR[1], x7 + B_BAR[2], Y0 + B_BAR[3])
+    if pins.get("VB", "VB"):
+        d.pin(top, "Metal1", pins.get("VB", "VB"), x7 + B_BAR[0], Y0 + B_BAR[1], x7 + B_BAR[2], Y0 + B_BAR[3])
     xt = x7 + TCROSS
     assert xt + 0.15 <= X["Q5"] - WIN_X, "TAIL crossing inside Q5's window"
     d.rect(top, "Metal1", x7 - 0.15, Y0 + C_BAR[1], xt + 0.15, Y0 + C_BAR[3])
@@ -319,9 +328,11 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     _m2v(top, xtr, YE, TRACK_HI["TAIL"])
     tr.add(TRACK_HI["TAIL"], "TAIL", xtr)
     tr.add(TRACK_LO["TB"], "B_P", x5 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_P", lane["BP"], via=False)     # (the pin section draws its Via2)
+    if pins.get("B_P"):
+        tr.add(TRACK_LO["TB"], "B_P", lane["BP"], via=False)     # (the pin section draws its Via2)
     tr.add(TRACK_LO["TB"], "B_N", x6 + T_BX)
-    tr.add(TRACK_LO["TB"], "B_N", lane["BN"], via=False)
+    if pins.get("B_N"):
+        tr.add(TRACK_LO["TB"], "B_N", lane["BN"], via=False)
 
     # --- upper pairs ---
     uppers = ("Q1", "Q2", "Q3", "Q4")
@@ -329,8 +340,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
     # right, A_N the other way round, crossing in the mid zone (see the pins)
     # the outputs change tracks in the mid zone; not yet in the mux (issue 16: its
     # far/far Z_N and near/near Z_P would grow further apart)
-    twist = not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)
-    a_mirror = any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
+    twist = not hold_tracks and not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)
+    a_mirror = not hold_tracks and any(wiring[q][1] in ("A_P", "A_N") for q in uppers) and \
         not any(wiring[q][1] in ("C_P", "C_N") for q in uppers)   # (the mux's C pair owns T1/T2 on the right)
 
     def base_track(kind, xq):
@@ -340,7 +351,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         return TRACK_LO[t]
     for a, b, xnet in (("Q1", "Q2", "X1"), ("Q3", "Q4", "X2")):
         kinds = [wiring[a][1], wiring[b][1]]
-        strap = all(k in ("VCC", "X2", "ZP", "ZN") for k in kinds)
+        strap = all(k in ("VCC", "X2", "ZP", "ZN") for k in kinds) and \
+            not (hold_tracks and {"ZP", "ZN"} & set(kinds))
         # the hold pair's bars run up past the emitter (X2): further out than the others
         bdx = HOLD_BAR_DX if {"ZP", "ZN"} & set(kinds) and strap else BAR_DX
         b_bot = None if strap else min(base_track(k, X[a]) for k in kinds) - 0.145
@@ -394,7 +406,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
                     _via2(top, xq + BAR_DX, VCC_Y)                   # onto the VCC rail
     kinds = {wiring[q][1] for q in uppers}
 
-    if "ZP" in kinds:
+    if "ZP" in kinds and not hold_tracks:
         # the latch: Z_P's left half (near collector only) runs on ZP_END um
         # further left (an unconnected end): Z_P and Z_N couple alike to TAIL
         # above them (Z_N's left half, one track lower, sees TAIL past it)
@@ -411,7 +423,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         d.rect_c(top, "Via1", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
         d.rect_c(top, "Via2", xm, yv, d.VIA_SIZE, d.VIA_SIZE)
     # Z_N: RLN lower head -> Metal1 to the ZN lane (and the hold lane) -> lane up to its track
-    hn = False                                  # (hold lanes: the hold pair now reaches the outputs through its bars)
+    hn = hold_tracks and "ZN" in kinds         # (hold lanes only with hold_tracks: otherwise the hold pair reaches the outputs through its bars)
     d.rect(top, "Metal1", lane["ZN"] - 0.15, Y_ZN - 0.15, (lane["HN"] + 0.15) if hn else xr + W_R - 0.02, Y_ZN + 0.15)
     _via1(top, lane["ZN"], Y_ZN)
     _m2v(top, lane["ZN"], Y_ZN, TRACK_HI["N"] + PIN_H / 2 - 0.145)
@@ -430,7 +442,7 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         _m2v(top, lane["HN"], Y_ZN, TRACK_LO["T2"])
         tr.add(TRACK_LO["T2"], "HN", lane["HN"])
     # Z_P: RLP upper head -> Metal1 to the ZP lane (and the hold lane) -> lane down to its track
-    hp = False
+    hp = hold_tracks and "ZP" in kinds
     d.rect(top, "Metal1", lane["ZP"] - 0.15, Y_ZP - 0.15, lane["HP"] + 0.15, Y_ZP + 0.15)
     _via1(top, lane["ZP"], Y_ZP)
     zp_lo, zp_hi = min(TRACK_HI["P"], Y_ZP) - 0.145, max(TRACK_HI["P"], Y_ZP) + 0.145
@@ -447,8 +459,10 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         tr.add(TRACK_LO["T1"], "HP", lane["HP"])
     # output pins: the upper ends of the two lanes, side by side
     zy1, zy2 = TRACK_HI["N"] - PIN_H / 2, TRACK_HI["N"] + PIN_H / 2
-    d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
-    d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
+    if pins.get("Z_N"):
+        d.pin(top, "Metal2", pins["Z_N"], lane["ZN"] - 0.15, zy1, lane["ZN"] + 0.15, zy2)
+    if pins.get("Z_P"):
+        d.pin(top, "Metal2", pins["Z_P"], lane["ZP"] - 0.15, zp_lo, lane["ZP"] + 0.15, zp_hi)
     # input pins on lanes: lower inputs on TB, upper inputs on T1 (A_P) / T2 (A_N)
     # a second upper pair (C) on the H lanes, free when no output feeds back:
     # C_P on HP below Z_P's balancing stub, C_N on HN
@@ -485,6 +499,8 @@ def build_twolevel(layout, name, order, wiring, pins, sites=None):
         if pin_name in ("A_P", "A_N", "C_P", "C_N") and pin_name not in kinds:
             continue
         if pin_name in ("A_P", "A_N") and a_mirror:
+            continue
+        if not pins.get(pin_name):
             continue
         y = TRACK_LO[trk]
         if trk == "TB":

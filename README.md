@@ -182,7 +182,12 @@ flip-flops and dividers an ff group (clocked_on CK_P). A clock enters a block on
 CK_P (CK_N gets the same clock half a period later). OpenSTA on a two-latch
 divide-by-2 and a flip-flop pipeline (`tests/test_sta_sequential.py`,
 `tests/sta/`): no loop, no warning, slack that moves with the period (by half
-the period change on latch-to-latch paths, which are half-cycle paths). With
+the period change on latch-to-latch paths, which are half-cycle paths; by the
+whole change on the `cml_dff_1` pipeline, `tests/sta/dff_pipeline.v`: worst
+setup slack typ 104.4 -> 204.4 ps, slow 94.7 -> 194.7 ps for 150 -> 250 ps;
+the same flip-flop written as a latch, `tests/cases/liberty_dff_as_latch.py`,
+is caught). A flip-flop's setup/hold come from the latch's criteria applied to
+its CK->Q delay and Q glitch against the rising CK_P edge. With
 the former two-independent-pins view (`tests/cases/liberty_latch_dn_arc.py`)
 the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 
@@ -195,6 +200,7 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | `cml_xor2_1`, `cml_and2_1` | two-level series-gated, A upper, B lower (follower level, from `cml_ef_1`) | 99 | 3.0-3.6 V, 0.5 mA |
 | `cml_dlatch_1` | D latch, transparent while CK high; CK at follower level | 99 | 3.0-3.6 V, 0.5 mA |
 | `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the latch's floor plan with B on the hold pair | 99 | 3.0-3.6 V, 0.5 mA |
+| `cml_dff_1` | D flip-flop, Q takes D at the rising edge of CK_P: two latch units of the two-level floor plan in one cell (master open while CK low), one CK pair at follower level for both | 198 | 3.0-3.6 V, 2 x 0.5 mA |
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.0-3.6 V, 0.5 mA per side |
 | `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.83-1.55 mA of its own |
 | `cmos2cml_1` | one kit CMOS input A (0 / 1.2 V) to a CML pair Z = A: a 3.3 V NMOS pulls X below VR = 0.95 VCC, a pair compares; no VDD pin (A drives a gate only) | 86 | 3.0-3.6 V, 0.5 mA + 0.3 mA divider |
