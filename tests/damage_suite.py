@@ -43,6 +43,7 @@ REQUIRED = {
     "pair symmetry's damaged copies (issue 18)": ["sym_*"],
     "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
+    "bias cell as drawn: series resistor pieces the kit LVS merges (issue 24)": ["bias_ra2_split"],
     "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
 }
 
@@ -93,6 +94,8 @@ EXPLICIT = {
                    "test_lvs_ext.py::test_small_swap", "test_lvs_ext.py::test_small_missing"]),
     "bias_rb_short": ("damage", "bias cell: tail current +-10 % over models x temps x supplies",
                       ["test_bias.py::test_damaged_bias_cell_flagged"]),
+    "bias_ra2_split": ("damage", "bias cell as drawn (klayout-pex): RA2 in more pieces, kit LVS still matching",
+                       ["test_bias.py::test_split_pieces_caught", "test_bias.py::test_benches_take_vb_from_the_drawn_cell"]),
     "cml_small_pair": ("fixture", "CML deck: hand schematic of the small pair",
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }

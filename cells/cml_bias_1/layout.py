@@ -39,10 +39,12 @@ SITES = 72
 
 A = 1.3                         # body start of every resistor
 GAP = 1.0                       # body-to-body gap between columns of different resistors
-RSIL_W, RSIL_L, RSIL_N, RSIL_PITCH = 0.5, 5.0, 11, 0.86
-RF_W, RF_L = 1.5, 4.0
-RB_L, RQ_L, RC_L = 4.1, 4.3, 0.5
-RA1_W, RA1_L = 4.0, 0.96
+RSIL_W, RSIL_L, RSIL_N, RSIL_PITCH = 0.5, 4.95, 9, 0.86
+RSIL_STACK = 1                  # rsil pieces per column, stacked (tests/cases/bias_ra2_split.py draws 2)
+RSIL_STACK_GAP = 0.88           # body to body in a column: two heads (0.35) + GatPoly space (0.18)
+RF_W, RF_L = 1.5, 3.47
+RB_L, RQ_L, RC_L = 4.165, 4.3, 0.665
+RA1_W, RA1_L = 4.0, 1.015
 
 # head Metal1 (y relative to the body start): rppd and rhigh (lower, upper(l)), rsil
 RPPD_LO, RPPD_HI = (-0.43, -0.13), (lambda l: (l + 0.13, l + 0.43))
@@ -85,8 +87,13 @@ def build(layout):
     d.rppd(top, xqr, A, 1.0, RQ_L)
     d.rppd(top, xc, A, 1.0, RC_L)
     d.place_pcell(top, "rhigh", {"w": f"{RA1_W}u", "l": f"{RA1_L}u", "Calculate": "R"}, xa1, A)
+    col = RSIL_STACK * RSIL_L + (RSIL_STACK - 1) * RSIL_STACK_GAP     # a column's body span
     for x in xs:
-        d.place_pcell(top, "rsil", {"w": f"{RSIL_W}u", "l": f"{RSIL_L}u", "Calculate": "R"}, x, A)
+        for j in range(RSIL_STACK):
+            y = A + j * (RSIL_L + RSIL_STACK_GAP)
+            d.place_pcell(top, "rsil", {"w": f"{RSIL_W}u", "l": f"{RSIL_L}u", "Calculate": "R"}, x, y)
+            if j:   # this piece's lower head to the upper head of the one below
+                d.rect(top, "Metal1", x + 0.02, y - RSIL_STACK_GAP + RSIL_HI(0)[0], x + RSIL_W - 0.02, y + RSIL_LO[1])
     d.rppd(top, xf1, A, RF_W, RF_L)
     d.rppd(top, xf2, A, RF_W, RF_L)
 
@@ -113,7 +120,7 @@ def build(layout):
     yb = Y0 + (B_BAR[1] + B_BAR[3]) / 2
     d.rect(top, "Metal1", xq + B_BAR[2] - 0.1, Y0 + B_BAR[1], cb + 0.2, Y0 + B_BAR[3])
     d.via(top, 1, cb, yb, pad_lo=(0.4, 0.24), pad_hi=(0.3, 0.3))
-    ym = hi("rsil", RSIL_L)
+    ym = hi("rsil", col)
     d.rect(top, "Metal2", cb - 0.15, yb - 0.15, cb + 0.15, ym + 0.15)
     d.via(top, 1, cb, hi("rppd", RB_L), pad_lo=(0.96, 0.3), pad_hi=(0.3, 0.3))
     cs = xs[-1] + RSIL_W / 2
@@ -153,7 +160,7 @@ def build(layout):
     # --- RA2 serpentine: upper heads (1,2), (3,4) ...; lower heads (2,3), (4,5) ...
     for k in range(RSIL_N - 1):
         upper = k % 2 == 0
-        a_, b_ = head(xs[k], RSIL_W, "rsil", RSIL_L, upper), head(xs[k + 1], RSIL_W, "rsil", RSIL_L, upper)
+        a_, b_ = head(xs[k], RSIL_W, "rsil", col, upper), head(xs[k + 1], RSIL_W, "rsil", col, upper)
         d.rect(top, "Metal1", a_[0], a_[1], b_[2], a_[3])
 
     # --- RF: lower heads strapped; RF1's upper head up to VCC

@@ -117,6 +117,7 @@ class Dev:
     params: dict
     box: object = None         # klayout.db.DBox in um (layout devices only)
     lname: str = ""            # layout name ($n)
+    pieces: int = 1            # a resistor the kit's LVS merged from this many drawn series pieces
 
     @property
     def is_hbt(self):
@@ -260,6 +261,13 @@ def ckt_from_lvsdb(path, name, cdl=None):
                 sname = _element_name(dc.name, od.expanded_name(), elem_names, name)
         lname = d.expanded_name()
         dv = Dev(sname or lname, dc.name, nets, params, box, lname)
+        if dv.is_res:
+            # the kit's LVS merges a resistor drawn as pieces in series into one
+            # device (l summed) and keeps the pieces as its combined abstracts; each
+            # piece has its own heads, which the merged device does not (issue 24)
+            n = 1 + sum(1 for _ in d.each_combined_abstract())
+            m = int(round(params.get("m") or 1))
+            dv.pieces = max(1, n // m) if m >= 1 and n % m == 0 else 1
         dv._matched = sname is not None
         devs.append(dv)
     _name_unmatched(lvs, name, devs, labels, elem_names)
@@ -1069,7 +1077,7 @@ def _res_ohm(r):
     w, l = _param(r, "w"), _param(r, "l")
     m = r.model.lower()
     if m == "rppd":
-        return 260.0 * l / w + 70.0 / w
+        return 260.0 * l / w + 70.0 / w * r.pieces
     if m == "rsil":
         return 7.0 * l / w
     if m == "rhigh":
@@ -1273,10 +1281,11 @@ BENCH_SUBCKT = "pa_dut"     # the DC bench's name for the cell under test
 def bench_netlist(ckt, cname, ports, extra=()):
     """ngspice subcircuit of the walked netlist itself (so the DC bench simulates the
     devices under the names the walk and the report use: an LVS-merged device, m=2,
-    is one element with m=2 and its LVS name). ports: the schematic's pins; extra: net
-    keys made pins too (bias nets inside the cell that get a voltage). A net that
-    reaches only substrate terminals (a substrate tied outside the cell) is tied to
-    ground. Returns (text, bench ports, {instance: device name}, [(inst, C, E, B)])."""
+    is one element with m=2 and its LVS name; a resistor the LVS merged from pieces
+    in series is its pieces again, R<i>_<j>, each with its own heads). ports: the
+    schematic's pins; extra: net keys made pins too (bias nets inside the cell that
+    get a voltage). A net that reaches only substrate terminals (a substrate tied
+    outside the cell) is tied to ground. Returns (text, bench ports, {instance: device name}, [(inst, C, E, B)])."""
     from pair_audit.library.sim import to_ngspice
     names, used = {}, set()
     for p in ports:
@@ -1337,7 +1346,14 @@ def bench_netlist(ckt, cname, ports, extra=()):
             if m and m != 1:
                 extra_p += f" m={int(round(m))}"
             a_, b_ = d.ends()
-            lines.append(f"R{i} {nm(a_)} {nm(b_)} {nm(d.nets.get('S'))} {d.model} w={w}u l={length}u{extra_p}")
+            if d.pieces > 1:
+                # as drawn: the merged device's pieces in series, each with its heads
+                ends = [nm(a_)] + [f"piece_r{i}_{j}" for j in range(1, d.pieces)] + [nm(b_)]
+                for j in range(d.pieces):
+                    lines.append(f"R{i}_{j} {ends[j]} {ends[j + 1]} {nm(d.nets.get('S'))} {d.model} w={w}u "
+                                 f"l={length / d.pieces:.6g}u{extra_p}")
+            else:
+                lines.append(f"R{i} {nm(a_)} {nm(b_)} {nm(d.nets.get('S'))} {d.model} w={w}u l={length}u{extra_p}")
         elif d.model.lower() == "r":
             a_, b_ = d.ends()
             lines.append(f"R{i} {nm(a_)} {nm(b_)} {_num(d.params.get('value'))}")
@@ -1814,7 +1830,7 @@ def em_bench(ng, ckt):
     text, cname, (bports, names, hbts, plan) = ng
     names = dict(names)
     for line in text.splitlines():
-        m = re.match(r"(XR\d+_R(\d+))\s", line)
+        m = re.match(r"(XR\d+_R(\d+)(?:_\d+)?)\s", line)
         if m and 0 < int(m.group(2)) <= len(ckt.devs):
             names[m.group(1)] = ckt.devs[int(m.group(2)) - 1].name
     based = {n for d in ckt.devs if d.is_hbt for n in ckt.labels.get(d.nets.get("B"), ())}

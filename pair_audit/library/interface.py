@@ -11,8 +11,8 @@ point per input state must give
   - a CML output pair: Z_P - Z_N >= the spec's minimum swing with the right sign;
   - a CMOS output: Z <= 10 % of VDD when low, >= 90 % of VDD when high.
 
-The netlist is the kit LVS's extraction of the layout (as CML.em uses it), or
-the hand schematic for a cell without a layout yet.
+The netlist is the kit LVS's extraction of the layout (as CML.em uses it: series
+resistor pieces as drawn), or the hand schematic for a cell without a layout yet.
 
 transient(): one input pulse at typ, slow and fast (VDD nominal, min, max), 5 fF on
 each output: the output must settle on the Verilog model's value (Z = A) after each
@@ -34,16 +34,22 @@ def _spec(cell):
 
 
 def netlist(cell, gds, work):
-    """(netlist text, source name, kit LVS verdict): the extraction of gds, else the hand CDL."""
+    """(netlist text, source name, kit LVS verdict): the extraction of gds, else the hand CDL.
+    The extraction is the kit LVS's layout netlist as CML.em simulates it
+    (pair_audit.checks.cml.bench_netlist): a resistor the LVS merged from series
+    pieces is its pieces again, each with its own heads (issue 24)."""
     cdl = CELLS_DIR / cell / f"{cell}.cdl"
     if gds is None:
         return cdl.read_text(), cdl.name, "not run"
+    from pair_audit.checks.cml import bench_netlist, ckt_from_lvsdb
     from pair_audit.checks.lvs import kit_lvs
+    from pair_audit.library.sim import cdl_ports
     _, db, verdict, tail = kit_lvs(gds, cell, cdl, Path(work) / "lvs")
-    ext = sorted((Path(work) / "lvs").glob("*_extracted.cir"))
-    if not ext:
-        raise InputError(f"the kit's LVS wrote no extracted netlist for {cell}: {' / '.join(tail)}")
-    return ext[0].read_text(), ext[0].name, verdict
+    if db is None or not Path(db).is_file():
+        raise InputError(f"the kit's LVS wrote no lvsdb for {cell}: {' / '.join(tail)}")
+    ckt, _ = ckt_from_lvsdb(db, cell, cdl)
+    text, _, _, _ = bench_netlist(ckt, cell, cdl_ports(cdl.read_text(), cell))
+    return text, f"{Path(db).name} (kit LVS extraction, series pieces as drawn)", verdict
 
 
 def _bench(cell, gds, work, prefix):

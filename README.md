@@ -412,7 +412,8 @@ the spec's, `--tail-current`, or worked out from a bias voltage and an emitter r
 or from a mirror's reference; if none, the analytic headroom does not run and the
 report says so (headline `not run: CML.headroom (analytic)`). The DC benches simulate
 the walked netlist itself, so every device keeps its LVS name (a merged m=2 device is
-one element), apply every bias (also on a net that is no pin), drive inputs as a CML
+one element; a resistor the kit LVS merged from pieces drawn in series, l summed, is its
+pieces again, each with its own heads, as the lvsdb's combined devices count them), apply every bias (also on a net that is no pin), drive inputs as a CML
 neighbour would and load an output that has no load in the cell with `output_load` /
 `--output-load` or swing / tail current to the supply (a follower's emitter with the tail
 current); each assumption is a line of the report. CML.em drives such a cell by the same
