@@ -40,7 +40,8 @@ COMMANDS = {
                 "row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin "
                 "labels, cell names)"),
     "bias": ("pair_audit.library.bias", "the bias cell's VB and the tail current it sets in its rated load over models x "
-                                "temperatures x supplies; exit 1 when a tail leaves the spec's tolerance"),
+                                "temperatures x supplies, on the klayout-pex extraction of the cell as built (--gds G: "
+                                "that layout; --schematic S: that CDL); exit 1 when a tail leaves the spec's tolerance"),
     "sim": ("pair_audit.library.sim", "klayout-pex extraction and ngspice transient of a cell at typ, slow and fast "
                               "against its Verilog model"),
     "array": ("pair_audit.library.array", "write an abutment array of cells (rows plain/mirrored) for the kit DRC"),

@@ -1,32 +1,38 @@
 """cml_bias_1: the library's tail bias, VB from VCC (one per 16 tails).
 
-Circuit (cml_bias_1.cdl is the hand schematic):
-  RF  rppd w 1.5 l 8     VCC - VT   (drawn as RF1 + RF2, l 4 each, in series;
-                                     the kit LVS combines them)
-  RC  rppd w 1 l 0.5     VT - VB
+Circuit (cml_bias_1.cdl is the hand schematic, the resistors in pieces as drawn):
+  RF  rppd w 1.5         VCC - VT   drawn as RF1 + RF2, l 3.47 each, in series
+  RC  rppd w 1 l 0.665   VT - VB
   RQ  rppd w 1 l 4.3     VB - QC
   QM  npn13G2 Nx=1       C = QC, B = M, E = VSS
-  RA1 rhigh w 4 l 0.96   VT - MA
-  RA2 rsil w 0.5 l 55    MA - M     (drawn as 11 segments of l 5 in series)
-  RB  rppd w 1 l 4.1     M - VSS
+  RA1 rhigh w 4 l 1.015  VT - MA
+  RA2 rsil w 0.5         MA - M     drawn as 9 pieces of l 4.95 in series
+  RB  rppd w 1 l 4.165   M - VSS
+Each piece of a resistor has its own heads (contacts and end resistance, about
+18 ohm per rsil w 0.5 piece, 47 ohm per rppd w 1.5 piece at typ), which the
+kit's LVS does not see: it merges series pieces, l summed, before it compares.
+The values were chosen for the pieces as drawn (issue 24: eleven rsil l 5 and
+two rppd l 4, written in the schematic as one l 55 and one l 8, set the tails
+9..29 % high): pair-audit bias on this cell's klayout-pex extraction feeding 16
+extracted cml_buf_1 gives -3.9..+3.9 % of 0.5 mA over the 27 points of the spec.
 
 Floor plan (x from the left), every resistor a vertical column whose body
 starts at y = 1.3 (lower heads at 0.87..1.23, clear of the edge p-taps):
-  | QM | RB | RQ | RC | RA1 (w 4) | RA2: 11 rsil columns | RF1 | RF2 |
+  | QM | RB | RQ | RC | RA1 (w 4) | RA2: 9 rsil columns | RF1 | RF2 |
 QM's ring is tied to both VSS rails by contact rows (as in cml_buf_1); its
 emitter goes down on Metal2 to the bottom tie strip.
 Routing:
   VSS  RB's lower head down to the bottom rail; QM's emitter as above.
   M    QM's base bar (Metal1) out to the right to RB's column, Via1, Metal2 up
-       that column (RB's upper head on it) to a Metal2 track at y 6.5 that runs
-       right to the last rsil segment's upper head.
+       that column (RB's upper head on it) to a Metal2 track at y 6.45 that runs
+       right to the last rsil column's upper head.
   QC   QM's collector bar (Metal1) out to the right to RQ's column, up to RQ's
        upper head.
   VB   RQ's and RC's lower heads on one Metal1 strap; the VB pin is Metal2 on
        a Via1 in the strap (spec: pin layer Metal2, clear of the rails).
   VT   RC's upper head and RA1's upper head on Metal1; Via1 on RA1's head, a
-       Metal2 track at y 2.54 right to RF2's column, up to RF2's upper head.
-  MA   RA1's lower head strapped to the first rsil segment's lower head.
+       Metal2 track at y 2.6 right to RF2's column, up to RF2's upper head.
+  MA   RA1's lower head strapped to the first rsil column's lower head.
   VCC  RF1's upper head, Via1/Via2 stack, Metal3 spur down to the VCC rail;
        RF1's and RF2's lower heads strapped (the middle node).
 """
@@ -79,7 +85,8 @@ def build(layout):
     xqr = round(xb + 1.0 + GAP, 3)                # RQ
     xc = round(xqr + 1.0 + GAP, 3)                # RC
     xa1 = round(xc + 1.0 + GAP, 3)                # RA1
-    xs = [round(xa1 + RA1_W + GAP + k * RSIL_PITCH, 3) for k in range(RSIL_N)]   # RA2 segments
+    assert RSIL_N % 2 == 1, "RA2's serpentine ends at the top of its last column: an odd number of columns"
+    xs = [round(xa1 + RA1_W + GAP + k * RSIL_PITCH, 3) for k in range(RSIL_N)]   # RA2 columns
     xf1 = round(xs[-1] + RSIL_W + GAP, 3)         # RF1
     xf2 = round(xf1 + RF_W + GAP, 3)              # RF2
     assert xf2 + RF_W + 0.18 + 0.4 <= W + 1e-6, f"{NAME}: {SITES} sites too narrow"

@@ -14,8 +14,10 @@ uses it; the hand schematic with --no-layout) checks:
     maximum in every state.
 
 VB comes from the library's bias cell when the spec says so (bias: {VB:
-{source: cml_bias_1}}): the bias cell's schematic is in the deck, fed from the
-same VCC, so VB follows the supply and the corner as it does on a block
+{source: cml_bias_1}}): the bias cell's schematic is in the deck (it writes the
+resistors as the pieces the layout draws; tests/test_bias.py holds its figures to
+the cell's extraction), fed from the same VCC, so VB follows the supply and the
+corner as it does on a block
 (with one load instead of its rated 16, i.e. a little more current: the
 conservative side). A spec with a fixed VB keeps that voltage everywhere.
 

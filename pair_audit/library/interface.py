@@ -5,8 +5,8 @@ cml2cmos_1 takes a CML pair and makes a 0 / VDD output. Neither fits the
 differential benches of pair_audit.library.sim, so this module checks them on their own
 terms: at every model corner (typ/wcs/bcs with mos tt/ss/ff) x temperature x
 VCC of pair_audit/checks/em_limits.yaml, and at VDD's minimum and maximum from the
-spec, with VB from the bias cell's schematic on the same VCC, a DC operating
-point per input state must give
+spec, with VB from the bias cell's schematic (written as drawn, as CML.em uses
+it) on the same VCC, a DC operating point per input state must give
 
   - a CML output pair: Z_P - Z_N >= the spec's minimum swing with the right sign;
   - a CMOS output: Z <= 10 % of VDD when low, >= 90 % of VDD when high.

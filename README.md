@@ -76,7 +76,7 @@ its schematic, so a file with several top cells needs `--cell`. The table is
 | `pair-audit cells` | build every cell's GDS from its generator into build/cells |
 | `pair-audit symmetry` | every differential pair's two nets compared on klayout-pex capacitances (total, to ground, coupling per aggressor); limits in pair_audit/checks/cml_limits.yaml (symmetry) |
 | `pair-audit shuttle` | one page (shuttle.md + shuttle.json): ready for an IHP open-source shuttle? one verdict line, a row per check (precheck and full DRC, antenna, LVS, frame, CML, symmetry, emitter budget, pin labels, cell names) |
-| `pair-audit bias` | the bias cell's VB and the tail current it sets in its rated load over models x temperatures x supplies; exit 1 when a tail leaves the spec's tolerance |
+| `pair-audit bias` | the bias cell's VB and the tail current it sets in its rated load over models x temperatures x supplies, on the klayout-pex extraction of the cell as built (--gds G: that layout; --schematic S: that CDL); exit 1 when a tail leaves the spec's tolerance |
 | `pair-audit sim` | klayout-pex extraction and ngspice transient of a cell at typ, slow and fast against its Verilog model |
 | `pair-audit array` | write an abutment array of cells (rows plain/mirrored) for the kit DRC |
 | `pair-audit kitxor` | XOR our cells against the kit's standard cells (none may be equal) |
@@ -144,9 +144,16 @@ Metal3 rail, 0.88 um wide, centred at 3.78 um: there is no Metal1 rail at mid he
 because the npn13G2 terminals own that band, so blocks use DHSite rows (`SITE DHSite`
 0.48 x 7.56) with no Metal1/Metal2 follow-pin across mid-height. VB (the tail bias) is
 never on a rail: it has its own Metal1 track or Metal2. VB comes from the bias cell
-`cml_bias_1` (one per 16 tails; 1.43..1.71 V over the corners), which holds every
-0.5 mA tail (RE 1.48 k) within -1.8..+4.6 % over hbt/res typ/wcs/bcs, -40..125 C and
-3.0..3.6 V (`pair-audit bias`); single-level tails carry a collector resistor (RC) so
+`cml_bias_1` (one per 16 tails; 1.42..1.69 V over the corners), which holds every
+0.5 mA tail (RE 1.48 k) within -3.9..+3.9 % over hbt/res typ/wcs/bcs, -40..125 C and
+3.0..3.6 V (`pair-audit bias`: the klayout-pex extraction of the cell as built, feeding
+16 extracted `cml_buf_1`; every bench takes VB from that extraction, cached under
+build/bias by the GDS's content). The cell draws RA2 as nine rsil pieces and RF as two
+rppd pieces, each piece with its own heads, which the kit LVS cannot see (it merges
+series pieces, l summed, before it compares): until issue 24 the hand schematic wrote
+them as one resistor each and every figure came from it, while the cell as drawn set the
+tails 9..29 % high. The hand schematic now writes the pieces and gives the extraction's
+figures; single-level tails carry a collector resistor (RC) so
 that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
 rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
 (FR.grid). The numbers live in one place,
@@ -218,7 +225,7 @@ the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
 | `cml_dff_2` | D flip-flop, drive _2: cml_dff_1's floor plan at 1 mA per latch (300 ohm loads, all rppd 1 um wide) | 200 | 3.0-3.6 V, 2 x 1 mA |
 | `cml_div2_1` | static divide-by-2, Q toggles at every rising edge of CK_P: cml_dff_2's circuit with the slave's Q fed back crossed into the master's D, on a floor plan of its own (cells/cml_div2_1/layout.py): the eight upper HBTs in the middle around the loads, so that each output net spans five HBTs; each clock phase two lower-pair bases 5.8 um apart at one end of the cell (CK_P left, CK_N right: CK_P/CK_N 7.52/7.54 fF typ, 8.50/8.52 fF slow); outputs on Metal3 in a band that is its own mirror image (a VCC shield above it). Max input frequency after extraction (bench/div2_cell.py, 5 fF per output): typ 47.5 GHz, slow 37.5 GHz (goal 40 GHz typ; 32.5 / 27.5 on the flip-flop's floor plan) | 188 | 3.0-3.6 V, 2 x 1 mA |
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.0-3.6 V, 0.5 mA per side |
-| `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.83-1.55 mA of its own |
+| `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.90-1.67 mA of its own |
 | `cmos2cml_1` | one kit CMOS input A (0 / 1.2 V) to a CML pair Z = A: a 3.3 V NMOS pulls X below VR = 0.95 VCC, a pair compares; no VDD pin (A drives a gate only) | 86 | 3.0-3.6 V, 0.5 mA + 0.3 mA divider |
 | `cml2cmos_1` | a CML pair to a 0 / VDD output Z = A for kit cells (followers, 0.25 mA pair, 3.3 V PMOS mirror into RN, 1.2 V inverter); VDD on its own Metal2 pin, never a Metal1 rail at mid height | 207 | 3.0-3.6 V and VDD 1.08-1.32 V |
 | `cml_fill_1/2/4` | fill: rails, edge ties, no devices (DC test instead of LVS/simulation) | 1, 2, 4 | - |
