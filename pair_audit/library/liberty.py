@@ -683,8 +683,20 @@ def run_deck(deck, reuse=False):
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
                        env=env, timeout=3600)
-    dt = time.time() - t0
     log = "\n".join(ln for ln in (p.stdout + p.stderr).splitlines() if "vmax" not in ln.lower())
+    init = deck.parent / ".spiceinit"
+    if "timestep too small" in log.lower() and init.is_file() and "option klu" in init.read_text():
+        # KLU's initial operating point fails on a few benches whose Sparse one
+        # converges (measured: cml_dff_2 at slow with VB 1.530, 1.550, 1.555 V but
+        # not 1.540, 1.545, 1.562 V; Sparse at all of them); the two solvers give
+        # the same numbers (Deck.write): the deck once more with ngspice's default
+        init.write_text(init.read_text().replace("option klu\n", ""))
+        (deck.parent / "waves.txt").unlink(missing_ok=True)
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                           env=env, timeout=3600)
+        log = "* KLU's operating point failed: run again with Sparse\n" + "\n".join(
+            ln for ln in (p.stdout + p.stderr).splitlines() if "vmax" not in ln.lower())
+    dt = time.time() - t0
     (deck.parent / "ngspice.log").write_text(log)
     if p.returncode != 0:
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
