@@ -218,12 +218,20 @@ def _run(deck, points):
 def bench(name=BIAS_CELL, cdl=None, gds=None):
     """What every bias bench simulates: {"bias": subckt text, "bias_src": what it is,
     "load", "n", "load_text", "load_lines"}: the bias cell (drawn, or the schematic
-    cdl) feeding n extracted load cells."""
-    load, n = load_of(name)
-    btext, bsrc = bias_netlist(name, cdl, gds)
-    ltext, _ = drawn_netlist(load)
-    ltext, llines = load_lines(load, n, text=ltext)
-    return {"bias": btext, "bias_src": bsrc, "load": load, "n": n, "load_text": ltext, "load_lines": llines}
+    cdl, or the layout gds) feeding n extracted load cells. The default (the cells
+    as built in this process) is made once per process."""
+    with _lock:
+        key = ("bench", name, str(cdl) if cdl else None, str(gds) if gds else None)
+        if key in _memo:
+            return _memo[key]
+        load, n = load_of(name)
+        btext, bsrc = bias_netlist(name, cdl, gds)
+        ltext, _ = drawn_netlist(load)
+        ltext, llines = load_lines(load, n, text=ltext)
+        b = {"bias": btext, "bias_src": bsrc, "load": load, "n": n, "load_text": ltext, "load_lines": llines}
+        if not cdl and not gds:
+            _memo[key] = b
+        return b
 
 
 def sweep(models, temps, vccs, name=BIAS_CELL, work=None, cdl=None, gds=None, b=None):
