@@ -25,9 +25,32 @@
 #           boundary and clear of the rail bands of every rail on its layer or below
 #           (a rail crossing gets a via stack from its layer up to the power grid),
 #           VSS bands widened by pin_keepout_from_vss_rail on both sides.
-#   FR.edge no shape of an edge_layers layer (Metal1 and below) crosses or touches the
-#           boundary, outside the rail bands (left/right abutment would short two cells).
-#           A Metal1 shape that carries a signal pin label is FR.pin's, not FR.edge's.
+#   FR.edge a cell's neighbour may be any cell, mirrored or not (left/right, and the
+#           mirrored row above/below), so no shape may reach what the neighbour draws:
+#           - every routing layer (edge_clearance.layers: Metal1..Metal5, TopMetal1,
+#             TopMetal2 and the vias Via1..Via4, TopVia1, TopVia2) keeps half its kit
+#             minimum space from each edge of the boundary: nothing of it closer than
+#             space / 2 to an edge, nor on or past it. Used (kit drc_rules, see the rules
+#             file): M1.b 0.18 -> 0.09 um; M2.b..M5.b 0.21 -> 0.105; TM1.b 1.64 -> 0.82;
+#             TM2.b 2.00 -> 1.00; V1.b..V4.b 0.22 -> 0.11; TV1.b 0.42 -> 0.21;
+#             TV2.b 1.06 -> 0.53. Two shapes that each keep it are at least the rule
+#             apart; two that touch are one net, a short no DRC of the pair can see.
+#             Only the minimum space (.b) is used: a wide line's larger space (M2.e ...)
+#             stays the kit DRC's on the array and the block.
+#           - every edge_layers layer (Activ, GatPoly, Cont, NWell, nBuLay) neither
+#             crosses nor touches the boundary (implants may overhang; NWell gets no
+#             clearance because the kit's own fill cells draw it 0.24 um past theirs).
+#           Exempt by what it is, not by layer: the part of a shape inside the band of a
+#           rail drawn on the same layer (Metal1 for the VSS bands at both outer edges,
+#           Metal3 for the VCC band at mid height; for the layers below the metals the
+#           Metal1 bands, where the VSS p-taps abut). FR.vss/FR.vcc make those bands
+#           the rail itself, full width and labelled with its net only, so what abuts
+#           there is VSS to VSS or VCC to VCC. Nothing else abuts on purpose: VB is an
+#           ordinary pin, routed to every cell by the block's router (DESIGN.md section 3,
+#           lib/lef), never carried to an edge, so it keeps the clearance like any signal
+#           or internal net; a power net's shape outside its rail band keeps it too
+#           (VCC beside a neighbour's VSS would short). A signal pin shape that FR.pin
+#           flags (outside the boundary or in a rail band) is FR.pin's, not FR.edge's.
 #   FR.grid the power grid's landing zones are free: no grid_keepout.layers shape within
 #           grid_keepout.half_height of a VSS rail's centre (the block drops its strap
 #           via stacks onto the rails there, with pads on those layers), and no shape on
@@ -42,7 +65,8 @@
 #
 # Rules file keys used: cell_height, site_width, grid, boundary_layer, vss_rail{layer,
 # width, centres_y}, vcc_rail{layer, width, centre_y}, rail_band, pin_keepout_from_vss_rail,
-# signal_pin_layers, power_nets, bias_net, edge_layers, no_followpin_layers, grid_keepout.
+# signal_pin_layers, power_nets, bias_net, edge_layers, edge_clearance, no_followpin_layers,
+# grid_keepout.
 #
 # The frame used by every check but FR.h/FR.w: x from the boundary's left to its right
 # edge, y from its bottom edge to bottom + cell_height. Every number comes from
@@ -65,8 +89,8 @@ rules_file = $rules.to_s.empty? ? File.join(deck_dir, '..', 'pair_audit', 'frame
 raise "frame.drc: rules file not found: #{rules_file}" unless File.file?(rules_file)
 FR = JSON.parse(File.read(rules_file))
 %w[cell_height site_width grid vss_rail vcc_rail rail_band pin_keepout_from_vss_rail
-   signal_pin_layers power_nets bias_net boundary_layer edge_layers no_followpin_layers
-   grid_keepout].each do |k|
+   signal_pin_layers power_nets bias_net boundary_layer edge_layers edge_clearance
+   no_followpin_layers grid_keepout].each do |k|
   raise "frame.drc: #{rules_file} has no key #{k}" unless FR.key?(k)
 end
 
@@ -91,6 +115,7 @@ VIAS = [['Via1', 19], ['Via2', 29], ['Via3', 49], ['Via4', 66], ['TopVia1', 125]
 FEOL = { 'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'NWell' => [31, 0],
          'nBuLay' => [32, 0], 'pSD' => [14, 0], 'nSD' => [7, 0] }.freeze
 METAL_NUM = METALS.to_h
+VIA_NUM = VIAS.to_h
 METAL_RANK = METALS.each_with_index.map { |(n, _), i| [n, i] }.to_h
 
 def metal_rank(name)
@@ -99,6 +124,7 @@ end
 
 def drawn(name)
   return input(METAL_NUM[name], 0) if METAL_NUM.key?(name)
+  return input(VIA_NUM[name], 0) if VIA_NUM.key?(name)
   return input(*FEOL[name]) if FEOL.key?(name)
 
   raise "frame.drc: unknown layer #{name} in rules"
@@ -422,7 +448,7 @@ out(fr_bias.merged, 'FR.bias', bias_txt)
 pin_txt = "FR.pin: every signal pin on #{FR['signal_pin_layers'].join('/')}, on a drawn shape " \
           'inside the boundary and clear of the rail bands (rails on its layer or below)'
 fr_pin = RBA::Region.new
-PIN_POLYS = RBA::Region.new # merged Metal1 polygons carrying a signal pin label (for FR.edge)
+PIN_FLAGGED = Hash.new { |h, k| h[k] = RBA::Region.new } # per layer: pin shapes FR.pin marks (FR.edge skips them)
 TEXTS.each do |ln, list|
   merged = nil
   list.each do |s, pt|
@@ -439,7 +465,6 @@ TEXTS.each do |ln, list|
       fr_pin.insert(label_box(pt))
       next
     end
-    PIN_POLYS.insert(poly) if ln == 'Metal1'
     pr = RBA::Region.new(poly)
     allowed = RBA::Region.new(FRAME)
     bands = RBA::Region.new
@@ -450,22 +475,36 @@ TEXTS.each do |ln, list|
     outside = pr - allowed - bands
     fr_pin += outside
     fr_pin.insert(label_box(pt)) if outside.is_empty? && !FRAME.contains?(pt)
-    fr_pin += pr & bands.sized(1)
+    in_band = pr & bands.sized(1)
+    fr_pin += in_band
+    PIN_FLAGGED[ln].insert(poly) unless outside.is_empty? && in_band.is_empty? && FRAME.contains?(pt)
   end
 end
 out(fr_pin.merged, 'FR.pin', pin_txt)
 
 # ---------------------------------------------------------------- FR.edge
-edge_txt = "FR.edge: no #{FR['edge_layers'].join('/')} shape crosses or touches the boundary " \
-           'outside the rail bands (abutting cells would short)'
+EC = FR['edge_clearance']['layers']
+def edge_clearance(ln)
+  (EC[ln]['space'].to_f / 2 / DBU).round
+end
+ec_list = EC.keys.map { |ln| "#{ln} #{(edge_clearance(ln) * DBU).round(3)}" }.join(', ')
+edge_txt = "FR.edge: no routing shape closer to the boundary than half its layer's kit space " \
+           "(#{ec_list} um), no #{FR['edge_layers'].join('/')} shape crossing or touching the boundary, " \
+           'outside the rail bands of its layer (abutting cells would short)'
 fr_edge = RBA::Region.new
+# the bands of the rails drawn on each layer (for the layers below the metals, Metal1's)
+rail_bands = Hash.new { |h, k| h[k] = RBA::Region.new }
+RAILS.each { |ln, y, _, h| rail_bands[ln].insert(band_strip(y, h)) }
 inner = RBA::Region.new(RBA::Box.new(X0 + 1, Y0, X0 + W - 1, Y0 + H))
-edge_bands = RBA::Region.new
-RAILS.each { |ln, y, _, h| edge_bands.insert(band_strip(y, h)) if ln == 'Metal1' }
 FR['edge_layers'].each do |ln|
+  fr_edge += drawn(ln).data.merged - inner - rail_bands['Metal1']
+end
+EC.each_key do |ln|
+  d = edge_clearance(ln)
+  keep = RBA::Region.new(RBA::Box.new(X0 + d, Y0 + d, X0 + W - d, Y0 + H - d))
   reg = drawn(ln).data.merged
-  reg = reg.not_interacting(PIN_POLYS) if ln == 'Metal1'
-  fr_edge += reg - inner - edge_bands
+  reg = reg.not_interacting(PIN_FLAGGED[ln]) if PIN_FLAGGED.key?(ln)
+  fr_edge += reg - keep - rail_bands[ln]
 end
 out(fr_edge.merged, 'FR.edge', edge_txt)
 

@@ -41,7 +41,7 @@ def rule_group(rule, rules=None):
     return {
         "FR.h": "prBoundary", "FR.w": "prBoundary",
         "FR.vss": r["vss_rail"]["layer"], "FR.vcc": r["vcc_rail"]["layer"],
-        "FR.bias": "Metal1", "FR.pin": "Metal1", "FR.edge": "Metal1", "FR.grid": "Metal3",
+        "FR.bias": "Metal1", "FR.pin": "Metal1", "FR.edge": "prBoundary", "FR.grid": "Metal3",
     }.get(rule, "frame")
 
 
