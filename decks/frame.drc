@@ -50,7 +50,8 @@
 #           lib/lef), never carried to an edge, so it keeps the clearance like any signal
 #           or internal net; a power net's shape outside its rail band keeps it too
 #           (VCC beside a neighbour's VSS would short). A signal pin shape that FR.pin
-#           flags (outside the boundary or in a rail band) is FR.pin's, not FR.edge's.
+#           flags (outside the boundary or in a rail band) is FR.pin's, and a full-width
+#           strip at mid height that FR.vcc flags as a follow-pin is FR.vcc's, not FR.edge's.
 #   FR.grid the power grid's landing zones are free: no grid_keepout.layers shape within
 #           grid_keepout.half_height of a VSS rail's centre (the block drops its strap
 #           via stacks onto the rails there, with pads on those layers), and no shape on
@@ -390,9 +391,15 @@ vcc_labels.each do |s, n|
   TEXTS[NET.layer[n]].each { |s2, pt| fr_vcc.insert(label_box(pt)) if s2 == s && NET.polys[n].inside?(pt) }
 end
 mid_band = RBA::Region.new(band_strip(VCC_Y))
+FOLLOWPIN = Hash.new { |h, k| h[k] = RBA::Region.new } # per layer: the follow-pin strips flagged here (FR.edge skips them)
 FR['no_followpin_layers'].each do |ln|
   pieces = (drawn(ln).data & mid_band).merged
-  pieces.each { |p| fr_vcc.insert(p) if p.bbox.left <= X0 && p.bbox.right >= X0 + W }
+  pieces.each do |p|
+    next unless p.bbox.left <= X0 && p.bbox.right >= X0 + W
+
+    fr_vcc.insert(p)
+    FOLLOWPIN[ln].insert(p)
+  end
 end
 out(fr_vcc.merged, 'FR.vcc', vcc_txt)
 
@@ -504,7 +511,7 @@ EC.each_key do |ln|
   keep = RBA::Region.new(RBA::Box.new(X0 + d, Y0 + d, X0 + W - d, Y0 + H - d))
   reg = drawn(ln).data.merged
   reg = reg.not_interacting(PIN_FLAGGED[ln]) if PIN_FLAGGED.key?(ln)
-  fr_edge += reg - keep - rail_bands[ln]
+  fr_edge += reg - keep - rail_bands[ln] - FOLLOWPIN[ln]
 end
 out(fr_edge.merged, 'FR.edge', edge_txt)
 

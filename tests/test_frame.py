@@ -88,6 +88,23 @@ def test_numbers_come_from_the_rules_file(cell_gds, tmp_path):
     assert "7.2 um" in found["FR.h"]["text"] and "0.5 um" in found["FR.w"]["text"]
 
 
+def test_edge_clearance_is_half_the_kit_space():
+    """frame_rules.json edge_clearance (FR.edge, issue 29) lists every routing layer, and
+    each space is the installed kit's value: its drc_rules key in the deck's
+    sg13g2_tech_default.json and its row in drc/docs/main_rules.md."""
+    from pair_audit.kit import pdk_root
+    import re
+    drc = pdk_root() / "libs.tech" / "klayout" / "tech" / "drc"
+    kit = json.loads((drc / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    doc = dict(re.findall(r"^\|(\S+)\s*\|[^|\n]*\|\s*([\d.]+)", (drc / "docs" / "main_rules.md").read_text(), re.M))
+    ec = json.loads(frame.RULES.read_text())["edge_clearance"]["layers"]
+    assert set(ec) == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2",
+                       "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"}
+    for ln, r in ec.items():
+        assert r["space"] == float(kit[r["kit_key"]]), f"{ln}: {r} vs kit {r['kit_key']} = {kit[r['kit_key']]}"
+        assert r["space"] == float(doc[r["rule"]]), f"{ln}: {r} vs main_rules.md {r['rule']} = {doc.get(r['rule'])}"
+
+
 def test_deck_bad_input(tmp_path):
     with pytest.raises(frame.InputError, match="input not found"):
         frame.run_deck(tmp_path / "missing.gds", "X", tmp_path / "r.lyrdb")
@@ -138,7 +155,7 @@ def test_cli_reports_and_exit_status(cell_gds, tmp_path):
     m = rules["FR.edge"]["markers"][0]
     assert abs(m["x1"] - where.left) < TOL and abs(m["y1"] - where.bottom) < TOL
     md = (second / name / "report.md").read_text()
-    assert "FR.edge" in md and "crosses or touches the boundary" in md
+    assert "FR.edge" in md and "closer to the boundary than half its layer's kit space" in md
 
     # bad input: one line, exit 2, no report overwritten
     p = cli(tmp_path / "nope.gds", "--out", out)

@@ -50,3 +50,8 @@ def is_free(cell, name, dbox, margin=0.25):
 
 def insert(cell, name, dbox, purpose=0):
     cell.shapes(layer(cell.layout(), name, purpose)).insert(dbox)
+
+
+def clearance(name):
+    """FR.edge's clearance of a routing layer from the boundary (um): half its kit space."""
+    return RULES["edge_clearance"]["layers"][name]["space"] / 2
