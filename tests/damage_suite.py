@@ -164,8 +164,12 @@ def registry(cases_dir=CASES):
                 continue
             add(stem, p, "damage", " + ".join(checks), [f"test_cell_drc_lvs.py::test_damaged_copy_is_caught[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("frame_") and "\ndef damage(" in text:
-            add(stem, p, "damage", f"frame deck {_lit(text, 'RULE')} only",
-                [f"test_frame.py::test_damaged_copy_flagged_by_its_rule_only[{stem}]"])
+            tests = [f"test_frame.py::test_damaged_copy_flagged_by_its_rule_only[{stem}]"]
+            check = f"frame deck {_lit(text, 'RULE')} only"
+            if "\nARRAY_LVS = True" in text:     # a short across an edge: the array's kit LVS too
+                tests.append(f"test_cell_drc_lvs.py::test_array_lvs_sees_edge_short[{stem}]")
+                check += " + kit LVS of the abutment array"
+            add(stem, p, "damage", check, tests)
         elif p.suffix == ".py" and stem.startswith("cml_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"CML deck {_lit(text, 'RULE')}", [f"test_cml.py::test_layout_case_flagged[{stem}]"])
         elif p.suffix in (".cdl", ".yaml") and stem.startswith("cml_") and (Path(cases_dir) / f"{stem}.cdl").is_file() \

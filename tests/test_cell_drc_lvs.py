@@ -4,6 +4,11 @@ Parametrised over pair_audit.library.cells.cell_names(), so a new cells/<name>/ 
 picked up without editing this file. Damaged copies (tests/cases/*.py with
 CELL / EXPECT / damage) prove the checks can fail.
 
+The abutment array of every cell with devices also goes through the kit LVS
+against one hand schematic per instance (array.array_schematic): where two cells'
+shapes touch across an edge their nets merge, which no spacing rule sees (issue 29);
+the frame recipes marked ARRAY_LVS prove it fails on such a short.
+
 The kit DRC of every layout here (each cell alone, its abutment array, its
 row between kit fill cells, each damaged copy) runs once per session through
 the batched path of `pair-audit drc` (kitrun.run_drc_many: the layouts share
@@ -19,7 +24,8 @@ import pytest
 
 from conftest import run_once
 from pair_audit import CELLS_DIR
-from pair_audit.library.array import cell_width, kit_fill_gds, write_array
+from pair_audit.checks.fill import schematic_has_devices
+from pair_audit.library.array import array_schematic, cell_width, kit_fill_gds, write_array
 from pair_audit.library.cells import build_cell, cell_names
 from pair_audit.results import drc_markers, lvs_result
 from pair_audit.checks.drcsheet import usable_cpus
@@ -27,6 +33,10 @@ from pair_audit.library.damage import build_damaged, case_names, load_case
 from pair_audit.kitrun import run_drc_many, run_lvs
 
 CELLS = cell_names()
+DEVICE_CELLS = [n for n in CELLS if schematic_has_devices(CELLS_DIR / n / f"{n}.cdl", n)]
+CASES = Path(__file__).resolve().parent / "cases"
+# frame recipes whose damage is a short across an abutting edge (ARRAY_LVS = True)
+SHORT_RECIPES = sorted(p.stem for p in CASES.glob("frame_*.py") if "\nARRAY_LVS = True" in p.read_text())
 
 # NW.b1: two separate NWells >= 1.8 um apart. The kit's fill cells carry NWell
 # at their edges, so one of ours narrower than this between two kit fills fails
@@ -111,9 +121,9 @@ def kit_drc(tmp_path_factory, worker_id):
     return get
 
 
-def _lvs(gds, top, cdl, run_dir):
+def _lvs(gds, top, cdl, run_dir, flags=()):
     t0 = time.time()
-    proc, lvsdb = run_lvs(gds, top, cdl, run_dir)
+    proc, lvsdb = run_lvs(gds, top, cdl, run_dir, flags=flags)
     dt = time.time() - t0
     log = proc.stdout + proc.stderr + "".join(p.read_text(errors="replace") for p in Path(run_dir).glob("*.log"))
     print(f"LVS {top}: {dt:.1f} s")
@@ -172,3 +182,40 @@ def test_damaged_copy_is_caught(case, tmp_path, kit_drc):
         assert not ok, f"{case}: LVS matched a damaged layout:\n" + "\n".join(details)
         # the verdict comes from the cross-reference, not from the exit code
         assert any("NoMatch" in d or "Mismatch" in d for d in details), details
+
+
+def _array_lvs(gds, name, folder):
+    """Kit LVS of the cell's abutment array (write_array, copies=4: R0|MY, MY|R0 and R0|R0
+    side by side, rows above and below sharing VSS) against array_schematic. The array's
+    top has no ports of its own (the extracted ones are the cells' labels, uniquified), so
+    top port names are not compared (--ignore_top_ports_mismatch); nets and devices are."""
+    arr, top = write_array([gds], folder / f"{name}_array.gds", copies=4, name=f"{name}_array")
+    cdl = array_schematic(arr, top, folder / f"{name}_array.cdl")
+    return _lvs(arr, top, cdl, folder / "lvs", flags=["--ignore_top_ports_mismatch"])
+
+
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_kit_lvs_abutment_array(name, cell_gds, tmp_path):
+    ok, details = _array_lvs(cell_gds(name), name, tmp_path)
+    assert ok, f"{name} abutment array: LVS against one schematic per instance does not match:\n" + "\n".join(details)
+
+
+@pytest.mark.parametrize("recipe", SHORT_RECIPES)
+def test_array_lvs_sees_edge_short(recipe, cell_gds, tmp_path):
+    """A frame recipe's shape carried onto the side boundary (tests/cases/frame_edge_m2: the
+    issue-29 EDEG stub): the array's kit DRC stays clean, its LVS must not match."""
+    import importlib.util
+    import sys
+    import klayout.db as kdb
+    sys.path.insert(0, str(CASES))
+    spec = importlib.util.spec_from_file_location(recipe, CASES / f"{recipe}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    ly = kdb.Layout()
+    ly.read(str(cell_gds(mod.CELL)))
+    mod.damage(ly, ly.cell(mod.CELL))
+    gds = tmp_path / f"{mod.CELL}.gds"
+    ly.write(str(gds))
+    ok, details = _array_lvs(gds, mod.CELL, tmp_path)
+    assert not ok, f"{recipe}: the abutment array's LVS matched a short across an edge:\n" + "\n".join(details)
+    assert any("NoMatch" in d or "Mismatch" in d for d in details), details
