@@ -149,7 +149,24 @@ never on a rail: it has its own Metal1 track or Metal2. VB comes from the bias c
 3.0..3.6 V (`pair-audit bias`); single-level tails carry a collector resistor (RC) so
 that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
 rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
-(FR.grid). The numbers live in one place,
+(FR.grid). Only the rails abut: a cell may stand beside any cell, mirrored or not, so
+FR.edge keeps every routing layer (Metal1..Metal5, TopMetal1/2 and the vias Via1..Via4,
+TopVia1/2) half the kit's minimum space away from every edge of the boundary (M1.b 0.18,
+M2.b..M5.b 0.21, TM1.b 1.64, TM2.b 2.00, V1.b..V4.b 0.22, TV1.b 0.42, TV2.b 1.06 um, from
+the kit's `drc_rules`; a test compares them with the installed kit), outside the band of a
+rail drawn on the same layer (the Metal1 VSS rails, the Metal3 VCC rail); Activ, GatPoly,
+Cont, NWell and nBuLay may not cross or touch it outside the VSS bands. Two shapes that
+each keep half the space can neither touch nor come closer than the rule. VB is an
+ordinary pin and keeps the clearance like any other net. Until issue 29, FR.edge covered
+Metal1 and the layers below only: cml_buf_1's EDEG Metal2 bar carried on to x = 0 passed
+the frame deck and the kit DRC alone and abutted, while two copies meeting at their left
+edges merged the two buffers' EDEG nets into one polygon (`tests/cases/frame_edge_m2`;
+`frame_edge_m3` is a Metal3 track 0.05 um short of `cml_dlatch_1`'s right edge). The
+abutment arrays (R0|MY, MY|R0 and R0|R0 side by side, rows above and below sharing VSS)
+also go through the kit LVS against one hand schematic per instance, with VSS shared, VCC
+per row and every other pin a net of its own (`array_schematic` in
+`pair_audit/library/array.py`): it matches on the 13 cells with devices (6-18 s each,
+three at a time) and does not match on `frame_edge_m2`'s short. The numbers live in one place,
 `pair_audit/frame_rules.json` (read by `pair_audit/library/draw.py`, `decks/frame.drc` and the
 LEF writer). Every cell ties its own substrate next to each HBT, so there is no tap cell.
 
@@ -233,7 +250,8 @@ the kit's nearest CMOS cells, `lib/reports/<cell>.md` adds per cell what was mea
 
 pytest with pytest-xdist over every cell found in `cells/`: kit DRC (`--no_density`)
 alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the kit's
-fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
+fill cells; kit LVS against the hand schematic, and of the abutment array against one
+hand schematic per instance; klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
 the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
