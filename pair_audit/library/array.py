@@ -98,7 +98,7 @@ def array_schematic(gds, top, out):
     instance per placed cell in which only the rails join cells and every other pin
     gets a net of its own (<pin>_<k>): VSS (rails on the cells' top and bottom
     edges, which the rows share) is one net, VCC (the rail at mid height) one net
-    per row (rows_<bottom y in nm>). Built from the array's instance list, not from
+    per row (VCC_row<bottom y in nm>). Built from the array's instance list, not from
     its shapes, so the kit LVS against it fails when two cells' nets merge across
     an edge."""
     from pair_audit.library.block import cdl_subckt
