@@ -51,8 +51,12 @@ lef: $(VENV)/.done
 liberty: setup
 	$(VENV)/bin/pair-audit liberty
 
+# lib/reports/block.md (flow/block.v, pair symmetry included) and lib/reports/mixed_block.md
+# (flow/mixed.v), each from one flow run: about 2.5 + 4 min; tests/test_block.py and
+# test_mixed_block.py compare the committed reports with their own runs
 block: setup
-	$(VENV)/bin/pair-audit block --report
+	$(VENV)/bin/pair-audit block --symmetry --report
+	$(VENV)/bin/pair-audit block --block mixed --report
 
 # the PRBS-7 block (flow/prbs.v): flow, STA clock search, kpex of the flattened
 # block and ngspice transients (10 GHz, two PRBS-7 periods; short ones above):

@@ -174,9 +174,12 @@ report_wire_length -net * -summary
 # Routed parasitics for STA (pair_audit/library/block.py, parasitics=True): OpenRCX with
 # the platform's IHP rules on the routed wires, written as SPEF.
 if {[info exists ::env(RCX_RULES)] && $::env(RCX_RULES) ne ""} {
+  # (one model: the IHP rules hold DensityModel 0 only; the rules and which STA corner
+  # reads the SPEF are stated in flow/constraints.yaml)
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $::env(RCX_RULES)
   write_spef $out/routed.spef
+  puts "PAIR_AUDIT_RCX $::env(RCX_RULES) model 0"
   puts "PAIR_AUDIT_SPEF $out/routed.spef"
 }
 stage detailed_route

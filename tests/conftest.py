@@ -49,6 +49,31 @@ def run_once(tmp_path_factory, worker_id, name, produce):
     return out
 
 
+def block_report_cases(test_file):
+    """tests/cases/blockreport_*.py recipes whose TEST is in test_file (issue 30:
+    a committed block report damaged; the compare with the run must catch it)."""
+    import importlib.util
+    out = []
+    for p in sorted((Path(__file__).resolve().parent / "cases").glob("blockreport_*.py")):
+        spec = importlib.util.spec_from_file_location(p.stem, p)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        if mod.TEST.split("::")[0] == test_file:
+            out.append(mod)
+    return out
+
+
+def check_report_damage(case, regenerated, tol=None, skip=()):
+    """A damaged copy of a block report is caught by blockspec.compare_reports
+    against the run's report, on the damaged line."""
+    from pair_audit.library.blockspec import compare_reports
+    bad = case.damage(regenerated)
+    assert bad != regenerated, f"{case.__name__}: the recipe changed nothing"
+    diffs = compare_reports(bad, regenerated, tol=tol, skip=skip)
+    assert diffs, f"{case.__name__}: not caught"
+    assert any(case.EXPECT in d for d in diffs), f"{case.__name__}: caught elsewhere: {diffs}"
+
+
 # --- stage table (issue 9): wall span and summed test time per stage -------------
 STAGES = {
     "test_cell_drc_lvs": "kit DRC + LVS per cell, arrays",
@@ -65,6 +90,7 @@ STAGES = {
     "test_lef": "LEF regeneration",
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
+    "test_blockspec": "block constraints vs flow/constraints.yaml",
     "test_mixed_block": "mixed CMOS/CML block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",
     "test_reports": "cell reports vs regenerated",

@@ -44,6 +44,8 @@ REQUIRED = {
     "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
     "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
+    "block constraints departing from flow/constraints.yaml (issue 30)": ["blockspec_*"],
+    "committed block report departing from a flow run (issue 30)": ["blockreport_*"],
 }
 
 # Cases that do not follow a family rule: name -> (role, check, [test ids]).
@@ -190,6 +192,12 @@ def registry(cases_dir=CASES):
         elif p.suffix == ".py" and stem.startswith("report_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"cell report vs regenerated: row '{_lit(text, 'ROW')}'",
                 [f"test_reports.py::test_damaged_report_is_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("blockspec_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"flow/constraints.yaml against {_lit(text, 'FILE')}",
+                [f"test_blockspec.py::test_damaged_copy_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("blockreport_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"committed {_lit(text, 'REPORT')} against the flow run",
+                [f"{_lit(text, 'TEST')}[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("sim_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"ngspice on extracted netlist: {_lit(text, 'EXPECT')}",
                 [f"test_sim.py::test_damaged_netlist_is_caught[{stem}]"])

@@ -3,8 +3,9 @@ KLayout streams the merged GDS, the kit DRC (--no_density) and LVS run on it,
 and the placed design passes the row-parity and power-via checks. Damaged
 placements (tests/cases/block_*.py) are caught by those checks.
 
-One flow run per session (about 2 to 3 minutes on 2 cores); the tests read its
-results."""
+One flow run per session, as `make block` runs it (the block's entry of
+block.BLOCKS, pair symmetry included: about 2.5 minutes on 2 cores); the tests read
+its results, and lib/reports/block.md must be the report of that run (issue 30)."""
 import importlib.util
 import os
 import re
@@ -12,8 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from pair_audit.library import block
-from conftest import run_once
+from pair_audit.library import block, blockspec
+from conftest import block_report_cases, check_report_damage, run_once
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -30,7 +31,10 @@ def load_case(name):
 def flow(tmp_path_factory, worker_id):
     """One flow run shared by every xdist worker (conftest.run_once)."""
     import json
-    out = run_once(tmp_path_factory, worker_id, "block_flow", lambda d: block.run_flow(out_dir=d))
+    b = block.BLOCKS["block"]
+    out = run_once(tmp_path_factory, worker_id, "block_flow",
+                   lambda d: block.run_flow(b["verilog"], d, rows=b["rows"], util=b["util"], plan=b["plan"],
+                                            sdc=b["sdc"], parasitics=b.get("parasitics", False), symmetry=True))
     res = json.loads((out / "result.json").read_text())
     res["lef_text"] = (out / "pair_audit.lef").read_text()
     res["placed"] = (out / "placed.def").read_text()
@@ -300,3 +304,23 @@ def test_pair_routes(flow):
         assert set(name.split("/")) <= routed, name
     # the power grid checks see the grid only
     assert {net for net, *_ in block.pdn_shapes(d)} == {"VCC", "VSS"}
+
+
+@pytest.fixture(scope="session")
+def regenerated(flow, tmp_path_factory):
+    """lib/reports/block.md as the session's flow run writes it (block.write_report)."""
+    return block.write_report(flow, tmp_path_factory.mktemp("block_report") / "block.md").read_text()
+
+
+def test_committed_report_matches_run(regenerated):
+    """lib/reports/block.md is the report of this run (`make block` writes it): every
+    line and every figure in it equal, the wall times aside. Exact: two runs of the
+    flow (pair symmetry included) gave the same report to the last digit, and the same
+    as the committed one (issue 30)."""
+    diffs = blockspec.compare_reports(block.BLOCKS["block"]["report"].read_text(), regenerated)
+    assert not diffs, "lib/reports/block.md differs from the run (regenerate: make block):\n" + "\n".join(diffs)
+
+
+@pytest.mark.parametrize("case", block_report_cases("test_block.py"), ids=lambda m: m.__name__)
+def test_damaged_report_caught(case, regenerated):
+    check_report_damage(case, regenerated)

@@ -6,15 +6,17 @@ flow/mixed_power.tcl), KLayout merges our GDS and the kit's, the kit DRC
 (--no_density) and LVS (run_lvs.py, deep mode) run on it, and OpenSTA times it with
 both libraries (ours and the kit's sg13g2_stdcell) at typ and slow.
 
-One flow run per session (about 4 minutes on 2 cores)."""
+One flow run per session (about 4 minutes on 2 cores), as `make block` runs it
+(`pair-audit block --block mixed --report`); lib/reports/mixed_block.md must be the
+report of that run (issue 30)."""
 import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
-from pair_audit.library import block
-from conftest import run_once
+from pair_audit.library import block, blockspec
+from conftest import block_report_cases, check_report_damage, run_once
 
 ROOT = Path(__file__).resolve().parent.parent
 MIXED = block.FLOW_DIR / "mixed.v"
@@ -22,8 +24,10 @@ MIXED = block.FLOW_DIR / "mixed.v"
 
 @pytest.fixture(scope="session")
 def mixed(tmp_path_factory, worker_id):
-    out = run_once(tmp_path_factory, worker_id, "mixed_flow", lambda d: block.run_flow(MIXED, out_dir=d,
-                                                                                       plan=block.default_plan(MIXED)))
+    b = block.BLOCKS["mixed"]
+    out = run_once(tmp_path_factory, worker_id, "mixed_flow",
+                   lambda d: block.run_flow(b["verilog"], d, rows=b["rows"], util=b["util"], plan=b["plan"],
+                                            sdc=b["sdc"], parasitics=b.get("parasitics", False)))
     res = json.loads((out / "result.json").read_text())
     res["placed"] = (out / "placed.def").read_text()
     res["routed"] = (out / "routed.def").read_text()
@@ -81,3 +85,21 @@ def test_kit_cell_on_dhsite_caught(mixed):
     bad, inst = case.damage(mixed["placed"])
     problems = block.check_row_parity(bad, mixed["lef_text"])
     assert problems and all(p.startswith(inst + " ") for p in problems), problems
+
+
+@pytest.fixture(scope="session")
+def regenerated(mixed, tmp_path_factory):
+    """lib/reports/mixed_block.md as the session's flow run writes it (block.write_mixed_report)."""
+    return block.write_mixed_report(mixed, tmp_path_factory.mktemp("mixed_report") / "mixed_block.md").read_text()
+
+
+def test_committed_report_matches_run(regenerated):
+    """lib/reports/mixed_block.md is the report of this run: every line and figure
+    equal, the wall times aside (exact: two runs gave the same report)."""
+    diffs = blockspec.compare_reports(block.BLOCKS["mixed"]["report"].read_text(), regenerated)
+    assert not diffs, "lib/reports/mixed_block.md differs from the run (regenerate: make block):\n" + "\n".join(diffs)
+
+
+@pytest.mark.parametrize("case", block_report_cases("test_mixed_block.py"), ids=lambda m: m.__name__)
+def test_damaged_report_caught(case, regenerated):
+    check_report_damage(case, regenerated)

@@ -8,26 +8,27 @@ The design rule check (every output pin within max_capacitance at typ and
 slow) on the routed parasitics. The routed block after extraction (klayout-pex
 2.5D CC on the flattened merged GDS, about 5 min) clocked at 10 GHz in ngspice:
 48 bits at DOUT decoded against the PRBS-7 recurrence (about 1.5 min); `make
-prbs` (bench/prbs.py) runs two full periods (268 bits, every state) and the
-clock sweep for lib/reports/prbs.md."""
+prbs` runs two full periods (268 bits, every state) and the clock sweep for
+lib/reports/prbs.md. lib/reports/prbs.md must be the report of this session's run
+(issue 30): every line but the extracted transients' (not re-run here: about 8 min)
+and the wall times."""
 import importlib.util
 import json
 from pathlib import Path
 
 import pytest
 
-from pair_audit.library import block, prbs
-from conftest import run_once
+from pair_audit.library import block, blockspec, prbs
+from conftest import block_report_cases, check_report_damage, run_once
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 B = block.BLOCKS["prbs"]
 
-# The highest clock that closes in OpenSTA with the routed parasitics (GHz),
-# measured by pair_audit/library/block.py sta_max_clock on the committed flow (report:
-# lib/reports/prbs.md). The test allows 5 % for router changes.
-STA_GHZ = {"typ": 31.49, "slow": 26.12}
-TOL = 0.05
+# lines of lib/reports/prbs.md that this session does not reproduce: the extracted
+# transients (`make prbs`: 268 bits at 10 GHz and the 12.5-20 GHz sweep, about 8 min;
+# test_extracted_block_decodes_prbs7_at_10ghz runs 48 bits at 10 GHz instead)
+REPORT_NOT_RUN = ("- Extraction", "- Extracted transient", "- Maximum clock")
 
 
 def load_case(name):
@@ -41,10 +42,28 @@ def load_case(name):
 def flow(tmp_path_factory, worker_id):
     out = run_once(tmp_path_factory, worker_id, "prbs_flow",
                    lambda d: block.run_flow(B["verilog"], d, rows=B["rows"], util=B["util"], plan=B["plan"],
-                                            sdc=B["sdc"], parasitics=True))
+                                            sdc=B["sdc"], parasitics=B.get("parasitics", False)))
     res = json.loads((out / "result.json").read_text())
     res["out"] = out
     return res
+
+
+@pytest.fixture(scope="session")
+def reported(flow, tmp_path_factory, worker_id):
+    """The flow result with what the report adds besides the transients (prbs.sta_and_logic:
+    the STA clock search on the routed parasitics, the logic model), once per session."""
+    def produce(d):
+        res = json.loads((Path(flow["out"]) / "result.json").read_text())
+        prbs.sta_and_logic(res, d)
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "reported.json").write_text(json.dumps(res))
+    out = run_once(tmp_path_factory, worker_id, "prbs_reported", produce)
+    return json.loads((out / "reported.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def regenerated(reported, tmp_path_factory):
+    return prbs.write_report(reported, tmp_path_factory.mktemp("prbs_report") / "prbs.md").read_text()
 
 
 # --- decoding and the logic model (no flow) ---------------------------------------
@@ -103,6 +122,15 @@ def test_prbs_kit_drc_zero(flow):
 
 def test_prbs_kit_lvs_match(flow):
     assert flow["lvs_match"], flow.get("lvs_log_tail")
+
+
+def test_prbs_parasitics_are_the_spec(flow):
+    """The run extracted its SPEF with the RC source flow/constraints.yaml states for
+    both STA corners (one OpenRCX run: the rules file and model index of its log)."""
+    want = blockspec.spec_corners("prbs")
+    assert want["typ"]["rc"] == want["slow"]["rc"] and want["typ"]["rc"], want
+    rc = want["typ"]["rc"]
+    assert flow["rcx"] == {"rules": str(block.flow_home() / rc["rules"]), "model_index": rc["model_index"]}, flow["rcx"]
 
 
 def test_prbs_sta_with_parasitics(flow):
@@ -175,15 +203,15 @@ def _max_clock(flow, sdc, out):
     return r
 
 
-def test_sta_max_clock(flow, tmp_path):
-    """The highest clock that closes at typ and slow (routed parasitics) is the
-    committed figure (within 5 %), at least the 10 GHz of issue 16 at typ, and
-    really the highest: 1 % above it, the check fails."""
-    r = _max_clock(flow, B["sdc"], tmp_path)
+def test_sta_max_clock(flow, reported, tmp_path):
+    """The highest clock that closes at typ and slow (routed parasitics) is at least
+    the 10 GHz of issue 16 at typ, and really the highest: 1 % above it, the check
+    fails. (The committed figure of lib/reports/prbs.md is compared with this run's
+    in test_committed_report_matches_run.)"""
+    r = reported["sta_max"]
     for c in ("typ", "slow"):
         got = r[c]["ghz"]
         assert got is not None, (c, r[c])
-        assert abs(got - STA_GHZ[c]) <= TOL * STA_GHZ[c], (c, got, STA_GHZ[c])
         assert r[c]["setup"] >= 0 and r[c]["hold"] >= 0
     assert r["typ"]["ghz"] >= 10.0
     sdc = B["sdc"].read_text()
@@ -195,7 +223,7 @@ def test_sta_max_clock(flow, tmp_path):
     assert min(s["setup"]["typ"], s["hold"]["typ"]) < 0
 
 
-def test_sta_without_data_checks_caught(flow, tmp_path):
+def test_sta_without_data_checks_caught(flow, reported, tmp_path):
     """Without the serializer's data checks the search finds another clock:
     on the same routed parasitics, a shorter period than the committed SDC's
     at some corner, by more than twice the bisection's resolution (0.25 ps).
@@ -206,7 +234,7 @@ def test_sta_without_data_checks_caught(flow, tmp_path):
     case = load_case("prbs_sdc_no_data_check")
     bad = tmp_path / "prbs.sdc"
     bad.write_text(case.damage(B["sdc"].read_text()))
-    good = _max_clock(flow, B["sdc"], tmp_path / "good")
+    good = reported["sta_max"]
     r = _max_clock(flow, bad, tmp_path / "sweep")
     assert all(good[c]["period_ps"] for c in ("typ", "slow")), good
     assert any(r[c]["period_ps"] is None or r[c]["period_ps"] < good[c]["period_ps"] - 0.5
@@ -227,3 +255,18 @@ def test_extracted_block_decodes_prbs7_at_10ghz(flow, tmp_path):
     d = r["decode"]
     assert d["checked"] >= 30 and d["errors"] == 0 and prbs.is_prbs7(d, full=False), d
     assert r["eye_mV"] >= 250, r["eye_mV"]
+
+
+def test_committed_report_matches_run(regenerated):
+    """lib/reports/prbs.md is the report of this run (`make prbs` writes it): every
+    line and figure equal (the flow, STA at the SDC's clock, the design rule check, the
+    highest clock that closes, the logic model), but the extracted transients' lines
+    (REPORT_NOT_RUN) and the wall times. Exact: two runs of the flow gave the same
+    figures to the last digit (issue 30)."""
+    diffs = blockspec.compare_reports(B["report"].read_text(), regenerated, skip=REPORT_NOT_RUN)
+    assert not diffs, "lib/reports/prbs.md differs from the run (regenerate: make prbs):\n" + "\n".join(diffs)
+
+
+@pytest.mark.parametrize("case", block_report_cases("test_prbs.py"), ids=lambda m: m.__name__)
+def test_damaged_report_caught(case, regenerated):
+    check_report_damage(case, regenerated, skip=REPORT_NOT_RUN)

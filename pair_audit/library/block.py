@@ -567,13 +567,20 @@ BLOCKS = {
     "prbs": {"verilog": FLOW_DIR / "prbs.v", "plan": FLOW_DIR / "prbs_place.yaml", "sdc": FLOW_DIR / "prbs.sdc",
              "rows": 11, "util": 0.6, "report": ROOT / "lib/reports/prbs.md", "parasitics": True},
     "mixed": {"verilog": FLOW_DIR / "mixed.v", "plan": FLOW_DIR / "mixed_place.yaml", "sdc": FLOW_DIR / "mixed.sdc",
-              "rows": 1, "util": 0.6, "report": None},  # lib/reports/mixed_block.md: by hand from a run
+              "rows": 1, "util": 0.6, "report": ROOT / "lib/reports/mixed_block.md"},
 }
 
 
 def rcx_rules():
     """OpenRCX's extraction rules of the ORFS IHP platform (routed parasitics)."""
     return platform_dir() / "IHP_rcx_patterns.rules"
+
+
+def rcx_env(parasitics):
+    """flow/pnr.tcl's environment for the routed parasitics: RCX_RULES (OpenRCX's
+    rules) when the block extracts, else empty (no extraction). Which corner reads
+    the SPEF: flow/sta.tcl; the stated pairing: flow/constraints.yaml."""
+    return {"RCX_RULES": str(rcx_rules()) if parasitics else ""}
 
 
 def default_plan(verilog):
@@ -992,7 +999,7 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
                KIT_LEF=str(kit_file("lef")) if kit else "", CMOS_ROWS=str(cmos_rows),
                PLATFORM_FLOW_DIR=str(FLOW_DIR), VDD_TAP_INST=str(pl_yaml.get("vdd_tap", "")),
                PAIR_NDR_SPACING=str(pair_rule) if pair_rule else "", PAIR_NETS=" ".join(ndr_nets),
-               PLACE_TCL=str(place_tcl), RCX_RULES=str(rcx_rules()) if parasitics else "")
+               PLACE_TCL=str(place_tcl), **rcx_env(parasitics))
     res["pair_rule"] = pair_rule if res["spacing_rule"] is None else None
     t = time.time()
     with open(out / "openroad.log", "w") as fh:
@@ -1009,6 +1016,8 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     res["wire_length_um"] = _wire_length(logtxt)
     spef = out / "routed.spef"
     res["spef"] = str(spef) if parasitics and spef.is_file() else None
+    m = re.search(r"^PAIR_AUDIT_RCX (\S+) model (\d+)", logtxt, re.M)
+    res["rcx"] = {"rules": m.group(1), "model_index": int(m.group(2))} if m else None
     if parasitics and not res["spef"]:
         raise RuntimeError(f"OpenRCX wrote no {spef}; see {out / 'openroad.log'}")
     if pair_cmd:
@@ -1089,6 +1098,7 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
         log = Path(r["log"]).read_text()
         first = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+)", log, re.S)
         res["sta"]["worst_path"] = f"{first.group(1)} -> {first.group(2)}" if first else None
+        res["sta"]["setup_path"] = {c: setup_path(log, c, res["sta"]["setup"].get(c)) for c in res["sta"]["setup"]}
         res["times"]["sta"] = round(time.time() - t, 1)
     res["times"]["total"] = round(time.time() - t_all, 1)
     (out / "result.json").write_text(json.dumps(res, indent=1))
@@ -1117,25 +1127,40 @@ def liberty_files():
     return d / "pair_audit_typ.lib", d / "pair_audit_slow.lib"
 
 
+def corner_libs(verilog, libs=None):
+    """{corner: [Liberty file]} that OpenSTA reads per corner (flow/sta.tcl both at
+    once, flow/drv.tcl one per run): ours (libs: (typ, slow) in place of the
+    committed files) and, for a block with kit cells, the kit's of the same corner
+    after ours (our units first). The stated pairing: flow/constraints.yaml."""
+    typ, slow = libs or liberty_files()
+    out = {"typ": [str(Path(typ).resolve())], "slow": [str(Path(slow).resolve())]}
+    if any(is_kit(m) for m, _, _ in parse_verilog(verilog)["instances"]):
+        out["typ"].append(str(kit_file("lib_typ")))
+        out["slow"].append(str(kit_file("lib_slow")))
+    return out
+
+
+def corner_env(libs):
+    """flow/sta.tcl's environment for corner_libs: LIB_<CORNER> = the files."""
+    return {f"LIB_{c.upper()}": " ".join(files) for c, files in libs.items()}
+
+
 def run_sta(verilog=FLOW_DIR / "block.v", sdc=FLOW_DIR / "block.sdc", libs=None, out_dir=None, spef=None):
     """OpenSTA on the block's Verilog with both Liberty corners (and the routed
     parasitics of spef, if given). Returns dict(warnings, errors, wns {corner:
     ps}, slack {corner: [ps]}, setup/hold {corner: worst slack ps}, log)."""
-    typ, slow = libs or liberty_files()
-    for f in (typ, slow, verilog, sdc) + ((spef,) if spef else ()):
+    for f in tuple(libs or liberty_files()) + (verilog, sdc) + ((spef,) if spef else ()):
         if not Path(f).is_file():
             raise InputError(f"STA input missing: {f}")
     out = Path(out_dir or BUILD_DIR / "flow" / "sta").resolve()
     out.mkdir(parents=True, exist_ok=True)
     v = parse_verilog(verilog)
-    typs, slows = [str(Path(typ).resolve())], [str(Path(slow).resolve())]
+    corners = corner_libs(verilog, libs)
     if any(is_kit(m) for m, _, _ in v["instances"]):
-        typs.append(str(kit_file("lib_typ")))
-        slows.append(str(kit_file("lib_slow")))
         # the kit's Liberty has no pg_pins: OpenSTA warns on a kit instance's .VDD/.VSS
         # connection (Warning 201, port not found); the STA reads a copy without them
         verilog = sta_netlist(verilog, out / "sta_netlist.v")
-    env = dict(os.environ, LIB_TYP=" ".join(typs), LIB_SLOW=" ".join(slows),
+    env = dict(os.environ, **corner_env(corners),
                VERILOG=str(Path(verilog).resolve()), SDC=str(Path(sdc).resolve()), TOP=v["top"],
                SPEF=str(Path(spef).resolve()) if spef else "")
     p = subprocess.run(["sta", "-no_init", "-exit", str(FLOW_DIR / "sta.tcl")], cwd=out, env=env,
@@ -1153,7 +1178,7 @@ def run_sta(verilog=FLOW_DIR / "block.v", sdc=FLOW_DIR / "block.sdc", libs=None,
             res["setup" if kind == "max" else "hold"][corner] = None
     # design rule checks (flow/drv.tcl), one run per corner
     res["max_cap"], res["max_slew"] = [], []
-    for corner, lib in (("typ", typs), ("slow", slows)):
+    for corner, lib in corners.items():
         d = run_drv(verilog, sdc, lib, out / f"drv_{corner}", spef=spef, top=v["top"])
         if not d["done"]:
             res["errors"].append(f"Error: design rule check ({corner}) did not finish, see {d['log']}")
@@ -1168,6 +1193,27 @@ def run_sta(verilog=FLOW_DIR / "block.v", sdc=FLOW_DIR / "block.sdc", libs=None,
         res["wns"][corner] = float(m.group(1)) if m else None
         res["slack"][corner] = [float(x) for x in re.findall(r"^\s*(-?[\d.]+)\s+slack", body, re.M)]
     return res
+
+
+def setup_path(log, corner, slack):
+    """The reported max path of `corner` in a flow/sta.tcl log whose slack is the
+    corner's worst setup slack: dict(start, end, cells [(instance, master, delay ps)]:
+    each cell output's delay along it), or None."""
+    if slack is None:
+        return None
+    body = re.search(rf"^PAIR_AUDIT_CORNER {corner}\n(.*?)(?=^PAIR_AUDIT_CORNER|^PAIR_AUDIT_STA_DONE|\Z)", log, re.M | re.S)
+    for path in re.split(r"(?=^Startpoint: )", body.group(1) if body else "", flags=re.M):
+        s = re.search(r"^\s*(-?[\d.]+)\s+slack", path, re.M)
+        if "Path Type: max" not in path or not s or abs(float(s.group(1)) - slack) > 5e-4:
+            continue
+        arrival = path.split("data arrival time", 1)[0]
+        start = re.search(r"^Startpoint: (\S+)", path, re.M).group(1)
+        pins = re.findall(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+[v^]\s+(\S+?)/(\S+)\s+\((\w+)\)", arrival, re.M)
+        end = f"{pins[-1][1]}/{pins[-1][2]}" if pins else None
+        # the launching flip-flop's clock pin (first) and the endpoint (last) are no cell's delay
+        pins = pins[1 if pins and pins[0][1] == start else 0:-1]
+        return {"start": start, "end": end, "cells": [(i, m, float(d)) for d, i, _, m in pins]}
+    return None
 
 
 def run_drv(verilog, sdc, lib, out_dir, spef=None, top=None):
@@ -1384,7 +1430,68 @@ def write_report(res, path):
           + ", ".join(f"{k} {v}" for k, v in res["times"].get("pnr_stages", {}).items()), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
-    return path
+    return Path(path)
+
+
+def write_mixed_report(res, path):
+    """lib/reports/mixed_block.md from a run of flow/mixed.v (the mixed CMOS/CML block)."""
+    st = res["sta"]
+    cmos = res.get("cmos_rows", 0)
+    dh = res["rows"] - cmos
+    period = st.get("period_ps")
+    paths = st.get("setup_path") or {}
+    p0 = paths.get("typ") or {}
+    via = " -> ".join([p0.get("start", "?")] + [f"{i} ({m})" for i, m, _ in p0.get("cells", [])
+                                                 if i != p0.get("start")] + [p0.get("end") or "?"])
+    per_cell = "; ".join(f"{c}: " + ", ".join(f"{i} {d:.1f}" for i, m, d in (paths.get(c) or {}).get("cells", []))
+                         for c in ("typ", "slow"))
+    L = ["# pair_audit_mixed: the kit's CMOS cells and our CML cells in one block (issue 17)", "",
+         "Generated by `pair-audit block --block mixed --report` (pair_audit/library/block.py; placement plan "
+         "flow/mixed_place.yaml, constraints flow/mixed.sdc as flow/constraints.yaml states them, power "
+         "flow/mixed_power.tcl); numbers are from the run, not edited.", "",
+         "- Circuit (flow/mixed.v, by hand): a 4-bit LFSR of the kit's cells (4 x sg13g2_dfrbp_1, sg13g2_xnor2_1) "
+         "-> its last bit -> `cmos2cml_1` -> `cml_buf_1` -> `cml2cmos_1` -> a kit flip-flop (sg13g2_dfrbp_1) -> DOUT. "
+         "VB from `cml_bias_1` on the block: one net to the three CML cells, no VB port. Ports "
+         + ", ".join(p for p, _ in parse_verilog(res["verilog"])["ports"]) + ".",
+         f"- Floorplan: die {res['die_um'][0]:.2f} x {res['die_um'][1]:.2f} um, core {res['core_um'][0]:.2f} x "
+         f"{res['core_um'][1]:.2f} um: {dh} DHSite row(s) (7.56 um, the CML cells) and above them {cmos} CoreSite "
+         "rows (3.78 um, R0 / MX: the kit cells), one floorplan. "
+         f"{res['logic_cells']} logic cells ({res['cell_area_um2']} um2), {res['fill_cells']} fill cells (kit fill "
+         "in the CoreSite rows, cml_fill in the DHSite row).",
+         "- Power: VSS Metal1 rails every 7.56 um (the DHSite row's edges = the CoreSite band's bottom and top) with "
+         "the Metal4 strap pairs of the CML block; VCC Metal3 only at the DHSite row's mid-height (pdngen's rail "
+         "over the CMOS band removed); VDD = the kit cells' own Metal1 rail (abutment + fill), tapped once by a "
+         "Via1-Via3 stack onto a 0.6 um Metal4 line that runs down to cml2cmos_1's VDD pin (Metal2, its own track "
+         "in the cell: Via2 + Via3) and up to the VDD port at the top edge. No Metal1 rail at a DHSite row's "
+         "mid-height.",
+         f"- Router: {res['wire_length_um']} um of wire, {res['route_drc']} violations. Row parity (every CML cell "
+         "on a DHSite row between VSS rails with VCC at mid-height, every kit cell on a CoreSite row on a VSS "
+         f"rail): {'clean' if not res['row_parity'] else str(len(res['row_parity'])) + ' problems'}. Power grid "
+         f"against cell pins and obstructions: {'clean' if not res['power_vias'] else str(len(res['power_vias'])) + ' problems'}."]
+    if "drc_errors" in res:
+        L.append(f"- Kit DRC (run_drc.py --no_density) on the merged GDS (our cells + the kit's sg13g2_stdcell.gds): "
+                 f"{res['drc_errors']} errors"
+                 + (" (" + ", ".join(f"{k} {v}" for k, v in sorted(res['drc_by_rule'].items())) + ")"
+                    if res['drc_by_rule'] else "") + ".")
+    if "lvs_match" in res:
+        L.append("- Kit LVS (run_lvs.py --combine_devices --run_mode=deep) against the schematic built from "
+                 f"flow/mixed.v, our hand CDL and the kit's CDL: {'match' if res['lvs_match'] else 'MISMATCH'}.")
+    L.append("- OpenSTA, both libraries at once (lib/liberty/pair_audit_{typ,slow}.lib with the kit's sg13g2_stdcell "
+             "typ 1.20 V / slow 1.08 V Liberty; the kit's cells' .VDD/.VSS left out of the STA netlist, as the kit's "
+             f"Liberty has no pg_pins): {len(st['warnings'])} warnings, {len(st['errors'])} errors, clock {period} ps "
+             f"({1e6 / period:.0f} MHz), no wire parasitics. Worst setup slack (path {via}): "
+             + ", ".join(f"{c} {v:+.1f} ps" for c, v in st["setup"].items()) + "; worst hold slack "
+             + ", ".join(f"{c} {v:+.1f} ps" for c, v in st["hold"].items())
+             + f". Cell delays along that path (ps): {per_cell}. Design rule check (flow/drv.tcl, both corners): "
+             f"max_capacitance violations {st['max_cap_violations']}, max_transition violations "
+             f"{st['max_slew_violations']}.")
+    L += ["", "Not measured here: pair symmetry and the shuttle page of this block, an extracted transient of the "
+          "whole block.", "",
+          "Times (s, wall, openroad with 2 threads): "
+          + ", ".join(f"{k} {v}" for k, v in res["times"].items() if not isinstance(v, dict)), ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(L))
+    return Path(path)
 
 
 def pair_routes_lines(res):
@@ -1417,6 +1524,12 @@ def symmetry_table(sy):
                  f"{r['total_diff'][1]:.1f} | {r['ground_diff'][0]:.2f}, {r['ground_diff'][1]:.1f} | "
                  f"{r['worst_coupling']:.2f} | {', '.join(sorted(set(r['findings']))) or '-'} |")
     return L + ["", "Aggressors and markers per pair: symmetry/report.md in the flow's output folder (not committed).", ""]
+
+
+# each block's report writer (`pair-audit block --block B --report`; the PRBS block's is
+# pair_audit/library/prbs.py's, called from its own driver)
+REPORT_WRITERS = {"block": write_report,
+                  "mixed": write_mixed_report}
 
 
 def add_arguments(p):
@@ -1453,7 +1566,8 @@ def run(args):
     plan = args.plan or str(b["plan"])
     res = run_flow(args.verilog or b["verilog"], args.out, rows=args.rows or b["rows"], util=args.util or b["util"],
                    drc=not args.no_drc, lvs=not args.no_lvs, pair_rule=args.pair_rule, symmetry=args.symmetry,
-                   plan=None if plan == "none" else plan, sdc=args.sdc or b["sdc"])
+                   plan=None if plan == "none" else plan, sdc=args.sdc or b["sdc"],
+                   parasitics=b.get("parasitics", False))
     for k in ("die_um", "logic_cells", "fill_cells", "cell_area_um2", "wire_length_um", "route_drc",
               "drc_errors", "drc_by_rule", "lvs_match", "times"):
         if k in res:
@@ -1463,9 +1577,7 @@ def run(args):
         for p in res[k][:20]:
             print("  " + p)
     if args.report is not None:
-        if not (args.report or b["report"]):
-            raise InputError(f"--report: give a path (block {args.block} has no generated report)")
-        print(write_report(res, args.report or b["report"]))
+        print(REPORT_WRITERS[args.block](res, args.report or b["report"]))
     if "symmetry" in res:
         sy = res["symmetry"]
         print(f"symmetry: {sy.get('error') or str(sy['routed_within_limits']) + ' of ' + str(len(sy['routed'])) + ' routed pairs within the limits'}; {sy['report']}")

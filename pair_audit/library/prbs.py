@@ -252,6 +252,20 @@ def clean(n):
 
 # --------------------------------------------------------------------------- the whole run
 
+def sta_and_logic(res, out):
+    """Add to a flow result of the block what its report states besides the flow and
+    the extracted transients: the highest clock that closes in STA with the run's
+    routed parasitics (sta_max, sta_runs) and the logic model's check (logic)."""
+    b = block.BLOCKS[NAME]
+    t = time.time()
+    res["sta_max"], res["sta_runs"] = block.sta_max_clock(b["verilog"], b["sdc"], Path(out) / "sta_sweep",
+                                                          spef=res.get("spef"))
+    res["times"]["sta_sweep"] = round(time.time() - t, 1)
+    res["logic"] = {k: v for k, v in logic_check(b["verilog"], Path(out) / "logic").items() if k != "d4"}
+    res["logic"]["bits"] = len(res["logic"]["bits"])
+    return res
+
+
 def run_all(out_dir=None, sim_ghz=(10.0,), bits=None, sweep=(), sweep_bits=48, sim=True, log=print):
     """Flow, STA max clock, logic check, extraction and transients. Returns
     the result dict (also out_dir/prbs_result.json)."""
@@ -263,11 +277,7 @@ def run_all(out_dir=None, sim_ghz=(10.0,), bits=None, sweep=(), sweep_bits=48, s
     res = block.run_flow(b["verilog"], out, rows=b["rows"], util=b["util"], plan=b["plan"], sdc=b["sdc"],
                          parasitics=b.get("parasitics", False))
     log("prbs: STA clock search (typ, slow) with the routed parasitics")
-    t = time.time()
-    res["sta_max"], res["sta_runs"] = block.sta_max_clock(b["verilog"], b["sdc"], out / "sta_sweep", spef=res.get("spef"))
-    res["times"]["sta_sweep"] = round(time.time() - t, 1)
-    res["logic"] = {k: v for k, v in logic_check(b["verilog"], out / "logic").items() if k != "d4"}
-    res["logic"]["bits"] = len(res["logic"]["bits"])
+    sta_and_logic(res, out)
     res["sims"] = []
     if sim and res.get("lvs_match"):
         t = time.time()
@@ -405,7 +415,7 @@ def write_report(res, path):
           "Times (s, wall): " + ", ".join(f"{k} {v}" for k, v in res["times"].items() if not isinstance(v, dict)), ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(L))
-    return path
+    return Path(path)
 
 
 def run_block(args, b):

@@ -227,7 +227,9 @@ Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells n
 and rppd), the hand schematic `<name>.cdl`, the Verilog model `<name>.v` and `spec.yaml`
 (supply, tail current, swing, corners, pins). `lib/reports/summary.md` compares them with
 the kit's nearest CMOS cells, `lib/reports/<cell>.md` adds per cell what was measured on it
-(`pair-audit summary --cells`); `lib/reports/block.md` is the routed block.
+(`pair-audit summary --cells`); `lib/reports/block.md`, `prbs.md` and `mixed_block.md` are
+the routed blocks of `flow/` (how they are checked: "Blocks: stated constraints and
+committed reports" below).
 
 ## Tests (`make test`)
 
@@ -242,6 +244,65 @@ exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
+
+### Blocks: stated constraints and committed reports
+
+`flow/constraints.yaml` is the one place that states, for each block of `flow/`
+(block.v, prbs.v, mixed.v) with a comment per value saying why: its clocks (period and
+waveform; block 150 ps, prbs 100 ps with CK/2 generated, mixed 1250 ps), input
+transitions, input and output delays, output loads, SDC limits, derates (none), case
+analysis and timing exceptions; which Liberty files each STA corner reads (typ, slow;
+the kit's typ 1.20 V / slow 1.08 V files after ours for mixed.v) and which RC extraction
+goes with each corner; and the committed Liberty limits that the design rule check
+(flow/drv.tcl) relies on (max_capacitance 20 fF on every output pin but the bias cell's
+VB, default_max_transition 80 ps, the interface cells' outputs 1.05 x their largest
+table slew; the kit's defaults 2.5074 ns / 0.3 pF). `tests/test_blockspec.py` (seconds,
+no flow run; `pair_audit/library/blockspec.py`) fails when:
+
+- an SDC departs from it: OpenSTA reads flow/<block>.sdc and an SDC built from the spec on
+  the block's netlist and writes both back (`write_sdc`); a constraint on one side and
+  not on the other is a difference, whatever the command (a period, a transition, a
+  delay, a load, a limit, a derate, an exception);
+- the flow's corner set-up departs from it: the Liberty files per corner
+  (`block.corner_libs`, flow/sta.tcl, flow/drv.tcl) and the RC each corner gets (the
+  block's `parasitics` in `block.BLOCKS`, `block.rcx_rules`, the OpenRCX commands of
+  flow/pnr.tcl, the `read_spef` commands of sta.tcl / drv.tcl; any other RC command in
+  flow/*.tcl is a difference); test_prbs.py also checks the rules file and model that
+  its run's OpenRCX log names;
+- a limit of the committed Liberty files departs from it.
+
+Damaged copies (`tests/cases/blockspec_*.py`): block.sdc's period 150 -> 400 ps,
+prbs.sdc's input transition 20 -> 30 ps, mixed.sdc's load 5 -> 2 fF with a late
+derate, sta.tcl reading the routed SPEF for the typ corner only, sta.tcl's slow corner
+reading the typ Liberty, pnr.tcl's OpenRCX model 0 -> 1, a 40 fF max_capacitance in the
+slow Liberty.
+
+What the RC corners are, plainly: block.v and mixed.v are timed without wire parasitics
+(the Liberty's pin loads only), and block.v's outputs carry no load (no set_load), so
+their slack is for unloaded outputs. The PRBS block is timed with one OpenRCX extraction
+of the routed block, with the ORFS IHP platform's rules (byte for byte the kit's
+`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`, its nominal set from IHP's
+reference extractor), read by both corners. The kit has no reference min or max set: it
+ships only `ihp-sg13g2.{min,nom,max}.magic.rules` generated with open-source tools (its
+own LibreLane config leaves them commented out, "If you feel lucky"), ORFS's
+`setRC.tcl` (one set, no corners) and a typ-only ITF. So the slow corner is slow
+devices on nominal wires, not a worst-case wire corner, and no derate adds an OCV
+margin: prbs.md's slow figures (slack, highest clock, max_capacitance margins) are
+that, no more. This is not mended: mixing the kit's unvalidated max set into the slow
+corner would trade one unknown for another.
+
+The committed reports are the flow's: `make block` writes lib/reports/block.md
+(`pair-audit block --symmetry --report`) and mixed_block.md (`pair-audit block --block
+mixed --report`), `make prbs` writes prbs.md. tests/test_block.py, test_mixed_block.py
+and test_prbs.py write the report of their own flow run with the same writer and
+compare it with the committed one line by line, every figure exact (period, slack,
+wire length, cells, DRC/LVS status, pair routes and the pairs' symmetry table, the
+design rule check, the highest STA clock, the logic model), the wall-time line aside:
+two runs of each flow gave the same reports to the last digit as the committed ones.
+Not compared: prbs.md's extracted-transient lines (268 bits at 10 GHz and the
+12.5-20 GHz sweep, about 8 minutes; test_prbs.py runs 48 bits at 10 GHz instead).
+Damaged copies: `tests/cases/blockreport_*.py` (block.md's clock, prbs.md's highest
+STA clock, mixed_block.md's wire length).
 
 ### The damage suite
 
@@ -469,6 +530,6 @@ the cell name may differ in case from the schematic's (`npn_60_2` finds `NPN_60_
     kit tools' lyrdb/lvsdb), `frame_rules.json` (the frame's numbers).
 - `decks/`: Ruby DSL decks (`frame.drc`, `cml.drc`).
 - `cells/<name>/`: one folder per cell. `lib/`: LEF, Liberty, short reports.
-- `flow/`: the OpenROAD blocks (block.v: CML only; mixed.v: kit CMOS cells and ours, flow/mixed_power.tcl). `bench/`: benchmarks. `tests/cases/`: damaged copies.
+- `flow/`: the OpenROAD blocks (block.v: CML only; prbs.v; mixed.v: kit CMOS cells and ours, flow/mixed_power.tcl) and their stated constraints (`constraints.yaml`). `bench/`: benchmarks. `tests/cases/`: damaged copies.
 
 Generated GDS goes to `build/` and reports to `runs/`; neither is committed.
