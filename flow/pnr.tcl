@@ -179,7 +179,6 @@ if {[info exists ::env(RCX_RULES)] && $::env(RCX_RULES) ne ""} {
   define_process_corner -ext_model_index 0 X
   extract_parasitics -ext_model_file $::env(RCX_RULES)
   write_spef $out/routed.spef
-  puts "PAIR_AUDIT_RCX $::env(RCX_RULES) model 0"
   puts "PAIR_AUDIT_SPEF $out/routed.spef"
 }
 stage detailed_route

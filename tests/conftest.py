@@ -63,13 +63,13 @@ def block_report_cases(test_file):
     return out
 
 
-def check_report_damage(case, regenerated, tol=None, skip=()):
+def check_report_damage(case, regenerated, skip=()):
     """A damaged copy of a block report is caught by blockspec.compare_reports
     against the run's report, on the damaged line."""
     from pair_audit.library.blockspec import compare_reports
     bad = case.damage(regenerated)
     assert bad != regenerated, f"{case.__name__}: the recipe changed nothing"
-    diffs = compare_reports(bad, regenerated, tol=tol, skip=skip)
+    diffs = compare_reports(bad, regenerated, skip=skip)
     assert diffs, f"{case.__name__}: not caught"
     assert any(case.EXPECT in d for d in diffs), f"{case.__name__}: caught elsewhere: {diffs}"
 

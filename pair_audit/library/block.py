@@ -1016,8 +1016,10 @@ def run_flow(verilog=FLOW_DIR / "block.v", out_dir=None, lef=None, rows=3, util=
     res["wire_length_um"] = _wire_length(logtxt)
     spef = out / "routed.spef"
     res["spef"] = str(spef) if parasitics and spef.is_file() else None
-    m = re.search(r"^PAIR_AUDIT_RCX (\S+) model (\d+)", logtxt, re.M)
-    res["rcx"] = {"rules": m.group(1), "model_index": int(m.group(2))} if m else None
+    # what OpenRCX itself says it extracted with (the rules file, the model index)
+    rules = re.search(r"RCX-0435\] Reading extraction model file (\S+)", logtxt)
+    model = re.search(r"RCX-0431\] Defined process_corner \S+ with ext_model_index (\d+)", logtxt)
+    res["rcx"] = {"rules": rules.group(1), "model_index": int(model.group(1))} if rules and model else None
     if parasitics and not res["spef"]:
         raise RuntimeError(f"OpenRCX wrote no {spef}; see {out / 'openroad.log'}")
     if pair_cmd:
@@ -1454,7 +1456,7 @@ def write_mixed_report(res, path):
          "VB from `cml_bias_1` on the block: one net to the three CML cells, no VB port. Ports "
          + ", ".join(p for p, _ in parse_verilog(res["verilog"])["ports"]) + ".",
          f"- Floorplan: die {res['die_um'][0]:.2f} x {res['die_um'][1]:.2f} um, core {res['core_um'][0]:.2f} x "
-         f"{res['core_um'][1]:.2f} um: {dh} DHSite row(s) (7.56 um, the CML cells) and above them {cmos} CoreSite "
+         f"{res['core_um'][1]:.2f} um: {dh} DHSite row{'s' if dh != 1 else ''} (7.56 um, the CML cells) and above them {cmos} CoreSite "
          "rows (3.78 um, R0 / MX: the kit cells), one floorplan. "
          f"{res['logic_cells']} logic cells ({res['cell_area_um2']} um2), {res['fill_cells']} fill cells (kit fill "
          "in the CoreSite rows, cml_fill in the DHSite row).",

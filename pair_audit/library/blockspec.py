@@ -370,13 +370,12 @@ _NUM = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 TIMES = re.compile(r"^(Times|- Times) \(s")
 
 
-def compare_reports(committed, regenerated, tol=None, skip=()):
+def compare_reports(committed, regenerated, skip=()):
     """Differences between a committed block report and the one regenerated from a
-    run (the same writer): line by line, every number exact but in lines that start
-    with a key of tol {prefix: (relative, absolute)} (within that), the wall-time line
-    and lines that start with a prefix in skip (both sides) left out."""
+    run (the same writer): line by line, every number exact (the flows are
+    deterministic: two runs of each gave the same reports), the wall-time line and
+    lines that start with a prefix in skip (both sides) left out."""
     import difflib
-    tol = tol or {}
 
     def keep(text):
         return [ln.rstrip() for ln in text.splitlines()
@@ -386,18 +385,8 @@ def compare_reports(committed, regenerated, tol=None, skip=()):
     sm = difflib.SequenceMatcher(a=[_NUM.sub("#", x) for x in a], b=[_NUM.sub("#", x) for x in b], autojunk=False)
     for op, i1, i2, j1, j2 in sm.get_opcodes():
         if op == "equal":
-            for x, y in zip(a[i1:i2], b[j1:j2]):
-                if x == y:
-                    continue
-                t = next((v for k, v in tol.items() if y.startswith(k)), None)
-                if t is not None:
-                    nx, ny = [float(v) for v in _NUM.findall(x)], [float(v) for v in _NUM.findall(y)]
-                    if all(abs(p - q) <= max(t[1], t[0] * max(abs(p), abs(q))) for p, q in zip(nx, ny)):
-                        continue
-                diffs.append(f"committed: {x}\n    run:       {y}")
+            diffs += [f"committed: {x}\n    run:       {y}" for x, y in zip(a[i1:i2], b[j1:j2]) if x != y]
             continue
-        for x in a[i1:i2]:
-            diffs.append(f"committed only: {x}")
-        for y in b[j1:j2]:
-            diffs.append(f"run only:       {y}")
+        diffs += [f"committed only: {x}" for x in a[i1:i2]]
+        diffs += [f"run only:       {y}" for y in b[j1:j2]]
     return diffs
