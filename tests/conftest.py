@@ -49,18 +49,20 @@ def run_once(tmp_path_factory, worker_id, name, produce):
     return out
 
 
+def load_recipe(path):
+    """A tests/cases/*.py recipe as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
 def block_report_cases(test_file):
     """tests/cases/blockreport_*.py recipes whose TEST is in test_file (issue 30:
     a committed block report damaged; the compare with the run must catch it)."""
-    import importlib.util
-    out = []
-    for p in sorted((Path(__file__).resolve().parent / "cases").glob("blockreport_*.py")):
-        spec = importlib.util.spec_from_file_location(p.stem, p)
-        mod = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(mod)
-        if mod.TEST.split("::")[0] == test_file:
-            out.append(mod)
-    return out
+    mods = [load_recipe(p) for p in sorted((Path(__file__).resolve().parent / "cases").glob("blockreport_*.py"))]
+    return [m for m in mods if m.TEST.split("::")[0] == test_file]
 
 
 def check_report_damage(case, regenerated, skip=()):

@@ -12,24 +12,15 @@ without running it (OpenSTA reads each SDC; a few seconds in all):
 Damaged copies (tests/cases/blockspec_*.py: an SDC, a flow script or a Liberty file
 changed) must be caught. The committed reports against a flow run: tests/test_block.py,
 test_prbs.py, test_mixed_block.py (tests/cases/blockreport_*.py)."""
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from pair_audit import ROOT
 from pair_audit.library import block, blockspec
+from conftest import load_recipe
 
 CASES = ROOT / "tests" / "cases"
 DAMAGE = sorted(p for p in CASES.glob("blockspec_*.py"))
 BLOCKS = sorted(block.BLOCKS)
-
-
-def load_case(path):
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 def test_every_block_has_a_spec():
@@ -79,7 +70,7 @@ def test_spec_sdc_differs_from_a_changed_spec(tmp_path):
 
 @pytest.mark.parametrize("case", DAMAGE, ids=[p.stem for p in DAMAGE])
 def test_damaged_copy_caught(case, tmp_path):
-    mod = load_case(case)
+    mod = load_recipe(case)
     if mod.FILE.endswith(".lib"):
         corner = "slow" if "slow" in mod.FILE else "typ"
         src = ROOT / "lib" / "liberty" / mod.FILE

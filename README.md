@@ -288,8 +288,8 @@ own LibreLane config leaves them commented out, "If you feel lucky"), ORFS's
 `setRC.tcl` (one set, no corners) and a typ-only ITF. So the slow corner is slow
 devices on nominal wires, not a worst-case wire corner, and no derate adds an OCV
 margin: prbs.md's slow figures (slack, highest clock, max_capacitance margins) are
-that, no more. This is not mended: mixing the kit's unvalidated max set into the slow
-corner would trade one unknown for another.
+that, no more. This is not mended: the kit's only max set is one its own flow leaves
+out, and using it for the slow corner alone would mix two extractors.
 
 The committed reports are the flow's: `make block` writes lib/reports/block.md
 (`pair-audit block --symmetry --report`) and mixed_block.md (`pair-audit block --block
@@ -298,7 +298,8 @@ and test_prbs.py write the report of their own flow run with the same writer and
 compare it with the committed one line by line, every figure exact (period, slack,
 wire length, cells, DRC/LVS status, pair routes and the pairs' symmetry table, the
 design rule check, the highest STA clock, the logic model), the wall-time line aside:
-two runs of each flow gave the same reports to the last digit as the committed ones.
+two runs of each flow gave the same report to the last digit (for block.md and prbs.md
+the same as the committed ones; mixed_block.md, by hand until now, is one of them).
 Not compared: prbs.md's extracted-transient lines (268 bits at 10 GHz and the
 12.5-20 GHz sweep, about 8 minutes; test_prbs.py runs 48 bits at 10 GHz instead).
 Damaged copies: `tests/cases/blockreport_*.py` (block.md's clock, prbs.md's highest
