@@ -73,6 +73,7 @@ RULE_TEXT = {
                                 "(a disagreement is a failure of the check itself).",
     "CML.tie": "Every HBT has a contacted p+ substrate tie on VSS within tie_distance (decks/cml.drc).",
 }
+from pair_audit.checks import dcop as _dcop  # re-solving what ngspice's plain DC solve misses
 from pair_audit.checks import em as _em  # CML.em lives in pair_audit/checks/em.py
 from pair_audit.library.sim import MOS_MODELS
 RULE_TEXT.update(_em.RULE_TEXT)
@@ -1470,7 +1471,8 @@ def _output_load(spec, itail, swing):
 def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
     """DC operating points: every static input state, each corner. bench: (bench
     ports, {instance: name}, HBT probes, plan). Returns {corner: {device name:
-    (vce_min, vce_max)}} and a list of errors."""
+    (vce_min, vce_max)}}, the corners with no operating point (each an error of the
+    tool, one line naming corner, state and log) and notes on states re-solved."""
     bench_ports, names, hbts, plan = bench
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -1479,7 +1481,7 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
     (work / "cell.sp").write_text(ng_text)
     itail = spec_tail_current(spec)
     swing = spec_swing(spec)
-    res, errors = {}, []
+    res, errors, notes = {}, [], []
     conn = dict(plan["conn"])
     extra_nodes = [node for _, node in plan["extra"]]
     port_nodes = [conn.get(p) for p in bench_ports[:len(bench_ports) - len(extra_nodes)]] + extra_nodes
@@ -1536,44 +1538,65 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
         deck.write_text("\n".join(lines + ctl))
         jobs.append((c, deck, len(states), vbe))
 
+    devs = [h[0] for h in hbts]
+
     def one(job):
+        """-> (corner, {device: (vce_min, vce_max)} or None, error, methods that re-solved states)."""
         c, deck, nstates, vbe = job
-        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2")
+        timeout = lim.get("op_timeout", 600)
         try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                                  env=env, timeout=lim.get("op_timeout", 600))
-            log = proc.stdout + proc.stderr
+            out, _ = _dcop.ngspice(deck, timeout)
         except subprocess.TimeoutExpired:
-            return c, None, f"DC operating point at {c} did not finish in {lim.get('op_timeout', 600)} s"
-        (work / f"op_{c}.log").write_text("\n".join(l for l in log.splitlines() if "vmax" not in l.lower()))
-        vals = {}
-        for m in re.finditer(r"^VCE (\d+) (\S+) ([-+\d.eE]+) ([-+\d.eE]+)\s*$", log, re.M):
-            vals.setdefault(m.group(2), []).append((float(m.group(3)), float(m.group(4))))
-        if not vals or len(next(iter(vals.values()))) != nstates:
-            return c, None, f"DC operating point at {c} failed (see op_{c}.log)"
+            return c, None, f"DC operating point not run at {c}: ngspice did not finish in {timeout} s", []
+        vals = _vce_lines(out)
+        # a state whose lines did not all come back is solved again (pair_audit/checks/dcop.py)
+        complete = lambda v, si: all(si in v.get(d, {}) for d in devs)
+        again, left = _dcop.resolve(deck, [si for si in range(nstates) if not complete(vals, si)],
+                                    lambda si, o: complete(_vce_lines(o), si), timeout)
+        if left:
+            cc = table[c]
+            return c, None, (f"DC operating point not run at {c} ({cc['hbt']}/{cc['res']}, {cc['temp']} C, "
+                             f"{main_supply(spec)[0]} {cc['vcc']} V): ngspice found no operating point for input "
+                             f"state {left[0]} of {nstates} ({_dcop.TRIED}); see {deck.with_suffix('.log')}"), []
+        for si, (_, o) in again.items():
+            for d, v in _vce_lines(o).items():
+                vals.setdefault(d, {})[si] = v[si]
         # VCE min over the states in which the HBT conducts (VBE within
         # conducting_vbe_drop of its nominal VBE); VCE max over all states
         on = vbe - lim["conducting_vbe_drop"]
-        out = {}
-        for d, v in vals.items():
-            out[names.get(d, d)] = (min((x for x, b in v if b >= on), default=None), max(x for x, _ in v))
-        return c, out, None
+        r = {}
+        for d in devs:
+            v = [vals[d][si] for si in range(nstates)]
+            r[names.get(d, d)] = (min((x for x, b in v if b >= on), default=None), max(x for x, _ in v))
+        return c, r, None, sorted({f"state {si}: {m}" for si, (m, _) in again.items()})
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(jobs) or 1) as ex:
-        for c, r, err in ex.map(one, jobs):
+        for c, r, err, methods in ex.map(one, jobs):
             if err:
                 errors.append(err)
-            else:
-                res[c] = r
-    return res, errors
+                continue
+            res[c] = r
+            if methods:
+                notes.append(f"DC op {c}: ngspice's plain solve found no operating point, re-solved alone "
+                             f"({'; '.join(methods)}; pair_audit/checks/dcop.py)")
+    return res, errors, notes
+
+
+def _vce_lines(out):
+    """{instance: {state: (vce, vbe)}} from the VCE echo lines of a DC deck's run."""
+    vals = {}
+    for m in re.finditer(r"^VCE (\d+) (\S+) ([-+\d.eE]+) ([-+\d.eE]+)\s*$", out, re.M):
+        vals.setdefault(m.group(2), {})[int(m.group(1))] = (float(m.group(3)), float(m.group(4)))
+    return vals
 
 
 def check_headroom(topo, spec, lim, ng, work, do_sim=True, analytic=True, why_not=""):
     """ng: (ngspice subckt text, cell name, bench (ports, names, probes, plan)) or None.
     analytic False: the analytic part (and so the consistency check) does not run, why_not
-    says why. Returns (items, info, stack rows, VCE table {corner: {device: (lo, hi)}})."""
-    items, info = [], []
+    says why. Returns (items, info, stack rows, VCE table {corner: {device: (lo, hi)}}, errors
+    of the tool: corners whose DC operating point ngspice did not find)."""
+    items, info, tool_errors = [], [], []
     table = corner_table(spec)
     sup = _supplies(spec, table, lim)
     ext = ng[2][3]["ext"] if ng is not None else {}
@@ -1606,9 +1629,12 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True, analytic=True, why_no
             items.append(Item("CML.headroom", f"no headroom: {line}{why}", [], r["devices"]))
     sim = None
     if ng is not None and do_sim:
-        sim, errs = run_op(ng[0], ng[1], spec, table, lim, [c for c in lim["headroom_corners"] if c in table], work, ng[2])
-        for e in errs:
-            items.append(Item("CML.headroom.consistency", e, [], []))
+        sim, errs, op_notes = run_op(ng[0], ng[1], spec, table, lim, [c for c in lim["headroom_corners"] if c in table],
+                                     work, ng[2])
+        # a corner with no operating point is a failure of the bench, not of the circuit:
+        # stated as not run, and an error of the run (exit 2)
+        info += errs + op_notes
+        tool_errors += errs
     if sim:
         for c, vals in sim.items():
             pr = preds.get(c, {})
@@ -1643,7 +1669,7 @@ def check_headroom(topo, spec, lim, ng, work, do_sim=True, analytic=True, why_no
         info.append("no DC operating point (no netlist to simulate)")
     if ng is not None:
         info += [f"DC bench: {n}" for n in ng[2][3]["notes"]]
-    return items, info, rows, sim or {}
+    return items, info, rows, sim or {}, tool_errors
 
 
 # ------------------------------------------------------------------------------- CML.tie
@@ -1849,7 +1875,9 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         verdict = "not run"
     topo = topology(ckt, spec)
     results = {}
-    base = {"topo": topo, "lvs_verdict": verdict, "lim": lim, "notes": notes, "vce": {}}
+    # errors: parts the tool could not run (a DC operating point ngspice did not find):
+    # stated in the report as not run, and the run's exit status is 2
+    base = {"topo": topo, "lvs_verdict": verdict, "lim": lim, "notes": notes, "vce": {}, "errors": []}
     if not topo.hbts:
         note = "no HBT in the cell: the CML checks do not apply"
         results = {r: ([], [note] if r == "CML.pair" else []) for r in ("CML.pair", "CML.bias", "CML.headroom", "CML.tie", "CML.em")}
@@ -1920,13 +1948,13 @@ def audit(cell, gds, cdl, spec, out_dir, lim=None, do_sim=True, layout=True, kit
         hr = check_headroom(topo, spec, lim, ng, out_dir / "op", do_sim, analytic, why_not)
         results["CML.headroom"] = hr[:3]
         base["vce"] = hr[3]
+        base["errors"] += [f"CML.headroom: {e}" for e in hr[4]]
         if why:
             info = results["CML.headroom"][1]
             info[:] = [x for x in info if not x.startswith("no DC operating point")] + [why]
         times["headroom"] = time.monotonic() - t
         t = time.monotonic()
-        results["CML.em"] = (_em.check(em_bench(ng, ckt), spec, out_dir / "em") if do_sim and ng
-                             else ([], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]))
+        results["CML.em"] = _em_result(em_bench(ng, ckt) if ng else None, spec, out_dir, do_sim, why, base)
         times["em"] = time.monotonic() - t
     times.setdefault("headroom", time.monotonic() - t)
     t = time.monotonic()
@@ -1959,8 +1987,8 @@ def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, layout, do_sim,
         ng = em_bench((text, BENCH_SUBCKT, (bports, names, hbts, {})), ckt)
     except InputError as e:
         why = f"DC operating point not run: {e}"
-    results["CML.em"] = (_em.check(ng, spec, out_dir / "em") if do_sim and ng
-                         else ([], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]))
+    errors = []
+    results["CML.em"] = _em_result(ng, spec, out_dir, do_sim, why, {"errors": errors})
     if why and do_sim:
         results["CML.em"][0].append(Item("CML.em", why, [], []))
     times["em"] = time.monotonic() - t
@@ -1972,7 +2000,17 @@ def _audit_bias_cell(cell, gds, spec, lim, topo, ckt, ports, layout, do_sim,
         results["CML.tie"] = ([], ["not checked: no layout"])
     times["tie deck"] = time.monotonic() - t
     times["total"] = time.monotonic() - t0
-    return {"topo": topo, "results": results, "times": times, "lvs_verdict": verdict, "lim": lim}
+    return {"topo": topo, "results": results, "times": times, "lvs_verdict": verdict, "lim": lim, "errors": errors}
+
+
+def _em_result(ng, spec, out_dir, do_sim, why, base):
+    """CML.em's (items, info) on the bench ng (em_bench's form); points with no operating
+    point go to base["errors"]."""
+    if not (do_sim and ng):
+        return [], ["not checked: " + ("--no-sim" if not do_sim else why or "no netlist")]
+    items, info, errs = _em.check(ng, spec, out_dir / "em")
+    base["errors"] += [f"CML.em: {e}" for e in errs]
+    return items, info
 
 
 def to_section(cell, res, out_dir):
@@ -2189,7 +2227,7 @@ def _na_section(cell, why):
 
 
 def _check_one(t, cdl, spec, notes, run_dir, args, flags):
-    """-> (section, items, report path, input notes, vce table)."""
+    """-> (section, items, report path, input notes, vce table, errors of the tool)."""
     from pair_audit import report
     from pair_audit.checks.fill import schematic_has_devices
     cdir = run_dir / t.key
@@ -2202,7 +2240,7 @@ def _check_one(t, cdl, spec, notes, run_dir, args, flags):
                     kit_flags=flags, substrate_outside=args.substrate_outside, assumed=notes)
         sec, items = to_section(t.cell, res, cdir / "cml")
     report.add_section(cdir, t.cell, t.gds, sec)
-    return sec, items, cdir / "report.md", res.get("notes", []), res.get("vce", {})
+    return sec, items, cdir / "report.md", res.get("notes", []), res.get("vce", {}), res.get("errors", [])
 
 
 def run(args):
@@ -2261,7 +2299,7 @@ def run(args):
             if isinstance(r, InputError):
                 errors.append(f"cell {t.cell}: {r}" if len(jobs) > 1 else str(r))
                 continue
-            sec, items, rep, notes, vce = r
+            sec, items, rep, notes, vce, errs = r
             results.append((t, sec, items, rep, vce))
             say(f"{t.cell}: {sec.headline}", flush=True)
             for i in items:
@@ -2269,6 +2307,12 @@ def run(args):
             for n in notes:
                 say(f"  input: {n}")
             say(f"report: {rep}", flush=True)
+            # a part the tool could not run (no DC operating point): its report stays,
+            # saying so, and the run is an error of the tool, not a finding
+            for e in errs:
+                e = f"cell {t.cell}: {e}" if len(jobs) > 1 else e
+                print(f"pair-audit cml: error: {e}", file=sys.stderr, flush=True)
+                errors.append(e)
     if not results:
         # nothing finished: no half-written run folder is left behind
         shutil.rmtree(run_dir, ignore_errors=True)

@@ -30,6 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pair_audit import CELLS_DIR
+from pair_audit.checks import dcop
 from pair_audit.kit import InputError, pdk_root
 
 LIMITS_FILE = Path(__file__).with_name("em_limits.yaml")
@@ -132,7 +133,8 @@ def _bias_deck(spec):
 
 def run(ng, spec, work, lim=None):
     """ng: (ngspice subckt text, ports, cell name, hbt map) as cml.em_bench
-    returns it. Returns ({point: {"res": {meter: I}, "hbt": {inst: [(ic, vce)...]}}}, meters, errors)."""
+    returns it. Returns ({point: {"res": {meter: I}, "hbt": {inst: [(ic, vce)...]}}}, meters, errors,
+    notes): errors are points with no operating point (of the tool, not the circuit)."""
     from pair_audit.library.sim import to_ngspice, write_spiceinit
     from pair_audit.checks.cml import _pin_level, bias_name, cmos_inputs, mos_lib_lines, spec_swing
     lim = lim or load_limits()
@@ -205,18 +207,8 @@ def run(ng, spec, work, lim=None):
 
     num = r"([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)"
 
-    def one(job):
-        """Run one deck; -> (corner, {(point, state): {"res": {meter: I}, "hbt": {dev: (ic, vce)}}}, error)."""
-        m, deck = job
-        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                                  env=env, timeout=lim.get("timeout", 900))
-        except subprocess.TimeoutExpired:
-            return m, {}, f"CML.em operating points ({m}) did not finish"
-        (work / f"{deck.stem}.log").write_text("\n".join(l for l in (proc.stdout + proc.stderr).splitlines()
-                                                       if "vmax" not in l.lower()))
-        log = proc.stdout    # the echo lines; ngspice's notes go to stderr
+    def parse(log):
+        """{(point, state): {"res": {meter: I}, "hbt": {dev: (ic, vce)}}} from a run's echo lines."""
         res = {}
         for mm in re.finditer(rf"EMR (\S+)\|(\d+) (\S+) {num}", log):
             res.setdefault((mm.group(1), int(mm.group(2))), {"res": {}, "hbt": {}})["res"][mm.group(3)] = \
@@ -224,55 +216,63 @@ def run(ng, spec, work, lim=None):
         for mm in re.finditer(rf"EMQ (\S+)\|(\d+) (\S+) {num} {num}", log):
             res.setdefault((mm.group(1), int(mm.group(2))), {"res": {}, "hbt": {}})["hbt"][mm.group(3)] = \
                 (float(mm.group(4)), float(mm.group(5)))
-        return m, res, None
+        return res
+
+    timeout = lim.get("timeout", 900)
+
+    def one(job):
+        """Run one deck; -> (corner, {(point, state): ...}, error)."""
+        m, deck = job
+        try:
+            out, _ = dcop.ngspice(deck, timeout)    # the echo lines; ngspice's notes go to stderr
+        except subprocess.TimeoutExpired:
+            return m, {}, f"DC operating point not run at {m}: ngspice did not finish in {timeout} s"
+        return m, parse(out), None
 
     got, errors = {}, []
+    late = set()
     with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
         for m, res, err in ex.map(one, jobs):
             if err:
                 errors.append(err)
+                late.add(m)
             got.update(res)
     expect = [p[0] for p in pts]
     ndev = len(probes) if probes else None
 
-    def complete(key):
-        r = got.get(key)
+    def complete(r):
         return bool(r) and bool(r["hbt"]) and (ndev is None or len(r["hbt"]) == ndev)
-    # An operating point ngspice's DC solve does not find (a latch holding at DC
-    # is bistable: whether gmin stepping lands depends on the matrix order of
-    # the extracted netlist) is solved again in a deck of its own with gmin
-    # 1e-11 S instead of ngspice's 1e-12 S (10 pA per volt across each
-    # junction, against microamps off and a 0.5 mA tail on). Points that
-    # converge the first time keep their decks and numbers; the report names
-    # the re-solved ones.
-    notes = []
-    retry = {}
-    for m, deck in jobs:
-        for tag, settings, block in _deck_ops(deck.read_text()):
-            pt, si = tag.rsplit("|", 1)
-            if not complete((pt, int(si))):
-                retry.setdefault(m, []).append((tag, settings, block))
-    if retry:
-        rjobs = []
-        for m, ops in retry.items():
-            deck = next(d for mm, d in jobs if mm == m)
-            rjobs.append((m, _write_retry_deck(deck, ops, work / f"em_{m}_gmin.cir")))
-        with ThreadPoolExecutor(max_workers=len(rjobs)) as ex:
-            for m, res, err in ex.map(one, rjobs):
-                if err:
-                    errors.append(err)
-                for key, r in res.items():
-                    if not complete(key):
-                        got[key] = r
-        redone = sorted(f"{pt}|{si}" for ops in retry.values() for tag, _, _ in ops
-                        for pt, si in [tag.rsplit("|", 1)] if complete((pt, int(si))))
-        if redone:
-            notes.append(f"{len(redone)} operating point(s) re-solved with gmin 1e-11 S (ngspice's DC solve at "
-                         f"1e-12 S did not converge): {', '.join(redone)}")
+
+    def key(tag):
+        pt, si = tag.rsplit("|", 1)
+        return pt, int(si)
+
+    # An operating point ngspice's plain DC solve does not find is solved again,
+    # alone in a fresh process (pair_audit/checks/dcop.py); points that converge
+    # the first time keep their decks and numbers; the report names the re-solved ones.
+    def again(job):
+        m, deck = job
+        tags = [next((l.split()[2] for l in block if l.startswith("echo EM")), None)
+                for _, block in dcop.deck_ops(deck.read_text())[1]]
+        miss = [i for i, tag in enumerate(tags) if tag and not complete(got.get(key(tag)))]
+        found, left = dcop.resolve(deck, miss, lambda i, out: complete(parse(out).get(key(tags[i]))), timeout)
+        return ({tags[i]: (meth, parse(out)[key(tags[i])]) for i, (meth, out) in found.items()},
+                [(tags[i], deck) for i in left])
+    notes, redone, unsolved = [], [], []
+    rjobs = [j for j in jobs if j[0] not in late]
+    with ThreadPoolExecutor(max_workers=len(rjobs) or 1) as ex:
+        for found, left in ex.map(again, rjobs):
+            for tag, (meth, r) in found.items():
+                got[key(tag)] = r
+                redone.append(f"{tag} ({meth})")
+            unsolved += left
+    if redone:
+        notes.append(f"{len(redone)} operating point(s) ngspice's plain solve did not find, re-solved alone "
+                     f"(pair_audit/checks/dcop.py): {', '.join(sorted(redone))}")
     out = {}
     for pt, si in [(pt, si) for pt in expect for si in range(len(states))]:   # the decks' order
         r = got.get((pt, si))
-        if not complete((pt, si)):
+        if not complete(r):
             continue
         o = out.setdefault(pt, {"res": {}, "hbt": {}})
         for a, v in r["res"].items():
@@ -280,38 +280,12 @@ def run(ng, spec, work, lim=None):
         for dev, v in r["hbt"].items():
             o["hbt"].setdefault(dev, []).append(v)
     missing = [p for p in expect if p not in out or len(next(iter(out[p]["hbt"].values()), [])) != len(states)]
-    if missing:
-        errors.append(f"CML.em: operating point failed at {missing[0]} ({len(missing)} of {len(expect)} points; see {work})")
+    if unsolved:
+        tag, deck = unsolved[0]
+        pt, si = key(tag)
+        errors.append(f"DC operating point not run at {len(missing)} of {len(expect)} points, first {pt} input "
+                      f"state {si}: ngspice found no operating point ({dcop.TRIED}); see {deck.with_suffix('.log')}")
     return out, meters, errors, notes
-
-
-def _deck_ops(text):
-    """The operating points of a deck written by _write_deck: [(tag, settings, block)]:
-    every option/alter line in force at the op (in order) and the op with its echo lines."""
-    ctl = text.split(".control\n", 1)[1].splitlines()
-    settings, ops = {}, []
-    for line in ctl:
-        if line.startswith("option ") or line.startswith("alter "):
-            key = line.split("=")[0] if line.startswith("option ") else line.split(" dc=")[0]
-            settings[key] = line
-        elif line == "op":
-            ops.append([None, list(settings.values()), ["op"]])
-        elif ops and (line.startswith("echo ") or line.startswith("let ")):
-            ops[-1][2].append(line)
-            if ops[-1][0] is None and line.startswith("echo EM"):
-                ops[-1][0] = line.split()[2]
-    return [tuple(o) for o in ops if o[0]]
-
-
-def _write_retry_deck(deck, ops, path):
-    """A deck of the given operating points of deck, each with the settings in
-    force at it, solved with gmin 1e-11 S."""
-    head = deck.read_text().split(".control\n", 1)[0]
-    ctl = [".control", "option gmin=1e-11"]
-    for _, settings, block in ops:
-        ctl += settings + block
-    path.write_text(head + "\n".join(ctl + ["quit", ".endc", ".end", ""]))
-    return path
 
 
 def _legacy_decks(hmap, ports, conn, cname, cells, spec, lim, pts, work, meters, swing, states,
@@ -358,14 +332,16 @@ def _legacy_decks(hmap, ports, conn, cname, cells, spec, lim, pts, work, meters,
 
 
 def check(ng, spec, work, names=None, lim=None, itail=None):
-    """Items (cml.Item, rule CML.em) and info lines. names: {instance: schematic name}."""
+    """Items (cml.Item, rule CML.em), info lines and errors of the tool (points whose
+    operating point ngspice did not find: stated as not run, never a finding).
+    names: {instance: schematic name}."""
     from pair_audit.checks.cml import Item, spec_tail_current
     lim = lim or load_limits()
     if ng is None:
-        return [], ["not checked: no netlist to simulate"]
+        return [], ["not checked: no netlist to simulate"], []
     names = names or ng[3].get("names") or {}
     res, meters, errors, notes = run(ng, spec, work, lim)
-    items = [Item("CML.em", e, [], []) for e in errors]
+    items = []
     itail = itail or spec_tail_current(spec)
     ion = lim["ic_on"] * itail
     vmin, vmax = lim["vce_min"], lim["vce_max"]
@@ -425,14 +401,14 @@ def check(ng, spec, work, names=None, lim=None, itail=None):
     nin = len(plan["inputs"]) + len(plan.get("cmos", [])) if _needs_plan(plan, ng[3], vb, cmos_inputs(spec)) else \
         len(ng[3]["inputs"]) + len(cmos_inputs(spec))
     vccs = "/".join(f"{v:g}" for v in supplies(spec, lim))
-    info = [f"{len(res)} points x {2 ** nin} input states; VB {src}; supplies {vccs} V"] + notes
+    info = [f"{len(res)} points x {2 ** nin} input states; VB {src}; supplies {vccs} V"] + errors + notes
     if models_for(spec, lim) is not lim:
         from pair_audit.checks.cml import NO_FAST
         info.append(NO_FAST)
     info += [f"{nm}: {r[1] * 1e3:.3f} of {r[2] * 1e3:.3f} mA ({100 * r[0]:.0f} %) at {r[3]}" for nm, r in sorted(worst_r.items())]
     info += [f"{nm}: Ic max {w['ic'][0] * 1e3:.3f} mA, VCE "
              + ("off" if w["lo"][0] is None else f"{w['lo'][0]:.2f}") + f"..{w['hi'][0]:.2f} V" for nm, w in sorted(worst_q.items())]
-    return items, info
+    return items, info, errors
 
 
 def _fixed_bias(v, vcc, spec):
@@ -529,7 +505,7 @@ def _op_lines(tag, meters, probes):
     current (EMR) and every HBT's Ic and VCE (EMQ), tagged for read-back."""
     out = ["op"]
     for a in meters:
-        out.append(f"echo EMR {tag} {a} $&i(v.xdut.{a})")
+        out += [f"let em_i = i(v.xdut.{a})", f"echo EMR {tag} {a} $&em_i"]
     for dev, cn, en in probes:
         vc = f"v({cn})" if cn != "0" else "0"
         ve = f"v({en})" if en != "0" else "0"
