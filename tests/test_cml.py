@@ -7,8 +7,10 @@ source) or hand netlists tests/cases/cml_*.cdl with a spec override
 (tests/cases/cml_*.yaml). Each must be flagged by its own check, naming the
 device or net, and by no other CML check; every project cell passes all.
 """
+import argparse
 import importlib.util
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -221,3 +223,150 @@ def test_small_pair_mirrored(mirror, tmp_path):
     else:
         assert len(items) == 1 and "mirrored" in items[0].text and "Q1" in items[0].text and "Q2" in items[0].text
         assert items[0].where, "markers"
+
+
+# ------------------------------------------------------------------------------ DC operating points (issue 28)
+
+SHARED_C02 = ROOT.parent / "shared" / "cases" / "c-02" / "my_buf.cdl"
+C02_ARGS = ["--no-layout", "--cell", "my_buf", "--schematic", str(SHARED_C02), "--supply", "VCC=3.3:3.0"]
+
+
+def c02():
+    # ../shared beside the repository root: missing is a failure, not a skip
+    assert SHARED_C02.is_file(), f"{SHARED_C02}: the shared case c-02 is missing (../shared beside the repo root)"
+    return SHARED_C02
+
+
+@pytest.mark.parametrize("vb", ["1.55", "1.58", "1.60", "1.62"])
+def test_c02_correct_buffer_passes(vb, tmp_path):
+    """../shared/cases/c-02: cml_buf_1's circuit under other names, the issue's command.
+    At VB 1.60 V ngspice's plain solve of slow state 0 fails here (NaN on a thermal
+    node, pair_audit/checks/dcop.py); a correct circuit gives exit 0 and no finding,
+    with every corner's operating point found."""
+    c02()
+    p = run_cli(*C02_ARGS, "--bias", f"VB={vb}", out=tmp_path)
+    data, by = findings(p)
+    assert p.returncode == 0 and not by, "; ".join(i["text"] for its in by.values() for i in its)
+    assert sorted(data["vce"]) == ["cold", "slow", "typ"], data["vce"]
+    if vb == "1.60":
+        # the issue's independent reference at slow: Q3 collector 1.336 V, emitter 0.823 V
+        assert abs(data["vce"]["slow"]["Q3"][0] - (1.336 - 0.823)) < 0.003, data["vce"]["slow"]
+
+
+def test_c02_every_corner_solved_over_vb(tmp_path):
+    """The headroom bench on c-02 at typ, slow, cold and fast (VCC 3.3/3.0/3.6 V) for
+    VB 1.45..1.75 V in 10 mV steps, tail current and swing worked out as the command
+    does: an operating point at every corner and input state (measured: the plain
+    solve misses one slow state at VB 1.48 and one at 1.60 V; both re-solved)."""
+    spec0, _ = cml.apply_options({}, argparse.Namespace(supply=["VCC=3.3:3.0:3.6"], bias=[], tail_current=None,
+                                                       output_load=None))
+    ckt = cml.ckt_from_cdl(c02(), "my_buf")
+    topo = cml.topology(ckt, spec0)
+    lim = cml.load_limits()
+    ports = ["A_P", "A_N", "Z_P", "Z_N", "VB", "VCC", "VSS"]
+    unsolved, resolved = [], []
+    for k in range(31):
+        vb = round(1.45 + 0.01 * k, 2)
+        spec = cml.merge_spec(spec0, {"bias": {"VB": vb}})
+        itail, _ = cml.estimate_tail_current(topo, spec, lim)     # as the command works them out
+        spec = dict(spec, tail_current=itail, swing=itail * min(cml._res_ohm(r) for rs in topo.loads.values() for r in rs))
+        plan = cml.bench_plan(topo, spec, ports, lim)
+        text, bports, names, hbts = cml.bench_netlist(ckt, cml.BENCH_SUBCKT, ports)
+        table = cml.corner_table(spec)
+        assert "fast" in table
+        res, errors, notes = cml.run_op(text, cml.BENCH_SUBCKT, spec, table, lim, ["typ", "slow", "cold", "fast"],
+                                        tmp_path / f"vb{vb}", (bports, names, hbts, plan))
+        unsolved += [f"VB {vb}: {e}" for e in errors]
+        resolved += [f"VB {vb}: {n}" for n in notes]
+        assert errors or sorted(res) == ["cold", "fast", "slow", "typ"]
+    assert not unsolved, unsolved
+    print(f"{len(resolved)} corner(s) with states re-solved: {resolved}")
+
+
+def test_continuation_reads_the_corner_temperature(tmp_path):
+    """A temperature continuation (pair_audit/checks/dcop.py) gives the plain solve's
+    numbers at the corner's temperature, not its 25 C start: every state of a deck
+    that converges plainly, solved again by it (CML.headroom at slow and cold; CML.em
+    at 125 C and -40 C, whose resistor currents and Ic are read the same way)."""
+    from pair_audit.checks import dcop
+    p = run_cli(*C02_ARGS, "--bias", "VB=1.55", out=tmp_path / "runs")
+    data, by = findings(p)
+    assert p.returncode == 0
+    work = Path(data["report"]).parent / "cml"
+    num = r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?"
+
+    def lines(text, marker):
+        return {m.group(1): [float(x) for x in m.group(2).split()]
+                for m in re.finditer(rf"^({marker} \S+ \S+) ((?:{num} ?)+)\s*$", text, re.M)}
+    checked = 0
+    for deck, marker in [(work / "op" / "op_slow.cir", "VCE"), (work / "op" / "op_cold.cir", "VCE"),
+                         (work / "em" / "em_slow.cir", "EM[RQ]"), (work / "em" / "em_typ.cir", "EM[RQ]")]:
+        plain = lines(deck.with_suffix(".log").read_text(), marker)
+        head, ops = dcop.deck_ops(deck.read_text())
+        pick = [i for i, (st, _) in enumerate(ops) if deck.stem.startswith("op") or
+                any(s in st for s in ("option temp=125", "option temp=-40"))][:4]
+        assert pick and all(dcop._temperature(head, ops[i][0]) != dcop.CONT_FROM for i in pick)
+        for i in pick:
+            lines_i = dcop.method_lines("temperature continuation", head, *ops[i])
+            path = tmp_path / f"{deck.stem}_{i}.cir"
+            path.write_text(head + "\n".join([".control", *ops[i][0], *lines_i, "quit", ".endc", ".end", ""]))
+            (tmp_path / ".spiceinit").write_text((deck.parent / ".spiceinit").read_text())
+            for f in ("cell.sp", "cells.sp"):
+                if (deck.parent / f).is_file():
+                    (tmp_path / f).write_text((deck.parent / f).read_text())
+            out, _ = dcop.ngspice(path, 600)
+            got = lines(out, marker)
+            assert got, f"{path}: no lines"
+            for k, v in got.items():
+                assert len(v) == len(plain[k]) and all(abs(a - b) <= 2e-5 + 1e-3 * abs(b) for a, b in zip(v, plain[k])), \
+                    f"{deck.name} op {i} {k}: continuation {v}, plain {plain[k]}"
+                checked += 1
+    assert checked > 20
+
+
+SHIM = '''#!{python}
+# ngspice that gives no answer for some operating points (PA_DROP: lines of the
+# decks PA_DECK matches are dropped, as a failed solve prints none); else the real one
+import os, re, subprocess, sys
+p = subprocess.run([{real!r}, *sys.argv[1:]], capture_output=True, text=True)
+out = p.stdout
+if re.search(os.environ["PA_DECK"], os.path.basename(sys.argv[-1])):
+    out = "".join(l for l in out.splitlines(True) if not re.search(os.environ["PA_DROP"], l))
+sys.stdout.write(out)
+sys.stderr.write(p.stderr)
+sys.exit(p.returncode)
+'''
+
+
+def test_no_operating_point_is_an_error_not_a_finding(tmp_path):
+    """An operating point that ngspice finds by none of the methods (here: its answer
+    dropped from every run, plain and re-solves) is an error of the tool: exit 2, one
+    line on stderr per bench naming it, the corner and the log; the report is kept and
+    says what did not run; no CML.headroom.consistency or CML.em finding."""
+    import os
+    import shutil
+    shim = tmp_path / "bin" / "ngspice"
+    shim.parent.mkdir()
+    shim.write_text(SHIM.format(python=sys.executable, real=shutil.which("ngspice")))
+    shim.chmod(0o755)
+    env = dict(os.environ, PATH=f"{shim.parent}:{os.environ['PATH']}", PA_DECK=r"^(op_slow|em_typ)",
+               PA_DROP=r"^(VCE 0 |EM[RQ] typ/125C/3\.3V\|1 )")
+    cmd = [sys.executable, "-m", "pair_audit.cli", "cml", *C02_ARGS, "--bias", "VB=1.55", "--out",
+           str(tmp_path / "runs"), "--json"]
+    c02()
+    p = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT, timeout=900, env=env)
+    assert p.returncode == 2, p.stderr
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 2 and all(e.startswith("pair-audit cml: error: ") for e in err), err
+    assert "CML.headroom: DC operating point not run at slow (hbt_wcs/res_wcs, 125 C, VCC 3.0 V)" in err[0], err
+    assert "input state 0 of 2" in err[0] and err[0].endswith("op_slow.log"), err
+    assert "CML.em: DC operating point not run at 1 of " in err[1] and "typ/125C/3.3V input state 1" in err[1], err
+    assert err[1].endswith("em_typ.log")
+    data = json.loads(p.stdout[p.stdout.index("{"):])
+    assert data["items"] == [], data["items"]
+    assert sorted(data["vce"]) == ["cold", "typ"]
+    report = Path(data["report"])
+    text = report.read_text()
+    assert "not run: CML.headroom (DC operating point), CML.em (DC operating point)" in text
+    op = report.parent / "cml" / "op"
+    assert (op / "op_slow_op0_m1.cir").is_file() and (op / "op_slow_op0_m2.cir").is_file()   # both methods tried

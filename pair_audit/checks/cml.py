@@ -1468,11 +1468,9 @@ def _output_load(spec, itail, swing):
     return swing / itail, f"default: swing {swing:.3g} V / tail current {itail * 1e3:.3g} mA; set output_load"
 
 
-def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
-    """DC operating points: every static input state, each corner. bench: (bench
-    ports, {instance: name}, HBT probes, plan). Returns {corner: {device name:
-    (vce_min, vce_max)}}, the corners with no operating point (each an error of the
-    tool, one line naming corner, state and log) and notes on states re-solved."""
+def op_decks(ng_text, cname, spec, table, lim, corners, work, bench):
+    """The DC decks of run_op, one per corner (work/op_<corner>.cir, each input state an
+    `op` and its VCE/VBE echo lines): [(corner, deck, states, VBE)]."""
     bench_ports, names, hbts, plan = bench
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -1481,7 +1479,6 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
     (work / "cell.sp").write_text(ng_text)
     itail = spec_tail_current(spec)
     swing = spec_swing(spec)
-    res, errors, notes = {}, [], []
     conn = dict(plan["conn"])
     extra_nodes = [node for _, node in plan["extra"]]
     port_nodes = [conn.get(p) for p in bench_ports[:len(bench_ports) - len(extra_nodes)]] + extra_nodes
@@ -1538,6 +1535,17 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
         deck.write_text("\n".join(lines + ctl))
         jobs.append((c, deck, len(states), vbe))
 
+    return jobs
+
+
+def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
+    """DC operating points: every static input state, each corner. bench: (bench
+    ports, {instance: name}, HBT probes, plan). Returns {corner: {device name:
+    (vce_min, vce_max)}}, the corners with no operating point (each an error of the
+    tool, one line naming corner, state and log) and notes on states re-solved."""
+    _, names, hbts, _ = bench
+    jobs = op_decks(ng_text, cname, spec, table, lim, corners, work, bench)
+    res, errors, notes = {}, [], []
     devs = [h[0] for h in hbts]
 
     def one(job):

@@ -23,7 +23,6 @@ Resistor currents are read from a 0 V source put in series with every
 resistor of the converted netlist; collector currents from the VBIC's ic.
 """
 import itertools
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +30,7 @@ from pathlib import Path
 
 from pair_audit import CELLS_DIR
 from pair_audit.checks import dcop
-from pair_audit.kit import InputError, pdk_root
+from pair_audit.kit import InputError
 
 LIMITS_FILE = Path(__file__).with_name("em_limits.yaml")
 

@@ -126,7 +126,11 @@ Exit status everywhere: 0 clean, 1 findings, 2 bad input or environment: one lin
 stderr naming the file, cell or tool, no traceback, and no earlier run touched (a missing,
 unreadable or non-GDS file, an unknown cell, several top cells where one is needed, an
 unwritable output folder, a closed stdout, Ctrl-C, the kit or KLayout missing or older
-than 0.30).
+than 0.30). A check the tool could not complete is exit 2 too, never a finding:
+`pair-audit cml` when ngspice finds no DC operating point for a point of CML.headroom
+or CML.em by any of its methods (see "Tried on foreign layouts"); the run folder and the
+cell's report are kept, the report saying what did not run, and the stderr line names
+the check, corner, input state and ngspice log.
 
 ## Figures not yet met
 
@@ -415,7 +419,23 @@ the walked netlist itself, so every device keeps its LVS name (a merged m=2 devi
 one element), apply every bias (also on a net that is no pin), drive inputs as a CML
 neighbour would and load an output that has no load in the cell with `output_load` /
 `--output-load` or swing / tail current to the supply (a follower's emitter with the tail
-current); each assumption is a line of the report. CML.em drives such a cell by the same
+current); each assumption is a line of the report. Each operating point is solved by
+ngspice's plain `op` first; one it does not find is solved again alone in a fresh ngspice
+process, by a temperature continuation (`dc temp` from 25 C to the corner in five steps)
+and then with gmin 1e-11 S (pair_audit/checks/dcop.py). Why: at 125 C ngspice's plain
+solve of npn13G2 (VBIC with self-heating) now and then makes a NaN on a thermal node and
+then fails through gmin stepping, source stepping and its transient operating point
+(`../shared/cases/c-02`, cml_buf_1's circuit under other names, at slow over VB
+1.45..1.75 V in 0.05 mV steps: 23 of 6002 operating points; none with the self-heating
+off or at 25 C and -40 C; the continuation found all 6002). Before, such a point was
+reported as a CML.headroom.consistency (or CML.em) finding on a correct circuit: c-02 with
+`--supply VCC=3.3:3.0 --bias VB=1.6` exited 1; it exits 0 now, as at 1.55, 1.58 and
+1.62 V (tests/test_cml.py, which also sweeps VB 1.45..1.75 V in 10 mV steps at typ, slow,
+cold and fast). A point no method finds is reported as not run (headline `not run:
+CML.headroom (DC operating point)`, or CML.em), never as a finding, and the run exits 2.
+The re-solved points are named in the report; on the library's cells they are one CML.em
+point each of cml_and2_1, cml_dff_2 and cml_mux2_1, all at 125 C, whose numbers are those
+of the gmin retry used before. CML.em drives such a cell by the same
 plan (the library's own cells keep their by-name X_P/X_N and VB decks) over the supplies
 it was given, not the library's 3.0-3.6 V: `--supply VCC=3.3:3.0` gives 3.0 and 3.3 V
 (a spec's supply range min..max when it has one). The fast corner (bcs models, top of
