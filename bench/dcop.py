@@ -13,12 +13,15 @@ answer per method:
                 the check (it changes the circuit), the cause's control
   continuation  dcop's temperature continuation from 25 C
 
-  .venv/bin/python bench/dcop.py --corner slow --method plain --step 0.00005    # 6002 points
-  .venv/bin/python bench/dcop.py --corner slow --method continuation --step 0.00005
+  .venv/bin/python bench/dcop.py --supply VCC=3.3:3.0 --step 0.00005 --method plain
+  .venv/bin/python bench/dcop.py --supply VCC=3.3:3.0 --step 0.00005 --method continuation
+  .venv/bin/python bench/dcop.py --corner typ --step 0.0005
 
-Measured (ngspice 45, 3 jobs): slow (3.0 V, 125 C) VB 1.45..1.75 V in 0.05 mV steps:
-plain 23 of 6002 missed, selft0 0, continuation 0; typ, cold and fast (3.3 V) in 0.5 mV
-steps: plain 0 of 1202 each.
+Measured (ngspice 45, 3 jobs, about 4 min each at 0.05 mV): slow (hbt_wcs, 125 C,
+3.0 V), VB 1.45..1.75 V in 0.05 mV steps: plain 49 of 12002 with no answer (VB 1.48 V
+state 1 and 1.60 V state 0 among them, the points `pair-audit cml` missed), selft0 0,
+continuation 0. With VCC=3.3:3.0:3.6 in 0.5 mV steps: typ (25 C, 3.3 V), cold (-40 C,
+3.0 V), fast (hbt_bcs, -40 C, 3.6 V) plain 0 of 1202 each; slow 3 of 1202.
 """
 import argparse
 import re

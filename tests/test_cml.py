@@ -359,11 +359,11 @@ def test_no_operating_point_is_an_error_not_a_finding(tmp_path):
     err = p.stderr.strip().splitlines()
     assert len(err) == 2 and all(e.startswith("pair-audit cml: error: ") for e in err), err
     assert "CML.headroom: DC operating point not run at slow (hbt_wcs/res_wcs, 125 C, VCC 3.0 V)" in err[0], err
-    assert "input state 0 of 2" in err[0] and err[0].endswith("op_slow.log"), err
+    assert "input state 0 (of 2; tried: " in err[0] and err[0].endswith("op_slow.log"), err
     assert "CML.em: DC operating point not run at 1 of " in err[1] and "typ/125C/3.3V input state 1" in err[1], err
     assert err[1].endswith("em_typ.log")
     data = json.loads(p.stdout[p.stdout.index("{"):])
-    assert data["items"] == [], data["items"]
+    assert data["items"] == [] and data["status"] == "error", (data["status"], data["items"])
     assert sorted(data["vce"]) == ["cold", "typ"]
     report = Path(data["report"])
     text = report.read_text()

@@ -1565,7 +1565,7 @@ def run_op(ng_text, cname, spec, table, lim, corners, work, bench):
             cc = table[c]
             return c, None, (f"DC operating point not run at {c} ({cc['hbt']}/{cc['res']}, {cc['temp']} C, "
                              f"{main_supply(spec)[0]} {cc['vcc']} V): ngspice found no operating point for input "
-                             f"state {left[0]} of {nstates} ({_dcop.TRIED}); see {deck.with_suffix('.log')}"), []
+                             f"state {left[0]} (of {nstates}; {_dcop.TRIED}); see {deck.with_suffix('.log')}"), []
         for si, (_, o) in again.items():
             for d, v in _vce_lines(o).items():
                 vals.setdefault(d, {})[si] = v[si]
@@ -2085,6 +2085,9 @@ def to_section(cell, res, out_dir):
     if not topo.hbts:
         # nothing was checked: say so instead of "all CML checks pass"
         sec.status, sec.headline = "n/a", "not applicable: no HBT in the cell"
+    # a part the tool could not run (no DC operating point): the section is an error
+    # (`pair-audit all`, the shuttle summary and `pair-audit cml` exit 2), never a finding
+    sec.error = "; ".join(res.get("errors", []))
     return sec, items
 
 

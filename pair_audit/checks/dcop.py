@@ -6,19 +6,20 @@ ngspice zeroes the first such NaN of a process and no other ("The temperature
 limiting function received NaN", devsup.c DEVlimitlog); the solve then fails
 through gmin stepping, source stepping and the transient operating point ("Timestep
 too small"), and the process cannot solve that point again afterwards (the same
-continuation that finds it in a fresh process fails after it). Measured on
-../shared/cases/c-02 (cml_buf_1's circuit) at slow (hbt_wcs/res_wcs, 125 C, 3.0 V),
-VB 1.45..1.75 V in 0.05 mV steps, both input states: 23 of 6002 plain solves
-failed, none with the self-heating off and none at 25 C or -40 C. A circuit that
-has an operating point is not at fault when ngspice misses it.
+continuation that finds it in a fresh process fails after it). Measured with
+bench/dcop.py on ../shared/cases/c-02 (cml_buf_1's circuit) at slow (hbt_wcs/res_wcs,
+125 C, 3.0 V), VB 1.45..1.75 V in 0.05 mV steps, both input states: 49 of 12002
+plain solves failed, none with the self-heating off (selft=0); at typ (25 C), cold
+and fast (-40 C) none of 1202 each (0.5 mV steps). A circuit that has an operating
+point is not at fault when ngspice misses it.
 
 So every bench solves its points as before (one `op` per point, all in one deck
 per corner), and each point that gives no answer is solved again, alone in a fresh
 ngspice process, by the METHODS in turn:
   1. temperature continuation: `dc temp 25 T` in five steps, each step starting
      from the last solution; the point at T is the operating point (the same
-     6002 points: none failed; where the plain solve converges both agree to the
-     printed digits);
+     12002 points: none failed; where the plain solve converges both agree, tests/
+     test_cml.py::test_continuation_reads_the_corner_temperature);
   2. the plain solve with gmin 1e-11 S instead of 1e-12 S (10 pA per volt across
      each junction).
 A point that none of them finds is no finding about the circuit: the bench says
@@ -34,8 +35,8 @@ from pair_audit.kit import pdk_root
 CONT_FROM = 25.0       # C: where the plain solve has not been seen to fail
 CONT_STEPS = 5
 METHODS = ("temperature continuation", "gmin 1e-11 S")
-TRIED = "the plain solve, then alone in a fresh process " + " and ".join(
-    f"{m}{' from 25 C' if m.startswith('temperature') else ''}" for m in METHODS)
+TRIED = ("tried: ngspice's plain solve, then alone in a fresh process a temperature continuation from "
+         f"{CONT_FROM:g} C and the plain solve with gmin 1e-11 S")
 
 
 def ngspice(deck, timeout):

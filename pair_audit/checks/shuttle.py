@@ -282,11 +282,15 @@ def cml_row(gds, cells, cell_dir, jobs):
         res = cml.audit(c, gds, cdl, cml.load_spec(spec), d / "cml", layout=True)
         sec, items = cml.to_section(c, res, d / "cml")
         rpt.add_section(d, c, gds, sec, top=c)
-        return c, ("fail" if items else "pass"), sec.headline
+        return c, ("error" if sec.error else "fail" if items else "pass"), sec.error or sec.headline
     with ThreadPoolExecutor(max(1, min(jobs, len(cells)))) as ex:
         got = list(ex.map(one, cells))
     bad = [f"{c}: {h}" for c, s, h in got if s == "fail"]
     rep = "report.md#cml-checks-pair-bias-headroom-tie" if cells == [cell_dir.name] else "cells/<cell>/report.md"
+    err = [f"{c}: {h}" for c, s, h in got if s == "error"]
+    if err:
+        # a DC operating point ngspice did not find: the check did not complete
+        return row("CML", ERROR, "; ".join(err), rep)
     return row("CML", FAIL if bad else PASS, "; ".join(bad) if bad else
                f"{sum(s == 'pass' for _, s, _ in got)} cell(s) pass: {', '.join(c for c, s, _ in got if s == 'pass')}", rep)
 

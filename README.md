@@ -419,23 +419,7 @@ the walked netlist itself, so every device keeps its LVS name (a merged m=2 devi
 one element), apply every bias (also on a net that is no pin), drive inputs as a CML
 neighbour would and load an output that has no load in the cell with `output_load` /
 `--output-load` or swing / tail current to the supply (a follower's emitter with the tail
-current); each assumption is a line of the report. Each operating point is solved by
-ngspice's plain `op` first; one it does not find is solved again alone in a fresh ngspice
-process, by a temperature continuation (`dc temp` from 25 C to the corner in five steps)
-and then with gmin 1e-11 S (pair_audit/checks/dcop.py). Why: at 125 C ngspice's plain
-solve of npn13G2 (VBIC with self-heating) now and then makes a NaN on a thermal node and
-then fails through gmin stepping, source stepping and its transient operating point
-(`../shared/cases/c-02`, cml_buf_1's circuit under other names, at slow over VB
-1.45..1.75 V in 0.05 mV steps: 23 of 6002 operating points; none with the self-heating
-off or at 25 C and -40 C; the continuation found all 6002). Before, such a point was
-reported as a CML.headroom.consistency (or CML.em) finding on a correct circuit: c-02 with
-`--supply VCC=3.3:3.0 --bias VB=1.6` exited 1; it exits 0 now, as at 1.55, 1.58 and
-1.62 V (tests/test_cml.py, which also sweeps VB 1.45..1.75 V in 10 mV steps at typ, slow,
-cold and fast). A point no method finds is reported as not run (headline `not run:
-CML.headroom (DC operating point)`, or CML.em), never as a finding, and the run exits 2.
-The re-solved points are named in the report; on the library's cells they are one CML.em
-point each of cml_and2_1, cml_dff_2 and cml_mux2_1, all at 125 C, whose numbers are those
-of the gmin retry used before. CML.em drives such a cell by the same
+current); each assumption is a line of the report. CML.em drives such a cell by the same
 plan (the library's own cells keep their by-name X_P/X_N and VB decks) over the supplies
 it was given, not the library's 3.0-3.6 V: `--supply VCC=3.3:3.0` gives 3.0 and 3.3 V
 (a spec's supply range min..max when it has one). The fast corner (bcs models, top of
@@ -445,6 +429,28 @@ one neither CML.headroom nor CML.em runs it, and both say so in a line of the re
 supply too. The frame's rail bands are checked
 only on library-frame cells (prBoundary of the 7.56 um height); CML.tie follows VSS
 through the vias (decks/cml.drc), and `--substrate-outside` replaces it by a stated "not run".
+
+DC operating points of both benches (CML.headroom, CML.em; pair_audit/checks/dcop.py):
+each point is solved by ngspice's plain `op` first; one it does not find is solved again,
+alone in a fresh ngspice process, by a temperature continuation (`dc temp` from 25 C to
+the corner in five steps, each from the last) and then with gmin 1e-11 S. Why: at 125 C
+ngspice's plain solve of npn13G2 (VBIC with self-heating) now and then makes a NaN on a
+thermal node and then fails through gmin stepping, source stepping and its transient
+operating point. Measured with bench/dcop.py on `../shared/cases/c-02` (cml_buf_1's
+circuit under other names) at slow, VB 1.45..1.75 V in 0.05 mV steps: 49 of 12002 plain
+solves failed, none with the self-heating off, none of 1202 at typ, cold and fast; the
+continuation found all 12002. Before, such a point was reported as a
+CML.headroom.consistency (or CML.em) finding on a correct circuit: c-02 with `--supply
+VCC=3.3:3.0 --bias VB=1.6` exited 1; it exits 0 now, as at 1.55, 1.58 and 1.62 V
+(tests/test_cml.py, which also runs the headroom bench over VB 1.45..1.75 V in 10 mV steps
+at typ, slow, cold and fast). A point that no method finds is never a finding: the report
+says `not run: CML.headroom (DC operating point)` (or CML.em), its CML section is an
+error naming the corner, input state and ngspice log, and `pair-audit cml` (with that line
+on stderr), `pair-audit all` and the shuttle page's CML row report an error (exit 2). The
+re-solved points are named in the report; on the library's cells (`--no-layout`, their
+schematics, also renamed) they are one CML.em point each of cml_and2_1, cml_dff_2 and
+cml_mux2_1, all at 125 C, which CML.em's former only retry (gmin 1e-11 S) solved; their
+findings, VCE tables and CML.em figures are unchanged.
 
 The drawn circuits are written to a GDS with
 `.venv/bin/python tests/cases/foreign_util.py foreign_degen_pair build/foreign_degen_pair.gds`
