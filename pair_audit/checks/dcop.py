@@ -109,6 +109,13 @@ def resolve(deck, missing, found_in, timeout):
     deck = Path(deck)
     head, ops = deck_ops(deck.read_text())
     found, left = {}, list(missing)
+    if ops and len(left) == len(ops) > 1:
+        # nothing of the deck came back (ngspice could not run it at all: a model it
+        # cannot load, a netlist it refuses): one point first, the rest only if found
+        found, rest = resolve(deck, left[:1], found_in, timeout)
+        if rest:
+            return found, left
+        left = left[1:]
     for k, method in enumerate(METHODS):
         for i in list(left):
             lines = method_lines(method, head, *ops[i])
