@@ -126,7 +126,11 @@ Exit status everywhere: 0 clean, 1 findings, 2 bad input or environment: one lin
 stderr naming the file, cell or tool, no traceback, and no earlier run touched (a missing,
 unreadable or non-GDS file, an unknown cell, several top cells where one is needed, an
 unwritable output folder, a closed stdout, Ctrl-C, the kit or KLayout missing or older
-than 0.30).
+than 0.30). A check the tool could not complete is exit 2 too, never a finding:
+`pair-audit cml` when ngspice finds no DC operating point for a point of CML.headroom
+or CML.em by any of its methods (see "Tried on foreign layouts"); the run folder and the
+cell's report are kept, the report saying what did not run, and the stderr line names
+the check, corner, input state and ngspice log.
 
 ## Figures not yet met
 
@@ -505,6 +509,28 @@ one neither CML.headroom nor CML.em runs it, and both say so in a line of the re
 supply too. The frame's rail bands are checked
 only on library-frame cells (prBoundary of the 7.56 um height); CML.tie follows VSS
 through the vias (decks/cml.drc), and `--substrate-outside` replaces it by a stated "not run".
+
+DC operating points of both benches (CML.headroom, CML.em; pair_audit/checks/dcop.py):
+each point is solved by ngspice's plain `op` first; one it does not find is solved again,
+alone in a fresh ngspice process, by a temperature continuation (`dc temp` from 25 C to
+the corner in five steps, each from the last) and then with gmin 1e-11 S. Why: at 125 C
+ngspice's plain solve of npn13G2 (VBIC with self-heating) now and then makes a NaN on a
+thermal node and then fails through gmin stepping, source stepping and its transient
+operating point. Measured with bench/dcop.py on `../shared/cases/c-02` (cml_buf_1's
+circuit under other names) at slow, VB 1.45..1.75 V in 0.05 mV steps: 49 of 12002 plain
+solves failed, none with the self-heating off, none of 1202 at typ, cold and fast; the
+continuation found all 12002. Before, such a point was reported as a
+CML.headroom.consistency (or CML.em) finding on a correct circuit: c-02 with `--supply
+VCC=3.3:3.0 --bias VB=1.6` exited 1; it exits 0 now, as at 1.55, 1.58 and 1.62 V
+(tests/test_cml.py, which also runs the headroom bench over VB 1.45..1.75 V in 10 mV steps
+at typ, slow, cold and fast). A point that no method finds is never a finding: the report
+says `not run: CML.headroom (DC operating point)` (or CML.em), its CML section is an
+error naming the corner, input state and ngspice log, and `pair-audit cml` (with that line
+on stderr), `pair-audit all` and the shuttle page's CML row report an error (exit 2). The
+re-solved points are named in the report; on the library's cells (`--no-layout`, their
+schematics, also renamed) they are one CML.em point each of cml_and2_1, cml_dff_2 and
+cml_mux2_1, all at 125 C, which CML.em's former only retry (gmin 1e-11 S) solved; their
+findings, VCE tables and CML.em figures are unchanged.
 
 The drawn circuits are written to a GDS with
 `.venv/bin/python tests/cases/foreign_util.py foreign_degen_pair build/foreign_degen_pair.gds`
