@@ -49,6 +49,33 @@ def run_once(tmp_path_factory, worker_id, name, produce):
     return out
 
 
+def load_recipe(path):
+    """A tests/cases/*.py recipe as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(Path(path).stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def block_report_cases(test_file):
+    """tests/cases/blockreport_*.py recipes whose TEST is in test_file (issue 30:
+    a committed block report damaged; the compare with the run must catch it)."""
+    mods = [load_recipe(p) for p in sorted((Path(__file__).resolve().parent / "cases").glob("blockreport_*.py"))]
+    return [m for m in mods if m.TEST.split("::")[0] == test_file]
+
+
+def check_report_damage(case, regenerated, skip=()):
+    """A damaged copy of a block report is caught by blockspec.compare_reports
+    against the run's report, on the damaged line."""
+    from pair_audit.library.blockspec import compare_reports
+    bad = case.damage(regenerated)
+    assert bad != regenerated, f"{case.__name__}: the recipe changed nothing"
+    diffs = compare_reports(bad, regenerated, skip=skip)
+    assert diffs, f"{case.__name__}: not caught"
+    assert any(case.EXPECT in d for d in diffs), f"{case.__name__}: caught elsewhere: {diffs}"
+
+
 # --- stage table (issue 9): wall span and summed test time per stage -------------
 STAGES = {
     "test_cell_drc_lvs": "kit DRC + LVS per cell, arrays",
@@ -65,6 +92,7 @@ STAGES = {
     "test_lef": "LEF regeneration",
     "test_liberty": "Liberty regeneration + arcs",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
+    "test_blockspec": "block constraints vs flow/constraints.yaml",
     "test_mixed_block": "mixed CMOS/CML block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",
     "test_reports": "cell reports vs regenerated",
