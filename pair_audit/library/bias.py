@@ -11,7 +11,7 @@ of the cells built now from their generators: the layout's resistors as drawn,
 each series piece with its own heads (the kit LVS merges series pieces before
 it compares, so LVS cannot tell a piece's heads from the lumped schematic's;
 issue 24). Extractions are cached under build/bias/pex/, keyed by the GDS's
-content (timestamps left out) and the cell's CDL; operating points under
+content (its shapes and texts per layer) and the cell's CDL; operating points under
 build/bias/, keyed by the two netlists, the load count and the point. One
 ngspice run per model corner sweeps temperatures and supplies.
 
@@ -26,7 +26,6 @@ import json
 import os
 import re
 import shutil
-import struct
 import subprocess
 import sys
 import tempfile
@@ -65,19 +64,27 @@ def is_source(v):
 
 # --------------------------------------------------------------------------- the cells as drawn
 
-def gds_digest(path):
-    """sha1 of a GDS file's records with the dates of BGNLIB/BGNSTR left out
-    (KLayout writes the time of writing there: two builds of one layout differ
-    only in them)."""
-    data = Path(path).read_bytes()
-    h, i = hashlib.sha1(), 0
-    while i + 4 <= len(data):
-        n, rtype = struct.unpack(">HB", data[i:i + 3])
-        if n < 4:
-            break
-        h.update(data[i:i + 4] if rtype in (0x01, 0x05) else data[i:i + n])
-        i += n
-    h.update(data[i:])
+def gds_digest(path, cell=None):
+    """sha1 of a layout's drawn content: per layer, the merged shapes and the texts
+    of `cell` (default: the top cell) flattened. Two builds of one layout differ
+    in the GDS's dates and in the names KLayout gives the PCell variants (which
+    depend on what the process built before), not in this."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell) if cell else ly.top_cell()
+    if top is None:
+        raise InputError(f"{path}: no cell {cell}")
+    h = hashlib.sha1(f"dbu {ly.dbu}".encode())
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        reg = kdb.Region(top.begin_shapes_rec(li))
+        reg.merge()
+        txt = kdb.Texts(top.begin_shapes_rec(li))
+        if reg.is_empty() and txt.is_empty():
+            continue
+        h.update(f"layer {ly.get_info(li).layer}/{ly.get_info(li).datatype}".encode())
+        for item in sorted(str(p) for p in reg.each()) + sorted(str(t) for t in txt.each()):
+            h.update(item.encode())
     return h.hexdigest()
 
 
@@ -96,7 +103,7 @@ def built_gds(name):
             from pair_audit.library.cells import build_cell
             with tempfile.TemporaryDirectory(prefix=f"build-{name}-") as tmp:
                 g = build_cell(name, tmp)
-                out = CACHE / "gds" / f"{name}-{gds_digest(g)[:16]}.gds"
+                out = CACHE / "gds" / f"{name}-{gds_digest(g, name)[:16]}.gds"
                 if not out.is_file():
                     out.parent.mkdir(parents=True, exist_ok=True)
                     shutil.copyfile(g, out.with_suffix(f".{os.getpid()}.tmp"))
@@ -117,7 +124,7 @@ def drawn_netlist(name, gds=None, ports=None):
     gds = Path(gds) if gds else built_gds(name)
     if not gds.is_file():
         raise InputError(f"no GDS {gds}")
-    dig = gds_digest(gds)
+    dig = gds_digest(gds, name)
     key = hashlib.sha1((dig + hashlib.sha1(cdl.read_bytes()).hexdigest()).encode()).hexdigest()[:16]
     net = CACHE / "pex" / f"{name}-{key}.spice"
     with _lock:
