@@ -113,7 +113,7 @@ def built_gds(name):
 
 
 def drawn_netlist(name, gds=None, ports=None):
-    """(ngspice subcircuit text, GDS sha1) of cell `name` as drawn: the klayout-pex
+    """(ngspice subcircuit text, gds_digest) of cell `name` as drawn: the klayout-pex
     2.5D extraction (pair_audit.library.sim.extract) of gds, default the cell built
     now (built_gds). Ports in the given order (default the CDL's). The extraction
     is cached under build/bias/pex/, keyed by the GDS's content and the CDL."""
@@ -135,7 +135,7 @@ def drawn_netlist(name, gds=None, ports=None):
             _atomic_write(net, path.read_text())
             shutil.rmtree(work, ignore_errors=True)
     text, _ = to_ngspice(net.read_text(), name, ports or cdl_ports(cdl.read_text(), name),
-                         f"klayout-pex 2.5D of the GDS with sha1 {dig[:12]}")
+                         f"klayout-pex 2.5D of the layout with content sha1 {dig[:12]}")
     return text, dig
 
 
@@ -147,7 +147,8 @@ def bias_netlist(name=BIAS_CELL, cdl=None, gds=None):
         text, _ = to_ngspice(Path(cdl).read_text(), name, ["VB", "VCC", "VSS"], Path(cdl).name)
         return text, f"schematic {cdl}"
     text, dig = drawn_netlist(name, gds, ["VB", "VCC", "VSS"])
-    return text, f"klayout-pex 2.5D of {gds or 'the cell built from cells/' + name + '/layout.py'} (GDS sha1 {dig[:12]})"
+    built = gds or f"the cell built from cells/{name}/layout.py"
+    return text, f"klayout-pex 2.5D of {built} (layout content sha1 {dig[:12]})"
 
 
 def load_lines(load, n, vb="vb", vcc="vcl", hi="hi", lo="lo", text=None):

@@ -152,13 +152,13 @@ never on a rail: it has its own Metal1 track or Metal2. VB comes from the bias c
 0.5 mA tail (RE 1.48 k) within -3.9..+3.9 % over hbt/res typ/wcs/bcs, -40..125 C and
 3.0..3.6 V (`pair-audit bias`: the klayout-pex extraction of the cell as built, feeding
 16 extracted `cml_buf_1`; every bench takes VB from that extraction, cached under
-build/bias by the GDS's content). The cell draws RA2 as nine rsil pieces and RF as two
-rppd pieces, each piece with its own heads, which the kit LVS cannot see (it merges
+build/bias by the layout's content). The cell draws RA2 as nine rsil pieces and RF as
+two rppd pieces, each piece with its own heads, which the kit LVS cannot see (it merges
 series pieces, l summed, before it compares): until issue 24 the hand schematic wrote
 them as one resistor each and every figure came from it, while the cell as drawn set the
 tails 9..29 % high. The hand schematic now writes the pieces and gives the extraction's
-figures; single-level tails carry a collector resistor (RC) so
-that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
+figures (tests/test_bias.py: VB within 1 mV at every point). Single-level tails carry a
+collector resistor (RC) so that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
 rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
 (FR.grid). Only the rails abut: a cell may stand beside any cell, mirrored or not, so
 FR.edge keeps every routing layer (Metal1..Metal5, TopMetal1/2 and the vias Via1..Via4,
@@ -504,8 +504,8 @@ or from a mirror's reference; if none, the analytic headroom does not run and th
 report says so (headline `not run: CML.headroom (analytic)`). The DC benches simulate
 the walked netlist itself, so every device keeps its LVS name (a merged m=2 device is
 one element; a resistor the kit LVS merged from pieces drawn in series, l summed, is its
-pieces again, each with its own heads, as the lvsdb's combined devices count them), apply every bias (also on a net that is no pin), drive inputs as a CML
-neighbour would and load an output that has no load in the cell with `output_load` /
+pieces again, each with its own heads, as the lvsdb's combined devices count them), apply
+every bias (also on a net that is no pin), drive inputs as a CML neighbour would and load an output that has no load in the cell with `output_load` /
 `--output-load` or swing / tail current to the supply (a follower's emitter with the tail
 current); each assumption is a line of the report. CML.em drives such a cell by the same
 plan (the library's own cells keep their by-name X_P/X_N and VB decks) over the supplies
