@@ -45,6 +45,7 @@ REQUIRED = {
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
     "bias cell as drawn: series resistor pieces the kit LVS merges (issue 24)": ["bias_ra2_split"],
     "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
+    "hand schematic lumping a resistor the layout draws in pieces (kit LVS matching; issue 24)": ["c2c_rd_lumped"],
     "block constraints departing from flow/constraints.yaml (issue 30)": ["blockspec_*"],
     "committed block report departing from a flow run (issue 30)": ["blockreport_*"],
 }
@@ -98,6 +99,8 @@ EXPLICIT = {
                       ["test_bias.py::test_damaged_bias_cell_flagged"]),
     "bias_ra2_split": ("damage", "bias cell as drawn (klayout-pex): RA2 in more pieces, kit LVS still matching",
                        ["test_bias.py::test_split_pieces_caught", "test_bias.py::test_benches_take_vb_from_the_drawn_cell"]),
+    "c2c_rd_lumped": ("damage", "schematic resistors = drawn pieces on the kit models (1 %): RD lumped, kit LVS "
+                      "matching", ["test_cell_drc_lvs.py::test_lumped_schematic_resistor_caught"]),
     "cml_small_pair": ("fixture", "CML deck: hand schematic of the small pair",
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }

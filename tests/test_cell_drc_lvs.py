@@ -9,6 +9,11 @@ against one hand schematic per instance (array.array_schematic): where two cells
 shapes touch across an edge their nets merge, which no spacing rule sees (issue 29);
 the frame recipes marked ARRAY_LVS prove it fails on such a short.
 
+Every resistor of each hand schematic is compared, on the kit's models, with the
+resistor the layout draws (the kit LVS merges series pieces, so a schematic that
+lumps them still matches; see "resistors as drawn" below); tests/cases/c2c_rd_lumped.cdl
+proves the comparison fails on a lumped one.
+
 The kit DRC of every layout here (each cell alone, its abutment array, its
 row between kit fill cells, each damaged copy) runs once per session through
 the batched path of `pair-audit drc` (kitrun.run_drc_many: the layouts share
@@ -219,3 +224,135 @@ def test_array_lvs_sees_edge_short(recipe, cell_gds, tmp_path):
     ok, details = _array_lvs(gds, mod.CELL, tmp_path)
     assert not ok, f"{recipe}: the abutment array's LVS matched a short across an edge:\n" + "\n".join(details)
     assert any("NoMatch" in d or "Mismatch" in d for d in details), details
+
+
+# ------------------------------------------------------------ resistors as drawn
+# The kit LVS merges resistors drawn as pieces in series (l summed) before it
+# compares, and so does it with the schematic's: a hand schematic that lumps the
+# pieces into one resistor matches, but each drawn piece has its own heads (issue
+# 24: the bias cell 9-29 % off; cmos2cml_1's RD +5.8 %). Each resistor the kit LVS
+# matched is compared on the kit's models: the drawn pieces in series (the lvsdb's
+# combined devices, pair_audit.checks.cml.ckt_from_lvsdb's Dev.pieces, each piece
+# l / pieces) against the schematic elements the kit merged into it, at res_typ,
+# 25 C, 0.1 V across each. A piece's resistance is its sheet part (linear in l)
+# plus its heads, so the drawn string does not depend on how l splits between the
+# pieces, only on their number.
+R_TOL = 0.01                 # drawn / schematic - 1, either way
+
+
+def _series_string(ckt, start):
+    """The schematic elements the kit's combiner (custom_combiner.lvs) merges with
+    `start` in series: across every net that is no pin and carries exactly two
+    terminals, both ends of resistors of start's model, w, m and substrate net."""
+    from pair_audit.checks.cml import _param
+    terms = {}
+    for d in ckt.devs:
+        for t, n in d.nets.items():
+            terms.setdefault(n, []).append((d, t))
+
+    def same(d):
+        return d.is_res and d.model.lower() == start.model.lower() and d.nets.get("S") == start.nets.get("S") \
+            and all(_param(d, k) == _param(start, k) for k in ("w", "m", "b", "ps"))
+    chain, todo = [start], [start]
+    while todo:
+        d = todo.pop()
+        for n in d.ends():
+            on = terms.get(n, [])
+            if n in ckt.pins or len(on) != 2 or not all(t in ("A", "B") and same(o) for o, t in on):
+                continue
+            for o, _ in on:
+                if o not in chain:
+                    chain.append(o)
+                    todo.append(o)
+    return chain
+
+
+def _string_ohms(strings, work):
+    """[ohm] of resistor strings [(model, w um, [l um per piece], m)] on the kit's
+    models (res_typ, 25 C), 0.1 V across each."""
+    import os
+    import re
+    import subprocess
+    from pair_audit.kit import pdk_root
+    from pair_audit.library.sim import write_spiceinit
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work)
+    lines = ["* resistor strings: drawn pieces vs schematic (tests/test_cell_drc_lvs.py)",
+             ".lib cornerRES.lib res_typ", ".temp 25"]
+    ctl = [".control", "op"]
+    for k, (model, w, ls, m) in enumerate(strings):
+        nodes = [f"s{k}_{j}" for j in range(len(ls))] + ["0"]
+        lines.append(f"V{k} s{k}_0 0 0.1")
+        lines += [f"XR{k}_{j} {nodes[j]} {nodes[j + 1]} 0 {model} w={w:g}u l={length:.6g}u"
+                  + (f" m={m:g}" if m != 1 else "") for j, length in enumerate(ls)]
+        ctl += [f"let r{k} = -0.1 / i(v{k})", f"echo RSTRING {k} $&r{k}"]
+    deck = work / "strings.cir"
+    deck.write_text("\n".join(lines + ctl + ["quit", ".endc", ".end", ""]))
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, env=env,
+                          timeout=300)
+    got = {int(k): float(v) for k, v in re.findall(r"^RSTRING (\d+) ([-+\d.eE]+)\s*$", proc.stdout, re.M)}
+    assert len(got) == len(strings), f"ngspice gave {len(got)} of {len(strings)} strings: see {deck}"
+    return [got[k] for k in range(len(strings))]
+
+
+def _resistors_as_drawn(gds, name, cdl, work):
+    """One row per resistor of the kit LVS's layout netlist: its schematic name,
+    the schematic elements merged into it, the drawn piece count, and both
+    resistances (ohm)."""
+    from pair_audit.checks.cml import _param, ckt_from_cdl, ckt_from_lvsdb
+    from pair_audit.checks.lvs import kit_lvs
+    _, db, verdict, tail = kit_lvs(gds, name, cdl, work / "lvs")
+    assert verdict == "match" and db, f"{name}: the kit LVS does not match ({verdict}, {tail}): no resistor pairing"
+    lay, _ = ckt_from_lvsdb(db, name, cdl)
+    sch = ckt_from_cdl(cdl, name)
+    by_name = {d.name.upper(): d for d in sch.devs}
+    rows, strings = [], []
+    for d in lay.devs:
+        if not d.is_res or d.model.lower() == "r":
+            continue
+        start = by_name.get(d.name.upper())
+        assert start is not None, f"{name}: layout resistor {d.label()} has no schematic element {d.name}"
+        chain = _series_string(sch, start)
+        w, length, m = _param(d, "w"), _param(d, "l"), _param(d, "m") or 1
+        strings.append((d.model.lower(), w, [length / d.pieces] * d.pieces, m))
+        strings.append((start.model.lower(), _param(start, "w"), [_param(e, "l") for e in chain],
+                        _param(start, "m") or 1))
+        rows.append({"name": d.name, "schematic": [e.name for e in chain], "pieces": d.pieces,
+                     "l": length, "l_schematic": sum(_param(e, "l") for e in chain)})
+    ohms = _string_ohms(strings, work / "r")
+    for k, r in enumerate(rows):
+        r["drawn_ohm"], r["schematic_ohm"] = ohms[2 * k], ohms[2 * k + 1]
+    return rows
+
+
+def _off(rows):
+    return [r for r in rows if abs(r["drawn_ohm"] / r["schematic_ohm"] - 1) > R_TOL]
+
+
+def _fmt(r):
+    return (f"{r['name']}: drawn {r['pieces']} piece(s), l {r['l']:g} um, {r['drawn_ohm']:.0f} ohm; schematic "
+            f"{'+'.join(r['schematic'])}, l {r['l_schematic']:g} um, {r['schematic_ohm']:.0f} ohm "
+            f"({(r['drawn_ohm'] / r['schematic_ohm'] - 1) * 100:+.1f} %)")
+
+
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_schematic_resistors_as_drawn(name, cell_gds, tmp_path):
+    """Every resistor of the hand schematic is, on the kit's models, the resistor
+    the layout draws (within R_TOL): a resistor drawn in pieces is written as its
+    pieces, each with its heads."""
+    rows = _resistors_as_drawn(cell_gds(name), name, CELLS_DIR / name / f"{name}.cdl", tmp_path)
+    print("\n".join(_fmt(r) for r in rows))
+    assert all(abs(r["l"] - r["l_schematic"]) < 1e-6 for r in rows), "kit LVS matched a different total length"
+    bad = _off(rows)
+    assert not bad, f"{name}: schematic resistors differ from the drawn ones:\n" + "\n".join(map(_fmt, bad))
+
+
+def test_lumped_schematic_resistor_caught(cell_gds, tmp_path):
+    """tests/cases/c2c_rd_lumped.cdl: cmos2cml_1's hand schematic with RD lumped
+    again (one rppd l 14 where the layout draws four l 3.5). The kit LVS matches
+    it; the comparison flags RD, and nothing else."""
+    rows = _resistors_as_drawn(cell_gds("cmos2cml_1"), "cmos2cml_1", CASES / "c2c_rd_lumped.cdl", tmp_path)
+    bad = _off(rows)
+    assert [r["name"] for r in bad] == ["RD"], "\n".join(map(_fmt, rows))
+    assert bad[0]["pieces"] == 4 and bad[0]["drawn_ohm"] > bad[0]["schematic_ohm"] * (1 + R_TOL), _fmt(bad[0])

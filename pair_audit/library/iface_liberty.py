@@ -6,10 +6,9 @@ measure. This module characterises them the way liberty.py does the logic cells:
 
 - netlist: klayout-pex 2.5D CC extraction of the cell's GDS (sim.extract), after
   the kit's run_lvs.py has matched the layout against the hand CDL. (kpex's own
-  copy of the LVS keeps the series rppd segments of a long resistor apart --
-  cmos2cml_1's RD and RR2 are drawn as 4 and 5 segments -- and reports a
-  mismatch there; the kit's LVS combines them and matches, so its verdict is
-  the one required.)
+  copy of the LVS keeps MOS fingers apart -- cml2cmos_1's PMOS are drawn as 16
+  fingers, one ng=16 device in the schematic -- and reports a mismatch there;
+  the kit's LVS combines them and matches, so its verdict is the one required.)
 - one bench per cell and corner: 25 copies, one per (input slew, output load),
   each with its own input ramp (rising, then falling). A kit CMOS input ramps
   0 <-> VDD with 20-80 % of VDD = the slew (CMOS_SLEWS, the range of the kit's

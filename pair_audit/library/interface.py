@@ -82,8 +82,10 @@ def _bench(cell, gds, work, prefix):
         conn=[{"VCC": "vcc", "VSS": "0", "VDD": "vdd", "VB": "vbias"}.get(p.upper(), p.lower()) for p in ports])
 
 
-def dc_truth(cell, gds=None, work=None, lim=None):
-    """Rows {point, vdd, state, value, ok} and the failing rows."""
+def dc_truth(cell, gds=None, work=None, lim=None, probes=None):
+    """Rows {point, vdd, state, value, ok, probes} and the failing rows. probes:
+    {name: ngspice expression} also evaluated at every point (the cell's nets as
+    v(xdut.<net>)), e.g. an internal level the spec's measured figures state."""
     from pair_audit.checks.cml import mos_lib_lines
     b = _bench(cell, gds, work, "iface")
     lim, spec, work, sub, src, verdict = lim or b.lim, b.spec, b.work, b.sub, b.src, b.verdict
@@ -111,7 +113,10 @@ def dc_truth(cell, gds=None, work=None, lim=None):
                         for i in diff_in:
                             ctl += [f"alter vin_{i.lower()}_p dc={v if a else v - swing}",
                                     f"alter vin_{i.lower()}_n dc={v - swing if a else v}"]
-                        ctl += ["op", f"let ifv = {probe}", f"echo IFACE {m}/{t:g}C/{v:g}V {vd:g} {a} $&ifv"]
+                        ctl += ["op", f"let ifv = {probe}"]
+                        ctl += [f"let ifp{k} = {e}" for k, e in enumerate((probes or {}).values())]
+                        ctl.append(f"echo IFACE {m}/{t:g}C/{v:g}V {vd:g} {a} $&ifv"
+                                   + "".join(f" $&ifp{k}" for k in range(len(probes or {}))))
         ctl += ["quit", ".endc", ".end", ""]
         deck = work / f"iface_{m}.cir"
         deck.write_text("\n".join(lines + ctl))
@@ -119,13 +124,16 @@ def dc_truth(cell, gds=None, work=None, lim=None):
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
                               env=env, timeout=600)
         (work / f"iface_{m}.log").write_text(proc.stdout + proc.stderr)
-        for mm in re.finditer(r"^IFACE (\S+) (\S+) (\d) ([-+\d.eE]+)\s*$", proc.stdout, re.M):
+        for mm in re.finditer(r"^IFACE (\S+) (\S+) (\d) ([-+\d.eE]+)((?: [-+\d.eE]+)*)\s*$", proc.stdout, re.M):
             pt, vd, a, val = mm.group(1), float(mm.group(2)), int(mm.group(3)), float(mm.group(4))
+            pv = dict(zip(probes or {}, (float(x) for x in mm.group(5).split())))
+            if len(pv) != len(probes or {}):
+                continue             # a probe ngspice could not evaluate: the point counts as not run
             if out_diff:
                 ok = val >= spec_min_swing(spec) if a else val <= -spec_min_swing(spec)
             else:
                 ok = val >= 0.9 * vd if a else val <= 0.1 * vd
-            rows.append({"point": pt, "vdd": vd, "state": a, "value": val, "ok": ok})
+            rows.append({"point": pt, "vdd": vd, "state": a, "value": val, "ok": ok, "probes": pv})
     expect = len(lim["models"]) * len(lim["temps"]) * len(lim["vcc"]) * len(vdds) * 2
     bad = [r for r in rows if not r["ok"]]
     if len(rows) != expect:

@@ -429,9 +429,10 @@ def extract(cell, gds, out_dir, timeout=900):
 
 # kpex runs its copy of the kit's LVS deck with -rd no_simplify=true and
 # combine_devices=false (klayout_pex/klayout/lvs_runner.py): a resistor drawn as
-# segments in series (cml_bias_1's RA2: 11 rsil columns; RF: 2) or a MOS drawn
-# as fingers (cml2cmos_1's PMOS, ng=16) stays one device per segment and cannot
-# match the schematic's one device, where the kit's run_lvs.py (simplify on by
+# segments in series that a schematic writes as one device (the library's hand
+# schematics write the pieces, issue 24) or a MOS drawn as fingers (cml2cmos_1's
+# PMOS, ng=16) stays one device per segment and cannot match the schematic's one
+# device, where the kit's run_lvs.py (simplify on by
 # default) combines them and matches. The extraction itself (nets, shapes,
 # capacitances) does not depend on it.
 KPEX_LVS_DECK = "klayout_pex/pdk/ihp-sg13g2/libs.tech/kpex/sg13g2.lvs"

@@ -264,7 +264,12 @@ committed reports" below).
 pytest with pytest-xdist over every cell found in `cells/`: kit DRC (`--no_density`)
 alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the kit's
 fill cells; kit LVS against the hand schematic, and of the abutment array against one
-hand schematic per instance; klayout-pex + ngspice at typ and slow
+hand schematic per instance; every resistor of a hand schematic against the resistor the
+layout draws, on the kit's models (res_typ, 25 C) within 1 % (the kit LVS merges pieces
+drawn in series, l summed, so a schematic that lumps them matches although each drawn
+piece adds its own heads: cmos2cml_1's RD and RR2 and cml2cmos_1's RN as drawn are 5.8,
+5.0 and 3.6 % above the lumped resistors their schematics wrote until they wrote the
+pieces; tests/test_cell_drc_lvs.py); klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
 the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
