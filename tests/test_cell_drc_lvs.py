@@ -236,7 +236,8 @@ def test_array_lvs_sees_edge_short(recipe, cell_gds, tmp_path):
 # l / pieces) against the schematic elements the kit merged into it, at res_typ,
 # 25 C, 0.1 V across each. A piece's resistance is its sheet part (linear in l)
 # plus its heads, so the drawn string does not depend on how l splits between the
-# pieces, only on their number.
+# pieces, only on their number (measured with _string_ohms: rppd w 0.5, 3 + 5 um and
+# 4 + 4 um both 4341.66 ohm; rsil and rhigh alike).
 R_TOL = 0.01                 # drawn / schematic - 1, either way
 
 

@@ -432,9 +432,8 @@ def extract(cell, gds, out_dir, timeout=900):
 # segments in series that a schematic writes as one device (the library's hand
 # schematics write the pieces, issue 24) or a MOS drawn as fingers (cml2cmos_1's
 # PMOS, ng=16) stays one device per segment and cannot match the schematic's one
-# device, where the kit's run_lvs.py (simplify on by
-# default) combines them and matches. The extraction itself (nets, shapes,
-# capacitances) does not depend on it.
+# device, where the kit's run_lvs.py (simplify on by default) combines them and
+# matches. The extraction itself (nets, shapes, capacitances) does not depend on it.
 KPEX_LVS_DECK = "klayout_pex/pdk/ihp-sg13g2/libs.tech/kpex/sg13g2.lvs"
 KPEX_LVS_RD = {"thr": "2", "run_mode": "deep", "spice_net_names": "true", "spice_comments": "false",
                "scale": "false", "schematic_simplify": "false", "net_only": "false", "top_lvl_pins": "true",
