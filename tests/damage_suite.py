@@ -59,6 +59,8 @@ EXPLICIT = {
                   ["test_drc_batch.py::test_edge_markers_same_as_alone"]),
     "lef_pin_moved": ("damage", "LEF check (regenerated diff + pin on shape)", ["test_lef.py::test_moved_pin_is_caught"]),
     "liberty_delay_halved": ("damage", "Liberty arc re-simulation (10 %)", ["test_liberty.py::test_halved_delay_caught"]),
+    "liberty_number_moved": ("damage", "committed Liberty equals the regenerated one (one number +1.9 %)",
+                             ["test_liberty.py::test_moved_number_caught"]),
     "liberty_bad_template": ("damage", "OpenSTA reads Liberty without warnings",
                              ["test_liberty.py::test_sta_warns_on_broken_copy"]),
     "liberty_latch_dn_arc": ("damage", "OpenSTA on sequential netlists: loop / slack fixed by a D_N arc",

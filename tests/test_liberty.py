@@ -1,8 +1,9 @@
 """Liberty files of the library (lib/liberty/pair_audit_{typ,slow}.lib).
 
 - the committed files equal a fresh characterisation (ngspice on the extracted
-  netlists) after normalising the date and number formatting (part of every
-  `make test`: about 1.5 min on 4 cores);
+  netlists): every line but the date, every number as printed (the regeneration
+  is deterministic, also across --jobs); a copy with one number moved by 1.9 %
+  (tests/cases/liberty_number_moved.py) is reported with its cell, pin and table;
 - the benches guess the outputs' operating point and run ngspice single-threaded
   with KLU (what makes the regeneration fast and cml_ef_1's slow bench converge);
 - OpenSTA reads both with no warning or error (and does warn on a broken copy);
@@ -65,9 +66,29 @@ def test_committed_files_exist_and_cover_the_library():
 
 
 def test_committed_equals_regenerated(regenerated):
+    """Every line but the date, every number as printed (the regeneration is deterministic)."""
+    bad = {}
     for c, p in LIBS.items():
         msgs = L.compare(p.read_text(), Path(regenerated[c]).read_text())
-        assert not msgs, f"{p.name} differs from the regenerated file:\n" + "\n".join(msgs[:20])
+        if msgs:
+            bad[p.name] = msgs
+    assert not bad, "committed Liberty differs from the regenerated one (pair-audit liberty --update):\n" + \
+        "\n".join(f"{n}: {m}" for n, msgs in bad.items() for m in msgs)
+
+
+def test_moved_number_caught():
+    """One committed number moved by +1.9 % (below the 2 % the former compare let through)
+    is reported, with its place; the date line alone is no difference."""
+    case = _case("liberty_number_moved")
+    good = LIBS["typ"].read_text()
+    bad, old, new = case.damage(good)
+    assert old != new and bad != good
+    msgs = L.compare(bad, good)
+    assert len(msgs) == 1, msgs
+    for word in (f"cell {case.CELL}", f"pin {case.PIN}", f"from {case.RELATED}", f"{case.TABLE} (delay_5x5) row {case.ROW}",
+                 f"number {case.COL}: {new} vs {old}"):
+        assert word in msgs[0], (word, msgs[0])
+    assert L.compare(good, re.sub(r'date : "[^"]*"', 'date : "another day"', good)) == []
 
 
 def test_bench_guesses_outputs_and_runs_single_threaded_klu(tmp_path):

@@ -151,28 +151,43 @@ def _write(d, text, lines):
     return d / "bench.cir"
 
 
-def arc_bench(cell, corner, text, d, slews=None, loads=None):
-    """25 copies (slew x load); input rises at t0, falls at t1. Returns (deck, meta)."""
-    from pair_audit.library.liberty import LOADS, TRAN_MAXSTEP, TRAN_STEP, _tf
+def maxstep(cell):
+    """ngspice's maximum time step for the cell's arc bench: SETTLE / 500, at
+    least liberty.TRAN_MAXSTEP (cmos2cml_1 1 ps, cml2cmos_1 5 ps). Measured on
+    cml2cmos_1 typ (delays 300-560 ps, transitions 67-173 ps), 5 ps against
+    1 ps: every delay and transition within 0.29 % (0.27 ps), the bench 3.4 x
+    faster; its 5.4 ns transient at 1 ps was the library's longest run."""
+    from pair_audit.library.liberty import TRAN_MAXSTEP
+    return max(TRAN_MAXSTEP, SETTLE.get(cell.name, 2000e-12) / 500)
+
+
+def arc_bench(cell, corner, text, d, slews=None, loads=None, start=0):
+    """25 copies (slew x load); the input starts at `start` (the operating
+    point: history 'settled'), switches at t0 and back SETTLE after its own
+    ramp ended (history 'after': the cell's output edge is complete by then,
+    while its self-heating still remembers the first edge). The library runs
+    start 0 and 1 and keeps the larger of the two histories. Returns (deck, meta)."""
+    from pair_audit.library.liberty import LOADS, TRAN_STEP, _tf
     slews, loads = slews or cell.in_slews, loads or LOADS
-    c, L = _header(cell, corner, text, f"{cell.name} {cell.inp}->{cell.out}")
+    c, L = _header(cell, corner, text, f"{cell.name} {cell.inp}->{cell.out}, from {start}")
     hi, lo = _levels(cell, c, cell.in_kind)
     settle = SETTLE.get(cell.name, 2000e-12)
-    tfmax = _tf(max(slews))
     t0 = 50e-12
-    t1 = t0 + tfmax + settle
-    tstop = t1 + tfmax + settle
+    tstop = t0 + 2 * (_tf(max(slews)) + settle)
+    v0, v1 = (hi, lo) if start else (lo, hi)
     inst, nodes = [], []
     for k, (s, cl) in enumerate((s, cl) for s in slews for cl in loads):
         tf = _tf(s)
+        t1 = t0 + tf + settle
         conn = {}
         node = f"i{k}"
+        pwl = lambda a, b: S._pwl([(0, a), (t0, a), (t0 + tf, b), (t1, b), (t1 + tf, a)])  # noqa: E731
         if cell.in_kind == "cmos":
-            L.append(f"Vi{k} {node} 0 {S._pwl([(0, lo), (t0, lo), (t0 + tf, hi), (t1, hi), (t1 + tf, lo)])}")
+            L.append(f"Vi{k} {node} 0 {pwl(v0, v1)}")
             conn[cell.inp] = node
         else:
-            L.append(f"Vi{k}p {node}_p 0 {S._pwl([(0, lo), (t0, lo), (t0 + tf, hi), (t1, hi), (t1 + tf, lo)])}")
-            L.append(f"Vi{k}n {node}_n 0 {S._pwl([(0, hi), (t0, hi), (t0 + tf, lo), (t1, lo), (t1 + tf, hi)])}")
+            L.append(f"Vi{k}p {node}_p 0 {pwl(v0, v1)}")
+            L.append(f"Vi{k}n {node}_n 0 {pwl(v1, v0)}")
             conn[f"{cell.inp}_P"], conn[f"{cell.inp}_N"] = f"{node}_p", f"{node}_n"
         out = f"o{k}"
         if cell.out_kind == "cmos":
@@ -184,31 +199,33 @@ def arc_bench(cell, corner, text, d, slews=None, loads=None):
             L += [f"Cl{k}p {out}_p 0 {cl:g}f", f"Cl{k}n {out}_n 0 {cl:g}f"]
             nodes += [f"{out}_p", f"{out}_n"]
         L.append(_inst(cell, f"d{k}", conn))
-        inst.append({"slew": s, "load": cl, "out": out, "tin": [t0 + tf / 2, t1 + tf / 2]})
+        inst.append({"slew": s, "load": cl, "out": out,
+                     "edges": [(t0, t1, t0 + tf / 2, "settled"), (t1, t1 + tf + settle, t1 + tf / 2, "after")]})
     L += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-          f"tran {TRAN_STEP:.4g} {tstop:.6g} 0 {TRAN_MAXSTEP:.4g}",
+          f"tran {TRAN_STEP:.4g} {tstop:.6g} 0 {maxstep(cell):.4g}",
           "wrdata waves.txt " + " ".join(f"v({n})" for n in nodes), "quit", ".endc", ".end", ""]
-    return _write(d, text, L), {"inst": inst, "t0": t0, "t1": t1, "tstop": tstop,
+    return _write(d, text, L), {"inst": inst, "tstop": tstop, "start": start,
                                 "vmid": c["vdd"] / 2, "out_kind": cell.out_kind}
 
 
 def measure_arc(w, meta):
-    """{'rise': {(slew, load): (delay ps, transition ps)}, 'fall': {...}} of the output."""
-    from pair_audit.library.liberty import _edge
+    """liberty.new_result() of the output: {'rise': {(slew, load): (delay ps, transition ps)},
+    'fall': {...}, 'history': {edge: {history: {...}}}}."""
+    from pair_audit.library.liberty import _edge, new_result, put_edge
     t = w["time"]
-    res = {"rise": {}, "fall": {}}
+    res = new_result()
     for it in meta["inst"]:
         o = it["out"]
         if meta["out_kind"] == "cmos":
             y = [v - meta["vmid"] for v in w[f"v({o})"]]
         else:
             y = [a - b for a, b in zip(w[f"v({o}_p)"], w[f"v({o}_n)"])]
-        for a, b, tin in ((meta["t0"], meta["t1"], it["tin"][0]), (meta["t1"], meta["tstop"], it["tin"][1])):
+        for a, b, tin, hist in it["edges"]:
             e = _edge(t, y, a, b, tin)
             if e is None:
                 continue
             dr, dl, tr = e
-            res["rise" if dr > 0 else "fall"][(it["slew"], it["load"])] = (dl * 1e12, tr * 1e12)
+            put_edge(res, "rise" if dr > 0 else "fall", (it["slew"], it["load"]), (dl * 1e12, tr * 1e12), hist)
     return res
 
 
@@ -267,17 +284,14 @@ def measure_cap(log, meta):
 # --------------------------------------------------------------------------- driver
 
 def _tables(res, slews, loads):
-    for edge in ("rise", "fall"):
-        if len(res[edge]) != len(slews) * len(loads):
-            missing = [k for k in ((s, l) for s in slews for l in loads) if k not in res[edge]]
-            raise S.SimError(f"output {edge} missing for (slew, load) {missing[:4]}")
     t = lambda e, i: [[res[e][(s, l)][i] for l in loads] for s in slews]   # noqa: E731
     return {"cell_rise": t("rise", 0), "rise_transition": t("rise", 1),
             "cell_fall": t("fall", 0), "fall_transition": t("fall", 1)}
 
 
 def plan(names, corners, work, gdss=None, jobs=2):
-    """Netlists (in parallel threads) and the (corner, cell, kind, deck, meta) tasks."""
+    """Netlists (in parallel threads) and the (corner, cell, key, deck, meta) tasks:
+    the arc bench once per history (input starting low and high) and the capacitance bench."""
     from concurrent.futures import ThreadPoolExecutor
     work = Path(work)
     cells = {n: Iface(n) for n in names}
@@ -295,25 +309,40 @@ def plan(names, corners, work, gdss=None, jobs=2):
     for c in corners:
         for n in names:
             d = work / n / c
-            tasks.append((c, n, "arc", *arc_bench(cells[n], c, texts[n], d / "arc")))
+            for start in (0, 1):
+                tasks.append((c, n, f"arc:{start}", *arc_bench(cells[n], c, texts[n], d / f"arc_{start}", start=start)))
             tasks.append((c, n, "cap", *cap_bench(cells[n], c, texts[n], d / "cap")))
     return cells, texts, areas, tasks
 
 
 def run_task(task, reuse=False):
     from pair_audit.library.liberty import run_deck
-    c, n, kind, deck, meta = task
+    c, n, key, deck, meta = task
     out, dt = run_deck(deck, reuse)
-    return c, n, kind, (measure_arc(out, meta) if kind == "arc" else measure_cap(out, meta)), dt
+    return c, n, key, (measure_arc(out, meta) if key.startswith("arc") else measure_cap(out, meta)), dt
 
 
 def assemble(cell, corner, results, area):
-    from pair_audit.library.liberty import LOADS
+    """Cell data from {key: result}: each delay and transition entry the larger of the two histories."""
+    from pair_audit.library.liberty import LOADS, NOMINAL, check_histories, history_cost, merge_results, new_result
     d = {"area": area, "netlist": "extracted", "vdd": cell.corner(corner)["vdd"]}
     d.update(results["cap"])
+    r = new_result()
+    for key, res in sorted(results.items()):
+        if key.startswith("arc"):
+            merge_results(r, res)
+    check_histories(cell.name, f"{cell.inp}->{cell.out}", r, [(s, l) for s in cell.in_slews for l in LOADS])
     d["arc"] = {"from": cell.inp, "to": cell.out, "sense": "positive_unate",
-                **_tables(results["arc"], cell.in_slews, LOADS)}
+                **_tables(r, cell.in_slews, LOADS), "history": history_cost(r, NOMINAL)}
     return d
+
+
+def finish(names, corners, cells, areas, done):
+    """{corner: {cell: data}} from run_task results."""
+    res = {}
+    for c, n, key, r, dt in done:
+        res.setdefault(c, {}).setdefault(n, {})[key] = r
+    return {c: {n: assemble(cells[n], c, res[c][n], areas[n]) for n in names} for c in corners}
 
 
 # --------------------------------------------------------------------------- Liberty
@@ -368,28 +397,17 @@ def liberty_cell(cell, d, corner, fmt, values, tables):
     return L
 
 
-def characterise(names, corners, work, jobs=2, log=print, reuse=False, gdss=None):
-    """{corner: {cell: data}}, {cell: Iface}."""
-    import time
-    from concurrent.futures import ThreadPoolExecutor
-    t0 = time.time()
-    cells, _, areas, tasks = plan(names, corners, work, gdss, jobs)
-    log(f"interface cells: {len(tasks)} ngspice runs ({', '.join(names)}), netlists in {time.time() - t0:.0f} s")
-    res = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for c, n, kind, r, dt in ex.map(lambda t: run_task(t, reuse), tasks):
-            res.setdefault(c, {}).setdefault(n, {})[kind] = r
-    out = {c: {n: assemble(cells[n], c, res[c][n], areas[n]) for n in names} for c in corners}
-    return out, cells
-
-
 def check_arc(lib_path, name, corner, text, work, slew=20.0, load=5.0, tol=0.10):
-    """Re-simulate one (slew, load) point of the cell's arc with a single copy and compare
-    rise and fall delays with the Liberty table."""
-    from pair_audit.library.liberty import LOADS, lib_table, run_deck
+    """Re-simulate one (slew, load) point of the cell's arc with a single copy,
+    from both histories as the library does (input starting low and high; the
+    larger delay of each edge), and compare rise and fall delays with the
+    Liberty table."""
+    from pair_audit.library.liberty import LOADS, lib_table, merge_results, new_result, run_deck
     cell = Iface(name)
-    deck, meta = arc_bench(cell, corner, text, Path(work) / "check", slews=[slew], loads=[load])
-    r = measure_arc(run_deck(deck)[0], meta)
+    r = new_result()
+    for start in (0, 1):
+        deck, meta = arc_bench(cell, corner, text, Path(work) / f"check_{start}", slews=[slew], loads=[load], start=start)
+        merge_results(r, measure_arc(run_deck(deck)[0], meta))
     out_pin = cell.out if cell.out_kind == "cmos" else f"{cell.out}_P"
     src = cell.inp if cell.in_kind == "cmos" else f"{cell.inp}_P"
     si, li = cell.in_slews.index(slew), LOADS.index(load)

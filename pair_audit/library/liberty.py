@@ -362,81 +362,137 @@ def _edge(t, y, t0, t1, tin):
     return dr, x50 - tin, x80 - x20
 
 
-def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS, table=None):
+GAP = 150e-12      # s: history 'after': the opposite input edge's ramp ended GAP before this one starts
+HISTORIES = ("settled", "after")
+
+
+def comb_bench(cell, corner, text, inp, cond, d, slews=SLEWS, loads=LOADS, table=None, start=0):
     """Bench for input `inp` with the other inputs at `cond`; returns (deck path, meta).
+    The input starts at `start`: the transient starts from the operating point,
+    so its first edge comes from a settled state (history 'settled': a long
+    run of equal bits, the HBTs' self-heating and every slow node at rest);
+    it switches back GAP after that ramp ended (history 'after'). With start 0
+    the settled edge is the input's rise, with start 1 its fall: the library
+    runs both and keeps the larger of the two histories per table entry.
     table: truth(...) of the cell (for the outputs' initial guesses)."""
-    bits = out_bits(table, {**cond, inp: 0}) if table else None
-    dk = Deck(cell, corner, text, f"{cell.name} {inp} ({cond})")
+    bits = out_bits(table, {**cond, inp: start}) if table else None
+    dk = Deck(cell, corner, text, f"{cell.name} {inp} ({cond}), from {start}")
     for x, b in cond.items():
         dk.diff_dc(cell, x, f"hold_{x.lower()}", b)
-    tfmax = _tf(max(slews))
     t0 = 20e-12
-    t1 = t0 + tfmax + 150e-12
-    tstop = t1 + tfmax + 150e-12
+    tstop = t0 + 2 * (_tf(max(slews)) + GAP)
     inst, nodes = [], []
     k = 0
     for s in slews:
         for cl in loads:
             tf = _tf(s)
+            t1 = t0 + tf + GAP
             node = f"i{k}"
-            dk.diff_pwl(cell, inp, node, [0, 1, 0], [(t0, tf), (t1, tf)])
+            dk.diff_pwl(cell, inp, node, [start, 1 - start, start], [(t0, tf), (t1, tf)])
             io = {inp: node}
             for x in cond:
                 io[x] = f"hold_{x.lower()}"
             outs = dk.load_outputs(k, io, cl, bits)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
-            inst.append({"slew": s, "load": cl, "tin": [t0 + tf / 2, t1 + tf / 2], "outs": outs})
+            # each output edge is read from its input ramp's start to GAP after the ramp's end
+            inst.append({"slew": s, "load": cl, "outs": outs,
+                         "edges": [(t0, t1, t0 + tf / 2, "settled"), (t1, t1 + tf + GAP, t1 + tf / 2, "after")]})
             k += 1
     deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
-    return deck, {"kind": "comb", "inp": inp, "cond": cond, "inst": inst, "t0": t0, "t1": t1, "tstop": tstop}
+    return deck, {"kind": "comb", "inp": inp, "cond": cond, "start": start, "inst": inst, "tstop": tstop}
 
 
-def measure_comb(w, meta):
-    """{out: {'rise': {(slew, load): (delay_ps, tr_ps)}, 'fall': ...}}"""
+def new_result():
+    return {"rise": {}, "fall": {}, "history": {e: {h: {} for h in HISTORIES} for e in ("rise", "fall")}}
+
+
+def put_edge(r, edge, key, val, hist):
+    """Record an output edge (delay, transition) at key = (slew, load): each of
+    r[edge][key] and r['history'][edge][hist][key] keeps the larger delay and
+    the larger transition of the edges recorded there."""
+    for dst in (r[edge], r["history"][edge][hist]):
+        old = dst.get(key)
+        dst[key] = val if old is None else (max(old[0], val[0]), max(old[1], val[1]))
+
+
+def merge_results(a, b):
+    """a and b (new_result() shapes) merged into a: the larger of each entry."""
+    for edge in ("rise", "fall"):
+        for hist in HISTORIES:
+            for key, val in b["history"][edge][hist].items():
+                put_edge(a, edge, key, val, hist)
+    return a
+
+
+def measure_edges(w, meta):
+    """{out: new_result()} from the output edges each instance lists as
+    (window start, window end, input 50 % time, history); delays and
+    transitions in ps."""
     t = w["time"]
     res = {}
     for it in meta["inst"]:
         for o, node in it["outs"].items():
             y = _diff(w, node)
-            r = res.setdefault(o, {"rise": {}, "fall": {}})
-            bounds = [(meta["t0"], meta["t1"], it["tin"][0]), (meta["t1"], meta["tstop"], it["tin"][1])]
-            for a, b, tin in bounds:
+            r = res.setdefault(o, new_result())
+            for a, b, tin, hist in it["edges"]:
                 e = _edge(t, y, a, b, tin)
                 if e is None:
                     continue
                 dr, dl, tr = e
-                r["rise" if dr > 0 else "fall"][(it["slew"], it["load"])] = (dl * 1e12, tr * 1e12)
+                put_edge(r, "rise" if dr > 0 else "fall", (it["slew"], it["load"]), (dl * 1e12, tr * 1e12), hist)
     return res
 
 
-def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS, table=None):
+def seq_bits(cell, table, data_vals, q0):
+    """Operating-point guess of the outputs of a latch or flip-flop bench: a
+    latch's Q from the model (transparent), a flip-flop's Q = its D (the state
+    a rising CK edge leaves), a divider's Q = q0 (either state is a DC solution;
+    the guess picks the one the bench starts from)."""
+    if seq_kind(cell) == "ff":
+        q = data_vals[cell_data(cell)[0]] if cell_data(cell) else q0
+        return {o: q for o in cell.outputs}
+    return out_bits(table, data_vals)
+
+
+def cell_data(cell):
+    return [x for x in cell.inputs if x not in cell.clocks]
+
+
+def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS, table=None, start=0):
     """CK->Q: CK high (transparent), falls, D changes, CK rises (Q changes);
-    twice, for both Q edges."""
-    bits = (out_bits(table, {data[0]: 0, **{x: 1 for x in data[1:]}}) if data else out_bits(table, {})) if table else None
-    dk = Deck(cell, corner, text, f"{cell.name} {ck}->Q")
+    twice, for both Q edges. D (a divider: Q) starts at `start` from the
+    operating point, so the first Q edge comes from a settled Q (history
+    'settled': Q held for ever, only CK toggling, as a clock does), the second
+    one T x 3 after the opposite Q edge (history 'after'; T = the slowest CK
+    ramp + 100 ps). A flip-flop first gets a rising edge at a0 with D =
+    start (CK low before it: the master open), so that Q starts from a known
+    state, not only the DC solution's; a divider toggles there, and that
+    first toggle is its settled edge."""
+    ff = seq_kind(cell) == "ff"
+    bits = None
+    if table:
+        bits = seq_bits(cell, table, {**({data[0]: start} if data else {}), **{x: 1 for x in data[1:]}}, start)
+    dk = Deck(cell, corner, text, f"{cell.name} {ck}->Q, from {start}")
     tfmax = _tf(max(slews))
     tfd = _tf(dslew)
     T = tfmax + 100e-12
     # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat.
-    # A flip-flop first gets a rising edge at a0 with D = 0 (CK low before it:
-    # the master open), so that Q starts from a known 0, not the DC solution's.
-    ff = seq_kind(cell) == "ff"
     a0 = 20e-12
     t0 = a0 + T if ff else 20e-12
     a1, b1, c1 = t0, t0 + T, t0 + 2 * T
     a2, b2, c2 = c1 + T, c1 + 2 * T, c1 + 3 * T
-    tstop = c2 + T + 100e-12
+    tstop = c2 + T
     others = [x for x in data]
     inst, nodes = [], []
     k = 0
     for x in others[1:]:
         dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
     dnode = "dd"
-    # a divide-by-2 (no data input) toggles at every rising CK edge: the two
-    # measured edges (c1, c2) give one rising and one falling Q
+    # a divide-by-2 (no data input) toggles at every rising CK edge: a0 (settled),
+    # c1 and c2 (after) give both Q edges
     if others:
-        dk.diff_pwl(cell, others[0], dnode, [0, 1, 0], [(b1, tfd), (b2, tfd)])
+        dk.diff_pwl(cell, others[0], dnode, [start, 1 - start, start], [(b1, tfd), (b2, tfd)])
     for s in slews:
         for cl in loads:
             tf = _tf(s)
@@ -451,36 +507,47 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
             outs = dk.load_outputs(k, io, cl, bits)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
-            inst.append({"slew": s, "load": cl, "edges": [(c1, a2, c1 + tf / 2), (c2, tstop, c2 + tf / 2)], "outs": outs})
+            edges = [(c1, a2, c1 + tf / 2, "settled" if others else "after"), (c2, tstop, c2 + tf / 2, "after")]
+            if ff and not others:
+                edges.insert(0, (a0, a1, a0 + tf / 2, "settled"))
+            inst.append({"slew": s, "load": cl, "edges": edges, "outs": outs})
             k += 1
     deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
-    return deck, {"kind": "clk", "inst": inst}
+    return deck, {"kind": "clk", "inst": inst, "start": start}
 
 
-def measure_clk(w, meta):
-    t = w["time"]
-    res = {}
-    for it in meta["inst"]:
-        for o, node in it["outs"].items():
-            y = _diff(w, node)
-            r = res.setdefault(o, {"rise": {}, "fall": {}})
-            for a, b, tin in it["edges"]:
-                e = _edge(t, y, a, b, tin)
-                if e is None:
-                    continue
-                dr, dl, tr = e
-                r["rise" if dr > 0 else "fall"][(it["slew"], it["load"])] = (dl * 1e12, tr * 1e12)
-    return res
-
-
-def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1], table=None):
+def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NOMINAL[1], table=None,
+               history="settled"):
     """Setup/hold: copies of the latch, CK high then falling at tck; D edge
     (both directions) at tck + offset. Reference copies with D far before.
     A flip-flop (seq_kind 'ff') checks against the rising CK edge: CK starts
     low, rises at t1 (Q takes the old D), falls at t2 and rises at tck; the
-    reference copies' D changes between t1 and t2 (the master is open after t2)."""
+    reference copies' D changes between t1 and t2 (the master is open after t2).
+
+    History of the swept D edge: 'settled' (D held since the operating point)
+    or, latches only, 'after' (the opposite D edge's ramp ended GAP before this
+    one starts; CK's fall moves GAP + the D ramp later to make room). The
+    reference copies (D far before: the transparent D->Q delay) and the CK-alone
+    copies stay settled in both. Which one is pessimistic, measured on the
+    extracted cells (pair-audit liberty's benches, both D directions):
+    - setup: the settled D, in every case measured (cml_dlatch_1 typ 20/20 ps
+      16.85 vs 10.81 ps after; slow 17.77 vs 15.54; cml_dff_1 typ 22.75 vs
+      21.45, slow 29.28 vs 27.06; cml_dff_2 typ 5/5 13.22 vs 12.91): a D edge
+      from rest reaches Q later, as the combinational arcs' settled edges do;
+    - hold: on a latch the D edge after the opposite one (typ 20/20 4.01 vs
+      3.64 ps, 80/80 11.15 vs 9.91, slow 20/20 4.91 vs 4.63, fast 5/80 4.61 vs
+      3.26: a faster D disturbs Q more); on a flip-flop the settled D again
+      (cml_dff_1 typ -7.80 vs -8.20, slow -8.87 vs -8.92, fast 5/20 -8.63 vs
+      -8.77; cml_dff_2 typ 5/5 -3.86 vs -3.87).
+    So the library runs both histories for a latch and keeps the larger setup
+    and hold, and the settled one alone for a flip-flop (its bench, 52 copies,
+    is the library's largest, and the 'after' history would not fit before its
+    first CK edge at 80 ps slews without lengthening it)."""
     ff = seq_kind(cell) == "ff"
-    dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps")
+    after = history == "after"
+    if after and ff:
+        raise ValueError("cons_bench: a flip-flop's setup/hold use the settled D (see the docstring)")
+    dk = Deck(cell, corner, text, f"{cell.name} setup/hold CK {cslew} ps, D {dslew} ps, D {history}")
     tfc, tfd = _tf(cslew), _tf(dslew)
     if ff:
         t1 = 50e-12 + tfc
@@ -488,9 +555,12 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
         tck = t2 + 250e-12 + tfd
         t_ref = t2 + 50e-12
     else:
-        tck = 200e-12 + tfd  # CK 50 % crossing
+        tck = 200e-12 + tfd + ((GAP + tfd) if after else 0.0)  # CK 50 % crossing
         t_ref = 40e-12
-    tstop = tck + 300e-12
+    if offs is None:
+        offs = offsets_ff(cslew, dslew) if ff else offsets(cslew, dslew)
+    # until GAP after the latest D ramp ends (tck + 300 ps before: setup/hold within 0.01 ps, 10 % fewer steps)
+    tstop = tck + max(offs) * 1e-12 + tfd / 2 + GAP
     din = data[0]
     for x in data[1:]:
         dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
@@ -502,20 +572,22 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
     inst, nodes = [], []
     k = 0
     o = cell.outputs[0]
-    if offs is None:
-        offs = offsets_ff(cslew, dslew) if ff else offsets(cslew, dslew)
     for new in (1, 0):
         for off in [None, "never"] + list(offs):
             tD = (t_ref if off is None else tstop + 10e-12 if off == "never" else tck + off * 1e-12)  # D 50 % crossing
             node = f"d{k}"
+            d0 = 1 - new
             if off == "never":  # CK kick-back alone: the glitch baseline
                 dk.diff_dc(cell, din, node, 1 - new)
+            elif after and off is not None:
+                d0 = new
+                dk.diff_pwl(cell, din, node, [new, 1 - new, new], [(tD - tfd / 2 - GAP - tfd, tfd), (tD - tfd / 2, tfd)])
             else:
                 dk.diff_pwl(cell, din, node, [1 - new, new], [(tD - tfd / 2, tfd)])
             io = {ck: ckn, din: node}
             for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
-            bits = out_bits(table, {din: 1 - new, **{x: 1 for x in data[1:]}}) if table else None
+            bits = seq_bits(cell, table, {din: d0, **{x: 1 for x in data[1:]}}, d0) if table else None
             outs = dk.load_outputs(k, io, load, bits)
             nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
             dk.inst(f"x{k}", _conn_io(cell, io))
@@ -523,7 +595,7 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
             k += 1
     deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
     return deck, {"kind": "cons", "inst": inst, "tck": tck, "tstop": tstop, "cslew": cslew, "dslew": dslew,
-                  "out": o, "ff": ff, "t_from": (t2 if ff else None)}
+                  "out": o, "ff": ff, "t_from": (t2 if ff else None), "history": history}
 
 
 def _interp_cross(xs, ys, level):
@@ -705,7 +777,9 @@ def netlist_of(cell, kind, work, gds=None):
 
 
 def plan_cell(cell, corner, text, work):
-    """List of (key, deck, meta) for one cell and corner."""
+    """List of (key, deck, meta) for one cell and corner: every arc's bench
+    once per history (input or D starting low and high; a latch's setup/hold
+    once per D history)."""
     d = Path(work) / cell.name / corner
     tasks = []
     deck, meta = cap_bench(cell, corner, text, d / "cap")
@@ -715,19 +789,24 @@ def plan_cell(cell, corner, text, work):
         for n, cond in enumerate(conds):
             if any(x == inp for x in cell.clocks):
                 continue
-            deck, meta = comb_bench(cell, corner, text, inp, cond, d / f"arc_{inp}_{o}_{n}", table=table)
-            meta.update(out=o, sense=sense)
-            tasks.append((f"comb:{inp}:{o}:{n}", deck, meta))
+            for start in (0, 1):
+                deck, meta = comb_bench(cell, corner, text, inp, cond, d / f"arc_{inp}_{o}_{n}_{start}", table=table,
+                                        start=start)
+                meta.update(out=o, sense=sense)
+                tasks.append((f"comb:{inp}:{o}:{n}:{start}", deck, meta))
     for ck in cell.clocks:
-        data = [x for x in cell.inputs if x not in cell.clocks]
-        deck, meta = clk_bench(cell, corner, text, ck, data, d / f"clk_{ck}", table=table)
-        tasks.append((f"clk:{ck}", deck, meta))
+        data = cell_data(cell)
+        for start in (0, 1):
+            deck, meta = clk_bench(cell, corner, text, ck, data, d / f"clk_{ck}_{start}", table=table, start=start)
+            tasks.append((f"clk:{ck}:{start}", deck, meta))
         if not data:            # a divide-by-2: no data input, no setup/hold
             continue
-        for cs in CSLEWS:
-            for ds in CSLEWS:
-                deck, meta = cons_bench(cell, corner, text, ck, data, d / f"cons_{ck}_{cs:g}_{ds:g}", cs, ds, table=table)
-                tasks.append((f"cons:{ck}:{cs}:{ds}", deck, meta))
+        for hist in (("settled",) if seq_kind(cell) == "ff" else HISTORIES):
+            for cs in CSLEWS:
+                for ds in CSLEWS:
+                    deck, meta = cons_bench(cell, corner, text, ck, data, d / f"cons_{ck}_{cs:g}_{ds:g}_{hist}", cs, ds,
+                                            table=table, history=hist)
+                    tasks.append((f"cons:{ck}:{cs}:{ds}:{hist}", deck, meta))
     return tasks
 
 
@@ -735,55 +814,97 @@ def _table(dct, key_index):
     return [[dct[(s, l)][key_index] for l in LOADS] for s in SLEWS]
 
 
+def check_histories(name, what, r, keys):
+    """Every (slew, load) of both output edges measured in both histories, else SimError."""
+    for edge in ("rise", "fall"):
+        for hist in HISTORIES:
+            missing = [k for k in keys if k not in r["history"][edge][hist]]
+            if missing:
+                raise S.SimError(f"{name}: {what}: no {edge} edge from the {hist} state at (slew, load) "
+                                 f"{missing[:3]}{' ...' if len(missing) > 3 else ''}")
+
+
+def history_cost(r, key):
+    """{edge: (settled delay, after delay)} at key = (slew, load), ps."""
+    h = r["history"]
+    return {e: (h[e]["settled"][key][0], h[e]["after"][key][0]) for e in ("rise", "fall")}
+
+
 def assemble(cell, results):
-    """Per-cell characterisation data from the task results."""
+    """Per-cell characterisation data from the task results: each delay and
+    transition entry the larger over the arc's sensitising settings and the
+    two histories."""
+    keys = [(s, l) for s in SLEWS for l in LOADS]
     data = {"arcs": [], "clock_arcs": [], "constraints": {}}
     data.update(results["cap"][1])
-    merged = {}
+    merged, clocked = {}, {}
     for key, (meta, res) in sorted(results.items()):
-        if key == "cap":
-            continue
         if meta["kind"] == "comb":
             o = meta["out"]
-            k = (meta["inp"], o)
             r = res.get(o)
-            if not r or len(r["rise"]) != len(SLEWS) * len(LOADS) or len(r["fall"]) != len(SLEWS) * len(LOADS):
-                raise S.SimError(f"{cell.name}: arc {meta['inp']}->{o} ({meta['cond']}): output did not switch in every copy")
-            m = merged.setdefault(k, {"sense": meta["sense"], "rise": {}, "fall": {}})
-            for edge in ("rise", "fall"):
-                for sl, v in r[edge].items():
-                    old = m[edge].get(sl)
-                    m[edge][sl] = v if old is None else (max(old[0], v[0]), max(old[1], v[1]))
-    for (i, o), m in merged.items():
-        data["arcs"].append({"from": i, "to": o, "sense": m["sense"],
-                             "cell_rise": _table(m["rise"], 0), "rise_transition": _table(m["rise"], 1),
-                             "cell_fall": _table(m["fall"], 0), "fall_transition": _table(m["fall"], 1)})
-    for key, (meta, res) in sorted(results.items()):
-        if meta["kind"] == "clk":
+            if r is None:
+                raise S.SimError(f"{cell.name}: arc {meta['inp']}->{o} ({meta['cond']}): no output edge")
+            m = merged.setdefault((meta["inp"], o), {"sense": meta["sense"], "res": new_result()})
+            merge_results(m["res"], r)
+        elif meta["kind"] == "clk":
             ck = key.split(":")[1]
             for o, r in res.items():
-                if len(r["rise"]) != 25 or len(r["fall"]) != 25:
-                    raise S.SimError(f"{cell.name}: {ck}->{o} did not switch in every copy")
-                data["clock_arcs"].append({"from": ck, "to": o,
-                                           "cell_rise": _table(r["rise"], 0), "rise_transition": _table(r["rise"], 1),
-                                           "cell_fall": _table(r["fall"], 0), "fall_transition": _table(r["fall"], 1)})
+                merge_results(clocked.setdefault((ck, o), new_result()), r)
+    for (i, o), m in merged.items():
+        r = m["res"]
+        check_histories(cell.name, f"arc {i}->{o}", r, keys)
+        data["arcs"].append({"from": i, "to": o, "sense": m["sense"],
+                             "cell_rise": _table(r["rise"], 0), "rise_transition": _table(r["rise"], 1),
+                             "cell_fall": _table(r["fall"], 0), "fall_transition": _table(r["fall"], 1),
+                             "history": history_cost(r, NOMINAL)})
+    for (ck, o), r in clocked.items():
+        check_histories(cell.name, f"{ck}->{o}", r, keys)
+        data["clock_arcs"].append({"from": ck, "to": o,
+                                   "cell_rise": _table(r["rise"], 0), "rise_transition": _table(r["rise"], 1),
+                                   "cell_fall": _table(r["fall"], 0), "fall_transition": _table(r["fall"], 1),
+                                   "history": history_cost(r, NOMINAL)})
+    for key, (meta, res) in sorted(results.items()):
         if meta["kind"] == "cons":
-            _, ck, cs, ds = key.split(":")
+            _, ck, cs, ds, _hist = key.split(":")
             c = data["constraints"].setdefault(ck, {})
             for typ in ("setup", "hold"):
                 for edge in ("rise", "fall"):
-                    c.setdefault(typ, {}).setdefault(edge, {})[(float(cs), float(ds))] = res[typ][edge]
+                    t = c.setdefault(typ, {}).setdefault(edge, {})
+                    k = (float(cs), float(ds))
+                    t[k] = max(t.get(k, res[typ][edge]), res[typ][edge])
     return data
 
 
-def characterise(names, corners, kind="extracted", work=None, jobs=None, log=print, reuse=False):
-    """Characterise cells at corners; returns {corner: {cell: data}} and info.
-    reuse: keep the work folder and read back runs of identical decks."""
-    work = Path(work or OUT_DIR / "work")
+def deck_cost(deck, meta):
+    """Relative cost of a deck, to run the longest first: copies x devices per
+    copy x transient length in maximum steps (an operating point alone: small)."""
+    text = deck.read_text()
+    copies = len(re.findall(r"^X", text, re.M))
+    devices = len(re.findall(r"^[XMQR]", (deck.parent / "cell.sp").read_text(), re.M | re.I))
+    m = re.search(r"^tran \S+ (\S+) 0 (\S+)", text, re.M)
+    steps = float(m.group(1)) / float(m.group(2)) if m else 20.0
+    return copies * devices * steps
+
+
+def run_tasks(tasks, jobs, one, key=lambda t: deck_cost(t[3], t[4])):
+    """Run one(task) for every task on `jobs` threads, the costliest first
+    (key(task), by default deck_cost of a (corner, cell, key, deck, meta) task);
+    returns the results in task order. The results do not depend on the order
+    or on jobs: every deck is simulated alone by a single-threaded ngspice."""
+    order = sorted(range(len(tasks)), key=lambda k: -key(tasks[k]))
+    out = [None] * len(tasks)
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        for k, r in zip(order, ex.map(lambda k: one(tasks[k]), order)):
+            out[k] = r
+    return out
+
+
+def plan_cells(names, corners, kind, work, jobs, log=print, reuse=False):
+    """Netlists of the cells and their (corner, cell, key, deck, meta) tasks; returns (tasks, cells, kinds, areas)."""
+    work = Path(work)
     if work.exists() and not reuse:
         shutil.rmtree(work)
     work.mkdir(parents=True, exist_ok=True)
-    jobs = jobs or cpus()  # one thread per ngspice (OMP_NUM_THREADS=1)
     cells = {n: S.Cell(n) for n in names}
     t0 = time.time()
     texts, kinds, areas = {}, {}, {}
@@ -802,43 +923,40 @@ def characterise(names, corners, kind="extracted", work=None, jobs=None, log=pri
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         for n, text, k, area in ex.map(prep, names):
             texts[n], kinds[n], areas[n] = text, k, area
-    log(f"netlists ({', '.join(f'{n}: {kinds[n]}' for n in names)}) in {time.time() - t0:.0f} s")
+    if names:
+        log(f"netlists ({', '.join(f'{n}: {kinds[n]}' for n in names)}) in {time.time() - t0:.0f} s")
     tasks = []
     for c in corners:
         for n in names:
             for key, deck, meta in plan_cell(cells[n], c, texts[n], work):
                 tasks.append((c, n, key, deck, meta))
-    log(f"{len(tasks)} ngspice runs, {jobs} at a time")
-    t1 = time.time()
+    return tasks, cells, kinds, areas
 
-    def one(task):
-        c, n, key, deck, meta = task
-        out, dt = run_deck(deck, reuse)
-        if meta["kind"] == "comb":
-            res = measure_comb(out, meta)
-        elif meta["kind"] == "clk":
-            res = measure_clk(out, meta)
-        elif meta["kind"] == "cons":
-            res = measure_cons(out, meta)
-        else:
-            res = measure_cap(out, meta)
-        return c, n, key, meta, res, dt
 
+def run_task(task, reuse=False):
+    """ngspice on one task's deck and its measurement: (corner, cell, key, meta, result, seconds)."""
+    c, n, key, deck, meta = task
+    out, dt = run_deck(deck, reuse)
+    if meta["kind"] in ("comb", "clk"):
+        res = measure_edges(out, meta)
+    elif meta["kind"] == "cons":
+        res = measure_cons(out, meta)
+    else:
+        res = measure_cap(out, meta)
+    return c, n, key, meta, res, dt
+
+
+def finish_cells(names, corners, cells, kinds, areas, done):
+    """{corner: {cell: data}} from run_task results."""
     results = {c: {n: {} for n in names} for c in corners}
-    simt = 0.0
-    # longest first (latch constraint benches are the biggest)
-    order = sorted(tasks, key=lambda x: 0 if x[4]["kind"] == "cons" else 1)
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        for c, n, key, meta, res, dt in ex.map(one, order):
-            results[c][n][key] = (meta, res)
-            simt += dt
-    log(f"simulated in {time.time() - t1:.0f} s (sum of runs {simt:.0f} s)")
+    for c, n, key, meta, res, dt in done:
+        results[c][n][key] = (meta, res)
     out = {c: {n: assemble(cells[n], results[c][n]) for n in names} for c in corners}
     for c in corners:
         for n in names:
             out[c][n]["netlist"] = kinds[n]
             out[c][n]["area"] = areas[n]
-    return out, cells
+    return out
 
 
 # --------------------------------------------------------------------------- Liberty writer
@@ -901,6 +1019,39 @@ def seq_kind(cell):
     return "ff" if cell.spec.get("function") in SEQ_FF else "latch"
 
 
+def history_extremes(data, idata):
+    """[(settled / after - 1, 'cell arc edge', settled ps, after ps)] of every
+    arc's output edges at NOMINAL (slew, load), from the characterisation data."""
+    out = []
+    for n, d in sorted(data.items()):
+        for a in d["arcs"] + d["clock_arcs"]:
+            for edge, (st, af) in sorted(a["history"].items()):
+                out.append((st / af - 1, f"{n} {a['from']}_P->{a['to']}_P {edge}", st, af))
+    for n, d in sorted(idata.items()):
+        a = d["arc"]
+        for edge, (st, af) in sorted(a["history"].items()):
+            out.append((st / af - 1, f"{n} {a['from']}->{a['to']} {edge}", st, af))
+    return out
+
+
+def history_lines(data, idata, corner):
+    """Header comment lines: which histories the tables hold and what the settled edge costs."""
+    ex = history_extremes(data, idata)
+    L = [" Histories: each delay and transition entry is the larger of two histories of its edge:",
+         " settled (the input -- a latch's or flip-flop's D, a divider's Q -- held for ever: the",
+         " transient starts from the operating point, HBT self-heating and slow nodes at rest) and",
+         f" after (the opposite input edge's ramp ended {GAP * 1e12:g} ps before this edge's ramp starts;",
+         f" CK->Q: the opposite Q edge {3 * (_tf(max(SLEWS)) + 100e-12) * 1e12:.0f} ps before; the interface cells:",
+         " " + ", ".join(f"{n} {t * 1e12:g} ps" for n, t in sorted(IL.SETTLE.items())) +
+         ", once their output edge is complete). Each bench runs once per start state."]
+    if ex:
+        hi, lo = max(ex), min(ex)
+        nom = f"{NOMINAL[0]:g} ps / {NOMINAL[1]:g} fF"
+        L += [f" At {nom}, corner {corner}, the settled edge's delay against the after one's: from {lo[0]:+.1%}",
+              f" ({lo[1]}: {lo[2]:.2f} vs {lo[3]:.2f} ps) to {hi[0]:+.1%} ({hi[1]}: {hi[2]:.2f} vs {hi[3]:.2f} ps)."]
+    return L
+
+
 def write_liberty(corner, data, cells, fills, stamp=None, biases=None, ifaces=None):
     """ifaces: ({cell: data}, {cell: iface_liberty.Iface}) of the interface cells at this corner."""
     c = S.CORNERS[corner]
@@ -925,6 +1076,7 @@ def write_liberty(corner, data, cells, fills, stamp=None, biases=None, ifaces=No
           " Delays: differential zero crossing to differential zero",
           " crossing; transitions: 20-80 % of the differential swing; input slew likewise.",
           " Loads: capacitance on each output pin (the same on its complement).",
+          *history_lines(data, idata, corner),
           " Power: CML draws its bias currents all the time: cell_leakage_power = static",
           " supply current x VCC; no internal_power tables (switching adds little).",
           " VB: tail/current-source bias input, no timing arcs; the bias cell cml_bias_1 drives it.",
@@ -934,8 +1086,10 @@ def write_liberty(corner, data, cells, fills, stamp=None, biases=None, ifaces=No
              " and its Z is related to VDD."] if idata else []),
           f" Latch constraints: setup = D->Q pushout {SETUP_PUSHOUT:.0%} over transparent; hold = Q glitch",
           f" {HOLD_GLITCH:.0%} of the differential swing beyond the CK edge's own kick-back; both against",
-          " the closing (falling) CK edge; flip-flops (ff group): the same criteria on the CK->Q",
-          " delay and glitch, against the sampling (rising) CK edge.",
+          " the closing (falling) CK edge, each the larger of a settled D edge and one 150 ps after",
+          " the opposite D edge; flip-flops (ff group): the same criteria on the CK->Q delay and",
+          " glitch, against the sampling (rising) CK edge, from a settled D (the larger setup and",
+          " hold in every case measured, liberty.cons_bench).",
           "*/",
           f"library ({name}) {{",
           '  comment : "pair-audit SiGe CML library (IHP SG13G2), characterised with ngspice";',
@@ -1088,34 +1242,63 @@ def write_liberty(corner, data, cells, fills, stamp=None, biases=None, ifaces=No
     return "\n".join(L)
 
 
-# --------------------------------------------------------------------------- normalised compare
+# --------------------------------------------------------------------------- compare (exact)
 
+_DATE = re.compile(r"\s*date\s*:")
+_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 _NUM = re.compile(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?")
 
 
-def normalise(text):
-    """(non-numeric skeleton, numbers) with the date line dropped."""
-    lines = [ln for ln in text.splitlines() if not re.match(r"\s*date\s*:", ln)]
-    t = "\n".join(lines)
-    nums = [float(x) for x in _NUM.findall(t)]
-    skel = " ".join(_NUM.sub("#", t).split())
-    return skel, nums
+def _places(lines):
+    """For each line of a Liberty text, where it is: cell, pin, arc, table and row."""
+    cell = pin = arc = table = None
+    row = 0
+    out = []
+    for ln in lines:
+        if m := re.match(r"\s*cell \((\w+)\)", ln):
+            cell, pin, arc, table = m.group(1), None, None, None
+        elif m := re.match(r"\s*pin \((\w+)\)", ln):
+            pin, arc, table = m.group(1), None, None
+        elif m := re.match(r'\s*related_pin : "(\w+)"', ln):
+            arc, table = m.group(1), None
+        elif m := re.match(r"\s*(\w+) \((\w+)\) \{", ln):
+            if m.group(1) in _TABLES:
+                table, row = f"{m.group(1)} ({m.group(2)})", 0
+        place = " ".join(x for x in (cell and f"cell {cell}", pin and f"pin {pin}", arc and f"from {arc}") if x)
+        if table and re.match(r'\s*"[-+\d., ]+"', ln):     # a row of the table's values
+            row += 1
+            place += f" {table} row {row}"
+        out.append(place or "library header")
+    return out
 
 
-def compare(a_text, b_text, rel=0.02, abs_ps=0.05):
-    """Differences between two Liberty texts after normalising dates and numbers
-    (numbers equal within rel or abs_ps). Returns a list of messages."""
-    sa, na = normalise(a_text)
-    sb, nb = normalise(b_text)
+def compare(committed, fresh, limit=20):
+    """Differences between two Liberty texts, every line but the date line
+    compared as printed (the regeneration is deterministic, so the committed
+    file must equal it): [] when equal, else at most `limit` messages naming
+    the place (cell, pin, related pin, table and row) and the numbers as
+    printed in each (committed vs regenerated)."""
+    a = [ln for ln in committed.splitlines() if not _DATE.match(ln)]
+    b = [ln for ln in fresh.splitlines() if not _DATE.match(ln)]
+    if a == b:
+        return []
     msgs = []
-    if sa != sb:
+    if len(a) != len(b) or [_NUM.sub("#", x) for x in a] != [_NUM.sub("#", x) for x in b]:
         import difflib
-        d = list(difflib.unified_diff(sa.split(" "), sb.split(" "), lineterm="", n=3))
-        msgs.append("structure differs: " + " ".join(d[2:20]))
-        return msgs
-    for k, (x, y) in enumerate(zip(na, nb)):
-        if abs(x - y) > max(abs_ps, rel * max(abs(x), abs(y))):
-            msgs.append(f"number #{k}: {x} vs {y}")
+        d = [x for x in difflib.unified_diff(a, b, "committed", "regenerated", lineterm="", n=1)][2:]
+        return ["structure differs (first lines of the diff, committed -/regenerated +):"] + d[:limit]
+    places = _places(a)
+    ndiff = 0
+    for k, (x, y) in enumerate(zip(a, b)):
+        if x == y:
+            continue
+        for j, (u, v) in enumerate(zip(_NUM.findall(x), _NUM.findall(y))):
+            if u != v:
+                ndiff += 1
+                if len(msgs) < limit:
+                    msgs.append(f"line {k + 1}: {places[k]}, number {j + 1}: {u} vs {v}")
+    if ndiff > len(msgs):
+        msgs.append(f"... {ndiff} numbers differ in all")
     return msgs
 
 
@@ -1176,8 +1359,10 @@ def lib_cells(path):
 def check_arc(lib_path, cell_name, corner, kind="extracted", work=None, slew=NOMINAL[0], load=NOMINAL[1],
               tol=0.10, text=None):
     """Re-simulate the first combinational arc (or the CK->Q arc of a latch) of
-    a cell at one (slew, load) with a single copy of the cell, and compare the
-    rise and fall delays with the Liberty table. Returns a dict with 'ok'."""
+    a cell at one (slew, load) with a single copy of the cell, as the library
+    does: every sensitising setting of the arc, each from both histories
+    (input or D starting low and high), the larger delay of each edge; compare
+    the rise and fall delays with the Liberty table. Returns a dict with 'ok'."""
     cell = S.Cell(cell_name)
     work = Path(work or OUT_DIR / "check") / cell_name / corner
     if work.exists():
@@ -1187,32 +1372,24 @@ def check_arc(lib_path, cell_name, corner, kind="extracted", work=None, slew=NOM
         text, _ = netlist_of(cell, kind if has_layout(cell_name) else "schematic", work)
     si, li = SLEWS.index(slew), LOADS.index(load)
     table = truth(cell, work / "model")
+    res = new_result()
     if cell.clocks:
-        ck = cell.clocks[0]
-        data = [x for x in cell.inputs if x not in cell.clocks]
-        deck, meta = clk_bench(cell, corner, text, ck, data, work / "bench", slews=[slew], loads=[load],
-                               table=table)
-        res = measure_clk(run_deck(deck)[0], meta)
-        inp, o, res_o = ck, cell.outputs[0], None
+        inp, o = cell.clocks[0], cell.outputs[0]
+        for start in (0, 1):
+            deck, meta = clk_bench(cell, corner, text, inp, cell_data(cell), work / f"bench{start}", slews=[slew],
+                                   loads=[load], table=table, start=start)
+            merge_results(res, measure_edges(run_deck(deck)[0], meta)[o])
     else:
-        # the table holds the worst of the arc's sensitising settings: so does the check
         inp, o, sense, conds = comb_arcs(cell, work / "model", table)[0]
-        res = None
         for n, cond in enumerate(conds):
-            deck, meta = comb_bench(cell, corner, text, inp, cond, work / f"bench{n}", slews=[slew], loads=[load],
-                                     table=table)
-            r = measure_comb(run_deck(deck)[0], meta)
-            if res is None:
-                res = r
-            else:
-                for edge in ("rise", "fall"):
-                    for k, v in r[o][edge].items():
-                        res[o][edge][k] = max(res[o][edge].get(k, v), v)
-    r = res[o]
+            for start in (0, 1):
+                deck, meta = comb_bench(cell, corner, text, inp, cond, work / f"bench{n}_{start}", slews=[slew],
+                                        loads=[load], table=table, start=start)
+                merge_results(res, measure_edges(run_deck(deck)[0], meta)[o])
     out = {"cell": cell_name, "corner": corner, "arc": f"{inp}_P->{o}_P", "slew": slew, "load": load,
            "edges": {}, "ok": True}
     for edge in ("rise", "fall"):
-        sim_v = r[edge][(slew, load)][0]
+        sim_v = res[edge][(slew, load)][0]
         lib_v = lib_table(lib_path, cell_name, f"{o}_P", f"{inp}_P", f"cell_{edge}")[si][li]
         err = abs(lib_v - sim_v) / abs(sim_v)
         out["edges"][edge] = {"sim_ps": sim_v, "lib_ps": lib_v, "rel_err": err}
@@ -1260,10 +1437,21 @@ def generate(out_dir=None, corners=CORNER_NAMES, kind="extracted", jobs=None, na
     if ifs and kind != "extracted":
         raise InputError(f"the interface cells ({', '.join(ifs)}) are characterised on their extraction only")
     t0 = time.time()
-    data, cells = characterise(chars, corners, kind, out_dir / "work", jobs, log, reuse) if chars else \
-        ({c: {} for c in corners}, {})
-    idata, icells = IL.characterise(ifs, corners, out_dir / "work" / "iface", jobs or cpus(), log, reuse) \
-        if ifs else ({c: {} for c in corners}, {})
+    jobs = jobs or cpus()   # one thread per ngspice (OMP_NUM_THREADS=1)
+    # the logic and the interface cells' benches in one pool, the costliest first
+    tasks, cells, kinds, areas = plan_cells(chars, corners, kind, out_dir / "work", jobs, log, reuse)
+    icells, iareas, itasks = {}, {}, []
+    if ifs:
+        icells, _, iareas, itasks = IL.plan(ifs, corners, out_dir / "work" / "iface", jobs=jobs)
+    log(f"{len(tasks) + len(itasks)} ngspice runs, {jobs} at a time")
+    t1 = time.time()
+    done = run_tasks([("logic", *t) for t in tasks] + [("iface", *t) for t in itasks], jobs,
+                     lambda t: (t[0], (run_task if t[0] == "logic" else IL.run_task)(t[1:], reuse)),
+                     key=lambda t: deck_cost(t[4], t[5]))
+    log(f"simulated in {time.time() - t1:.0f} s (sum of runs {sum(r[-1] for _, r in done):.0f} s)")
+    data = finish_cells(chars, corners, cells, kinds, areas, [r for k, r in done if k == "logic"])
+    idata = IL.finish(ifs, corners, icells, iareas, [r for k, r in done if k == "iface"]) if ifs else \
+        {c: {} for c in corners}
     fill_area = {n: cell_area(n, out_dir / "work" / n)[0] for n in fills}
     bnames = [n for n in bias_cells() if not names or n in names]
     paths = {}
