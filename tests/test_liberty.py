@@ -8,8 +8,10 @@
   with KLU (what makes the regeneration fast and cml_ef_1's slow bench converge);
 - OpenSTA reads both with no warning or error (and does warn on a broken copy);
 - one arc per cell, re-simulated alone on its extracted netlist at 20 ps /
-  5 fF, lies within 10 % of its table value; a copy with one delay table
-  halved (tests/cases/liberty_delay_halved.py) is caught by that check.
+  5 fF from both edge histories (input starting low and high, the larger
+  delay of each edge, as the tables hold), lies within 10 % of its table
+  value; a copy with one delay table halved (tests/cases/liberty_delay_halved.py)
+  is caught by that check.
 """
 import importlib.util
 import re

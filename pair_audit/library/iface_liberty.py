@@ -10,8 +10,12 @@ measure. This module characterises them the way liberty.py does the logic cells:
   cmos2cml_1's RD and RR2 are drawn as 4 and 5 segments -- and reports a
   mismatch there; the kit's LVS combines them and matches, so its verdict is
   the one required.)
-- one bench per cell and corner: 25 copies, one per (input slew, output load),
-  each with its own input ramp (rising, then falling). A kit CMOS input ramps
+- two benches per cell and corner (the input starting low and high): 25
+  copies, one per (input slew, output load), each with its own input ramp,
+  switching from the operating point (history 'settled') and back SETTLE after
+  that ramp ended (history 'after'); each delay and transition entry is the
+  larger of the two histories (as liberty.py's benches; measured on
+  cml2cmos_1 slow 20 ps / 5 fF: Z fall 616.97 ps settled, 520.59 after). A kit CMOS input ramps
   0 <-> VDD with 20-80 % of VDD = the slew (CMOS_SLEWS, the range of the kit's
   cells' outputs); a CML input is a differential ramp at collector levels (VCC,
   VCC - swing) with 20-80 % of the differential swing = the slew (liberty.SLEWS).

@@ -11,18 +11,32 @@ pair_audit.library.sim for extraction, netlist conversion, models and corners):
   sensitises the arc (from the model) one transient. A bench holds 25 copies
   of the cell, one per (input slew, output load), each driven by its own
   ideal differential ramp (20-80 % of the differential swing = the slew) with
-  the load capacitance on both output pins. Input rises, then falls: both
-  output edges come from the same run. timing_sense from the model; a
+  the load capacitance on both output pins. timing_sense from the model; a
   non-unate arc (XOR) takes the worse of its sensitising settings.
-- latches (cells with sim.clocks): D->Q while transparent (as above, clock
-  held at its enable level), CK->Q (rising_edge of the enable), and setup and
-  hold of D against the closing (falling) CK edge: one bench per (CK slew, D
-  slew) with copies of the latch at D-to-CK offsets. Setup: latest D edge
-  whose D->Q delay is at most 10 % above the transparent D->Q delay and whose
-  value is captured; hold: earliest D edge after the CK edge whose glitch on Q
-  stays within 10 % of the differential swing of the glitch
-  that the CK edge alone causes. Both interpolated between
-  offsets.
+- edge histories: an output edge depends on what the cell did before (the
+  HBTs' self-heating, rth x cth about 5 ns, and slowly settling nodes). Each
+  delay and transition entry is the larger of two histories: 'settled' (the
+  input held for ever: the transient starts from the operating point; a long
+  run of equal bits) and 'after' (the opposite input edge's ramp ended GAP =
+  150 ps before this edge's ramp starts). A bench switches its input at 20 ps
+  and back GAP after that ramp ended; it runs twice, the input starting low
+  and high, so each output edge is measured from both histories, each read
+  from its input ramp's start to GAP after the ramp's end. Measured on the
+  extracted cml_and2_1, B_P->Z_P (A = 1) fall, typ 20 ps / 5 fF: 12.20 ps
+  settled, 9.86 ps after (the tables held the latter until issue 25). The
+  Liberty header states this corner's range over every arc at 20 ps / 5 fF.
+- latches and flip-flops (cells with sim.clocks): D->Q while transparent (as
+  above, clock held at its enable level), CK->Q (rising_edge of the enable;
+  histories: Q held since the operating point while CK toggles, and Q 700 ps
+  after its opposite edge; a divider's settled edge is its first toggle), and
+  setup and hold of D against the closing (falling) CK edge: one bench per
+  (CK slew, D slew) with copies of the latch at D-to-CK offsets. Setup: latest
+  D edge whose D->Q delay is at most 10 % above the transparent D->Q delay and
+  whose value is captured; hold: earliest D edge after the CK edge whose
+  glitch on Q stays within 10 % of the differential swing of the glitch that
+  the CK edge alone causes. Both interpolated between offsets. A latch's
+  setup and hold are the larger of a settled D edge and one GAP after the
+  opposite D edge, a flip-flop's come from a settled D (cons_bench says why).
 - input capacitance: AC (1 GHz) at the operating point, each pin driven
   alone, averaged over the pin's two logic states; VB included.
 - power: the static supply current x VCC (CML draws its tail and follower
@@ -225,18 +239,26 @@ class Deck:
         self.vcc = self.c["vcc"]
         self.text = netlist_text
         self.title = title
-        self.lines, self.probes, self.nodeset = [], [], []
+        self.lines, self.probes, self.nodeset, self.ic = [], [], [], []
         self.nsrc = 0
 
 
-    def load_outputs(self, k, io, load, bits=None):
+    def load_outputs(self, k, io, load, bits=None, hold=False):
         """Name copy k's output nodes (into io) and load each side with `load` fF.
         bits {output: initial logic value} (from the Verilog model) sets the
         operating-point guess of the output nodes at their levels, as
         sim.Bench does. Without it an emitter-follower output starts at 0 V
         under a base near VCC (self-heating NaN in the first iteration); with
         Sparse 1.3, gmin and source stepping then failed on cml_ef_1's 25-copy
-        slow bench ("Timestep too small"), with the guesses they converged."""
+        slow bench ("Timestep too small"), with the guesses they converged.
+        hold: the levels are held (.ic) while the operating point is solved,
+        for a flip-flop, whose slave latch holds with CK low and has three DC
+        solutions: from the guesses alone the operating point of cml_dff_1 at
+        slow, cml_dff_2 at typ and slow and cml_div2_1 at slow was the
+        balanced one (Q_P = Q_N), so the first CK edge set Q and no Q edge came
+        from a settled state. Released at t = 0, Q moves from the spec's levels
+        to its own within about 20 ps (0.300 -> 0.291 V differential,
+        cml_dff_2 typ)."""
         outs = {}
         for o in self.cell.outputs:
             outs[o] = io[o] = f"o{k}_{o.lower()}"
@@ -245,7 +267,11 @@ class Deck:
             if bits is not None:
                 hi, lo = _levels(self.cell, o, self.vcc)
                 vp, vn = (hi, lo) if bits[o] else (lo, hi)
-                self.nodeset += [f"v({outs[o]}_p)={vp:.4g}", f"v({outs[o]}_n)={vn:.4g}"]
+                guess = [f"v({outs[o]}_p)={vp:.4g}", f"v({outs[o]}_n)={vn:.4g}"]
+                if hold:
+                    self.ic += guess
+                else:
+                    self.nodeset += guess
         return outs
     def diff_source(self, name, pts_p):
         """Differential source: pts_p are (t, 'hi'|'lo') for the P side at levels (hi, lo)."""
@@ -298,6 +324,7 @@ class Deck:
                 f".temp {c['temp']}",
                 ".options method=gear reltol=1e-4",
                 *([".nodeset " + " ".join(self.nodeset)] if self.nodeset else []),
+                *([".ic " + " ".join(self.ic)] if self.ic else []),
                 f"Vvcc vcc 0 {c['vcc']}",
                 *[f"Vbias_{p.lower()} bias_{p.lower()} 0 {v}" for p, v in biases.items()],
                 *self.lines,
@@ -465,10 +492,10 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     operating point, so the first Q edge comes from a settled Q (history
     'settled': Q held for ever, only CK toggling, as a clock does), the second
     one T x 3 after the opposite Q edge (history 'after'; T = the slowest CK
-    ramp + 100 ps). A flip-flop first gets a rising edge at a0 with D =
-    start (CK low before it: the master open), so that Q starts from a known
-    state, not only the DC solution's; a divider toggles there, and that
-    first toggle is its settled edge."""
+    ramp + 100 ps). A flip-flop's Q is held at `start` while the operating
+    point is solved (Deck.load_outputs, hold) and it first gets a rising edge
+    at a0 with D = start (CK low before it: the master open; Q stays); a
+    divider toggles there, and that first toggle is its settled edge."""
     ff = seq_kind(cell) == "ff"
     bits = None
     if table:
@@ -504,7 +531,7 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
             io = {ck: node, **({others[0]: dnode} if others else {})}
             for x in others[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = dk.load_outputs(k, io, cl, bits)
+            outs = dk.load_outputs(k, io, cl, bits, hold=ff)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
             edges = [(c1, a2, c1 + tf / 2, "settled" if others else "after"), (c2, tstop, c2 + tf / 2, "after")]
@@ -588,7 +615,7 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
             for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
             bits = seq_bits(cell, table, {din: d0, **{x: 1 for x in data[1:]}}, d0) if table else None
-            outs = dk.load_outputs(k, io, load, bits)
+            outs = dk.load_outputs(k, io, load, bits, hold=ff)
             nodes += [f"{outs[o]}_p", f"{outs[o]}_n"]
             dk.inst(f"x{k}", _conn_io(cell, io))
             inst.append({"new": new, "off": off, "tD": tD, "node": outs[o]})
@@ -740,29 +767,50 @@ def _deck_hash(deck):
     return h.hexdigest()
 
 
+_OP_FAILED = ("operating point could not be simulated", "transient op failed")
+
+
+def _ngspice(cir):
+    """ngspice -b on a deck file in its folder: (return code, log without the r3_cmc 'vmax' warnings, seconds)."""
+    import subprocess
+    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    wv = cir.parent / "waves.txt"
+    if wv.exists():
+        wv.unlink()
+    t0 = time.time()
+    p = subprocess.run(["ngspice", "-b", cir.name], cwd=cir.parent, capture_output=True, text=True,
+                       env=env, timeout=3600)
+    log = "\n".join(ln for ln in (p.stdout + p.stderr).splitlines() if "vmax" not in ln.lower())
+    return p.returncode, log, time.time() - t0
+
+
 def run_deck(deck, reuse=False):
     """ngspice on a deck; returns (waves dict or log text, seconds). With reuse,
     a finished run of an identical deck (same bench.cir and cell.sp) in the
-    same folder is read back instead of simulated again."""
+    same folder is read back instead of simulated again.
+    When the operating point fails from the deck's output guesses (.nodeset),
+    the same deck runs once more without them (bench_free.cir; measured:
+    cml_buf_1's 25-copy bench at slow with A starting high converges only so,
+    through gmin stepping, to the state the guesses named)."""
     stamp = deck.parent / "deck.sha256"
     if reuse and stamp.is_file() and stamp.read_text() == _deck_hash(deck):
         wv = deck.parent / "waves.txt"
         return (S.read_waves(wv) if wv.is_file() else (deck.parent / "ngspice.log").read_text()), 0.0
     if stamp.exists():
         stamp.unlink()
-    env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    import subprocess
-    t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                       env=env, timeout=3600)
-    dt = time.time() - t0
-    log = "\n".join(ln for ln in (p.stdout + p.stderr).splitlines() if "vmax" not in ln.lower())
+    text = deck.read_text()
+    rc, log, dt = _ngspice(deck)
+    if any(x in log.lower() for x in _OP_FAILED) and "\n.nodeset " in text:
+        free = deck.with_name("bench_free.cir")
+        free.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith(".nodeset ")) + "\n")
+        rc, log2, dt2 = _ngspice(free)
+        log, dt = log + "\n* operating point failed from the output guesses: bench_free.cir without them\n" + log2, dt + dt2
     (deck.parent / "ngspice.log").write_text(log)
-    if p.returncode != 0:
+    if rc != 0:
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise S.SimError(f"ngspice failed on {deck}: {err[0] if err else log.splitlines()[-1:]}")
     wv = deck.parent / "waves.txt"
-    if "wrdata" in deck.read_text() and (not wv.is_file() or "aborted" in log):
+    if "wrdata" in text and (not wv.is_file() or "aborted" in log.split("bench_free.cir without them")[-1]):
         err = [ln for ln in log.splitlines() if "abort" in ln.lower() or "too small" in ln.lower() or "error" in ln.lower()]
         raise S.SimError(f"ngspice transient failed on {deck}: {err[0] if err else 'no waves'}")
     stamp.write_text(_deck_hash(deck))
