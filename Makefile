@@ -72,7 +72,7 @@ bench-drc: $(VENV)/.done
 bench-pictures: $(VENV)/.done
 	$(PY) bench/pictures.py
 
-# every check, the full Liberty regeneration included (about 1.5 min of it on 4 cores)
+# every check, the full Liberty regeneration included (README: Measured CI times)
 test: setup
 	$(PY) -m pytest -n $(JOBS) -q --durations=25 --damage-suite=on tests
 

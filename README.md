@@ -162,7 +162,8 @@ shifted B and CK themselves with a follower pair and two rhigh pull-downs per ce
 shift now lives in the driver, because one follower pair serves every lower input on
 its net (the block's B and CK each feed two cells through one `cml_ef_1`), and without
 it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123; worst data arc
-10.1-11.9 ps instead of 12.6-16.7 ps, latch CK->Q 12.5 instead of 18.4 ps (12.3 since
+10.1-11.9 ps instead of 12.6-16.7 ps (10.0-12.2 since issue 25's settled edges:
+`cml_and2_1` B fall), latch CK->Q 12.5 instead of 18.4 ps (12.3 since
 the latch's own output options, lib/reports/unmet.md; typ,
 extracted, Liberty 20 ps / 5 fF); input pins 4.2-4.8 fF except the XOR's A (9.8 fF: two
 bases) instead of up to 13.5 fF. Each cell's `spec.yaml`
@@ -198,12 +199,45 @@ divide-by-2 and a flip-flop pipeline (`tests/test_sta_sequential.py`,
 `tests/sta/`): no loop, no warning, slack that moves with the period (by half
 the period change on latch-to-latch paths, which are half-cycle paths; by the
 whole change on the `cml_dff_1` pipeline, `tests/sta/dff_pipeline.v`: worst
-setup slack typ 104.4 -> 204.4 ps, slow 94.7 -> 194.7 ps for 150 -> 250 ps;
+setup slack typ 105.1 -> 205.1 ps, slow 94.2 -> 194.2 ps for 150 -> 250 ps (the
+Liberty of issue 25);
 the same flip-flop written as a latch, `tests/cases/liberty_dff_as_latch.py`,
 is caught). A flip-flop's setup/hold come from the latch's criteria applied to
 its CK->Q delay and Q glitch against the rising CK_P edge. With
 the former two-independent-pins view (`tests/cases/liberty_latch_dn_arc.py`)
 the divide-by-2 showed -27.1 ps at both 150 and 250 ps.
+
+Edge histories (issue 25). An output edge depends on what the cell did before it:
+the HBTs' self-heating (the kit model has selft=1, rth x cth about 5 ns) and slowly
+settling nodes. Every delay and transition entry of lib/liberty is the larger of
+two histories of its edge: settled (the input held for ever, a long run of equal
+bits: the transient starts from the operating point) and after (the opposite input
+edge's ramp ended 150 ps before this edge's ramp starts). Each bench runs twice, its
+input starting low and high, so each output edge is measured from both
+(`pair_audit/library/liberty.py`: `comb_bench`; CK->Q `clk_bench`: Q held since the
+operating point while CK toggles, and Q 700 ps after its opposite edge, a divider's
+settled edge being its first toggle; the interface cells' `arc_bench`: the second
+edge 500 / 2500 ps after the first, when their output edge is complete). Until then
+the rise table came from the settled edge and the fall table from the after one.
+Measured on the extracted cells (typ, 20 ps / 5 fF unless said): `cml_and2_1`
+B_P->Z_P (A = 1) fall 12.20 ps settled, 9.86 ps after (the table held 10.05; the
+issue's independent bench 12.32), A_P fall 6.85 (was 6.53); `cml_buf_1` at 80 ps /
+20 fF rise 13.79, fall 13.78 (was 13.745 / 12.482); `cml_xor2_1` B_P fall 11.77
+settled vs 9.48 after (its non-unate table already held 11.77); `cml_div2_1` CK->Q
+11.35 vs 10.66; `cml2cmos_1` Z fall at slow 616.97 vs 520.59 ps (+18.5 %). Where the
+after edge is the slower one the table holds it (`cml_ef_1`'s sub-ps delays: 0.92 vs
+1.09 ps). Each Liberty header states its corner's range over every arc at 20 ps /
+5 fF: settled against after from -15.5 % to +24.1 % (typ), -11.3 % to +18.5 %
+(slow), -18.8 % to +33.5 % (fast). Latch setup and hold are the larger of a settled D
+edge and one 150 ps after the opposite D edge (setup is the settled one's, typ
+20/20 ps 16.85 vs 10.81 ps; hold the after one's, 4.01 vs 3.64 ps); a flip-flop's
+come from a settled D, which gave the larger setup and hold at every point measured
+(`cons_bench`'s docstring lists them), since its 52-copy bench is the library's
+largest. A flip-flop's Q is held at its start state while the operating point is
+solved: from the output guesses alone the slave latch (holding with CK low) settled
+on its balanced DC point at slow (and `cml_dff_2` at typ), and the first CK edge set
+Q. The arc re-simulation (`pair-audit liberty --check`, `tests/test_liberty.py`)
+runs both histories and compares the larger.
 
 ## Cells
 
@@ -295,16 +329,34 @@ stages run in parallel across the xdist workers, so the spans overlap):
 | fill cells DC test, LEF regeneration, arrays | 18 | <1 | 2 |
 
 The venv set-up (pip: klayout, klayout-pex) took about 40 s of the clean-clone run.
-`make test` regenerates the whole Liberty library and compares it with the committed
-files; the regeneration (48 ngspice runs, both corners) took 98 s wall on 4 cores and
-211 s on 2 (`taskset`, machine load 5-10 from other jobs); before, 25-45 min. The gain:
-ngspice on one thread (its OpenMP default of 2 spin-waits, 10x slower when cores are
-shared) and the KLU solver (the slow-corner operating points of the 25/36-copy benches:
-3 s instead of 40 s; identical Liberty numbers).
+`make test` regenerates the whole Liberty library (three corners) and requires the
+committed files to equal it: every line but the date line, every number as printed
+(`liberty.compare`; until issue 26 it let 2 % or 0.05 through, and about 700 numbers
+per corner of `cml_buf_1`, `cml_buf_2` and the interface cells were stale). It names
+the first differing numbers with their cell, pin, related pin, table and row
+(`tests/cases/liberty_number_moved.py`: one entry moved by 1.9 % is caught). The
+regeneration is deterministic: each deck is simulated alone by a single-threaded
+ngspice, and two runs with `--jobs 3` and `--jobs 2` gave byte-identical files (date
+line aside). `pair-audit liberty --update` (all cells, three corners) is the one
+command that writes lib/liberty; wall time of `pair-audit liberty --out DIR --jobs 3`
+on this machine (8 cores shared with other jobs): WALLNEW at load LOADNEW (276
+ngspice runs, user CPU CPUNEW), against WALLOLD at load LOADOLD for the benches before
+issue 25 (183 runs, user CPU CPUOLD). What keeps the doubled benches in that time: the
+logic and interface cells' benches in one pool, the costliest first (the interface
+cells used to run after all others, `cml2cmos_1`'s 5.4 ns benches last);
+`cml2cmos_1` at a 5 ps maximum step (1 ps before: its tables move by at most 0.29 %,
+its bench runs 3.4 x faster); setup/hold benches that end 150 ps after the latest D
+ramp instead of 300 ps after the CK edge (setup/hold within 0.01 ps, 10 % fewer
+steps). The other savings looked at cost accuracy: a 2 ps maximum step moves a latch
+setup by 1 ps (6 %). Earlier: ngspice on one thread (its OpenMP default of 2
+spin-waits, 10x slower when cores are shared) and the KLU solver (the slow-corner
+operating points of the 25/36-copy benches: 3 s instead of 40 s; identical Liberty
+numbers).
 After a change to one cell, `pair-audit liberty --cell C --update` characterises only C
 (repeatable) and replaces its cell groups in the three committed files, leaving their
-headers and every other cell as they are; `make test` still regenerates everything and
-compares.
+headers and every other cell as they are; since `make test` requires the files to equal
+a full regeneration, this passes only when nothing else moved (the header's history
+range spans every cell): run the full `pair-audit liberty --update` before committing.
 
 ## Benchmark
 

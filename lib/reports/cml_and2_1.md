@@ -11,8 +11,8 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 8.8 / 10.8 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.1 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.4 / 11.2 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 12.2 / 14.6 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 5.38, A_N 5.14, B_P 4.72, B_N 4.60 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.66 / 2.83 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |

@@ -11,7 +11,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 50 (24.00 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 3.5 / 4.2 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 3.55, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 15.99 | - | pins of the LEF abstract of the built GDS |

@@ -12,7 +12,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.4 / 16.9 | 166.7 / 259.2 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.4 / 17.0 | 166.7 / 259.2 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
 | worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.5 / 17.0 | - | lib/liberty, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | D_P 5.34, D_N 5.89, CK_P 10.97, CK_N 10.77 | CLK 2.77, D 1.42, RESET_B 5.09 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |

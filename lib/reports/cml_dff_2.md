@@ -12,9 +12,9 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 8.9 / 11.2 | 173.7 / 269.2 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 8.9 / 11.3 | 173.7 / 269.2 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 8.9 / 11.3 | - | lib/liberty, the largest rise or fall |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 9.0 / 11.3 | - | lib/liberty, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | D_P 5.35, D_N 5.90, CK_P 11.11, CK_N 10.89 | CLK 2.78, D 1.42, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 0.60, D_P/D_N Metal2 1.27, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.90 / 4.09 (5%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |

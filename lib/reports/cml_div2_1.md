@@ -12,9 +12,9 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 10.7 / 13.3 | 174.1 / 270.6 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 11.4 / 13.8 | 174.1 / 270.6 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 10.7 / 13.3 | - | lib/liberty, the largest rise or fall |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 11.4 / 13.8 | - | lib/liberty, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | CK_P 7.52, CK_N 7.54 | CLK 2.80, D 1.55, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 62.68, Q_P/Q_N Metal2 3.72 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 7.76 / 7.66 (1%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |

@@ -11,7 +11,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 17 (8.16 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.8 / 11.9 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 15.6 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
 | worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 15.6 | - | lib/liberty, the largest rise or fall |

@@ -11,7 +11,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 56 (26.88 um x 7.56 um) | 4 (1.92 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 1.0 / 1.4 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 1.1 / 1.5 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 1.1 / 1.5 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 2.08, A_N 2.08 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 5.80, Z_P/Z_N Metal2 11.60 | - | pins of the LEF abstract of the built GDS |

@@ -11,7 +11,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 10 (4.80 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 8.4 / 10.1 | 110.9 / 172.3 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 8.5 / 10.2 | 110.9 / 172.3 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.1 | 151.0 / 233.9 | lib/liberty data arcs, the largest rise or fall |
 | input pin capacitance typ fF, Liberty | A_P 5.08, A_N 4.81, B_P 4.02, B_N 4.23, S_P 4.52, S_N 4.56 | A0 2.78, A1 2.88, S 5.05 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 1.39, B_P/B_N Metal2 0.92, S_P/S_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |

@@ -7,15 +7,15 @@ All delays at 20 ps input transition and 5 fF load, read from the tables (biline
 
 | cell | area um2 | tail mA (spec) | static mW typ | input cap fF (A_P/B_P/D_P/CK_P) | delay typ ps | delay slow ps | clock->Q typ/slow ps | kit cell | kit area um2 | kit leakage mW typ | kit input cap fF | kit delay typ ps | kit delay slow ps | kit clock->Q typ/slow ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| cml_and2_1 | 359.25 | 0.50 | 1.702 | 5.38/4.72 | 8.8 | 10.8 | -/- | sg13g2_and2_1 | 9.07 | 1.38e-07 | 2.54/2.54 | 75.5 | 115.5 | - |
-| cml_buf_1 | 170.55 | 0.50 | 1.704 | 3.52 | 5.1 | 6.2 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
-| cml_buf_2 | 181.44 | 1.00 | 3.235 | 3.55 | 3.5 | 4.2 | -/- | sg13g2_buf_2 | 9.07 | 1.82e-07 | 2.62 | 65.0 | 97.2 | - |
-| cml_dff_1 | 718.50 | 0.50 | 3.406 | 5.34/10.97 | - | - | 13.4/16.9 | sg13g2_dfrbpq_1 | 48.99 | 5.11e-07 | 2.77/1.42/5.09 | - | - | 166.7/259.2 |
-| cml_dff_2 | 725.76 | 1.00 | 6.461 | 5.35/11.11 | - | - | 8.9/11.2 | sg13g2_dfrbpq_2 | 50.80 | 5.73e-07 | 2.78/1.42/5.13 | - | - | 173.7/269.2 |
-| cml_div2_1 | 682.21 | 1.00 | 6.463 | 7.52 | - | - | 10.7/13.3 | sg13g2_dfrbp_1 | 52.62 | 5.67e-07 | 2.80/1.55/5.13 | - | - | 174.1/270.6 |
-| cml_dlatch_1 | 359.25 | 0.50 | 1.702 | 5.14/4.72 | 9.8 | 11.9 | 12.3/15.6 | sg13g2_dlhq_1 | 30.84 | 3.69e-07 | 2.28/2.28 | 178.0 | 275.4 | 167.1/259.8 |
-| cml_ef_1 | 203.21 | 0.50 | 3.409 | 2.08 | 1.0 | 1.4 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
-| cml_mux2_1 | 359.25 | 0.50 | 1.701 | 5.08/4.02/4.52 | 8.4 | 10.1 | -/- | sg13g2_mux2_1 | 18.14 | 2.46e-07 | 2.78/2.88/5.05 | 110.9 | 172.3 | - |
+| cml_and2_1 | 359.25 | 0.50 | 1.702 | 5.38/4.72 | 9.4 | 11.2 | -/- | sg13g2_and2_1 | 9.07 | 1.38e-07 | 2.54/2.54 | 75.5 | 115.5 | - |
+| cml_buf_1 | 170.55 | 0.50 | 1.704 | 3.52 | 5.3 | 6.3 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
+| cml_buf_2 | 181.44 | 1.00 | 3.235 | 3.55 | 3.8 | 4.5 | -/- | sg13g2_buf_2 | 9.07 | 1.82e-07 | 2.62 | 65.0 | 97.2 | - |
+| cml_dff_1 | 718.50 | 0.50 | 3.406 | 5.34/10.97 | - | - | 13.4/17.0 | sg13g2_dfrbpq_1 | 48.99 | 5.11e-07 | 2.77/1.42/5.09 | - | - | 166.7/259.2 |
+| cml_dff_2 | 725.76 | 1.00 | 6.461 | 5.35/11.11 | - | - | 8.9/11.3 | sg13g2_dfrbpq_2 | 50.80 | 5.73e-07 | 2.78/1.42/5.13 | - | - | 173.7/269.2 |
+| cml_div2_1 | 682.21 | 1.00 | 6.463 | 7.52 | - | - | 11.4/13.8 | sg13g2_dfrbp_1 | 52.62 | 5.67e-07 | 2.80/1.55/5.13 | - | - | 174.1/270.6 |
+| cml_dlatch_1 | 359.25 | 0.50 | 1.702 | 5.14/4.72 | 10.0 | 12.0 | 12.3/15.6 | sg13g2_dlhq_1 | 30.84 | 3.69e-07 | 2.28/2.28 | 178.0 | 275.4 | 167.1/259.8 |
+| cml_ef_1 | 203.21 | 0.50 | 3.409 | 2.08 | 1.1 | 1.5 | -/- | sg13g2_buf_1 | 7.26 | 1.10e-07 | 2.26 | 62.6 | 94.2 | - |
+| cml_mux2_1 | 359.25 | 0.50 | 1.701 | 5.08/4.02/4.52 | 8.5 | 10.2 | -/- | sg13g2_mux2_1 | 18.14 | 2.46e-07 | 2.78/2.88/5.05 | 110.9 | 172.3 | - |
 | cml_xor2_1 | 359.25 | 0.50 | 1.701 | 10.10/4.73 | 9.1 | 10.8 | -/- | sg13g2_xor2_1 | 14.52 | 1.85e-07 | 5.75/5.14 | 78.1 | 119.6 | - |
 
 Bias cell: cml_bias_1 (261.27 um2, 3.771 mW of its own at typ; VB for 16 tails).
@@ -26,4 +26,4 @@ Bias cell: cml_bias_1 (261.27 um2, 3.771 mW of its own at typ; VB for 16 tails).
 
 Fill cells: cml_fill_1 (3.63 um2), cml_fill_2 (7.26 um2), cml_fill_4 (14.52 um2).
 
-Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 9 to 19 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 12 to 40 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
+Reading (computed from the rows above, cells with a kit counterpart except cml_ef_1): at typ our cells are 8 to 18 times faster than the kit's 1.2 V CMOS cells at the same transition and load, 12 to 40 times larger, and draw their bias current all the time (mW per cell against the kit's pW-to-nW leakage).
