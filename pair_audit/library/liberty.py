@@ -556,16 +556,19 @@ def cons_bench(cell, corner, text, ck, data, d, cslew, dslew, offs=None, load=NO
     one starts; CK's fall moves GAP + the D ramp later to make room). The
     reference copies (D far before: the transparent D->Q delay) and the CK-alone
     copies stay settled in both. Which one is pessimistic, measured on the
-    extracted cells (pair-audit liberty's benches, both D directions):
-    - setup: the settled D, in every case measured (cml_dlatch_1 typ 20/20 ps
-      16.85 vs 10.81 ps after; slow 17.77 vs 15.54; cml_dff_1 typ 22.75 vs
-      21.45, slow 29.28 vs 27.06; cml_dff_2 typ 5/5 13.22 vs 12.91): a D edge
-      from rest reaches Q later, as the combinational arcs' settled edges do;
-    - hold: on a latch the D edge after the opposite one (typ 20/20 4.01 vs
-      3.64 ps, 80/80 11.15 vs 9.91, slow 20/20 4.91 vs 4.63, fast 5/80 4.61 vs
-      3.26: a faster D disturbs Q more); on a flip-flop the settled D again
-      (cml_dff_1 typ -7.80 vs -8.20, slow -8.87 vs -8.92, fast 5/20 -8.63 vs
-      -8.77; cml_dff_2 typ 5/5 -3.86 vs -3.87).
+    extracted cells with these benches (CK/D slews in ps; D rising, settled vs
+    after; the falling D agrees; a flip-flop's after D: D pulsed high 60 ps
+    after its first CK edge, back GAP before the swept edge):
+    - setup: the settled D, in every case measured (cml_dlatch_1 typ 20/20
+      16.85 vs 10.81 ps, 80/80 14.46 vs 10.10, slow 20/20 17.77 vs 15.54, fast
+      5/80 13.75 vs 9.82; cml_dff_1 typ 20/20 22.75 vs 21.45, slow 20/20 29.21
+      vs 26.98, fast 5/20 23.17 vs 21.35; cml_dff_2 typ 5/5 13.19 vs 12.89): a
+      D edge from rest reaches Q later, as the combinational arcs' settled
+      edges do;
+    - hold: on a latch the D edge after the opposite one (4.00 vs 3.63, 11.14
+      vs 9.91, 4.89 vs 4.62, 4.61 vs 3.26 at the same points: a faster D
+      disturbs Q more); on a flip-flop the settled D again (cml_dff_1 -7.80 vs
+      -8.20, -8.87 vs -8.92, -8.64 vs -8.77; cml_dff_2 -3.86 vs -3.87).
     So the library runs both histories for a latch and keeps the larger setup
     and hold, and the settled one alone for a flip-flop (its bench, 52 copies,
     is the library's largest, and the 'after' history would not fit before its
@@ -800,17 +803,18 @@ def run_deck(deck, reuse=False):
         stamp.unlink()
     text = deck.read_text()
     rc, log, dt = _ngspice(deck)
+    last = log
     if any(x in log.lower() for x in _OP_FAILED) and "\n.nodeset " in text:
         free = deck.with_name("bench_free.cir")
         free.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith(".nodeset ")) + "\n")
-        rc, log2, dt2 = _ngspice(free)
-        log, dt = log + "\n* operating point failed from the output guesses: bench_free.cir without them\n" + log2, dt + dt2
+        rc, last, dt2 = _ngspice(free)
+        log, dt = log + "\n* operating point failed from the output guesses: bench_free.cir without them\n" + last, dt + dt2
     (deck.parent / "ngspice.log").write_text(log)
     if rc != 0:
         err = [ln for ln in log.splitlines() if "error" in ln.lower() or "too small" in ln.lower()]
         raise S.SimError(f"ngspice failed on {deck}: {err[0] if err else log.splitlines()[-1:]}")
     wv = deck.parent / "waves.txt"
-    if "wrdata" in text and (not wv.is_file() or "aborted" in log.split("bench_free.cir without them")[-1]):
+    if "wrdata" in text and (not wv.is_file() or "aborted" in last):
         err = [ln for ln in log.splitlines() if "abort" in ln.lower() or "too small" in ln.lower() or "error" in ln.lower()]
         raise S.SimError(f"ngspice transient failed on {deck}: {err[0] if err else 'no waves'}")
     stamp.write_text(_deck_hash(deck))

@@ -11,16 +11,21 @@ RELATED = "A_P"
 TABLE = "cell_rise"
 
 
+def values_span(text, cell, pin, related, table):
+    """(start, end) of the values ( ... ) body of a cell's pin's table from a related pin."""
+    m = re.search(r"\n  cell \(" + cell + r"\) \{", text)
+    if not m:
+        raise AssertionError(f"damage: no cell {cell}")
+    p = text.index(f"pin ({pin})", m.end())
+    t = text.index(f'related_pin : "{related}";', p)
+    s = text.index(f"{table} (", t)
+    v0 = text.index("values (", s)
+    return v0, text.index(");", v0)
+
+
 def damage(text):
     """Return the Liberty text with one delay table halved."""
-    m = re.search(r"\n  cell \(" + CELL + r"\) \{", text)
-    if not m:
-        raise AssertionError(f"damage: no cell {CELL}")
-    p = text.index(f"pin ({PIN})", m.end())
-    t = text.index(f'related_pin : "{RELATED}";', p)
-    s = text.index(f"{TABLE} (", t)
-    v0 = text.index("values (", s)
-    v1 = text.index(");", v0)
+    v0, v1 = values_span(text, CELL, PIN, RELATED, TABLE)
     block = text[v0:v1]
     halved = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.3f}", block)
     if halved == block:

@@ -230,7 +230,7 @@ after edge is the slower one the table holds it (`cml_ef_1`'s sub-ps delays: 0.9
 5 fF: settled against after from -15.5 % to +24.1 % (typ), -11.3 % to +18.5 %
 (slow), -18.8 % to +33.5 % (fast). Latch setup and hold are the larger of a settled D
 edge and one 150 ps after the opposite D edge (setup is the settled one's, typ
-20/20 ps 16.85 vs 10.81 ps; hold the after one's, 4.01 vs 3.64 ps); a flip-flop's
+20/20 ps 16.85 vs 10.81 ps; hold the after one's, 4.00 vs 3.63 ps); a flip-flop's
 come from a settled D, which gave the larger setup and hold at every point measured
 (`cons_bench`'s docstring lists them), since its 52-copy bench is the library's
 largest. A flip-flop's Q is held at its start state while the operating point is
