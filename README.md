@@ -218,7 +218,8 @@ input starting low and high, so each output edge is measured from both
 operating point while CK toggles, and Q 700 ps after its opposite edge, a divider's
 settled edge being its first toggle; the interface cells' `arc_bench`: the second
 edge 500 / 2500 ps after the first, when their output edge is complete). Until then
-the rise table came from the settled edge and the fall table from the after one.
+a combinational arc's rise table came from the settled edge and its fall table from
+the after one.
 Measured on the extracted cells (typ, 20 ps / 5 fF unless said): `cml_and2_1`
 B_P->Z_P (A = 1) fall 12.20 ps settled, 9.86 ps after (the table held 10.05; the
 issue's independent bench 12.32), A_P fall 6.85 (was 6.53); `cml_buf_1` at 80 ps /
