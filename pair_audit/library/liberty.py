@@ -487,16 +487,22 @@ def cell_data(cell):
 
 
 def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LOADS, table=None, start=0):
-    """CK->Q: CK high (transparent), falls, D changes, CK rises (Q changes);
-    twice, for both Q edges. D (a divider: Q) starts at `start` from the
-    operating point, so the first Q edge comes from a settled Q (history
-    'settled': Q held for ever, only CK toggling, as a clock does), the second
-    one T x 3 after the opposite Q edge (history 'after'; T = the slowest CK
-    ramp + 100 ps). A flip-flop's Q is held at `start` while the operating
-    point is solved (Deck.load_outputs, hold) and it first gets a rising edge
-    at a0 with D = start (CK low before it: the master open; Q stays); a
-    divider toggles there, and that first toggle is its settled edge."""
-    ff = seq_kind(cell) == "ff"
+    """CK->Q, both Q edges, in the two histories of every table entry:
+    - 'settled': the clock stopped low since the operating point (a stopped or
+      slow clock: the longest low phase there is) with Q held at `start` and D
+      (the first data input; the others held at 1) at 1 - start all along; CK
+      rises at r1 and Q goes to 1 - start (a divider, no data input: toggles);
+    - 'after': CK falls at r1 + T, D returns to `start` at r1 + 2T, CK rises at
+      r1 + 3T and Q goes back to `start`, 3T after the opposite Q edge (T = the
+      slowest CK ramp + 100 ps).
+    The same waveform serves a latch (transparent while CK high), a flip-flop
+    (Q takes D at the rising CK edge) and a divider. Q is held at `start` while
+    the operating point is solved (Deck.load_outputs, hold): with CK low a
+    latch, a flip-flop's slave and a divider hold their state and have several
+    DC solutions. The CK->Q delay grows with the low phase before the edge
+    (cml_dlatch_1 typ 20 ps / 5 fF, measured: 11.96 ps after a 150 ps low
+    phase, 12.94 after 2 ns, 13.91 after 20 ns, 14.13 from the operating point),
+    so the stopped clock is the pessimistic settled history."""
     bits = None
     if table:
         bits = seq_bits(cell, table, {**({data[0]: start} if data else {}), **{x: 1 for x in data[1:]}}, start)
@@ -504,39 +510,29 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     tfmax = _tf(max(slews))
     tfd = _tf(dslew)
     T = tfmax + 100e-12
-    # CK: 1 -> 0 at a, 0 -> 1 at c (measured); D changes at b; repeat.
-    a0 = 20e-12
-    t0 = a0 + T if ff else 20e-12
-    a1, b1, c1 = t0, t0 + T, t0 + 2 * T
-    a2, b2, c2 = c1 + T, c1 + 2 * T, c1 + 3 * T
-    tstop = c2 + T
+    r1 = 20e-12
+    f1, b1, r2 = r1 + T, r1 + 2 * T, r1 + 3 * T
+    tstop = r2 + T
     others = [x for x in data]
     inst, nodes = [], []
     k = 0
     for x in others[1:]:
         dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
     dnode = "dd"
-    # a divide-by-2 (no data input) toggles at every rising CK edge: a0 (settled),
-    # c1 and c2 (after) give both Q edges
     if others:
-        dk.diff_pwl(cell, others[0], dnode, [start, 1 - start, start], [(b1, tfd), (b2, tfd)])
+        dk.diff_pwl(cell, others[0], dnode, [1 - start, start], [(b1, tfd)])
     for s in slews:
         for cl in loads:
             tf = _tf(s)
             node = f"c{k}"
-            if ff:
-                dk.diff_pwl(cell, ck, node, [0, 1, 0, 1, 0, 1], [(a0, tf), (a1, tf), (c1, tf), (a2, tf), (c2, tf)])
-            else:
-                dk.diff_pwl(cell, ck, node, [1, 0, 1, 0, 1], [(a1, tf), (c1, tf), (a2, tf), (c2, tf)])
+            dk.diff_pwl(cell, ck, node, [0, 1, 0, 1], [(r1, tf), (f1, tf), (r2, tf)])
             io = {ck: node, **({others[0]: dnode} if others else {})}
             for x in others[1:]:
                 io[x] = f"hold_{x.lower()}"
-            outs = dk.load_outputs(k, io, cl, bits, hold=ff)
+            outs = dk.load_outputs(k, io, cl, bits, hold=True)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
             dk.inst(f"d{k}", _conn_io(cell, io))
-            edges = [(c1, a2, c1 + tf / 2, "settled" if others else "after"), (c2, tstop, c2 + tf / 2, "after")]
-            if ff and not others:
-                edges.insert(0, (a0, a1, a0 + tf / 2, "settled"))
+            edges = [(r1, r2, r1 + tf / 2, "settled"), (r2, tstop, r2 + tf / 2, "after")]
             inst.append({"slew": s, "load": cl, "edges": edges, "outs": outs})
             k += 1
     deck = dk.write(d, _tran(dk, tstop, nodes), nodes)
