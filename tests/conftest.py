@@ -64,6 +64,7 @@ STAGES = {
     "test_foreign": "foreign layouts (kit HBT cases, tape-out, drawn circuits)",
     "test_lef": "LEF regeneration",
     "test_liberty": "Liberty regeneration + arcs",
+    "test_liberty_independent": "Liberty against an independent simulation",
     "test_block": "block: OpenROAD, STA, merged DRC/LVS",
     "test_mixed_block": "mixed CMOS/CML block: OpenROAD, STA, merged DRC/LVS",
     "test_kitxor": "XOR against kit cells",

@@ -44,6 +44,7 @@ REQUIRED = {
     "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
     "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
+    "Liberty entries against an independent simulation (issue 27)": ["libind_*"],
 }
 
 # Cases that do not follow a family rule: name -> (role, check, [test ids]).
@@ -58,7 +59,9 @@ EXPLICIT = {
     "drc_edges": ("damage", "DRC driver: markers at the edges of neighbouring cells, batched = alone",
                   ["test_drc_batch.py::test_edge_markers_same_as_alone"]),
     "lef_pin_moved": ("damage", "LEF check (regenerated diff + pin on shape)", ["test_lef.py::test_moved_pin_is_caught"]),
-    "liberty_delay_halved": ("damage", "Liberty arc re-simulation (10 %)", ["test_liberty.py::test_halved_delay_caught"]),
+    "liberty_delay_halved": ("damage", "Liberty arc re-simulation (10 %); independent Liberty check",
+                             ["test_liberty.py::test_halved_delay_caught",
+                              "test_liberty_independent.py::test_damaged_liberty_caught[liberty_delay_halved]"]),
     "liberty_bad_template": ("damage", "OpenSTA reads Liberty without warnings",
                              ["test_liberty.py::test_sta_warns_on_broken_copy"]),
     "liberty_latch_dn_arc": ("damage", "OpenSTA on sequential netlists: loop / slack fixed by a D_N arc",
@@ -79,8 +82,10 @@ EXPLICIT = {
                                ["test_prbs.py::test_sta_without_data_checks_caught"]),
     "mixed_kit_cell_on_dhsite": ("damage", "mixed block: a kit cell off its CoreSite row (row parity)",
                                  ["test_mixed_block.py::test_kit_cell_on_dhsite_caught"]),
-    "liberty_iface_delay_halved": ("damage", "Liberty arc re-simulation of an interface cell (10 %)",
-                                   ["test_liberty.py::test_iface_halved_delay_caught"]),
+    "liberty_iface_delay_halved": ("damage", "Liberty arc re-simulation of an interface cell (10 %); independent "
+                                   "Liberty check",
+                                   ["test_liberty.py::test_iface_halved_delay_caught",
+                                    "test_liberty_independent.py::test_damaged_liberty_caught[liberty_iface_delay_halved]"]),
     "prbs_shared_follower": ("damage", "PRBS block: max_capacitance check (two flip-flops on one follower)",
                              ["test_prbs.py::test_shared_follower_caught"]),
     "lvs_nx": ("damage", "LVS extension: Nx mismatch named", ["test_lvs_ext.py::test_buf_nx"]),
@@ -97,7 +102,7 @@ EXPLICIT = {
                        ["test_cml.py::test_small_pair_mirrored[False]", "test_cml.py::test_small_pair_mirrored[True]"]),
 }
 HELPERS = {"cml_util.py": "cml_", "frame_util.py": "frame_", "report_util.py": "report_", "netlist_util.py": "sim_",
-           "foreign_util.py": "foreign_"}
+           "foreign_util.py": "foreign_", "libind_util.py": "libind_"}
 
 
 @dataclass
@@ -190,6 +195,9 @@ def registry(cases_dir=CASES):
         elif p.suffix == ".py" and stem.startswith("report_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"cell report vs regenerated: row '{_lit(text, 'ROW')}'",
                 [f"test_reports.py::test_damaged_report_is_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("libind_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"independent Liberty check: {_lit(text, 'CELL')} /{_lit(text, 'EXPECT')}/",
+                [f"test_liberty_independent.py::test_damaged_liberty_caught[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("sim_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"ngspice on extracted netlist: {_lit(text, 'EXPECT')}",
                 [f"test_sim.py::test_damaged_netlist_is_caught[{stem}]"])

@@ -28,6 +28,15 @@ def _apply(check):
             k["tol"] = 1e9
             return orig(*a, **k)
         liberty.check_arc = check_arc
+    elif check == "libverify":    # the independent Liberty check finds nothing
+        from pair_audit.library import libverify
+        orig = libverify.verify_cell
+
+        def verify_cell(*a, **k):
+            r = orig(*a, **k)
+            r["findings"] = []
+            return r
+        libverify.verify_cell = verify_cell
     elif check == "frame":        # the frame deck's results read as "no markers"
         from pair_audit.checks import frame
         orig = frame.read_frame_lyrdb

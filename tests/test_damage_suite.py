@@ -101,6 +101,7 @@ NEUTRALISED = {
     "lvs": ("tests/test_cell_drc_lvs.py::test_damaged_copy_is_caught[buf_tail_open]", "buf_tail_open"),
     "frame": ("tests/test_frame.py::test_damaged_copy_flagged_by_its_rule_only[frame_edge]", "frame_edge"),
     "liberty": ("tests/test_liberty.py::test_halved_delay_caught", "liberty_delay_halved"),
+    "libverify": ("tests/test_liberty_independent.py::test_damaged_liberty_caught[libind_sense_p]", "libind_sense_p"),
 }
 
 

@@ -1,0 +1,1057 @@
+"""An independent check of the Liberty files: their entries against ngspice (issue 27).
+
+The characterisation (pair_audit/library/liberty.py and iface_liberty.py) and its old
+check (liberty.check_arc) share their benches and measuring functions, so a fault in
+that code is in the table and in its check alike. This module shares none of it: it
+reads the Liberty with its own parser, writes its own ngspice decks (its own PWL
+sources, loads, initial conditions, .spiceinit) and finds its own threshold crossings.
+What it does share is the device under test and the conditions the Liberty states:
+the cell's extracted netlist (klayout-pex via pair_audit.library.sim, as the
+characterisation), the kit's models at the corner (sim.CORNERS and the cell's spec),
+VB from the bias cell (pair_audit.library.bias), the input levels of the cell's spec
+(collector level VCC / VCC - swing, a lower input one VBE down, a kit CMOS pin
+0 / VDD), and the Liberty's own definitions (header, templates, thresholds).
+
+Nothing in the Liberty is taken on trust: which arcs exist, their sense, which table
+belongs to which output edge, which CK edge a sequential cell acts on, and the side of
+each constraint all come from the simulation. What is compared, per cell and corner:
+
+- combinational arcs (each _P input, or a kit CMOS input, to each output pin, _P and _N):
+  the simulation finds the arcs (an output that moves when the input moves, for some
+  setting of the other inputs; clocks held at their enable level) and their sense
+  (the output follows the input for every sensitising setting: positive_unate,
+  the opposite for every one: negative_unate, both: non_unate); the Liberty must have
+  exactly those arcs, timing_type combinational, that sense on _P and the opposite on
+  _N. At two table points (the middle of both axes, e.g. 20 ps / 5 fF, and the last
+  corner, e.g. 80 ps / 20 fF) cell_rise, cell_fall, rise_transition and
+  fall_transition are compared with the simulated reference: for each output edge the
+  largest (worst) over the sensitising settings and over two histories of the input,
+  HISTORIES: "settled" (the transient starts from the DC operating point with the
+  input at its previous value: a long run of equal bits) and "after" (the same edge
+  GAP = 150 ps after the end of the opposite input ramp). An output pin's rise is the
+  edge in which its own differential (pin minus complement; a CMOS pin minus VDD/2)
+  rises through 0.
+- CK->Q (rising_edge) of latches, flip-flops and dividers: the simulation applies
+  the CK edges itself and finds the one Q moves on (a latch opening, a flip-flop
+  sampling: rising CK_P); the same four tables and two histories: "settled" (DC with
+  CK low and Q holding its old value, then CK rises) and "after" (CK rises GAP after
+  the end of the falling CK ramp; D changed in the phase before). 
+- setup/hold (latches: against the closing CK edge, flip-flops: the sampling one): at
+  two table points (CK slew, D slew), for D rising (rise_constraint) and falling
+  (fall_constraint), D is moved to the table value +- CONS_MARGIN around the CK edge:
+  setup + margin before it must be captured with at most SETUP_PUSHOUT more delay than
+  D long before (latch: transparent D->Q; flip-flop: CK->Q), setup - margin must not
+  (more pushout, or not captured); D changing hold + margin after it must disturb Q
+  by at most HOLD_GLITCH of the differential swing beyond what the CK edge alone does,
+  hold - margin must disturb it more (or be captured). The timing_type must name the
+  CK edge the simulation found (setup_falling/hold_falling for a latch that is
+  transparent while CK_P is high, setup_rising/hold_rising for a flip-flop).
+
+Tolerances: a delay within TOL_DELAY (3 %) or ABS_DELAY (0.15 ps) of the reference,
+a transition within TOL_TRAN (4 %) or ABS_TRAN (0.3 ps); and where the reference's
+rise and fall differ by more than SWAP_NOISE, the table's (rise, fall) pair must fit
+the reference's pair better than the swapped pair does (so a swap is caught even where
+the two edges differ by only a few %). The tolerances are larger than the difference
+between this bench and the characterisation's on an unchanged library (measured:
+tests/test_liberty_independent.py prints the largest per cell).
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from itertools import product
+from pathlib import Path
+
+from pair_audit import CELLS_DIR
+from pair_audit.kit import InputError, pdk_root
+from pair_audit.library import sim as S
+
+GAP = 150e-12            # s: "after" history: the edge starts this long after the opposite ramp ends
+SETTLE_TAIL = 150e-12    # s: simulated after the last ramp
+TOL_DELAY, ABS_DELAY = 0.03, 0.15
+TOL_TRAN, ABS_TRAN = 0.04, 0.30
+SWAP_NOISE = 0.01        # relative: rise and fall closer than this are not told apart
+CONS_MARGIN = 1.5        # ps: D at the constraint +- this
+SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
+HOLD_GLITCH = 0.10
+MAXSTEP = 0.5e-12         # s: ngspice's largest internal step on the delay benches (0.25 ps: within 0.2 %)
+CONS_MAXSTEP = 1e-12      # s: on the setup/hold benches (0.5 ps: the same pushouts within 0.1 %)
+HISTORIES = ("settled", "after")
+
+
+# --------------------------------------------------------------------------- Liberty reader (own)
+
+class Group:
+    def __init__(self, kind, args):
+        self.kind, self.args = kind, args
+        self.attrs, self.complex, self.groups = {}, {}, []
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def sub(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+
+_TOK = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
+
+
+def parse_liberty(text):
+    """Liberty text -> root Group (kind 'root'), its children the library group(s)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = text.replace("\\\r\n", " ").replace("\\\n", " ")
+    toks = _TOK.findall(text)
+    root = Group("root", [])
+    stack, i = [root], 0
+
+    def unq(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    while i < len(toks):
+        t = toks[i]
+        if t == "}":
+            stack.pop()
+            if not stack:
+                raise InputError("Liberty: unbalanced '}'")
+            i += 1
+            continue
+        if t == ";":
+            i += 1
+            continue
+        if i + 1 >= len(toks):
+            raise InputError(f"Liberty: unexpected end after {t!r}")
+        if toks[i + 1] == ":":
+            j = i + 2
+            val = []
+            while j < len(toks) and toks[j] != ";":
+                val.append(unq(toks[j]))
+                j += 1
+            stack[-1].attrs[t] = " ".join(val)
+            i = j + 1
+        elif toks[i + 1] == "(":
+            j, args, cur = i + 2, [], []
+            while j < len(toks) and toks[j] != ")":
+                if toks[j] == ",":
+                    args.append(" ".join(cur))
+                    cur = []
+                else:
+                    cur.append(unq(toks[j]))
+                j += 1
+            if cur:
+                args.append(" ".join(cur))
+            j += 1
+            if j < len(toks) and toks[j] == "{":
+                g = Group(t, args)
+                stack[-1].groups.append(g)
+                stack.append(g)
+                i = j + 1
+            else:
+                stack[-1].complex.setdefault(t, []).append(args)
+                i = j
+        else:
+            raise InputError(f"Liberty: cannot read near {' '.join(toks[i:i + 6])!r}")
+    if len(stack) != 1:
+        raise InputError("Liberty: a group is not closed")
+    return root
+
+
+def _floats(s):
+    return [float(x) for x in s.replace(",", " ").split()]
+
+
+class Table:
+    def __init__(self, idx1, idx2, rows):
+        self.idx1, self.idx2, self.rows = idx1, idx2, rows
+
+    def at(self, x1, x2):
+        for i, a in enumerate(self.idx1):
+            for j, b in enumerate(self.idx2):
+                if math.isclose(a, x1, rel_tol=1e-9) and math.isclose(b, x2, rel_tol=1e-9):
+                    return self.rows[i][j]
+        raise KeyError((x1, x2))
+
+
+class Library:
+    """The parts of a Liberty file this check reads."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        root = parse_liberty(self.path.read_text())
+        libs = root.sub("library")
+        if len(libs) != 1:
+            raise InputError(f"{path}: expected one library group")
+        self.lib = lib = libs[0]
+        self.templates = {}
+        for g in lib.groups:
+            if g.kind.endswith("_template"):
+                self.templates[g.name] = ({k: v for k, v in g.attrs.items()},
+                                          _floats(g.complex["index_1"][0][0]) if "index_1" in g.complex else None,
+                                          _floats(g.complex["index_2"][0][0]) if "index_2" in g.complex else None)
+        self.cells = {g.name: g for g in lib.sub("cell")}
+        self.voltage = {a[0]: float(a[1]) for a in lib.complex.get("voltage_map", [])}
+        self.nom_voltage = float(lib.attrs.get("nom_voltage", "nan"))
+        self.nom_temperature = float(lib.attrs.get("nom_temperature", "nan"))
+        self.time_unit = lib.attrs.get("time_unit")
+        self.cap_unit = lib.complex.get("capacitive_load_unit", [[None, None]])[0]
+
+    def table(self, g):
+        """A table group -> Table (its own index_1/2 or its template's)."""
+        _, i1, i2 = self.templates.get(g.name, ({}, None, None))
+        if "index_1" in g.complex:
+            i1 = _floats(g.complex["index_1"][0][0])
+        if "index_2" in g.complex:
+            i2 = _floats(g.complex["index_2"][0][0])
+        rows = [_floats(r) for r in g.complex["values"][0]]
+        if i1 is None or i2 is None or len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+            raise InputError(f"{self.path.name}: table {g.kind} ({g.name}) does not fit its indexes")
+        return Table(i1, i2, rows)
+
+    def timings(self, cell, pin):
+        """[(attrs, {table kind: Table})] of a pin's timing groups."""
+        c = self.cells[cell]
+        out = []
+        for p in c.sub("pin", pin):
+            for tg in p.sub("timing"):
+                out.append((dict(tg.attrs), {g.kind: self.table(g) for g in tg.groups}))
+        return out
+
+    def pin_names(self, cell):
+        return [p.name for p in self.cells[cell].sub("pin")]
+
+    def seq_group(self, cell):
+        """('latch'|'ff', attrs) or None."""
+        c = self.cells[cell]
+        for k in ("latch", "ff"):
+            g = c.sub(k)
+            if g:
+                return k, dict(g[0].attrs)
+        return None
+
+
+# --------------------------------------------------------------------------- the device under test
+
+class Dut:
+    """A characterised cell at one corner: ports, pins and their levels from its own files."""
+
+    def __init__(self, name, corner, lib):
+        import yaml
+        self.name, self.corner_name = name, corner
+        d = CELLS_DIR / name
+        self.spec = yaml.safe_load((d / "spec.yaml").read_text()) or {}
+        self.ports = S.cdl_ports((d / f"{name}.cdl").read_text(), name)
+        vdir = {p.upper(): x for p, x in S.verilog_ports((d / f"{name}.v").read_text(), name).items()}
+        up = {p.upper() for p in self.ports}
+        sim = self.spec.get("sim") or {}
+        self.clocks = [str(c) for c in sim.get("clocks") or []]
+        self.vbe = S._si(sim.get("vbe", 0.88))
+        sw = self.spec.get("swing_single_ended") or {}
+        self.swing = S._si(sw.get("nominal", 0.3) if isinstance(sw, dict) else sw)
+        self.pins = {}          # base -> {"kind": diff|cmos, "dir": input|output}
+        biased = {str(b).upper() for b in (self.spec.get("bias") or {})}
+        for p in self.ports:
+            u = p.upper()
+            if u in ("VCC", "VSS", "VDD") or u in biased:
+                continue
+            m = re.fullmatch(r"(.+)_([PN])", p)
+            if m and f"{m.group(1)}_P".upper() in up and f"{m.group(1)}_N".upper() in up:
+                base, kind, vp = m.group(1), "diff", f"{m.group(1)}_P".upper()
+            else:
+                base, kind, vp = p, "cmos", u
+            if vdir.get(vp) not in ("input", "output"):
+                continue
+            self.pins[base] = {"kind": kind, "dir": vdir[vp]}
+        self.bias_ports = [p for p in self.ports if p.upper() not in ("VCC", "VSS", "VDD")
+                           and not any(p == b or p in (f"{b}_P", f"{b}_N") for b in self.pins)]
+        self.inputs = [b for b, x in self.pins.items() if x["dir"] == "input"]
+        self.outputs = [b for b, x in self.pins.items() if x["dir"] == "output"]
+        c = dict(S.CORNERS[corner])
+        sc = self.spec.get("corners")
+        if isinstance(sc, dict) and corner in sc:
+            c.update(sc[corner] or {})
+        self.c = c
+        # the Liberty states its own conditions: they must be the corner's
+        self.conditions = []
+        if not math.isclose(lib.nom_voltage, float(c["vcc"]), abs_tol=1e-6):
+            self.conditions.append(f"nom_voltage {lib.nom_voltage} but the {corner} corner is VCC {c['vcc']} V")
+        if not math.isclose(lib.nom_temperature, float(c["temp"]), abs_tol=1e-6):
+            self.conditions.append(f"nom_temperature {lib.nom_temperature} but the {corner} corner is {c['temp']} C")
+        self.vdd = lib.voltage.get("VDD")
+        if any(x["kind"] == "cmos" for x in self.pins.values()) and self.vdd is None:
+            self.conditions.append("a kit CMOS pin but no voltage_map (VDD)")
+        self.bias = {p: self._bias(p) for p in self.bias_ports}
+        self.gap = GAP
+        self.seq = None         # 'latch' or 'ff' once the simulation has told
+
+    def _bias(self, port):
+        v = (self.spec.get("bias") or {}).get(port)
+        if v is None:
+            raise InputError(f"{self.name}: port {port} has no bias voltage in spec.yaml")
+        if isinstance(v, dict) and "source" in v:
+            from pair_audit.library import bias
+            return bias.vb(self.c, v["source"])
+        if isinstance(v, dict):
+            v = v.get(self.corner_name, v.get("nominal"))
+        return S._si(v)
+
+    def level(self, base):
+        pins = (self.spec.get("sim") or {}).get("pins") or {}
+        return int((pins.get(base) or {}).get("level", 0))
+
+    def levels(self, base):
+        """(V of logic 1, V of logic 0) on the P wire of a diff pin, or the CMOS pin."""
+        if self.pins[base]["kind"] == "cmos":
+            return self.vdd, 0.0
+        hi = float(self.c["vcc"]) - self.level(base) * self.vbe
+        return hi, hi - self.swing
+
+    def lib_pin(self, base, pol="P"):
+        return base if self.pins[base]["kind"] == "cmos" else f"{base}_{pol}"
+
+
+def timed_cells():
+    """The cells whose Liberty entries are timed: every cell of cells/ whose spec kind is
+    logic (the default) or interface (fill and bias cells have no arcs)."""
+    from pair_audit.library.cells import cell_kind
+    return sorted(d.name for d in CELLS_DIR.iterdir() if (d / "spec.yaml").is_file()
+                  and cell_kind(d.name) in ("logic", "interface"))
+
+
+def extracted_netlist(name, work, gds=None):
+    """ngspice subcircuit of the cell's klayout-pex extraction (pair_audit.library.sim's
+    extraction and conversion: the device under test, as the characterisation has it)."""
+    from pair_audit.library.cells import build_cell, cell_kind
+    work = Path(work)
+    if gds is None:
+        gds = build_cell(name, work / "gds")
+    if cell_kind(name) == "interface":
+        cell = type("IfaceCell", (), {})()
+        cell.name, cell.cdl = name, CELLS_DIR / name / f"{name}.cdl"
+        path, _ = S.extract(cell, gds, work / f"pex_{name}")
+        return S.to_ngspice(path.read_text(), name, S.cdl_ports(cell.cdl.read_text(), name), path.name)[0]
+    return S.cell_netlist(S.Cell(name), "extracted", work, gds)[0]
+
+
+# --------------------------------------------------------------------------- deck
+
+class Deck:
+    """Copies of the DUT with their own sources and loads, one ngspice transient."""
+
+    def __init__(self, dut, text, title):
+        self.dut, self.text, self.title = dut, text, title
+        self.lines, self.ic, self.save = [], [], []
+        self.n = 0
+
+    def pwl(self, node, pts):
+        self.n += 1
+        body = " ".join(f"{t:.9g} {v:.7g}" for t, v in pts)
+        self.lines.append(f"Vs{self.n} {node} 0 PWL({body})")
+
+    def dc(self, node, v):
+        self.n += 1
+        self.lines.append(f"Vs{self.n} {node} 0 DC {v:.7g}")
+
+    def drive(self, k, base, states, edges):
+        """Input `base` of copy k: logic states[0] at DC, states[i+1] after edges[i] =
+        (ramp start s, full ramp s). Returns the copy's node name(s) for the pin."""
+        hi, lo = self.dut.levels(base)
+        v = lambda b: hi if b else lo            # noqa: E731
+        kind = self.dut.pins[base]["kind"]
+        pts_p = [(0.0, v(states[0]))]
+        for (t0, tf), a, b in zip(edges, states, states[1:]):
+            pts_p += [(t0, v(a)), (t0 + tf, v(b))]
+        node = f"k{k}_{base.lower()}"
+        if kind == "cmos":
+            self.pwl(node, pts_p)
+            return {base: node}
+        self.pwl(f"{node}_p", pts_p)
+        self.pwl(f"{node}_n", [(t, hi + lo - x) for t, x in pts_p])
+        return {f"{base}_P": f"{node}_p", f"{base}_N": f"{node}_n"}
+
+    def static(self, base, bit):
+        hi, lo = self.dut.levels(base)
+        if self.dut.pins[base]["kind"] == "cmos":
+            return {base: "s_vdd" if bit else "0"}
+        tag = f"s{self.dut.level(base)}"
+        return {f"{base}_P": f"{tag}_{'h' if bit else 'l'}", f"{base}_N": f"{tag}_{'l' if bit else 'h'}"}
+
+    def outputs(self, k, load_f):
+        """Output nodes of copy k, each with load_f on every wire."""
+        conn, nodes = {}, {}
+        for o in self.dut.outputs:
+            node = f"k{k}_{o.lower()}"
+            if self.dut.pins[o]["kind"] == "cmos":
+                conn[o] = node
+                self.lines.append(f"Cl{k}{o} {node} 0 {load_f:.6g}")
+                nodes[o] = (node, None)
+                self.save.append(node)
+            else:
+                conn[f"{o}_P"], conn[f"{o}_N"] = f"{node}_p", f"{node}_n"
+                self.lines.append(f"Cl{k}{o}p {node}_p 0 {load_f:.6g}")
+                self.lines.append(f"Cl{k}{o}n {node}_n 0 {load_f:.6g}")
+                nodes[o] = (f"{node}_p", f"{node}_n")
+                self.save += [f"{node}_p", f"{node}_n"]
+        return conn, nodes
+
+    def hold_ic(self, nodes, base, bit):
+        """.ic on an output pair: logic `bit` held while ngspice finds the operating point."""
+        hi, lo = self.dut.levels(base)
+        p, n = nodes[base]
+        self.ic += [f"v({p})={hi if bit else lo:.5g}"] + ([f"v({n})={lo if bit else hi:.5g}"] if n else [])
+
+    def instance(self, k, conn):
+        nets = []
+        for p in self.dut.ports:
+            u = p.upper()
+            if p in conn:
+                nets.append(conn[p])
+            elif u == "VCC":
+                nets.append("s_vcc")
+            elif u == "VSS":
+                nets.append("0")
+            elif u == "VDD":
+                nets.append("s_vdd")
+            elif p in self.dut.bias:
+                nets.append(f"s_bias_{p.lower()}")
+            else:
+                raise InputError(f"{self.dut.name}: port {p} left open in the check's bench")
+        self.lines.append(f"Xk{k} {' '.join(nets)} {self.dut.name}")
+
+    def run(self, d, tstop, maxstep=MAXSTEP):
+        d = Path(d)
+        if d.exists():
+            shutil.rmtree(d)
+        d.mkdir(parents=True)
+        dut, c = self.dut, self.dut.c
+        init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
+        (d / ".spiceinit").write_text(init + "\n* libverify: one thread, KLU\nset num_threads=1\noption klu\n")
+        (d / "dut.sp").write_text(self.text)
+        lv = sorted({dut.level(b) for b, x in dut.pins.items() if x["kind"] == "diff"} | {0})
+        sup = []
+        for L in lv:
+            hi = float(c["vcc"]) - L * dut.vbe
+            sup += [f"Vl{L}h s{L}_h 0 DC {hi:.7g}", f"Vl{L}l s{L}_l 0 DC {hi - dut.swing:.7g}"]
+        mos = [f".lib cornerMOS{k}.lib {c['mos']}" for k in ("hv", "lv") if f"sg13_{k}_" in self.text.lower()]
+        deck = [f"* libverify (independent Liberty check): {self.title}, corner {dut.corner_name}",
+                f".lib cornerHBT.lib {c['hbt']}", f".lib cornerRES.lib {c['res']}", *mos,
+                ".include dut.sp", f".temp {c['temp']}", ".options reltol=1e-4 method=gear",
+                f"Vvcc s_vcc 0 DC {c['vcc']}",
+                *([f"Vvdd s_vdd 0 DC {dut.vdd}"] if dut.vdd is not None else []),
+                *[f"Vb_{p.lower()} s_bias_{p.lower()} 0 DC {v:.7g}" for p, v in dut.bias.items()],
+                *sup, *self.lines,
+                *([".ic " + " ".join(self.ic)] if self.ic else []),
+                ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                f"tran {maxstep:.4g} {tstop:.6g} 0 {maxstep:.4g}",
+                "wrdata out.txt " + " ".join(f"v({n})" for n in self.save),
+                "quit", ".endc", ".end", ""]
+        (d / "deck.cir").write_text("\n".join(deck))
+        env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        t0 = time.time()
+        p = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=d, capture_output=True, text=True, env=env,
+                           timeout=3600)
+        log = "\n".join(x for x in (p.stdout + p.stderr).splitlines() if "vmax" not in x.lower())
+        (d / "ngspice.log").write_text(log)
+        out = d / "out.txt"
+        if p.returncode != 0 or not out.is_file() or "aborted" in log:
+            bad = [x for x in log.splitlines() if re.search(r"error|too small|abort", x, re.I)]
+            raise S.SimError(f"libverify: ngspice failed in {d}: {bad[0] if bad else log.splitlines()[-1:]}")
+        with open(out) as f:
+            head = f.readline().split()
+            cols = [[] for _ in head]
+            for line in f:
+                v = line.split()
+                if len(v) == len(head):
+                    for col, x in zip(cols, v):
+                        col.append(float(x))
+        w = {h.lower(): col for h, col in zip(head, cols)}
+        w["_seconds"] = time.time() - t0
+        return w
+
+
+# --------------------------------------------------------------------------- waveforms
+
+def _value(t, y, x):
+    lo, hi = 0, len(t) - 1
+    if x <= t[0]:
+        return y[0]
+    if x >= t[-1]:
+        return y[-1]
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    return y[lo] + (y[hi] - y[lo]) * (x - t[lo]) / (t[hi] - t[lo]) if t[hi] > t[lo] else y[lo]
+
+
+def crossings(t, y, level, a, b):
+    """[(time, +1|-1)] where y passes level inside [a, b] (linear between points)."""
+    out = []
+    for k in range(1, len(t)):
+        if t[k] < a:
+            continue
+        if t[k - 1] > b:
+            break
+        u, v = y[k - 1] - level, y[k] - level
+        if (u < 0 <= v) or (u > 0 >= v):
+            if u == v:
+                continue
+            x = t[k - 1] + (t[k] - t[k - 1]) * (-u) / (v - u)
+            if a <= x <= b:
+                out.append((x, 1 if v > u else -1))
+    return out
+
+
+def signal(w, dut, base, nodes, pol="P"):
+    """The output pin's own signal: P - N for a diff pin (N - P for its complement), a
+    CMOS pin minus VDD/2; the threshold is 0."""
+    p, n = nodes[base]
+    if n is None:
+        return [x - dut.vdd / 2 for x in w[f"v({p})"]]
+    a, b = w[f"v({p})"], w[f"v({n})"]
+    return [x - y for x, y in zip(a, b)] if pol == "P" else [y - x for x, y in zip(a, b)]
+
+
+def edge(t, y, t_start, t_in, t_end, full):
+    """The output's edge in [t_start, t_end] (input ramp start, window end), its input
+    crossing at t_in: None if it does not switch (|change| < half of `full`), else
+    (direction, delay s, 20-80 % transition s, crossings in the window)."""
+    y0, y1 = _value(t, y, t_start), _value(t, y, t_end)
+    if abs(y1 - y0) < 0.5 * full:
+        return None
+    dr = 1 if y1 > y0 else -1
+    xs = [x for x, s in crossings(t, y, 0.0, t_start, t_end) if s == dr]
+    x20 = [x for x, s in crossings(t, y, y0 + 0.2 * (y1 - y0), t_start, t_end) if s == dr]
+    x80 = [x for x, s in crossings(t, y, y0 + 0.8 * (y1 - y0), t_start, t_end) if s == dr]
+    if not xs or not x20 or not x80:
+        return None
+    # the last passage of each level: a glitch before the edge does not count
+    return dr, xs[-1] - t_in, x80[-1] - x20[-1], len(xs)
+
+
+def _tf(slew_ps, dut, base):
+    """Full linear ramp (s) of an input whose 20-80 % time is slew_ps."""
+    return slew_ps * 1e-12 / 0.6
+
+
+def _full(dut, base):
+    """Smallest change of an output's signal that counts as switching."""
+    if dut.pins[base]["kind"] == "cmos":
+        return dut.vdd
+    return 2 * dut.swing
+
+
+# --------------------------------------------------------------------------- combinational arcs
+
+def points_of(lib, cell, kinds=("cell_rise",)):
+    """Two points of the cell's tables of these kinds: the middle of both axes and the
+    last corner (e.g. 20 ps / 5 fF and 80 ps / 20 fF); without such a table, of the
+    library's first template on the same variable."""
+    def two(i1, i2):
+        return [(i1[len(i1) // 2], i2[len(i2) // 2]), (i1[-1], i2[-1])]
+    for pin in lib.pin_names(cell):
+        for attrs, tabs in lib.timings(cell, pin):
+            for k in kinds:
+                if k in tabs:
+                    return two(tabs[k].idx1, tabs[k].idx2)
+    var = "related_pin_transition" if "constraint" in kinds[0] else "input_net_transition"
+    for attrs, i1, i2 in lib.templates.values():
+        if attrs.get("variable_1") == var and i1 and i2:
+            return two(i1, i2)
+    return None
+
+
+def comb_plan(dut, text, pts):
+    """Deck and copies: every non-clock input x every setting of the other non-clock
+    inputs x point x first edge (rise first: settled rise then fall GAP later; fall first)."""
+    dk = Deck(dut, text, "combinational arcs")
+    ins = [i for i in dut.inputs if i not in dut.clocks]
+    copies, k, tstop = [], 0, 0.0
+    t_a = 20e-12
+    for i in ins:
+        others = [x for x in ins if x != i]
+        for combo in product((0, 1), repeat=len(others)):
+            for slew, load in pts:
+                tf = _tf(slew, dut, i)
+                for first in (1, 0):
+                    t_b = t_a + tf + dut.gap
+                    conn = dk.drive(k, i, [1 - first, first, 1 - first], [(t_a, tf), (t_b, tf)])
+                    for x, b in zip(others, combo):
+                        conn.update(dk.static(x, b))
+                    for ck in dut.clocks:
+                        conn.update(dk.static(ck, 1))
+                    oc, nodes = dk.outputs(k, load * 1e-15)
+                    conn.update(oc)
+                    dk.instance(k, conn)
+                    end = t_b + tf + max(SETTLE_TAIL, dut.gap)
+                    tstop = max(tstop, end)
+                    copies.append({"k": k, "inp": i, "cond": dict(zip(others, combo)), "pt": (slew, load),
+                                   "nodes": nodes,
+                                   "edges": [(first, "settled", t_a, t_a + tf / 2, t_b),
+                                             (1 - first, "after", t_b, t_b + tf / 2, None)]})
+                    k += 1
+    return dk, copies, tstop
+
+
+def comb_measure(dut, w, copies, tstop):
+    """{(inp, out): {"sense": ..., "edges": {(pt, pol, edge): {"delay": [(value, history, cond)], "tran": [...]}}}},
+    with pol 'P'/'N' and edge 'rise'/'fall' of that output pin; plus glitch notes."""
+    t = w["time"]
+    arcs, notes = {}, []
+    for cp in copies:
+        for o in dut.outputs:
+            for pol in (("P", "N") if dut.pins[o]["kind"] == "diff" else ("P",)):
+                y = signal(w, dut, o, cp["nodes"], pol)
+                if abs(_value(t, y, cp["edges"][0][2])) < 0.25 * _full(dut, o):
+                    # no defined state before the first edge (a flip-flop's master with CK held
+                    # high sits at its balanced point): nothing to measure in this copy
+                    notes.append(f"{cp['inp']}->{o}_{pol} {cp['cond']}: no defined output state at the start")
+                    continue
+                for in_dir, hist, a, t_in, b in cp["edges"]:
+                    e = edge(t, y, a, t_in, b if b is not None else tstop, _full(dut, o))
+                    if e is None:
+                        continue
+                    dr, dl, tr, nx = e
+                    if nx > 1:
+                        notes.append(f"{cp['inp']}->{o}_{pol} {cp['cond']}: {nx} crossings in one edge")
+                    a_ = arcs.setdefault((cp["inp"], o), {"follow": set(), "edges": {}})
+                    if pol == "P":
+                        a_["follow"].add((dr > 0) == (in_dir == 1))
+                    key = (cp["pt"], pol, "rise" if dr > 0 else "fall")
+                    ent = a_["edges"].setdefault(key, {"delay": [], "tran": []})
+                    ent["delay"].append((dl * 1e12, hist, cp["cond"]))
+                    ent["tran"].append((tr * 1e12, hist, cp["cond"]))
+    for a_ in arcs.values():
+        f = a_["follow"]
+        a_["sense"] = "non_unate" if len(f) == 2 else ("positive_unate" if True in f else "negative_unate")
+    return arcs, notes
+
+
+_FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
+
+
+# --------------------------------------------------------------------------- CK -> Q
+
+def clock_plan(dut, text, pts):
+    """CK->Q copies per point and new Q value: 'settled' (DC with CK low, D at the new value
+    and Q held at the old one by .ic, CK rises at t_a) and 'after' (DC with CK low and Q at
+    the old value, for a divider at the new one; CK rises, falls GAP later and rises again
+    GAP after the falling ramp: the measured edge; D takes its new value in the middle of
+    the low phase before it). And one probe copy that tells a latch from a flip-flop: DC
+    with CK low, D and Q 0; CK rises, and D rises GAP / 2 after the CK ramp: a latch
+    (transparent while CK_P is high) passes it to Q, a flip-flop does not."""
+    dk = Deck(dut, text, "CK->Q")
+    ck = dut.clocks[0]
+    data = [x for x in dut.inputs if x not in dut.clocks]
+    copies, k, tstop = [], 0, 0.0
+    t_a = 20e-12
+    tfd = _tf(20.0, dut, data[0]) if data else 0.0
+    for slew, load in pts:
+        tf = _tf(slew, dut, ck)
+        for new in (1, 0):
+            for hist in HISTORIES:
+                if hist == "settled":
+                    conn = dk.drive(k, ck, [0, 1], [(t_a, tf)])
+                    if data:
+                        conn.update(dk.static(data[0], new))
+                    q0 = 1 - new
+                    t_meas = t_a
+                else:
+                    t2 = t_a + tf + GAP          # CK falls
+                    t3 = t2 + tf + GAP           # CK rises: measured
+                    conn = dk.drive(k, ck, [0, 1, 0, 1], [(t_a, tf), (t2, tf), (t3, tf)])
+                    if data:
+                        mid = (t2 + tf + t3) / 2
+                        conn.update(dk.drive(f"{k}d", data[0], [1 - new, new], [(mid - tfd / 2, tfd)]))
+                        q0 = 1 - new
+                    else:
+                        q0 = new       # a divider toggles twice: Q new -> old -> new
+                    t_meas = t3
+                for x in data[1:]:
+                    conn.update(dk.static(x, 1))
+                oc, nodes = dk.outputs(k, load * 1e-15)
+                conn.update(oc)
+                dk.instance(k, conn)
+                dk.hold_ic(nodes, dut.outputs[0], q0)
+                tstop = max(tstop, t_meas + tf + SETTLE_TAIL)
+                copies.append({"k": k, "pt": (slew, load), "new": new, "hist": hist, "nodes": nodes,
+                               "t_meas": t_meas, "tf": tf})
+                k += 1
+    if data:
+        slew, load = pts[0]
+        tf = _tf(slew, dut, ck)
+        conn = dk.drive(k, ck, [0, 1], [(t_a, tf)])
+        t_d = t_a + tf + GAP / 2
+        conn.update(dk.drive(f"{k}d", data[0], [0, 1], [(t_d, tfd)]))
+        for x in data[1:]:
+            conn.update(dk.static(x, 1))
+        oc, nodes = dk.outputs(k, load * 1e-15)
+        conn.update(oc)
+        dk.instance(k, conn)
+        dk.hold_ic(nodes, dut.outputs[0], 0)
+        tstop = max(tstop, t_d + tfd + GAP)
+        copies.append({"k": k, "probe": True, "nodes": nodes, "t_d": t_d})
+    return dk, copies, tstop
+
+
+def clock_measure(dut, w, copies, tstop):
+    """({(pt, pol, edge): {"delay": [(v, hist, {})], "tran": [...]}}, problems (Q not moving
+    at the rising CK edge, or before it), 'latch' if the probe's Q followed D while CK was
+    high, else 'ff')."""
+    t = w["time"]
+    o = dut.outputs[0]
+    res, problems = {}, []
+    kind = "ff"
+    for cp in copies:
+        if cp.get("probe"):
+            y = signal(w, dut, o, cp["nodes"], "P")
+            if _value(t, y, cp["t_d"]) < 0 < _value(t, y, tstop):
+                kind = "latch"
+            continue
+        tm, tf = cp["t_meas"], cp["tf"]
+        for pol in ("P", "N"):
+            y = signal(w, dut, o, cp["nodes"], pol)
+            e = edge(t, y, tm, tm + tf / 2, tstop, _full(dut, o))
+            want = 1 if (cp["new"] == 1) == (pol == "P") else -1
+            if e is None or e[0] != want:
+                problems.append(f"CK->{o}_{pol} at {cp['pt']} ({cp['hist']}, Q new {cp['new']}): "
+                                f"{'no' if e is None else 'the wrong'} edge at the rising CK_P edge")
+                continue
+            dr, dl, tr, nx = e
+            key = (cp["pt"], pol, "rise" if dr > 0 else "fall")
+            ent = res.setdefault(key, {"delay": [], "tran": []})
+            ent["delay"].append((dl * 1e12, cp["hist"], {}))
+            ent["tran"].append((tr * 1e12, cp["hist"], {}))
+            # before the measured rise Q must not have taken the new value (a latch's opening,
+            # a flip-flop's sampling edge is the rise: nothing moves Q earlier)
+            y_before = _value(t, y, tm)
+            if y_before * want > 0:
+                problems.append(f"CK->{o}_{pol} at {cp['pt']} ({cp['hist']}): Q already new before the rising CK edge")
+    return res, problems, kind
+
+
+# --------------------------------------------------------------------------- setup / hold
+
+def cons_plan(dut, text, lib, kind, pts):
+    """Copies per constraint point, D direction and history: ref (D long before: the
+    transparent D->Q delay of a latch, the CK->Q delay of a flip-flop), base (D never
+    changes: the CK edge's own disturbance of Q), and D at setup +- margin before / hold
+    +- margin after the checking CK edge (the Liberty's values). Histories of the
+    checking edge: 'settled' (CK at its previous level since the operating point) and
+    'after' (it comes GAP after the end of the opposite CK ramp)."""
+    ck = dut.clocks[0]
+    din = [x for x in dut.inputs if x not in dut.clocks][0]
+    dk = Deck(dut, text, "setup/hold")
+    copies, k = [], 0
+    o = dut.outputs[0]
+    tables = {}
+    for attrs, tabs in lib.timings(dut.name, dut.lib_pin(din)):
+        tt = attrs.get("timing_type", "")
+        if tt.startswith(("setup_", "hold_")):
+            tables[tt.split("_")[0]] = (tt, tabs)
+    tstop = 0.0
+    # the checking edge: a latch closes at the falling CK_P edge, a flip-flop samples at the rising one
+    before, at = (1, 0) if kind == "latch" else (0, 1)
+    for cslew, dslew in pts:
+        tfc, tfd = _tf(cslew, dut, ck), _tf(dslew, dut, din)
+        tck = 40e-12 + 2 * (tfc + GAP) + tfc / 2 + tfd     # 50 % of the checking CK edge
+        for new in (1, 0):
+            side = "rise_constraint" if new else "fall_constraint"
+            vals = {}
+            for typ in ("setup", "hold"):
+                if typ in tables and side in tables[typ][1]:
+                    vals[typ] = tables[typ][1][side].at(cslew, dslew)
+            trials = [("ref", None), ("base", None)]
+            if "setup" in vals:
+                trials += [("setup_ok", -(vals["setup"] + CONS_MARGIN)), ("setup_bad", -(vals["setup"] - CONS_MARGIN))]
+            if "hold" in vals:
+                trials += [("hold_ok", vals["hold"] + CONS_MARGIN), ("hold_bad", vals["hold"] - CONS_MARGIN)]
+            for hist in HISTORIES:
+                t_last = tck - tfc / 2                      # checking ramp start
+                if hist == "settled":
+                    ck_states, ck_edges = [before, at], [(t_last, tfc)]
+                    t_open = 20e-12                         # D long before: from here on
+                else:
+                    t_prev = t_last - GAP - tfc             # the opposite edge's ramp
+                    ck_states = [before, at, before, at]
+                    ck_edges = [(t_prev - GAP - tfc, tfc), (t_prev, tfc), (t_last, tfc)]
+                    t_open = t_prev + tfc                   # the cell's level before the checking edge
+                for role, off in trials:
+                    conn = dk.drive(k, ck, ck_states, ck_edges)
+                    if role == "base":
+                        conn.update(dk.static(din, 1 - new))
+                        td = None
+                    else:
+                        td = t_open + tfd / 2 if role == "ref" else tck + off * 1e-12
+                        conn.update(dk.drive(k, din, [1 - new, new], [(td - tfd / 2, tfd)]))
+                    for x in [y for y in dut.inputs if y not in dut.clocks and y != din]:
+                        conn.update(dk.static(x, 1))
+                    oc, nodes = dk.outputs(k, 5e-15)
+                    conn.update(oc)
+                    dk.instance(k, conn)
+                    if ck_states[0] == 0:                   # the cell holds at the operating point
+                        dk.hold_ic(nodes, o, 1 - new)
+                    copies.append({"k": k, "pt": (cslew, dslew), "new": new, "hist": hist, "role": role, "td": td,
+                                   "tck": tck, "nodes": nodes,
+                                   "value": vals.get(role.split("_")[0]) if "_" in role else None})
+                    k += 1
+        tstop = max(tstop, tck + 300e-12)
+    return dk, copies, tstop, tables
+
+
+def cons_measure(dut, kind, w, copies, tstop):
+    """The trials' verdicts: an _ok trial must meet the criterion in every history, a _bad
+    one miss it in at least one (the table holds the worst history). Returns
+    ([(pt, side, role, value, {history: measure}, ok, text)], problems)."""
+    t = w["time"]
+    o = dut.outputs[0]
+    res, problems = {}, []
+    groups = {}
+    for cp in copies:
+        groups.setdefault((cp["pt"], cp["new"], cp["hist"]), {})[cp["role"]] = cp
+    for (pt, new, hist), g in sorted(groups.items()):
+        want = 1 if new else -1
+        ys = {r: signal(w, dut, o, cp["nodes"], "P") for r, cp in g.items()}
+        amp = abs(_value(t, ys["base"], tstop))        # settled |P - N|
+        tck = g["ref"]["tck"]
+        xr = [x for x, s in crossings(t, ys["ref"], 0.0, g["ref"]["td"], tstop) if s == want]
+        if not xr or _value(t, ys["ref"], tstop) * want <= 0 or amp < 0.5 * dut.swing:
+            problems.append(f"setup/hold bench at {pt} ({hist}), D {'rising' if new else 'falling'}: the reference "
+                            "copy (D long before) did not take D, or Q has no defined level")
+            continue
+        dq0 = xr[-1] - (g["ref"]["td"] if kind == "latch" else tck)
+
+        def disturbance(y, t_from):
+            """Largest excursion of Q toward the new value after t_from, as a fraction of the
+            differential swing (0: at the old level, 1: at the new one)."""
+            return max((y[j] * want + amp) / (2 * amp) for j in range(len(t)) if t[j] >= t_from)
+
+        g0 = disturbance(ys["base"], tck - 100e-12)
+        for role in ("setup_ok", "setup_bad", "hold_ok", "hold_bad"):
+            if role not in g:
+                continue
+            cp, y = g[role], ys[role]
+            captured = _value(t, y, tstop) * want > 0.5 * amp
+            if role.startswith("setup"):
+                xq = [x for x, s in crossings(t, y, 0.0, cp["td"] - 50e-12, tstop) if s == want]
+                if captured and xq:
+                    push = (xq[-1] - (cp["td"] if kind == "latch" else tck)) / dq0 - 1.0
+                else:
+                    push = math.inf
+                meets = push <= SETUP_PUSHOUT
+                txt = "not captured" if push == math.inf else f"pushout {push:+.1%}"
+            else:
+                dev = 1.0 if captured else disturbance(y, min(cp["td"], tck) - 100e-12) - g0
+                meets = dev <= HOLD_GLITCH
+                txt = "captured" if captured else f"glitch {dev:.1%}"
+            r = res.setdefault((pt, "rise_constraint" if new else "fall_constraint", role),
+                               {"value": cp["value"], "by": {}})
+            r["by"][hist] = (meets, txt)
+    rows = []
+    for (pt, side, role), r in sorted(res.items()):
+        meets = [m for m, _ in r["by"].values()]
+        ok = all(meets) if role.endswith("_ok") else not all(meets)
+        txt = ", ".join(f"{h} {x}" for h, (_, x) in r["by"].items())
+        rows.append((pt, side, role, r["value"], r["by"], ok, txt))
+    return rows, problems
+
+
+# --------------------------------------------------------------------------- comparing
+
+def _close(lib_v, ref, rel, ab):
+    return abs(lib_v - ref) <= max(rel * abs(ref), ab)
+
+
+def compare_pairs(rows, where, lib_r, lib_f, ref_r, ref_f, rel, ab, what):
+    """One (rise, fall) pair of table entries against the reference pair; appends rows
+    (where, what, lib, ref, ok) and returns the failures."""
+    fails = []
+    for e, lv, rv in (("rise", lib_r, ref_r), ("fall", lib_f, ref_f)):
+        ok = lv is not None and _close(lv, rv, rel, ab)
+        rows.append({**where, "entry": f"{what[e]}", "lib": lv, "ref": rv,
+                     "err": None if lv is None else (lv - rv) / rv, "ok": ok})
+        if not ok:
+            fails.append(f"{what[e]} {'missing' if lv is None else f'{lv:.3f}'} vs {rv:.3f} "
+                         f"({'' if lv is None else f'{(lv - rv) / rv:+.1%}'})")
+    if None not in (lib_r, lib_f) and abs(ref_r - ref_f) > SWAP_NOISE * max(ref_r, ref_f):
+        right = abs(lib_r - ref_r) + abs(lib_f - ref_f)
+        swapped = abs(lib_r - ref_f) + abs(lib_f - ref_r)
+        if not right < swapped:
+            fails.append(f"{what['rise']}/{what['fall']} ({lib_r:.3f}/{lib_f:.3f}) fit the reference's "
+                         f"fall/rise ({ref_f:.3f}/{ref_r:.3f}) better than its rise/fall: swapped")
+    return fails
+
+
+def _worst(entries):
+    return max(v for v, *_ in entries) if entries else None
+
+
+_SIM_CACHE = {}
+
+
+def simulate(dut, text, pts, work):
+    """The value-independent benches of a cell at a corner (combinational arcs, CK->Q):
+    {'arcs', 'notes', 'kind', 'clock', 'clock_problems', 'seconds'}. Cached per process by
+    (cell, corner, points, netlist): a damaged copy of the same Liberty re-uses them."""
+    import hashlib
+    key = (dut.name, dut.corner_name, tuple(pts), hashlib.sha1(text.encode()).hexdigest())
+    if key in _SIM_CACHE:
+        return _SIM_CACHE[key]
+    out = {"arcs": {}, "notes": [], "kind": None, "clock": {}, "clock_problems": [], "seconds": 0.0}
+    if dut.clocks:
+        # a latch: its data moves Q while CK_P is high (transparent); else a flip-flop (or a
+        # divider, without data): Q moves only at the rising CK_P edge
+        dk, copies, tstop = clock_plan(dut, text, pts)
+        w = dk.run(Path(work) / "clock", tstop)
+        out["seconds"] += w["_seconds"]
+        out["clock"], out["clock_problems"], out["kind"] = clock_measure(dut, w, copies, tstop)
+    ins = [i for i in dut.inputs if i not in dut.clocks]
+    # combinational arcs, clocks held at their enable level (a flip-flop has none: its master
+    # would sit at its balanced point with CK held high)
+    if ins and out["kind"] in (None, "latch"):
+        dk, copies, tstop = comb_plan(dut, text, pts)
+        w = dk.run(Path(work) / "comb", tstop)
+        out["seconds"] += w["_seconds"]
+        out["arcs"], out["notes"] = comb_measure(dut, w, copies, tstop)
+    _SIM_CACHE[key] = out
+    return out
+
+
+def verify_cell(lib_path, name, corner, text, work):
+    """Every check above for one cell at one corner. Returns a dict with 'findings'
+    (strings; empty when the Liberty agrees), 'rows' (each compared entry), 'seconds'
+    (ngspice wall time) and 'notes'."""
+    lib = Library(lib_path)
+    if name not in lib.cells:
+        return {"cell": name, "corner": corner, "findings": [f"{name}: not in {Path(lib_path).name}"], "rows": [],
+                "notes": [], "seconds": 0.0}
+    dut = Dut(name, corner, lib)
+    work = Path(work)
+    findings = list(dut.conditions)
+    rows = []
+    pts = points_of(lib, name)
+    if not pts:
+        return {"cell": name, "corner": corner, "findings": [f"{name} {corner}: no delay table at all"],
+                "rows": [], "notes": [], "seconds": 0.0}
+    sim = simulate(dut, text, pts, work)
+    dut.seq = sim["kind"]
+    secs = sim["seconds"]
+    findings += _check_comb(lib, dut, sim["arcs"], pts, rows)
+    if dut.clocks:
+        ck = dut.clocks[0]
+        kind = sim["kind"]
+        seq = lib.seq_group(name)
+        want = ("enable", f"{ck}_P") if kind == "latch" else ("clocked_on", f"{ck}_P")
+        if seq is None or seq[0] != kind or seq[1].get(want[0]) != want[1]:
+            findings.append(f"{'no latch/ff group' if seq is None else f'{seq[0]} group {seq[1]}'}; simulated: a "
+                            f"{'latch transparent while' if kind == 'latch' else 'flip-flop sampling at the rising edge of'}"
+                            f" {ck}_P ({kind} {want[0]} : {want[1]})")
+        findings += sim["clock_problems"]
+        findings += _check_clock(lib, dut, sim["clock"], pts, rows)
+        data = [x for x in dut.inputs if x not in dut.clocks]
+        if data:
+            dpin = dut.lib_pin(data[0])
+            cpts = points_of(lib, name, ("rise_constraint", "fall_constraint"))
+            closing = "falling" if kind == "latch" else "rising"
+            dk, copies, tstop, tables = cons_plan(dut, text, lib, kind, cpts or [])
+            for typ in ("setup", "hold"):
+                tt = tables.get(typ, (None,))[0]
+                if tt != f"{typ}_{closing}":
+                    findings.append(f"{dpin}: {typ} timing_type {tt}, simulated checking edge: {typ}_{closing}"
+                                    f" ({'the latch closes' if kind == 'latch' else 'the flip-flop samples'} at the "
+                                    f"{closing} {ck}_P edge)")
+            if copies:
+                w = dk.run(work / "cons", tstop, CONS_MAXSTEP)
+                secs += w["_seconds"]
+                crow, probs = cons_measure(dut, kind, w, copies, tstop)
+                findings += probs
+                for pt, side, role, value, by, ok, what in crow:
+                    typ = role.split("_")[0]
+                    rows.append({"pin": dpin, "related": f"{ck}_P", "point": pt, "entry": f"{typ} {side} {role}",
+                                 "lib": value, "ref": what, "ok": ok, "err": None})
+                    if not ok:
+                        crit = f"{'D->Q' if kind == 'latch' else 'CK->Q'} pushout {SETUP_PUSHOUT:.0%}" \
+                            if typ == "setup" else f"Q glitch {HOLD_GLITCH:.0%}"
+                        findings.append(f"{dpin} {typ} {side} at CK {pt[0]:g} / D {pt[1]:g} ps = {value:.3f}: D "
+                                        f"{CONS_MARGIN:g} ps {'earlier' if role in ('setup_ok', 'hold_bad') else 'later'}"
+                                        f" ({what}) {'misses' if role.endswith('ok') else 'still meets'} the criterion "
+                                        f"({crit}) {'in some history' if role.endswith('ok') else 'in every history'}")
+    findings = [f"{name} {corner}: {f}" for f in findings]
+    return {"cell": name, "corner": corner, "findings": findings, "rows": rows, "notes": sim["notes"],
+            "seconds": secs}
+
+
+def _lib_arcs(lib, dut, pin, types):
+    return [(a, t) for a, t in lib.timings(dut.name, pin) if a.get("timing_type", "combinational") in types]
+
+
+def _check_comb(lib, dut, arcs, pts, rows):
+    f = []
+    ins = [i for i in dut.inputs if i not in dut.clocks]
+    for o in dut.outputs:
+        pols = ("P", "N") if dut.pins[o]["kind"] == "diff" else ("P",)
+        for pol in pols:
+            pin = dut.lib_pin(o, pol)
+            lib_arcs = {a.get("related_pin"): (a, t) for a, t in _lib_arcs(lib, dut, pin, ("combinational",))}
+            for i in ins:
+                rel = dut.lib_pin(i)
+                sim = arcs.get((i, o))
+                have = lib_arcs.get(rel)
+                if sim is None and have is None:
+                    continue
+                if sim is None:
+                    f.append(f"{pin} from {rel}: the Liberty has an arc, the simulation none ({rel} moves nothing)")
+                    continue
+                if have is None:
+                    f.append(f"{pin} from {rel}: the simulation has an arc ({sim['sense']}), the Liberty none")
+                    continue
+                attrs, tabs = have
+                sense = sim["sense"] if pol == "P" else _FLIP[sim["sense"]]
+                if attrs.get("timing_sense") != sense:
+                    f.append(f"{pin} from {rel}: timing_sense {attrs.get('timing_sense')}, simulated {sense}")
+                for pt in pts:
+                    where = {"pin": pin, "related": rel, "point": pt}
+                    ref = {e: sim["edges"].get((pt, pol, e)) for e in ("rise", "fall")}
+                    if None in ref.values():
+                        f.append(f"{pin} from {rel} at {pt}: the simulation saw no output "
+                                 f"{' and '.join(e for e, v in ref.items() if v is None)}")
+                        continue
+                    f += _pair_fails(pin, rel, pt, tabs, ref, rows, where)
+    return f
+
+
+def _pair_fails(pin, rel, pt, tabs, ref, rows, where):
+    f = []
+    for kind, (rk, fk), rel_tol, ab in (("delay", ("cell_rise", "cell_fall"), TOL_DELAY, ABS_DELAY),
+                                        ("tran", ("rise_transition", "fall_transition"), TOL_TRAN, ABS_TRAN)):
+        lib_r = tabs[rk].at(*pt) if rk in tabs else None
+        lib_f = tabs[fk].at(*pt) if fk in tabs else None
+        rr, rf = _worst(ref["rise"][kind]), _worst(ref["fall"][kind])
+        fails = compare_pairs(rows, where, lib_r, lib_f, rr, rf, rel_tol, ab, {"rise": rk, "fall": fk})
+        f += [f"{pin} from {rel} at {pt[0]:g} ps / {pt[1]:g} fF: {x}" for x in fails]
+    return f
+
+
+def _check_clock(lib, dut, res, pts, rows):
+    f = []
+    ck = dut.clocks[0]
+    o = dut.outputs[0]
+    for pol in ("P", "N"):
+        pin = dut.lib_pin(o, pol)
+        edges = [(a, t) for a, t in lib.timings(dut.name, pin) if a.get("related_pin") == f"{ck}_P"
+                 and a.get("timing_type", "combinational") != "combinational"]
+        if len(edges) != 1 or edges[0][0].get("timing_type") != "rising_edge":
+            f.append(f"{pin} from {ck}_P: timing_type(s) {[a.get('timing_type') for a, _ in edges]}, "
+                     "simulated: Q moves at the rising CK_P edge (rising_edge)")
+            if not edges:
+                continue
+        tabs = edges[0][1]
+        for pt in pts:
+            ref = {e: res.get((pt, pol, e)) for e in ("rise", "fall")}
+            if None in ref.values():
+                continue
+            f += _pair_fails(pin, f"{ck}_P", pt, tabs, ref, rows, {"pin": pin, "related": f"{ck}_P", "point": pt})
+    return f
