@@ -73,12 +73,14 @@ SETTLE_TAIL = 150e-12    # s: simulated after the last ramp
 TOL_DELAY, ABS_DELAY = 0.03, 0.15
 TOL_TRAN, ABS_TRAN = 0.04, 0.30
 SWAP_NOISE = 0.01        # relative: rise and fall closer than this are not told apart
-CONS_MARGIN = 1.5        # ps: D at the constraint +- this
+CONS_MARGIN = 1.5        # ps: the table may be optimistic by this much at most (D this much on its unsafe side)
+CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this much on its safe side)
 SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
 HOLD_GLITCH = 0.10
 MAXSTEP = 0.5e-12         # s: ngspice's largest internal step on the delay benches (0.25 ps: within 0.2 %)
 CONS_MAXSTEP = 1e-12      # s: on the setup/hold benches (0.5 ps: the same pushouts within 0.1 %)
 HISTORIES = ("settled", "after")
+LONG_GAP = 3e-9          # s: edges far apart, to time a slow output
 
 
 # --------------------------------------------------------------------------- Liberty reader (own)
@@ -282,7 +284,6 @@ class Dut:
         if any(x["kind"] == "cmos" for x in self.pins.values()) and self.vdd is None:
             self.conditions.append("a kit CMOS pin but no voltage_map (VDD)")
         self.bias = {p: self._bias(p) for p in self.bias_ports}
-        self.gap = GAP
         self.seq = None         # 'latch' or 'ff' once the simulation has told
 
     def _bias(self, port):
@@ -419,12 +420,14 @@ class Deck:
                 raise InputError(f"{self.dut.name}: port {p} left open in the check's bench")
         self.lines.append(f"Xk{k} {' '.join(nets)} {self.dut.name}")
 
-    def run(self, d, tstop, maxstep=MAXSTEP):
+    def run(self, d, tstop, maxstep=None):
         d = Path(d)
         if d.exists():
             shutil.rmtree(d)
         d.mkdir(parents=True)
         dut, c = self.dut, self.dut.c
+        # a long transient (a slow interface cell's) takes proportionally longer steps
+        maxstep = maxstep or max(MAXSTEP, tstop / 2000)
         init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
         (d / ".spiceinit").write_text(init + "\n* libverify: one thread, KLU\nset num_threads=1\noption klu\n")
         (d / "dut.sp").write_text(self.text)
@@ -515,21 +518,26 @@ def signal(w, dut, base, nodes, pol="P"):
     return [x - y for x, y in zip(a, b)] if pol == "P" else [y - x for x, y in zip(a, b)]
 
 
-def edge(t, y, t_start, t_in, t_end, full):
+def edge(t, y, t_start, t_in, t_end, full, levels):
     """The output's edge in [t_start, t_end] (input ramp start, window end), its input
-    crossing at t_in: None if it does not switch (|change| < half of `full`), else
-    (direction, delay s, 20-80 % transition s, crossings in the window)."""
+    crossing at t_in; levels = (settled level before, settled level after) from the DC
+    operating points of the two states. None if it does not switch (|change| < half of
+    `full`), else (direction, delay s, 20-80 % transition s, zero crossings in the window,
+    time of the 80 % passage)."""
     y0, y1 = _value(t, y, t_start), _value(t, y, t_end)
     if abs(y1 - y0) < 0.5 * full:
         return None
     dr = 1 if y1 > y0 else -1
+    a, b = levels
+    if (b - a) * dr <= 0:
+        return None
     xs = [x for x, s in crossings(t, y, 0.0, t_start, t_end) if s == dr]
-    x20 = [x for x, s in crossings(t, y, y0 + 0.2 * (y1 - y0), t_start, t_end) if s == dr]
-    x80 = [x for x, s in crossings(t, y, y0 + 0.8 * (y1 - y0), t_start, t_end) if s == dr]
+    x20 = [x for x, s in crossings(t, y, a + 0.2 * (b - a), t_start, t_end) if s == dr]
+    x80 = [x for x, s in crossings(t, y, a + 0.8 * (b - a), t_start, t_end) if s == dr]
     if not xs or not x20 or not x80:
         return None
     # the last passage of each level: a glitch before the edge does not count
-    return dr, xs[-1] - t_in, x80[-1] - x20[-1], len(xs)
+    return dr, xs[-1] - t_in, x80[-1] - x20[-1], len(xs), x80[-1]
 
 
 def _tf(slew_ps, dut, base):
@@ -564,9 +572,11 @@ def points_of(lib, cell, kinds=("cell_rise",)):
     return None
 
 
-def comb_plan(dut, text, pts):
+def comb_plan(dut, text, pts, gaps=None):
     """Deck and copies: every non-clock input x every setting of the other non-clock
-    inputs x point x first edge (rise first: settled rise then fall GAP later; fall first)."""
+    inputs x point x first edge (rise first: settled rise, then fall GAP after the rising
+    ramp ends; fall first: the other way round). gaps {point: s} replaces GAP where the
+    output needs longer (see simulate)."""
     dk = Deck(dut, text, "combinational arcs")
     ins = [i for i in dut.inputs if i not in dut.clocks]
     copies, k, tstop = [], 0, 0.0
@@ -576,8 +586,9 @@ def comb_plan(dut, text, pts):
         for combo in product((0, 1), repeat=len(others)):
             for slew, load in pts:
                 tf = _tf(slew, dut, i)
+                gap = (gaps or {}).get((slew, load), GAP)
                 for first in (1, 0):
-                    t_b = t_a + tf + dut.gap
+                    t_b = t_a + tf + gap
                     conn = dk.drive(k, i, [1 - first, first, 1 - first], [(t_a, tf), (t_b, tf)])
                     for x, b in zip(others, combo):
                         conn.update(dk.static(x, b))
@@ -586,10 +597,10 @@ def comb_plan(dut, text, pts):
                     oc, nodes = dk.outputs(k, load * 1e-15)
                     conn.update(oc)
                     dk.instance(k, conn)
-                    end = t_b + tf + max(SETTLE_TAIL, dut.gap)
+                    end = t_b + tf + max(SETTLE_TAIL, gap)
                     tstop = max(tstop, end)
                     copies.append({"k": k, "inp": i, "cond": dict(zip(others, combo)), "pt": (slew, load),
-                                   "nodes": nodes,
+                                   "nodes": nodes, "ramp_end": t_a + tf,
                                    "edges": [(first, "settled", t_a, t_a + tf / 2, t_b),
                                              (1 - first, "after", t_b, t_b + tf / 2, None)]})
                     k += 1
@@ -597,10 +608,23 @@ def comb_plan(dut, text, pts):
 
 
 def comb_measure(dut, w, copies, tstop):
-    """{(inp, out): {"sense": ..., "edges": {(pt, pol, edge): {"delay": [(value, history, cond)], "tran": [...]}}}},
-    with pol 'P'/'N' and edge 'rise'/'fall' of that output pin; plus glitch notes."""
+    """(arcs, notes, incomplete, late): arcs {(inp, out): {"sense": ..., "edges": {(pt, pol,
+    edge): {"delay": [(value, history, cond)], "tran": [...]}}}} with pol 'P'/'N' and edge
+    'rise'/'fall' of that output pin; notes; the points where an output had not passed 80 %
+    of its first edge when the second input edge began; per point, the latest 80 % passage
+    of a first edge after its input ramp ended (s)."""
     t = w["time"]
-    arcs, notes = {}, []
+    arcs, notes, incomplete, late = {}, [], set(), {}
+    # the settled output level of each input state: the operating point of the copy that
+    # starts there (rise first: input 0; fall first: input 1)
+    level = {}
+    for cp in copies:
+        for o in dut.outputs:
+            for pol in ("P", "N"):
+                if pol == "N" and dut.pins[o]["kind"] != "diff":
+                    continue
+                key = (cp["inp"], tuple(sorted(cp["cond"].items())), cp["pt"], o, pol, 1 - cp["edges"][0][0])
+                level[key] = signal(w, dut, o, cp["nodes"], pol)[0]
     for cp in copies:
         for o in dut.outputs:
             for pol in (("P", "N") if dut.pins[o]["kind"] == "diff" else ("P",)):
@@ -610,11 +634,18 @@ def comb_measure(dut, w, copies, tstop):
                     # high sits at its balanced point): nothing to measure in this copy
                     notes.append(f"{cp['inp']}->{o}_{pol} {cp['cond']}: no defined output state at the start")
                     continue
+                base = (cp["inp"], tuple(sorted(cp["cond"].items())), cp["pt"], o, pol)
                 for in_dir, hist, a, t_in, b in cp["edges"]:
-                    e = edge(t, y, a, t_in, b if b is not None else tstop, _full(dut, o))
+                    lv = (level[base + (1 - in_dir,)], level[base + (in_dir,)])
+                    if hist == "settled" and abs(lv[1] - lv[0]) >= 0.5 * _full(dut, o) and \
+                            abs(_value(t, y, b) - lv[1]) > 0.2 * abs(lv[1] - lv[0]):
+                        incomplete.add(cp["pt"])
+                    e = edge(t, y, a, t_in, b if b is not None else tstop, _full(dut, o), lv)
                     if e is None:
                         continue
-                    dr, dl, tr, nx = e
+                    dr, dl, tr, nx, x80 = e
+                    if hist == "settled":
+                        late[cp["pt"]] = max(late.get(cp["pt"], 0.0), x80 - cp["ramp_end"])
                     if nx > 1:
                         notes.append(f"{cp['inp']}->{o}_{pol} {cp['cond']}: {nx} crossings in one edge")
                     a_ = arcs.setdefault((cp["inp"], o), {"follow": set(), "edges": {}})
@@ -627,7 +658,7 @@ def comb_measure(dut, w, copies, tstop):
     for a_ in arcs.values():
         f = a_["follow"]
         a_["sense"] = "non_unate" if len(f) == 2 else ("positive_unate" if True in f else "negative_unate")
-    return arcs, notes
+    return arcs, notes, incomplete, late
 
 
 _FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
@@ -647,7 +678,7 @@ def clock_plan(dut, text, pts):
     ck = dut.clocks[0]
     data = [x for x in dut.inputs if x not in dut.clocks]
     copies, k, tstop = [], 0, 0.0
-    t_a = 20e-12
+    t_a = 50e-12           # the .ic is released at 0: the outputs settle to their own levels first
     tfd = _tf(20.0, dut, data[0]) if data else 0.0
     for slew, load in pts:
         tf = _tf(slew, dut, ck)
@@ -705,6 +736,12 @@ def clock_measure(dut, w, copies, tstop):
     o = dut.outputs[0]
     res, problems = {}, []
     kind = "ff"
+    # Q's settled levels: the 'settled' copies hold Q at its old value until the CK edge
+    level = {}
+    for cp in copies:
+        if cp.get("hist") == "settled":
+            for pol in ("P", "N"):
+                level[(cp["pt"], pol, 1 - cp["new"])] = _value(t, signal(w, dut, o, cp["nodes"], pol), cp["t_meas"])
     for cp in copies:
         if cp.get("probe"):
             y = signal(w, dut, o, cp["nodes"], "P")
@@ -714,13 +751,14 @@ def clock_measure(dut, w, copies, tstop):
         tm, tf = cp["t_meas"], cp["tf"]
         for pol in ("P", "N"):
             y = signal(w, dut, o, cp["nodes"], pol)
-            e = edge(t, y, tm, tm + tf / 2, tstop, _full(dut, o))
+            lv = level[(cp["pt"], pol, 1 - cp["new"])], level[(cp["pt"], pol, cp["new"])]
+            e = edge(t, y, tm, tm + tf / 2, tstop, _full(dut, o), lv)
             want = 1 if (cp["new"] == 1) == (pol == "P") else -1
             if e is None or e[0] != want:
                 problems.append(f"CK->{o}_{pol} at {cp['pt']} ({cp['hist']}, Q new {cp['new']}): "
                                 f"{'no' if e is None else 'the wrong'} edge at the rising CK_P edge")
                 continue
-            dr, dl, tr, nx = e
+            dr, dl, tr, nx, _ = e
             key = (cp["pt"], pol, "rise" if dr > 0 else "fall")
             ent = res.setdefault(key, {"delay": [], "tran": []})
             ent["delay"].append((dl * 1e12, cp["hist"], {}))
@@ -766,9 +804,9 @@ def cons_plan(dut, text, lib, kind, pts):
                     vals[typ] = tables[typ][1][side].at(cslew, dslew)
             trials = [("ref", None), ("base", None)]
             if "setup" in vals:
-                trials += [("setup_ok", -(vals["setup"] + CONS_MARGIN)), ("setup_bad", -(vals["setup"] - CONS_MARGIN))]
+                trials += [("setup_ok", -(vals["setup"] + CONS_MARGIN)), ("setup_bad", -(vals["setup"] - CONS_SLACK))]
             if "hold" in vals:
-                trials += [("hold_ok", vals["hold"] + CONS_MARGIN), ("hold_bad", vals["hold"] - CONS_MARGIN)]
+                trials += [("hold_ok", vals["hold"] + CONS_MARGIN), ("hold_bad", vals["hold"] - CONS_SLACK)]
             for hist in HISTORIES:
                 t_last = tck - tfc / 2                      # checking ramp start
                 if hist == "settled":
@@ -915,7 +953,26 @@ def simulate(dut, text, pts, work):
         dk, copies, tstop = comb_plan(dut, text, pts)
         w = dk.run(Path(work) / "comb", tstop)
         out["seconds"] += w["_seconds"]
-        out["arcs"], out["notes"] = comb_measure(dut, w, copies, tstop)
+        out["arcs"], out["notes"], incomplete, _ = comb_measure(dut, w, copies, tstop)
+        if incomplete:
+            # a slow cell (cml2cmos_1: several hundred ps) has not finished the first edge
+            # GAP after its input ramp: its 'after' edge comes GAP after the output has passed
+            # 80 % of the opposite edge (measured on a run with the edges far apart)
+            dk, copies, tstop = comb_plan(dut, text, pts, {pt: LONG_GAP for pt in incomplete})
+            w = dk.run(Path(work) / "comb_long", tstop)
+            out["seconds"] += w["_seconds"]
+            late = comb_measure(dut, w, copies, tstop)[3]
+            gaps = {pt: GAP + late.get(pt, 0.0) for pt in incomplete}
+            dk, copies, tstop = comb_plan(dut, text, pts, gaps)
+            w = dk.run(Path(work) / "comb_gap", tstop)
+            out["seconds"] += w["_seconds"]
+            out["arcs"], out["notes"], still, _ = comb_measure(dut, w, copies, tstop)
+            out["notes"] += [f"after history at {pt}: {gaps[pt] * 1e12:.0f} ps after the input ramp (the output "
+                             f"passes 80 % {late.get(pt, 0.0) * 1e12:.0f} ps after it)" for pt in sorted(gaps)]
+            out["gaps"] = gaps
+            if still:
+                raise S.SimError(f"libverify: {dut.name} {dut.corner_name}: the output does not finish its edge "
+                                 f"within {max(gaps.values()) * 1e12:.0f} ps")
     _SIM_CACHE[key] = out
     return out
 
@@ -976,7 +1033,8 @@ def verify_cell(lib_path, name, corner, text, work):
                         crit = f"{'D->Q' if kind == 'latch' else 'CK->Q'} pushout {SETUP_PUSHOUT:.0%}" \
                             if typ == "setup" else f"Q glitch {HOLD_GLITCH:.0%}"
                         findings.append(f"{dpin} {typ} {side} at CK {pt[0]:g} / D {pt[1]:g} ps = {value:.3f}: D "
-                                        f"{CONS_MARGIN:g} ps {'earlier' if role in ('setup_ok', 'hold_bad') else 'later'}"
+                                        f"{CONS_MARGIN if role.endswith('_ok') else CONS_SLACK:g} ps "
+                                        f"{'earlier' if role in ('setup_ok', 'hold_bad') else 'later'}"
                                         f" ({what}) {'misses' if role.endswith('ok') else 'still meets'} the criterion "
                                         f"({crit}) {'in some history' if role.endswith('ok') else 'in every history'}")
     findings = [f"{name} {corner}: {f}" for f in findings]

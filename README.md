@@ -235,13 +235,63 @@ pytest with pytest-xdist over every cell found in `cells/`: kit DRC (`--no_densi
 alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the kit's
 fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
-and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
+and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation, and the
+Liberty's entries against an independent simulation (below);
 the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
 reports regenerated and compared with the committed ones (statuses and Liberty numbers
 exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
+
+### The Liberty against an independent simulation
+
+`tests/test_liberty.py` compares the committed Liberty with a regeneration by the same code
+and re-simulates one arc per cell with the same benches and measuring functions, so a
+fault in that code (an edge filed under the wrong table, a halved transition) is in the
+table and in its check alike (issue 27). `tests/test_liberty_independent.py` checks the
+committed files against `pair_audit/library/libverify.py`, which shares no stimulus,
+deck-writing or measuring code with `liberty.py` / `iface_liberty.py`: its own Liberty
+reader, its own ngspice decks (PWL sources, loads, `.ic`, `.spiceinit`) and threshold
+crossings, on the same device under test (the cells' klayout-pex netlists through
+`pair_audit.library.sim`, the kit's models at the corner, VB from the bias cell, the
+spec's input levels). For every timed cell at typ, slow and fast:
+
+- which arcs exist, and their sense, come from the simulation (an output that moves when
+  a `_P` input moves, for some setting of the other inputs, clocks held high), and the
+  Liberty must have exactly those, `positive_unate`/`negative_unate`/`non_unate` on `_P`
+  and the opposite on `_N`; a latch (its Q follows D while CK_P is high) must have a latch
+  group, a flip-flop or the divider an ff group, CK->Q must be `rising_edge` and setup/hold
+  must name the edge the cell checks at (`_falling` for the latch, `_rising` otherwise);
+- delays and transitions at two table points, the middle of both axes (20 ps / 5 fF; a
+  kit CMOS input 50 ps / 5 fF) and the last corner (80 ps / 20 fF; 200 ps / 20 fF), for
+  both output pins (`_N`'s rise is its own differential rising), cell_rise, cell_fall,
+  rise_transition and fall_transition, each against the worst (largest) over the
+  sensitising settings and two histories of the input: from the DC operating point with
+  the input at its previous value (settled), and 150 ps after the end of the opposite
+  input ramp (for CK->Q: CK rising from a DC state holding the old Q, and 150 ps after
+  the falling CK ramp). Within 3 % or 0.15 ps for a delay, 4 % or 0.3 ps for a transition
+  (20-80 % of the swing between the two states' settled levels); and where the reference's
+  rise and fall differ by more than 1 %, the table's (rise, fall) pair must fit the
+  reference pair better than the swapped pair does;
+- setup and hold at CK/D 20/20 ps and 80/80 ps, for D rising (`rise_constraint`) and
+  falling (`fall_constraint`): D at the table value 1.5 ps on its safe side must meet the
+  Liberty header's criterion (pushout at most 10 %, Q glitch at most 10 % of the swing) in
+  both histories of the checking CK edge (settled, and 150 ps after the opposite CK
+  ramp), and D 5 ps on its unsafe side must miss it in at least one (the table is the
+  worst history; the pessimistic side is wider because the characterisation interpolates
+  between D offsets several ps apart).
+
+The tolerances are about four times the difference between this bench and the
+characterisation where their definitions agree (settled edges: at most 0.7 % on delays,
+0.9 % on transitions, typ). Damaged copies it must flag (`tests/cases/libind_*.py`, and
+`liberty_delay_halved` / `liberty_iface_delay_halved` of the old check): the issue's input
+(every table of `cml_and2_1` with rise and fall exchanged and transitions halved), rise
+and fall exchanged on `cml_and2_1` B_P->Z_P (settled rise 11.7 ps, fall 12.1 ps: 3.5 %
+apart), a halved transition, a doubled CK->Q delay, the sense flipped on a `_P` and on a
+`_N` output, setup and hold exchanged, hold on the wrong side of the edge, a flip-flop's
+constraints against the falling edge, and min for max (`cml_buf_1`'s fall holding only
+the 150-ps history, 4.95 ps where the settled edge takes 5.28).
 
 ### The damage suite
 
