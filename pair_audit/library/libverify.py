@@ -18,43 +18,49 @@ each constraint all come from the simulation. What is compared, per cell and cor
 
 - combinational arcs (each _P input, or a kit CMOS input, to each output pin, _P and _N):
   the simulation finds the arcs (an output that moves when the input moves, for some
-  setting of the other inputs; clocks held at their enable level) and their sense
-  (the output follows the input for every sensitising setting: positive_unate,
-  the opposite for every one: negative_unate, both: non_unate); the Liberty must have
-  exactly those arcs, timing_type combinational, that sense on _P and the opposite on
-  _N. At two table points (the middle of both axes, e.g. 20 ps / 5 fF, and the last
-  corner, e.g. 80 ps / 20 fF) cell_rise, cell_fall, rise_transition and
-  fall_transition are compared with the simulated reference: for each output edge the
-  largest (worst) over the sensitising settings and over two histories of the input,
-  HISTORIES: "settled" (the transient starts from the DC operating point with the
-  input at its previous value: a long run of equal bits) and "after" (the same edge
-  GAP = 150 ps after the end of the opposite input ramp). An output pin's rise is the
-  edge in which its own differential (pin minus complement; a CMOS pin minus VDD/2)
-  rises through 0.
-- CK->Q (rising_edge) of latches, flip-flops and dividers: the simulation applies
-  the CK edges itself and finds the one Q moves on (a latch opening, a flip-flop
-  sampling: rising CK_P); the same four tables and two histories: "settled" (DC with
-  CK low and Q holding its old value, then CK rises) and "after" (CK rises GAP after
-  the end of the falling CK ramp; D changed in the phase before). 
-- setup/hold (latches: against the closing CK edge, flip-flops: the sampling one): at
-  two table points (CK slew, D slew), for D rising (rise_constraint) and falling
-  (fall_constraint), D is moved to the table value +- CONS_MARGIN around the CK edge:
-  setup + margin before it must be captured with at most SETUP_PUSHOUT more delay than
-  D long before (latch: transparent D->Q; flip-flop: CK->Q), setup - margin must not
-  (more pushout, or not captured); D changing hold + margin after it must disturb Q
-  by at most HOLD_GLITCH of the differential swing beyond what the CK edge alone does,
-  hold - margin must disturb it more (or be captured). The timing_type must name the
-  CK edge the simulation found (setup_falling/hold_falling for a latch that is
-  transparent while CK_P is high, setup_rising/hold_rising for a flip-flop).
+  setting of the other inputs; clocks held high) and their sense (the output follows
+  the input for every sensitising setting: positive_unate, the opposite for every one:
+  negative_unate, both: non_unate); the Liberty must have exactly those arcs, timing_type
+  combinational, that sense on _P and the opposite on _N. At two table points (the
+  middle of both axes, e.g. 20 ps / 5 fF, and the last corner, e.g. 80 ps / 20 fF)
+  cell_rise, cell_fall, rise_transition and fall_transition are compared with the
+  simulated reference: for each output edge the largest (worst) over the sensitising
+  settings and over two histories of the input, HISTORIES: "settled" (the transient
+  starts from the DC operating point with the input at its previous value: a long run
+  of equal bits) and "after" (the same edge GAP = 150 ps after the end of the opposite
+  input ramp; for a cell whose output has not passed 80 % of the opposite edge by then,
+  cml2cmos_1, GAP after it has). An output pin's rise is the edge in which its own
+  signal (pin minus complement; a CMOS pin minus VDD/2) rises through 0; its transition
+  is the 20-80 % time between the settled levels of the two states (their operating
+  points).
+- sequential cells: a probe copy tells a latch (Q follows D while CK_P is high) from a
+  flip-flop; the Liberty's group must say the same (latch enable CK_P, ff clocked_on
+  CK_P). CK->Q (rising_edge) with the same four tables and two histories: "settled" (DC
+  with CK low, D at the new value and Q holding the old one, then CK rises) and "after"
+  (CK rises GAP after the end of the falling CK ramp; D changed in the middle of the low
+  phase).
+- setup/hold (a latch: against the closing, falling CK_P edge; a flip-flop: the sampling,
+  rising one; timing_type must name it): at two table points (CK slew, D slew), for D
+  rising (rise_constraint) and falling (fall_constraint), D is put on either side of the
+  table value: CONS_MARGIN on its safe side (setup: earlier, hold: later) it must meet
+  the Liberty header's criterion (D->Q, or a flip-flop's CK->Q, at most SETUP_PUSHOUT
+  slower than with D long before; Q disturbed by at most HOLD_GLITCH of the differential
+  swing beyond what the CK edge alone does) in both histories of the checking edge
+  (settled, and GAP after the opposite CK ramp); CONS_SLACK on its unsafe side it must
+  miss it in at least one (the table holds the worst history). The unsafe side is wider:
+  the characterisation interpolates between D offsets several ps apart, which leaves up
+  to a few ps of pessimism (measured on cml_dff_2's hold at CK/D 80 ps: table -1.79 ps,
+  the settled boundary between -5 and -6 ps).
 
 Tolerances: a delay within TOL_DELAY (3 %) or ABS_DELAY (0.15 ps) of the reference,
 a transition within TOL_TRAN (4 %) or ABS_TRAN (0.3 ps); and where the reference's
 rise and fall differ by more than SWAP_NOISE, the table's (rise, fall) pair must fit
 the reference's pair better than the swapped pair does (so a swap is caught even where
-the two edges differ by only a few %). The tolerances are larger than the difference
-between this bench and the characterisation's on an unchanged library (measured:
-tests/test_liberty_independent.py prints the largest per cell).
+the two edges differ by only a few %). Where the two benches' definitions agree (the
+settled edges of the library before issue 25) they differ by at most 0.7 % on delays
+and 0.9 % on transitions (typ): the tolerances are about four times that.
 """
+import hashlib
 import math
 import os
 import re
@@ -73,8 +79,8 @@ SETTLE_TAIL = 150e-12    # s: simulated after the last ramp
 TOL_DELAY, ABS_DELAY = 0.03, 0.15
 TOL_TRAN, ABS_TRAN = 0.04, 0.30
 SWAP_NOISE = 0.01        # relative: rise and fall closer than this are not told apart
-CONS_MARGIN = 1.5        # ps: the table may be optimistic by this much at most (D this much on its unsafe side)
-CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this much on its safe side)
+CONS_MARGIN = 1.5        # ps: a constraint may be optimistic by this much at most (D this far on its safe side)
+CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this far on its unsafe side)
 SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
 HOLD_GLITCH = 0.10
 MAXSTEP = 0.5e-12         # s: ngspice's largest internal step on the delay benches (0.25 ps: within 0.2 %)
@@ -572,11 +578,11 @@ def points_of(lib, cell, kinds=("cell_rise",)):
     return None
 
 
-def comb_plan(dut, text, pts, gaps=None):
+def comb_plan(dut, text, pts, gaps=None, first_only=False):
     """Deck and copies: every non-clock input x every setting of the other non-clock
     inputs x point x first edge (rise first: settled rise, then fall GAP after the rising
     ramp ends; fall first: the other way round). gaps {point: s} replaces GAP where the
-    output needs longer (see simulate)."""
+    output needs longer (see simulate); first_only: the transient ends before the second edge."""
     dk = Deck(dut, text, "combinational arcs")
     ins = [i for i in dut.inputs if i not in dut.clocks]
     copies, k, tstop = [], 0, 0.0
@@ -597,7 +603,7 @@ def comb_plan(dut, text, pts, gaps=None):
                     oc, nodes = dk.outputs(k, load * 1e-15)
                     conn.update(oc)
                     dk.instance(k, conn)
-                    end = t_b + tf + max(SETTLE_TAIL, gap)
+                    end = t_b if first_only else t_b + tf + max(SETTLE_TAIL, gap)
                     tstop = max(tstop, end)
                     copies.append({"k": k, "inp": i, "cond": dict(zip(others, combo)), "pt": (slew, load),
                                    "nodes": nodes, "ramp_end": t_a + tf,
@@ -934,7 +940,6 @@ def simulate(dut, text, pts, work):
     """The value-independent benches of a cell at a corner (combinational arcs, CK->Q):
     {'arcs', 'notes', 'kind', 'clock', 'clock_problems', 'seconds'}. Cached per process by
     (cell, corner, points, netlist): a damaged copy of the same Liberty re-uses them."""
-    import hashlib
     key = (dut.name, dut.corner_name, tuple(pts), hashlib.sha1(text.encode()).hexdigest())
     if key in _SIM_CACHE:
         return _SIM_CACHE[key]
@@ -958,7 +963,7 @@ def simulate(dut, text, pts, work):
             # a slow cell (cml2cmos_1: several hundred ps) has not finished the first edge
             # GAP after its input ramp: its 'after' edge comes GAP after the output has passed
             # 80 % of the opposite edge (measured on a run with the edges far apart)
-            dk, copies, tstop = comb_plan(dut, text, pts, {pt: LONG_GAP for pt in incomplete})
+            dk, copies, tstop = comb_plan(dut, text, pts, {pt: LONG_GAP for pt in incomplete}, first_only=True)
             w = dk.run(Path(work) / "comb_long", tstop)
             out["seconds"] += w["_seconds"]
             late = comb_measure(dut, w, copies, tstop)[3]
@@ -1021,9 +1026,13 @@ def verify_cell(lib_path, name, corner, text, work):
                                     f" ({'the latch closes' if kind == 'latch' else 'the flip-flop samples'} at the "
                                     f"{closing} {ck}_P edge)")
             if copies:
-                w = dk.run(work / "cons", tstop, CONS_MAXSTEP)
-                secs += w["_seconds"]
-                crow, probs = cons_measure(dut, kind, w, copies, tstop)
+                key = ("cons", name, corner, kind, tuple(cpts), hashlib.sha1(text.encode()).hexdigest(),
+                       tuple((c["pt"], c["new"], c["hist"], c["role"], c["value"]) for c in copies))
+                if key not in _SIM_CACHE:
+                    w = dk.run(work / "cons", tstop, CONS_MAXSTEP)
+                    secs += w["_seconds"]
+                    _SIM_CACHE[key] = cons_measure(dut, kind, w, copies, tstop)
+                crow, probs = _SIM_CACHE[key]
                 findings += probs
                 for pt, side, role, value, by, ok, what in crow:
                     typ = role.split("_")[0]
