@@ -52,6 +52,15 @@ each constraint all come from the simulation. What is compared, per cell and cor
   to a few ps of pessimism (measured on cml_dff_2's hold at CK/D 80 ps: table -1.79 ps,
   the settled boundary between -5 and -6 ps).
 
+- input capacitance of every input wire (X_P, X_N, a CMOS pin) and bias pin: the imaginary
+  part of its small-signal current at AC_FREQ (1 GHz), the mean over its input's two
+  states with every other input (clocks too) at 1; capacitance, rise_capacitance and
+  fall_capacitance within TOL_CAP (3 %) or ABS_CAP (0.02 fF).
+- leakage: the operating-point supply current of every static state (each setting of
+  the non-clock inputs; a clocked cell with CK low and Q held at 0 and at 1) x its supply
+  voltage; each leakage_power group (VCC, VDD) and cell_leakage_power within TOL_LEAK
+  (2 %) of the range over the states.
+
 Tolerances: a delay within TOL_DELAY (3 %) or ABS_DELAY (0.15 ps) of the reference,
 a transition within TOL_TRAN (4 %) or ABS_TRAN (0.3 ps); and where the reference's
 rise and fall differ by more than SWAP_NOISE, the table's (rise, fall) pair must fit
@@ -79,6 +88,9 @@ SETTLE_TAIL = 150e-12    # s: simulated after the last ramp
 TOL_DELAY, ABS_DELAY = 0.03, 0.15
 TOL_TRAN, ABS_TRAN = 0.04, 0.30
 SWAP_NOISE = 0.01        # relative: rise and fall closer than this are not told apart
+TOL_LEAK, ABS_LEAK = 0.02, 1e-4     # leakage power: relative, and mW
+TOL_CAP, ABS_CAP = 0.03, 0.02       # input capacitance: relative, and fF
+AC_FREQ = 1e9                       # Hz: the small-signal capacitance's frequency
 CONS_MARGIN = 1.5        # ps: a constraint may be optimistic by this much at most (D this far on its safe side)
 CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this far on its unsafe side)
 SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
@@ -349,6 +361,8 @@ class Deck:
     def __init__(self, dut, text, title):
         self.dut, self.text, self.title = dut, text, title
         self.lines, self.ic, self.save = [], [], []
+        self.currents = []      # sources whose operating-point current an 'op' run prints
+        self.ac = []            # sources whose AC current (imaginary part) it prints
         self.n = 0
 
     def pwl(self, node, pts):
@@ -408,32 +422,34 @@ class Deck:
         p, n = nodes[base]
         self.ic += [f"v({p})={hi if bit else lo:.5g}"] + ([f"v({n})={lo if bit else hi:.5g}"] if n else [])
 
-    def instance(self, k, conn):
+    def instance(self, k, conn, vcc="s_vcc", vdd="s_vdd"):
         nets = []
         for p in self.dut.ports:
             u = p.upper()
             if p in conn:
                 nets.append(conn[p])
             elif u == "VCC":
-                nets.append("s_vcc")
+                nets.append(vcc)
             elif u == "VSS":
                 nets.append("0")
             elif u == "VDD":
-                nets.append("s_vdd")
+                nets.append(vdd)
             elif p in self.dut.bias:
                 nets.append(f"s_bias_{p.lower()}")
             else:
                 raise InputError(f"{self.dut.name}: port {p} left open in the check's bench")
         self.lines.append(f"Xk{k} {' '.join(nets)} {self.dut.name}")
 
-    def run(self, d, tstop, maxstep=None):
+    def run(self, d, tstop=None, maxstep=None):
+        """The transient up to tstop, or (tstop None) the operating point: {vector: values}
+        (an 'op' run: {source: current A} of self.currents)."""
         d = Path(d)
         if d.exists():
             shutil.rmtree(d)
         d.mkdir(parents=True)
         dut, c = self.dut, self.dut.c
         # a long transient (a slow interface cell's) takes proportionally longer steps
-        maxstep = maxstep or max(MAXSTEP, tstop / 2000)
+        maxstep = maxstep or max(MAXSTEP, (tstop or 0) / 2000)
         init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
         (d / ".spiceinit").write_text(init + "\n* libverify: one thread, KLU\nset num_threads=1\noption klu\n")
         (d / "dut.sp").write_text(self.text)
@@ -452,8 +468,11 @@ class Deck:
                 *sup, *self.lines,
                 *([".ic " + " ".join(self.ic)] if self.ic else []),
                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-                f"tran {maxstep:.4g} {tstop:.6g} 0 {maxstep:.4g}",
-                "wrdata out.txt " + " ".join(f"v({n})" for n in self.save),
+                *([f"tran {maxstep:.4g} {tstop:.6g} 0 {maxstep:.4g}",
+                   "wrdata out.txt " + " ".join(f"v({n})" for n in self.save)] if tstop else
+                  ["op", *[f"print i({x})" for x in self.currents],
+                   *([f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}", *[f"print imag(i({x}))" for x in self.ac]]
+                     if self.ac else [])]),
                 "quit", ".endc", ".end", ""]
         (d / "deck.cir").write_text("\n".join(deck))
         env = dict(os.environ, PDK_ROOT=str(pdk_root().parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -463,6 +482,16 @@ class Deck:
         log = "\n".join(x for x in (p.stdout + p.stderr).splitlines() if "vmax" not in x.lower())
         (d / "ngspice.log").write_text(log)
         out = d / "out.txt"
+        if not tstop:
+            got = {m.group(1).lower(): float(m.group(2))
+                   for m in re.finditer(r"^\s*i\(([\w.]+)\)\s*=\s*([-+\d.eE]+)", log, re.M)}
+            got.update({"ac:" + m.group(1).lower(): float(m.group(2))
+                        for m in re.finditer(r"^\s*imag\(i\(([\w.]+)\)\)\s*=\s*([-+\d.eE]+)", log, re.M)})
+            if p.returncode != 0 or any(x.lower() not in got for x in self.currents) or \
+                    any("ac:" + x.lower() not in got for x in self.ac):
+                raise S.SimError(f"libverify: ngspice operating point failed in {d}")
+            got["_seconds"] = time.time() - t0
+            return got
         if p.returncode != 0 or not out.is_file() or "aborted" in log:
             bad = [x for x in log.splitlines() if re.search(r"error|too small|abort", x, re.I)]
             raise S.SimError(f"libverify: ngspice failed in {d}: {bad[0] if bad else log.splitlines()[-1:]}")
@@ -903,6 +932,128 @@ def cons_measure(dut, kind, w, copies, tstop):
     return rows, problems
 
 
+# --------------------------------------------------------------------------- static supply current
+
+def static_currents(dut, text, work):
+    """Supply current (mA) of each static state: every setting of the non-clock inputs;
+    a clocked cell with CK low and Q held at 0 and at 1 (.ic). {'VCC': [...], 'VDD': [...]}."""
+    dk = Deck(dut, text, "static supply current")
+    ins = [i for i in dut.inputs if i not in dut.clocks]
+    states = [(combo, q) for combo in product((0, 1), repeat=len(ins)) for q in ((0, 1) if dut.clocks else (None,))]
+    for k, (combo, q) in enumerate(states):
+        conn = {}
+        for i, b in zip(ins, combo):
+            conn.update(dk.static(i, b))
+        for ck in dut.clocks:
+            conn.update(dk.static(ck, 0))
+        oc, nodes = dk.outputs(k, 5e-15)
+        conn.update(oc)
+        dk.lines.append(f"Vcc{k} s_vcc{k} 0 DC {dut.c['vcc']}")
+        dk.currents.append(f"vcc{k}")
+        if dut.vdd is not None:
+            dk.lines.append(f"Vdd{k} s_vdd{k} 0 DC {dut.vdd}")
+            dk.currents.append(f"vdd{k}")
+        dk.instance(k, conn, vcc=f"s_vcc{k}", vdd=f"s_vdd{k}")
+        if q is not None:
+            dk.hold_ic(nodes, dut.outputs[0], q)
+    got = dk.run(Path(work) / "static")
+    out = {"VCC": [-got[f"vcc{k}"] * 1e3 for k in range(len(states))], "_seconds": got["_seconds"]}
+    if dut.vdd is not None and "VDD" in [p.upper() for p in dut.ports]:
+        out["VDD"] = [-got[f"vdd{k}"] * 1e3 for k in range(len(states))]
+    return out
+
+
+def _check_leakage(lib, dut, cur, rows):
+    """cell_leakage_power and each leakage_power group against the static supply current x
+    supply voltage over the states (within TOL_LEAK of their range)."""
+    f = []
+    cell = lib.cells[dut.name]
+    groups = {g.attrs.get("related_pg_pin"): float(g.attrs.get("value", "nan")) for g in cell.sub("leakage_power")}
+    volts = {"VCC": float(dut.c["vcc"]), "VDD": dut.vdd}
+    total_lo = total_hi = 0.0
+    for pg in ("VCC", "VDD"):
+        if pg not in cur:
+            continue
+        lo, hi = min(cur[pg]) * volts[pg], max(cur[pg]) * volts[pg]
+        total_lo, total_hi = total_lo + lo, total_hi + hi
+        v = groups.get(pg)
+        ok = v is not None and lo * (1 - TOL_LEAK) - ABS_LEAK <= v <= hi * (1 + TOL_LEAK) + ABS_LEAK
+        rows.append({"pin": pg, "related": "", "point": None, "entry": "leakage_power", "lib": v,
+                     "ref": f"{lo:.4f}..{hi:.4f} mW", "ok": ok, "err": None})
+        if not ok:
+            f.append(f"leakage_power ({pg}) {v} mW, simulated static {pg} current x {volts[pg]:g} V: "
+                     f"{lo:.4f}..{hi:.4f} mW over the states")
+    v = float(cell.attrs.get("cell_leakage_power", "nan"))
+    ok = total_lo * (1 - TOL_LEAK) - ABS_LEAK <= v <= total_hi * (1 + TOL_LEAK) + ABS_LEAK
+    rows.append({"pin": "", "related": "", "point": None, "entry": "cell_leakage_power", "lib": v,
+                 "ref": f"{total_lo:.4f}..{total_hi:.4f} mW", "ok": ok, "err": None})
+    if not ok:
+        f.append(f"cell_leakage_power {v} mW, simulated {total_lo:.4f}..{total_hi:.4f} mW over the states")
+    return f
+
+
+def input_caps(dut, text, work):
+    """Input capacitance (fF) of every input pin wire (X_P, X_N, a CMOS pin) and of each bias
+    pin: the imaginary part of its small-signal current at AC_FREQ, the pin's input in each
+    of its two states, every other input (clocks too) at 1. {pin: [C per state]}."""
+    dk = Deck(dut, text, "input capacitance")
+    jobs = []
+    for i in dut.inputs:
+        wires = [i] if dut.pins[i]["kind"] == "cmos" else [f"{i}_P", f"{i}_N"]
+        jobs += [(i, w, st) for w in wires for st in (0, 1)]
+    jobs += [(None, b, None) for b in dut.bias]
+    for k, (i, wire, st) in enumerate(jobs):
+        conn = {}
+        for x in dut.inputs:
+            conn.update(dk.static(x, st if x == i else 1))
+        src = f"vac{k}"
+        if i is None:
+            conn[wire] = f"k{k}_ac"
+            dk.lines.append(f"{src} k{k}_ac 0 DC {dut.bias[wire]:.7g} AC 1")
+        else:
+            dc = conn[wire]
+            level = {"s_vdd": dut.vdd, "0": 0.0}.get(dc)
+            if level is None:
+                hi, lo = dut.levels(i)
+                level = hi if dc.endswith("_h") else lo
+            conn[wire] = f"k{k}_ac"
+            dk.lines.append(f"{src} k{k}_ac 0 DC {level:.7g} AC 1")
+        dk.ac.append(src)
+        oc, nodes = dk.outputs(k, 5e-15)
+        conn.update(oc)
+        dk.instance(k, conn)
+    got = dk.run(Path(work) / "cap")
+    out = {"_seconds": got["_seconds"]}
+    for k, (i, wire, st) in enumerate(jobs):
+        out.setdefault(wire, []).append(abs(got[f"ac:vac{k}"]) / (2 * math.pi * AC_FREQ) * 1e15)
+    return out
+
+
+def _check_caps(lib, dut, caps, rows):
+    """Each input pin's capacitance (and rise/fall_capacitance) against the mean over its two
+    states, within TOL_CAP or ABS_CAP."""
+    f = []
+    cell = lib.cells[dut.name]
+    for pin, vals in caps.items():
+        if pin.startswith("_"):
+            continue
+        ref = sum(vals) / len(vals)
+        g = cell.sub("pin", pin)
+        if not g:
+            f.append(f"pin {pin}: not in the Liberty")
+            continue
+        for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if attr not in g[0].attrs:
+                continue
+            v = float(g[0].attrs[attr])
+            ok = abs(v - ref) <= max(TOL_CAP * ref, ABS_CAP)
+            rows.append({"pin": pin, "related": "", "point": None, "entry": attr, "lib": v, "ref": ref, "ok": ok,
+                         "err": (v - ref) / ref if ref else None})
+            if not ok:
+                f.append(f"pin {pin} {attr} {v} fF, simulated {ref:.4f} fF (states {', '.join(f'{x:.4f}' for x in vals)})")
+    return f
+
+
 # --------------------------------------------------------------------------- comparing
 
 def _close(lib_v, ref, rel, ab):
@@ -978,6 +1129,9 @@ def simulate(dut, text, pts, work):
             if still:
                 raise S.SimError(f"libverify: {dut.name} {dut.corner_name}: the output does not finish its edge "
                                  f"within {max(gaps.values()) * 1e12:.0f} ps")
+    out["static"] = static_currents(dut, text, work)
+    out["caps"] = input_caps(dut, text, work)
+    out["seconds"] += out["static"]["_seconds"] + out["caps"]["_seconds"]
     _SIM_CACHE[key] = out
     return out
 
@@ -1002,6 +1156,8 @@ def verify_cell(lib_path, name, corner, text, work):
     dut.seq = sim["kind"]
     secs = sim["seconds"]
     findings += _check_comb(lib, dut, sim["arcs"], pts, rows)
+    findings += _check_leakage(lib, dut, sim["static"], rows)
+    findings += _check_caps(lib, dut, sim["caps"], rows)
     if dut.clocks:
         ck = dut.clocks[0]
         kind = sim["kind"]

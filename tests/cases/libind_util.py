@@ -94,3 +94,14 @@ def replace_in_timing(text, cell, pin, related, old, new, timing_type=None, ever
             raise AssertionError(f"damage: {old!r} not in the timing group")
         text = text[:s] + g.replace(old, new) + text[e:]
     return text
+
+
+def map_attr(text, cell, attr, fn, pin=None):
+    """Apply fn to the number of every `attr : number;` of a cell (or of one of its pins):
+    cell_leakage_power, a leakage_power group's value, a pin's capacitance."""
+    a, b = pin_span(text, cell, pin) if pin else cell_span(text, cell)
+    block = text[a:b]
+    new = re.sub(r"(\b" + attr + r" : )(-?\d+(?:\.\d+)?)", lambda m: f"{m.group(1)}{fn(float(m.group(2))):.4f}", block)
+    if new == block:
+        raise AssertionError(f"damage: no {attr} in {cell} {pin or ''}")
+    return text[:a] + new + text[b:]

@@ -282,6 +282,11 @@ spec's input levels). For every timed cell at typ, slow and fast:
   worst history; the pessimistic side is wider because the characterisation interpolates
   between D offsets several ps apart).
 
+- every input wire's capacitance (rise/fall too) against the mean over its input's two
+  states of its 1 GHz small-signal current (within 3 % or 0.02 fF), and the leakage power
+  (per supply pin and in all) against the operating-point supply current x voltage over the
+  static states (within 2 %).
+
 The tolerances are about four times the difference between this bench and the
 characterisation where their definitions agree (settled edges: at most 0.7 % on delays,
 0.9 % on transitions, typ). Damaged copies it must flag (`tests/cases/libind_*.py`, and
@@ -290,8 +295,9 @@ characterisation where their definitions agree (settled edges: at most 0.7 % on 
 and fall exchanged on `cml_and2_1` B_P->Z_P (settled rise 11.7 ps, fall 12.1 ps: 3.5 %
 apart), a halved transition, a doubled CK->Q delay, the sense flipped on a `_P` and on a
 `_N` output, setup and hold exchanged, hold on the wrong side of the edge, a flip-flop's
-constraints against the falling edge, and min for max (`cml_buf_1`'s fall holding only
-the 150-ps history, 4.95 ps where the settled edge takes 5.28).
+constraints against the falling edge, min for max (`cml_buf_1`'s fall holding only the
+150-ps history, 4.95 ps where the settled edge takes 5.28), an input capacitance doubled
+and a leakage halved.
 
 ### The damage suite
 
