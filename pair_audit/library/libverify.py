@@ -66,8 +66,9 @@ a transition within TOL_TRAN (4 %) or ABS_TRAN (0.3 ps); and where the reference
 rise and fall differ by more than SWAP_NOISE, the table's (rise, fall) pair must fit
 the reference's pair better than the swapped pair does (so a swap is caught even where
 the two edges differ by only a few %). Where the two benches' definitions agree (the
-settled edges of the library before issue 25) they differ by at most 0.7 % on delays
-and 0.9 % on transitions (typ): the tolerances are about four times that.
+settled edges of the library before issue 25: 114 delays and 114 transitions of the
+combinational cells and interface cells at typ, slow and fast) they differ by at most
+0.75 % on delays and 0.85 % on transitions: the tolerances are about four times that.
 """
 import hashlib
 import math
@@ -91,6 +92,7 @@ SWAP_NOISE = 0.01        # relative: rise and fall closer than this are not told
 TOL_LEAK, ABS_LEAK = 0.02, 1e-4     # leakage power: relative, and mW
 TOL_CAP, ABS_CAP = 0.03, 0.02       # input capacitance: relative, and fF
 AC_FREQ = 1e9                       # Hz: the small-signal capacitance's frequency
+STATIC_T = 100e-12                  # s: the static states' transient (currents read at its end)
 CONS_MARGIN = 1.5        # ps: a constraint may be optimistic by this much at most (D this far on its safe side)
 CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this far on its unsafe side)
 SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
@@ -462,14 +464,19 @@ class Deck:
         deck = [f"* libverify (independent Liberty check): {self.title}, corner {dut.corner_name}",
                 f".lib cornerHBT.lib {c['hbt']}", f".lib cornerRES.lib {c['res']}", *mos,
                 ".include dut.sp", f".temp {c['temp']}", ".options reltol=1e-4 method=gear",
+                # an operating point of a latch holding its state: 1 Tohm from every node to
+                # ground lets it converge (cml_dlatch_1 at slow; 3 pA, against 30 uS at 1 GHz)
+                *([] if tstop else [".options rshunt=1e12"]),
                 f"Vvcc s_vcc 0 DC {c['vcc']}",
                 *([f"Vvdd s_vdd 0 DC {dut.vdd}"] if dut.vdd is not None else []),
                 *[f"Vb_{p.lower()} s_bias_{p.lower()} 0 DC {v:.7g}" for p, v in dut.bias.items()],
                 *sup, *self.lines,
-                *([".ic " + " ".join(self.ic)] if self.ic else []),
+                # an 'op' run reads no .ic: the held states become its initial guesses
+                *([(".ic " if tstop else ".nodeset ") + " ".join(self.ic)] if self.ic else []),
                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                 *([f"tran {maxstep:.4g} {tstop:.6g} 0 {maxstep:.4g}",
-                   "wrdata out.txt " + " ".join(f"v({n})" for n in self.save)] if tstop else
+                   "wrdata out.txt " + " ".join([f"v({n})" for n in self.save] + [f"i({x})" for x in self.currents])]
+                  if tstop else
                   ["op", *[f"print i({x})" for x in self.currents],
                    *([f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}", *[f"print imag(i({x}))" for x in self.ac]]
                      if self.ac else [])]),
@@ -956,10 +963,12 @@ def static_currents(dut, text, work):
         dk.instance(k, conn, vcc=f"s_vcc{k}", vdd=f"s_vdd{k}")
         if q is not None:
             dk.hold_ic(nodes, dut.outputs[0], q)
-    got = dk.run(Path(work) / "static")
-    out = {"VCC": [-got[f"vcc{k}"] * 1e3 for k in range(len(states))], "_seconds": got["_seconds"]}
+    # a short transient, not an operating point: .ic holds a latch's state while ngspice
+    # finds the start (an 'op' with the same guesses does not converge on cml_dlatch_1 at slow)
+    w = dk.run(Path(work) / "static", STATIC_T)
+    out = {"VCC": [-w[f"i(vcc{k})"][-1] * 1e3 for k in range(len(states))], "_seconds": w["_seconds"]}
     if dut.vdd is not None and "VDD" in [p.upper() for p in dut.ports]:
-        out["VDD"] = [-got[f"vdd{k}"] * 1e3 for k in range(len(states))]
+        out["VDD"] = [-w[f"i(vdd{k})"][-1] * 1e3 for k in range(len(states))]
     return out
 
 
@@ -1253,7 +1262,10 @@ def _pair_fails(pin, rel, pt, tabs, ref, rows, where):
         lib_r = tabs[rk].at(*pt) if rk in tabs else None
         lib_f = tabs[fk].at(*pt) if fk in tabs else None
         rr, rf = _worst(ref["rise"][kind]), _worst(ref["fall"][kind])
+        n0 = len(rows)
         fails = compare_pairs(rows, where, lib_r, lib_f, rr, rf, rel_tol, ab, {"rise": rk, "fall": fk})
+        for row, e in zip(rows[n0:], ("rise", "fall")):     # the worst of each history, for the record
+            row["by"] = {h: _worst([x for x in ref[e][kind] if x[1] == h]) for h in HISTORIES}
         f += [f"{pin} from {rel} at {pt[0]:g} ps / {pt[1]:g} fF: {x}" for x in fails]
     return f
 

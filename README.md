@@ -288,8 +288,8 @@ spec's input levels). For every timed cell at typ, slow and fast:
   static states (within 2 %).
 
 The tolerances are about four times the difference between this bench and the
-characterisation where their definitions agree (settled edges: at most 0.7 % on delays,
-0.9 % on transitions, typ). Damaged copies it must flag (`tests/cases/libind_*.py`, and
+characterisation where their definitions agree (the settled edges of the tables before
+issue 25: at most 0.75 % on 114 delays and 0.85 % on 114 transitions, typ, slow and fast). Damaged copies it must flag (`tests/cases/libind_*.py`, and
 `liberty_delay_halved` / `liberty_iface_delay_halved` of the old check): the issue's input
 (every table of `cml_and2_1` with rise and fall exchanged and transitions halved), rise
 and fall exchanged on `cml_and2_1` B_P->Z_P (settled rise 11.7 ps, fall 12.1 ps: 3.5 %
