@@ -35,19 +35,20 @@ each constraint all come from the simulation. What is compared, per cell and cor
   points).
 - sequential cells: a probe copy tells a latch (Q follows D while CK_P is high) from a
   flip-flop; the Liberty's group must say the same (latch enable CK_P, ff clocked_on
-  CK_P). CK->Q (rising_edge) with the same four tables and two histories: "settled" (DC
-  with CK low, D at the new value and Q holding the old one, then CK rises) and "after"
-  (CK rises GAP after the end of the falling CK ramp; D changed in the middle of the low
-  phase).
+  CK_P). CK->Q (rising_edge) with the same four tables and two histories of the CK edge:
+  "settled" (DC with CK low, D at the new value and Q holding the old one, then CK
+  rises: a clock stopped low, or a slow clock's long low phase) and "after" (a clock of
+  GAP-long flat phases: CK rises GAP after the end of its falling ramp, Q made the
+  opposite edge one clock period before, D changed in the middle of the low phase).
 - setup/hold (a latch: against the closing, falling CK_P edge; a flip-flop: the sampling,
   rising one; timing_type must name it): at two table points (CK slew, D slew), for D
   rising (rise_constraint) and falling (fall_constraint), D is put on either side of the
   table value: CONS_MARGIN on its safe side (setup: earlier, hold: later) it must meet
   the Liberty header's criterion (D->Q, or a flip-flop's CK->Q, at most SETUP_PUSHOUT
   slower than with D long before; Q disturbed by at most HOLD_GLITCH of the differential
-  swing beyond what the CK edge alone does) in both histories of the checking edge
-  (settled, and GAP after the opposite CK ramp); CONS_SLACK on its unsafe side it must
-  miss it in at least one (the table holds the worst history). The unsafe side is wider:
+  swing beyond what the CK edge alone does) in every history of the D edge (settled; a
+  latch's also GAP after the opposite D ramp); CONS_SLACK on its unsafe side it must miss
+  it in at least one (the table holds the worst history). The unsafe side is wider:
   the characterisation interpolates between D offsets several ps apart, which leaves up
   to a few ps of pessimism (measured on cml_dff_2's hold at CK/D 80 ps: table -1.79 ps,
   the settled boundary between -5 and -6 ps).
@@ -708,88 +709,109 @@ _FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate",
 
 # --------------------------------------------------------------------------- CK -> Q
 
+def _clock(dut, k, dk, ck, tf, start, n_edges, t_a):
+    """CK of copy k: `start` at the operating point, then n_edges ramps (tf each), each GAP
+    after the previous one ended (a clock with GAP-long flat phases). Returns (conn, ramp
+    starts)."""
+    starts = [t_a + j * (tf + GAP) for j in range(n_edges)]
+    states = [start if j % 2 == 0 else 1 - start for j in range(n_edges + 1)]
+    return dk.drive(k, ck, states, [(t0, tf) for t0 in starts]), starts
+
+
 def clock_plan(dut, text, pts):
-    """CK->Q copies per point and new Q value: 'settled' (DC with CK low, D at the new value
-    and Q held at the old one by .ic, CK rises at t_a) and 'after' (DC with CK low and Q at
-    the old value, for a divider at the new one; CK rises, falls GAP later and rises again
-    GAP after the falling ramp: the measured edge; D takes its new value in the middle of
-    the low phase before it). And one probe copy that tells a latch from a flip-flop: DC
-    with CK low, D and Q 0; CK rises, and D rises GAP / 2 after the CK ramp: a latch
-    (transparent while CK_P is high) passes it to Q, a flip-flop does not."""
+    """CK->Q copies per point and new Q value, Q's measured edge at a rising CK edge.
+    'settled': CK low since the operating point, D at the new value, Q held at the old one
+    by .ic, then CK rises (a clock stopped low: a latch closed, or a slow clock's long low
+    phase); 'after': CK a clock of GAP-long flat phases from its operating-point level (a
+    latch: high, transparent; a flip-flop or divider: low, Q held by .ic), Q made the
+    opposite edge at the rising CK edge one clock period before, and the measured rise
+    comes GAP after the falling ramp; D takes each new value in the middle of the low
+    phase before the rising edge that loads it."""
     dk = Deck(dut, text, "CK->Q")
     ck = dut.clocks[0]
     data = [x for x in dut.inputs if x not in dut.clocks]
     copies, k, tstop = [], 0, 0.0
-    t_a = 50e-12           # the .ic is released at 0: the outputs settle to their own levels first
+    t_a = 50e-12           # a held (.ic) output settles to its own level before the first CK ramp
     tfd = _tf(20.0, dut, data[0]) if data else 0.0
+    latch = dut.seq == "latch"
     for slew, load in pts:
         tf = _tf(slew, dut, ck)
         for new in (1, 0):
             for hist in HISTORIES:
-                if hist == "settled":
-                    conn = dk.drive(k, ck, [0, 1], [(t_a, tf)])
-                    if data:
-                        conn.update(dk.static(data[0], new))
-                    q0 = 1 - new
-                    t_meas = t_a
-                else:
-                    t2 = t_a + tf + GAP          # CK falls
-                    t3 = t2 + tf + GAP           # CK rises: measured
-                    conn = dk.drive(k, ck, [0, 1, 0, 1], [(t_a, tf), (t2, tf), (t3, tf)])
-                    if data:
-                        mid = (t2 + tf + t3) / 2
-                        conn.update(dk.drive(f"{k}d", data[0], [1 - new, new], [(mid - tfd / 2, tfd)]))
-                        q0 = 1 - new
-                    else:
-                        q0 = new       # a divider toggles twice: Q new -> old -> new
-                    t_meas = t3
+                # the rising CK edges that load Q: its values before and at each of them
+                q_seq = [1 - new, new] if hist == "settled" else [new, 1 - new, new]
+                if hist == "settled":  # CK low since the operating point, Q held, D at the new value
+                    start, n = 0, 1
+                elif latch:       # CK: 1, falls, rises (loads), falls, rises (loads)
+                    start, n = 1, 4
+                elif data:        # CK: 0, rises (Q keeps its start), falls, rises (loads), ...
+                    start, n = 0, 5
+                else:             # a divider toggles at every rising edge
+                    start, n = 0, 3
+                conn, starts = _clock(dut, k, dk, ck, tf, start, n, t_a)
+                rises = [t0 for j, t0 in enumerate(starts) if (start == 0) == (j % 2 == 0)]
+                loads = rises[-(len(q_seq) - 1):]
+                if data and hist == "settled":
+                    conn.update(dk.static(data[0], new))
+                elif data:
+                    # D at each new value in the middle of the low phase before its loading edge
+                    edges = [(t0 - GAP / 2 - tfd / 2, tfd) for t0 in loads]
+                    conn.update(dk.drive(f"{k}d", data[0], q_seq, edges))
                 for x in data[1:]:
                     conn.update(dk.static(x, 1))
                 oc, nodes = dk.outputs(k, load * 1e-15)
                 conn.update(oc)
                 dk.instance(k, conn)
-                dk.hold_ic(nodes, dut.outputs[0], q0)
+                if start == 0:
+                    dk.hold_ic(nodes, dut.outputs[0], q_seq[0])
+                t_meas = loads[-1]
                 tstop = max(tstop, t_meas + tf + SETTLE_TAIL)
                 copies.append({"k": k, "pt": (slew, load), "new": new, "hist": hist, "nodes": nodes,
-                               "t_meas": t_meas, "tf": tf})
+                               "t_meas": t_meas, "tf": tf, "q0": q_seq[0], "t_a": t_a})
                 k += 1
-    if data:
-        slew, load = pts[0]
-        tf = _tf(slew, dut, ck)
-        conn = dk.drive(k, ck, [0, 1], [(t_a, tf)])
-        t_d = t_a + tf + GAP / 2
-        conn.update(dk.drive(f"{k}d", data[0], [0, 1], [(t_d, tfd)]))
-        for x in data[1:]:
-            conn.update(dk.static(x, 1))
-        oc, nodes = dk.outputs(k, load * 1e-15)
-        conn.update(oc)
-        dk.instance(k, conn)
-        dk.hold_ic(nodes, dut.outputs[0], 0)
-        tstop = max(tstop, t_d + tfd + GAP)
-        copies.append({"k": k, "probe": True, "nodes": nodes, "t_d": t_d})
     return dk, copies, tstop
+
+
+def probe_kind(dut, text, pts, work):
+    """'latch' or 'ff' (a divider, without data, is an 'ff'): one copy, DC with CK low, D
+    and Q 0; CK rises, and D rises GAP / 2 after the CK ramp: a latch (transparent while
+    CK_P is high) passes it to Q, a flip-flop does not. Returns (kind, seconds)."""
+    data = [x for x in dut.inputs if x not in dut.clocks]
+    if not data:
+        return "ff", 0.0
+    dk = Deck(dut, text, "latch or flip-flop")
+    ck = dut.clocks[0]
+    slew, load = pts[0]
+    tf, tfd = _tf(slew, dut, ck), _tf(20.0, dut, data[0])
+    t_a = 50e-12
+    conn = dk.drive(0, ck, [0, 1], [(t_a, tf)])
+    t_d = t_a + tf + GAP / 2
+    conn.update(dk.drive("0d", data[0], [0, 1], [(t_d, tfd)]))
+    for x in data[1:]:
+        conn.update(dk.static(x, 1))
+    oc, nodes = dk.outputs(0, load * 1e-15)
+    conn.update(oc)
+    dk.instance(0, conn)
+    dk.hold_ic(nodes, dut.outputs[0], 0)
+    tstop = t_d + tfd + GAP
+    w = dk.run(Path(work) / "probe", tstop)
+    y = signal(w, dut, dut.outputs[0], nodes, "P")
+    t = w["time"]
+    return ("latch" if _value(t, y, t_d) < 0 < _value(t, y, tstop) else "ff"), w["_seconds"]
 
 
 def clock_measure(dut, w, copies, tstop):
     """({(pt, pol, edge): {"delay": [(v, hist, {})], "tran": [...]}}, problems (Q not moving
-    at the rising CK edge, or before it), 'latch' if the probe's Q followed D while CK was
-    high, else 'ff')."""
+    at the rising CK edge, or before it))."""
     t = w["time"]
     o = dut.outputs[0]
     res, problems = {}, []
-    kind = "ff"
-    # Q's settled levels: the 'settled' copies hold Q at its old value until the CK edge
+    # Q's settled levels: each copy's Q before its first CK ramp (its start value)
     level = {}
     for cp in copies:
-        if cp.get("hist") == "settled":
-            for pol in ("P", "N"):
-                level[(cp["pt"], pol, 1 - cp["new"])] = _value(t, signal(w, dut, o, cp["nodes"], pol), cp["t_meas"])
+        for pol in ("P", "N"):
+            level[(cp["pt"], pol, cp["q0"])] = _value(t, signal(w, dut, o, cp["nodes"], pol), cp["t_a"])
     for cp in copies:
-        if cp.get("probe"):
-            y = signal(w, dut, o, cp["nodes"], "P")
-            if _value(t, y, cp["t_d"]) < 0 < _value(t, y, tstop):
-                kind = "latch"
-            continue
         tm, tf = cp["t_meas"], cp["tf"]
         for pol in ("P", "N"):
             y = signal(w, dut, o, cp["nodes"], pol)
@@ -810,18 +832,23 @@ def clock_measure(dut, w, copies, tstop):
             y_before = _value(t, y, tm)
             if y_before * want > 0:
                 problems.append(f"CK->{o}_{pol} at {cp['pt']} ({cp['hist']}): Q already new before the rising CK edge")
-    return res, problems, kind
+    return res, problems
 
 
 # --------------------------------------------------------------------------- setup / hold
 
 def cons_plan(dut, text, lib, kind, pts):
-    """Copies per constraint point, D direction and history: ref (D long before: the
+    """Copies per constraint point, D direction and D history: ref (D long before: the
     transparent D->Q delay of a latch, the CK->Q delay of a flip-flop), base (D never
-    changes: the CK edge's own disturbance of Q), and D at setup +- margin before / hold
-    +- margin after the checking CK edge (the Liberty's values). Histories of the
-    checking edge: 'settled' (CK at its previous level since the operating point) and
-    'after' (it comes GAP after the end of the opposite CK ramp)."""
+    changes: the CK edge's own disturbance of Q), and D at the Liberty's setup before /
+    hold after the checking CK edge, CONS_MARGIN to its safe side and CONS_SLACK to its
+    unsafe side. The checking edge: a latch's CK falls from high (transparent) since the
+    operating point; a flip-flop's CK rises, falls and rises (the checking edge) with
+    GAP-long flat phases, Q held by .ic until the first rise loads the old D. Histories of
+    the swept D edge: 'settled' (D at its old value since the operating point) and, for a
+    latch, 'after' (D made the opposite edge, its ramp ending GAP before this one starts);
+    a flip-flop's D is taken settled only (as pair_audit/library/liberty.py does: the
+    larger setup and hold in every case it measured)."""
     ck = dut.clocks[0]
     din = [x for x in dut.inputs if x not in dut.clocks][0]
     dk = Deck(dut, text, "setup/hold")
@@ -833,51 +860,56 @@ def cons_plan(dut, text, lib, kind, pts):
         if tt.startswith(("setup_", "hold_")):
             tables[tt.split("_")[0]] = (tt, tabs)
     tstop = 0.0
-    # the checking edge: a latch closes at the falling CK_P edge, a flip-flop samples at the rising one
-    before, at = (1, 0) if kind == "latch" else (0, 1)
+    hists = HISTORIES if kind == "latch" else ("settled",)
     for cslew, dslew in pts:
         tfc, tfd = _tf(cslew, dut, ck), _tf(dslew, dut, din)
-        tck = 40e-12 + 2 * (tfc + GAP) + tfc / 2 + tfd     # 50 % of the checking CK edge
+        if kind == "latch":
+            tck = 60e-12 + 2 * (tfd + GAP) + tfc / 2       # 50 % of the closing CK edge
+            ck_states, ck_edges = [1, 0], [(tck - tfc / 2, tfc)]
+            t_ref = 20e-12                                  # the reference D: CK high since the start
+        else:
+            t1 = 50e-12                                     # the first rise's ramp (loads the old D)
+            t2 = t1 + tfc + GAP                             # the fall (the master opens)
+            tck = t2 + tfc + GAP + tfc / 2                  # 50 % of the checking rise
+            ck_states, ck_edges = [0, 1, 0, 1], [(t1, tfc), (t2, tfc), (tck - tfc / 2, tfc)]
+            t_ref = t2 + tfc                                # the reference D: as the master opens
         for new in (1, 0):
             side = "rise_constraint" if new else "fall_constraint"
             vals = {}
             for typ in ("setup", "hold"):
                 if typ in tables and side in tables[typ][1]:
                     vals[typ] = tables[typ][1][side].at(cslew, dslew)
-            trials = [("ref", None), ("base", None)]
-            if "setup" in vals:
-                trials += [("setup_ok", -(vals["setup"] + CONS_MARGIN)), ("setup_bad", -(vals["setup"] - CONS_SLACK))]
-            if "hold" in vals:
-                trials += [("hold_ok", vals["hold"] + CONS_MARGIN), ("hold_bad", vals["hold"] - CONS_SLACK)]
-            for hist in HISTORIES:
-                t_last = tck - tfc / 2                      # checking ramp start
-                if hist == "settled":
-                    ck_states, ck_edges = [before, at], [(t_last, tfc)]
-                    t_open = 20e-12                         # D long before: from here on
+            trials = [("ref", None, "settled"), ("base", None, "settled")]
+            for hist in hists:
+                if "setup" in vals:
+                    trials += [("setup_ok", -(vals["setup"] + CONS_MARGIN), hist),
+                               ("setup_bad", -(vals["setup"] - CONS_SLACK), hist)]
+                if "hold" in vals:
+                    trials += [("hold_ok", vals["hold"] + CONS_MARGIN, hist),
+                               ("hold_bad", vals["hold"] - CONS_SLACK, hist)]
+            for role, off, hist in trials:
+                conn = dk.drive(k, ck, ck_states, ck_edges)
+                if role == "base":
+                    conn.update(dk.static(din, 1 - new))
+                    td = None
                 else:
-                    t_prev = t_last - GAP - tfc             # the opposite edge's ramp
-                    ck_states = [before, at, before, at]
-                    ck_edges = [(t_prev - GAP - tfc, tfc), (t_prev, tfc), (t_last, tfc)]
-                    t_open = t_prev + tfc                   # the cell's level before the checking edge
-                for role, off in trials:
-                    conn = dk.drive(k, ck, ck_states, ck_edges)
-                    if role == "base":
-                        conn.update(dk.static(din, 1 - new))
-                        td = None
-                    else:
-                        td = t_open + tfd / 2 if role == "ref" else tck + off * 1e-12
+                    td = t_ref + tfd / 2 if role == "ref" else tck + off * 1e-12     # D's 50 % point
+                    if hist == "settled":
                         conn.update(dk.drive(k, din, [1 - new, new], [(td - tfd / 2, tfd)]))
-                    for x in [y for y in dut.inputs if y not in dut.clocks and y != din]:
-                        conn.update(dk.static(x, 1))
-                    oc, nodes = dk.outputs(k, 5e-15)
-                    conn.update(oc)
-                    dk.instance(k, conn)
-                    if ck_states[0] == 0:                   # the cell holds at the operating point
-                        dk.hold_ic(nodes, o, 1 - new)
-                    copies.append({"k": k, "pt": (cslew, dslew), "new": new, "hist": hist, "role": role, "td": td,
-                                   "tck": tck, "nodes": nodes,
-                                   "value": vals.get(role.split("_")[0]) if "_" in role else None})
-                    k += 1
+                    else:
+                        conn.update(dk.drive(k, din, [new, 1 - new, new],
+                                             [(td - tfd / 2 - GAP - tfd, tfd), (td - tfd / 2, tfd)]))
+                for x in [y for y in dut.inputs if y not in dut.clocks and y != din]:
+                    conn.update(dk.static(x, 1))
+                oc, nodes = dk.outputs(k, 5e-15)
+                conn.update(oc)
+                dk.instance(k, conn)
+                if kind != "latch":
+                    dk.hold_ic(nodes, o, 1 - new)
+                copies.append({"k": k, "pt": (cslew, dslew), "new": new, "hist": hist, "role": role, "td": td,
+                               "tck": tck, "nodes": nodes,
+                               "value": vals.get(role.split("_")[0]) if "_" in role else None})
+                k += 1
         tstop = max(tstop, tck + 300e-12)
     return dk, copies, tstop, tables
 
@@ -891,15 +923,16 @@ def cons_measure(dut, kind, w, copies, tstop):
     res, problems = {}, []
     groups = {}
     for cp in copies:
-        groups.setdefault((cp["pt"], cp["new"], cp["hist"]), {})[cp["role"]] = cp
-    for (pt, new, hist), g in sorted(groups.items()):
+        groups.setdefault((cp["pt"], cp["new"]), {})[(cp["role"], cp["hist"])] = cp
+    for (pt, new), g0_ in sorted(groups.items()):
+        g = {r: cp for (r, h), cp in g0_.items() if r in ("ref", "base")}
         want = 1 if new else -1
         ys = {r: signal(w, dut, o, cp["nodes"], "P") for r, cp in g.items()}
         amp = abs(_value(t, ys["base"], tstop))        # settled |P - N|
         tck = g["ref"]["tck"]
         xr = [x for x, s in crossings(t, ys["ref"], 0.0, g["ref"]["td"], tstop) if s == want]
         if not xr or _value(t, ys["ref"], tstop) * want <= 0 or amp < 0.5 * dut.swing:
-            problems.append(f"setup/hold bench at {pt} ({hist}), D {'rising' if new else 'falling'}: the reference "
+            problems.append(f"setup/hold bench at {pt}, D {'rising' if new else 'falling'}: the reference "
                             "copy (D long before) did not take D, or Q has no defined level")
             continue
         dq0 = xr[-1] - (g["ref"]["td"] if kind == "latch" else tck)
@@ -910,10 +943,10 @@ def cons_measure(dut, kind, w, copies, tstop):
             return max((y[j] * want + amp) / (2 * amp) for j in range(len(t)) if t[j] >= t_from)
 
         g0 = disturbance(ys["base"], tck - 100e-12)
-        for role in ("setup_ok", "setup_bad", "hold_ok", "hold_bad"):
-            if role not in g:
+        for (role, hist), cp in sorted(g0_.items()):
+            if role in ("ref", "base"):
                 continue
-            cp, y = g[role], ys[role]
+            y = signal(w, dut, o, cp["nodes"], "P")
             captured = _value(t, y, tstop) * want > 0.5 * amp
             if role.startswith("setup"):
                 xq = [x for x, s in crossings(t, y, 0.0, cp["td"] - 50e-12, tstop) if s == want]
@@ -1107,10 +1140,12 @@ def simulate(dut, text, pts, work):
     if dut.clocks:
         # a latch: its data moves Q while CK_P is high (transparent); else a flip-flop (or a
         # divider, without data): Q moves only at the rising CK_P edge
+        out["kind"], sec = probe_kind(dut, text, pts, work)
+        dut.seq = out["kind"]
         dk, copies, tstop = clock_plan(dut, text, pts)
         w = dk.run(Path(work) / "clock", tstop)
-        out["seconds"] += w["_seconds"]
-        out["clock"], out["clock_problems"], out["kind"] = clock_measure(dut, w, copies, tstop)
+        out["seconds"] += sec + w["_seconds"]
+        out["clock"], out["clock_problems"] = clock_measure(dut, w, copies, tstop)
     ins = [i for i in dut.inputs if i not in dut.clocks]
     # combinational arcs, clocks held at their enable level (a flip-flop has none: its master
     # would sit at its balanced point with CK held high)

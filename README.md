@@ -269,18 +269,20 @@ spec's input levels). For every timed cell at typ, slow and fast:
   rise_transition and fall_transition, each against the worst (largest) over the
   sensitising settings and two histories of the input: from the DC operating point with
   the input at its previous value (settled), and 150 ps after the end of the opposite
-  input ramp (for CK->Q: CK rising from a DC state holding the old Q, and 150 ps after
-  the falling CK ramp). Within 3 % or 0.15 ps for a delay, 4 % or 0.3 ps for a transition
+  input ramp (for CK->Q: CK rising from a DC state with CK low and the old Q held: a
+  stopped clock, or a slow clock's long low phase; and a clock of 150-ps phases, Q having
+  made the opposite edge one period before). Within 3 % or 0.15 ps for a delay, 4 % or 0.3 ps for a transition
   (20-80 % of the swing between the two states' settled levels); and where the reference's
   rise and fall differ by more than 1 %, the table's (rise, fall) pair must fit the
   reference pair better than the swapped pair does;
 - setup and hold at CK/D 20/20 ps and 80/80 ps, for D rising (`rise_constraint`) and
   falling (`fall_constraint`): D at the table value 1.5 ps on its safe side must meet the
   Liberty header's criterion (pushout at most 10 %, Q glitch at most 10 % of the swing) in
-  both histories of the checking CK edge (settled, and 150 ps after the opposite CK
+  every history of the D edge (settled; the latch's also 150 ps after the opposite D
   ramp), and D 5 ps on its unsafe side must miss it in at least one (the table is the
   worst history; the pessimistic side is wider because the characterisation interpolates
-  between D offsets several ps apart).
+  between D offsets several ps apart: `cml_dff_2`'s hold at CK/D 80 ps is -1.79 ps in the
+  table where D may change 5 ps before the edge).
 
 - every input wire's capacitance (rise/fall too) against the mean over its input's two
   states of its 1 GHz small-signal current (within 3 % or 0.02 fF), and the leakage power
