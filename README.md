@@ -317,8 +317,9 @@ swapped (`sim_inputs_swapped` in the buffer, `sim_latch_d_ck_swapped`: D and CK 
 CML decks' own copies. `tests/test_damage_suite.py` proves that removing a check fails
 the suite: it runs pytest on one damage test with that check neutralised
 (`tests/neutralise.py`: LEF compare a no-op, kit DRC reader finding nothing, kit LVS
-always matching, arc re-simulation tolerance unlimited, frame deck reading no markers)
-and requires exit 1 with the case reported NOT CAUGHT (27-65 s wall for the five).
+always matching, arc re-simulation tolerance unlimited, frame deck reading no markers,
+the independent Liberty check finding nothing) and requires exit 1 with the case
+reported NOT CAUGHT (27-65 s wall for the first five, 9 s for the last).
 
 ### Measured CI times
 
