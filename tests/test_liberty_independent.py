@@ -7,7 +7,7 @@ and fast, the arcs the simulation finds and their sense, delay and transition ta
 table points (both output pins, each the worst of a settled and a 150-ps history, within
 3 % / 0.15 ps and 4 % / 0.3 ps, rise and fall not swapped), CK->Q of latches, flip-flops and
 the divider, the sequential group and the checking CK edge, setup and hold (1.5 ps to the
-safe side must pass, 5 ps to the unsafe side must not), input capacitances (3 %) and
+safe side must pass, 8 ps to the unsafe side must not), input capacitances (3 %) and
 leakage (2 %). Damaged copies (tests/cases/libind_*.py, and the halved delays of
 liberty_delay_halved.py and liberty_iface_delay_halved.py) must each raise a finding on the
 damaged entry that the committed file does not raise.

@@ -49,9 +49,10 @@ each constraint all come from the simulation. What is compared, per cell and cor
   swing beyond what the CK edge alone does) in every history of the D edge (settled; a
   latch's also GAP after the opposite D ramp); CONS_SLACK on its unsafe side it must miss
   it in at least one (the table holds the worst history). The unsafe side is wider:
-  the characterisation interpolates between D offsets several ps apart, which leaves up
-  to a few ps of pessimism (measured on cml_dff_2's hold at CK/D 80 ps: table -1.79 ps,
-  the settled boundary between -5 and -6 ps).
+  the characterisation interpolates between D offsets up to 8.3 ps apart (a latch at
+  CK/D 80 ps: 16 offsets over 125 ps), which leaves up to that much pessimism (measured:
+  cml_dff_2's hold at CK/D 80 ps typ is -1.79 ps in the table, and D changing 6.8 ps
+  before the edge still disturbs Q by only 9.9 %).
 
 - input capacitance of every input wire (X_P, X_N, a CMOS pin) and bias pin: the imaginary
   part of its small-signal current at AC_FREQ (1 GHz), the mean over its input's two
@@ -95,7 +96,7 @@ TOL_CAP, ABS_CAP = 0.03, 0.02       # input capacitance: relative, and fF
 AC_FREQ = 1e9                       # Hz: the small-signal capacitance's frequency
 STATIC_T = 100e-12                  # s: the static states' transient (currents read at its end)
 CONS_MARGIN = 1.5        # ps: a constraint may be optimistic by this much at most (D this far on its safe side)
-CONS_SLACK = 5.0         # ps: and pessimistic by this much at most (D this far on its unsafe side)
+CONS_SLACK = 8.0         # ps: and pessimistic by this much at most (D this far on its unsafe side)
 SETUP_PUSHOUT = 0.10     # the Liberty header's criteria
 HOLD_GLITCH = 0.10
 MAXSTEP = 0.5e-12         # s: ngspice's largest internal step on the delay benches (0.25 ps: within 0.2 %)
@@ -344,16 +345,14 @@ def timed_cells():
 def extracted_netlist(name, work, gds=None):
     """ngspice subcircuit of the cell's klayout-pex extraction (pair_audit.library.sim's
     extraction and conversion: the device under test, as the characterisation has it)."""
-    from pair_audit.library.cells import build_cell, cell_kind
+    from types import SimpleNamespace
+    from pair_audit.library.cells import build_cell
     work = Path(work)
     if gds is None:
         gds = build_cell(name, work / "gds")
-    if cell_kind(name) == "interface":
-        cell = type("IfaceCell", (), {})()
-        cell.name, cell.cdl = name, CELLS_DIR / name / f"{name}.cdl"
-        path, _ = S.extract(cell, gds, work / f"pex_{name}")
-        return S.to_ngspice(path.read_text(), name, S.cdl_ports(cell.cdl.read_text(), name), path.name)[0]
-    return S.cell_netlist(S.Cell(name), "extracted", work, gds)[0]
+    cdl = CELLS_DIR / name / f"{name}.cdl"
+    path, _ = S.extract(SimpleNamespace(name=name, cdl=cdl), gds, work / f"pex_{name}")
+    return S.to_ngspice(path.read_text(), name, S.cdl_ports(cdl.read_text(), name), path.name)[0]
 
 
 # --------------------------------------------------------------------------- deck
@@ -373,10 +372,6 @@ class Deck:
         body = " ".join(f"{t:.9g} {v:.7g}" for t, v in pts)
         self.lines.append(f"Vs{self.n} {node} 0 PWL({body})")
 
-    def dc(self, node, v):
-        self.n += 1
-        self.lines.append(f"Vs{self.n} {node} 0 DC {v:.7g}")
-
     def drive(self, k, base, states, edges):
         """Input `base` of copy k: logic states[0] at DC, states[i+1] after edges[i] =
         (ramp start s, full ramp s). Returns the copy's node name(s) for the pin."""
@@ -395,7 +390,7 @@ class Deck:
         return {f"{base}_P": f"{node}_p", f"{base}_N": f"{node}_n"}
 
     def static(self, base, bit):
-        hi, lo = self.dut.levels(base)
+        """Input `base` held at `bit`: the deck's shared level nodes."""
         if self.dut.pins[base]["kind"] == "cmos":
             return {base: "s_vdd" if bit else "0"}
         tag = f"s{self.dut.level(base)}"
@@ -583,7 +578,7 @@ def edge(t, y, t_start, t_in, t_end, full, levels):
     return dr, xs[-1] - t_in, x80[-1] - x20[-1], len(xs), x80[-1]
 
 
-def _tf(slew_ps, dut, base):
+def _tf(slew_ps):
     """Full linear ramp (s) of an input whose 20-80 % time is slew_ps."""
     return slew_ps * 1e-12 / 0.6
 
@@ -628,7 +623,7 @@ def comb_plan(dut, text, pts, gaps=None, first_only=False):
         others = [x for x in ins if x != i]
         for combo in product((0, 1), repeat=len(others)):
             for slew, load in pts:
-                tf = _tf(slew, dut, i)
+                tf = _tf(slew)
                 gap = (gaps or {}).get((slew, load), GAP)
                 for first in (1, 0):
                     t_b = t_a + tf + gap
@@ -732,10 +727,10 @@ def clock_plan(dut, text, pts):
     data = [x for x in dut.inputs if x not in dut.clocks]
     copies, k, tstop = [], 0, 0.0
     t_a = 50e-12           # a held (.ic) output settles to its own level before the first CK ramp
-    tfd = _tf(20.0, dut, data[0]) if data else 0.0
+    tfd = _tf(20.0) if data else 0.0
     latch = dut.seq == "latch"
     for slew, load in pts:
-        tf = _tf(slew, dut, ck)
+        tf = _tf(slew)
         for new in (1, 0):
             for hist in HISTORIES:
                 # the rising CK edges that load Q: its values before and at each of them
@@ -782,7 +777,7 @@ def probe_kind(dut, text, pts, work):
     dk = Deck(dut, text, "latch or flip-flop")
     ck = dut.clocks[0]
     slew, load = pts[0]
-    tf, tfd = _tf(slew, dut, ck), _tf(20.0, dut, data[0])
+    tf, tfd = _tf(slew), _tf(20.0)
     t_a = 50e-12
     conn = dk.drive(0, ck, [0, 1], [(t_a, tf)])
     t_d = t_a + tf + GAP / 2
@@ -862,7 +857,7 @@ def cons_plan(dut, text, lib, kind, pts):
     tstop = 0.0
     hists = HISTORIES if kind == "latch" else ("settled",)
     for cslew, dslew in pts:
-        tfc, tfd = _tf(cslew, dut, ck), _tf(dslew, dut, din)
+        tfc, tfd = _tf(cslew), _tf(dslew)
         if kind == "latch":
             tck = 60e-12 + 2 * (tfd + GAP) + tfc / 2       # 50 % of the closing CK edge
             ck_states, ck_edges = [1, 0], [(tck - tfc / 2, tfc)]

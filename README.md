@@ -279,10 +279,10 @@ spec's input levels). For every timed cell at typ, slow and fast:
   falling (`fall_constraint`): D at the table value 1.5 ps on its safe side must meet the
   Liberty header's criterion (pushout at most 10 %, Q glitch at most 10 % of the swing) in
   every history of the D edge (settled; the latch's also 150 ps after the opposite D
-  ramp), and D 5 ps on its unsafe side must miss it in at least one (the table is the
+  ramp), and D 8 ps on its unsafe side must miss it in at least one (the table is the
   worst history; the pessimistic side is wider because the characterisation interpolates
-  between D offsets several ps apart: `cml_dff_2`'s hold at CK/D 80 ps is -1.79 ps in the
-  table where D may change 5 ps before the edge).
+  between D offsets up to 8.3 ps apart: `cml_dff_2`'s hold at CK/D 80 ps typ is -1.79 ps
+  in the table, and D changing 6.8 ps before the edge still disturbs Q by only 9.9 %).
 
 - every input wire's capacitance (rise/fall too) against the mean over its input's two
   states of its 1 GHz small-signal current (within 3 % or 0.02 fF), and the leakage power
