@@ -271,10 +271,10 @@ spec's input levels). For every timed cell at typ, slow and fast:
   the input at its previous value (settled), and 150 ps after the end of the opposite
   input ramp (for CK->Q: CK rising from a DC state with CK low and the old Q held: a
   stopped clock, or a slow clock's long low phase; and a clock of 150-ps phases, Q having
-  made the opposite edge one period before). Within 3 % or 0.15 ps for a delay, 4 % or 0.3 ps for a transition
-  (20-80 % of the swing between the two states' settled levels); and where the reference's
-  rise and fall differ by more than 1 %, the table's (rise, fall) pair must fit the
-  reference pair better than the swapped pair does;
+  made the opposite edge one period before). Within 3 % or 0.15 ps for a delay, 4 % or
+  0.3 ps for a transition (20-80 % of the swing between the two states' settled levels);
+  and where the reference's rise and fall differ by more than 1 %, the table's (rise,
+  fall) pair must fit the reference pair better than the swapped pair does;
 - setup and hold at CK/D 20/20 ps and 80/80 ps, for D rising (`rise_constraint`) and
   falling (`fall_constraint`): D at the table value 1.5 ps on its safe side must meet the
   Liberty header's criterion (pushout at most 10 %, Q glitch at most 10 % of the swing) in
@@ -282,8 +282,7 @@ spec's input levels). For every timed cell at typ, slow and fast:
   ramp), and D 8 ps on its unsafe side must miss it in at least one (the table is the
   worst history; the pessimistic side is wider because the characterisation interpolates
   between D offsets up to 8.3 ps apart: `cml_dff_2`'s hold at CK/D 80 ps typ is -1.79 ps
-  in the table, and D changing 6.8 ps before the edge still disturbs Q by only 9.9 %).
-
+  in the table, and D changing 6.8 ps before the edge still disturbs Q by only 9.9 %);
 - every input wire's capacitance (rise/fall too) against the mean over its input's two
   states of its 1 GHz small-signal current (within 3 % or 0.02 fF), and the leakage power
   (per supply pin and in all) against the operating-point supply current x voltage over the
@@ -291,7 +290,8 @@ spec's input levels). For every timed cell at typ, slow and fast:
 
 The tolerances are about four times the difference between this bench and the
 characterisation where their definitions agree (the settled edges of the tables before
-issue 25: at most 0.75 % on 114 delays and 0.85 % on 114 transitions, typ, slow and fast). Damaged copies it must flag (`tests/cases/libind_*.py`, and
+issue 25: at most 0.75 % on 114 delays and 0.85 % on 114 transitions, typ, slow and
+fast). Damaged copies it must flag (`tests/cases/libind_*.py`, and
 `liberty_delay_halved` / `liberty_iface_delay_halved` of the old check): the issue's input
 (every table of `cml_and2_1` with rise and fall exchanged and transitions halved), rise
 and fall exchanged on `cml_and2_1` B_P->Z_P (settled rise 11.7 ps, fall 12.1 ps: 3.5 %
