@@ -44,6 +44,8 @@ REQUIRED = {
     "current limits: a narrowed load resistor (CML.em, issue 17)": ["cml_em_load_narrow"],
     "bias cell: tail current outside +-10 % (issue 17)": ["bias_rb_short"],
     "interface cell: input cut off (kit LVS, DC truth; issue 17)": ["c2c_mn_drain_open", "c2m_g_open"],
+    "block constraints departing from flow/constraints.yaml (issue 30)": ["blockspec_*"],
+    "committed block report departing from a flow run (issue 30)": ["blockreport_*"],
     "Liberty entries against an independent simulation (issue 27)": ["libind_*"],
 }
 
@@ -169,8 +171,12 @@ def registry(cases_dir=CASES):
                 continue
             add(stem, p, "damage", " + ".join(checks), [f"test_cell_drc_lvs.py::test_damaged_copy_is_caught[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("frame_") and "\ndef damage(" in text:
-            add(stem, p, "damage", f"frame deck {_lit(text, 'RULE')} only",
-                [f"test_frame.py::test_damaged_copy_flagged_by_its_rule_only[{stem}]"])
+            tests = [f"test_frame.py::test_damaged_copy_flagged_by_its_rule_only[{stem}]"]
+            check = f"frame deck {_lit(text, 'RULE')} only"
+            if "\nARRAY_LVS = True" in text:     # a short across an edge: the array's kit LVS too
+                tests.append(f"test_cell_drc_lvs.py::test_array_lvs_sees_edge_short[{stem}]")
+                check += " + kit LVS of the abutment array"
+            add(stem, p, "damage", check, tests)
         elif p.suffix == ".py" and stem.startswith("cml_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"CML deck {_lit(text, 'RULE')}", [f"test_cml.py::test_layout_case_flagged[{stem}]"])
         elif p.suffix in (".cdl", ".yaml") and stem.startswith("cml_") and (Path(cases_dir) / f"{stem}.cdl").is_file() \
@@ -195,6 +201,12 @@ def registry(cases_dir=CASES):
         elif p.suffix == ".py" and stem.startswith("report_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"cell report vs regenerated: row '{_lit(text, 'ROW')}'",
                 [f"test_reports.py::test_damaged_report_is_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("blockspec_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"flow/constraints.yaml against {_lit(text, 'FILE')}",
+                [f"test_blockspec.py::test_damaged_copy_caught[{stem}]"])
+        elif p.suffix == ".py" and stem.startswith("blockreport_") and "\ndef damage(" in text:
+            add(stem, p, "damage", f"committed {_lit(text, 'REPORT')} against the flow run",
+                [f"{_lit(text, 'TEST')}[{stem}]"])
         elif p.suffix == ".py" and stem.startswith("libind_") and "\ndef damage(" in text:
             add(stem, p, "damage", f"independent Liberty check: {_lit(text, 'CELL')} /{_lit(text, 'EXPECT')}/",
                 [f"test_liberty_independent.py::test_damaged_liberty_caught[{stem}]"])

@@ -12,13 +12,12 @@ leakage (2 %). Damaged copies (tests/cases/libind_*.py, and the halved delays of
 liberty_delay_halved.py and liberty_iface_delay_halved.py) must each raise a finding on the
 damaged entry that the committed file does not raise.
 """
-import importlib.util
 import re
 from pathlib import Path
 
 import pytest
 
-from conftest import run_once
+from conftest import load_recipe, run_once
 from pair_audit.library import libverify as V
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,13 +29,6 @@ CELLS = V.timed_cells()
 REUSED = {"liberty_delay_halved": ("typ", r"Z_P from A_P at 20 ps / 5 fF: cell_rise "),
           "liberty_iface_delay_halved": ("typ", r"Z from A_P at 20 ps / 5 fF: cell_fall ")}
 DAMAGES = sorted(p.stem for p in CASES.glob("libind_*.py") if p.stem != "libind_util") + sorted(REUSED)
-
-
-def _case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
 
 
 @pytest.fixture(scope="session")
@@ -68,7 +60,7 @@ def test_liberty_agrees_with_independent_simulation(name, corner, pex, tmp_path)
 
 @pytest.mark.parametrize("case", DAMAGES)
 def test_damaged_liberty_caught(case, pex, tmp_path):
-    mod = _case(case)
+    mod = load_recipe(CASES / f"{case}.py")
     corner, expect = REUSED.get(case) or (mod.CORNER, mod.EXPECT)
     good = LIBS[corner]
     bad = tmp_path / good.name

@@ -149,7 +149,24 @@ never on a rail: it has its own Metal1 track or Metal2. VB comes from the bias c
 3.0..3.6 V (`pair-audit bias`); single-level tails carry a collector resistor (RC) so
 that their VCE stays under 1.6 V at 3.6 V. Metal2/Metal3 stay 0.46 um clear of the VSS
 rail centres and no cell draws Metal4: the block's strap via stacks land on the rails
-(FR.grid). The numbers live in one place,
+(FR.grid). Only the rails abut: a cell may stand beside any cell, mirrored or not, so
+FR.edge keeps every routing layer (Metal1..Metal5, TopMetal1/2 and the vias Via1..Via4,
+TopVia1/2) half the kit's minimum space away from every edge of the boundary (M1.b 0.18,
+M2.b..M5.b 0.21, TM1.b 1.64, TM2.b 2.00, V1.b..V4.b 0.22, TV1.b 0.42, TV2.b 1.06 um, from
+the kit's `drc_rules`; a test compares them with the installed kit), outside the band of a
+rail drawn on the same layer (the Metal1 VSS rails, the Metal3 VCC rail); Activ, GatPoly,
+Cont, NWell and nBuLay may not cross or touch it outside the VSS bands. Two shapes that
+each keep half the space can neither touch nor come closer than the rule. VB is an
+ordinary pin and keeps the clearance like any other net. Until issue 29, FR.edge covered
+Metal1 and the layers below only: cml_buf_1's EDEG Metal2 bar carried on to x = 0 passed
+the frame deck and the kit DRC alone and abutted, while two copies meeting at their left
+edges merged the two buffers' EDEG nets into one polygon (`tests/cases/frame_edge_m2`;
+`frame_edge_m3` is a Metal3 track 0.05 um short of `cml_dlatch_1`'s right edge). The
+abutment arrays (R0|MY, MY|R0 and R0|R0 side by side, rows above and below sharing VSS)
+also go through the kit LVS against one hand schematic per instance, with VSS shared, VCC
+per row and every other pin a net of its own (`array_schematic` in
+`pair_audit/library/array.py`): it matches on the 13 cells with devices (6-18 s each,
+three at a time) and does not match on `frame_edge_m2`'s short. The numbers live in one place,
 `pair_audit/frame_rules.json` (read by `pair_audit/library/draw.py`, `decks/frame.drc` and the
 LEF writer). Every cell ties its own substrate next to each HBT, so there is no tap cell.
 
@@ -227,13 +244,16 @@ Each `cells/<name>/` has the generator `layout.py` (KLayout Python, kit PCells n
 and rppd), the hand schematic `<name>.cdl`, the Verilog model `<name>.v` and `spec.yaml`
 (supply, tail current, swing, corners, pins). `lib/reports/summary.md` compares them with
 the kit's nearest CMOS cells, `lib/reports/<cell>.md` adds per cell what was measured on it
-(`pair-audit summary --cells`); `lib/reports/block.md` is the routed block.
+(`pair-audit summary --cells`); `lib/reports/block.md`, `prbs.md` and `mixed_block.md` are
+the routed blocks of `flow/` (how they are checked: "Blocks: stated constraints and
+committed reports" below).
 
 ## Tests (`make test`)
 
 pytest with pytest-xdist over every cell found in `cells/`: kit DRC (`--no_density`)
 alone, in abutment arrays (plain, mirrored, two rows sharing VSS) and beside the kit's
-fill cells; kit LVS against the hand schematic; klayout-pex + ngspice at typ and slow
+fill cells; kit LVS against the hand schematic, and of the abutment array against one
+hand schematic per instance; klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation, and the
 Liberty's entries against an independent simulation (below);
@@ -243,6 +263,66 @@ exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
 netlists) that it must flag. The run ends with a table of stages, their wall time and
 their failures.
+
+### Blocks: stated constraints and committed reports
+
+`flow/constraints.yaml` is the one place that states, for each block of `flow/`
+(block.v, prbs.v, mixed.v) with a comment per value saying why: its clocks (period and
+waveform; block 150 ps, prbs 100 ps with CK/2 generated, mixed 1250 ps), input
+transitions, input and output delays, output loads, SDC limits, derates (none), case
+analysis and timing exceptions; which Liberty files each STA corner reads (typ, slow;
+the kit's typ 1.20 V / slow 1.08 V files after ours for mixed.v) and which RC extraction
+goes with each corner; and the committed Liberty limits that the design rule check
+(flow/drv.tcl) relies on (max_capacitance 20 fF on every output pin but the bias cell's
+VB, default_max_transition 80 ps, the interface cells' outputs 1.05 x their largest
+table slew; the kit's defaults 2.5074 ns / 0.3 pF). `tests/test_blockspec.py` (seconds,
+no flow run; `pair_audit/library/blockspec.py`) fails when:
+
+- an SDC departs from it: OpenSTA reads flow/<block>.sdc and an SDC built from the spec on
+  the block's netlist and writes both back (`write_sdc`); a constraint on one side and
+  not on the other is a difference, whatever the command (a period, a transition, a
+  delay, a load, a limit, a derate, an exception);
+- the flow's corner set-up departs from it: the Liberty files per corner
+  (`block.corner_libs`, flow/sta.tcl, flow/drv.tcl) and the RC each corner gets (the
+  block's `parasitics` in `block.BLOCKS`, `block.rcx_rules`, the OpenRCX commands of
+  flow/pnr.tcl, the `read_spef` commands of sta.tcl / drv.tcl; any other RC command in
+  flow/*.tcl is a difference); test_prbs.py also checks the rules file and model that
+  its run's OpenRCX log names;
+- a limit of the committed Liberty files departs from it.
+
+Damaged copies (`tests/cases/blockspec_*.py`): block.sdc's period 150 -> 400 ps,
+prbs.sdc's input transition 20 -> 30 ps, mixed.sdc's load 5 -> 2 fF with a late
+derate, sta.tcl reading the routed SPEF for the typ corner only, sta.tcl's slow corner
+reading the typ Liberty, pnr.tcl's OpenRCX model 0 -> 1, a 40 fF max_capacitance in the
+slow Liberty.
+
+What the RC corners are, plainly: block.v and mixed.v are timed without wire parasitics
+(the Liberty's pin loads only), and block.v's outputs carry no load (no set_load), so
+their slack is for unloaded outputs. The PRBS block is timed with one OpenRCX extraction
+of the routed block, with the ORFS IHP platform's rules (byte for byte the kit's
+`libs.tech/librelane/openrcx/IHP_rcx_patterns.rules`, its nominal set from IHP's
+reference extractor), read by both corners. The kit has no reference min or max set: it
+ships only `ihp-sg13g2.{min,nom,max}.magic.rules` generated with open-source tools (its
+own LibreLane config leaves them commented out, "If you feel lucky"), ORFS's
+`setRC.tcl` (one set, no corners) and a typ-only ITF. So the slow corner is slow
+devices on nominal wires, not a worst-case wire corner, and no derate adds an OCV
+margin: prbs.md's slow figures (slack, highest clock, max_capacitance margins) are
+that, no more. This is not mended: the kit's only max set is one its own flow leaves
+out, and using it for the slow corner alone would mix two extractors.
+
+The committed reports are the flow's: `make block` writes lib/reports/block.md
+(`pair-audit block --symmetry --report`) and mixed_block.md (`pair-audit block --block
+mixed --report`), `make prbs` writes prbs.md. tests/test_block.py, test_mixed_block.py
+and test_prbs.py write the report of their own flow run with the same writer and
+compare it with the committed one line by line, every figure exact (period, slack,
+wire length, cells, DRC/LVS status, pair routes and the pairs' symmetry table, the
+design rule check, the highest STA clock, the logic model), the wall-time line aside:
+two runs of each flow gave the same report to the last digit (for block.md and prbs.md
+the same as the committed ones; mixed_block.md, by hand until now, is one of them).
+Not compared: prbs.md's extracted-transient lines (268 bits at 10 GHz and the
+12.5-20 GHz sweep, about 8 minutes; test_prbs.py runs 48 bits at 10 GHz instead).
+Damaged copies: `tests/cases/blockreport_*.py` (block.md's clock, prbs.md's highest
+STA clock, mixed_block.md's wire length).
 
 ### The Liberty against an independent simulation
 
@@ -493,9 +573,9 @@ the cell name may differ in case from the schematic's (`npn_60_2` finds `NPN_60_
 
 | fixture | command | drc | frame | lvs | cml |
 |---|---|---|---|---|---|
-| kit's npn13G2 LVS case (3 HBTs, m = 1, 2, 4) | `pair-audit lvs tests/fixtures/kit_lvs_npn13G2.gds --cell npn13G2 --schematic tests/fixtures/kit_lvs_npn13G2.cdl --kit-option ignore_top_ports_mismatch --substrate-outside` | 26 minimal (Metal1/Metal2 off the 5 nm grid), as the kit | 18, FR.* (not a library cell) | kit match; clean, one note "substrate tied outside" naming Q1-Q3 (without `--substrate-outside`: one floating-substrate finding; without the kit option: kit mismatch on the unlabelled pins) | `pair-audit cml GDS --schematic S --supply VCC=3.3 --kit-option ignore_top_ports_mismatch --substrate-outside`: "no differential pair found"; headline `not run: CML.headroom (analytic), CML.headroom (DC operating point), CML.em (DC operating point), CML.tie` (no tail current; no pin on the supply VCC, so nothing to power a bench; tied outside) |
-| kit's npn_adv LVS case (10 HBTs, npn13G2/l/v, Nx 2..10, m up to 4) | same, `--cell npn_adv` | 7 maximal-only (V1.c1) | 47, FR.* | kit match; clean, one note; Nx per device = emitter windows drawn (test) | as above: no pair, the same three parts not run |
-| public tape-out GPS LNA cascode `NPN_60_2` (12 HBTs) | `pair-audit lvs tests/fixtures/gps_lna_npn_60_2.gds --cell npn_60_2 --schematic tests/fixtures/gps_lna_npn_60_2.spice --substrate-outside` | clean | 15, FR.* | kit mismatch, named: the pin labels are on Metal1 drawing 8/0 (the kit reads 8/25), so nets stay unnamed; the layout's 12 HBTs (Nx=10) merge into two devices Nx=10 m=6, the schematic's (m=10) into two Nx=1 m=60: both listed with their parameters | `--supply VDD=3.3 --substrate-outside`: no pair; DC operating point not run (VSS has no label the kit reads), analytic not run (no tail current), CML.em not run with it, CML.tie not run: all four in the headline |
+| kit's npn13G2 LVS case (3 HBTs, m = 1, 2, 4) | `pair-audit lvs tests/fixtures/kit_lvs_npn13G2.gds --cell npn13G2 --schematic tests/fixtures/kit_lvs_npn13G2.cdl --kit-option ignore_top_ports_mismatch --substrate-outside` | 26 minimal (Metal1/Metal2 off the 5 nm grid), as the kit | 16, FR.* (not a library cell) | kit match; clean, one note "substrate tied outside" naming Q1-Q3 (without `--substrate-outside`: one floating-substrate finding; without the kit option: kit mismatch on the unlabelled pins) | `pair-audit cml GDS --schematic S --supply VCC=3.3 --kit-option ignore_top_ports_mismatch --substrate-outside`: "no differential pair found"; headline `not run: CML.headroom (analytic), CML.headroom (DC operating point), CML.em (DC operating point), CML.tie` (no tail current; no pin on the supply VCC, so nothing to power a bench; tied outside) |
+| kit's npn_adv LVS case (10 HBTs, npn13G2/l/v, Nx 2..10, m up to 4) | same, `--cell npn_adv` | 7 maximal-only (V1.c1) | 13, FR.* | kit match; clean, one note; Nx per device = emitter windows drawn (test) | as above: no pair, the same three parts not run |
+| public tape-out GPS LNA cascode `NPN_60_2` (12 HBTs) | `pair-audit lvs tests/fixtures/gps_lna_npn_60_2.gds --cell npn_60_2 --schematic tests/fixtures/gps_lna_npn_60_2.spice --substrate-outside` | clean | 17, FR.* | kit mismatch, named: the pin labels are on Metal1 drawing 8/0 (the kit reads 8/25), so nets stay unnamed; the layout's 12 HBTs (Nx=10) merge into two devices Nx=10 m=6, the schematic's (m=10) into two Nx=1 m=60: both listed with their parameters | `--supply VDD=3.3 --substrate-outside`: no pair; DC operating point not run (VSS has no label the kit reads), analytic not run (no tail current), CML.em not run with it, CML.tie not run: all four in the headline |
 | `foreign_degen_pair`: pair Q1/Q2 degenerated by RE1/RE2, tail Q3 on VB | `pair-audit cml X.gds --schematic tests/cases/foreign_degen_pair.cdl --supply VCC=3.3:3.0 --bias VB=1.75` | - | - | kit match | pass: pair found (degenerated: RE1/RE2), tail 0.495 mA estimated from VB and RT, analytic and DC agree; CML.em over 3.0/3.3 V, no fast corner (no top of supply given; with `VCC=3.3:3.0:3.6`: exit 1, Q3 VCE 1.65 V > 1.6 V at fast, RT 0.606 mA > 0.600 mA at bcs 125 C) |
 | `foreign_mirror_ef`: pair on a tail mirrored from diode Q4 (RREF from VCC), followers Q5/Q6 with mirrored sources Q7/Q8, no bias pin | `... --supply VCC=3.3:3.0` | - | - | kit match | pass: mirror Q4 on VBN is the bias source (no CML.bias finding), tail 0.509 mA from the mirror |
 | `foreign_mirror_misuse`: the mirror circuit with Q2's base mis-wired to VBN (damage) | `... --supply VCC=3.3:3.0` | - | - | kit match | exit 1, one CML.bias finding: "VBN reaches the base of Q2, which is not a current source"; DC operating point not run (pin INN open), stated |
@@ -528,6 +608,6 @@ the cell name may differ in case from the schematic's (`npn_60_2` finds `NPN_60_
     kit tools' lyrdb/lvsdb), `frame_rules.json` (the frame's numbers).
 - `decks/`: Ruby DSL decks (`frame.drc`, `cml.drc`).
 - `cells/<name>/`: one folder per cell. `lib/`: LEF, Liberty, short reports.
-- `flow/`: the OpenROAD blocks (block.v: CML only; mixed.v: kit CMOS cells and ours, flow/mixed_power.tcl). `bench/`: benchmarks. `tests/cases/`: damaged copies.
+- `flow/`: the OpenROAD blocks (block.v: CML only; prbs.v; mixed.v: kit CMOS cells and ours, flow/mixed_power.tcl) and their stated constraints (`constraints.yaml`). `bench/`: benchmarks. `tests/cases/`: damaged copies.
 
 Generated GDS goes to `build/` and reports to `runs/`; neither is committed.
