@@ -306,7 +306,8 @@ piece adds its own heads: cmos2cml_1's RD and RR2 and cml2cmos_1's RN as drawn a
 5.0 and 3.6 % above the lumped resistors their schematics wrote until they wrote the
 pieces; tests/test_cell_drc_lvs.py); klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
-and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation;
+and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation, and the
+Liberty's entries against an independent simulation (below);
 the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
 reports regenerated and compared with the committed ones (statuses and Liberty numbers
 exact, bench numbers within the tolerance each report states). Every check has
@@ -374,6 +375,63 @@ Not compared: prbs.md's extracted-transient lines (268 bits at 10 GHz and the
 Damaged copies: `tests/cases/blockreport_*.py` (block.md's clock, prbs.md's highest
 STA clock, mixed_block.md's wire length).
 
+### The Liberty against an independent simulation
+
+`tests/test_liberty.py` compares the committed Liberty with a regeneration by the same code
+and re-simulates one arc per cell with the same benches and measuring functions, so a
+fault in that code (an edge filed under the wrong table, a halved transition) is in the
+table and in its check alike (issue 27). `tests/test_liberty_independent.py` checks the
+committed files against `pair_audit/library/libverify.py`, which shares no stimulus,
+deck-writing or measuring code with `liberty.py` / `iface_liberty.py`: its own Liberty
+reader, its own ngspice decks (PWL sources, loads, `.ic`, `.spiceinit`) and threshold
+crossings, on the same device under test (the cells' klayout-pex netlists through
+`pair_audit.library.sim`, the kit's models at the corner, VB from the bias cell, the
+spec's input levels). For every timed cell at typ, slow and fast:
+
+- which arcs exist, and their sense, come from the simulation (an output that moves when
+  a `_P` input moves, for some setting of the other inputs, clocks held high), and the
+  Liberty must have exactly those, `positive_unate`/`negative_unate`/`non_unate` on `_P`
+  and the opposite on `_N`; a latch (its Q follows D while CK_P is high) must have a latch
+  group, a flip-flop or the divider an ff group, CK->Q must be `rising_edge` and setup/hold
+  must name the edge the cell checks at (`_falling` for the latch, `_rising` otherwise);
+- delays and transitions at two table points, the middle of both axes (20 ps / 5 fF; a
+  kit CMOS input 50 ps / 5 fF) and the last corner (80 ps / 20 fF; 200 ps / 20 fF), for
+  both output pins (`_N`'s rise is its own differential rising), cell_rise, cell_fall,
+  rise_transition and fall_transition, each against the worst (largest) over the
+  sensitising settings and two histories of the input: from the DC operating point with
+  the input at its previous value (settled), and 150 ps after the end of the opposite
+  input ramp (for CK->Q: CK rising from a DC state with CK low and the old Q held: a
+  stopped clock, or a slow clock's long low phase; and a clock of 150-ps phases, Q having
+  made the opposite edge one period before). Within 3 % or 0.15 ps for a delay, 4 % or
+  0.3 ps for a transition (20-80 % of the swing between the two states' settled levels);
+  and where the reference's rise and fall differ by more than 1 %, the table's (rise,
+  fall) pair must fit the reference pair better than the swapped pair does;
+- setup and hold at CK/D 20/20 ps and 80/80 ps, for D rising (`rise_constraint`) and
+  falling (`fall_constraint`): D at the table value 1.5 ps on its safe side must meet the
+  Liberty header's criterion (pushout at most 10 %, Q glitch at most 10 % of the swing) in
+  every history of the D edge (settled; the latch's also 150 ps after the opposite D
+  ramp), and D 8 ps on its unsafe side must miss it in at least one (the table is the
+  worst history; the pessimistic side is wider because the characterisation interpolates
+  between D offsets up to 8.3 ps apart: `cml_dff_2`'s hold at CK/D 80 ps typ is -1.79 ps
+  in the table, and D changing 6.8 ps before the edge still disturbs Q by only 9.9 %);
+- every input wire's capacitance (rise/fall too) against the mean over its input's two
+  states of its 1 GHz small-signal current (within 3 % or 0.02 fF), and the leakage power
+  (per supply pin and in all) against the operating-point supply current x voltage over the
+  static states (within 2 %).
+
+The tolerances are about four times the difference between this bench and the
+characterisation where their definitions agree (the settled edges of the tables before
+issue 25: at most 0.75 % on 114 delays and 0.85 % on 114 transitions, typ, slow and
+fast). Damaged copies it must flag (`tests/cases/libind_*.py`, and
+`liberty_delay_halved` / `liberty_iface_delay_halved` of the old check): the issue's input
+(every table of `cml_and2_1` with rise and fall exchanged and transitions halved), rise
+and fall exchanged on `cml_and2_1` B_P->Z_P (settled rise 11.7 ps, fall 12.1 ps: 3.5 %
+apart), a halved transition, a doubled CK->Q delay, the sense flipped on a `_P` and on a
+`_N` output, setup and hold exchanged, hold on the wrong side of the edge, a flip-flop's
+constraints against the falling edge, min for max (`cml_buf_1`'s fall holding only the
+150-ps history, 4.95 ps where the settled edge takes 5.28), an input capacitance doubled
+and a leakage halved.
+
 ### The damage suite
 
 `tests/damage_suite.py` registers every file in `tests/cases/` with the test that uses it
@@ -390,8 +448,9 @@ swapped (`sim_inputs_swapped` in the buffer, `sim_latch_d_ck_swapped`: D and CK 
 CML decks' own copies. `tests/test_damage_suite.py` proves that removing a check fails
 the suite: it runs pytest on one damage test with that check neutralised
 (`tests/neutralise.py`: LEF compare a no-op, kit DRC reader finding nothing, kit LVS
-always matching, arc re-simulation tolerance unlimited, frame deck reading no markers)
-and requires exit 1 with the case reported NOT CAUGHT (27-65 s wall for the five).
+always matching, arc re-simulation tolerance unlimited, frame deck reading no markers,
+the independent Liberty check finding nothing) and requires exit 1 with the case
+reported NOT CAUGHT (27-65 s wall for the first five, 9 s for the last).
 
 ### Measured CI times
 
