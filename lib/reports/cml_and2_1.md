@@ -11,18 +11,18 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | width, sites of 0.48 um | 99 (47.52 um x 7.56 um) | 5 (2.40 um x 3.78 um) | ours DHSite, kit CoreSite (area / 3.78 um) |
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
-| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.4 / 11.2 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 12.2 / 14.6 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 5.38, A_N 5.14, B_P 4.72, B_N 4.60 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| delay typ/slow ps, Liberty 20 ps / 5 fF | 9.4 / 11.3 | 75.5 / 115.5 | lib/liberty data arcs, mean rise/fall; kit Liberty |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 14.7 | 83.7 / 129.8 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 5.37, A_N 5.14, B_P 4.72, B_N 4.60 | A 2.54, B 2.54 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.66 / 2.83 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 8.3 / 11.4 (max 10.5 / 14.3) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 300 / 301 (max 301 / 302) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.50..1.26 / 0.40..1.17 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.516 / 0.492 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 1.704 / 1.476 static | 137.6 / 635.4 pW leakage + 10.1 / 8.2 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.704 | 0.0203 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 84 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, extracted bench | 8.4 / 11.4 (max 10.5 / 14.4) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 293 / 294 (max 294 / 296) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.25 / 0.41..1.16 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.505 / 0.481 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 1.666 / 1.444 static | 137.6 / 635.4 pW leakage + 10.1 / 8.2 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.666 | 0.0203 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 82 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_and2_1/cml_and2_1.cdl |

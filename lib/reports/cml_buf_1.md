@@ -13,16 +13,16 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 5.3 / 6.3 | 62.6 / 94.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 5.3 / 6.3 | 63.1 / 95.0 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 3.52, A_N 3.52 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| input pin capacitance typ fF, Liberty | A_P 3.52, A_N 3.51 | A 2.26 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 15.87 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.33 / 1.24 (6%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 5.0 / 6.7 (max 5.0 / 6.8) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 304 / 309 (max 304 / 309) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..0.99 / 0.45..0.90 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.517 / 0.493 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 1.706 / 1.479 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.706 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 91 | - | where the kit cell's dynamic power equals ours |
+| swing single-ended typ/slow mV, extracted bench | 297 / 302 (max 297 / 302) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..0.98 / 0.45..0.90 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.505 / 0.482 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 1.668 / 1.447 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.668 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 89 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (3 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_buf_1/cml_buf_1.cdl |

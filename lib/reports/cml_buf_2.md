@@ -13,16 +13,16 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 65.0 / 97.2 | lib/liberty data arcs, mean rise/fall; kit Liberty |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 3.8 / 4.5 | 67.1 / 99.7 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 3.55, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| input pin capacitance typ fF, Liberty | A_P 3.54, A_N 3.54 | A 2.62 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 11.60, Z_P/Z_N Metal1 15.99 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 1.50 / 1.34 (10%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 3.1 / 4.1 (max 3.2 / 4.2) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 291 / 292 (max 291 / 292) | - | pair_audit.library.sim, worst eye over the outputs |
+| swing single-ended typ/slow mV, extracted bench | 284 / 286 (max 284 / 286) | - | pair_audit.library.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.58..0.98 / 0.51..0.90 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.982 / 0.927 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 3.240 / 2.780 static | 181.5 / 882.3 pW leakage + 13.2 / 10.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.240 | 0.0265 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 122 | - | where the kit cell's dynamic power equals ours |
+| supply current typ/slow mA, extracted bench | 0.960 / 0.906 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 3.167 / 2.719 static | 181.5 / 882.3 pW leakage + 13.2 / 10.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 3.167 | 0.0265 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 120 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (3 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_buf_2/cml_buf_2.cdl |

@@ -12,19 +12,19 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.4 / 17.0 | 166.7 / 259.2 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 15.2 / 18.2 | 166.7 / 259.2 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 13.5 / 17.0 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 5.34, D_N 5.89, CK_P 10.97, CK_N 10.77 | CLK 2.77, D 1.42, RESET_B 5.09 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 15.2 / 18.2 | - | lib/liberty, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | D_P 5.34, D_N 5.89, CK_P 10.96, CK_N 10.74 | CLK 2.77, D 1.42, RESET_B 5.09 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 0.60, D_P/D_N Metal2 1.27, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.84 / 4.01 (4%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 12.8 / 17.1 (max 12.9 / 17.2) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 301 / 303 (max 301 / 303) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.44..1.25 / 0.34..1.16 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.032 / 0.981 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 3.405 / 2.943 static | 510.5 / 2384.3 pW leakage + 20.5 / 16.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.405 | 0.0410 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 83 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, extracted bench | 12.8 / 17.2 (max 12.9 / 17.3) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 294 / 297 (max 294 / 297) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.45..1.25 / 0.35..1.15 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 1.009 / 0.960 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 3.328 / 2.880 static | 510.5 / 2384.3 pW leakage + 20.5 / 16.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 3.328 | 0.0410 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 81 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (14 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_dff_1/cml_dff_1.cdl |

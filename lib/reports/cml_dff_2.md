@@ -12,19 +12,19 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 1.00 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 8.9 / 11.3 | 173.7 / 269.2 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 9.7 / 11.8 | 173.7 / 269.2 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 9.0 / 11.3 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 5.35, D_N 5.90, CK_P 11.11, CK_N 10.89 | CLK 2.78, D 1.42, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 9.8 / 11.8 | - | lib/liberty, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | D_P 5.35, D_N 5.90, CK_P 11.10, CK_N 10.89 | CLK 2.78, D 1.42, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 0.60, D_P/D_N Metal2 1.27, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.90 / 4.09 (5%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 7.8 / 10.7 (max 7.8 / 10.7) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 290 / 289 (max 290 / 289) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.48..1.24 / 0.40..1.15 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.958 / 1.843 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 6.462 / 5.528 static | 573.1 / 2715.2 pW leakage + 22.9 / 18.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 6.462 | 0.0457 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 141 | - | where the kit cell's dynamic power equals ours |
+| swing single-ended typ/slow mV, extracted bench | 283 / 283 (max 283 / 283) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.49..1.24 / 0.41..1.15 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 1.913 / 1.802 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 6.314 / 5.407 static | 573.1 / 2715.2 pW leakage + 22.9 / 18.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 6.314 | 0.0457 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 138 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (14 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_dff_2/cml_dff_2.cdl |

@@ -15,16 +15,16 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 11.4 / 13.8 | 174.1 / 270.6 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | - / - | - / - | lib/liberty data arcs, the largest rise or fall |
 | worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 11.4 / 13.8 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | CK_P 7.52, CK_N 7.54 | CLK 2.80, D 1.55, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| input pin capacitance typ fF, Liberty | CK_P 7.51, CK_N 7.53 | CLK 2.80, D 1.55, RESET_B 5.13 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 62.68, Q_P/Q_N Metal2 3.72 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 7.76 / 7.66 (1%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 9.6 / 12.7 (max 10.5 / 13.5) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 286 / 282 (max 286 / 282) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.51..1.26 / 0.40..1.17 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.960 / 1.849 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 6.468 / 5.547 static | 567.0 / 2633.7 pW leakage + 26.4 / 21.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 6.468 | 0.0529 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 122 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, extracted bench | 9.6 / 12.7 (max 10.5 / 13.6) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 280 / 276 (max 280 / 276) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.52..1.26 / 0.41..1.17 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 1.915 / 1.808 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 6.320 / 5.425 static | 567.0 / 2633.7 pW leakage + 26.4 / 21.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 6.320 | 0.0529 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 120 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | max input frequency typ/slow GHz, extracted (goal 40 typ) | 47.5 / 37.5 (divides to 62.5 / 47.5) | - | bench/div2_cell.py: f/2 out with >= 250 mV swing, 5 fF per output (spec.yaml divider) |
 | self-oscillation typ/slow GHz at the output, extracted | 18.4 / 14.5 | - | bench/div2_cell.py, clock pair held at its common mode (spec.yaml divider) |

@@ -12,19 +12,19 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 178.0 / 275.4 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 15.6 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
+| clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 14.2 / 17.0 | 167.1 / 259.8 | lib/liberty; kit GATE->Q |
 | worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 10.0 / 12.0 | 189.0 / 292.3 | lib/liberty data arcs, the largest rise or fall |
-| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 12.3 / 15.6 | - | lib/liberty, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | D_P 5.14, D_N 5.38, CK_P 4.72, CK_N 4.63 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst clock->Q typ/slow ps, Liberty 20 ps / 5 fF | 14.2 / 17.0 | - | lib/liberty, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | D_P 5.14, D_N 5.37, CK_P 4.72, CK_N 4.62 | D 2.28, GATE 2.28 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | CK_P/CK_N Metal2 1.80, D_P/D_N Metal2 0.65, Q_P/Q_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Q_P/Q_N 3.43 / 3.62 (5%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 12.2 / 16.0 (max 12.9 / 17.3) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 301 / 300 (max 302 / 300) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.48..1.26 / 0.36..1.17 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.517 / 0.492 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 1.705 / 1.477 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.705 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 49 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, extracted bench | 12.3 / 16.1 (max 13.0 / 17.3) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 295 / 294 (max 295 / 294) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.49..1.26 / 0.37..1.17 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.505 / 0.482 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 1.667 / 1.445 static | 368.5 / 1700.6 pW leakage + 17.5 / 13.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.667 | 0.0351 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 48 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_dlatch_1/cml_dlatch_1.cdl |

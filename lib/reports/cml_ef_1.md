@@ -17,12 +17,12 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal1 5.80, Z_P/Z_N Metal2 11.60 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.23 / 2.23 (0%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
 | delay typ/slow ps, extracted bench | 1.2 / 1.6 (max 1.2 / 1.6) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 304 / 309 (max 304 / 309) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.75..1.17 / 0.45..1.09 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 1.034 / 0.984 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 3.411 / 2.952 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 3.411 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 183 | - | where the kit cell's dynamic power equals ours |
+| swing single-ended typ/slow mV, extracted bench | 297 / 303 (max 297 / 303) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.79..1.16 / 0.49..1.08 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 1.010 / 0.963 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 3.335 / 2.889 static | 110.3 / 531.7 pW leakage + 9.3 / 7.6 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 3.335 | 0.0187 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 179 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (4 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_ef_1/cml_ef_1.cdl |

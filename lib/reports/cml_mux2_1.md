@@ -12,17 +12,17 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 8.5 / 10.2 | 110.9 / 172.3 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.1 | 151.0 / 233.9 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 5.08, A_N 4.81, B_P 4.02, B_N 4.23, S_P 4.52, S_N 4.56 | A0 2.78, A1 2.88, S 5.05 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.9 / 14.2 | 151.0 / 233.9 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 5.07, A_N 4.81, B_P 4.01, B_N 4.23, S_P 4.52, S_N 4.56 | A0 2.78, A1 2.88, S 5.05 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 1.39, B_P/B_N Metal2 0.92, S_P/S_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.68 / 2.76 (3%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 6.7 / 9.0 (max 8.1 / 10.1) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 301 / 303 (max 301 / 303) | - | pair_audit.library.sim, worst eye over the outputs |
-| VCE of the cell's HBTs typ/slow V, extracted bench | 0.52..1.27 / 0.44..1.18 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.515 / 0.489 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 1.700 / 1.467 static | 246.3 / 1057.0 pW leakage + 12.6 / 10.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.700 | 0.0252 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 68 | - | where the kit cell's dynamic power equals ours |
+| delay typ/slow ps, extracted bench | 6.8 / 9.1 (max 8.2 / 10.2) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 294 / 296 (max 294 / 296) | - | pair_audit.library.sim, worst eye over the outputs |
+| VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.27 / 0.44..1.18 | - | pair_audit.library.sim, min while conducting, max |
+| supply current typ/slow mA, extracted bench | 0.504 / 0.478 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 1.662 / 1.435 static | 246.3 / 1057.0 pW leakage + 12.6 / 10.1 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.662 | 0.0252 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 66 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_mux2_1/cml_mux2_1.cdl |

@@ -12,17 +12,17 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | supply typ/slow V | 3.30 / 3.00 | 1.20 / 1.08 | spec.yaml corners; kit Liberty |
 | tail current mA | 0.50 | - | spec.yaml |
 | delay typ/slow ps, Liberty 20 ps / 5 fF | 9.1 / 10.8 | 78.1 / 119.6 | lib/liberty data arcs, mean rise/fall; kit Liberty |
-| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.1 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
-| input pin capacitance typ fF, Liberty | A_P 10.10, A_N 10.27, B_P 4.73, B_N 4.68 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
+| worst data arc typ/slow ps, Liberty 20 ps / 5 fF | 11.8 / 14.2 | 99.2 / 151.9 | lib/liberty data arcs, the largest rise or fall |
+| input pin capacitance typ fF, Liberty | A_P 10.09, A_N 10.27, B_P 4.73, B_N 4.68 | A 5.75, B 5.14 | lib/liberty pin capacitance (1 GHz AC at the operating point, extracted) |
 | signal pin pairs: layer, centre distance um | A_P/A_N Metal2 0.65, B_P/B_N Metal2 1.80, Z_P/Z_N Metal2 0.90 | - | pins of the LEF abstract of the built GDS |
 | output wiring load P / N fF, extracted (difference) | Z_P/Z_N 2.63 / 2.81 (7%) | - | klayout-pex netlist of the bench: ground + coupling capacitance on each output net |
-| delay typ/slow ps, extracted bench | 11.2 / 14.7 (max 13.9 / 17.5) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
-| swing single-ended typ/slow mV, extracted bench | 299 / 297 (max 299 / 298) | - | pair_audit.library.sim, worst eye over the outputs |
+| delay typ/slow ps, extracted bench | 11.3 / 14.8 (max 14.0 / 17.6) | - | pair_audit.library.sim, fanout 1, mean of rise/fall |
+| swing single-ended typ/slow mV, extracted bench | 292 / 291 (max 292 / 291) | - | pair_audit.library.sim, worst eye over the outputs |
 | VCE of the cell's HBTs typ/slow V, extracted bench | 0.53..1.26 / 0.44..1.17 | - | pair_audit.library.sim, min while conducting, max |
-| supply current typ/slow mA, extracted bench | 0.516 / 0.491 | - | pair_audit.library.sim, the cell's VCC source |
-| power typ/slow mW | 1.703 / 1.473 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
-| power at 1 GHz output toggle, typ mW | 1.703 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
-| break-even toggle frequency, typ GHz | 83 | - | where the kit cell's dynamic power equals ours |
+| supply current typ/slow mA, extracted bench | 0.504 / 0.480 | - | pair_audit.library.sim, the cell's VCC source |
+| power typ/slow mW | 1.664 / 1.441 static | 184.8 / 861.6 pW leakage + 10.2 / 8.3 fJ per output transition | ours: current x VCC; kit: Liberty leakage, internal energy + C V^2/2 of 5 fF |
+| power at 1 GHz output toggle, typ mW | 1.664 | 0.0204 | ours static; kit 2 transitions per cycle + leakage |
+| break-even toggle frequency, typ GHz | 81 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (7 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_xor2_1/cml_xor2_1.cdl |
