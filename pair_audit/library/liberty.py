@@ -27,8 +27,12 @@ pair_audit.library.sim for extraction, netlist conversion, models and corners):
   Liberty header states this corner's range over every arc at 20 ps / 5 fF.
 - latches and flip-flops (cells with sim.clocks): D->Q while transparent (as
   above, clock held at its enable level), CK->Q (rising_edge of the enable;
-  histories: Q held since the operating point while CK toggles, and Q 700 ps
-  after its opposite edge; a divider's settled edge is its first toggle), and
+  histories: the clock stopped low since the operating point, with Q held and
+  D at its new value, then CK rises; and Q 700 ps after its opposite edge.
+  CK->Q grows with the low phase before the edge, so a running clock's
+  shorter low phase is not the worst: cml_dlatch_1 typ 20 ps / 5 fF 11.96 ps
+  after a 150 ps low phase, 12.94 after 2 ns, 13.91 after 20 ns, 14.13 from
+  the operating point), and
   setup and hold of D against the closing (falling) CK edge: one bench per
   (CK slew, D slew) with copies of the latch at D-to-CK offsets. Setup: latest
   D edge whose D->Q delay is at most 10 % above the transparent D->Q delay and
@@ -1095,8 +1099,9 @@ def history_lines(data, idata, corner):
     """Header comment lines: which histories the tables hold and what the settled edge costs."""
     ex = history_extremes(data, idata)
     L = [" Histories: each delay and transition entry is the larger of two histories of its edge:",
-         " settled (the input -- a latch's or flip-flop's D, a divider's Q -- held for ever: the",
-         " transient starts from the operating point, HBT self-heating and slow nodes at rest) and",
+         " settled (the input held for ever: the transient starts from the operating point, HBT",
+         " self-heating and slow nodes at rest; CK->Q: the clock stopped low since the operating",
+         " point with Q held and D at its new value, the pessimistic one of the clock's histories) and",
          f" after (the opposite input edge's ramp ended {GAP * 1e12:g} ps before this edge's ramp starts;",
          f" CK->Q: the opposite Q edge {3 * (_tf(max(SLEWS)) + 100e-12) * 1e12:.0f} ps before; the interface cells:",
          " " + ", ".join(f"{n} {t * 1e12:g} ps" for n, t in sorted(IL.SETTLE.items())) +

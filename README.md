@@ -189,12 +189,13 @@ VBE lower (0.85 V typ): the output of `cml_ef_1`. Until issue 19 the two-level c
 shifted B and CK themselves with a follower pair and two rhigh pull-downs per cell; the
 shift now lives in the driver, because one follower pair serves every lower input on
 its net (the block's B and CK each feed two cells through one `cml_ef_1`), and without
-it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123; worst data arc
-10.1-11.9 ps instead of 12.6-16.7 ps (10.0-12.2 since issue 25's settled edges:
-`cml_and2_1` B fall), latch CK->Q 12.5 instead of 18.4 ps (12.3 since
-the latch's own output options, lib/reports/unmet.md; typ,
-extracted, Liberty 20 ps / 5 fF); input pins 4.2-4.8 fF except the XOR's A (9.8 fF: two
-bases) instead of up to 13.5 fF. Each cell's `spec.yaml`
+it a two-level cell is 7 HBTs instead of 9: 99 sites instead of 123. Today (typ,
+extracted, Liberty 20 ps / 5 fF, the larger of both edge histories; tests/test_readme_figures.py
+reads them again from lib/liberty/pair_audit_typ.lib): worst data arc per cell 10.0-12.3 ps,
+latch CK->Q 14.2 ps (lib/reports/unmet.md), input pins 4.0-5.4 fF except the XOR's A
+(10.1 / 10.3 fF: two bases). With the in-cell followers (measured 2026-12-16, before
+issue 19, tables of the second edge only): worst data arc 12.6-16.7 ps, latch CK->Q
+18.4 ps, input pins up to 13.5 fF. Each cell's `spec.yaml`
 (`sim.pins.<input>.level`: 0 collector level, 1 follower level) says which level a pin
 takes; the CML deck (CML.headroom) computes every stack at those levels and flags a cell
 whose lower pair is given collector-level inputs (tests/cases/cml_no_level_shift: no
@@ -227,8 +228,8 @@ divide-by-2 and a flip-flop pipeline (`tests/test_sta_sequential.py`,
 `tests/sta/`): no loop, no warning, slack that moves with the period (by half
 the period change on latch-to-latch paths, which are half-cycle paths; by the
 whole change on the `cml_dff_1` pipeline, `tests/sta/dff_pipeline.v`: worst
-setup slack typ 105.1 -> 205.1 ps, slow 94.2 -> 194.2 ps for 150 -> 250 ps (the
-Liberty of issue 25);
+setup slack typ 103.0 -> 203.0 ps, slow 92.7 -> 192.7 ps for 150 -> 250 ps (today's
+Liberty; tests/test_readme_figures.py);
 the same flip-flop written as a latch, `tests/cases/liberty_dff_as_latch.py`,
 is caught). A flip-flop's setup/hold come from the latch's criteria applied to
 its CK->Q delay and Q glitch against the rising CK_P edge. With
@@ -242,13 +243,18 @@ two histories of its edge: settled (the input held for ever, a long run of equal
 bits: the transient starts from the operating point) and after (the opposite input
 edge's ramp ended 150 ps before this edge's ramp starts). Each bench runs twice, its
 input starting low and high, so each output edge is measured from both
-(`pair_audit/library/liberty.py`: `comb_bench`; CK->Q `clk_bench`: Q held since the
-operating point while CK toggles, and Q 700 ps after its opposite edge, a divider's
-settled edge being its first toggle; the interface cells' `arc_bench`: the second
+(`pair_audit/library/liberty.py`: `comb_bench`; CK->Q `clk_bench`: the clock stopped
+low since the operating point, Q held and D at its new value, then CK rises; and Q
+700 ps after its opposite edge. CK->Q grows with the low phase before the edge:
+`cml_dlatch_1` typ 11.96 ps after a 150 ps low phase, 12.94 after 2 ns, 13.91 after
+20 ns, 14.13 from the operating point, so a stopped (or slow) clock is the settled
+history; a running clock's 233 ps phases gave 12.27 ps; the interface cells' `arc_bench`: the second
 edge 500 / 2500 ps after the first, when their output edge is complete). Until then
 a combinational arc's rise table came from the settled edge and its fall table from
 the after one.
-Measured on the extracted cells (typ, 20 ps / 5 fF unless said): `cml_and2_1`
+Measured on the extracted cells (typ, 20 ps / 5 fF unless said; 2026-12-17 at commit 1d2c493,
+with VB from the lumped bias schematic: VB from the drawn bias cell, 18 mV lower, moved
+these by up to about 1 %, e.g. the B_P fall table to 12.29 ps): `cml_and2_1`
 B_P->Z_P (A = 1) fall 12.20 ps settled, 9.86 ps after (the table held 10.05; the
 issue's independent bench 12.32), A_P fall 6.85 (was 6.53); `cml_buf_1` at 80 ps /
 20 fF rise 13.79, fall 13.78 (was 13.745 / 12.482); `cml_xor2_1` B_P fall 11.77
@@ -256,8 +262,8 @@ settled vs 9.48 after (its non-unate table already held 11.77); `cml_div2_1` CK-
 11.35 vs 10.66; `cml2cmos_1` Z fall at slow 616.97 vs 520.59 ps (+18.5 %). Where the
 after edge is the slower one the table holds it (`cml_ef_1`'s sub-ps delays: 0.92 vs
 1.09 ps). Each Liberty header states its corner's range over every arc at 20 ps /
-5 fF: settled against after from -15.5 % to +24.1 % (typ), -11.3 % to +18.5 %
-(slow), -18.8 % to +33.5 % (fast). Latch setup and hold are the larger of a settled D
+5 fF: settled against after from -15.1 % to +24.5 % (typ), -11.0 % to +18.6 %
+(slow), -18.1 % to +34.1 % (fast). Latch setup and hold are the larger of a settled D
 edge and one 150 ps after the opposite D edge (setup is the settled one's, typ
 20/20 ps 16.85 vs 10.81 ps; hold the after one's, 4.00 vs 3.63 ps); a flip-flop's
 come from a settled D, which gave the larger setup and hold at every point measured
@@ -308,7 +314,12 @@ pieces; tests/test_cell_drc_lvs.py); klayout-pex + ngspice at typ and slow
 against the Verilog model (swing 250-400 mV, 0.3 <= VCE <= 1.6 V); the frame, LVS-Nx
 and CML decks; the DRC batch driver; LEF/Liberty regeneration and arc re-simulation, and the
 Liberty's entries against an independent simulation (below);
-the OpenROAD block with merged DRC/LVS; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
+the OpenROAD blocks with merged DRC/LVS: no one block uses every cell, three blocks
+share them (flow/block.v: 7 of the 13 logic, bias and interface cells; flow/prbs.v adds the
+flip-flops and the divider; flow/mixed.v the bias and interface cells beside kit CMOS
+cells; the fill cells in the rows of each), and
+`tests/test_block.py::test_block_uses_every_cell` requires every cell of `cells/` in
+one of the three; OpenSTA on sequential netlists (tests/sta: a two-latch divide-by-2 and a flip-flop pipeline, both corners); every combinational cell's Liberty functions against its Verilog model; the XOR against the kit cells; the per-cell
 reports regenerated and compared with the committed ones (statuses and Liberty numbers
 exact, bench numbers within the tolerance each report states). Every check has
 damaged copies in `tests/cases/` (recipes that damage a generated cell, or hand
