@@ -506,11 +506,13 @@ regeneration is deterministic: each deck is simulated alone by a single-threaded
 ngspice, and two runs with `--jobs 3` and `--jobs 2` gave byte-identical files (date
 line aside). `pair-audit liberty --update` (all cells, three corners) is the one
 command that writes lib/liberty; wall time of `pair-audit liberty --out DIR --jobs 3`
-on this machine (8 cores shared with other jobs): 14 min 5 s at load 2-3 (276 ngspice
+on this machine (8 cores shared with other jobs), measured 2026-12-17 on the issue-25 branch
+at 9cc8c9b: 14 min 5 s at load 2-3 (276 ngspice
 runs, user CPU 41 min; 15 min 20 s at load 4-8; `--jobs 2`: 21 min 39 s at load 0-4),
 against 21 min 55 s at load 2-3 (10 in its last 4 min) for the benches before issue 25
 (main at 0757e77: the same cells, its later bias cell; 183 runs, user CPU 63 min;
-20 min 41 s at load 2-8). What keeps the doubled benches in that time: the
+20 min 41 s at load 2-8). On main at 7747f14 (CK->Q from a stopped clock, VB from the drawn bias cell):
+`pair-audit liberty --update --jobs 7` 9 min 3 s at load 7-9, user CPU 44 min. What keeps the doubled benches in that time: the
 logic and interface cells' benches in one pool, the costliest first (the interface
 cells used to run after all others, `cml2cmos_1`'s 5.4 ns benches last);
 `cml2cmos_1` at a 5 ps maximum step (1 ps before: its tables move by at most 0.29 %,
