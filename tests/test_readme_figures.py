@@ -118,3 +118,10 @@ def test_dff_pipeline_slack_sentence(corner, tmp_path):
     k = 0 if corner == "typ" else 2
     want = [worst[150.0], worst[250.0]]
     assert [f"{x:.1f}" for x in got[k:k + 2]] == [f"{x:.1f}" for x in want], f"README {got[k:k + 2]}, STA {want}"
+
+
+def test_div2_clock_pins_sentence():
+    """cml_div2_1's row: 'CK_P/CK_N a/b fF typ, c/d fF slow' from the typ and slow Liberty."""
+    got = readme(rf"CK_P/CK_N {NUM}/{NUM} fF typ, {NUM}/{NUM} fF slow")
+    want = [_input_caps(LIB[c], "cml_div2_1")[p] for c in ("typ", "slow") for p in ("CK_P", "CK_N")]
+    assert [f"{x:.2f}" for x in got] == [f"{x:.2f}" for x in want], f"README {got}, Liberty {want}"
