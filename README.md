@@ -285,7 +285,7 @@ runs both histories and compares the larger.
 | `cml_mux2_1` | 2:1 multiplexer Z = S ? B : A (S_P high selects B); A, B upper, S lower (follower level): the two-level floor plan with B on the hold pair's HBTs, in its own pair-symmetric plan (`build_twolevel(mux=True)`: X rows on the emitter row, upper bases strapped towards the mid zone, outputs crossed; no SYM finding) | 99 | 3.0-3.6 V, 0.5 mA |
 | `cml_dff_1` | D flip-flop, Q takes D at the rising edge of CK_P: two latch units of the two-level floor plan in one cell (master open while CK low), one CK pair at follower level for both; the master is the slave's mirror image, so that CK_P and CK_N are mirror images of each other, each about half the cell long (pair symmetry, issue 16) | 198 | 3.0-3.6 V, 2 x 0.5 mA |
 | `cml_dff_2` | D flip-flop, drive _2: cml_dff_1's floor plan at 1 mA per latch (300 ohm loads, all rppd 1 um wide) | 200 | 3.0-3.6 V, 2 x 1 mA |
-| `cml_div2_1` | static divide-by-2, Q toggles at every rising edge of CK_P: cml_dff_2's circuit with the slave's Q fed back crossed into the master's D, on a floor plan of its own (cells/cml_div2_1/layout.py): the eight upper HBTs in the middle around the loads, so that each output net spans five HBTs; each clock phase two lower-pair bases 5.8 um apart at one end of the cell (CK_P left, CK_N right: CK_P/CK_N 7.51/7.53 fF typ, 8.49/8.50 fF slow); outputs on Metal3 in a band that is its own mirror image (a VCC shield above it). Max input frequency after extraction (bench/div2_cell.py, 5 fF per output): typ 47.5 GHz, slow 37.5 GHz (goal 40 GHz typ; 32.5 / 27.5 on the flip-flop's floor plan) | 188 | 3.0-3.6 V, 2 x 1 mA |
+| `cml_div2_1` | static divide-by-2, Q toggles at every rising edge of CK_P: cml_dff_2's circuit with the slave's Q fed back crossed into the master's D, on a floor plan of its own (cells/cml_div2_1/layout.py): the eight upper HBTs in the middle around the loads, so that each output net spans five HBTs; each clock phase two lower-pair bases 5.8 um apart at one end of the cell (CK_P left, CK_N right: CK_P/CK_N 7.51/7.53 fF typ, 8.49/8.50 fF slow); outputs on Metal3 in a band that is its own mirror image (a VCC shield above it). Max input frequency after extraction (bench/div2_cell.py, 5 fF per output): typ 47.5 GHz, slow 35.0 GHz (goal 40 GHz typ; 32.5 / 27.5 on the flip-flop's floor plan) | 188 | 3.0-3.6 V, 2 x 1 mA |
 | `cml_ef_1` | differential emitter follower, Z = A - VBE: drives lower-level inputs and off-block loads | 56 | 3.0-3.6 V, 0.5 mA per side |
 | `cml_bias_1` | the tail bias VB from VCC (VBE multiplier, rhigh + rsil against rppd), serves 16 tails | 72 | 3.0-3.6 V, 0.90-1.67 mA of its own |
 | `cmos2cml_1` | one kit CMOS input A (0 / 1.2 V) to a CML pair Z = A: a 3.3 V NMOS pulls X below VR = 0.95 VCC, a pair compares; no VDD pin (A drives a gate only) | 86 | 3.0-3.6 V, 0.5 mA + 0.3 mA divider |
@@ -610,7 +610,8 @@ copies, which are meant to have markers, private cells from the start
 frequency and the ratio to the 40 GHz that issue 16 asks of `cml_div2_1`.
 `bench/div2_cell.py` does the same on the extracted `cml_div2_1` itself (5 fF per
 output): typ 47.5 GHz (divides to 62.5 GHz with less swing, self-oscillation 18.4 GHz
-at the output), slow 37.5 GHz (47.5, 14.5 GHz); from its hand schematic typ 65 GHz.
+at the output), slow 35.0 GHz (47.5, 14.8 GHz; 37.5 and 14.5 GHz with VB from the lumped
+bias schematic, before issue 24); from its hand schematic typ 65 GHz (measured 2026-12-17).
 The figures are in cells/cml_div2_1/spec.yaml (divider) and lib/reports/cml_div2_1.md;
 tests/test_div2.py asserts the 40 GHz at typ.
 

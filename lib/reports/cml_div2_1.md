@@ -26,7 +26,7 @@ Liberty rows: lib/liberty/pair_audit_{typ,slow}.lib and the kit's sg13g2_stdcell
 | power at 1 GHz output toggle, typ mW | 6.320 | 0.0529 | ours static; kit 2 transitions per cycle + leakage |
 | break-even toggle frequency, typ GHz | 120 | - | where the kit cell's dynamic power equals ours |
 | bench verdict typ/slow | pass / pass | - | decoded bits = Verilog model, swing and VCE limits of spec.yaml |
-| max input frequency typ/slow GHz, extracted (goal 40 typ) | 47.5 / 37.5 (divides to 62.5 / 47.5) | - | bench/div2_cell.py: f/2 out with >= 250 mV swing, 5 fF per output (spec.yaml divider) |
-| self-oscillation typ/slow GHz at the output, extracted | 18.4 / 14.5 | - | bench/div2_cell.py, clock pair held at its common mode (spec.yaml divider) |
+| max input frequency typ/slow GHz, extracted (goal 40 typ) | 47.5 / 35 (divides to 62.5 / 47.5) | - | bench/div2_cell.py: f/2 out with >= 250 mV swing, 5 fF per output (spec.yaml divider) |
+| self-oscillation typ/slow GHz at the output, extracted | 18.4 / 14.8 | - | bench/div2_cell.py, clock pair held at its common mode (spec.yaml divider) |
 | kit DRC (run_drc.py --no_density) | clean (minimal 0, maximal-only 0) | - | pair_audit.checks.drc, main + extra rules |
 | kit LVS (run_lvs.py) | match (14 HBTs, 0 errors) | - | pair_audit.checks.lvs against cells/cml_div2_1/cml_div2_1.cdl |
