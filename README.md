@@ -465,35 +465,64 @@ reported NOT CAUGHT (27-65 s wall for the first five, 9 s for the last).
 
 ### Measured CI times
 
-`bash .ci/run` on a clean clone at commit 4337da7 (2026-12-16, this machine: 8
+`bash .ci/run` and `make` on clean clones at commit cb21520 (2026-12-17, this machine: 8
 cores, restricted with `taskset`; `.ci/run` prints cores and load before and after):
 
 | run | wall | result |
 |---|---|---|
-| 4 cores, clean clone, venv set-up included, load 0.5 at start | 6 min 32 s (pytest 353 s) | 225 passed, 3 skipped; damages caught 56 of 56 |
-| 4 cores, clean clone at bc85525 (block clock 150 ps, latch D/CK swap case), set-up included, load 5 | 7 min 36 s (pytest 421 s) | 226 passed, 3 skipped; 57 of 57 |
-| 2 cores, `make test JOBS=2`, venvs already set up, load 0.2 at start | 12 min 25 s (pytest 745 s) | 225 passed, 3 skipped; 56 of 56 |
-| 4 cores (`taskset -c 0-3`), `make test JOBS=2`, clean clone at 484c1c8, venvs set up by the `make` before, load 13-15 from other jobs | 34 min 40 s (pytest 2080 s) | 267 passed, 0 skipped; 57 of 57 |
-| 4 cores (`taskset -c 0-3`), `make JOBS=2` (the main job, not the tests), clean clone at 484c1c8, set-up included, load 0.5 at start rising to ~10 | 9 min 24 s (`pair-audit all` 8 min 29 s) | exit 0; 8 cells audited: 8 clean, 0 with findings, 0 errors |
-| 2 cores, `JOBS=2`, earlier commit 0d39d15, load 10-27 from other jobs | 33 min 39 s | 2 failed (cml_dlatch_1 arcs: committed Liberty stale after the redraw, since regenerated) |
+| 4 cores (`taskset -c 0-3`), `bash .ci/run`, venv set-up included, load 3.7 at start, 4-8 during | 27 min 5 s (`make test` 1625 s, pytest 1595 s) | 631 passed, 0 skipped; damages caught 118 of 118 |
+| 2 cores (`taskset -c 4-5`), `bash .ci/run`, venv set-up included, a 4-core `make` beside it for its first 3 min | 49 min 30 s (`make test` 2970 s, pytest 2942 s; the Liberty regeneration 1697 s of it) | 631 passed, 0 skipped; damages caught 118 of 118 |
+| 4 cores (`taskset -c 0-3`), `make` (the main job: set-up, cells, `pair-audit all`), set-up included, a 2-core CI beside it | 2 min 33 s | exit 0; 16 cells audited: 16 clean, 0 with findings, 0 errors |
+
+The 4-core run's critical path is the full Liberty regeneration that
+`tests/test_liberty.py::test_committed_equals_regenerated` compares with the committed
+files (1043 s, its 276 ngspice runs on the 4 CPUs beside the other workers); on 2 cores
+the run is bound by the sum of all tests' CPU time instead.
 
 Stages of the 4-core run (wall span from first start to last end, and summed test time;
 stages run in parallel across the xdist workers, so the spans overlap):
 
 | stage | tests | wall s | test s |
 |---|---|---|---|
-| kit DRC + LVS per cell, arrays, damaged copies | 41 | 320 | 546 |
-| CML deck | 22 | 119 | 122 |
-| frame deck | 27 | 103 | 105 |
-| XOR against kit cells | 12 | 86 | 1 |
-| Liberty regeneration + arcs | 18 | 81 | 147 |
-| cell reports vs regenerated | 19 | 56 | 155 |
-| batch DRC driver | 11 | 54 | 54 |
-| LVS Nx extension | 19 | 39 | 74 |
-| block: OpenROAD, STA, merged DRC/LVS | 16 | 33 | 66 |
-| damage suite: registry, checks neutralised | 12 | 27 | 27 |
-| extraction + ngspice | 13 | 27 | 69 |
-| fill cells DC test, LEF regeneration, arrays | 18 | <1 | 2 |
+| Liberty regeneration + arcs | 56 | 1071 | 1288 |
+| fill cells DC test | 10 | 587 | 1 |
+| PRBS block (test_prbs) | 18 | 523 | 656 |
+| Liberty against an independent simulation | 50 | 443 | 753 |
+| cell reports vs regenerated | 29 | 426 | 535 |
+| test_cli (`pair-audit all` included) | 32 | 287 | 307 |
+| batch DRC driver | 14 | 258 | 258 |
+| damage suite: registry, checks neutralised | 13 | 245 | 219 |
+| CML deck | 39 | 233 | 279 |
+| kit DRC + LVS per cell, arrays | 112 | 208 | 403 |
+| foreign layouts | 18 | 204 | 204 |
+| block constraints vs flow/constraints.yaml | 17 | 194 | 2 |
+| XOR against kit cells | 20 | 169 | 3 |
+| shuttle summary of the block | 6 | 161 | 218 |
+| frame deck | 38 | 147 | 168 |
+| extraction + ngspice | 29 | 144 | 284 |
+| block: OpenROAD, STA, merged DRC/LVS | 21 | 131 | 131 |
+| LVS Nx extension | 19 | 131 | 131 |
+| mixed CMOS/CML block | 9 | 120 | 120 |
+| test_interface | 9 | 115 | 115 |
+| report pictures | 6 | 97 | 38 |
+| test_bias | 9 | 62 | 62 |
+| pair symmetry (kpex) | 26 | 56 | 132 |
+| divide-by-2 bench (extracted) | 3 | 24 | 24 |
+| LEF regeneration, arrays, STA sequential, README figures | 28 | 3 | 4 |
+
+(A stage's wall span includes the time its tests waited for a session fixture that
+another stage's test started, e.g. the fill cells' DC test waiting for the cell build.)
+
+Earlier measurements, with fewer tests (kept for comparison; each at its own commit):
+
+| run | wall | result |
+|---|---|---|
+| 4 cores, clean clone at 4337da7 (2026-12-16), venv set-up included, load 0.5 at start | 6 min 32 s (pytest 353 s) | 225 passed, 3 skipped; damages caught 56 of 56 |
+| 4 cores, clean clone at bc85525 (block clock 150 ps, latch D/CK swap case), set-up included, load 5 | 7 min 36 s (pytest 421 s) | 226 passed, 3 skipped; 57 of 57 |
+| 2 cores, `make test JOBS=2` at 4337da7, venvs already set up, load 0.2 at start | 12 min 25 s (pytest 745 s) | 225 passed, 3 skipped; 56 of 56 |
+| 4 cores (`taskset -c 0-3`), `make test JOBS=2`, clean clone at 484c1c8, venvs set up by the `make` before, load 13-15 from other jobs | 34 min 40 s (pytest 2080 s) | 267 passed, 0 skipped; 57 of 57 |
+| 4 cores (`taskset -c 0-3`), `make JOBS=2` (the main job, not the tests), clean clone at 484c1c8, set-up included, load 0.5 at start rising to ~10 | 9 min 24 s (`pair-audit all` 8 min 29 s) | exit 0; 8 cells audited: 8 clean, 0 with findings, 0 errors |
+| 4 cores, clean clone of the landed e729d18 (measured by the issue-31 report) | 28.3 min (1695 s; its Liberty stage 1018 s) | 503 passed, 0 skipped; 91 of 91 |
 
 The venv set-up (pip: klayout, klayout-pex) took about 40 s of the clean-clone run.
 `make test` regenerates the whole Liberty library (three corners) and requires the
