@@ -256,9 +256,10 @@ class Deck:
         Sparse 1.3, gmin and source stepping then failed on cml_ef_1's 25-copy
         slow bench ("Timestep too small"), with the guesses they converged.
         hold: the levels are held (.ic) while the operating point is solved,
-        for a flip-flop, whose slave latch holds with CK low and has three DC
-        solutions: from the guesses alone the operating point of cml_dff_1 at
-        slow, cml_dff_2 at typ and slow and cml_div2_1 at slow was the
+        for a sequential cell's CK->Q bench (clk_bench: CK low, so a latch, a
+        flip-flop's slave and a divider hold their state and have several DC
+        solutions). Measured on the flip-flops, which have three: from the
+        guesses alone the operating point of cml_dff_1 at slow, cml_dff_2 at typ and slow and cml_div2_1 at slow was the
         balanced one (Q_P = Q_N), so the first CK edge set Q and no Q edge came
         from a settled state. Released at t = 0, Q moves from the spec's levels
         to its own within about 20 ps (0.300 -> 0.291 V differential,
@@ -494,7 +495,7 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     """CK->Q, both Q edges, in the two histories of every table entry:
     - 'settled': the clock stopped low since the operating point (a stopped or
       slow clock: the longest low phase there is) with Q held at `start` and D
-      (the first data input; the others held at 1) at 1 - start all along; CK
+      (the first data input; the data held at 1) at 1 - start all along; CK
       rises at r1 and Q goes to 1 - start (a divider, no data input: toggles);
     - 'after': CK falls at r1 + T, D returns to `start` at r1 + 2T, CK rises at
       r1 + 3T and Q goes back to `start`, 3T after the opposite Q edge (T = the
@@ -517,21 +518,20 @@ def clk_bench(cell, corner, text, ck, data, d, dslew=20.0, slews=SLEWS, loads=LO
     r1 = 20e-12
     f1, b1, r2 = r1 + T, r1 + 2 * T, r1 + 3 * T
     tstop = r2 + T
-    others = [x for x in data]
     inst, nodes = [], []
     k = 0
-    for x in others[1:]:
+    for x in data[1:]:
         dk.diff_dc(cell, x, f"hold_{x.lower()}", 1)
     dnode = "dd"
-    if others:
-        dk.diff_pwl(cell, others[0], dnode, [1 - start, start], [(b1, tfd)])
+    if data:
+        dk.diff_pwl(cell, data[0], dnode, [1 - start, start], [(b1, tfd)])
     for s in slews:
         for cl in loads:
             tf = _tf(s)
             node = f"c{k}"
             dk.diff_pwl(cell, ck, node, [0, 1, 0, 1], [(r1, tf), (f1, tf), (r2, tf)])
-            io = {ck: node, **({others[0]: dnode} if others else {})}
-            for x in others[1:]:
+            io = {ck: node, **({data[0]: dnode} if data else {})}
+            for x in data[1:]:
                 io[x] = f"hold_{x.lower()}"
             outs = dk.load_outputs(k, io, cl, bits, hold=True)
             nodes += [f"{n}_{pol}" for n in outs.values() for pol in "pn"]
